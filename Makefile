@@ -1,0 +1,57 @@
+# yelring: netlists, logic, tests, sign-off and the demo.
+# Leaf cells are xschem schematics cells/NAME/NAME.sch, netlisted into build/netlist/NAME.spice;
+# the logic's co-simulation library is built by rtl/rtl.mk into build/rtl/.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS      := $(notdir $(wildcard cells/*))
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+CORNER     ?= tt
+PYTHON     ?= python3
+
+.PHONY: all netlists test pytest signoff demo beh bench clean
+
+all: netlists rtl
+
+include rtl/rtl.mk
+
+netlists: $(NETLISTS)
+
+# xschem needs $HOME/.xschem; 'set undo_type memory' lets several runs start at once.
+build/netlist/%.spice: cells/%/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The project's own tests: measurements, the logic's cocotb bench, the behavioural loop.
+pytest: netlists rtl
+	$(PYTHON) -m pytest -q tests tb
+
+# The sign-off: only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending.
+signoff: netlists rtl
+	signoff run signoff/yelring.toml
+
+test: pytest signoff
+	@echo "==== signoff/pending: what is not met or not built yet ===="
+	@cat signoff/pending
+
+# One bench at one corner while designing: make bench B=osc_tune [CORNER=tt]
+bench: netlists rtl
+	signoff sim signoff/yelring.toml $(B) --corner $(CORNER)
+
+# The whole transistor loop locking at tt, and its lock-transient plot in docs/plots/.
+demo: netlists rtl
+	signoff sim signoff/yelring.toml loop --corner tt
+	$(PYTHON) model/plots.py lock build/signoff/yelring.sim.loop/spec/loop/tt/run.raw \
+	  docs/plots/lock_transient.png
+
+# The behavioural loop (every block a stand-in) at N = 12 and 20: the fast check of the logic.
+beh: rtl
+	$(PYTHON) benches/pll.py loop --behavioural all --m 6 --out build/beh/n12
+	$(PYTHON) benches/pll.py loop --behavioural all --m 10 --out build/beh/n20
+
+clean:
+	rm -rf build

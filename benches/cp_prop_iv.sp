@@ -1,0 +1,71 @@
+cp_prop_iv: proportional pump, UP and DN currents into ISUM, tri-state leakage and turn-on time
+* NCTL is the gate of a 25-unit master replica (nfet_01v8 W=4 L=0.5, as the ring's) fed an ideal
+* I_SUM = 400 uA, so the nominal pump current is 5/25 of it, 80 uA. ISUM is held by sources.
+* DC: Xup (UP on) and Xdn (DN on), EN = 1, ISUM swept 0.6 to 0.9 V; Xz00..Xz11 with EN = 0 in the
+* four states of UP and DN, at 0.75 V.
+* i_up_ua, i_dn_ua: currents into and out of ISUM at 0.75 V (the master's VGS at 400 uA).
+* mismatch_pct: (i_up - i_dn) over their mean. leak_na: the largest |current| of the four
+* tri-stated pumps. i_up_0p9_ua, i_dn_0p6_ua: the currents at the ends of ISUM's range.
+* Transient: Xtu gets UP pulses of 5 ns every 20 ns (50 ps edges), Xtd the same on DN, both EN = 1
+* into ISUM = 0.75 V. t_on_ps: from the second UP pulse's rise through VDD/2 until the current
+* reaches 90 % of its value at the pulse's end; t_on_dn_ps: the same for DN.
+Vdd vdd 0 {vdd}
+Iset vdd nctl 400u
+Xm nctl nctl 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=25
+Vs isum 0 0.75
+Vsz isz 0 0.75
+Vst ist 0 0.75
+Vup isu isum 0
+Vdn isd isum 0
+Xup vdd 0 vdd 0 vdd nctl isu cp_prop
+Xdn vdd 0 0 vdd vdd nctl isd cp_prop
+Vz00 iz00 isz 0
+Vz10 iz10 isz 0
+Vz01 iz01 isz 0
+Vz11 iz11 isz 0
+Xz00 vdd 0 0 0 0 nctl iz00 cp_prop
+Xz10 vdd 0 vdd 0 0 nctl iz10 cp_prop
+Xz01 vdd 0 0 vdd 0 nctl iz01 cp_prop
+Xz11 vdd 0 vdd vdd 0 nctl iz11 cp_prop
+Vpu pu 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
+Vpd pd 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
+Vtu itu ist 0
+Vtd itd ist 0
+Xtu vdd 0 pu 0 vdd nctl itu cp_prop
+Xtd vdd 0 0 pd vdd nctl itd cp_prop
+.control
+dc vs 0.6 0.9 0.005
+* current out of a pump flows into its V source's plus node
+let iu = i(vup)
+let idn = -i(vdn)
+meas dc iu0 find iu at=0.75
+meas dc id0 find idn at=0.75
+meas dc iu9 find iu at=0.9
+meas dc id6 find idn at=0.6
+let lka = (abs(i(vz00)) + abs(i(vz10)) + abs(abs(i(vz00)) - abs(i(vz10))))/2
+let lkb = (abs(i(vz01)) + abs(i(vz11)) + abs(abs(i(vz01)) - abs(i(vz11))))/2
+let lkab = (lka + lkb + abs(lka - lkb))/2
+meas dc leak find lkab at=0.75
+let i_up_ua = 1e6*iu0
+let i_dn_ua = 1e6*id0
+let mismatch_pct = 100*(iu0 - id0)/((iu0 + id0)/2)
+let leak_na = 1e9*leak
+let i_up_0p9_ua = 1e6*iu9
+let i_dn_0p6_ua = 1e6*id6
+print i_up_ua i_dn_ua mismatch_pct leak_na i_up_0p9_ua i_dn_0p6_ua
+tran 1p 28n
+let itu = i(vtu)
+let itd = -i(vtd)
+let vh = v(vdd)/2
+meas tran vhalf find vh at=1n
+meas tran iuf avg itu from=26.5n to=26.9n
+meas tran idf avg itd from=26.5n to=26.9n
+let thu = 0.9*iuf
+let thd = 0.9*idf
+meas tran ton_u trig v(pu) val=$&vhalf rise=2 targ itu val=$&thu rise=1 td=21n
+meas tran ton_d trig v(pd) val=$&vhalf rise=2 targ itd val=$&thd rise=1 td=21n
+let t_on_ps = 1e12*ton_u
+let t_on_dn_ps = 1e12*ton_d
+print t_on_ps t_on_dn_ps
+.endc
+.end

@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""yelring's command bench for the whole loop (architecture, Benches and what they print).
+
+    python3 benches/pll.py loop    whole transistor deck at N = 12 from reset release through the
+                                   band search to LOCK; prints lock_time_us
+    python3 benches/pll.py power   measures the ring at the corner, starts the whole deck at N = 20
+                                   at the measured band, prints power_mw once LOCK is up
+
+Under signoff it reads $SIGNOFF_HEADER (the corner's models), $SIGNOFF_NETLIST (the leaf cells)
+and works in $SIGNOFF_DIR. Outside signoff (--out DIR) it takes the kit's library for the corner
+and the netlists in build/netlist/. --behavioural swaps named blocks (or 'all') for their
+stand-ins in spice/behavioural/. A figure is printed only when this run measured it; a failed or
+unfinished simulation exits non-zero.
+"""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import deck as dk          # noqa: E402
+from model import measure as ms       # noqa: E402
+
+T_RESET = 100e-9
+
+
+def setup(args):
+    env = os.environ
+    if "SIGNOFF_DIR" in env:
+        work = Path(env["SIGNOFF_DIR"])
+        header = Path(env["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(env.get("SIGNOFF_VDD", "1.8"))
+        corner = env.get("SIGNOFF_CORNER", "tt")
+    else:
+        work = Path(args.out).resolve()
+        work.mkdir(parents=True, exist_ok=True)
+        vdd = args.vdd
+        corner = args.corner
+        header = dk.kit_header(args.corner, args.vdd, args.temp)
+        netlist = "\n".join((dk.ROOT / "build/netlist" / f"{b}.spice").read_text()
+                            for b in dk.BLOCKS if (dk.ROOT / "build/netlist" / f"{b}.spice").exists())
+    beh = set(dk.BLOCKS) if args.behavioural == "all" else \
+        {b for b in (args.behavioural or "").split(",") if b}
+    unknown = beh - set(dk.BLOCKS)
+    if unknown:
+        raise dk.SimError(f"unknown blocks: {sorted(unknown)}")
+    return work, header, netlist, vdd, corner, beh
+
+
+def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_lock=300e-9):
+    """The whole deck from reset; stops 'after_lock' past LOCK, or at tstop."""
+    return f"""* yelring whole loop, M = {m_div} (N = {2 * m_div})
+{header}
+{cells}
+{dk.ctrl_text()}
+.include {dk.ROOT / 'spice/yelring_core.spice'}
+{dk.stimulus(m_div, T_RESET, band_override)}
+.options method=trap
+.control
+set num_threads=1
+set filetype=binary
+save v(ref) v(rst_n) v(lock) v(lor) v(fail) v(clkout) i(vdd) v(xcore.vc) v(xcore.vref)
++ v(xcore.osc_stby_n) v(xcore.fb) v(xcore.ck) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3)
++ v(xcore.preset) v(xcore.bias_ok) v(xcore.up) v(xcore.dn) v(xcore.isum) v(xcore.nbias)
+stop when v(lock) > {vdd / 2:.4g}
+tran {tmax:.3g} {tstop:.4g} 0 {tmax:.3g}
+let tlock = time[length(time) - 1]
+let tend = tlock + {after_lock:.4g}
+if tend < {tstop:.4g}
+  delete all
+  stop when time > $&tend
+  resume
+end
+write run.raw
+echo "ngspice_done = 1"
+.endc
+.end
+"""
+
+
+def run_loop(args):
+    work, header, netlist, vdd, corner, beh = setup(args)
+    cells = dk.cells_text(netlist, beh)
+    inst, mult = dk.mosfet_count(netlist, beh)
+    tstop = args.tstop
+    deck = work / "loop.sp"
+    deck.write_text(loop_deck(header, cells, args.m, tstop, args.tmax, vdd))
+    wall = dk.run_ngspice(deck, work / "loop.log", args.timeout)
+    if "ngspice_done = 1" not in (work / "loop.log").read_text():
+        raise dk.SimError("loop deck did not reach its end")
+    w = ms.read_raw(work / "run.raw")
+    t = w["time"]
+    print(f"mosfets = {inst}")
+    print(f"mosfets_with_m = {mult}")
+    print(f"sim_us = {t[-1] * 1e6:.4g}")
+    print(f"wall_min = {wall / 60:.4g}")
+    print(f"min_per_sim_us = {wall / 60 / (t[-1] * 1e6):.4g}")
+    half = vdd / 2
+    t_rel = ms.first_crossing(t, w["v(rst_n)"], half, +1)
+    try:
+        t_lock = ms.first_crossing(t, w["v(lock)"], half, +1, after=t_rel)
+    except ms.MeasureError:
+        t_lock = None
+        print("locked = 0")
+    # R1: VC against VREF when the ring is released for the first search window
+    t_ring = ms.first_crossing(t, w["v(xcore.osc_stby_n)"], half, +1, after=t_rel)
+    vc_err = ms.value_at(t, w["v(xcore.vc)"] - w["v(xcore.vref)"], t_ring)
+    print(f"vc_first_window_mv = {vc_err * 1e3:.4g}")
+    print(f"ring_release_us = {(t_ring - t_rel) * 1e6:.4g}")
+    band = [ms.value_at(t, w[f"v(xcore.b{k})"], t[-1]) > half for k in range(4)]
+    print(f"band = {sum(b << k for k, b in enumerate(band))}")
+    if t_lock is not None:
+        print("locked = 1")
+        print(f"lock_time_us = {(t_lock - t_rel) * 1e6:.4g}")
+        # R3: VC inside VREF +- 0.15 V at lock
+        vc_off = ms.value_at(t, w["v(xcore.vc)"] - w["v(xcore.vref)"], t_lock)
+        print(f"vc_lock_offset_v = {vc_off:.4g}")
+        # R5: no CLKOUT edge before LOCK
+        edges = ms.crossings(t, w["v(clkout)"], half, 0)
+        print(f"clkout_edges_before_lock = {int((edges < t_lock).sum())}")
+        if t[-1] > t_lock + 200e-9:
+            c = ms.clock(t[t > t_lock + 50e-9], w["v(clkout)"][t > t_lock + 50e-9], half)
+            print(f"clkout_mhz = {1e-6 / c['period']:.5g}")
+    return 0
+
+
+def ring_deck(header, cells, band, vdd):
+    """bias, osc and vi alone at a band, VC = VREF: the ring's frequency at the corner."""
+    return f"""* ring at band {band}, VC = VREF
+{header}
+{cells}
+vdd VDD 0 {{vdd}}
+xbias VDD 0 VDD VDD NBIAS VREF BIAS_OK bias
+xosc VDD 0 ISUM {' '.join('VDD' if b else '0' for b in dk.bits(band))} VDD NBIAS NCTL CK osc
+xvi VDD 0 VC VREF NBIAS ISUM vi
+evc VC 0 VREF 0 1
+cck CK 0 30f
+.options method=trap
+.control
+set num_threads=1
+tran 10p 400n 0 10p
+meas tran ta when v(ck)={vdd / 2:.4g} rise=100
+meas tran tb when v(ck)={vdd / 2:.4g} rise=300
+let f = 200/(tb - ta)
+echo "f_hz = $&f"
+.endc
+.end
+"""
+
+
+def ring_freq(work, header, netlist, band, vdd, timeout):
+    cells = dk.cells_text(netlist, set(dk.BLOCKS) - {"bias", "osc", "vi"})
+    deck = work / f"ring_b{band}.sp"
+    deck.write_text(ring_deck(header, cells, band, vdd))
+    dk.run_ngspice(deck, work / f"ring_b{band}.log", timeout)
+    for line in (work / f"ring_b{band}.log").read_text().splitlines():
+        if line.startswith("f_hz = "):
+            return float(line.split("=")[1])
+    raise dk.SimError(f"ring at band {band}: no frequency measured")
+
+
+def run_power(args):
+    work, header, netlist, vdd, corner, beh = setup(args)
+    target = 2 * args.m * dk.F_REF
+    # the ring at this corner, VC = VREF: binary search for the band nearest the target
+    band, seen = 0, {}
+    for k in (3, 2, 1, 0):
+        trial = band | (1 << k)
+        seen[trial] = ring_freq(work, header, netlist, trial, vdd, args.timeout)
+        if seen[trial] <= target:
+            band = trial
+    for b in (band, min(band + 1, 15)):
+        if b not in seen:
+            seen[b] = ring_freq(work, header, netlist, b, vdd, args.timeout)
+    band = min((band, min(band + 1, 15)), key=lambda b: abs(seen[b] - target))
+    for b in sorted(seen):
+        print(f"ring_b{b}_mhz = {seen[b] / 1e6:.5g}")
+    print(f"power_band = {band}")
+    cells = dk.cells_text(netlist, beh)
+    deck = work / "power.sp"
+    deck.write_text(loop_deck(header, cells, args.m, args.tstop, args.tmax, vdd, band_override=band,
+                              after_lock=400e-9))
+    wall = dk.run_ngspice(deck, work / "power.log", args.timeout)
+    w = ms.read_raw(work / "run.raw")
+    t = w["time"]
+    print(f"wall_min = {wall / 60:.4g}")
+    half = vdd / 2
+    t_rel = ms.first_crossing(t, w["v(rst_n)"], half, +1)
+    try:
+        t_lock = ms.first_crossing(t, w["v(lock)"], half, +1, after=t_rel)
+    except ms.MeasureError:
+        print("locked = 0")
+        return 0
+    print(f"lock_time_us = {(t_lock - t_rel) * 1e6:.4g}")
+    t0, t1 = t_lock + 100e-9, t_lock + 400e-9
+    c = ms.clock(t[(t > t0) & (t < t1)], w["v(clkout)"][(t > t0) & (t < t1)], half)
+    print(f"clkout_mhz = {1e-6 / c['period']:.5g}")
+    idd = -ms.average(t, w["i(vdd)"], t0, t1)
+    print(f"power_mw = {idd * vdd * 1e3:.4g}")
+    return 0
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
+    ap.add_argument("bench", choices=["loop", "power"])
+    ap.add_argument("--behavioural", default="", help="blocks to run as stand-ins, or 'all'")
+    ap.add_argument("--m", type=int, default=None, help="divm's M (default 6 for loop, 10 for power)")
+    ap.add_argument("--tstop", type=float, default=None)
+    ap.add_argument("--tmax", type=float, default=None, help="largest time step")
+    ap.add_argument("--timeout", type=float, default=None, help="seconds a simulation may take")
+    ap.add_argument("--out", default="build/pll", help="run folder outside signoff")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--vdd", type=float, default=1.8)
+    ap.add_argument("--temp", type=float, default=27)
+    args = ap.parse_args()
+    if args.m is None:
+        args.m = 6 if args.bench == "loop" else 10
+    if args.tstop is None:
+        args.tstop = 15e-6 if args.bench == "loop" else 8e-6
+    if args.tmax is None:
+        args.tmax = 1.0 / (2 * args.m * dk.F_REF) / 50
+    if args.timeout is None:
+        args.timeout = 110 * 60
+    try:
+        return run_loop(args) if args.bench == "loop" else run_power(args)
+    except (dk.SimError, ms.MeasureError) as e:
+        print(f"pll.py {args.bench}: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

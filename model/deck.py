@@ -1,0 +1,118 @@
+"""Decks of the whole loop: the top level spice/yelring_core.spice over its leaf cells.
+
+A deck is made of the corner's header (from signoff, or the kit's library for runs outside it),
+the leaf cells (their xschem netlists, or the behavioural stand-ins of spice/behavioural/ block by
+block), the logic's co-simulation wrapper, the top level, and the pins' stimulus.
+"""
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = ["bias", "osc", "vi", "cp_int", "cp_prop", "hold", "vcwin",
+          "pfd", "div2", "divm", "div16", "cgate", "obuf"]
+F_REF = 50e6
+
+
+class SimError(RuntimeError):
+    """ngspice failed or did not finish: no figure may be printed from such a run."""
+
+
+def kit_header(process="tt", vdd=1.8, temp=27):
+    """The models for a run outside signoff (signoff hands its own header to its benches)."""
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    return f".lib {lib} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def split_cells(netlist_text):
+    """{cell name: subckt text} of a netlist of leaf cells."""
+    cells = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*\n?", netlist_text, re.M | re.S | re.I):
+        cells[m.group(1).lower()] = m.group(0)
+    return cells
+
+
+def cells_text(netlist_text, behavioural=()):
+    """The thirteen leaf cells: transistors from the netlist, stand-ins for the named blocks."""
+    cells = split_cells(netlist_text) if netlist_text else {}
+    out = []
+    for b in BLOCKS:
+        if b in behavioural:
+            out.append((ROOT / "spice/behavioural" / f"{b}.spice").read_text())
+        elif b in cells:
+            out.append(cells[b])
+        else:
+            raise SimError(f"cell {b}: no transistor netlist given and not behavioural")
+    return "\n".join(out)
+
+
+def mosfet_count(netlist_text, behavioural=()):
+    """MOSFET instances of the transistor cells in a deck, and the same counting each m= as so many."""
+    inst = mult = 0
+    for name, text in split_cells(netlist_text).items():
+        if name not in BLOCKS or name in behavioural:
+            continue
+        text = re.sub(r"\n\+", " ", text)
+        for line in text.splitlines():
+            if re.match(r"^x\S*\s.*sky130_fd_pr__[np]fet", line, re.I):
+                inst += 1
+                mm = re.search(r"\bm\s*=\s*([0-9.]+)", line, re.I)
+                mult += int(float(mm.group(1))) if mm else 1
+    return inst, mult
+
+
+def bits(value, n=4):
+    return [(value >> k) & 1 for k in range(n)]
+
+
+def stimulus(m_div, t_reset=100e-9, band_override=None, gate_en=True, stby_n=True):
+    """Pins of yelring_core: REF at 50 MHz, RST_N released at t_reset, static register inputs."""
+    lines = ["vdd VDD 0 {vdd}",
+             "vref_in REF 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)",
+             f"vrst RST_N 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 50e-12:.4g} {{vdd}})",
+             "vstby STBY_N 0 %s" % ("{vdd}" if stby_n else "0"),
+             "vgate GATE_EN 0 %s" % ("{vdd}" if gate_en else "0")]
+    for k, b in enumerate(bits(m_div)):
+        lines.append(f"vm{k} M{k} 0 " + ("{vdd}" if b else "0"))
+    ovr = band_override is not None
+    lines.append("vbovr BOVR_EN 0 " + ("{vdd}" if ovr else "0"))
+    for k, b in enumerate(bits(band_override if ovr else 0)):
+        lines.append(f"vbo{k} BO{k} 0 " + ("{vdd}" if b else "0"))
+    lines.append("xcore VDD 0 REF RST_N STBY_N GATE_EN M0 M1 M2 M3 BOVR_EN BO0 BO1 BO2 BO3"
+                 " CLKOUT LOCK LOR FAIL MON yelring_core")
+    lines.append("cload CLKOUT 0 100f")
+    return "\n".join(lines)
+
+
+def ctrl_text():
+    """The logic's wrapper, included by its absolute path (it finds its library relative to itself)."""
+    if not (ROOT / "build/rtl/yelring_ctrl_model.spice").exists():
+        raise SimError("build/rtl/yelring_ctrl_model.spice is missing: run 'make rtl' first")
+    return f".include {ROOT / 'spice/yelring_ctrl.spice'}"
+
+
+def run_ngspice(deck_path, log_path, timeout_s):
+    """Run one ngspice in batch mode, one thread; SimError on a failure or a time-out."""
+    t0 = time.time()
+    try:
+        with open(log_path, "w") as log:
+            p = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                               stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{deck_path.name}: ngspice ran over {timeout_s} s")
+    wall = time.time() - t0
+    text = Path(log_path).read_text(errors="replace")
+    if p.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|"
+                                      r"no such (vector|function)|Error on line|"
+                                      r"could not find a valid modelname", text, re.I):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimError(f"{deck_path.name}: ngspice failed (exit {p.returncode}):\n{tail}")
+    return wall
+
+
+def which(tool):
+    if shutil.which(tool) is None:
+        raise SimError(f"{tool} is not on PATH")
