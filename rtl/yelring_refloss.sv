@@ -1,7 +1,8 @@
 // yelring_refloss: reference-loss detector, clocked from FB (architecture,
 // Logic; design review R11, R12; second review, case 2).
 //
-// REF side: a two-bit Gray (Johnson) count of REF rising edges, 00 01 11 10.
+// REF side: a three-bit Gray count of REF rising edges (a registered Gray copy
+// of a binary count).
 // FB side: the count is captured on FB's falling edge (in lock that edge lies
 // half an FB period away from REF's rising edge, where the count changes).
 // The capture flops `c` are the only flops that sample the REF count, so every
@@ -20,7 +21,10 @@
 // Two REF edges between captures read as a change (count + 2), which the
 // one-bit toggle of the first plan read as none (second review, case 2); a
 // hold needs two FB intervals in a row with no REF edge, i.e. FB above twice
-// the reference. There is no DN-level test (R11).
+// the reference. The count has three bits, not two: with two, an FB interval
+// holding four REF edges (FB stalled for four reference periods) read as none
+// (cocotb case test_case2_two_then_none, first run); with three, up to seven
+// edges an interval read as a change. There is no DN-level test (R11).
 //
 // Timing (R12): with the last REF rising edge at t0 and FB in lock, the
 // capture at t0 + T/2 sees the last change; DN sticks at the FB rising edge
@@ -43,18 +47,24 @@ module yelring_refloss (
     output logic lor         // sticky loss-of-reference flag (register)
 );
     // ---- REF domain: Gray count of REF rising edges ----
-    logic [1:0] rg;
+    logic [2:0] rb, rb_next, rg;   // binary count; its Gray copy, the only crossing signal
+    assign rb_next = rb + 1'b1;
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
-        if (!rst_ref_n) rg <= 2'b00;
-        else            rg <= {rg[0], ~rg[1]};   // 00 -> 01 -> 11 -> 10 -> 00
+        if (!rst_ref_n) begin
+            rb <= '0;
+            rg <= '0;
+        end else begin
+            rb <= rb_next;
+            rg <= rb_next ^ (rb_next >> 1);
+        end
     end
 
     // ---- FB domain ----
-    logic [1:0] c, p;        // capture on FB falling edge, and the capture before it
+    logic [2:0] c, p;        // capture on FB falling edge, and the capture before it
     always_ff @(negedge fb_clk or negedge rst_fb_n) begin
         if (!rst_fb_n) begin
-            c <= 2'b00;
-            p <= 2'b00;
+            c <= '0;
+            p <= '0;
         end else begin
             c <= rg;
             p <= c;

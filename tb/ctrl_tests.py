@@ -102,8 +102,9 @@ class GateRule:
 
 
 async def start(dut, n=16, gate_en=1, band_ovr=None, **model_kw):
-    """Drive the pins from time 0, start the stand-in, release reset at 100 ns."""
+    """Drive the pins, start the stand-in, release reset 100 ns later."""
     dut.rst_n.value = 0
+    await Timer(1, unit="ps")                       # reset first: no other pin moves before it
     dut.stby_n.value = 1
     dut.ref_clk.value = 0
     dut.fb_clk.value = 0
@@ -116,7 +117,7 @@ async def start(dut, n=16, gate_en=1, band_ovr=None, **model_kw):
     dut.below.value = 0
     dut.up.value = 0
     dut.dn.value = 0
-    await Timer(1, unit="ns")                       # reset applied before the stand-in reads
+    await Timer(1, unit="ns")                       # pins applied before the stand-in reads
     model = LoopStandIn(dut, **model_kw)
     cocotb.start_soon(model.run())
     await Timer(T_RESET_NS - 1, unit="ns")
@@ -495,6 +496,7 @@ def ref_edges_between_fb_falls(ref_rises, fb_falls):
 
 
 CASE2_PHASES_NS = [-4.5, -3.5, -2.5, -1.5, -0.5]
+CASE2_PAIRS = 50
 
 
 @cocotb.test()
@@ -503,41 +505,56 @@ async def test_case2_two_then_none(dut):
     followed by intervals that hold none (FB fast and leading, DN slowing the ring) read, with
     the first plan's one-bit REF toggle, as two misses in a row: a false LOR. After lock at
     N = 12, FB is scripted to fall alternately 25 ns and 15 ns apart, so that its intervals hold
-    two REF edges, then none, for 2 us at each of five starting phases (the long interval
-    starting 0.5 to 4.5 ns before a REF edge). The Gray count must raise no LOR and keep cp_int
-    on; cp_prop may be tri-stated after an interval with none."""
+    two REF edges, then none, 50 times at each of five starting phases (the long interval
+    starting 0.5 to 4.5 ns before a REF edge; one interval of 20 ns plus the phase step between
+    phases). No LOR may follow and cp_int must stay on; cp_prop may be tri-stated after each
+    interval with none."""
     model = await start(dut, n=12, record=True)
     await lock_up(dut, model, "case2")
     await Timer(200, unit="ns")
-    fails = []
-    for off in CASE2_PHASES_NS:
-        case = f"case2_phase{off:+.1f}ns"
-        await RisingEdge(dut.ref_clk)
-        t_r = now_ns()
-        edges = []
-        f = t_r + 40 + off
-        for _ in range(50):
+    await RisingEdge(dut.ref_clk)
+    t_r = now_ns()
+    edges = []
+    spans = []
+    f = t_r + 40 + CASE2_PHASES_NS[0]
+    for i, off in enumerate(CASE2_PHASES_NS):
+        if i:
+            step = 20.0 + off - CASE2_PHASES_NS[i - 1]      # one REF edge, moves the phase
+            edges.append((int(round(f * 1000)), 0))
+            edges.append((int(round((f + step / 2) * 1000)), 1))
+            f += step
+        t_a = f
+        for _ in range(CASE2_PAIRS):
             for width in (25.0, 15.0):
-                edges.append((int(f * 1000), 0))
-                edges.append((int((f + width / 2) * 1000), 1))
+                edges.append((int(round(f * 1000)), 0))
+                edges.append((int(round((f + width / 2) * 1000)), 1))
                 f += width
-        edges.append((int(f * 1000), 0))
-        n_r, n_f = len(model.ref_rises), len(model.fb_falls)
-        w = Watch(dut, ["lor", "int_en", "prop_en"])
-        t0 = now_ns()
-        model.script_fb(edges)
-        await Timer(f - t0 + 1, unit="ns")
-        counts = ref_edges_between_fb_falls(model.ref_rises[n_r:], model.fb_falls[n_f:])
+        spans.append((off, t_a, f))
+    edges.append((int(round(f * 1000)), 0))
+    n_r, n_f = len(model.ref_rises), len(model.fb_falls)
+    w = Watch(dut, ["lor", "int_en", "prop_en"])
+    t0 = now_ns()
+    model.script_fb(edges)
+    await Timer(f - t0 + 1, unit="ns")
+    rises = model.ref_rises[n_r:]
+    falls = [x / 1000 for x in model.fb_falls[n_f:]]
+    fails = []
+    for off, t_a, t_b in spans:
+        case = f"case2_phase{off:+.1f}ns"
+        ph_falls = [x for x in falls if t_a - 0.01 <= x <= t_b + 0.01]
+        counts = ref_edges_between_fb_falls([r / 1000 for r in rises], ph_falls)
         pairs = sum(1 for x, y in zip(counts, counts[1:]) if x == 2 and y == 0)
-        lor, ints = w.changes("lor", t0), w.changes("int_en", t0)
-        props = sum(1 for _, v in w.changes("prop_en", t0) if v == 0)
-        w.stop()
+        lor = [c for c in w.changes("lor", t0) if t_a <= c[0] <= t_b]
+        ints = [c for c in w.changes("int_en", t0) if t_a <= c[0] <= t_b]
+        props = sum(1 for t, v in w.changes("prop_en", t0) if v == 0 and t_a <= t <= t_b)
         dut._log.info("%s: %d two-then-none pairs among %d FB intervals; cp_prop tri-stated %d "
                       "times; LOR %s, cp_int changes %s", case, pairs, len(counts), props, lor, ints)
-        if pairs < 40:
+        if pairs < CASE2_PAIRS - 1:
             fails.append(f"{case}: only {pairs} two-then-none pairs: pattern not made")
-        if lor or ints:
-            fails.append(f"{case}: LOR {lor}, cp_int enable {ints}")
+    lor, ints = w.changes("lor", t0), w.changes("int_en", t0)
+    if lor or ints:
+        fails.append(f"LOR {lor}, cp_int enable {ints}")
+    w.stop()
     model.stop()
     assert not fails, "; ".join(fails)
 
@@ -589,9 +606,10 @@ async def test_case1_vc_drift_keeps_lock(dut):
     """Second review, case 1: after lock, the ring's band frequencies drift down (temperature)
     by 60 MHz over 15 us; the loop stays phase-locked with VC rising past VREF + 0.15 V. LOCK
     must not drop and the gate must stay open; WRONG_BAND reports VC outside the window."""
-    w = Watch(dut, ["lock", "gate", "lor"])
     model = await start(dut, n=16)
     await lock_up(dut, model, "case1")
+    await Timer(100, unit="ns")
+    w = Watch(dut, ["lock", "gate", "lor"])
     t0 = now_ns()
     model.start_drift(-60e6 / 15e-6)
     await Timer(15, unit="us")

@@ -148,9 +148,9 @@ T {noise is 2 nV/rtHz at 1 MHz, 0.15 pA in one unit} 720 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 770 0 0 {name=l79 lab=NB0}
 C {lab_pin.sym} 700 830 0 0 {name=l80 lab=NBIAS}
 C {lab_pin.sym} 680 800 0 0 {name=l81 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MF1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {FAST bypass of RF1, NMOS half: conducts when NB0 is low} 980 860 0 0 0.2 0.2 {}
-T {against its threshold (hot, fast); minimum size, little charge} 980 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MF1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {FAST bypass of RF1, NMOS half of a transmission gate. W=4 each: at ss, -40 C} 980 860 0 0 0.2 0.2 {}
+T {both halves are near threshold (NB0 = 0.88 V) and the pair is 28 kohm, 140 ns on MC1} 980 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 770 0 0 {name=l82 lab=NB0}
 C {lab_pin.sym} 980 800 0 0 {name=l83 lab=FAST}
 C {lab_pin.sym} 1020 800 0 0 {name=l84 lab=VSS}
@@ -196,9 +196,9 @@ C {lab_pin.sym} 1920 1170 0 0 {name=l106 lab=X}
 C {lab_pin.sym} 1880 1200 0 0 {name=l107 lab=NBIAS}
 C {lab_pin.sym} 1920 1200 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 1920 1230 0 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MF1P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {FAST bypass of RF1, PMOS half: at ss and -40 C the NMOS alone is off} 980 1650 0 0 0.2 0.2 {}
-T {(NB0 near 1 V, its gate at 1.71 V); body on NB0, so no body effect} 980 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MF1P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {FAST bypass of RF1, PMOS half: at ss and -40 C the NMOS alone is 67 kohm} 980 1650 0 0 0.2 0.2 {}
+T {(NB0 near 0.9 V, its gate at 1.71 V); body on NB0, so no body effect} 980 1670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1570 0 0 {name=l110 lab=NB0}
 C {lab_pin.sym} 980 1600 0 0 {name=l111 lab=FASTB}
 C {lab_pin.sym} 1020 1600 0 0 {name=l112 lab=NB0}

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet, made from a run's raw file.
+
+    python3 model/plots.py lock RUN.raw OUT.png     lock transient of the whole loop (loop bench)
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np               # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure as ms  # noqa: E402
+
+
+def lock_plot(raw, out, title=None):
+    w = ms.read_raw(raw)
+    t = w["time"]
+    us = t * 1e6
+    vdd = float(np.max(w["v(rst_n)"]))
+    half = vdd / 2
+    band = sum((w[f"v(xcore.b{k})"] > half).astype(int) << k for k in range(4))
+    t_rel = ms.first_crossing(t, w["v(rst_n)"], half, +1)
+    fb_rise = ms.crossings(t, w["v(xcore.fb)"], half, +1)
+    fig, ax = plt.subplots(4, 1, figsize=(7.5, 7.0), sharex=True,
+                           gridspec_kw=dict(height_ratios=[2, 2, 1.2, 1.2]))
+    ax[0].plot(us, w["v(xcore.vc)"], lw=0.8, label="VC")
+    ax[0].plot(us, w["v(xcore.vref)"], lw=0.8, label="VREF")
+    for s in (-0.15, 0.15):
+        ax[0].plot(us, w["v(xcore.vref)"] + s, lw=0.5, ls=":", color="gray")
+    ax[0].set_ylabel("V")
+    ax[0].legend(loc="upper right", fontsize=8)
+    if fb_rise.size > 2:
+        fmid = 0.5 * (fb_rise[1:] + fb_rise[:-1])
+        ax[1].plot(fmid * 1e6, 1e-6 / np.diff(fb_rise), ".", ms=2)
+        ax[1].axhline(50, color="gray", lw=0.5)
+    ax[1].set_ylabel("FB (MHz)")
+    ax[1].set_ylim(0, 120)
+    ax[2].step(us, band, where="post", lw=0.8)
+    ax[2].set_ylabel("band")
+    ax[3].plot(us, w["v(lock)"], lw=0.8, label="LOCK")
+    ax[3].plot(us, w["v(xcore.preset)"] * 0.5, lw=0.8, label="PRESET / 2")
+    ax[3].plot(us, w["v(xcore.osc_stby_n)"] * 0.75, lw=0.8, label="ring released x 0.75")
+    ax[3].legend(loc="center right", fontsize=7)
+    ax[3].set_xlabel("time (us); reset released at %.2f us" % (t_rel * 1e6))
+    fig.suptitle(title or f"Lock transient, {Path(raw).parent.name}", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def main():
+    if len(sys.argv) < 4 or sys.argv[1] != "lock":
+        print(__doc__)
+        return 2
+    lock_plot(sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) > 4 else None)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
