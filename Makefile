@@ -20,7 +20,8 @@ include rtl/rtl.mk
 netlists: $(NETLISTS)
 
 # xschem needs $HOME/.xschem; 'set undo_type memory' lets several runs start at once.
-build/netlist/%.spice: cells/%/%.sch
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/%/$$*.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<

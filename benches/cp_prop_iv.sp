@@ -9,6 +9,10 @@ cp_prop_iv: proportional pump, UP and DN currents into ISUM, tri-state leakage a
 * Transient: Xtu gets UP pulses of 5 ns every 20 ns (50 ps edges), Xtd the same on DN, both EN = 1
 * into ISUM = 0.75 V. t_on_ps: from the second UP pulse's rise through VDD/2 until the current
 * reaches 90 % of its value at the pulse's end; t_on_dn_ps: the same for DN.
+* Xtb gets UP and DN together, 250 ps wide every 20 ns from 12 ns (away from the other pulses, as all
+* pumps share NCTL), like the locked loop's reset pulses: q_net_fc is
+* the net charge it puts into ISUM over one whole period (21 to 41 ns), q_up_fc and q_dn_fc the
+* charge of Xtu's and Xtd's second pulse alone (21 to 41 ns, 5 ns pulses), for scale.
 Vdd vdd 0 {vdd}
 Iset vdd nctl 400u
 Xm nctl nctl 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=25
@@ -33,6 +37,9 @@ Vtu itu ist 0
 Vtd itd ist 0
 Xtu vdd 0 pu 0 vdd nctl itu cp_prop
 Xtd vdd 0 0 pd vdd nctl itd cp_prop
+Vpb pb 0 pulse(0 {vdd} 12n 50p 50p 200p 20n)
+Vtb itb ist 0
+Xtb vdd 0 pb pb vdd nctl itb cp_prop
 .control
 dc vs 0.6 0.9 0.005
 * current out of a pump flows into its V source's plus node
@@ -53,7 +60,7 @@ let leak_na = 1e9*leak
 let i_up_0p9_ua = 1e6*iu9
 let i_dn_0p6_ua = 1e6*id6
 print i_up_ua i_dn_ua mismatch_pct leak_na i_up_0p9_ua i_dn_0p6_ua
-tran 1p 28n
+tran 1p 41n
 let itu = i(vtu)
 let itd = -i(vtd)
 let vh = v(vdd)/2
@@ -66,6 +73,12 @@ meas tran ton_u trig v(pu) val=$&vhalf rise=2 targ itu val=$&thu rise=1 td=21n
 meas tran ton_d trig v(pd) val=$&vhalf rise=2 targ itd val=$&thd rise=1 td=21n
 let t_on_ps = 1e12*ton_u
 let t_on_dn_ps = 1e12*ton_d
-print t_on_ps t_on_dn_ps
+meas tran qnet integ i(vtb) from=21n to=41n
+meas tran qup integ itu from=21n to=41n
+meas tran qdn integ itd from=21n to=41n
+let q_net_fc = 1e15*qnet
+let q_up_fc = 1e15*qup
+let q_dn_fc = 1e15*qdn
+print t_on_ps t_on_dn_ps q_net_fc q_up_fc q_dn_fc
 .endc
 .end

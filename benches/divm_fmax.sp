@@ -1,211 +1,184 @@
-divm_fmax: divm from ideal rail-to-rail clocks (50 ps edges): M = 6 to 10 at 0.8 GHz, M = 7 and 10 from 1.0 to 2.6 GHz, M = 7 at 0.25 GHz
-* One divm instance a case, all in one transient; each FB loaded by 10 fF (the pfd and the logic).
-* RST_N is low with CK parked low until 1 ns (div2 holds divm's clock low in reset), then every CK
-* starts at 2 ns. Each FB is judged over 10 ns to the end (110 ns):
-*   clean: its rising and falling crossings at 20, 50 and 80 % of VDD are equal in number (no runt,
-*          no glitch, full swing) and there are at least three rising edges;
-*   ratio: input rising edges after the first and up to the last FB rising edge, over the FB
-*          periods between them: exactly M for a correct divider (an integer count, not a fit).
-* ratio_m6 ... ratio_m10: the ratio at 0.8 GHz (0 when the FB waveform is not clean).
+divm_fmax: divm from an ideal rail-to-rail clock (50 ps edges): M = 6 to 10 at 0.8 GHz, the highest frequency for M = 7 and 10, M = 7 at 0.25 GHz
+* One divm instance, FB loaded by 10 fF (the pfd and the logic), run once a case from the control
+* section. In every run RST_N is low with CK parked low until 1 ns (div2 holds divm's clock low in
+* reset), and CK starts at 2 ns. FB is judged from 10 ns to the end (4.5 FB periods later; 3.5 at
+* 0.25 GHz):
+*   clean: its rising and falling crossings at 20, 50 and 80 % of VDD, counted over the whole FB
+*          periods between the first and last rising edges, are each one per period (no runt, no
+*          glitch, full swing), and there are at least three rising edges;
+*   ratio: the length of each FB period in input periods, rounded, averaged over the periods; each
+*          must lie within a quarter input period of a whole number. Exactly M for a correct
+*          divider; 0 when FB is not clean.
+* ratio_m6 ... ratio_m10: the ratio at 0.8 GHz.
 * fb_duty_m7_pct, fb_duty_m10_pct: FB's high share over whole FB periods at 0.8 GHz.
-* fmax_ghz: the highest input frequency up to which both M = 7 and M = 10 divide exactly and cleanly.
-* ok_250m: 1 if M = 7 divides exactly at 0.25 GHz (the dynamic nodes hold for 2 ns).
-* fb_rst_v: FB at 0.9 ns, while RST_N = 0 (must be low).
+* fmax_ghz: the highest input frequency, of 0.8 and then 1.0 to 2.6 GHz in 0.2 GHz steps, up to
+*           which both M = 7 and M = 10 divide exactly with a clean FB (the lower of the two).
+* ok_250m: 1 if M = 7 divides exactly with a clean FB at 0.25 GHz (the dynamic nodes hold 2 ns).
+* fb_rst_v: FB at 0.9 ns, while RST_N = 0 (must be low), in the last run.
+.csparam vd={vdd}
 Vdd vdd 0 {vdd}
 Vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
-Vhi hi 0 {vdd}
-* input clocks (GHz in the name)
-Vc080 c080 0 pulse(0 {vdd} 2n 50p 50p 575p 1.25n)
-Vc100 c100 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
-Vc120 c120 0 pulse(0 {vdd} 2n 50p 50p 366.667p 833.333p)
-Vc140 c140 0 pulse(0 {vdd} 2n 50p 50p 307.143p 714.286p)
-Vc160 c160 0 pulse(0 {vdd} 2n 50p 50p 262.5p 625p)
-Vc180 c180 0 pulse(0 {vdd} 2n 50p 50p 227.778p 555.556p)
-Vc200 c200 0 pulse(0 {vdd} 2n 50p 50p 200p 500p)
-Vc230 c230 0 pulse(0 {vdd} 2n 50p 50p 167.391p 434.783p)
-Vc260 c260 0 pulse(0 {vdd} 2n 50p 50p 142.308p 384.615p)
-Vc025 c025 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-* M = M3 M2 M1 M0: 6 = 0110, 7 = 0111, 8 = 1000, 9 = 1001, 10 = 1010
-X6     vdd 0 c080 rst_n 0  hi hi 0  f6     divm
-X7     vdd 0 c080 rst_n hi hi hi 0  f7     divm
-X8     vdd 0 c080 rst_n 0  0  0  hi f8     divm
-X9     vdd 0 c080 rst_n hi 0  0  hi f9     divm
-X10    vdd 0 c080 rst_n 0  hi 0  hi f10    divm
-X7a    vdd 0 c100 rst_n hi hi hi 0  f7a    divm
-X7b    vdd 0 c120 rst_n hi hi hi 0  f7b    divm
-X7c    vdd 0 c140 rst_n hi hi hi 0  f7c    divm
-X7d    vdd 0 c160 rst_n hi hi hi 0  f7d    divm
-X7e    vdd 0 c180 rst_n hi hi hi 0  f7e    divm
-X7f    vdd 0 c200 rst_n hi hi hi 0  f7f    divm
-X7g    vdd 0 c230 rst_n hi hi hi 0  f7g    divm
-X7h    vdd 0 c260 rst_n hi hi hi 0  f7h    divm
-X10a   vdd 0 c100 rst_n 0  hi 0  hi f10a   divm
-X10b   vdd 0 c120 rst_n 0  hi 0  hi f10b   divm
-X10c   vdd 0 c140 rst_n 0  hi 0  hi f10c   divm
-X10d   vdd 0 c160 rst_n 0  hi 0  hi f10d   divm
-X10e   vdd 0 c180 rst_n 0  hi 0  hi f10e   divm
-X10f   vdd 0 c200 rst_n 0  hi 0  hi f10f   divm
-X10g   vdd 0 c230 rst_n 0  hi 0  hi f10g   divm
-X10h   vdd 0 c260 rst_n 0  hi 0  hi f10h   divm
-X7s    vdd 0 c025 rst_n hi hi hi 0  f7s    divm
-C6   f6   0 10f
-C7   f7   0 10f
-C8   f8   0 10f
-C9   f9   0 10f
-C10  f10  0 10f
-C7a  f7a  0 10f
-C7b  f7b  0 10f
-C7c  f7c  0 10f
-C7d  f7d  0 10f
-C7e  f7e  0 10f
-C7f  f7f  0 10f
-C7g  f7g  0 10f
-C7h  f7h  0 10f
-C10a f10a 0 10f
-C10b f10b 0 10f
-C10c f10c 0 10f
-C10d f10d 0 10f
-C10e f10e 0 10f
-C10f f10f 0 10f
-C10g f10g 0 10f
-C10h f10h 0 10f
-C7s  f7s  0 10f
-.tran 2p 110n 0 5p
+Vck ck 0 pulse(0 {vdd} 2n 50p 50p 575p 1.25n)
+Vm0 m0 0 0
+Vm1 m1 0 {vdd}
+Vm2 m2 0 {vdd}
+Vm3 m3 0 0
+Xdut vdd 0 ck rst_n m0 m1 m2 m3 fb divm
+Cfb fb 0 10f
 .control
-run
-let vd = mean(v(vdd))
 let vh = 0.5*vd
-let n = length(time)
-let t1 = time[1,n-1]
-let t0 = time[0,n-2]
-let dt = t1 - t0
-let win = t1 ge 10n
-let ni = vector(n-1) + 1
-* input period and M of each instance, in the order of the loop below
-let tper = vector(22)
-let mset = vector(22)
-let tper[0] = 1.25n
-let tper[1] = 1.25n
-let tper[2] = 1.25n
-let tper[3] = 1.25n
-let tper[4] = 1.25n
-let tper[5] = 1n
-let tper[6] = 833.333p
-let tper[7] = 714.286p
-let tper[8] = 625p
-let tper[9] = 555.556p
-let tper[10] = 500p
-let tper[11] = 434.783p
-let tper[12] = 384.615p
-let tper[13] = 1n
-let tper[14] = 833.333p
-let tper[15] = 714.286p
-let tper[16] = 625p
-let tper[17] = 555.556p
-let tper[18] = 500p
-let tper[19] = 434.783p
-let tper[20] = 384.615p
-let tper[21] = 4n
-let mset[0] = 6
-let mset[1] = 7
-let mset[2] = 8
-let mset[3] = 9
-let mset[4] = 10
-let k = 5
-while k lt 13
-  let mset[k] = 7
-  let k = k + 1
-end
-while k lt 21
-  let mset[k] = 10
-  let k = k + 1
-end
-let mset[21] = 7
-let ratio = vector(22)
-let duty = vector(22)
-let ok = vector(22)
-let j = 0
-foreach node f6 f7 f8 f9 f10 f7a f7b f7c f7d f7e f7f f7g f7h f10a f10b f10c f10d f10e f10f f10g f10h f7s
-  let x = v($node)
+* the cases: M and input frequency (GHz); fmax cases are appended as the search goes
+let cm = 0*vector(40)
+let cf = 0*vector(40)
+let cr = 0*vector(40)
+let cd = 0*vector(40)
+let cm[0] = 6
+let cm[1] = 7
+let cm[2] = 8
+let cm[3] = 9
+let cm[4] = 10
+let cm[5] = 7
+let cf[0] = 0.8
+let cf[1] = 0.8
+let cf[2] = 0.8
+let cf[3] = 0.8
+let cf[4] = 0.8
+let cf[5] = 0.25
+let ncase = 6
+let fmax7 = 0.8
+let fmax10 = 0.8
+let step = 0
+let c = 0
+while c lt 40
+  if c ge ncase
+    break
+  end
+  let mm = cm[c]
+  let tp = 1e-9/cf[c]
+  let b3 = mm ge 8
+  let r = mm - 8*b3
+  let b2 = r ge 4
+  let r = r - 4*b2
+  let b1 = r ge 2
+  let b0 = r - 2*b1
+  let v0 = b0*vd
+  let v1 = b1*vd
+  let v2 = b2*vd
+  let v3 = b3*vd
+  alter vm0 = $&v0
+  alter vm1 = $&v1
+  alter vm2 = $&v2
+  alter vm3 = $&v3
+  let pw = tp/2 - 50p
+  alter @vck[pulse] = [ 0 $&vd 2n 50p 50p $&pw $&tp ]
+  let nper = 4.5
+  if cf[c] lt 0.5
+    let nper = 3.5
+  end
+  let tstop = 10n + nper*mm*tp
+  let tst = tp/100
+  tran $&tst $&tstop 0 10p
+  * ---- judge FB ----
+  let n = length(time)
+  let t1 = time[1,n-1]
+  let t0 = time[0,n-2]
+  let dt = t1 - t0
+  let win = t1 ge 10n
+  let x = v(fb)
   let a1 = x[1,n-1]
   let a0 = x[0,n-2]
   let er = (((a1 gt vh) - (a0 gt vh)) gt 0.5) * win
-  let ne = nint(mean(er)*(n-1))
+  let nedge = nint(mean(er)*(n-1))
   let good = 0
   let cnt = 0
-  if ne ge 3
+  if nedge ge 3
     let good = 1
     let tc = t0 + (vh - a0)*dt/((a1 - a0) + (1 - er)*1e3)
     let tf = vecmin(tc*er + (1 - er))
     let tl = vecmax(tc*er)
-    let p = (tl - tf)/(ne - 1)
+    let p = (tl - tf)/(nedge - 1)
     let w2 = (t1 ge (tf - p/4)) * (t1 lt (tl - p/4))
     foreach lev 0.2 0.5 0.8
       let nr = nint(mean((((a1 gt $lev*vd) - (a0 gt $lev*vd)) gt 0.5)*w2)*(n-1))
       let nf = nint(mean((((a0 gt $lev*vd) - (a1 gt $lev*vd)) gt 0.5)*w2)*(n-1))
-      if abs(nr - ne + 1) gt 0.5
+      if abs(nr - nedge + 1) gt 0.5
         let good = 0
       end
-      if abs(nf - ne + 1) gt 0.5
+      if abs(nf - nedge + 1) gt 0.5
         let good = 0
       end
     end
-    let idx = nint(avg(er)*ni)
+    let idx = nint(avg(er)*(vector(n-1) + 1))
     let tprev = tf
     let k = 1
-    while k lt ne
+    while k lt nedge
       let k = k + 1
       let tk = vecmax(tc*er*(idx eq k))
-      let pk = (tk - tprev)/tper[j]
+      let pk = (tk - tprev)/tp
       if abs(pk - nint(pk)) gt 0.25
         let good = 0
       end
       let cnt = cnt + nint(pk)
       let tprev = tk
     end
-    let duty[j] = 100*mean((a1 gt vh)*w2*dt)/mean(w2*dt)
+    let cd[c] = 100*mean((a1 gt vh)*w2*dt)/mean(w2*dt)
   end
   if good gt 0.5
-    let ratio[j] = cnt/(ne - 1)
+    let cr[c] = cnt/(nedge - 1)
   end
-  if abs(ratio[j] - mset[j]) lt 0.001
-    let ok[j] = 1
+  let pass = abs(cr[c] - mm) lt 0.001
+  * ---- fmax search: after the 0.8 GHz case of M = 7 and of M = 10, step up while it passes ----
+  let grow = 0
+  if cf[c] gt 0.7
+    if pass gt 0.5
+      let grow = 1
+    end
   end
-  let j = j + 1
-end
-let ratio_m6 = ratio[0]
-let ratio_m7 = ratio[1]
-let ratio_m8 = ratio[2]
-let ratio_m9 = ratio[3]
-let ratio_m10 = ratio[4]
-let fb_duty_m7_pct = duty[1]
-let fb_duty_m10_pct = duty[4]
-* fmax: walk up from 0.8 GHz while both M = 7 and M = 10 pass
-let fs = vector(9)
-let fs[0] = 0.8
-let fs[1] = 1.0
-let fs[2] = 1.2
-let fs[3] = 1.4
-let fs[4] = 1.6
-let fs[5] = 1.8
-let fs[6] = 2.0
-let fs[7] = 2.3
-let fs[8] = 2.6
-let fmax_ghz = 0
-let up = ok[1]*ok[4]
-if up gt 0.5
-  let fmax_ghz = 0.8
-end
-let k = 1
-while k lt 9
-  let up = up*ok[4+k]*ok[12+k]
-  if up gt 0.5
-    let fmax_ghz = fs[k]
+  if grow gt 0.5
+    if mm eq 7
+      let fmax7 = cf[c]
+    end
+    if mm eq 10
+      let fmax10 = cf[c]
+    end
+    let nextf = cf[c] + 0.2
+    if cf[c] lt 0.9
+      let nextf = 1.0
+    end
+    let spot = (mm eq 7) + (mm eq 10)
+    if nextf lt 2.65
+      if spot gt 0.5
+        let cm[ncase] = mm
+        let cf[ncase] = nextf
+        let ncase = ncase + 1
+      end
+    end
   end
-  let k = k + 1
+  if c lt 5
+    if pass lt 0.5
+      if mm eq 7
+        let fmax7 = 0
+      end
+      if mm eq 10
+        let fmax10 = 0
+      end
+    end
+  end
+  let c = c + 1
 end
-let ok_250m = ok[21]
-meas tran fb_rst_v find v(f7) at=0.9n
+let ratio_m6 = cr[0]
+let ratio_m7 = cr[1]
+let ratio_m8 = cr[2]
+let ratio_m9 = cr[3]
+let ratio_m10 = cr[4]
+let fb_duty_m7_pct = cd[1]
+let fb_duty_m10_pct = cd[4]
+let ok_250m = abs(cr[5] - 7) lt 0.001
+let fmax_ghz = fmax7
+if fmax10 lt fmax7
+  let fmax_ghz = fmax10
+end
+let fb_rst_v = v(fb)[0]
 echo "ratio_m6 = $&ratio_m6"
 echo "ratio_m7 = $&ratio_m7"
 echo "ratio_m8 = $&ratio_m8"

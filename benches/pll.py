@@ -43,6 +43,8 @@ def setup(args):
                             for b in dk.BLOCKS if (dk.ROOT / "build/netlist" / f"{b}.spice").exists())
     beh = set(dk.BLOCKS) if args.behavioural == "all" else \
         {b for b in (args.behavioural or "").split(",") if b}
+    if args.transistor:
+        beh = set(dk.BLOCKS) - {b for b in args.transistor.split(",") if b}
     unknown = beh - set(dk.BLOCKS)
     if unknown:
         raise dk.SimError(f"unknown blocks: {sorted(unknown)}")
@@ -206,6 +208,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("bench", choices=["loop", "power"])
     ap.add_argument("--behavioural", default="", help="blocks to run as stand-ins, or 'all'")
+    ap.add_argument("--transistor", default="",
+                    help="blocks to run as transistors, all others as stand-ins")
     ap.add_argument("--m", type=int, default=None, help="divm's M (default 6 for loop, 10 for power)")
     ap.add_argument("--tstop", type=float, default=None)
     ap.add_argument("--tmax", type=float, default=None, help="largest time step")

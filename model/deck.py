@@ -107,7 +107,7 @@ def run_ngspice(deck_path, log_path, timeout_s):
     text = Path(log_path).read_text(errors="replace")
     if p.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|"
                                       r"no such (vector|function)|Error on line|"
-                                      r"could not find a valid modelname", text, re.I):
+                                      r"could not find a valid modelname|failed to load|Cannot open shared library", text, re.I):
         tail = "\n".join(text.splitlines()[-15:])
         raise SimError(f"{deck_path.name}: ngspice failed (exit {p.returncode}):\n{tail}")
     return wall

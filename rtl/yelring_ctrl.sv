@@ -9,11 +9,12 @@
 // resets every flop asynchronously; each domain's release is synchronised.
 //
 // Combinational pin paths, which need no REF edge (second review, cases 3 and 5):
-//   gate       = gate_en & STBY_N & RST_N & no standby pending & gate_ok
-//   osc_stby_n = STBY_N & RST_N & no standby pending & osc_run
-// A standby request is remembered (stby_req, set asynchronously by STBY_N low)
-// until the sequencer has handled it, so a standby taken while the reference is
-// dead keeps the ring parked and the gate closed until the sequencer restarts.
+//   gate       = gate_en & STBY_N & RST_N & run_ok & gate_ok
+//   osc_stby_n = STBY_N & RST_N & run_ok & osc_run
+// run_ok is cleared at once by STBY_N or RST_N low and set again only by the
+// sequencer, once it has seen STBY_N high and taken the ring through its
+// restart. So a standby taken while the reference is dead keeps the ring parked
+// and the gate closed after STBY_N returns, until the sequencer restarts.
 module yelring_ctrl #(
     parameter int T_BIAS_TO    = 250,
     parameter int T_VC         = 48,
@@ -67,24 +68,27 @@ module yelring_ctrl #(
     yelring_rstsync u_rst_ref (.clk(ref_clk), .arst_n(rst_n), .srst_n(rst_ref_n));
     yelring_rstsync u_rst_fb  (.clk(fb_clk),  .arst_n(rst_n), .srst_n(rst_fb_n));
 
-    // ---- standby request: set at once by STBY_N low, cleared by the sequencer ----
-    logic stby_req, stby_clr;
-    always_ff @(posedge ref_clk or negedge rst_n or negedge stby_n) begin
-        if (!rst_n)        stby_req <= 1'b0;
-        else if (!stby_n)  stby_req <= 1'b1;
-        else if (stby_clr) stby_req <= 1'b0;
+    // ---- run_ok: cleared at once by standby or reset, set by the sequencer ----
+    // (its D input is 0 unless the sequencer has seen STBY_N high for two cycles,
+    // so the release of the clear does not meet a changing D, except after a
+    // STBY_N pulse too short for the synchroniser, when the ring is parked anyway)
+    logic run_ok, run_set, run_clr_n;
+    assign run_clr_n = rst_n & stby_n;
+    always_ff @(posedge ref_clk or negedge run_clr_n) begin
+        if (!run_clr_n)   run_ok <= 1'b0;
+        else if (run_set) run_ok <= 1'b1;
     end
 
     // ---- synchronisers into REF ----
-    logic       bias_ok_s, above_s, below_s, stby_n_s, stby_req_s, hold_s, bovr_en_s;
+    logic       bias_ok_s, above_s, below_s, stby_n_s, run_ok_s, hold_s, bovr_en_s;
     logic [3:0] m_cfg_s, m_cfg_d, bovr_s;
     logic       hold_q, prop_ok, lor_fb;
 
     yelring_sync #(.W(7)) u_sync_bits (
         .clk  (ref_clk),
         .rst_n(rst_ref_n),
-        .d    ({bias_ok,   above,   below,   stby_n,   stby_req,   hold_q, band_ovr_en}),
-        .q    ({bias_ok_s, above_s, below_s, stby_n_s, stby_req_s, hold_s, bovr_en_s})
+        .d    ({bias_ok,   above,   below,   stby_n,   run_ok,   hold_q, band_ovr_en}),
+        .q    ({bias_ok_s, above_s, below_s, stby_n_s, run_ok_s, hold_s, bovr_en_s})
     );
     yelring_sync #(.W(8)) u_sync_cfg (
         .clk  (ref_clk),
@@ -160,9 +164,9 @@ module yelring_ctrl #(
         .clk       (ref_clk),
         .rst_n     (rst_ref_n),
         .bias_ok   (bias_ok_s),
-        .stby      (stby_req_s | ~stby_n_s),
+        .stby      (~run_ok_s | ~stby_n_s),
         .stby_n    (stby_n_s),
-        .stby_req  (stby_req_s),
+        .run_ok    (run_ok_s),
         .above     (above_s),
         .below     (below_s),
         .hold      (hold_s),
@@ -187,7 +191,7 @@ module yelring_ctrl #(
         .win_en    (win_en),
         .gate_ok   (gate_ok),
         .lock_q    (lock_q),
-        .stby_clr  (stby_clr),
+        .run_set   (run_set),
         .band      (band),
         .m_use     (m_div),
         .no_band   (no_band),
@@ -209,11 +213,11 @@ module yelring_ctrl #(
     );
 
     // ---- pins ----
-    logic run_ok;   // no reset, no standby on the pin or pending
-    assign run_ok     = rst_n & stby_n & ~stby_req;
-    assign osc_stby_n = run_ok & osc_run;
+    logic run_pins;   // no reset, no standby on the pin or pending
+    assign run_pins   = rst_n & stby_n & run_ok;
+    assign osc_stby_n = run_pins & osc_run;
     assign div_rst_n  = div_run;
-    assign gate       = run_ok & gate_en & gate_ok;
+    assign gate       = run_pins & gate_en & gate_ok;
     assign prop_en    = pumps_on & prop_ok;
     assign int_en     = pumps_on & ~hold_q;
     assign lock       = lock_q & ~hold_q;          // a reference loss clears LOCK at once

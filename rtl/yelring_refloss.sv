@@ -31,7 +31,9 @@
 // near t0 + T and slows the ring by alpha while cp_prop is on; the capture at
 // t0 + T + T/(2(1-alpha)) tri-states cp_prop; the next capture, one FB period
 // later, is registered half a period after it: hold and LOR at 3.27 reference
-// periods at alpha = 0.35 and 50 % FB duty (budget 3.5, specification 4).
+// periods at alpha = 0.35 and 50 % FB duty (budget 3.5, specification 4). A
+// last rising edge that comes early, just after a capture, is seen one capture
+// later: up to 3.55 periods in the cocotb cases test_ref_loss_* (early_rise_3).
 // hold, int_en, LOCK and LOR come from registers and cannot glitch; cp_prop's
 // enable is a compare of two registers clocked together and may glitch for a
 // gate delay at FB's falling edge when both change, i.e. in lock, half a

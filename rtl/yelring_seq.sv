@@ -7,7 +7,8 @@
 //   START -> SEARCH: binary search from the MSB, each trial band settled for
 //            T_SSETTLE and judged over one 16-cycle window: the bit is kept when
 //            the window holds at most 16 FB edges (the ring is not fast)
-//            (band override: the search is skipped and the override band used)
+//            (band override: the search is skipped and the override band used;
+//            the VC window check and its one-band steps still follow)
 //   SEARCH -> SETTLE: PRESET off, both pumps and vcwin on; after T_SETTLE,
 //            ABOVE: band + 1, BELOW: band - 1, one band a step, at most
 //            MAX_STEPS steps; a step past band 0 or 15 or one too many: NO_BAND
@@ -48,9 +49,9 @@ module yelring_seq #(
     input  logic          rst_n,       // REF-domain reset
     // synchronised inputs
     input  logic          bias_ok,
-    input  logic          stby,        // standby requested (pin low now, or since the last release)
+    input  logic          stby,        // standby: STBY_N low, or run_ok not yet set again
     input  logic          stby_n,      // synchronised STBY_N pin
-    input  logic          stby_req,    // synchronised sticky standby request
+    input  logic          run_ok,      // synchronised run_ok (cleared by STBY_N or RST_N low)
     input  logic          above,
     input  logic          below,
     input  logic          hold,        // reference-loss hold, from the FB domain
@@ -77,7 +78,7 @@ module yelring_seq #(
     output logic          win_en,
     output logic          gate_ok,
     output logic          lock_q,
-    output logic          stby_clr,    // clears the sticky standby request
+    output logic          run_set,     // sets run_ok: STBY_N seen high, ring parked
     output logic [3:0]    band,
     output logic [3:0]    m_use,
     // status
@@ -132,7 +133,7 @@ module yelring_seq #(
                          (st == S_LOCK_FAIL);
 
     assign win_run  = ((st == S_SEARCH) && (tmr == '0)) || (st == S_ACQ) || (st == S_LOCKED);
-    assign stby_clr = (st == S_STBY) && stby_n;
+    assign run_set  = stby_n && ((st == S_BIAS) || (st == S_VCSET) || (st == S_STBY));
 
     always_comb begin
         st_n         = st;
@@ -299,7 +300,7 @@ module yelring_seq #(
                     end
                 end
                 S_STBY: begin
-                    if (stby_n && !stby_req) begin
+                    if (stby_n && run_ok) begin
                         if (bias_ok) begin
                             st_n  = S_VCSET;
                             tmr_n = L_VC;

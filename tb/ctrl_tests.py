@@ -29,12 +29,22 @@ def now_ns():
     return get_sim_time("ns")
 
 
-def record_figure(name, case, value):
+def _append_record(rec):
     path = os.environ.get("YELRING_FIGURES")
     if not path:
         return
     with open(path, "a", encoding="utf-8") as fh:
-        fh.write(json.dumps({"figure": name, "case": case, "value": value}) + "\n")
+        fh.write(json.dumps(rec) + "\n")
+
+
+def plan_figure(name, case):
+    """Announce that `case` will measure figure `name`: the bench fails if it then does not."""
+    _append_record({"plan": name, "case": case})
+
+
+def record_figure(name, case, value):
+    """Record a measured figure (None: the case could not measure it)."""
+    _append_record({"figure": name, "case": case, "value": value})
 
 
 async def wait_level(sig, level, timeout_ns):
@@ -192,7 +202,6 @@ async def test_gate_not_before_lock(dut):
     """R5: gate enable set before reset release; no gate before LOCK (the rule is checked on
     every rising edge of gate), and the gate opens once LOCK comes."""
     gate = GateRule(dut)
-    w = Watch(dut, ["gate", "lock"])
     model = await start(dut, n=16, gate_en=1)
     t_lock = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
     assert t_lock is not None, "no LOCK"
@@ -201,7 +210,6 @@ async def test_gate_not_before_lock(dut):
     assert gate.rises and gate.rises[0] >= t_lock, "gate did not open with LOCK"
     model.stop()
     gate.stop()
-    w.stop()
 
 
 @cocotb.test()
@@ -221,11 +229,22 @@ async def test_standby_relock(dut):
     assert int(dut.preset.value) == 1, "PRESET not on in standby"
     assert int(dut.lock.value) == 0, "LOCK kept in standby"
     await Timer(2, unit="us")
+    bands = []
+
+    async def band_watch():
+        while True:
+            await dut.band.value_change
+            bands.append(int(dut.band.value))
+
+    task = cocotb.start_soon(band_watch())
     t_rel = now_ns()
     dut.stby_n.value = 1
     t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
+    task.cancel()
     assert t is not None, "no relock after standby"
-    dut._log.info("standby: relock %.2f us after release", (t - t_rel) / 1000)
+    assert bands[:1] == [8], f"no band search after standby (band codes {bands})"
+    dut._log.info("standby: relock %.2f us after release, band codes %s", (t - t_rel) / 1000,
+                  bands)
     await Timer(200, unit="ns")
     assert int(dut.gate.value) == 1, "gate not reopened after relock"
     assert not gate.violations, f"gate rose without LOCK at {gate.violations}"
@@ -238,7 +257,6 @@ async def test_standby_relock(dut):
 async def test_band_override(dut):
     """Band override: the search is skipped (the first band the ring sees is the override) and
     the loop locks in that band."""
-    w = Watch(dut, ["osc_stby_n"])
     bands = []
 
     async def band_watch():
@@ -252,7 +270,6 @@ async def test_band_override(dut):
     assert bands and bands[0] == 6 and all(b == 6 for b in bands), f"band codes {bands}"
     model.stop()
     task.cancel()
-    w.stop()
 
 
 @cocotb.test()
@@ -260,7 +277,6 @@ async def test_n_change(dut):
     """R5: an N change while locked closes the gate before M changes, then relocks at the new N
     and reopens the gate only with LOCK."""
     gate = GateRule(dut)
-    w = Watch(dut, ["gate", "lock"])
     m_changes = []
 
     async def m_watch():
@@ -287,9 +303,9 @@ async def test_n_change(dut):
     assert not gate.violations, f"gate rose without LOCK at {gate.violations}"
     dut._log.info("n_change: gate closed %.0f ns before M changed; relock %.2f us after the request",
                   t_m - t_gate_off, (t_relock - t_req) / 1000)
+    assert int(dut.m_div.value) == 10
     model.stop()
     gate.stop()
-    w.stop()
     task.cancel()
 
 
@@ -298,6 +314,7 @@ async def test_n_change(dut):
 # ---------------------------------------------------------------------------------------------
 
 async def _no_band(dut, case, n, f0):
+    plan_figure("no_band_flag_us", case)
     model = await start(dut, n=n, f0=f0)
     t = await wait_level(dut.no_band, 1, 40_000)
     flag_us = None if t is None else (t - model.t_release_ns) / 1000
@@ -344,16 +361,21 @@ async def test_bias_timeout(dut):
 
 @cocotb.test()
 async def test_lock_timeout(dut):
-    """A lock that never comes (the pumps have no effect: the ring stays at its band's frequency,
-    1.9 % off, and the phase runs away) ends in LOCK_FAIL and FAIL, gate closed."""
+    """A lock that never comes ends in LOCK_FAIL and FAIL with the gate closed, not a hang. The
+    pumps have no effect (open loop), band 0 sits at 515 MHz, so at N = 16 the search leaves the
+    ring 15 MHz (band 6) or 30 MHz (band 7) off 800 MHz: the window counts pass, but the phase
+    runs away and UP or DN is high at REF's falling edges."""
     gate = GateRule(dut)
-    model = await start(dut, n=16, loop_open=True, f0=530e6, vc0=0.55)
+    model = await start(dut, n=16, loop_open=True, f0=515e6, vc0=0.55)
     t = await wait_level(dut.lock_fail, 1, 40_000)
     assert t is not None, "no LOCK_FAIL within 40 us"
     await Timer(1, unit="ns")
     assert int(dut.fail.value) == 1 and int(dut.lock.value) == 0
     assert not gate.rises, "gate opened without lock"
-    dut._log.info("lock_timeout: LOCK_FAIL %.2f us after reset release", (t - model.t_release_ns) / 1000)
+    err = model.ring_freq() - 800e6
+    dut._log.info("lock_timeout: LOCK_FAIL %.2f us after reset release (band %d, ring %+.1f MHz "
+                  "off)", (t - model.t_release_ns) / 1000, int(dut.band.value), err / 1e6)
+    assert abs(err) > 5e6, "the ring ended near its target: the case was not exercised"
     model.stop()
     gate.stop()
 
@@ -381,13 +403,19 @@ async def _ref_loss(dut, n):
     worst = 0.0
     model = None
     fails = []
-    for i, (name, dt_stop, level) in enumerate(STOP_VARIANTS):
-        case = f"ref_loss_n{n}_{name}"
+    cases = [(f"ref_loss_n{n}_{name}", dt_stop, level) for name, dt_stop, level in STOP_VARIANTS]
+    for case, _, _ in cases:
+        plan_figure("lor_periods", case)
+    for case, dt_stop, level in cases:
         if model is None:
             model = await start(dut, n=n, alpha=ALPHA_R12, max_step=200)
         else:
             model = await restart(dut, model, n=n, alpha=ALPHA_R12, max_step=200)
-        await lock_up(dut, model, case)
+        t_lock0 = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
+        if t_lock0 is None:
+            record_figure("lor_periods", case, None)
+            fails.append(f"{case}: no LOCK before the reference was removed")
+            continue
         await Timer(1, unit="us")
         await RisingEdge(dut.ref_clk)
         t_r = now_ns()

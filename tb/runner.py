@@ -16,12 +16,14 @@ TOPLEVEL = "yelring_ctrl"
 TEST_MODULE = "ctrl_tests"
 
 
-def sources():
-    """The product RTL, less the d_cosim wrapper (not used under Icarus)."""
-    srcs = sorted((ROOT / "rtl").glob("yelring_*.sv"))
+def sources(rtl_dir=None):
+    """The RTL (the product's, or a patched copy's), less the d_cosim wrapper (not used under
+    Icarus)."""
+    rtl_dir = Path(rtl_dir) if rtl_dir else ROOT / "rtl"
+    srcs = sorted(rtl_dir.glob("yelring_*.sv"))
     srcs = [s for s in srcs if s.name != "yelring_ctrl_cosim.sv"]
     if not any(s.name == "yelring_ctrl.sv" for s in srcs):
-        raise FileNotFoundError(f"no rtl/yelring_ctrl.sv under {ROOT}")
+        raise FileNotFoundError(f"no yelring_ctrl.sv in {rtl_dir}")
     return srcs
 
 
@@ -35,10 +37,12 @@ def cases():
     return names
 
 
-def build(build_dir):
+def build(build_dir, rtl_dir=None, log_file=None):
     runner = get_runner("icarus")
+    Path(build_dir).mkdir(parents=True, exist_ok=True)
     runner.build(
-        sources=sources(),
+        log_file=str(log_file) if log_file else None,
+        sources=sources(rtl_dir),
         hdl_toplevel=TOPLEVEL,
         build_dir=str(build_dir),
         timescale=("1ps", "1ps"),
@@ -47,8 +51,10 @@ def build(build_dir):
     return runner
 
 
-def run(runner, build_dir, test_dir, testcase=None, extra_env=None, results_xml="results.xml"):
-    """Runs the bench (all cases, or the named ones); returns the xUnit results file."""
+def run(runner, build_dir, test_dir, testcase=None, extra_env=None, results_xml="results.xml",
+        log_file=None):
+    """Runs the bench (all cases, or the named ones); returns the xUnit results file. With
+    log_file, the simulator's output goes there instead of to stdout."""
     if str(TB_DIR) not in sys.path:      # the runner passes sys.path on as the simulator's PYTHONPATH
         sys.path.insert(0, str(TB_DIR))
     return runner.test(
@@ -61,4 +67,21 @@ def run(runner, build_dir, test_dir, testcase=None, extra_env=None, results_xml=
         extra_env=dict(extra_env or {}),
         results_xml=str(Path(test_dir) / results_xml),
         timescale=("1ps", "1ps"),
+        log_file=str(log_file) if log_file else None,
     )
+
+
+def results(xml_path):
+    """(cases, failed cases) from a cocotb xUnit results file; raises if it holds no case."""
+    import xml.etree.ElementTree as ET
+
+    root = ET.parse(xml_path).getroot()
+    names, failed = [], []
+    for tc in root.iter("testcase"):
+        name = tc.get("name")
+        names.append(name)
+        if tc.find("failure") is not None or tc.find("error") is not None:
+            failed.append(name)
+    if not names:
+        raise RuntimeError(f"{xml_path} holds no test case")
+    return names, failed

@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {bias: self-biased PTAT + CTAT current reference with start-up, filtered NBIAS and VREF, and BIAS_OK} -240 -520 0 0 0.4 0.4 {}
-T {Core (Banba form): MP1 = MP2 feed A and B; the amplifier MNA..MPLB holds A = B, so Q1 (1x) and R1 + Q2 (8x) carry equal currents:} -240 -480 0 0 0.2 0.2 {}
-T {I(Q) = dVBE / R1 (PTAT), and R2A = R2B each carry VBE / R2 (CTAT). Branch current I = dVBE/R1 + VBE/R2 = 5 uA, about 45 % PTAT, flat over temperature.} -240 -460 0 0 0.2 0.2 {}
+T {Core (Banba form): MP1 = MP2 feed A and B; the amplifier MNA..MPLB holds A = B, so Q1 (1 emitter) and R1 + Q2 (24 emitters) carry equal currents:} -240 -480 0 0 0.2 0.2 {}
+T {I(Q) = dVBE / R1 (PTAT), and R2A = R2B each carry VBE / R2 (CTAT). Branch current I = dVBE/R1 + VBE/R2, about 4.9 uA at 27 C, near half PTAT: flat over temperature.} -240 -460 0 0 0.2 0.2 {}
 T {R1, R2, R3 and ROK are one kind (res_high_po, small and faithfully modelled temperature coefficient), so VREF = I*R3 and the BIAS_OK threshold do not move with the resistor corner.} -240 -440 0 0 0.2 0.2 {}
-T {Outputs: MP4 (2x) puts 2I = 10 uA into MN4, one bias unit as a diode: NB0 is the unit's gate voltage. NBIAS = NB0 through RF1 (3.2 Mohm) and MC1 (5 pF): 10 kHz.} -240 -420 0 0 0.2 0.2 {}
-T {MP6 puts I into R3: VR0 = 0.55 V; VREF = VR0 through RF2 (2 Mohm) and CF2 (1.5 pF): 53 kHz. FAST = 1 shorts both resistors (MF1, MF2) for start-up.} -240 -400 0 0 0.2 0.2 {}
+T {Outputs: MP4 (2x) puts 2I = 10 uA into MN4, one bias unit as a diode: NB0 is the unit's gate voltage. NBIAS = NB0 through RF1 (3.2 Mohm) and MC1 (4.4 pF): 11 kHz.} -240 -420 0 0 0.2 0.2 {}
+T {MP6 puts 2I into R3: VR0 = 0.55 V; VREF = VR0 through RF2 (4 Mohm) and CF2 (2 pF): 20 kHz. FAST = 1 shorts both resistors (MF1, MF2) for start-up.} -240 -400 0 0 0.2 0.2 {}
 T {Start-up and BIAS_OK: MREP, a bias unit on NBIAS, sinks its current through ROK, so X = VDD - I(unit)*ROK (0.38 V at nominal). While X is high (current low) MS1 pulls G down;} -240 -380 0 0 0.2 0.2 {}
-T {the inverter MI1P/MI1N (threshold about 0.74 V) raises BIAS_OK once the unit current passes about 72 % of nominal. EN = 0: MDIS parks G at VDD, MOFF pulls NBIAS to VSS, MS1's source is at VDD: no current.} -240 -360 0 0 0.2 0.2 {}
-T {20 MOSFETs, 2 PNPs, 8 resistors, 1 MIM capacitor. About 45 uA from 1.8 V at 27 C (tt).} -240 -340 0 0 0.2 0.2 {}
+T {the inverter MI1P/MI1N (threshold about 0.68 V) raises BIAS_OK once the unit current passes about 80 % of its final value. EN = 0: MDIS parks G at VDD, MOFF pulls NBIAS to VSS, MS1's source is at VDD: no current.} -240 -360 0 0 0.2 0.2 {}
+T {23 MOSFETs, 2 PNPs (1 and 24 emitters), 8 resistors, 2 MIM capacitors (CF2, CC). About 50 uA from 1.8 V at 27 C (tt).} -240 -340 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -260 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -230 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -200 0 0 {name=p3 lab=EN}
@@ -39,8 +39,9 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=G}
 C {lab_pin.sym} 620 0 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l12 lab=NB0}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP6 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {1 x MP1: 5 uA into R3 (VREF)} 880 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP6 W=8 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {2 x MP1: 10 uA into R3 (VREF); twice the current into half the} 880 50 0 0 0.2 0.2 {}
+T {resistance halves R3*CF2, the settling while FAST = 1} 880 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 920 0 0 0 {name=l15 lab=VDD}
@@ -69,20 +70,20 @@ C {lab_pin.sym} 2220 -30 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 2180 0 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} 2220 0 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 2220 30 0 0 {name=l32 lab=ENB}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MI1P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {BIAS_OK inverter: W=1 / 0.42, L=0.5 set its threshold} 2480 50 0 0 0.2 0.2 {}
-T {near 0.74 V (0.71 to 0.79 V over -40 to 125 C)} 2480 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MI1P W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {BIAS_OK inverter: a weak PMOS (L=1) against NMOS L=0.5 sets its} 2480 50 0 0 0.2 0.2 {}
+T {threshold near 0.68 V, flat over temperature (0.68 to 0.70 V)} 2480 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 -30 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 2480 0 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 2520 0 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 2520 30 0 0 {name=l36 lab=BIAS_OK}
 C {sky130_fd_pr/pnp_05v5.sym} 0 400 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-T {1x emitter: VBE 0.77 V at 2.2 uA} -20 460 0 0 0.2 0.2 {}
+T {1 emitter: VBE 0.77 V at 2.4 uA} -20 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 0 {name=l37 lab=A}
 C {lab_pin.sym} -20 400 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 20 430 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 400 0 0 {name=R1 L=24.05 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {about 27 kohm: dVBE (58 mV at 27 C) / 2.2 uA} 320 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 400 0 0 {name=R1 L=35.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {about 37 kohm: dVBE (87 mV at 27 C) / 2.4 uA} 320 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 370 0 0 {name=l40 lab=B}
 C {lab_pin.sym} 300 430 0 0 {name=l41 lab=E2}
 C {lab_pin.sym} 280 400 0 0 {name=l42 lab=VSS}
@@ -92,14 +93,15 @@ C {lab_pin.sym} 620 370 0 0 {name=l43 lab=NB0}
 C {lab_pin.sym} 580 400 0 0 {name=l44 lab=NB0}
 C {lab_pin.sym} 620 400 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 620 430 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 400 0 0 {name=R3 L=108.9 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {about 121 kohm: 0.55 V at 4.5 uA; ratio to R1, R2 sets VREF} 920 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 400 0 0 {name=R3 L=54 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {about 55 kohm: 0.55 V at 2I, 10 uA; its ratio to R1, R2 sets VREF} 920 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 370 0 0 {name=l47 lab=VR0}
 C {lab_pin.sym} 900 430 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 880 400 0 0 {name=l49 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MNA W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {amplifier input on A, source at VSS: VGS = VBE biases it} 1280 460 0 0 0.2 0.2 {}
-T {(1.4 to 10 uA, 125 to -40 C), more than MS1 can pull} 1280 480 0 0 0.2 0.2 {}
+T {(1.4 to 10 uA, 125 to -40 C); L=2 for offset, kept small} 1280 480 0 0 0.2 0.2 {}
+T {because A and B must stay fast nodes (W=4 L=4 made the loop ring)} 1280 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 370 0 0 {name=l50 lab=G}
 C {lab_pin.sym} 1280 400 0 0 {name=l51 lab=A}
 C {lab_pin.sym} 1320 400 0 0 {name=l52 lab=VSS}
@@ -111,8 +113,8 @@ C {lab_pin.sym} 1580 400 0 0 {name=l55 lab=B}
 C {lab_pin.sym} 1620 400 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 1620 430 0 0 {name=l57 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MS1 W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {start-up: pulls G down while X is high; L=16 keeps it} 1880 460 0 0 0.2 0.2 {}
-T {weaker than the amplifier, so the core does not overshoot} 1880 480 0 0 0.2 0.2 {}
+T {start-up: pulls G down while X is high (NBIAS low); L=16 keeps} 1880 460 0 0 0.2 0.2 {}
+T {it weak: with L=8 the core overshot (VREF to 0.74 V)} 1880 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 370 0 0 {name=l58 lab=G}
 C {lab_pin.sym} 1880 400 0 0 {name=l59 lab=X}
 C {lab_pin.sym} 1920 400 0 0 {name=l60 lab=VSS}
@@ -127,36 +129,37 @@ C {lab_pin.sym} 2520 370 0 0 {name=l66 lab=BIAS_OK}
 C {lab_pin.sym} 2480 400 0 0 {name=l67 lab=X}
 C {lab_pin.sym} 2520 400 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 2520 430 0 0 {name=l69 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 800 0 0 {name=R2A L=293 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {about 324 kohm: VBE / 2.4 uA, the CTAT part on A} 20 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 800 0 0 {name=R2A L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {about 300 kohm: VBE / 2.6 uA, the CTAT part on A} 20 860 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 770 0 0 {name=l70 lab=A}
 C {lab_pin.sym} 0 830 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 300 800 0 0 {name=Q2 model=pnp_05v5_W0p68L0p68 m=8 spiceprefix=X}
-T {8x emitter: dVBE = VT ln 8 and more} 280 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 300 800 0 0 {name=Q2 model=pnp_05v5_W0p68L0p68 m=24 spiceprefix=X}
+T {24 emitters: dVBE = VT ln 24 (87 mV), 1.5 x that of 8,} 280 860 0 0 0.2 0.2 {}
+T {so the amplifier's offset moves I a third less} 280 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 770 0 0 {name=l73 lab=E2}
 C {lab_pin.sym} 280 800 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 320 830 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 800 0 0 {name=R2B L=293 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 800 0 0 {name=R2B L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {equal to R2A, on B} 520 860 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 770 0 0 {name=l76 lab=B}
 C {lab_pin.sym} 500 830 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 480 800 0 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 800 0 0 {name=RF1 L=434 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {NBIAS filter, 3.2 Mohm with MC1: 10 kHz; its own} 720 860 0 0 0.2 0.2 {}
-T {noise is 2 nV/rtHz at 1 MHz, 0.15 pA in one unit} 720 880 0 0 0.2 0.2 {}
+T {NBIAS filter, 3.2 Mohm with MC1: 11 kHz, so that NBIAS is} 720 860 0 0 0.2 0.2 {}
+T {1 nV/rtHz at 1 MHz, mostly RF1's own noise} 720 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 770 0 0 {name=l79 lab=NB0}
 C {lab_pin.sym} 700 830 0 0 {name=l80 lab=NBIAS}
 C {lab_pin.sym} 680 800 0 0 {name=l81 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MF1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {FAST bypass of RF1, NMOS half of a transmission gate. W=4 each: at ss, -40 C} 980 860 0 0 0.2 0.2 {}
-T {both halves are near threshold (NB0 = 0.88 V) and the pair is 28 kohm, 140 ns on MC1} 980 880 0 0 0.2 0.2 {}
+T {both halves are near threshold (NB0 = 0.88 V) and the pair is 28 kohm, 0.12 us on MC1} 980 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 770 0 0 {name=l82 lab=NB0}
 C {lab_pin.sym} 980 800 0 0 {name=l83 lab=FAST}
 C {lab_pin.sym} 1020 800 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 1020 830 0 0 {name=l85 lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MC1 W=30 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {NBIAS filter capacitor: 600 um2 of gate, about 5 pF,} 1280 860 0 0 0.2 0.2 {}
+T {NBIAS filter capacitor: 600 um2 of gate, 4.4 pF,} 1280 860 0 0 0.2 0.2 {}
 T {inverted at NBIAS = 0.85 V; 4 x denser than MIM} 1280 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 770 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1280 800 0 0 {name=l87 lab=NBIAS}
@@ -169,8 +172,9 @@ C {lab_pin.sym} 1620 770 0 0 {name=l90 lab=NBIAS}
 C {lab_pin.sym} 1580 800 0 0 {name=l91 lab=ENB}
 C {lab_pin.sym} 1620 800 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 1620 830 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1200 0 0 {name=RF2 L=271 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {VREF filter, 2 Mohm with CF2: 53 kHz} 720 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1200 0 0 {name=RF2 L=543 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {VREF filter, 4 Mohm with CF2: 20 kHz. VR0 carries the amplifier's and the sources'} 720 1260 0 0 0.2 0.2 {}
+T {noise times R3 (0.4 uV/rtHz at 1 MHz when R3 was twice as large); VREF is 6 nV/rtHz} 720 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 1170 0 0 {name=l94 lab=VR0}
 C {lab_pin.sym} 700 1230 0 0 {name=l95 lab=VREF}
 C {lab_pin.sym} 680 1200 0 0 {name=l96 lab=VSS}
@@ -180,12 +184,12 @@ C {lab_pin.sym} 1020 1170 0 0 {name=l97 lab=VR0}
 C {lab_pin.sym} 980 1200 0 0 {name=l98 lab=FAST}
 C {lab_pin.sym} 1020 1200 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1020 1230 0 0 {name=l100 lab=VREF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1200 0 0 {name=CF2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-T {1.5 pF MIM: VREF sits below VT, too low for a gate capacitor} 1320 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1200 0 0 {name=CF2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+T {2 pF MIM: VREF sits below VT, too low for a gate capacitor} 1320 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 1170 0 0 {name=l101 lab=VREF}
 C {lab_pin.sym} 1300 1230 0 0 {name=l102 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=ROK L=147 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {about 145 kohm: 1.42 V at the unit's 10 uA, X = 0.38 V} 1620 1260 0 0 0.2 0.2 {}
+T {about 147 kohm: 1.42 V at the replica's current, X = 0.38 V} 1620 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1170 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 1600 1230 0 0 {name=l104 lab=X}
 C {lab_pin.sym} 1580 1200 0 0 {name=l105 lab=VSS}
@@ -214,3 +218,8 @@ C {lab_pin.sym} 1320 1770 0 0 {name=l118 lab=FASTB}
 C {lab_pin.sym} 1280 1800 0 0 {name=l119 lab=FAST}
 C {lab_pin.sym} 1320 1800 0 0 {name=l120 lab=VSS}
 C {lab_pin.sym} 1320 1830 0 0 {name=l121 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=CC model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+T {0.5 pF MIM from G to VDD: doubles G's capacitance (six L=1 PMOS gates),} 1620 1650 0 0 0.2 0.2 {}
+T {the loop's dominant pole; G moves with VDD, as the sources want} 1620 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1570 0 0 {name=l122 lab=VDD}
+C {lab_pin.sym} 1600 1630 0 0 {name=l123 lab=G}

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Logic bench: runs the whole cocotb bench of yelring_ctrl (tb/ctrl_tests.py, Icarus) in one
+simulator run and prints the specification's figures (rows logic_tests, reference_loss, no_band):
+
+    failures = N           cocotb cases that failed (their names go to stderr)
+    lor_periods = X        worst time from the last REF edge to both pumps tri-stated and LOR
+                           raised, in reference periods, over every reference-loss case
+    no_band_flag_us = Y    worst time from reset release to the NO_BAND flag, over the no-band cases
+
+It exits non-zero, printing no figure it could not measure, when the bench could not run (no
+simulator, a crash, no results file) or when a case meant to measure a figure did not (a
+reference-loss or no-band case that recorded nothing, or recorded that it could not measure).
+
+Run from anywhere: python3 tb/logic_bench.py (with the project's venv: cocotb, Icarus on PATH).
+Its runs go to build/tb/bench-<pid>/ under the project's root.
+"""
+
+import json
+import os
+import shutil
+import sys
+import traceback
+from pathlib import Path
+
+TB_DIR = Path(__file__).resolve().parent
+sys.path.insert(0, str(TB_DIR))
+
+import runner  # noqa: E402  (after the path is set)
+
+
+def fail(msg):
+    print(f"logic_bench: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def main():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        fail("Icarus Verilog (iverilog, vvp) not on PATH")
+    work = runner.ROOT / "build" / "tb" / f"bench-{os.getpid()}"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    figures = work / "figures.jsonl"
+    figures.touch()
+
+    expected = runner.cases()
+    try:
+        icarus = runner.build(work / "sim", log_file=work / "build.log")
+        (work / "run").mkdir()
+        xml = runner.run(icarus, work / "sim", work / "run",
+                         extra_env={"YELRING_FIGURES": str(figures)},
+                         log_file=work / "run" / "sim.log")
+        names, failed = runner.results(xml)
+    except SystemExit as e:      # the cocotb runner exits when the simulator fails
+        fail(f"the simulator failed (exit {e.code}); see {work / 'run' / 'sim.log'}")
+    except Exception:            # noqa: BLE001
+        traceback.print_exc()
+        fail(f"the bench could not run; see {work}")
+
+    ran = [n.split(".")[-1] for n in names]
+    missing = [c for c in expected if c not in ran]
+    if missing:
+        fail(f"cases that did not run: {missing}")
+
+    records = [json.loads(line) for line in figures.read_text(encoding="utf-8").splitlines()
+               if line.strip()]
+
+    def worst(name, cases_from):
+        planned = [r["case"] for r in records if r.get("plan") == name]
+        recs = {r["case"]: r["value"] for r in records if r.get("figure") == name}
+        if not planned:
+            fail(f"no case planned to measure {name} (expected from {cases_from})")
+        unmeasured = [c for c in planned if recs.get(c) is None]
+        if unmeasured:
+            fail(f"{name} could not be measured in {unmeasured}")
+        return max(recs[c] for c in planned), len(planned)
+
+    lor, n_lor = worst("lor_periods", "test_ref_loss_*")
+    nb, n_nb = worst("no_band_flag_us", "test_no_band_*")
+
+    for name in failed:
+        print(f"logic_bench: failed: {name.split('.')[-1]}", file=sys.stderr)
+    print(f"logic_bench: {len(ran)} cases, {n_lor} reference-loss and {n_nb} no-band "
+          f"measurements; simulator log {work / 'run' / 'sim.log'}", file=sys.stderr)
+    print(f"failures = {len(failed)}")
+    print(f"lor_periods = {lor:.3f}")
+    print(f"no_band_flag_us = {nb:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+# yelring: design failures
+
+Each failure met while designing, with its cause and its fix, newest last within each part.
+
+## Behavioural loop and benches
+
+- **Behavioural ring never parked.** The first stand-in of the ring was a quadrature oscillator
+  of B-sources, parked by pulling its state to (1, 0) once the phase reached a window near CK's
+  low middle. The pull, acting while the phase still turned, shrank the orbit below the window's
+  edge, so the ring ran on with STBY_N low; at DC its amplitude control also had a second
+  equilibrium at x = −0.11. Fix: the stand-in is an XSPICE `d_osc` controlled by I_SUM, gated by
+  a flip-flop that takes STBY_N on the oscillator's falling edge (spice/behavioural/osc.spice).
+- **Behavioural divider never toggled.** In the stand-in div2 the flip-flop's digital output was
+  named `q` and the cell's port `Q`: SPICE names ignore case, so the two were one net and the
+  event-driven output could not drive it. FB never rose, the band search kept every bit (band 15)
+  and VC ran to the rail. Fix: digital nets of the stand-ins have names of their own (`dq`, `dnq`).
+- **Loop bench ran past LOCK.** `stop when v(lock) > {vdd/2}` in the deck's control block was
+  never true, since brace expressions are evaluated in the netlist only; the run went on to its
+  stop time. Fix: the bench script writes the number (benches/pll.py).
+
+## bias
+
+- **FAST bypass as a lone NMOS.** At ss and fs, −40 °C, the ≈ 0.88 V NBIAS node sat at the
+  switch's threshold, so NBIAS lagged, BIAS_OK never rose and the unit gave 6.6 µA. Fix: a
+  transmission gate, W = 4 µm each side.
+- **BIAS_OK from a tap on the VREF resistor.** It rose 9 ns after EN on the start-up overshoot and
+  was dragged by the VREF filter capacitor. Fix: a replica bias unit on NBIAS into a resistor.
+- **Start-up device at L = 8 µm.** It overpowered the amplifier: VREF overshot to 0.745 V and the
+  supply current reached ≈ 100 µA. Fix: L = 16 µm.
+- **Amplifier enlarged to W = 4, L = 4 for lower offset.** The core loop stopped working (BIAS_OK
+  never rose at tt). Fix: back to W = 2, L = 2, and the offset's weight cut by a third with 24
+  emitters instead of 8.
+- **24 emitters cost phase margin.** A current kick into the PMOS gates overshot 40 to 65 %. Fix: a
+  0.5 pF MIM from the gates to VDD; overshoot 8 % at ff −40 °C, none at tt.
+- **VREF filter at 53 kHz.** VREF carried 21 nV/√Hz at 1 MHz. Fix: 20 kHz, with the VREF source
+  doubled and its resistor halved so VREF still settles during FAST.
+- **BIAS_OK trip at 67.7 % (fs, 125 °C).** The detecting inverter's threshold rose with
+  temperature. Fix: a weak long PMOS in it, threshold 0.68 to 0.70 V.
+
+## Logic
+
+- **A second miss from one capture.** The first reference-loss detector ANDed a flag registered
+  on FB's rising edge with the current comparison, so a single FB interval without a REF edge
+  raised LOR half an FB period later (seen at 2.28 periods, with a healthy reference). Fix: the
+  hold is registered from two consecutive captures.
+- **Two-bit count aliased.** An FB interval holding four REF edges read as "no change", and the
+  next empty interval gave a false LOR. Fix: a three-bit Gray count of REF edges, which reads up to
+  seven edges an interval as a change (the second review's case 2 asked for two bits).
+- **Yosys refused the standby flip-flop.** `read_slang` rejects a flip-flop with both an
+  asynchronous set and reset. Fix: `run_ok`, one asynchronous clear and a synchronous set.
+- **vlnggen named the library `.so`.** With only `.sv` sources it takes no base name. Fix: rtl/rtl.mk
+  copies it to its own name and checks that it exists.
+- **d_cosim failed silently.** A missing library only warns; every output stays 0 and ngspice exits
+  0. Fix: the generated model file includes a marker by absolute path, so a missing or moved build
+  stops ngspice; the loop bench also treats "failed to load" in the log as a failed run.
+- **cocotb bench races.** The gate-rule check read LOCK in the same delta as the gate (fixed with
+  ReadOnly), and pins written in the same step as RST_N made a delta pulse (RST_N is written
+  first). In ngspice's control language `>` in `let` is a redirection: `gt` is used.
