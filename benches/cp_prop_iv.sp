@@ -3,16 +3,16 @@ cp_prop_iv: proportional pump, UP and DN currents into ISUM, tri-state leakage a
 * I_SUM = 400 uA, so the nominal pump current is 5/25 of it, 80 uA. ISUM is held by sources.
 * DC: Xup (UP on) and Xdn (DN on), EN = 1, ISUM swept 0.6 to 0.9 V; Xz00..Xz11 with EN = 0 in the
 * four states of UP and DN, at 0.75 V.
-* i_up_ua, i_dn_ua: currents into and out of ISUM at 0.75 V (the master's VGS at 400 uA).
+* i_up_ua, i_dn_ua: currents into and out of ISUM at 0.75 V (near the master's 0.74 V at 400 uA).
 * mismatch_pct: (i_up - i_dn) over their mean. leak_na: the largest |current| of the four
 * tri-stated pumps. i_up_0p9_ua, i_dn_0p6_ua: the currents at the ends of ISUM's range.
 * Transient: Xtu gets UP pulses of 5 ns every 20 ns (50 ps edges), Xtd the same on DN, both EN = 1
 * into ISUM = 0.75 V. t_on_ps: from the second UP pulse's rise through VDD/2 until the current
 * reaches 90 % of its value at the pulse's end; t_on_dn_ps: the same for DN.
 * Xtb gets UP and DN together, 250 ps wide every 20 ns from 12 ns (away from the other pulses, as all
-* pumps share NCTL), like the locked loop's reset pulses: q_net_fc is
-* the net charge it puts into ISUM over one whole period (21 to 41 ns), q_up_fc and q_dn_fc the
-* charge of Xtu's and Xtd's second pulse alone (21 to 41 ns, 5 ns pulses), for scale.
+* pumps share NCTL), like the locked loop's reset pulses: q_net_fc is the net charge it puts into
+* ISUM over one whole period (21 to 41 ns). q_up_fc, q_dn_fc: the charge of Xtu's and Xtd's second
+* (5 ns) pulse over the same period, for scale.
 Vdd vdd 0 {vdd}
 Iset vdd nctl 400u
 Xm nctl nctl 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=25

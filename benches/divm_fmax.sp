@@ -11,10 +11,10 @@ divm_fmax: divm from an ideal rail-to-rail clock (50 ps edges): M = 6 to 10 at 0
 *          divider; 0 when FB is not clean.
 * ratio_m6 ... ratio_m10: the ratio at 0.8 GHz.
 * fb_duty_m7_pct, fb_duty_m10_pct: FB's high share over whole FB periods at 0.8 GHz.
-* fmax_ghz: the highest input frequency, of 0.8 and then 1.0 to 2.6 GHz in 0.2 GHz steps, up to
+* fmax_ghz: the highest input frequency, of 0.8 and then 1.0 to 4.0 GHz in 0.2 GHz steps, up to
 *           which both M = 7 and M = 10 divide exactly with a clean FB (the lower of the two).
 * ok_250m: 1 if M = 7 divides exactly with a clean FB at 0.25 GHz (the dynamic nodes hold 2 ns).
-* fb_rst_v: FB at 0.9 ns, while RST_N = 0 (must be low), in the last run.
+* fb_rst_v: FB at the start of the first run (RST_N = 0, CK low): must be low.
 .csparam vd={vdd}
 Vdd vdd 0 {vdd}
 Vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
@@ -28,10 +28,10 @@ Cfb fb 0 10f
 .control
 let vh = 0.5*vd
 * the cases: M and input frequency (GHz); fmax cases are appended as the search goes
-let cm = 0*vector(40)
-let cf = 0*vector(40)
-let cr = 0*vector(40)
-let cd = 0*vector(40)
+let cm = 0*vector(48)
+let cf = 0*vector(48)
+let cr = 0*vector(48)
+let cd = 0*vector(48)
 let cm[0] = 6
 let cm[1] = 7
 let cm[2] = 8
@@ -47,9 +47,9 @@ let cf[5] = 0.25
 let ncase = 6
 let fmax7 = 0.8
 let fmax10 = 0.8
-let step = 0
+let fb_rst_v = 0
 let c = 0
-while c lt 40
+while c lt 48
   if c ge ncase
     break
   end
@@ -78,6 +78,9 @@ while c lt 40
   let tstop = 10n + nper*mm*tp
   let tst = tp/100
   tran $&tst $&tstop 0 10p
+  if c eq 0
+    let fb_rst_v = v(fb)[0]
+  end
   * ---- judge FB ----
   let n = length(time)
   let t1 = time[1,n-1]
@@ -146,7 +149,7 @@ while c lt 40
       let nextf = 1.0
     end
     let spot = (mm eq 7) + (mm eq 10)
-    if nextf lt 2.65
+    if nextf lt 4.05
       if spot gt 0.5
         let cm[ncase] = mm
         let cf[ncase] = nextf
@@ -178,7 +181,6 @@ let fmax_ghz = fmax7
 if fmax10 lt fmax7
   let fmax_ghz = fmax10
 end
-let fb_rst_v = v(fb)[0]
 echo "ratio_m6 = $&ratio_m6"
 echo "ratio_m7 = $&ratio_m7"
 echo "ratio_m8 = $&ratio_m8"
@@ -188,5 +190,6 @@ echo "fb_duty_m7_pct = $&fb_duty_m7_pct"
 echo "fb_duty_m10_pct = $&fb_duty_m10_pct"
 echo "fmax_ghz = $&fmax_ghz"
 echo "ok_250m = $&ok_250m"
+echo "fb_rst_v = $&fb_rst_v"
 .endc
 .end

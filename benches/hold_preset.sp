@@ -15,7 +15,6 @@ Xh vdd 0 vc pre vref hold
 Xc vdd 0 vcc 0 vref hold
 Ic 0 vcc pwl(0 0 0.2u 0 0.20001u 1u 1.2u 1u 1.20001u 0)
 .ic v(vcc)=0.3
-Vd vdd vdd_d 0
 Vvd vcd 0 0.55
 Xd vdd 0 vcd 0 vref hold
 .control

@@ -28,12 +28,12 @@ C {lab_pin.sym} 20 -130 0 0 {name=l2d lab=CKB}
 C {lab_pin.sym} -20 -100 0 0 {name=l2g lab=CK}
 C {lab_pin.sym} 20 -70 0 0 {name=l2s lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l2b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M40 W=2.2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M40 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l40s lab=VDD}
 C {lab_pin.sym} -20 100 0 0 {name=l40g lab=CKB}
 C {lab_pin.sym} 20 130 0 0 {name=l40d lab=CKD}
 C {lab_pin.sym} 20 100 0 0 {name=l40b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M41 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l41d lab=CKD}
 C {lab_pin.sym} -20 200 0 0 {name=l41g lab=CKB}
 C {lab_pin.sym} 20 230 0 0 {name=l41s lab=VSS}
@@ -166,88 +166,79 @@ C {lab_pin.sym} 1220 170 0 0 {name=l23d lab=M2B}
 C {lab_pin.sym} 1180 200 0 0 {name=l23g lab=M2}
 C {lab_pin.sym} 1220 230 0 0 {name=l23s lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l23b lab=VSS}
-T {slave 2: Q2 = NOT M2B while CK and CKD are both low} 1380 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M24 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -230 0 0 {name=l24s lab=VDD}
-C {lab_pin.sym} 1380 -200 0 0 {name=l24g lab=CK}
-C {lab_pin.sym} 1420 -170 0 0 {name=l24d lab=S2P}
-C {lab_pin.sym} 1420 -200 0 0 {name=l24b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=M44 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -130 0 0 {name=l44s lab=S2P}
-C {lab_pin.sym} 1380 -100 0 0 {name=l44g lab=CKD}
-C {lab_pin.sym} 1420 -70 0 0 {name=l44d lab=S2Q}
-C {lab_pin.sym} 1420 -100 0 0 {name=l44b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M25 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l25s lab=S2Q}
-C {lab_pin.sym} 1380 0 0 0 {name=l25g lab=M2B}
-C {lab_pin.sym} 1420 30 0 0 {name=l25d lab=Q2}
-C {lab_pin.sym} 1420 0 0 0 {name=l25b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 70 0 0 {name=l26d lab=Q2}
-C {lab_pin.sym} 1380 100 0 0 {name=l26g lab=M2B}
-C {lab_pin.sym} 1420 130 0 0 {name=l26s lab=S2N}
-C {lab_pin.sym} 1420 100 0 0 {name=l26b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M27 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=l27d lab=S2N}
-C {lab_pin.sym} 1380 200 0 0 {name=l27g lab=CKB}
-C {lab_pin.sym} 1420 230 0 0 {name=l27s lab=S2M}
-C {lab_pin.sym} 1420 200 0 0 {name=l27b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M45 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {three-high stacks, so wider; clock devices away from Q2} 1380 340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 270 0 0 {name=l45d lab=S2M}
-C {lab_pin.sym} 1380 300 0 0 {name=l45g lab=CKDB}
-C {lab_pin.sym} 1420 330 0 0 {name=l45s lab=VSS}
-C {lab_pin.sym} 1420 300 0 0 {name=l45b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M28 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {slave 2: cross-coupled pair Q2, Q2B; written only while CK and CKD are both low (CKB and CKDB high)} 1380 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -230 0 0 {name=l26d lab=Q2}
+C {lab_pin.sym} 1380 -200 0 0 {name=l26g lab=M2B}
+C {lab_pin.sym} 1420 -170 0 0 {name=l26s lab=S2N}
+C {lab_pin.sym} 1420 -200 0 0 {name=l26b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 0 {name=l27d lab=S2N}
+C {lab_pin.sym} 1380 -100 0 0 {name=l27g lab=CKB}
+C {lab_pin.sym} 1420 -70 0 0 {name=l27s lab=S2M}
+C {lab_pin.sym} 1420 -100 0 0 {name=l27b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M45 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset stack (M2B high: Q2 low): three NMOS of 1 um overpower the 0.42 um PMOS of the pair about 2:1} 1380 40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 -30 0 0 {name=l45d lab=S2M}
+C {lab_pin.sym} 1380 0 0 0 {name=l45g lab=CKDB}
+C {lab_pin.sym} 1420 30 0 0 {name=l45s lab=VSS}
+C {lab_pin.sym} 1420 0 0 0 {name=l45b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 0 {name=l24d lab=Q2B}
+C {lab_pin.sym} 1380 200 0 0 {name=l24g lab=M2}
+C {lab_pin.sym} 1420 230 0 0 {name=l24s lab=S2S}
+C {lab_pin.sym} 1420 200 0 0 {name=l24b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M44 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 0 {name=l44d lab=S2S}
+C {lab_pin.sym} 1380 300 0 0 {name=l44g lab=CKB}
+C {lab_pin.sym} 1420 330 0 0 {name=l44s lab=S2T}
+C {lab_pin.sym} 1420 300 0 0 {name=l44b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {set stack (M2 high: Q2B low), the same} 1380 440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 370 0 0 {name=l25d lab=S2T}
+C {lab_pin.sym} 1380 400 0 0 {name=l25g lab=CKDB}
+C {lab_pin.sym} 1420 430 0 0 {name=l25s lab=VSS}
+C {lab_pin.sym} 1420 400 0 0 {name=l25b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l28s lab=VDD}
 C {lab_pin.sym} 1580 -200 0 0 {name=l28g lab=Q2}
 C {lab_pin.sym} 1620 -170 0 0 {name=l28d lab=Q2B}
 C {lab_pin.sym} 1620 -200 0 0 {name=l28b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {Q2B: feedback and the NOR; PMOS 2x} 1580 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M29 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 0 {name=l29d lab=Q2B}
 C {lab_pin.sym} 1580 -100 0 0 {name=l29g lab=Q2}
 C {lab_pin.sym} 1620 -70 0 0 {name=l29s lab=VSS}
 C {lab_pin.sym} 1620 -100 0 0 {name=l29b lab=VSS}
-T {clocked feedback, on while CK or CKD is high: full strength, so Q2 regenerates from CK's rise} 1780 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M30 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 0 {name=l30s lab=VDD}
-C {lab_pin.sym} 1780 -200 0 0 {name=l30g lab=CKB}
-C {lab_pin.sym} 1820 -170 0 0 {name=l30d lab=F2P}
+C {lab_pin.sym} 1780 -200 0 0 {name=l30g lab=Q2B}
+C {lab_pin.sym} 1820 -170 0 0 {name=l30d lab=Q2}
 C {lab_pin.sym} 1820 -200 0 0 {name=l30b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=M46 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -230 0 0 {name=l46s lab=VDD}
-C {lab_pin.sym} 1980 -200 0 0 {name=l46g lab=CKDB}
-C {lab_pin.sym} 2020 -170 0 0 {name=l46d lab=F2P}
-C {lab_pin.sym} 2020 -200 0 0 {name=l46b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=M31 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -130 0 0 {name=l31s lab=F2P}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M31 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pair: minimum-length, unstacked, always on, so a half-written state regenerates in a few tens of ps;} 1780 -60 0 0 0.15 0.15 {}
+T {PMOS at minimum width so the stacks can write it} 1780 -40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 -130 0 0 {name=l31d lab=Q2}
 C {lab_pin.sym} 1780 -100 0 0 {name=l31g lab=Q2B}
-C {lab_pin.sym} 1820 -70 0 0 {name=l31d lab=Q2}
-C {lab_pin.sym} 1820 -100 0 0 {name=l31b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M32 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l32d lab=Q2}
-C {lab_pin.sym} 1780 0 0 0 {name=l32g lab=Q2B}
-C {lab_pin.sym} 1820 30 0 0 {name=l32s lab=F2N}
-C {lab_pin.sym} 1820 0 0 0 {name=l32b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=M33 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 70 0 0 {name=l33d lab=F2N}
-C {lab_pin.sym} 1780 100 0 0 {name=l33g lab=CK}
-C {lab_pin.sym} 1820 130 0 0 {name=l33s lab=VSS}
-C {lab_pin.sym} 1820 100 0 0 {name=l33b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=M47 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {CK and CKD (CKB and CKDB) in parallel} 1980 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 70 0 0 {name=l47d lab=F2N}
-C {lab_pin.sym} 1980 100 0 0 {name=l47g lab=CKD}
-C {lab_pin.sym} 2020 130 0 0 {name=l47s lab=VSS}
-C {lab_pin.sym} 2020 100 0 0 {name=l47b lab=VSS}
-T {output: GCK = NOR(CKDB, Q2B); CKDB, which switches last, next to the output} 2180 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M34 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -70 0 0 {name=l31s lab=VSS}
+C {lab_pin.sym} 1820 -100 0 0 {name=l31b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=M48 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 0 {name=l48s lab=VDD}
+C {lab_pin.sym} 1980 100 0 0 {name=l48g lab=Q2}
+C {lab_pin.sym} 2020 130 0 0 {name=l48d lab=QX}
+C {lab_pin.sym} 2020 100 0 0 {name=l48b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M49 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {QX = NOT Q2 for the NOR: keeps the output's load off the pair, which then regenerates in tens of ps} 1980 240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 170 0 0 {name=l49d lab=QX}
+C {lab_pin.sym} 1980 200 0 0 {name=l49g lab=Q2}
+C {lab_pin.sym} 2020 230 0 0 {name=l49s lab=VSS}
+C {lab_pin.sym} 2020 200 0 0 {name=l49b lab=VSS}
+T {output: GCK = NOR(CKDB, QX); CKDB, which switches last, next to the output} 2180 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M34 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -230 0 0 {name=l34s lab=VDD}
-C {lab_pin.sym} 2180 -200 0 0 {name=l34g lab=Q2B}
+C {lab_pin.sym} 2180 -200 0 0 {name=l34g lab=QX}
 C {lab_pin.sym} 2220 -170 0 0 {name=l34d lab=XO}
 C {lab_pin.sym} 2220 -200 0 0 {name=l34b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=M35 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=M35 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 0 {name=l35s lab=XO}
 C {lab_pin.sym} 2180 -100 0 0 {name=l35g lab=CKDB}
 C {lab_pin.sym} 2220 -70 0 0 {name=l35d lab=GCK}
@@ -258,8 +249,8 @@ C {lab_pin.sym} 2180 0 0 0 {name=l36g lab=CKDB}
 C {lab_pin.sym} 2220 30 0 0 {name=l36s lab=VSS}
 C {lab_pin.sym} 2220 0 0 0 {name=l36b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M37 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {NOR: series PMOS about 3x NMOS for equal edges into one obuf input} 2180 40 0 0 0.15 0.15 {}
+T {NOR: series PMOS 2x NMOS; one obuf input (about 3 fF) is light} 2180 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -30 0 0 {name=l37d lab=GCK}
-C {lab_pin.sym} 2380 0 0 0 {name=l37g lab=Q2B}
+C {lab_pin.sym} 2380 0 0 0 {name=l37g lab=QX}
 C {lab_pin.sym} 2420 30 0 0 {name=l37s lab=VSS}
 C {lab_pin.sym} 2420 0 0 0 {name=l37b lab=VSS}

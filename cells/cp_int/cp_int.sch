@@ -10,7 +10,7 @@ T {UP and DN switch on the supply side of the sources (M7 above M8, M9 below M10
 T {so each input is one small inverter. Each switch has an always-on replica in the reference (M13 above M12, M15 below M11),} -240 -460 0 0 0.2 0.2 {}
 T {so its drop costs UP and DN the same share: small switches, little charge left on their nodes when they open.} -240 -440 0 0 0.2 0.2 {}
 T {C1 holds pg against the kick of M8's gate charge at each edge. EN = 0 opens M14 between the pump's node x and VC:} -240 -420 0 0 0.2 0.2 {}
-T {tri-state, VC's leakage being that of one NMOS held off. 15 MOSFETs; cp_prop is the same circuit scaled 2.5x.} -240 -400 0 0 0.2 0.2 {}
+T {tri-state, VC's leakage being that of one NMOS held off. 15 MOSFETs; cp_prop is the same circuit on 5 units.} -240 -400 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -310 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -280 0 0 {name=p3 lab=UP}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 300 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 20 330 0 0 {name=l28 lab=ps}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M8 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 T {UP source: 2 x (W=4 L=0.5), M12's copy, shaped as the} -20 540 0 0 0.2 0.2 {}
-T {master unit; L=2 settled 16x slower (gate charge kicks pg)} -20 560 0 0 0.2 0.2 {}
+T {master unit; at L=2 (no C1) cp_prop took 3.4 ns to 90 %: gate charge kicks pg} -20 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 0 {name=l29 lab=ps}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 20 500 0 0 {name=l31 lab=VDD}
@@ -106,9 +106,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C1 model=cap_mim_m3_1 W=19 L
 T {0.73 pF MIM from pg to VDD, 2/5 of cp_prop's} 920 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 470 0 0 {name=l57 lab=pg}
 C {lab_pin.sym} 900 530 0 0 {name=l58 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {EN pass: an NMOS passes VC up to 0.9 V with 0.9 V of gate drive;} 280 640 0 0 0.2 0.2 {}
-T {W=4 keeps UP flat to VC = 0.9 V (W=2 L=0.5 lost 13 % at 0.8 V)} 280 660 0 0 0.2 0.2 {}
+T {W=8 keeps UP flat to VC = 0.9 V (W=2 L=0.5 lost 13 % at 0.8 V at tt)} 280 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 570 0 0 {name=l59 lab=x}
 C {lab_pin.sym} 280 600 0 0 {name=l60 lab=EN}
 C {lab_pin.sym} 320 600 0 0 {name=l61 lab=VSS}

@@ -10,7 +10,7 @@ T {UP and DN switch on the supply side of the sources (M7 above M8, M9 below M10
 T {so each input is one small inverter. Each switch has an always-on replica in the reference (M13 above M12, M15 below M11),} -240 -460 0 0 0.2 0.2 {}
 T {so its drop costs UP and DN the same share: small switches, little charge left on their nodes when they open.} -240 -440 0 0 0.2 0.2 {}
 T {C1 holds pg against the kick of M8's gate charge at each edge. EN = 0 opens M14 between the pump's node x and ISUM:} -240 -420 0 0 0.2 0.2 {}
-T {tri-state. 15 MOSFETs; cp_int is the same circuit at 2/5 of the sizes.} -240 -400 0 0 0.2 0.2 {}
+T {tri-state. 15 MOSFETs; cp_int is the same circuit on 2 units.} -240 -400 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -310 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -280 0 0 {name=p3 lab=UP}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 780 60 0 0 {name=l22 lab=dnb}
 C {lab_pin.sym} 820 60 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 90 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M7 W=12 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {UP switch: W=12 (24 left 6 fC more on ps at each opening);} -20 340 0 0 0.2 0.2 {}
+T {UP switch: W=12 (W=24 left 6 fC more on ps at each opening);} -20 340 0 0 0.2 0.2 {}
 T {L=0.2, not 0.15: 60x less off-current at 125 C} -20 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=upb}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 300 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 20 330 0 0 {name=l28 lab=ps}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M8 W=4 L=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 T {UP source: 5 x (W=4 L=0.5), M12's copy, shaped as the} -20 540 0 0 0.2 0.2 {}
-T {master unit; L=2 settled 16x slower (gate charge kicks pg)} -20 560 0 0 0.2 0.2 {}
+T {master unit; at L=2 (no C1) the 90 % turn-on took 3.4 ns: gate charge kicks pg} -20 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 0 {name=l29 lab=ps}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 20 500 0 0 {name=l31 lab=VDD}
@@ -107,9 +107,9 @@ T {1.8 pF MIM from pg to VDD, about 30x M8's gate:} 920 540 0 0 0.2 0.2 {}
 T {the 90 % turn-on went from 660 to 210 ps} 920 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 470 0 0 {name=l57 lab=pg}
 C {lab_pin.sym} 900 530 0 0 {name=l58 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 W=30 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {EN pass: an NMOS passes ISUM up to 0.9 V with 0.9 V of gate drive;} 280 640 0 0 0.2 0.2 {}
-T {W=10 for 80 uA, as cp_int's W=4 for 32 uA} 280 660 0 0 0.2 0.2 {}
+T {W=30: at ss (1.71 V, 125 C) W=10 lost a third of UP at ISUM = 0.9 V} 280 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 570 0 0 {name=l59 lab=x}
 C {lab_pin.sym} 280 600 0 0 {name=l60 lab=EN}
 C {lab_pin.sym} 320 600 0 0 {name=l61 lab=VSS}

@@ -56,3 +56,24 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **cocotb bench races.** The gate-rule check read LOCK in the same delta as the gate (fixed with
   ReadOnly), and pins written in the same step as RST_N made a delta pulse (RST_N is written
   first). In ngspice's control language `>` in `let` is a redirection: `gt` is used.
+
+## vi, cp_int, cp_prop, hold, vcwin
+
+- **vi: I0 was 37 µA, not 50.** The short pair's drains sat at very different voltages (one at VSS,
+  one at ISUM). Fix: the dumped side's drain goes into a three-master-unit diode near ISUM's
+  voltage; I0 = 48.4 µA.
+- **Pump enable pass too weak at the top of the range.** W = 2, L = 0.5 lost 13 % of UP at
+  VC = 0.8 V; at ss cp_prop's W = 10 lost a third at ISUM = 0.9 V. Fix: W = 8 (cp_int), 30 (cp_prop).
+- **cp_prop UP took 3.4 ns to reach 90 %.** The long source's gate charge kicked the PMOS mirror
+  gate at every switch edge. Fix: L = 0.5 and a 1.8 pF MIM on that gate: 0.2 ns.
+- **Wide pump switches (W = 40) left ≈ 12 fC a pulse** on their inner nodes. Fix: W = 16, with an
+  always-on copy in the reference branch so the switch drop is the same for UP and DN.
+- **hold: 26.5 mV preset offset.** The L = 0.15 pair and a W = 8 mirror had unequal drain
+  voltages. Fix: L = 0.2 pair, W = 40, L = 1 mirror: 3.8 mV.
+- **hold: VC drifted 4 to 8 nA for microseconds after PRESET fell.** Fix: pull-downs that shut
+  the buffer's mirror gate and bias at once: 0.12 nA.
+- **hold: the preset bias resistor read 38.5 kΩ in the model where the symbol's formula gave
+  30 kΩ** (the xhigh_po formula reads ≈ 25 % low). Fix: sized from a simulated value.
+- **vcwin drew 33 µA with EN = 0** through the pulled-up comparator node. Fix: a switch under
+  both mirrors: 0.5 nA.
+- **vcwin thresholds +158 / −161 mV with 30 kΩ.** Fix: 28.5 kΩ: +150.5 / −152.8 mV.
