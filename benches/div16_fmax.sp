@@ -12,7 +12,7 @@ div16_fmax: div16 from an ideal rail-to-rail clock (50 ps edges): ratio at 1.6 G
 *          0 when MON is not clean.
 * ratio: the ratio at 1.6 GHz (the rating: the ring's top frequency times 1.3).
 * fmax_ghz: the highest CK frequency, of 1.6 and then 1.8 to 6.0 GHz in 0.2 GHz steps, up to which
-*           the ratio is exactly 16 with a clean MON.
+*           the ratio is exactly 16 with a clean MON; 6.0, the top of the search, means at least 6.0.
 * ok_500m: 1 if the ratio is exactly 16 with a clean MON at 0.5 GHz (dynamic nodes hold 8 ns).
 * mon_toggles_off: MON's crossings of 20, 50 or 80 % of VDD, summed over every run, while EN = 0:
 *                  from 2 ns (CK running) to EN's rise, and from 1 ns after EN's fall to the end.

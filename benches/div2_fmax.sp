@@ -1,5 +1,5 @@
 div2_fmax: div2 from an ideal rail-to-rail clock (50 ps edges): the highest frequency, and 0.5 GHz
-* One div2 instance, Q loaded by 20 fF (divm's clock input, 16 fF measured from the divm netlist
+* One div2 instance, Q loaded by 20 fF (divm's clock input, 17 fF measured from the divm netlist
 * at tt, and its wire), run once a case from the control section. In every run RST_N is low with
 * CK parked low until 1 ns (the ring is parked while the dividers are reset), and CK starts at 2 ns.
 * Q is judged from 5 ns to the end (10.5 Q periods later):
@@ -9,7 +9,7 @@ div2_fmax: div2 from an ideal rail-to-rail clock (50 ps edges): the highest freq
 *   ratio: the length of each Q period in CK periods, rounded, averaged over the periods; each must
 *          lie within a quarter CK period of a whole number. Exactly 2 for a correct divider.
 * fmax_ghz: the highest CK frequency, of 1.0 to 6.0 GHz in 0.2 GHz steps, up to which the ratio
-*           is exactly 2 with a clean Q.
+*           is exactly 2 with a clean Q; 6.0, the top of the search, would mean at least 6.0.
 * ok_500m: 1 if the ratio is exactly 2 with a clean Q at 0.5 GHz (the dynamic nodes hold 1 ns).
 * q_rst_v: Q at the start (RST_N = 0, CK low): must be low.
 .csparam vd={vdd}

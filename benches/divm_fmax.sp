@@ -10,9 +10,11 @@ divm_fmax: divm from an ideal rail-to-rail clock (50 ps edges): M = 6 to 10 at 0
 *          must lie within a quarter input period of a whole number. Exactly M for a correct
 *          divider; 0 when FB is not clean.
 * ratio_m6 ... ratio_m10: the ratio at 0.8 GHz.
-* fb_duty_m7_pct, fb_duty_m10_pct: FB's high share over whole FB periods at 0.8 GHz.
+* fb_duty_m7_pct, fb_duty_m10_pct: FB's high share at 0.8 GHz, from the interpolated VDD/2
+*   crossings: the falling edges minus the rising edges of the whole periods, over their span.
 * fmax_ghz: the highest input frequency, of 0.8 and then 1.0 to 4.0 GHz in 0.2 GHz steps, up to
-*           which both M = 7 and M = 10 divide exactly with a clean FB (the lower of the two).
+*           which both M = 7 and M = 10 divide exactly with a clean FB (the lower of the two);
+*           4.0, the top of the search, would mean at least 4.0.
 * ok_250m: 1 if M = 7 divides exactly with a clean FB at 0.25 GHz (the dynamic nodes hold 2 ns).
 * fb_rst_v: FB at the start of the first run (RST_N = 0, CK low): must be low.
 .csparam vd={vdd}
@@ -124,7 +126,9 @@ while c lt 48
       let cnt = cnt + nint(pk)
       let tprev = tk
     end
-    let cd[c] = 100*mean((a1 gt vh)*w2*dt)/mean(w2*dt)
+    let ef = (((a0 gt vh) - (a1 gt vh)) gt 0.5) * w2
+    let tcf = t0 + (vh - a0)*dt/((a1 - a0) + (1 - ef)*1e3)
+    let cd[c] = 100*(mean(tcf*ef) - mean(tc*er*w2))*(n-1)/(tl - tf)
   end
   if good gt 0.5
     let cr[c] = cnt/(nedge - 1)

@@ -44,26 +44,42 @@ Cdnofb dnnofb 0 15f
 Cunoref upnoref 0 15f
 Cdnoref dnnoref 0 15f
 .tran 5p 100n
-.meas tran t_reset_ps_s trig v(up0) val='vdd/2' rise=1 td=44.5n targ v(up0) val='vdd/2' fall=1 td=44.5n
-.meas tran t_reset_ps param='t_reset_ps_s*1e12'
-.meas tran t_reset_dn_s trig v(dn0) val='vdd/2' rise=1 td=44.5n targ v(dn0) val='vdd/2' fall=1 td=44.5n
-.meas tran t_reset_dn_ps param='t_reset_dn_s*1e12'
-.meas tran up02_s trig v(upl02) val='vdd/2' rise=1 td=44.5n targ v(upl02) val='vdd/2' fall=1 td=44.5n
-.meas tran up_0p2ns_ps param='up02_s*1e12'
-.meas tran up1_s trig v(upl1) val='vdd/2' rise=1 td=44.5n targ v(upl1) val='vdd/2' fall=1 td=44.5n
-.meas tran up_1ns_ps param='up1_s*1e12'
-.meas tran up5_s trig v(upl5) val='vdd/2' rise=1 td=44.5n targ v(upl5) val='vdd/2' fall=1 td=44.5n
-.meas tran up_5ns_ps param='up5_s*1e12'
-.meas tran dnw1_s trig v(dnl1) val='vdd/2' rise=1 td=44.5n targ v(dnl1) val='vdd/2' fall=1 td=44.5n
-.meas tran dn_w_up1ns_ps param='dnw1_s*1e12'
-.meas tran dn02_s trig v(dne02) val='vdd/2' rise=1 td=44.5n targ v(dne02) val='vdd/2' fall=1 td=44.5n
-.meas tran dn_0p2ns_ps param='dn02_s*1e12'
-.meas tran dn1_s trig v(dne1) val='vdd/2' rise=1 td=44.5n targ v(dne1) val='vdd/2' fall=1 td=44.5n
-.meas tran dn_1ns_ps param='dn1_s*1e12'
-.meas tran dn5_s trig v(dne5) val='vdd/2' rise=1 td=44.5n targ v(dne5) val='vdd/2' fall=1 td=44.5n
-.meas tran dn_5ns_ps param='dn5_s*1e12'
-.meas tran upw1_s trig v(upe1) val='vdd/2' rise=1 td=44.5n targ v(upe1) val='vdd/2' fall=1 td=44.5n
-.meas tran up_w_dn1ns_ps param='upw1_s*1e12'
-.meas tran up_stuck_v find v(upnofb) at=95n
-.meas tran dn_stuck_v find v(dnnoref) at=95n
+.control
+run
+let vth = 0.5*v(vdd)[0]
+meas tran m_u0 trig v(up0) val=$&vth rise=1 td=44.5n targ v(up0) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_d0 trig v(dn0) val=$&vth rise=1 td=44.5n targ v(dn0) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_ul02 trig v(upl02) val=$&vth rise=1 td=44.5n targ v(upl02) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_ul1 trig v(upl1) val=$&vth rise=1 td=44.5n targ v(upl1) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_ul5 trig v(upl5) val=$&vth rise=1 td=44.5n targ v(upl5) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_dl1 trig v(dnl1) val=$&vth rise=1 td=44.5n targ v(dnl1) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_de02 trig v(dne02) val=$&vth rise=1 td=44.5n targ v(dne02) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_de1 trig v(dne1) val=$&vth rise=1 td=44.5n targ v(dne1) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_de5 trig v(dne5) val=$&vth rise=1 td=44.5n targ v(dne5) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_ue1 trig v(upe1) val=$&vth rise=1 td=44.5n targ v(upe1) val=$&vth fall=1 td=44.5n > /dev/null
+meas tran m_us find v(upnofb) at=95n > /dev/null
+meas tran m_ds find v(dnnoref) at=95n > /dev/null
+let t_reset_ps = m_u0*1e12
+let t_reset_dn_ps = m_d0*1e12
+let up_0p2ns_ps = m_ul02*1e12
+let up_1ns_ps = m_ul1*1e12
+let up_5ns_ps = m_ul5*1e12
+let dn_w_up1ns_ps = m_dl1*1e12
+let dn_0p2ns_ps = m_de02*1e12
+let dn_1ns_ps = m_de1*1e12
+let dn_5ns_ps = m_de5*1e12
+let up_w_dn1ns_ps = m_ue1*1e12
+echo "t_reset_ps = $&t_reset_ps"
+echo "t_reset_dn_ps = $&t_reset_dn_ps"
+echo "up_0p2ns_ps = $&up_0p2ns_ps"
+echo "up_1ns_ps = $&up_1ns_ps"
+echo "up_5ns_ps = $&up_5ns_ps"
+echo "dn_w_up1ns_ps = $&dn_w_up1ns_ps"
+echo "dn_0p2ns_ps = $&dn_0p2ns_ps"
+echo "dn_1ns_ps = $&dn_1ns_ps"
+echo "dn_5ns_ps = $&dn_5ns_ps"
+echo "up_w_dn1ns_ps = $&up_w_dn1ns_ps"
+echo "up_stuck_v = $&m_us"
+echo "dn_stuck_v = $&m_ds"
+.endc
 .end

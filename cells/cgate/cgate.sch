@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {cgate: glitch-free clock gate, GCK = CKD AND Q2 (CKD: CK delayed by two inverters)} -300 -700 0 0 0.4 0.4 {}
+T {cgate: glitch-free clock gate, GCK = CKD AND Q2 (CKD: CK delayed by two inverters, about 105 ps at tt)} -300 -700 0 0 0.4 0.4 {}
 T {EN passes two flip-flops on CK's falling edge. Each is a master latch (open while CK is high; static: latch inverter} -300 -660 0 0 0.2 0.2 {}
 T {and long keeper) and a slave (open while CK is low). Clear: EN low pulls M1B high at once (any CK); EN low with CK} -300 -640 0 0 0.2 0.2 {}
 T {low pulls M2B high; the slaves pass both on, so a ring parked with CK low and EN low restarts closed.} -300 -620 0 0 0.2 0.2 {}
-T {Slave 2 decides at CK's rise: it is open only while CK and CKD are both low, and its clocked feedback regenerates Q2} -300 -600 0 0 0.2 0.2 {}
-T {from CK's rise. The output follows CKDB, about 90 ps later, so a clear that CK's rise cuts short has settled to a} -300 -580 0 0 0.2 0.2 {}
-T {rail before GCK can move: GCK has whole CK phases or none. Slave 2 stays shut until GCK has fallen (CKD low).} -300 -560 0 0 0.2 0.2 {}
+T {Slave 2 decides at CK's rise: it is written only while CK and CKD are both low, and its always-on pair regenerates} -300 -600 0 0 0.2 0.2 {}
+T {from there. The output follows CKDB, about 110 ps later, so a clear that CK's rise cuts short has mostly settled} -300 -580 0 0 0.2 0.2 {}
+T {before GCK can move (a window of under 1 ps of EN timing remains, see the datasheet). Slave 2 stays shut until GCK has fallen.} -300 -560 0 0 0.2 0.2 {}
 T {Opening takes two CK falling edges after EN rises; EN falling takes effect in the next CK low phase.} -300 -540 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -480 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -420 0 0 {name=p3 lab=CK}
 C {ipin.sym} -300 -390 0 0 {name=p4 lab=EN}
 C {opin.sym} -300 -360 0 0 {name=p5 lab=GCK}
-T {clock chain: CKB, CKD, CKDB; PMOS 2x NMOS, sized to their loads (CKB: 7 gates)} -20 -300 0 0 0.2 0.2 {}
+T {clock chain: CKB, CKD, CKDB, PMOS 2x to 3x NMOS for equal edges; CKD at L = 0.25 for the delay that lets slave 2 settle} -20 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1s lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l1g lab=CK}
@@ -28,12 +28,12 @@ C {lab_pin.sym} 20 -130 0 0 {name=l2d lab=CKB}
 C {lab_pin.sym} -20 -100 0 0 {name=l2g lab=CK}
 C {lab_pin.sym} 20 -70 0 0 {name=l2s lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l2b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M40 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M40 W=1.6 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l40s lab=VDD}
 C {lab_pin.sym} -20 100 0 0 {name=l40g lab=CKB}
 C {lab_pin.sym} 20 130 0 0 {name=l40d lab=CKD}
 C {lab_pin.sym} 20 100 0 0 {name=l40b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M41 W=0.55 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l41d lab=CKD}
 C {lab_pin.sym} -20 200 0 0 {name=l41g lab=CKB}
 C {lab_pin.sym} 20 230 0 0 {name=l41s lab=VSS}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 980 -200 0 0 {name=l16g lab=EN}
 C {lab_pin.sym} 1020 -170 0 0 {name=l16d lab=X2C}
 C {lab_pin.sym} 1020 -200 0 0 {name=l16b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M17 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {clear pair: M2B high in about 70 ps, well inside the 310 ps low phase at 1.6 GHz} 980 -60 0 0 0.15 0.15 {}
+T {clear pair: M2B past VDD/2 about 85 ps after EN falls, well inside the 310 ps low phase at 1.6 GHz} 980 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 -130 0 0 {name=l17s lab=X2C}
 C {lab_pin.sym} 980 -100 0 0 {name=l17g lab=CK}
 C {lab_pin.sym} 1020 -70 0 0 {name=l17d lab=M2B}
@@ -167,56 +167,56 @@ C {lab_pin.sym} 1180 200 0 0 {name=l23g lab=M2}
 C {lab_pin.sym} 1220 230 0 0 {name=l23s lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l23b lab=VSS}
 T {slave 2: cross-coupled pair Q2, Q2B; written only while CK and CKD are both low (CKB and CKDB high)} 1380 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=M26 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 0 {name=l26d lab=Q2}
-C {lab_pin.sym} 1380 -200 0 0 {name=l26g lab=M2B}
+C {lab_pin.sym} 1380 -200 0 0 {name=l26g lab=CKB}
 C {lab_pin.sym} 1420 -170 0 0 {name=l26s lab=S2N}
 C {lab_pin.sym} 1420 -200 0 0 {name=l26b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M27 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 0 {name=l27d lab=S2N}
-C {lab_pin.sym} 1380 -100 0 0 {name=l27g lab=CKB}
+C {lab_pin.sym} 1380 -100 0 0 {name=l27g lab=M2B}
 C {lab_pin.sym} 1420 -70 0 0 {name=l27s lab=S2M}
 C {lab_pin.sym} 1420 -100 0 0 {name=l27b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M45 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {reset stack (M2B high: Q2 low): three NMOS of 1 um overpower the 0.42 um PMOS of the pair about 2:1} 1380 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M45 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset stack (M2B high: Q2 low): clock next to Q2, so a closed stack hides its inner nodes; three NMOS of 1.5 um beat the pair's PMOS} 1380 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 -30 0 0 {name=l45d lab=S2M}
 C {lab_pin.sym} 1380 0 0 0 {name=l45g lab=CKDB}
 C {lab_pin.sym} 1420 30 0 0 {name=l45s lab=VSS}
 C {lab_pin.sym} 1420 0 0 0 {name=l45b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M24 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l24d lab=Q2B}
-C {lab_pin.sym} 1380 200 0 0 {name=l24g lab=M2}
+C {lab_pin.sym} 1380 200 0 0 {name=l24g lab=CKB}
 C {lab_pin.sym} 1420 230 0 0 {name=l24s lab=S2S}
 C {lab_pin.sym} 1420 200 0 0 {name=l24b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M44 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M44 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l44d lab=S2S}
-C {lab_pin.sym} 1380 300 0 0 {name=l44g lab=CKB}
+C {lab_pin.sym} 1380 300 0 0 {name=l44g lab=M2}
 C {lab_pin.sym} 1420 330 0 0 {name=l44s lab=S2T}
 C {lab_pin.sym} 1420 300 0 0 {name=l44b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M25 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {set stack (M2 high: Q2B low), the same} 1380 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 370 0 0 {name=l25d lab=S2T}
 C {lab_pin.sym} 1380 400 0 0 {name=l25g lab=CKDB}
 C {lab_pin.sym} 1420 430 0 0 {name=l25s lab=VSS}
 C {lab_pin.sym} 1420 400 0 0 {name=l25b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M28 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l28s lab=VDD}
 C {lab_pin.sym} 1580 -200 0 0 {name=l28g lab=Q2}
 C {lab_pin.sym} 1620 -170 0 0 {name=l28d lab=Q2B}
 C {lab_pin.sym} 1620 -200 0 0 {name=l28b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M29 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M29 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 0 {name=l29d lab=Q2B}
 C {lab_pin.sym} 1580 -100 0 0 {name=l29g lab=Q2}
 C {lab_pin.sym} 1620 -70 0 0 {name=l29s lab=VSS}
 C {lab_pin.sym} 1620 -100 0 0 {name=l29b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M30 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 0 {name=l30s lab=VDD}
 C {lab_pin.sym} 1780 -200 0 0 {name=l30g lab=Q2B}
 C {lab_pin.sym} 1820 -170 0 0 {name=l30d lab=Q2}
 C {lab_pin.sym} 1820 -200 0 0 {name=l30b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M31 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {pair: minimum-length, unstacked, always on, so a half-written state regenerates in a few tens of ps;} 1780 -60 0 0 0.15 0.15 {}
-T {PMOS at minimum width so the stacks can write it} 1780 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M31 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pair: minimum length, unstacked, always on, so a half-written state regenerates;} 1780 -60 0 0 0.15 0.15 {}
+T {PMOS small enough that the stacks write it about 2:1} 1780 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 -130 0 0 {name=l31d lab=Q2}
 C {lab_pin.sym} 1780 -100 0 0 {name=l31g lab=Q2B}
 C {lab_pin.sym} 1820 -70 0 0 {name=l31s lab=VSS}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1980 100 0 0 {name=l48g lab=Q2}
 C {lab_pin.sym} 2020 130 0 0 {name=l48d lab=QX}
 C {lab_pin.sym} 2020 100 0 0 {name=l48b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M49 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {QX = NOT Q2 for the NOR: keeps the output's load off the pair, which then regenerates in tens of ps} 1980 240 0 0 0.15 0.15 {}
+T {QX = NOT Q2 for the NOR: keeps the output's load off the pair, which regenerates faster} 1980 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 170 0 0 {name=l49d lab=QX}
 C {lab_pin.sym} 1980 200 0 0 {name=l49g lab=Q2}
 C {lab_pin.sym} 2020 230 0 0 {name=l49s lab=VSS}

@@ -28,14 +28,14 @@ C {lab_pin.sym} -20 100 0 0 {name=l2g lab=EN}
 C {lab_pin.sym} 20 130 0 0 {name=l2s lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l2b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {NOR pull-up pair: two in series, wide, so C1 rises} 40 160 0 0 0.15 0.15 {}
-T {into FF1's four clock gates in about 30 ps} 40 175 0 0 0.15 0.15 {}
+T {NOR pull-up pair: two in series, wide, so C1 rises into} 40 160 0 0 0.15 0.15 {}
+T {FF1's four clock gates in 55 ps (20-80 %, tt)} 40 175 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l3s lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l3g lab=ENB}
 C {lab_pin.sym} 20 230 0 0 {name=l3d lab=NN}
 C {lab_pin.sym} 20 200 0 0 {name=l3b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {CK's PMOS next to C1; with M5, 5 fF on CK} 40 260 0 0 0.15 0.15 {}
+T {CK's PMOS next to C1; with M5, 3.2 fF on CK at tt} 40 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 270 0 0 {name=l4s lab=NN}
 C {lab_pin.sym} -20 300 0 0 {name=l4g lab=CK}
 C {lab_pin.sym} 20 330 0 0 {name=l4d lab=C1}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1980 300 0 0 {name=l46g lab=EN}
 C {lab_pin.sym} 2020 330 0 0 {name=l46d lab=X4}
 C {lab_pin.sym} 2020 300 0 0 {name=l46b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M47 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MON inverter: X4 floats while X3 is low; 10 fF in about 60 ps} 2040 360 0 0 0.15 0.15 {}
+T {MON inverter: X4 floats while X3 is low; 10 fF, rise 104 ps, fall 75 ps (20-80 %, tt)} 2040 360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 370 0 0 {name=l47s lab=VDD}
 C {lab_pin.sym} 1980 400 0 0 {name=l47g lab=X4}
 C {lab_pin.sym} 2020 430 0 0 {name=l47d lab=MON}

@@ -17,13 +17,13 @@ C {ipin.sym} -300 -310 0 0 {name=p4 lab=RST_N}
 C {opin.sym} -300 -280 0 0 {name=p5 lab=Q}
 T {stage 1: p-latch} 0 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {data PMOS: with M2 in series, charges A in a quarter of a 1.6 GHz period} 40 -330 0 0 0.15 0.15 {}
+T {data PMOS: with M2 in series, A rises in 35 ps (20-80 %, tt)} 40 -330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -330 0 0 {name=l1s lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l1g lab=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l1d lab=S1}
 C {lab_pin.sym} 20 -300 0 0 {name=l1b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {clock PMOS: as wide as M1 (series pair); one of four CK gates, 3 fF in all} 40 -230 0 0 0.15 0.15 {}
+T {clock PMOS: as wide as M1 (series pair); one of four CK gates, 3.1 fF in all at tt} 40 -230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l2s lab=S1}
 C {lab_pin.sym} -20 -200 0 0 {name=l2g lab=CK}
 C {lab_pin.sym} 20 -170 0 0 {name=l2d lab=A}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=l3s lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l3b lab=VSS}
 T {stage 2: precharged} 300 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M4 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {precharge: B back high in a quarter period; only gates load B} 340 -330 0 0 0.15 0.15 {}
+T {precharge: only M7 and M9 load B, back high in 49 ps (20-80 %, tt)} 340 -330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -330 0 0 {name=l4s lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l4g lab=CK}
 C {lab_pin.sym} 320 -270 0 0 {name=l4d lab=B}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 620 -70 0 0 {name=l9s lab=VSS}
 C {lab_pin.sym} 620 -100 0 0 {name=l9b lab=VSS}
 T {output and reset} 900 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M10 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {output inverter: divm's clock input (16 fF) plus wire, 20 fF in 80 ps (20-80 %)} 940 -330 0 0 0.15 0.15 {}
+T {output inverter: divm's clock input (17 fF) plus wire, 20 fF in 78 ps (20-80 %, tt)} 940 -330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -330 0 0 {name=l10s lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l10g lab=X}
 C {lab_pin.sym} 920 -270 0 0 {name=l10d lab=Q}

@@ -12,9 +12,10 @@ T {the outputs alternate: Y1 = not Q1, Y2 = Q2, Y3 = not Q3, Y4 = Q4, Y5 = not Q
 T {its precharged stage evaluates the tap network on p-latched taps, L3 = Q3 (FF4's own latch), L4 = Q4 (latch of FB)} -400 -390 0 0 0.2 0.2 {}
 T {and L5 = Q5 (latch of Y5), in series with the static select devices, so B1 falls when a selected tap is high and} -400 -370 0 0 0.2 0.2 {}
 T {Y1 = not Q1. Decode (valid codes only): tap 3 when M2; tap 4 when M0 or not M1; tap 5 when M3 and (M0 or M1).} -400 -350 0 0 0.2 0.2 {}
-T {FB = not Y4 = not Q4: one rising edge per M input cycles; 50 % high for even M, (k+1)/(2k-1) for odd M = 2k-1.} -400 -330 0 0 0.2 0.2 {}
+T {FB = not Y4 = not Q4: one rising edge per M input cycles; 50 % high for even M, k/(2k-1) for odd M = 2k-1.} -400 -330 0 0 0.2 0.2 {}
 T {RST_N = 0 (CK held low by div2 then): Y1, Y2, Y4 pulled high and Y3, Y5 low, the state Q = 01111 (FB low),} -400 -310 0 0 0.2 0.2 {}
-T {which lies on the loop of every M. A held-high output dips at an edge (TSPC): only FB's inverter sees it.} -400 -290 0 0 0.2 0.2 {}
+T {which lies on the loop of every M. A held-high Y dips at a CK edge (TSPC): only p-latches, opaque then, and} -400 -290 0 0 0.2 0.2 {}
+T {FB's inverter see it, so stage 2 is made stronger than the n-latch to keep the dips shallow.} -400 -270 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=CK}
@@ -26,7 +27,7 @@ C {ipin.sym} -400 10 0 0 {name=p8 lab=M3}
 C {opin.sym} -400 40 0 0 {name=p9 lab=FB}
 T {FF1: precharged tap network} 0 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {precharge of B1 in a quarter period} 40 -40 0 0 0.15 0.15 {}
+T {precharge of B1 and, through on taps, F1: 190 ps (20-80 %, tt)} 40 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1s lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l1g lab=CK}
 C {lab_pin.sym} 20 30 0 0 {name=l1d lab=B1}
@@ -336,8 +337,8 @@ C {lab_pin.sym} 2380 500 0 0 {name=l56g lab=Y5}
 C {lab_pin.sym} 2420 530 0 0 {name=l56s lab=VSS}
 C {lab_pin.sym} 2420 500 0 0 {name=l56b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=M57 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {FB inverter: 10 fF and L4's latch in about 50 ps; its} 2440 560 0 0 0.15 0.15 {}
-T {threshold ignores Y4's dip at a held-high edge} 2440 575 0 0 0.15 0.15 {}
+T {FB inverter: 10 fF and L4's latch, rise 86 ps, fall 58 ps (20-80 %, tt);} 2440 560 0 0 0.15 0.15 {}
+T {its threshold ignores Y4's dip at a held-high edge} 2440 575 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 570 0 0 {name=l57s lab=VDD}
 C {lab_pin.sym} 2380 600 0 0 {name=l57g lab=Y4}
 C {lab_pin.sym} 2420 630 0 0 {name=l57d lab=FB}

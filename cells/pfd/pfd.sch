@@ -9,13 +9,15 @@ T {Each side is an edge-set latch: node A is armed high while its input is low, 
 T {then pulls QB low through two series NMOS (input and A), the output inverter raises UP (DN), and UP} -300 -460 0 0 0.2 0.2 {}
 T {disarms A, so the output sets once per rising edge. A weak keeper inverter makes QB static: UP stays} -300 -440 0 0 0.2 0.2 {}
 T {high for as long as FB is absent. NAND(UP, DN) and two inverters give RSTB, which pulls both QB high:} -300 -420 0 0 0.2 0.2 {}
-T {the reset delay (UP and DN width at zero phase error) is the NAND, two inverters, QB and the output.} -300 -400 0 0 0.2 0.2 {}
+T {the reset delay (UP and DN width at zero phase error) is the NAND, two inverters, QB and the output: 192 ps at tt,} -300 -400 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -310 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p3 lab=REF}
 C {ipin.sym} -300 -250 0 0 {name=p4 lab=FB}
 C {opin.sym} -300 -220 0 0 {name=p5 lab=UP}
 C {opin.sym} -300 -190 0 0 {name=p6 lab=DN}
+T {centred between 150 and 250 ps: it moves with the gate delays, about -20 % at ff and +30 % at ss.} -300 -380 0 0 0.2 0.2 {}
+T {delay inverters skewed for the edges that start the reset (R1 rising, RSTB falling); the edges that end it are not timed} 1280 40 0 0 0.15 0.15 {}
 T {UP side} 0 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {arm: charges only node A in half a REF period; minimum} -20 -260 0 0 0.15 0.15 {}
@@ -30,7 +32,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l2g lab=UP}
 C {lab_pin.sym} 20 -70 0 0 {name=l2s lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l2b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M3 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {reset: beats the weak keeper NMOS several times over} 180 -260 0 0 0.15 0.15 {}
+T {reset: beats the keeper NMOS many times over, and wins against a set edge that lands in the reset} 180 -260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l3s lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l3g lab=RSTB}
 C {lab_pin.sym} 220 -170 0 0 {name=l3d lab=QBU}
@@ -52,7 +54,7 @@ C {lab_pin.sym} 380 -200 0 0 {name=l6g lab=QBU}
 C {lab_pin.sym} 420 -170 0 0 {name=l6d lab=UP}
 C {lab_pin.sym} 420 -200 0 0 {name=l6b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M7 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {output: 15 fF of pumps and bridges in about 40 ps} 380 -60 0 0 0.15 0.15 {}
+T {output: 15 fF of pumps and bridges; its fall ends the reset pulse, so NMOS 1.5 um} 380 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l7d lab=UP}
 C {lab_pin.sym} 380 -100 0 0 {name=l7g lab=QBU}
 C {lab_pin.sym} 420 -70 0 0 {name=l7s lab=VSS}
@@ -131,7 +133,7 @@ C {lab_pin.sym} 880 -100 0 0 {name=l21g lab=UP}
 C {lab_pin.sym} 920 -70 0 0 {name=l21s lab=XR}
 C {lab_pin.sym} 920 -100 0 0 {name=l21b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M22 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {NAND: series NMOS twice the PMOS for a fast fall (the edge that starts the reset)} 880 40 0 0 0.15 0.15 {}
+T {NAND: series NMOS about 3x the PMOS, a fast fall (the edge that starts the reset)} 880 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -30 0 0 {name=l22d lab=XR}
 C {lab_pin.sym} 880 0 0 0 {name=l22g lab=DN}
 C {lab_pin.sym} 920 30 0 0 {name=l22s lab=VSS}

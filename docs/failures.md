@@ -77,3 +77,16 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **vcwin drew 33 µA with EN = 0** through the pulled-up comparator node. Fix: a switch under
   both mirrors: 0.5 nA.
 - **vcwin thresholds +158 / −161 mV with 30 kΩ.** Fix: 28.5 kΩ: +150.5 / −152.8 mV.
+
+## div2, divm, div16
+
+- **divm FB stuck low.** In the first netlist the FB inverter drove an inner net, not the FB port.
+  Fix: the inverter drives FB, and the last latch reads FB.
+- **TSPC dip.** With the evaluate NMOS as wide as the n-latch NMOS, outputs that stay high dipped
+  at each CK rise (to 0.18 V and 0.74 V); one of them also feeds FB's inverter. Fix: evaluate
+  0.84 µm against n-latch 0.42 µm, and the first stage's tap network 1.5 µm with a 2 µm foot.
+- **Divider bench too slow.** 22 divm instances in one transient ran over 10 minutes: clocks that
+  are not synchronised keep the time step small for every device. Fix: one instance, run case
+  after case from the control block (≈ 100 s).
+- **Duty read too low** from sampled levels (57.143 % against 57.191 %). Fix: interpolated
+  crossing times.
