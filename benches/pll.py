@@ -224,7 +224,9 @@ def main():
     if args.tstop is None:
         args.tstop = 15e-6 if args.bench == "loop" else 8e-6
     if args.tmax is None:
-        args.tmax = 1.0 / (2 * args.m * dk.F_REF) / 50
+        # about 50 steps a ring cycle; 47 keeps the step off the reference's 5 ns grid, where a
+        # step landing on a source's breakpoint made ngspice's step collapse (docs/failures.md)
+        args.tmax = 1.0 / (2 * args.m * dk.F_REF) / 47
     if args.timeout is None:
         args.timeout = 110 * 60
     try:

@@ -72,7 +72,7 @@ def stimulus(m_div, t_reset=100e-9, band_override=None, gate_en=True, stby_n=Tru
     """Pins of yelring_core: REF at 50 MHz, RST_N released at t_reset, static register inputs."""
     lines = ["vdd VDD 0 {vdd}",
              "vref_in REF 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)",
-             f"vrst RST_N 0 pwl(0 0 {t_reset:.4g} 0 {t_reset + 50e-12:.4g} {{vdd}})",
+             f"vrst RST_N 0 pwl(0 0 {t_reset * 1e9:.4f}n 0 {(t_reset + 50e-12) * 1e9:.4f}n {{vdd}})",
              "vstby STBY_N 0 %s" % ("{vdd}" if stby_n else "0"),
              "vgate GATE_EN 0 %s" % ("{vdd}" if gate_en else "0")]
     for k, b in enumerate(bits(m_div)):

@@ -10,8 +10,8 @@ T {and long keeper) and a slave (open while CK is low). Clear: EN low pulls M1B 
 T {low pulls M2B high; the slaves pass both on, so a ring parked with CK low and EN low restarts closed.} -300 -620 0 0 0.2 0.2 {}
 T {Slave 2 decides at CK's rise: it is written only while CK and CKD are both low, and its always-on pair regenerates} -300 -600 0 0 0.2 0.2 {}
 T {from there. The output follows CKDB, about 110 ps later, so a clear that CK's rise cuts short has mostly settled} -300 -580 0 0 0.2 0.2 {}
-T {before GCK can move (a window of under 1 ps of EN timing remains, see the datasheet). Slave 2 stays shut until GCK has fallen.} -300 -560 0 0 0.2 0.2 {}
-T {Opening takes two CK falling edges after EN rises; EN falling takes effect in the next CK low phase.} -300 -540 0 0 0.2 0.2 {}
+T {before GCK can move. Open item: EN falling in a window about 1 ps wide, near 195 ps before CK's rise at tt, still shortens one GCK high phase (to 37 % at worst in a 0.25 ps sweep).} -300 -560 0 0 0.2 0.2 {}
+T {Slave 2 stays shut until GCK has fallen (CKD low). Opening takes two CK falling edges after EN rises; EN falling takes effect in the next CK low phase.} -300 -540 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -480 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -420 0 0 {name=p3 lab=CK}

@@ -1,0 +1,221 @@
+* osc_tune: tuning curve per band, I_SUM, K_ico, power and the park/restart test of the cell osc
+*
+* Stand-ins: NBIAS from an ideal 10 uA into one diode-connected bias unit; an ideal 50 uA into
+* ISUM for vi at VC = VREF, plus an offset of -31, 0 or +31 uA for the ends of vi's window
+* (gm 125 uA/V over VREF +-0.25 V); 30 fF on CK. The stand-ins are fed from VAUX, so the cell's
+* own supply current is measured alone at its VDD. One transient a setting, trap, 16 ps steps
+* (50 a cycle up to 1.25 GHz); each run starts parked and releases STBY_N at 1 ns.
+* f_bK_mhz, f_bK_lo_mhz, f_bK_hi_mhz: CK frequency at band K = 0..15 with vi's 50, 19 and 81 uA,
+*   over 10 cycles after the 5th rising edge.
+* kico_mhz_per_ua: band 8, (f_b8_hi - f_b8_lo) / 62 uA, the mean over vi's window.
+* isum_bK_ua (K = 0, 8, 15): I_SUM at DC with vi's 50 uA, read as 25 x the current of one master
+*   unit on NCTL with its drain held at V(ISUM) (the way the pumps copy it).
+* idd_ma, power_mw: the cell's mean supply current and power over the same 10 cycles, at the band
+*   whose f_bK_mhz is nearest 1000 MHz (band_1ghz, f_band_1ghz_mhz).
+* nctl_corner_mhz: -3 dB point of V(NCTL)/V(ISUM) (AC, ring parked).
+* park_ck_v, park_min_phase_pct, park_idd_ua, restart_delay_ps: see the park test below.
+.param bb0=0 bb1=0 bb2=0 bb3=0 ioff=0 tsd=1 tpw=5n
+Vdd vdd 0 {vdd}
+Vaux vaux 0 {vdd}
+Inb vaux nbias 10u
+Xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=1
+Ivi vaux isum 50u
+Ioff vaux isum {ioff}
+Vb0 b0 0 {vdd*bb0}
+Vb1 b1 0 {vdd*bb1}
+Vb2 b2 0 {vdd*bb2}
+Vb3 b3 0 {vdd*bb3}
+* STBY_N: low (parked) until 1 ns, then high; the second source takes it low for tpw from tsd
+Vs1 s1 0 pwl(0 0 1n 0 1.05n {vdd})
+Vs2 stbyn s1 pulse(0 {-vdd} {tsd} 50p 50p {tpw} 1)
+Xdut vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
+Cck ck 0 30f
+* I_SUM read at DC: one master unit on NCTL with its drain held at V(ISUM) carries I_SUM/25
+Erep nrep 0 isum 0 1
+Vrep nrep drep 0
+Xrep drep nctl 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=1
+* small-signal source for the NCTL low-pass corner (0 A at DC and in the transients)
+Iac 0 isum dc 0 ac 1u
+
+.control
+* figures kept across runs live in the constant plot
+setplot const
+let vd = 0
+let th = 0
+let fmid = vector(16)*0
+let flo = vector(16)*0
+let fhi = vector(16)*0
+let iddb = vector(16)*0
+* band 0 runs for 70 ns: 16 rising edges down to 240 MHz
+let tlast = 70e-9
+let kico_mhz_per_ua = 0
+let bsel = 0
+let tper = 0
+let phmin = 1
+let ckpark = 0
+let iddpark = 0
+let trest = 0
+op
+let vd = v(vdd)
+let th = vd/2
+setplot const
+* NCTL low-pass: -3 dB point of V(NCTL)/V(ISUM), ring parked
+ac dec 20 1e3 1e9
+let hnctl = db(v(nctl)/v(isum))
+meas ac nctl_corner_hz when hnctl=-3.0103
+let nctl_corner_mhz = nctl_corner_hz/1e6
+print nctl_corner_mhz
+setplot const
+
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bv = $b
+  let x0 = bv - 2*floor(bv/2)
+  let x1 = floor(bv/2) - 2*floor(bv/4)
+  let x2 = floor(bv/4) - 2*floor(bv/8)
+  let x3 = floor(bv/8)
+  alterparam bb0 = $&x0
+  alterparam bb1 = $&x1
+  alterparam bb2 = $&x2
+  alterparam bb3 = $&x3
+  alterparam tsd = 1
+  foreach io -31u 0 31u
+    alterparam ioff = $io
+    reset
+    tran 16p $&tlast 0 16p
+*   frequency over 10 cycles of CK after 5 cycles of settling
+    meas tran ta when v(ck)=th rise=6
+    meas tran tb when v(ck)=th rise=16
+    let fr = 10/(tb-ta)/1e6
+    if $io = 0
+      let fmid[bv] = fr
+      meas tran idd avg i(vdd) from=ta to=tb
+      let iddb[bv] = -idd
+    end
+    if $io = -31u
+      let flo[bv] = fr
+*     the lowest frequency of the band sets the length of the next runs
+      let tlast = 2e-9 + 18/(fr*1e6)
+    end
+    if $io = 31u
+      let fhi[bv] = fr
+    end
+    destroy all
+  end
+  let fm = fmid[bv]
+  let fl = flo[bv]
+  let fh = fhi[bv]
+  echo f_b{$b}_mhz = $&fm
+  echo f_b{$b}_lo_mhz = $&fl
+  echo f_b{$b}_hi_mhz = $&fh
+end
+
+* K_ico at band 8: frequency change across vi's window over its 62 uA
+let kico_mhz_per_ua = (fhi[8]-flo[8])/62
+print kico_mhz_per_ua
+
+* I_SUM at bands 0, 8 and 15 with vi's 50 uA (DC, ring parked: the ring draws nothing from ISUM)
+alterparam ioff = 0
+foreach b 0 8 15
+  let bv = $b
+  let x0 = bv - 2*floor(bv/2)
+  let x1 = floor(bv/2) - 2*floor(bv/4)
+  let x2 = floor(bv/4) - 2*floor(bv/8)
+  let x3 = floor(bv/8)
+  alterparam bb0 = $&x0
+  alterparam bb1 = $&x1
+  alterparam bb2 = $&x2
+  alterparam bb3 = $&x3
+  reset
+  op
+  let iu = 25*i(vrep)*1e6
+  echo isum_b{$b}_ua = $&iu
+  destroy all
+end
+
+* power at the band nearest 1000 MHz
+let dbest = 1e9
+let k = 0
+while k < 16
+  let dk = abs(fmid[k]-1000)
+  if dk < dbest
+    let dbest = dk
+    let bsel = k
+  end
+  let k = k + 1
+end
+let idd_ma = iddb[bsel]*1e3
+let power_mw = idd_ma*vd
+let fsel = fmid[bsel]
+echo band_1ghz = $&bsel
+echo f_band_1ghz_mhz = $&fsel
+print idd_ma power_mw
+
+* Park and restart (R4), at the band nearest 1000 MHz: STBY_N falls at 10 phases spread over one
+* CK period, stays low for 5 periods, then rises (50 ps edges).
+* park_min_phase_pct: the shortest of five CK phases (the last low and last high phase before the
+* park, the first high, low and high after the restart) over the running period (mean of 5 periods
+* before the park), lowest of the 10 runs. park_ck_v: the highest CK from 2 periods after STBY_N
+* fell to its rise, highest of the runs. park_idd_ua: the cell's mean supply current over that span
+* (DAC, master and bias branches stay on; nothing switches), highest of the runs.
+* restart_delay_ps: from the start of STBY_N's rise to CK's first rise through VDD/2, longest.
+let bv = bsel
+let x0 = bv - 2*floor(bv/2)
+let x1 = floor(bv/2) - 2*floor(bv/4)
+let x2 = floor(bv/4) - 2*floor(bv/8)
+let x3 = floor(bv/8)
+alterparam bb0 = $&x0
+alterparam bb1 = $&x1
+alterparam bb2 = $&x2
+alterparam bb3 = $&x3
+alterparam ioff = 0
+let tper = 1e-6/fmid[bsel]
+let tpk = 5*tper
+alterparam tpw = $&tpk
+foreach ph 0 1 2 3 4 5 6 7 8 9
+  let ts = 1e-9 + 12*tper + $ph*tper/10
+  let tr = ts + tpk + 50e-12
+  let tend = tr + 5*tper
+  alterparam tsd = $&ts
+  reset
+  tran 16p $&tend 0 16p
+  meas tran ta when v(ck)=th rise=3
+  meas tran tb when v(ck)=th rise=8
+  let trun = (tb-ta)/5
+  meas tran tf1 when v(ck)=th fall=last from=tb to=$&tr
+  meas tran tr0 when v(ck)=th rise=last from=tb to=tf1
+  meas tran tf0 when v(ck)=th fall=last from=tb to=tr0
+  meas tran trr when v(ck)=th rise=1 from=$&tr
+  meas tran tfr when v(ck)=th fall=1 from=trr
+  meas tran trr2 when v(ck)=th rise=1 from=tfr
+  meas tran tfr2 when v(ck)=th fall=1 from=trr2
+  let tq = ts + 2*trun
+  meas tran ckmax max v(ck) from=$&tq to=$&tr
+  meas tran iddp avg i(vdd) from=$&tq to=$&tr
+  let p = vector(5)*0
+  let p[0] = tr0 - tf0
+  let p[1] = tf1 - tr0
+  let p[2] = tfr - trr
+  let p[3] = trr2 - tfr
+  let p[4] = tfr2 - trr2
+  let pm = vecmin(p)/trun
+  if pm < phmin
+    let phmin = pm
+  end
+  if ckmax > ckpark
+    let ckpark = ckmax
+  end
+  if -iddp > iddpark
+    let iddpark = -iddp
+  end
+  if trr - tr > trest
+    let trest = trr - tr
+  end
+  destroy all
+end
+let park_ck_v = ckpark
+let park_min_phase_pct = 100*phmin
+let park_idd_ua = iddpark*1e6
+let restart_delay_ps = trest*1e12
+print park_ck_v park_min_phase_pct park_idd_ua restart_delay_ps
+.endc
+.end

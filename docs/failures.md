@@ -90,3 +90,52 @@ Each failure met while designing, with its cause and its fix, newest last within
   after case from the control block (≈ 100 s).
 - **Duty read too low** from sampled levels (57.143 % against 57.191 %). Fix: interpolated
   crossing times.
+
+## osc
+
+- **Starving devices as master units on ISUM.** At the master's current density their drain
+  capacitance matched the ring node's: the starving rails held charge, the ring ran at partial
+  swing, f was flat or non-monotonic in I_SUM, and the duty was 60 to 80 %. Fix: small dense
+  starving units (W = 0.5 and 1, L = 0.3) on their own diodes.
+- **Ring stuck at mid-rail** (ff, 125 °C, I_SUM ≤ 100 µA): all three nodes sat near 1 V, a stable
+  DC point; a 100 µA kick died away. Cause: switches strong against the starving current, NMOS
+  starving units not dense enough. Fix: 20 fF MIM timing capacitors and NMOS starving units at
+  W = 0.5: the ring swings rail to rail at I_SUM = 30 µA at tt, ss and ff, −40 and 125 °C.
+- **Park latch never parked** (first version: cleared when two nodes were low, through three PMOS
+  in series into the enable, which reached only 0.4 V). Fix: an NMOS clear path in the window where
+  X1 and X2 are both high, and a separate inverter for the enable.
+- **Sized on a draft netlist without drain and source areas.** With xschem's areas band 15 fell
+  from 1184 to 1127 MHz. Fix: switches widened (5 / 12.5 µm), 33 PMOS starving units a stage, then
+  the wire load and DAC recalibrated on the xschem netlist.
+- **One master unit feeding the starving diodes.** The ring's kick through the starving gates moved
+  their bias and f settled 2.5 % low over 20 ns after each start. Fix: three master units.
+- **osc bench measure failed at ss, −40 °C:** band 0's lowest setting ran below 364 MHz, so 45 ns
+  held fewer than 16 rising edges. Fix: band 0 runs for 70 ns.
+- **Whole deck stopped at 75 ns with "timestep too small".** With a largest step of exactly 20 ps
+  (N = 20: 50 steps a cycle) a step landed on the reference source's breakpoint at 75 ns and
+  ngspice's step collapsed to 1e-23 s, whichever block was behavioural; 10, 25 and 33 ps ran.
+  Fix: the loop bench takes a ring cycle over 47, off the 5 ns grid of the reference's edges.
+  The reset pin's PWL also had two equal time points from a four-digit format; now in ns.
+
+## pfd, cgate, obuf
+
+- **cgate: keeper fed from the slave's output.** At CK's fall the keeper still saw the old slave
+  value and flipped the first master. Fix: a local latch inverter and a long keeper.
+- **cgate: keepers at L = 0.3 too strong.** With EN and CK low the operating point held the gate
+  open. Fix: keepers at L = 1.
+- **cgate: dynamic second slave.** A clear late in the low phase left Q2 half-discharged through
+  the high phase: the bench found a runt at one of 16 phases. Fix: a static second slave, its
+  decision separated from the output by a delayed copy of CK.
+- **cgate: a direct ratioed clear of Q2B** (tried) widened the window and gave a 21 % runt;
+  removed.
+- **cgate: second slave with stacked clocked feedback** regenerated too slowly (near 0.9 V for
+  over 100 ps), a 0.66 V glitch. Fix: an always-on cross-coupled pair with NMOS set and reset
+  stacks.
+- **cgate: the output NOR loading Q2B** slowed the one-sided write; both nodes were low at CK's rise
+  and GCK glitched to 0.66 V. Fix: a buffer (QX) between them.
+- **cgate: delayed-clock inverter at L = 0.5.** Unequal edges gave GCK a 38 % high phase; at ss the
+  delay (250 ps) left too little time to write the second slave and the gate never opened. Fix:
+  L = 0.25 with widths for equal edges.
+- **obuf: rise 112 ps at tt** (limit of its contract 100 ps). Fix: last stage 9 / 26 µm.
+- **pfd: reset delay 249 ps at tt** (ss 325, ff 198). Fix: stronger reset PMOS, output NMOS, NAND
+  and delay inverters: 192 ps at tt, 153 (ff) to 249 ps (ss).
