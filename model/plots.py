@@ -2,6 +2,7 @@
 """Plots for the datasheet, made from a run's raw file.
 
     python3 model/plots.py lock RUN.raw OUT.png     lock transient of the whole loop (loop bench)
+    python3 model/plots.py tuning RUN.log OUT.png   tuning curve per band (osc_tune bench's log)
 """
 import sys
 from pathlib import Path
@@ -50,11 +51,45 @@ def lock_plot(raw, out, title=None):
     fig.savefig(out, dpi=90)
 
 
+def figures(log):
+    """The 'name = number' lines of a bench's log."""
+    out = {}
+    for line in Path(log).read_text().splitlines():
+        if " = " in line:
+            k, v = line.split(" = ", 1)
+            try:
+                out[k.strip()] = float(v.split()[0])
+            except (ValueError, IndexError):
+                pass
+    return out
+
+
+def tuning_plot(log, out, title=None):
+    """f per band at vi's current for VC = VREF - 0.25, VREF, VREF + 0.25 V (osc_tune's lo, mid, hi)."""
+    f = figures(log)
+    fig, ax = plt.subplots(figsize=(6.5, 4.5))
+    x = [-0.25, 0.0, 0.25]
+    for b in range(16):
+        keys = [f"f_b{b}_lo_mhz", f"f_b{b}_mhz", f"f_b{b}_hi_mhz"]
+        if not all(k in f for k in keys):
+            raise SystemExit(f"{log}: band {b} is not in the log")
+        ax.plot(x, [f[k] for k in keys], "o-", ms=3, lw=0.8)
+        ax.text(0.26, f[keys[2]], str(b), fontsize=6, va="center")
+    for g in range(600, 1001, 100):
+        ax.axhline(g, color="gray", lw=0.4, ls=":")
+    ax.set_xlabel("VC - VREF (V), through vi's nominal gm (19 to 81 uA into ISUM)")
+    ax.set_ylabel("ring frequency (MHz)")
+    ax.set_title(title or "osc tuning per band", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
 def main():
-    if len(sys.argv) < 4 or sys.argv[1] != "lock":
+    kinds = {"lock": lock_plot, "tuning": tuning_plot}
+    if len(sys.argv) < 4 or sys.argv[1] not in kinds:
         print(__doc__)
         return 2
-    lock_plot(sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) > 4 else None)
+    kinds[sys.argv[1]](sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) > 4 else None)
     return 0
 
 
