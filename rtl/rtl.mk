@@ -1,7 +1,8 @@
 # rtl/rtl.mk: the logic's co-simulation library, for ngspice's d_cosim under Verilator.
 # Included by the top Makefile; run from the project's root:  make rtl
 #
-#   build/rtl/yelring_ctrl.so            Verilator model of rtl/yelring_ctrl_cosim.sv
+#   build/rtl/yelring_ctrl.so            Verilator model of rtl/yelring_ctrl_cosim.sv (written by a
+#                                        rename, so a simulation running on the old one keeps it)
 #   build/rtl/yelring_ctrl_model.spice   the d_cosim .model line, naming that library by its
 #                                        absolute path (generated here; never committed)
 #   build/rtl/yelring_ctrl_path.spice    an empty marker, included by absolute path from the
@@ -42,4 +43,4 @@ $(RTL_LIB): $(RTL_SRC) rtl/rtl.mk
 	  $(abspath $(RTL_SRC)) > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
 	@test -s $(RTL_DIR)/vlnggen/.so || { tail -30 $(RTL_DIR)/vlnggen/vlnggen.log; \
 	  echo "rtl: vlnggen made no library (log: $(RTL_DIR)/vlnggen/vlnggen.log)"; exit 1; }
-	cp $(RTL_DIR)/vlnggen/.so $@
+	cp $(RTL_DIR)/vlnggen/.so $@.tmp && mv -f $@.tmp $@

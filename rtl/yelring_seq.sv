@@ -9,9 +9,15 @@
 //            the window holds at most 16 FB edges (the ring is not fast)
 //            (band override: the search is skipped and the override band used;
 //            the VC window check and its one-band steps still follow)
-//   SEARCH -> SETTLE: PRESET off, both pumps and vcwin on; after T_SETTLE,
+//   SEARCH -> CLOSE: the final band is applied with the loop still open and
+//            PRESET on, for T_CLOSE, so the ring and I_SUM settle on it before
+//            the pumps start (a band change at the instant the pumps started
+//            wound the integral path up by a quarter volt in the transistor loop)
+//   CLOSE -> SETTLE: PRESET off, both pumps and vcwin on; after T_SETTLE,
 //            ABOVE: band + 1, BELOW: band - 1, one band a step, at most
-//            MAX_STEPS steps; a step past band 0 or 15 or one too many: NO_BAND
+//            MAX_STEPS steps; a step past band 0 or 15 or one too many: NO_BAND.
+//            A step opens the loop again: CLOSE for T_STEP, which also presets
+//            VC back to VREF, then SETTLE
 //   SETTLE -> ACQ: 16-cycle windows; LOCK_WINS good windows in a row grant LOCK.
 //            Good: FB count 16 +- 1, no UP or DN at REF's falling edge and, for
 //            the first lock after a search only, VC inside the window all along.
@@ -36,6 +42,8 @@ module yelring_seq #(
     parameter int T_VC         = 48,   // VC preset: 0.96 us (hold settles to 10 mV in 0.6 us from 0 V)
     parameter int T_RING       = 4,    // ring start and the dividers' first edges
     parameter int T_SSETTLE    = 4,    // after a search band change: 2 for the FB count's synchroniser, 2 spare
+    parameter int T_CLOSE      = 8,    // final band settled, loop open, before the pumps start: 160 ns
+    parameter int T_STEP       = 24,   // after a one-band step: VC preset back to VREF (<= 0.3 V away), 0.48 us
     parameter int T_SETTLE     = 64,   // loop settle before the VC window check: 1.28 us (integral zero 0.2 MHz)
     parameter int MAX_STEPS    = 4,    // one-band steps allowed after the search
     parameter int LOCK_WINS    = 2,    // good windows in a row for LOCK
@@ -88,7 +96,7 @@ module yelring_seq #(
     output logic          wrong_band
 );
     typedef enum logic [3:0] {
-        S_RESET, S_BIAS, S_VCSET, S_START, S_SEARCH, S_SETTLE, S_ACQ, S_LOCKED,
+        S_RESET, S_BIAS, S_VCSET, S_START, S_SEARCH, S_CLOSE, S_SETTLE, S_ACQ, S_LOCKED,
         S_HOLD, S_GCLOSE, S_STBY, S_BIAS_FAIL, S_NO_BAND, S_LOCK_FAIL
     } state_t;
 
@@ -117,6 +125,8 @@ module yelring_seq #(
     localparam logic [9:0] L_VC      = 10'(T_VC);
     localparam logic [9:0] L_RING    = 10'(T_RING);
     localparam logic [9:0] L_SSETTLE = 10'(T_SSETTLE);
+    localparam logic [9:0] L_CLOSE   = 10'(T_CLOSE);
+    localparam logic [9:0] L_STEP    = 10'(T_STEP);
     localparam logic [9:0] L_SETTLE  = 10'(T_SETTLE);
     localparam logic [9:0] L_REFBACK = 10'(T_REFBACK);
     localparam logic [9:0] L_GATE    = 10'(T_GATE);
@@ -124,7 +134,8 @@ module yelring_seq #(
     // States that a standby request leaves for STBY: the ring runs (or, in
     // BIAS_FAIL, standby is the way to retry).
     logic stby_states, loop_states;
-    assign stby_states = (st == S_START) || (st == S_SEARCH) || (st == S_SETTLE) ||
+    assign stby_states = (st == S_START) || (st == S_SEARCH) || (st == S_CLOSE) ||
+                         (st == S_SETTLE) ||
                          (st == S_ACQ) || (st == S_LOCKED) || (st == S_HOLD) ||
                          (st == S_GCLOSE) || (st == S_NO_BAND) || (st == S_LOCK_FAIL) ||
                          (st == S_BIAS_FAIL);
@@ -196,8 +207,8 @@ module yelring_seq #(
                         wrong_band_n = 1'b0;
                         if (bovr_en) begin
                             band_n = bovr;
-                            st_n   = S_SETTLE;
-                            tmr_n  = L_SETTLE;
+                            st_n   = S_CLOSE;
+                            tmr_n  = L_CLOSE;
                         end else begin
                             band_n = 4'b1000;
                             sbit_n = 2'd3;
@@ -210,13 +221,19 @@ module yelring_seq #(
                     if (win_done) begin
                         if (win_cnt > NWIN) band_n[sbit] = 1'b0;   // ring fast: drop the bit
                         if (sbit == 2'd0) begin
-                            st_n  = S_SETTLE;
-                            tmr_n = L_SETTLE;
+                            st_n  = S_CLOSE;
+                            tmr_n = L_CLOSE;
                         end else begin
                             band_n[sbit - 1'b1] = 1'b1;
                             sbit_n = sbit - 1'b1;
                             tmr_n  = L_SSETTLE;
                         end
+                    end
+                end
+                S_CLOSE: begin
+                    if (tmr == '0) begin
+                        st_n  = S_SETTLE;
+                        tmr_n = L_SETTLE;
                     end
                 end
                 S_SETTLE: begin
@@ -229,7 +246,8 @@ module yelring_seq #(
                             end else begin
                                 band_n  = above ? band + 1'b1 : band - 1'b1;
                                 steps_n = steps + 1'b1;
-                                tmr_n   = L_SETTLE;
+                                st_n    = S_CLOSE;
+                                tmr_n   = L_STEP;
                             end
                         end else begin
                             st_n   = S_ACQ;
@@ -261,8 +279,8 @@ module yelring_seq #(
                                 end else begin
                                     band_n  = win_aall ? band + 1'b1 : band - 1'b1;
                                     steps_n = steps + 1'b1;
-                                    st_n    = S_SETTLE;
-                                    tmr_n   = L_SETTLE;
+                                    st_n    = S_CLOSE;
+                                    tmr_n   = L_STEP;
                                 end
                             end else if (wins == 5'(LOCK_TO_WINS - 1)) begin
                                 st_n        = S_LOCK_FAIL;
@@ -323,7 +341,7 @@ module yelring_seq #(
             S_RESET:                                ctl = 7'b000_00_00;
             S_BIAS:                                 ctl = 7'b111_00_00;
             S_VCSET, S_STBY, S_BIAS_FAIL:           ctl = 7'b101_00_00;
-            S_START, S_SEARCH, S_NO_BAND:           ctl = 7'b101_11_00;
+            S_START, S_SEARCH, S_CLOSE, S_NO_BAND:  ctl = 7'b101_11_00;
             S_SETTLE, S_ACQ, S_LOCKED, S_HOLD,
             S_GCLOSE, S_LOCK_FAIL:                  ctl = 7'b100_11_11;
             default:                                ctl = 7'b000_00_00;

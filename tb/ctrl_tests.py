@@ -273,6 +273,44 @@ async def test_band_override(dut):
 
 
 @cocotb.test()
+async def test_band_settled_before_pumps(dut):
+    """The band changes only with the loop open and VC preset, and the pumps start no sooner than
+    160 ns (T_CLOSE) after the last change: in the transistor loop a band applied at the instant
+    the pumps started wound VC up by a quarter volt. A wrong band override (4 where 6 fits
+    800 MHz) forces two one-band steps after the window check."""
+    changes, starts, bad = [], [], []
+
+    async def band_watch():
+        while True:
+            await dut.band.value_change
+            await ReadOnly()
+            t = now_ns()
+            changes.append(t)
+            if int(dut.int_en.value) or int(dut.prop_en.value) or not int(dut.preset.value):
+                bad.append(t)
+
+    async def pump_watch():
+        while True:
+            await RisingEdge(dut.int_en)
+            starts.append(now_ns())
+
+    model = await start(dut, n=16, band_ovr=4)
+    t1 = cocotb.start_soon(band_watch())
+    t2 = cocotb.start_soon(pump_watch())
+    await lock_up(dut, model, "band_settled_before_pumps")
+    assert int(dut.band.value) == 6, f"locked in band {int(dut.band.value)}, not 6"
+    assert not bad, f"band changed with the loop closed or VC not preset at {bad} ns"
+    assert len(starts) >= 3, f"pumps started {len(starts)} times; two steps expected"
+    for t in starts:
+        before = [c for c in changes if c <= t]
+        assert not before or t - before[-1] >= 150.0, \
+            f"pumps started {t - before[-1]:.0f} ns after a band change (at {t} ns)"
+    model.stop()
+    t1.cancel()
+    t2.cancel()
+
+
+@cocotb.test()
 async def test_n_change(dut):
     """R5: an N change while locked closes the gate before M changes, then relocks at the new N
     and reopens the gate only with LOCK."""

@@ -139,3 +139,19 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **obuf: rise 112 ps at tt** (limit of its contract 100 ps). Fix: last stage 9 / 26 µm.
 - **pfd: reset delay 249 ps at tt** (ss 325, ff 198). Fix: stronger reset PMOS, output NMOS, NAND
   and delay inverters: 192 ps at tt, 153 (ff) to 249 ps (ss).
+- **Runs at ss and ff died when the logic was rebuilt under them.** rtl/rtl.mk copied the new
+  co-simulation library over the old file, which two running ngspice processes had mapped; one
+  stopped on an illegal instruction, the other was interrupted. Fix: the library is written to a
+  temporary name and renamed into place, so a running simulation keeps its own copy.
+
+## Loop dynamics
+
+- **Power run at N = 20 locked late, two bands off.** In the whole transistor deck with the band
+  override (band 10, the measured 1002.5 MHz at VC = VREF), the logic applied the band and started
+  the pumps in the same REF cycle. The ring took ≈ 0.2 µs to rise from band 0's current to
+  band 10's while the PFD already counted: FB fell several cycles behind, the integral path wound
+  VC up to VREF + 0.28 V, and the window check at 1.28 µs read ABOVE twice: the loop stepped to
+  band 12 and locked only at 6.19 µs, with VC still falling. Fix (logic): the final band is applied
+  with the loop open and VC preset for T_CLOSE = 8 REF cycles before the pumps start, and each
+  one-band step opens the loop and presets VC again for T_STEP = 24 cycles; cocotb case
+  `test_band_settled_before_pumps` (fails on the old logic, passes on the new).
