@@ -11,7 +11,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CORNER     ?= tt
 PYTHON     ?= python3
 
-.PHONY: all netlists test pytest signoff demo beh bench clean
+.PHONY: all netlists test pytest signoff demo plots beh bench clean
 
 all: netlists rtl
 
@@ -47,7 +47,13 @@ bench: netlists rtl
 demo: netlists rtl
 	signoff sim signoff/yelring.toml loop --corner tt
 	$(PYTHON) model/plots.py lock build/signoff/yelring.sim.loop/spec/loop/tt/run.raw \
-	  docs/plots/lock_transient.png
+	  docs/plots/lock_transient.png "Whole transistor loop, N = 12, tt, schematic (make demo)"
+
+# The datasheet's other plot (generated; model/plots.py is its generator): osc tuning per band at tt.
+plots: netlists
+	signoff sim signoff/yelring.toml osc_tune --corner tt
+	$(PYTHON) model/plots.py tuning build/signoff/yelring.sim.osc_tune/spec/osc_tune/tt/run.log \
+	  docs/plots/osc_tuning_tt.png "osc tuning per band, tt, schematic (make plots)"
 
 # The behavioural loop (every block a stand-in) at N = 12 and 20: the fast check of the logic.
 beh: rtl

@@ -2,8 +2,12 @@
 // (architecture, Logic; design review R1, R3, R5; second review, cases 1 and 4).
 //
 //   RESET -> BIAS: bias EN, FAST and PRESET on; wait BIAS_OK (T_BIAS_TO: BIAS_FAIL)
-//   BIAS  -> VCSET: FAST off, PRESET on for T_VC so VC reaches VREF; M is taken here
-//   VCSET -> START: ring and dividers released; T_RING for the first FB edges
+//   BIAS  -> VCSET: PRESET on for T_VC so VC reaches VREF; M is taken here. FAST
+//            stays on: BIAS_OK trips at about 80 % of the current, and NBIAS must
+//            settle before its 11 kHz filter takes over (in the transistor loop,
+//            FAST off at BIAS_OK left NBIAS 15 mV low and the ring 6 % slow for
+//            tens of microseconds)
+//   VCSET -> START: FAST off, ring and dividers released; T_RING for the first FB edges
 //   START -> SEARCH: binary search from the MSB, each trial band settled for
 //            T_SSETTLE and judged over one 16-cycle window: the bit is kept when
 //            the window holds at most 16 FB edges (the ring is not fast)
@@ -340,7 +344,8 @@ module yelring_seq #(
         case (s)
             S_RESET:                                ctl = 7'b000_00_00;
             S_BIAS:                                 ctl = 7'b111_00_00;
-            S_VCSET, S_STBY, S_BIAS_FAIL:           ctl = 7'b101_00_00;
+            S_VCSET:                                ctl = 7'b111_00_00;
+            S_STBY, S_BIAS_FAIL:                    ctl = 7'b101_00_00;
             S_START, S_SEARCH, S_CLOSE, S_NO_BAND:  ctl = 7'b101_11_00;
             S_SETTLE, S_ACQ, S_LOCKED, S_HOLD,
             S_GCLOSE, S_LOCK_FAIL:                  ctl = 7'b100_11_11;

@@ -273,6 +273,22 @@ async def test_band_override(dut):
 
 
 @cocotb.test()
+async def test_fast_until_ring_release(dut):
+    """R1, R8: FAST (the NBIAS filter's bypass) stays on through the VC preset and falls only
+    when the ring is released, so NBIAS has settled before its 11 kHz filter takes over; in the
+    transistor loop FAST off at BIAS_OK left NBIAS 15 mV low and the ring 6 % slow."""
+    model = await start(dut, n=12)
+    t_ok = await wait_level(dut.bias_ok, 1, 5000)
+    assert t_ok is not None, "no BIAS_OK"
+    t_fast = await wait_level(dut.fast, 0, 5000)
+    assert t_fast is not None, "FAST never fell"
+    await ReadOnly()
+    assert int(dut.osc_stby_n.value) == 1, "FAST fell with the ring still parked"
+    assert t_fast - t_ok >= 0.9e3, f"FAST fell {t_fast - t_ok:.0f} ns after BIAS_OK"
+    model.stop()
+
+
+@cocotb.test()
 async def test_band_settled_before_pumps(dut):
     """The band changes only with the loop open and VC preset, and the pumps start no sooner than
     160 ns (T_CLOSE) after the last change: in the transistor loop a band applied at the instant

@@ -155,3 +155,12 @@ Each failure met while designing, with its cause and its fix, newest last within
   with the loop open and VC preset for T_CLOSE = 8 REF cycles before the pumps start, and each
   one-band step opens the loop and presets VC again for T_STEP = 24 cycles; cocotb case
   `test_band_settled_before_pumps` (fails on the old logic, passes on the new).
+- **The ring ran 6 % slow in the loop for tens of microseconds.** At lock the transistor loop sat
+  at band 11 with VC = VREF + 0.09 V for 1000 MHz, where the ring alone gives 1061 MHz; with the
+  logic replaced by sources the same deck ran at its bench frequency, and the pumps' pulses moved
+  it by 0.3 % at most. Cause: the logic turned FAST off at BIAS_OK, which trips at ≈ 80 % of the
+  current, so NBIAS's 11 kHz filter held a value 15 mV low (0.834 V against 0.852 V) and crept up
+  with a 14 µs time constant; the band DAC's current, mirrored from NBIAS, was ≈ 8 % low. Fix
+  (logic): FAST stays on through the VC preset and falls when the ring is released, as the
+  architecture's order has it; cocotb case `test_fast_until_ring_release` (fails on the old
+  logic, passes on the new).
