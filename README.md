@@ -31,7 +31,24 @@ SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and V
 
 ## Results
 
-@RESULTS@
+Every figure is from the **schematic** (kit devices, the ring's explicit wire-load capacitors);
+no block is drawn yet and the loop model is not built, so no figure comes from the model or the
+extracted layout. The datasheet (`docs/datasheet.md`) has the block figures and the runs' commands.
+
+| Row | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| loop_lock, tt | ≤ 20 µs | 5.445 µs | schematic | `signoff sim signoff/yelring.toml loop --corner tt,ss,ff` (logic before FAST was held to ring release) |
+| loop_lock, ss | ≤ 20 µs | 10.99 µs | schematic | `signoff sim signoff/yelring.toml loop --corner tt,ss,ff` (logic before FAST was held to ring release) |
+| loop_lock, ff | ≤ 20 µs | 5.345 µs | schematic | `signoff sim signoff/yelring.toml loop --corner tt,ss,ff` (logic before FAST was held to ring release) |
+| power, tt, N = 20 | ≤ 10 mW | 2.894 mW (lock at 5.57 µs, CLKOUT 999.9 MHz) | schematic | `python3 benches/pll.py power --out build/pwr_tt2` (same logic) |
+| logic_tests | 0 | 0 failed cases | logic alone (cocotb, Icarus) | `signoff sim signoff/yelring.toml logic` |
+| reference_loss | ≤ 4 periods | 3.547 periods | logic alone | same |
+| no_band | ≤ 20 µs | 5.171 µs | logic alone | same |
+| band_overlap, lock_time, bandwidth_low/high, peaking, jitter, ref_spur, hold_drift, duty, model_agreement, selftest_clean, flow_* | | not measured: benches not built | | `signoff/pending` |
+
+Plots: `docs/plots/lock_transient.png` (the whole transistor loop locking at tt, `make demo`),
+`docs/plots/osc_tuning_tt.png` (the ring's tuning per band at tt, `make plots`); both are made by
+`model/plots.py`.
 
 ## Set-up and use
 

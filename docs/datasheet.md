@@ -34,8 +34,8 @@ otherwise. Each figure names the run that made it:
 | Row | Limit | Figure | Source, run |
 |---|---|---|---|
 | loop_lock (tt) | ≤ 20 µs | **5.265 µs** from reset release to LOCK, N = 12, band search included | schematic, loop |
-| loop_lock (ss, ff) | ≤ 20 µs | @LOOPSSFF@ | schematic, loop-ss, loop-ff |
-| power (tt, N = 20) | ≤ 10 mW | @POWER@ | schematic, power |
+| loop_lock (ss, ff) | ≤ 20 µs | ss **10.99 µs** (band 5, VC − VREF = −0.119 V at LOCK), ff **5.345 µs** (band 0, −0.034 V), logic before FAST was held to ring release | schematic, loop-ss, loop-ff |
+| power (tt, N = 20) | ≤ 10 mW | **2.894 mW** once LOCK is up (lock 5.57 µs after reset release at band 11, CLKOUT 999.9 MHz), logic before FAST was held to ring release | schematic, power |
 | logic_tests | 0 failed | **0** of 24 cocotb cases failed | logic |
 | reference_loss | ≤ 4 periods | **3.547** periods (worst of 18 stop phases at N = 12, 16, 20; ring slowing by α = 0.35 while cp_prop is on) | logic |
 | no_band | ≤ 20 µs | **5.171 µs** from reset release to NO_BAND | logic |
