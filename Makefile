@@ -43,17 +43,17 @@ test: pytest signoff
 bench: netlists rtl
 	signoff sim signoff/yelring.toml $(B) --corner $(CORNER)
 
-# The whole transistor loop locking at tt, and its lock-transient plot in docs/plots/.
+# The whole transistor loop locking at tt, and its lock-transient plot in doc/plots/.
 demo: netlists rtl
 	signoff sim signoff/yelring.toml loop --corner tt
-	$(PYTHON) model/plots.py lock build/signoff/yelring.sim.loop/spec/loop/tt/run.raw \
-	  docs/plots/lock_transient.png "Whole transistor loop, N = 12, tt, schematic (make demo)"
+	$(PYTHON) doc/plot.py lock build/signoff/yelring.sim.loop/spec/loop/tt/run.raw \
+	  doc/plots/lock_transient.png "Whole transistor loop, N = 12, tt, schematic (make demo)"
 
-# The datasheet's other plot (generated; model/plots.py is its generator): osc tuning per band at tt.
+# The datasheet's other plot (generated; doc/plot.py is its generator): osc tuning per band at tt.
 plots: netlists
 	signoff sim signoff/yelring.toml osc_tune --corner tt
-	$(PYTHON) model/plots.py tuning build/signoff/yelring.sim.osc_tune/spec/osc_tune/tt/run.log \
-	  docs/plots/osc_tuning_tt.png "osc tuning per band, tt, schematic (make plots)"
+	$(PYTHON) doc/plot.py tuning build/signoff/yelring.sim.osc_tune/spec/osc_tune/tt/run.log \
+	  doc/plots/osc_tuning_tt.png "osc tuning per band, tt, schematic (make plots)"
 
 # The behavioural loop (every block a stand-in) at N = 12 and 20: the fast check of the logic.
 beh: rtl

@@ -18,9 +18,9 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import deck as dk          # noqa: E402
-from model import measure as ms       # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck as dk      # noqa: E402
+import measure as ms   # noqa: E402
 
 T_RESET = 100e-9
 
@@ -63,9 +63,9 @@ def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(rst_n) v(lock) v(lor) v(fail) v(clkout) i(vdd) v(xcore.vc) v(xcore.vref)
-+ v(xcore.osc_stby_n) v(xcore.fb) v(xcore.ck) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3)
-+ v(xcore.preset) v(xcore.bias_ok) v(xcore.up) v(xcore.dn) v(xcore.isum) v(xcore.nbias)
+save v(ref) v(rst_n) v(lock) v(lor) v(fail) v(clkout) i(vdd) v(xcore.xana.vc) v(xcore.xana.vref)
++ v(xcore.osc_stby_n) v(xcore.fb) v(xcore.xana.ck) v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3)
++ v(xcore.preset) v(xcore.bias_ok) v(xcore.up) v(xcore.dn) v(xcore.xana.isum) v(xcore.xana.nbias)
 stop when v(lock) > {vdd / 2:.4g}
 tran {tmax:.3g} {tstop:.4g} 0 {tmax:.3g}
 let tlock = time[length(time) - 1]
@@ -108,7 +108,7 @@ def run_loop(args):
         print("locked = 0")
     # R1: VC against VREF when the ring is released for the first search window
     t_ring = ms.first_crossing(t, w["v(xcore.osc_stby_n)"], half, +1, after=t_rel)
-    vc_err = ms.value_at(t, w["v(xcore.vc)"] - w["v(xcore.vref)"], t_ring)
+    vc_err = ms.value_at(t, w["v(xcore.xana.vc)"] - w["v(xcore.xana.vref)"], t_ring)
     print(f"vc_first_window_mv = {vc_err * 1e3:.4g}")
     print(f"ring_release_us = {(t_ring - t_rel) * 1e6:.4g}")
     band = [ms.value_at(t, w[f"v(xcore.b{k})"], t[-1]) > half for k in range(4)]
@@ -117,7 +117,7 @@ def run_loop(args):
         print("locked = 1")
         print(f"lock_time_us = {(t_lock - t_rel) * 1e6:.4g}")
         # R3: VC inside VREF +- 0.15 V at lock
-        vc_off = ms.value_at(t, w["v(xcore.vc)"] - w["v(xcore.vref)"], t_lock)
+        vc_off = ms.value_at(t, w["v(xcore.xana.vc)"] - w["v(xcore.xana.vref)"], t_lock)
         print(f"vc_lock_offset_v = {vc_off:.4g}")
         # R5: no CLKOUT edge before LOCK
         edges = ms.crossings(t, w["v(clkout)"], half, 0)
@@ -225,7 +225,7 @@ def main():
         args.tstop = 15e-6 if args.bench == "loop" else 8e-6
     if args.tmax is None:
         # about 50 steps a ring cycle; 47 keeps the step off the reference's 5 ns grid, where a
-        # step landing on a source's breakpoint made ngspice's step collapse (docs/failures.md)
+        # step landing on a source's breakpoint made ngspice's step collapse (doc/failures.md)
         args.tmax = 1.0 / (2 * args.m * dk.F_REF) / 47
     if args.timeout is None:
         args.timeout = 110 * 60

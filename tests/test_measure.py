@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import measure as m
+import measure as m
 
 
 def square(period, duty, delay, tstop, dt=1e-12, edge=20e-12, vdd=1.8):

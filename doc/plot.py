@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Plots for the datasheet, made from a run's raw file.
 
-    python3 model/plots.py lock RUN.raw OUT.png     lock transient of the whole loop (loop bench)
-    python3 model/plots.py tuning RUN.log OUT.png   tuning curve per band (osc_tune bench's log)
+    python3 doc/plot.py lock RUN.raw OUT.png     lock transient of the whole loop (loop bench)
+    python3 doc/plot.py tuning RUN.log OUT.png   tuning curve per band (osc_tune bench's log)
 """
 import sys
 from pathlib import Path
@@ -12,8 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np               # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import measure as ms  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'benches'))
+import measure as ms  # noqa: E402
 
 
 def lock_plot(raw, out, title=None):
@@ -27,10 +27,10 @@ def lock_plot(raw, out, title=None):
     fb_rise = ms.crossings(t, w["v(xcore.fb)"], half, +1)
     fig, ax = plt.subplots(4, 1, figsize=(7.5, 7.0), sharex=True,
                            gridspec_kw=dict(height_ratios=[2, 2, 1.2, 1.2]))
-    ax[0].plot(us, w["v(xcore.vc)"], lw=0.8, label="VC")
-    ax[0].plot(us, w["v(xcore.vref)"], lw=0.8, label="VREF")
+    ax[0].plot(us, w["v(xcore.xana.vc)"], lw=0.8, label="VC")
+    ax[0].plot(us, w["v(xcore.xana.vref)"], lw=0.8, label="VREF")
     for s in (-0.15, 0.15):
-        ax[0].plot(us, w["v(xcore.vref)"] + s, lw=0.5, ls=":", color="gray")
+        ax[0].plot(us, w["v(xcore.xana.vref)"] + s, lw=0.5, ls=":", color="gray")
     ax[0].set_ylabel("V")
     ax[0].legend(loc="upper right", fontsize=8)
     if fb_rise.size > 2:

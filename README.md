@@ -33,7 +33,7 @@ SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and V
 
 Every figure is from the **schematic** (kit devices, the ring's explicit wire-load capacitors);
 no block is drawn yet and the loop model is not built, so no figure comes from the model or the
-extracted layout. The datasheet (`docs/datasheet.md`) has the block figures and the runs' commands.
+extracted layout. The datasheet (`doc/datasheet.md`) has the block figures and the runs' commands.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
@@ -46,16 +46,16 @@ extracted layout. The datasheet (`docs/datasheet.md`) has the block figures and 
 | no_band | ≤ 20 µs | 5.171 µs | logic alone | same |
 | band_overlap, lock_time, bandwidth_low/high, peaking, jitter, ref_spur, hold_drift, duty, model_agreement, selftest_clean, flow_* | | not measured: benches not built | | `signoff/pending` |
 
-Plots: `docs/plots/lock_transient.png` (the whole transistor loop locking at tt, `make demo`),
-`docs/plots/osc_tuning_tt.png` (the ring's tuning per band at tt, `make plots`); both are made by
-`model/plots.py`.
+Plots: `doc/plots/lock_transient.png` (the whole transistor loop locking at tt, `make demo`),
+`doc/plots/osc_tuning_tt.png` (the ring's tuning per band at tt, `make plots`); both are made by
+`doc/plot.py`.
 
 ## Set-up and use
 
 A fresh machine of this kind (ngspice 45, xschem, Verilator, Icarus, the SKY130 kit in
 `$PDK_ROOT`, and the `signoff` command) needs two commands:
 
-    make demo    # the whole transistor loop locking at tt, and docs/plots/lock_transient.png
+    make demo    # the whole transistor loop locking at tt, and doc/plots/lock_transient.png
     make test    # netlists, logic, the project's own tests, then signoff run and signoff/pending
 
 `make test` is what CI runs (`.ci/run` installs the Python packages of `requirements.txt` into
@@ -79,7 +79,7 @@ judges every row of the specification at its corners and prints a verdict as its
 | `rtl/` | the logic (SystemVerilog) and its co-simulation build |
 | `benches/` | one deck a block, and `pll.py`, the whole-loop command bench (`loop`, `power`) |
 | `tb/` | the logic's cocotb bench under Icarus |
-| `model/` | waveform measurements, deck assembly, plots |
+| `model/` | the loop model |
 | `tests/` | pytest: measurements against synthetic clocks, the behavioural loop |
 | `signoff/` | the sign-off configuration, the specification's locked limits, the pending list |
-| `docs/` | datasheet, block interfaces, design failures, review table, plots |
+| `doc/` | datasheet, block interfaces, design failures, review table, plots |
