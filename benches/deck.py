@@ -113,6 +113,66 @@ def run_ngspice(deck_path, log_path, timeout_s):
     return wall
 
 
+class Sim:
+    """ngspice runs at one corner, each deck in its own file under `work`.
+
+    Under signoff the corner's header and the leaf cells come from $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST and runs go to $SIGNOFF_DIR; outside it the kit's library for the corner and
+    the netlists of build/netlist/.
+    """
+
+    def __init__(self, work, header, netlist, vdd, temp, corner):
+        self.work = Path(work)
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist = header, netlist
+        self.vdd, self.temp, self.corner = vdd, temp, corner
+        self.wall = 0.0
+
+    @classmethod
+    def from_env(cls, out="build/sim", corner="tt", vdd=1.8, temp=27):
+        env = os.environ
+        if "SIGNOFF_DIR" in env:
+            return cls(env["SIGNOFF_DIR"], Path(env["SIGNOFF_HEADER"]).read_text(),
+                       Path(env["SIGNOFF_NETLIST"]).read_text(),
+                       float(env.get("SIGNOFF_VDD", "1.8")), float(env.get("SIGNOFF_TEMP", "27")),
+                       env.get("SIGNOFF_CORNER", "tt"))
+        netlist = "\n".join((ROOT / "build/netlist" / f"{b}.spice").read_text()
+                            for b in BLOCKS if (ROOT / "build/netlist" / f"{b}.spice").exists())
+        work = Path(out)
+        work = work if work.is_absolute() else ROOT / work
+        return cls(work, kit_header(corner, vdd, temp), netlist, vdd, temp, corner)
+
+    def cells(self, names):
+        found = split_cells(self.netlist)
+        missing = [n for n in names if n not in found]
+        if missing:
+            raise SimError(f"no netlist for cells {missing}")
+        return "\n".join(found[n] for n in names)
+
+    def run(self, name, cells, body, timeout=900):
+        """Runs the deck `name` (header, the named cells, body); returns its log's text."""
+        deck = self.work / f"{name}.sp"
+        deck.write_text(f"* {name}\n{self.header}\n{self.cells(cells)}\n{body}\n.end\n")
+        self.wall += run_ngspice(deck, self.work / f"{name}.log", timeout)
+        return (self.work / f"{name}.log").read_text(errors="replace")
+
+
+def figures(log_text, names=None):
+    """{name: value} of the 'name = number' lines of a log; SimError if a named one is missing."""
+    out = {}
+    for line in log_text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    missing = [n for n in (names or []) if n not in out]
+    if missing:
+        raise SimError(f"figures missing from the log: {missing}")
+    return out
+
+
 def which(tool):
     if shutil.which(tool) is None:
         raise SimError(f"{tool} is not on PATH")
