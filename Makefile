@@ -9,11 +9,20 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := $(notdir $(wildcard cells/*))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CORNER     ?= tt
-PYTHON     ?= python3
+VENV       := .venv
+PYTHON     := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists test pytest signoff demo plots beh bench clean
+.PHONY: all netlists test pytest signoff demo plots beh bench clean venv
 
 all: netlists rtl
+
+# the project's python packages, pinned; benches and tests run with this python first on PATH
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include rtl/rtl.mk
 
@@ -28,11 +37,11 @@ build/netlist/%.spice: cells/%/$$*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # The project's own tests: measurements, the logic's cocotb bench, the behavioural loop.
-pytest: netlists rtl
+pytest: venv netlists rtl
 	$(PYTHON) -m pytest -q tests tb
 
 # The sign-off: only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending.
-signoff: netlists rtl
+signoff: venv netlists rtl
 	signoff run signoff/yelring.toml
 
 test: pytest signoff
@@ -40,23 +49,23 @@ test: pytest signoff
 	@cat signoff/pending
 
 # One bench at one corner while designing: make bench B=osc_tune [CORNER=tt]
-bench: netlists rtl
+bench: venv netlists rtl
 	signoff sim signoff/yelring.toml $(B) --corner $(CORNER)
 
 # The whole transistor loop locking at tt, and its lock-transient plot in doc/plots/.
-demo: netlists rtl
+demo: venv netlists rtl
 	signoff sim signoff/yelring.toml loop --corner tt
 	$(PYTHON) doc/plot.py lock build/signoff/yelring.sim.loop/spec/loop/tt/run.raw \
 	  doc/plots/lock_transient.png "Whole transistor loop, N = 12, tt, schematic (make demo)"
 
 # The datasheet's other plot (generated; doc/plot.py is its generator): osc tuning per band at tt.
-plots: netlists
+plots: venv netlists
 	signoff sim signoff/yelring.toml osc_tune --corner tt
 	$(PYTHON) doc/plot.py tuning build/signoff/yelring.sim.osc_tune/spec/osc_tune/tt/run.log \
 	  doc/plots/osc_tuning_tt.png "osc tuning per band, tt, schematic (make plots)"
 
 # The behavioural loop (every block a stand-in) at N = 12 and 20: the fast check of the logic.
-beh: rtl
+beh: venv rtl
 	$(PYTHON) benches/pll.py loop --behavioural all --m 6 --out build/beh/n12
 	$(PYTHON) benches/pll.py loop --behavioural all --m 10 --out build/beh/n20
 
