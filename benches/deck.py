@@ -4,6 +4,7 @@ A deck is made of the corner's header (from signoff, or the kit's library for ru
 the leaf cells (their xschem netlists, or the behavioural stand-ins of spice/behavioural/ block by
 block), the logic's co-simulation wrapper, the top level, and the pins' stimulus.
 """
+import math
 import os
 import re
 import shutil
@@ -69,20 +70,49 @@ def bits(value, n=4):
 
 
 def stimulus(m_div, t_reset=100e-9, band_override=None, gate_en=True, stby_n=True):
-    """Pins of yelring_core: REF at 50 MHz, RST_N released at t_reset, static register inputs."""
+    """Pins of yelring_core: REF at 50 MHz, PCLK at 25 MHz, RST_N released at t_reset, and APB
+    writes of BOVR and CTRL (M, gate enable, band override) once the register port is out of
+    reset, about 0.25 us later."""
+    ref_ns, pclk_ns, pclk_first_ns, edge_ns = 20.0, 40.0, 12.5, 0.05
     lines = ["vdd VDD 0 {vdd}",
-             "vref_in REF 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)",
-             f"vrst RST_N 0 pwl(0 0 {t_reset * 1e9:.4f}n 0 {(t_reset + 50e-12) * 1e9:.4f}n {{vdd}})",
-             "vstby STBY_N 0 %s" % ("{vdd}" if stby_n else "0"),
-             "vgate GATE_EN 0 %s" % ("{vdd}" if gate_en else "0")]
-    for k, b in enumerate(bits(m_div)):
-        lines.append(f"vm{k} M{k} 0 " + ("{vdd}" if b else "0"))
-    ovr = band_override is not None
-    lines.append("vbovr BOVR_EN 0 " + ("{vdd}" if ovr else "0"))
-    for k, b in enumerate(bits(band_override if ovr else 0)):
-        lines.append(f"vbo{k} BO{k} 0 " + ("{vdd}" if b else "0"))
-    lines.append("xcore VDD 0 REF RST_N STBY_N GATE_EN M0 M1 M2 M3 BOVR_EN BO0 BO1 BO2 BO3"
-                 " CLKOUT LOCK LOR FAIL MON yelring_core")
+             f"vref_in REF 0 pulse(0 {{vdd}} 5n {edge_ns}n {edge_ns}n {ref_ns / 2 - edge_ns}n {ref_ns}n)",
+             f"vpclk PCLK 0 pulse(0 {{vdd}} {pclk_first_ns}n {edge_ns}n {edge_ns}n "
+             f"{pclk_ns / 2 - edge_ns}n {pclk_ns}n)",
+             f"vrst RST_N 0 pwl(0 0 {t_reset * 1e9:.4f}n 0 {t_reset * 1e9 + edge_ns:.4f}n {{vdd}})",
+             "vstby STBY_N 0 %s" % ("{vdd}" if stby_n else "0")]
+
+    # register writes on PCLK's falling edges, from the second rising edge after the release
+    writes = []
+    if band_override is not None:
+        writes.append((1, band_override))
+    writes.append((0, m_div | (0x10 if gate_en else 0) | (0x20 if band_override is not None else 0)))
+    rise = pclk_first_ns + pclk_ns * math.ceil((t_reset * 1e9 - pclk_first_ns) / pclk_ns)
+    t = rise + pclk_ns + pclk_ns / 2
+    changes = {name: [] for name in ["PSEL", "PENABLE", "PWRITE"] +
+               [f"PADDR{k}" for k in range(3)] + [f"PWDATA{k}" for k in range(8)]}
+    for addr, data in writes:
+        for name, value in [("PSEL", 1), ("PENABLE", 0), ("PWRITE", 1)] + \
+                [(f"PADDR{k}", (addr >> k) & 1) for k in range(3)] + \
+                [(f"PWDATA{k}", (data >> k) & 1) for k in range(8)]:
+            changes[name].append((t, value))
+        changes["PENABLE"].append((t + pclk_ns, 1))
+        t += 2 * pclk_ns
+    for name in ("PSEL", "PENABLE", "PWRITE"):
+        changes[name].append((t, 0))
+    for name, steps in changes.items():
+        points, level = ["0 0"], 0
+        for when, value in steps:
+            if value != level:
+                points.append(f"{when:.4f}n {'{vdd}' if level else '0'} "
+                              f"{when + edge_ns:.4f}n {'{vdd}' if value else '0'}")
+                level = value
+        source = f"pwl({' '.join(points)})" if len(points) > 1 else "0"
+        lines.append(f"v{name.lower()} {name} 0 {source}")
+
+    pins = ("REF RST_N STBY_N PCLK PSEL PENABLE PWRITE PADDR0 PADDR1 PADDR2 "
+            + " ".join(f"PWDATA{k}" for k in range(8)) + " "
+            + " ".join(f"PRDATA{k}" for k in range(8)) + " CLKOUT LOCK LOR FAIL")
+    lines.append(f"xcore VDD 0 {pins} yelring_core")
     lines.append("cload CLKOUT 0 100f")
     return "\n".join(lines)
 

@@ -1,6 +1,3 @@
-// yelring_rstsync: reset synchroniser. Asserts asynchronously with arst_n low,
-// releases on the second rising edge of `clk` after arst_n rises, so that no
-// flop of the domain sees its reset released near its clock edge.
 module yelring_rstsync (
     input  logic clk,
     input  logic arst_n,

@@ -1,13 +1,9 @@
-// yelring_sync: two-flop synchroniser into the domain of `clk`.
-// Used only for single bits, Gray-coded buses and buses that are held
-// quasi-static and checked for stability after the crossing (M, band override).
-// Every flop resets to 0.
 module yelring_sync #(
     parameter int W = 1
 ) (
     input  logic         clk,
-    input  logic         rst_n,   // asynchronous, active low
-    input  logic [W-1:0] d,       // from another clock domain or a pin
+    input  logic         rst_n,
+    input  logic [W-1:0] d,
     output logic [W-1:0] q
 );
     logic [W-1:0] meta;

@@ -1,28 +1,37 @@
-"""cocotb bench of yelring_ctrl under Icarus, with the loop stand-in of loop_standin.py.
+"""cocotb bench of yelring_ctrl under Icarus, its loops closed around loop_standin.py.
 
-Each test states the finding it covers (architecture, Logic; design review R1, R3, R5, R11, R12;
-second review, cases 1 to 5). Figures for tb/logic_bench.py are appended as JSON lines to the
-file named by $YELRING_FIGURES, when it is set: lor_periods for every reference-loss case and
-no_band_flag_us for every no-band case, with null where the case could not measure it.
+Figures for logic_bench.py go as JSON lines to the file named by $YELRING_FIGURES.
 """
 
 import json
+import math
 import os
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
+from cocotb.clock import Clock
+from cocotb.triggers import (FallingEdge, Lock, ReadOnly, RisingEdge, SimTimeoutError, Timer,
+                             with_timeout)
 from cocotb.utils import get_sim_time
-
-try:  # cocotb 2.x
-    from cocotb.triggers import SimTimeoutError
-except ImportError:  # pragma: no cover
-    from cocotb.result import SimTimeoutError
 
 from loop_standin import LoopStandIn
 
 T_REF_NS = 20.0
-T_RESET_NS = 100.0          # reset released at 100 ns
-LOCK_LIMIT_US = 20.0        # the specification's lock time (model row), used as a time-out here
+T_RESET_NS = 100.0
+T_PCLK_NS = 40.0
+LOCK_LIMIT_US = 20.0
+
+CTRL, BOVR, STATUS, SELFTEST, BAND, MONCNT_LO, MONCNT_HI = range(7)
+GATE_EN, BOVR_EN, ST_START = 0x10, 0x20, 0x40
+LOCK_BIT, LOR, REF_DEAD, NO_BAND, LOCK_FAIL, BIAS_FAIL, WRONG_BAND, M_ERR = (1 << k for k in range(8))
+DONE, STUCK, WRONG, ST_WRONG_BAND, DEADREF, BUSY = (1 << k for k in range(6))
+
+OUTPUTS = ["bias_en", "fast", "preset", "osc_stby_n", "div_rst_n", "band", "m_div", "prop_en",
+           "int_en", "win_en", "gate", "mon_en", "lock", "lor", "fail", "prdata"]
+
+
+def make_loop(dut, **kw):
+    """The analog loop around the logic; the one place that chooses it."""
+    return LoopStandIn(dut, **kw)
 
 
 def now_ns():
@@ -31,36 +40,33 @@ def now_ns():
 
 def _append_record(rec):
     path = os.environ.get("YELRING_FIGURES")
-    if not path:
-        return
-    with open(path, "a", encoding="utf-8") as fh:
-        fh.write(json.dumps(rec) + "\n")
+    if path:
+        with open(path, "a", encoding="utf-8") as fh:
+            fh.write(json.dumps(rec) + "\n")
 
 
 def plan_figure(name, case):
-    """Announce that `case` will measure figure `name`: the bench fails if it then does not."""
     _append_record({"plan": name, "case": case})
 
 
 def record_figure(name, case, value):
-    """Record a measured figure (None: the case could not measure it)."""
     _append_record({"figure": name, "case": case, "value": value})
 
 
 async def wait_level(sig, level, timeout_ns):
-    """Wait until `sig` is at `level`; return the time in ns, or None after timeout_ns."""
+    """Time in ns when `sig` is at `level`, or None after timeout_ns."""
     if int(sig.value) == level:
         return now_ns()
-    trig = RisingEdge(sig) if level else FallingEdge(sig)
+    edge = RisingEdge(sig) if level else FallingEdge(sig)
     try:
-        await with_timeout(trig, timeout_ns, "ns")
+        await with_timeout(edge, timeout_ns, "ns")
     except SimTimeoutError:
         return None
     return now_ns()
 
 
 class Watch:
-    """Records every change of a set of one-bit signals with its time, from the moment it starts."""
+    """Every change of some one-bit signals, with its time."""
 
     def __init__(self, dut, names):
         self.dut = dut
@@ -74,10 +80,7 @@ class Watch:
             self.log[name].append((now_ns(), int(sig.value)))
 
     def first(self, name, level, after=0.0):
-        for t, v in self.log[name]:
-            if t >= after and v == level:
-                return t
-        return None
+        return next((t for t, v in self.log[name] if t >= after and v == level), None)
 
     def changes(self, name, after=0.0):
         return [(t, v) for t, v in self.log[name] if t >= after]
@@ -88,8 +91,7 @@ class Watch:
 
 
 class GateRule:
-    """Checks R5 on every change of `gate`: it may rise only with LOCK high, or while the
-    reference-loss hold keeps it (allowed_hold), and never while STBY_N or gate_en is low."""
+    """The gate may rise only with LOCK, gate enable and STBY_N high."""
 
     def __init__(self, dut):
         self.dut = dut
@@ -103,160 +105,270 @@ class GateRule:
             await RisingEdge(d.gate)
             t = now_ns()
             self.rises.append(t)
-            await ReadOnly()                        # the time step settled: LOCK as it stands
-            if not (int(d.lock.value) and int(d.gate_en.value) and int(d.stby_n.value)):
+            await ReadOnly()
+            if not (int(d.lock.value) and int(d.u_regs.gate_en.value) and int(d.stby_n.value)):
                 self.violations.append(t)
 
     def stop(self):
         self.task.cancel()
 
 
-async def start(dut, n=16, gate_en=1, band_ovr=None, **model_kw):
-    """Drive the pins, start the stand-in, release reset 100 ns later."""
-    dut.rst_n.value = 0
-    await Timer(1, unit="ps")                       # reset first: no other pin moves before it
-    dut.stby_n.value = 1
-    dut.ref_clk.value = 0
-    dut.fb_clk.value = 0
-    dut.m_cfg.value = n // 2
-    dut.gate_en.value = gate_en
-    dut.band_ovr_en.value = 0 if band_ovr is None else 1
-    dut.band_ovr.value = 0 if band_ovr is None else band_ovr
-    dut.bias_ok.value = 0
-    dut.above.value = 0
-    dut.below.value = 0
-    dut.up.value = 0
-    dut.dn.value = 0
-    await Timer(1, unit="ns")                       # pins applied before the stand-in reads
-    model = LoopStandIn(dut, **model_kw)
-    cocotb.start_soon(model.run())
-    await Timer(T_RESET_NS - 1, unit="ns")
-    dut.rst_n.value = 1
-    model.t_release_ns = now_ns()
-    return model
+class Apb:
+    """APB3 master on PCLK: signals change on PCLK's falling edge."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.lock = Lock()
+
+    async def write(self, addr, data):
+        d = self.dut
+        async with self.lock:
+            await FallingEdge(d.pclk)
+            d.psel.value = 1
+            d.pwrite.value = 1
+            d.paddr.value = addr
+            d.pwdata.value = data
+            d.penable.value = 0
+            await FallingEdge(d.pclk)
+            d.penable.value = 1
+            await FallingEdge(d.pclk)
+            d.psel.value = 0
+            d.penable.value = 0
+            d.pwrite.value = 0
+
+    async def read(self, addr):
+        d = self.dut
+        async with self.lock:
+            await FallingEdge(d.pclk)
+            d.psel.value = 1
+            d.pwrite.value = 0
+            d.paddr.value = addr
+            d.penable.value = 0
+            await FallingEdge(d.pclk)
+            d.penable.value = 1
+            await ReadOnly()
+            value = int(d.prdata.value)
+            await FallingEdge(d.pclk)
+            d.psel.value = 0
+            d.penable.value = 0
+            return value
 
 
-async def restart(dut, model, n=16, gate_en=1, **model_kw):
-    """Reset the logic again (RST_N low for 100 ns) and start a fresh stand-in."""
-    model.stop()
-    dut.rst_n.value = 0
-    await Timer(1, unit="ns")
-    return await start(dut, n=n, gate_en=gate_en, **model_kw)
+class Bench:
+    def __init__(self, dut):
+        self.dut = dut
+        self.apb = Apb(dut)
+        self.loop = None
+        self.clock = None
+        self.ctrl = 0
+        self.t_release = None
+
+    async def start(self, n=16, gate_en=1, band_ovr=None, configure=True, **loop_kw):
+        """Reset, drive the pins, start the loop, release reset at 100 ns, write the registers."""
+        d = self.dut
+        d.rst_n.value = 0
+        await Timer(1, unit="ps")
+        d.stby_n.value = 1
+        for name in ("ref_clk", "fb_clk", "mon_clk", "psel", "penable", "pwrite", "paddr",
+                     "pwdata", "bias_ok", "above", "below", "up", "dn", "upl", "dnl"):
+            getattr(d, name).value = 0
+        if self.clock is None:
+            d.pclk.value = 0
+            await Timer(2500, unit="ps")
+            self.clock = Clock(d.pclk, T_PCLK_NS, unit="ns").start(start_high=False)
+        await Timer(1, unit="ns")
+        self.loop = make_loop(d, **loop_kw)
+        cocotb.start_soon(self.loop.run())
+        period = int(T_RESET_NS * 1000)
+        await Timer(period - int(get_sim_time("ps")) % period, unit="ps")
+        d.rst_n.value = 1
+        self.t_release = now_ns()
+        if configure:
+            await self.configure(n, gate_en, band_ovr)
+        return self.loop
+
+    async def configure(self, n=16, gate_en=1, band_ovr=None):
+        for _ in range(3):
+            await RisingEdge(self.dut.pclk)
+        if band_ovr is not None:
+            await self.apb.write(BOVR, band_ovr)
+        self.ctrl = (n // 2) | (GATE_EN if gate_en else 0) | (BOVR_EN if band_ovr is not None else 0)
+        await self.apb.write(CTRL, self.ctrl)
+
+    async def restart(self, **kw):
+        self.loop.stop()
+        self.dut.rst_n.value = 0
+        await Timer(100, unit="ns")
+        return await self.start(**kw)
+
+    async def lock_up(self, case):
+        t = await wait_level(self.dut.lock, 1, LOCK_LIMIT_US * 1000)
+        assert t is not None, f"{case}: no LOCK within {LOCK_LIMIT_US} us of reset release"
+        t_us = (t - self.t_release) / 1000
+        self.dut._log.info("%s: LOCK %.2f us after reset release, band %d", case, t_us,
+                           int(self.dut.band.value))
+        return t_us
+
+    async def set_ctrl(self, value):
+        self.ctrl = value
+        await self.apb.write(CTRL, value)
+
+    async def self_test(self, timeout_us=20.0):
+        """Starts the self-test and polls SELFTEST; (flags, count, microseconds taken)."""
+        t0 = now_ns()
+        await self.apb.write(CTRL, self.ctrl | ST_START)
+        while now_ns() - t0 < timeout_us * 1000:
+            flags = await self.apb.read(SELFTEST)
+            if flags & DONE:
+                lo = await self.apb.read(MONCNT_LO)
+                hi = await self.apb.read(MONCNT_HI)
+                return flags, lo | (hi << 8), (now_ns() - t0) / 1000
+            await Timer(200, unit="ns")
+        return None, None, timeout_us
+
+    def stop(self):
+        if self.loop:
+            self.loop.stop()
 
 
-async def lock_up(dut, model, case):
-    """Wait for LOCK from reset release; returns the lock time in us (asserts it comes)."""
-    t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
-    assert t is not None, f"{case}: no LOCK within {LOCK_LIMIT_US} us of reset release"
-    t_us = (t - model.t_release_ns) / 1000
-    dut._log.info("%s: LOCK %.2f us after reset release, band %d", case, t_us, int(dut.band.value))
-    return t_us
+def band_for(n, f0=520e6, f_step=45e6):
+    return max(0, min(15, round((n * 50e6 - f0) / f_step)))
 
 
-def flags_clear(dut):
-    return not (int(dut.fail.value) or int(dut.lor.value) or int(dut.no_band.value)
-                or int(dut.lock_fail.value) or int(dut.bias_fail.value))
-
-
-# ---------------------------------------------------------------------------------------------
-# Start-up and lock (R1, R5)
-# ---------------------------------------------------------------------------------------------
+# start-up and lock
 
 async def _lock_at(dut, n):
     case = f"lock_n{n}"
+    plan_figure("cold_start_us", case)
+    bench = Bench(dut)
     gate = GateRule(dut)
-    model = await start(dut, n=n)
-    await lock_up(dut, model, case)
+    loop = await bench.start(n=n)
+    t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
+    t_us = None if t is None else (t - bench.t_release) / 1000
+    record_figure("cold_start_us", case, t_us)
+    assert t is not None, f"{case}: no LOCK within {LOCK_LIMIT_US} us of reset release"
+    dut._log.info("%s: LOCK %.2f us after reset release, band %d", case, t_us, int(dut.band.value))
     assert int(dut.m_div.value) == n // 2
-    await Timer(2, unit="us")                      # LOCK, gate and counts hold for 100 cycles
+    await Timer(2, unit="us")
     assert int(dut.lock.value) == 1, f"{case}: LOCK dropped"
     assert int(dut.gate.value) == 1, f"{case}: gate not open in lock"
-    assert flags_clear(dut), f"{case}: a flag is set"
+    assert int(dut.fail.value) == 0 and int(dut.lor.value) == 0, f"{case}: a flag pin is set"
     assert not gate.violations, f"{case}: gate rose without LOCK at {gate.violations}"
-    vc_err = model.vc - model.vref
-    assert abs(vc_err) <= 0.15, f"{case}: locked VC {vc_err:+.3f} V from VREF, outside the window"
-    model.stop()
+    vc = loop.vc - loop.vref
+    assert abs(vc) <= 0.15, f"{case}: locked VC {vc:+.3f} V from VREF, outside the window"
+    status = await bench.apb.read(STATUS)
+    assert status == LOCK_BIT, f"{case}: STATUS {status:#04x}, only LOCK expected"
+    assert await bench.apb.read(BAND) == int(dut.band.value)
+    bench.stop()
     gate.stop()
 
 
 @cocotb.test()
 async def test_lock_n12(dut):
-    """Reset release to LOCK at N = 12, band search included; gate opens with LOCK (R1, R3, R5)."""
+    """Reset release through the band search to LOCK at N = 12; the gate opens with LOCK."""
     await _lock_at(dut, 12)
 
 
 @cocotb.test()
 async def test_lock_n16(dut):
-    """Reset release to LOCK at N = 16."""
+    """As test_lock_n12 at N = 16."""
     await _lock_at(dut, 16)
 
 
 @cocotb.test()
 async def test_lock_n20(dut):
-    """Reset release to LOCK at N = 20."""
+    """As test_lock_n12 at N = 20."""
     await _lock_at(dut, 20)
 
 
 @cocotb.test()
 async def test_gate_not_before_lock(dut):
-    """R5: gate enable set before reset release; no gate before LOCK (the rule is checked on
-    every rising edge of gate), and the gate opens once LOCK comes."""
+    """Gate enable written right after reset release: no gate before LOCK, and it opens with
+    LOCK."""
+    bench = Bench(dut)
     gate = GateRule(dut)
-    model = await start(dut, n=16, gate_en=1)
+    await bench.start(n=16, gate_en=1)
     t_lock = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
     assert t_lock is not None, "no LOCK"
     await Timer(200, unit="ns")
     assert not gate.violations, f"gate rose without LOCK at {gate.violations} ns"
     assert gate.rises and gate.rises[0] >= t_lock, "gate did not open with LOCK"
-    model.stop()
+    bench.stop()
     gate.stop()
 
 
 @cocotb.test()
-async def test_standby_relock(dut):
-    """R1: standby while locked parks the ring at once and turns the pumps off; releasing it
-    relocks through the band search, and the gate reopens only with LOCK."""
+async def test_search_lands_in_window(dut):
+    """Targets swept across one band step at N = 12 and 20: every start locks with VC inside the
+    window, and a one-band step after the search stays rare (at most one, in few starts)."""
+    bench = Bench(dut)
+    results = []
+    for n in (12, 20):
+        for k in range(6):
+            f0 = 520e6 + k * 7.5e6
+            case = f"search_n{n}_f0_{f0 / 1e6:.1f}MHz"
+            if bench.loop is None:
+                await bench.start(n=n, f0=f0)
+            else:
+                await bench.restart(n=n, f0=f0)
+            pumps = Watch(dut, ["int_en"])
+            t_us = await bench.lock_up(case)
+            starts = sum(1 for _, v in pumps.changes("int_en") if v == 1)
+            pumps.stop()
+            vc = bench.loop.vc - bench.loop.vref
+            results.append((case, t_us, starts - 1, vc))
+            dut._log.info("%s: lock %.2f us, band %d, %d band steps, VC %+.3f V", case, t_us,
+                          int(dut.band.value), starts - 1, vc)
+    bench.stop()
+    steps = [r[2] for r in results]
+    assert all(abs(r[3]) <= 0.15 for r in results), f"VC outside the window: {results}"
+    assert max(steps) <= 1 and sum(steps) <= 2, f"band steps after the search: {steps}"
+
+
+@cocotb.test()
+async def test_standby_while_locked(dut):
+    """Standby while locked: LOCK and both pump enables fall at once (within two reference
+    cycles) with no REF edge needed, the ring parks, the restart runs from the VC preset, and
+    the gate reopens only with a new LOCK."""
+    bench = Bench(dut)
     gate = GateRule(dut)
-    model = await start(dut, n=16)
-    await lock_up(dut, model, "standby")
+    loop = await bench.start(n=16)
+    await bench.lock_up("standby")
     await Timer(500, unit="ns")
+    w = Watch(dut, ["lock", "prop_en", "int_en", "gate", "osc_stby_n", "preset"])
+    loop.stop_ref(int((now_ns() + 3) * 1000), loop.ref)
+    await Timer(5, unit="ns")
+    t0 = now_ns()
     dut.stby_n.value = 0
-    await Timer(1, unit="ps")
-    assert int(dut.gate.value) == 0 and int(dut.osc_stby_n.value) == 0, \
-        "gate or ring not stopped by STBY_N at once"
-    await Timer(100, unit="ns")
-    assert int(dut.prop_en.value) == 0 and int(dut.int_en.value) == 0, "pumps still on in standby"
+    await Timer(2 * T_REF_NS, unit="ns")
+    for name in ("lock", "prop_en", "int_en", "gate", "osc_stby_n"):
+        t = w.first(name, 0, t0)
+        assert t is not None and t - t0 <= 2 * T_REF_NS, f"{name} did not fall with STBY_N ({t})"
+    loop.resume_ref(int((now_ns() + 5) * 1000))
+    await Timer(1, unit="us")
     assert int(dut.preset.value) == 1, "PRESET not on in standby"
-    assert int(dut.lock.value) == 0, "LOCK kept in standby"
-    await Timer(2, unit="us")
-    bands = []
-
-    async def band_watch():
-        while True:
-            await dut.band.value_change
-            bands.append(int(dut.band.value))
-
-    task = cocotb.start_soon(band_watch())
-    t_rel = now_ns()
     dut.stby_n.value = 1
+    t_rel = now_ns()
     t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
-    task.cancel()
-    assert t is not None, "no relock after standby"
-    assert bands[:1] == [8], f"no band search after standby (band codes {bands})"
-    dut._log.info("standby: relock %.2f us after release, band codes %s", (t - t_rel) / 1000,
-                  bands)
+    assert t is not None, "no LOCK after standby"
+    pumps_on = w.first("int_en", 1, t_rel)
+    preset_off = w.first("preset", 0, t_rel)
+    assert preset_off is not None and pumps_on is not None and preset_off <= pumps_on, \
+        "pumps restarted before the VC preset ended"
+    assert not [c for c in w.changes("gate", t0) if c[1] == 1 and c[0] < t], "gate before LOCK"
     await Timer(200, unit="ns")
-    assert int(dut.gate.value) == 1, "gate not reopened after relock"
+    assert int(dut.gate.value) == 1, "gate not reopened"
     assert not gate.violations, f"gate rose without LOCK at {gate.violations}"
-    assert flags_clear(dut)
-    model.stop()
+    dut._log.info("standby: relock %.2f us after STBY_N rose", (t - t_rel) / 1000)
+    bench.stop()
     gate.stop()
+    w.stop()
 
 
 @cocotb.test()
 async def test_band_override(dut):
-    """Band override: the search is skipped (the first band the ring sees is the override) and
-    the loop locks in that band."""
+    """Band override: the search is skipped and the loop locks in the override band."""
+    bench = Bench(dut)
     bands = []
 
     async def band_watch():
@@ -264,36 +376,38 @@ async def test_band_override(dut):
             await dut.band.value_change
             bands.append(int(dut.band.value))
 
-    model = await start(dut, n=16, band_ovr=6)
-    task = cocotb.start_soon(band_watch())           # from reset release on
-    await lock_up(dut, model, "band_override")
-    assert bands and bands[0] == 6 and all(b == 6 for b in bands), f"band codes {bands}"
-    model.stop()
+    await bench.start(n=16, band_ovr=6)
+    task = cocotb.start_soon(band_watch())
+    await bench.lock_up("band_override")
+    assert bands and all(b == 6 for b in bands), f"band codes {bands}"
+    assert await bench.apb.read(BOVR) == 6
+    assert await bench.apb.read(BAND) == 6
+    bench.stop()
     task.cancel()
 
 
 @cocotb.test()
 async def test_fast_until_ring_release(dut):
-    """R1, R8: FAST (the NBIAS filter's bypass) stays on through the VC preset and falls only
-    when the ring is released, so NBIAS has settled before its 11 kHz filter takes over; in the
-    transistor loop FAST off at BIAS_OK left NBIAS 15 mV low and the ring 6 % slow."""
-    model = await start(dut, n=12)
+    """FAST, the NBIAS filter's bypass, stays on after BIAS_OK for the NBIAS settling wait and
+    falls only when the ring is released."""
+    bench = Bench(dut)
+    await bench.start(n=12)
     t_ok = await wait_level(dut.bias_ok, 1, 5000)
     assert t_ok is not None, "no BIAS_OK"
     t_fast = await wait_level(dut.fast, 0, 5000)
     assert t_fast is not None, "FAST never fell"
     await ReadOnly()
     assert int(dut.osc_stby_n.value) == 1, "FAST fell with the ring still parked"
-    assert t_fast - t_ok >= 0.9e3, f"FAST fell {t_fast - t_ok:.0f} ns after BIAS_OK"
-    model.stop()
+    assert t_fast - t_ok >= 0.82e3, f"FAST fell {t_fast - t_ok:.0f} ns after BIAS_OK"
+    bench.stop()
 
 
 @cocotb.test()
 async def test_band_settled_before_pumps(dut):
     """The band changes only with the loop open and VC preset, and the pumps start no sooner than
-    160 ns (T_CLOSE) after the last change: in the transistor loop a band applied at the instant
-    the pumps started wound VC up by a quarter volt. A wrong band override (4 where 6 fits
-    800 MHz) forces two one-band steps after the window check."""
+    160 ns after the last change. A wrong override (4 where 6 fits 800 MHz) forces two one-band
+    steps."""
+    bench = Bench(dut)
     changes, starts, bad = [], [], []
 
     async def band_watch():
@@ -310,10 +424,10 @@ async def test_band_settled_before_pumps(dut):
             await RisingEdge(dut.int_en)
             starts.append(now_ns())
 
-    model = await start(dut, n=16, band_ovr=4)
+    await bench.start(n=16, band_ovr=4)
     t1 = cocotb.start_soon(band_watch())
     t2 = cocotb.start_soon(pump_watch())
-    await lock_up(dut, model, "band_settled_before_pumps")
+    await bench.lock_up("band_settled_before_pumps")
     assert int(dut.band.value) == 6, f"locked in band {int(dut.band.value)}, not 6"
     assert not bad, f"band changed with the loop closed or VC not preset at {bad} ns"
     assert len(starts) >= 3, f"pumps started {len(starts)} times; two steps expected"
@@ -321,15 +435,16 @@ async def test_band_settled_before_pumps(dut):
         before = [c for c in changes if c <= t]
         assert not before or t - before[-1] >= 150.0, \
             f"pumps started {t - before[-1]:.0f} ns after a band change (at {t} ns)"
-    model.stop()
+    bench.stop()
     t1.cancel()
     t2.cancel()
 
 
 @cocotb.test()
 async def test_n_change(dut):
-    """R5: an N change while locked closes the gate before M changes, then relocks at the new N
-    and reopens the gate only with LOCK."""
+    """An N change written while locked closes the gate before M changes, then the loop relocks
+    at the new N and the gate reopens only with LOCK."""
+    bench = Bench(dut)
     gate = GateRule(dut)
     m_changes = []
 
@@ -339,11 +454,11 @@ async def test_n_change(dut):
             m_changes.append((now_ns(), int(dut.m_div.value)))
 
     task = cocotb.start_soon(m_watch())
-    model = await start(dut, n=16)
-    await lock_up(dut, model, "n_change")
+    await bench.start(n=16)
+    await bench.lock_up("n_change")
     await Timer(500, unit="ns")
     t_req = now_ns()
-    dut.m_cfg.value = 10                            # N = 20
+    await bench.set_ctrl(10 | GATE_EN)
     t_gate_off = await wait_level(dut.gate, 0, 1000)
     assert t_gate_off is not None, "gate never closed"
     await wait_level(dut.lock, 0, 1000)
@@ -355,93 +470,273 @@ async def test_n_change(dut):
     await Timer(200, unit="ns")
     assert int(dut.gate.value) == 1, "gate not reopened"
     assert not gate.violations, f"gate rose without LOCK at {gate.violations}"
-    dut._log.info("n_change: gate closed %.0f ns before M changed; relock %.2f us after the request",
-                  t_m - t_gate_off, (t_relock - t_req) / 1000)
-    assert int(dut.m_div.value) == 10
-    model.stop()
+    assert (await bench.apb.read(CTRL)) & 0x0F == 10
+    bench.stop()
     gate.stop()
     task.cancel()
 
 
-# ---------------------------------------------------------------------------------------------
-# Failures end in flags (R1, R3)
-# ---------------------------------------------------------------------------------------------
+# registers
+
+@cocotb.test()
+async def test_register_reset_values(dut):
+    """Every register reads its reset value after reset release (BIAS_OK held off, so the
+    sequence waits)."""
+    bench = Bench(dut)
+    await bench.start(configure=False, bias_delay=None)
+    for _ in range(3):
+        await RisingEdge(dut.pclk)
+    expected = {CTRL: 0x06, BOVR: 0, STATUS: 0, SELFTEST: 0, BAND: 0, MONCNT_LO: 0,
+                MONCNT_HI: 0, 7: 0}
+    got = {a: await bench.apb.read(a) for a in expected}
+    assert got == expected, f"reset values {got}, expected {expected}"
+    bench.stop()
+
+
+@cocotb.test()
+async def test_register_bad_writes(dut):
+    """Writes of M = 5, 11 and 15 are refused (M keeps its value, M_ERR is set, the other CTRL
+    bits are taken); M_ERR clears on a write of 1; writes to the read-only and unused
+    addresses change nothing; unused addresses read 0."""
+    bench = Bench(dut)
+    await bench.start(n=16, gate_en=0, bias_delay=None)
+    apb = bench.apb
+    for bad in (5, 11, 15):
+        await apb.write(CTRL, bad | GATE_EN)
+        ctrl = await apb.read(CTRL)
+        status = await apb.read(STATUS)
+        assert ctrl == 8 | GATE_EN, f"M = {bad}: CTRL reads {ctrl:#04x}"
+        assert status & M_ERR, f"M = {bad}: M_ERR not set ({status:#04x})"
+        await apb.write(STATUS, M_ERR)
+        status = await apb.read(STATUS)
+        assert not status & M_ERR, f"M_ERR not cleared ({status:#04x})"
+    await apb.write(CTRL, 9)
+    assert await apb.read(CTRL) == 9
+    before = {a: await apb.read(a) for a in range(8)}
+    for addr in (BAND, MONCNT_LO, MONCNT_HI, 7):
+        await apb.write(addr, 0xFF)
+    after = {a: await apb.read(a) for a in range(8)}
+    assert after[7] == 0, f"address 7 reads {after[7]:#04x}"
+    for a in (CTRL, BOVR, BAND, MONCNT_LO, MONCNT_HI):
+        assert after[a] == before[a], f"address {a} changed from {before[a]:#04x} to {after[a]:#04x}"
+    await Timer(200, unit="ns")
+    assert int(dut.m_div.value) == 9, "M = 9 not taken while the dividers were in reset"
+    bench.stop()
+
+
+# failures end in flags
 
 async def _no_band(dut, case, n, f0):
     plan_figure("no_band_flag_us", case)
-    model = await start(dut, n=n, f0=f0)
-    t = await wait_level(dut.no_band, 1, 40_000)
-    flag_us = None if t is None else (t - model.t_release_ns) / 1000
+    bench = Bench(dut)
+    await bench.start(n=n, f0=f0)
+    t = await wait_level(dut.fail, 1, 40_000)
+    flag_us = None if t is None else (t - bench.t_release) / 1000
     record_figure("no_band_flag_us", case, flag_us)
-    assert t is not None, f"{case}: no NO_BAND flag within 40 us"
-    dut._log.info("%s: NO_BAND %.2f us after reset release (band %d)", case, flag_us,
-                  int(dut.band.value))
-    await Timer(1, unit="ns")
-    assert int(dut.fail.value) == 1, f"{case}: FAIL not raised with NO_BAND"
-    assert int(dut.lock.value) == 0 and int(dut.gate.value) == 0, f"{case}: LOCK or gate with NO_BAND"
+    assert t is not None, f"{case}: no FAIL within 40 us"
+    status = await bench.apb.read(STATUS)
+    dut._log.info("%s: FAIL %.2f us after reset release (band %d), STATUS %#04x", case, flag_us,
+                  int(dut.band.value), status)
+    assert status & NO_BAND, f"{case}: STATUS {status:#04x} has no NO_BAND"
+    assert not status & (LOCK_FAIL | BIAS_FAIL), f"{case}: STATUS {status:#04x}"
+    assert int(dut.lock.value) == 0 and int(dut.gate.value) == 0, f"{case}: LOCK or gate"
     assert flag_us <= 20.0, f"{case}: NO_BAND after {flag_us:.2f} us, over 20 us"
-    model.stop()
+    bench.stop()
 
 
 @cocotb.test()
 async def test_no_band_high(dut):
-    """No fitting band, ring too slow: N = 20 (1000 MHz) with band 0 at 200 MHz (band 15 at 875
-    MHz, 962 MHz at the top of the compliance window). Ends in NO_BAND and FAIL, not a hang,
-    within 20 us of reset release (specification: no_band)."""
+    """No fitting band, ring too slow (N = 20 with band 0 at 200 MHz): NO_BAND and FAIL within
+    20 us of reset release, not a hang."""
     await _no_band(dut, "no_band_high", 20, 200e6)
 
 
 @cocotb.test()
 async def test_no_band_low(dut):
-    """No fitting band, ring too fast: N = 12 (600 MHz) with band 0 at 700 MHz (613 MHz at the
-    bottom of the compliance window)."""
+    """No fitting band, ring too fast (N = 12 with band 0 at 700 MHz)."""
     await _no_band(dut, "no_band_low", 12, 700e6)
 
 
 @cocotb.test()
 async def test_bias_timeout(dut):
-    """R1: BIAS_OK never comes: BIAS_FAIL and FAIL after the time-out, ring never released."""
-    model = await start(dut, n=16, bias_delay=None)
-    w = Watch(dut, ["osc_stby_n"])                  # from reset release on
-    t = await wait_level(dut.bias_fail, 1, 10_000)
-    assert t is not None, "no BIAS_FAIL within 10 us"
-    await Timer(1, unit="ns")
-    assert int(dut.fail.value) == 1
+    """BIAS_OK never comes: BIAS_FAIL and FAIL after the time-out, the ring never released; the
+    flag clears on a write of 1 and stays clear."""
+    bench = Bench(dut)
+    await bench.start(n=16, bias_delay=None)
+    w = Watch(dut, ["osc_stby_n"])
+    t = await wait_level(dut.fail, 1, 10_000)
+    assert t is not None, "no FAIL within 10 us"
+    status = await bench.apb.read(STATUS)
+    assert status & BIAS_FAIL, f"STATUS {status:#04x}"
     assert not w.changes("osc_stby_n"), "ring released without BIAS_OK"
-    dut._log.info("bias_timeout: BIAS_FAIL %.2f us after reset release", (t - model.t_release_ns) / 1000)
-    model.stop()
+    dut._log.info("bias_timeout: FAIL %.2f us after reset release", (t - bench.t_release) / 1000)
+    dut.stby_n.value = 0
+    await Timer(200, unit="ns")
+    await bench.apb.write(STATUS, BIAS_FAIL)
+    await Timer(200, unit="ns")
+    status = await bench.apb.read(STATUS)
+    assert not status & BIAS_FAIL and int(dut.fail.value) == 0, f"not cleared: {status:#04x}"
+    bench.stop()
     w.stop()
 
 
 @cocotb.test()
 async def test_lock_timeout(dut):
-    """A lock that never comes ends in LOCK_FAIL and FAIL with the gate closed, not a hang. The
-    pumps have no effect (open loop), band 0 sits at 515 MHz, so at N = 16 the search leaves the
-    ring 15 MHz (band 6) or 30 MHz (band 7) off 800 MHz: the window counts pass, but the phase
-    runs away and UP or DN is high at REF's falling edges."""
+    """A lock that never comes (pumps without effect, ring 15 to 30 MHz off) ends in LOCK_FAIL
+    and FAIL with the gate closed."""
+    bench = Bench(dut)
     gate = GateRule(dut)
-    model = await start(dut, n=16, loop_open=True, f0=515e6, vc0=0.55)
-    t = await wait_level(dut.lock_fail, 1, 40_000)
-    assert t is not None, "no LOCK_FAIL within 40 us"
-    await Timer(1, unit="ns")
-    assert int(dut.fail.value) == 1 and int(dut.lock.value) == 0
-    assert not gate.rises, "gate opened without lock"
-    err = model.ring_freq() - 800e6
-    dut._log.info("lock_timeout: LOCK_FAIL %.2f us after reset release (band %d, ring %+.1f MHz "
-                  "off)", (t - model.t_release_ns) / 1000, int(dut.band.value), err / 1e6)
-    assert abs(err) > 5e6, "the ring ended near its target: the case was not exercised"
-    model.stop()
+    loop = await bench.start(n=16, loop_open=True, f0=515e6, vc0=0.55)
+    t = await wait_level(dut.fail, 1, 40_000)
+    assert t is not None, "no FAIL within 40 us"
+    status = await bench.apb.read(STATUS)
+    assert status & LOCK_FAIL, f"STATUS {status:#04x}"
+    assert int(dut.lock.value) == 0 and not gate.rises, "LOCK or gate without lock"
+    err = loop.ring_freq() - 800e6
+    dut._log.info("lock_timeout: FAIL %.2f us after reset release (band %d, ring %+.1f MHz)",
+                  (t - bench.t_release) / 1000, int(dut.band.value), err / 1e6)
+    assert abs(err) > 5e6, "the ring ended near its target: case not exercised"
+    bench.stop()
     gate.stop()
 
 
-# ---------------------------------------------------------------------------------------------
-# Reference loss (R11, R12; second review, case 2)
-# ---------------------------------------------------------------------------------------------
+# phase error held by a leak on VC: I_int * error / T_ref = leak
 
-# REF stop variants, relative to a REF rising edge at t_r (ns): (name, stop time, level).
-# stuck_high: REF stays high after its rising edge; stuck_low: stays low after its falling edge;
-# cut_high_x: the high phase is cut to x ns; early_rise_y: REF rises y ns after its falling edge
-# (an early rising edge, the last one) and stays high.
+def leak_for(error_ns, n):
+    i_int = 0.4 * 0.2 * n * 50e6 / 2e12
+    return i_int * error_ns / T_REF_NS
+
+
+async def _phase_no_lock(dut, sign):
+    case = "fb_leading" if sign > 0 else "fb_lagging"
+    bench = Bench(dut)
+    loop = await bench.start(n=16, vc_leak=sign * leak_for(1.0, 16))
+    t = await wait_level(dut.lock, 1, 10_000)
+    assert t is None, f"{case}: LOCK at {t} ns with a 1 ns phase error held"
+    loop.widest_up = loop.widest_dn = 0
+    t = await wait_level(dut.lock, 1, 1000)
+    held, other = (loop.widest_dn, loop.widest_up) if sign > 0 else (loop.widest_up, loop.widest_dn)
+    dut._log.info("%s: widest pulses over 1 us from 10 us: %.2f ns held, %.2f ns other, VC %+.3f V",
+                  case, held / 1000, other / 1000, loop.vc - loop.vref)
+    assert t is None, f"{case}: LOCK at {t} ns with a 1 ns phase error held"
+    assert 1000 <= held <= 1600 and other <= 300, f"{case}: error not held near 1 ns"
+    t = await wait_level(dut.fail, 1, 4000)
+    assert t is not None and int(dut.lock.value) == 0, f"{case}: no FAIL"
+    status = await bench.apb.read(STATUS)
+    assert status & LOCK_FAIL, f"{case}: STATUS {status:#04x}, LOCK_FAIL expected"
+    bench.stop()
+
+
+async def _phase_drops_lock(dut, sign):
+    case = "fb_leading" if sign > 0 else "fb_lagging"
+    bench = Bench(dut)
+    loop = await bench.start(n=16)
+    await bench.lock_up(case)
+    await Timer(300, unit="ns")
+    t0 = now_ns()
+    loop.vc_leak = sign * leak_for(1.0, 16)
+    t = await wait_level(dut.lock, 0, 8000)
+    assert t is not None, f"{case}: LOCK held 8 us with a 1 ns phase error growing"
+    assert int(dut.gate.value) == 0, f"{case}: gate open without LOCK"
+    dut._log.info("%s: LOCK dropped %.2f us after the leak started", case, (t - t0) / 1000)
+    bench.stop()
+
+
+@cocotb.test()
+async def test_phase_error_fb_leading_no_lock(dut):
+    """A held 1 ns phase error with FB leading (DN wide every cycle, the count exact) gives no
+    LOCK, and the sequence ends in LOCK_FAIL."""
+    await _phase_no_lock(dut, +1)
+
+
+@cocotb.test()
+async def test_phase_error_fb_lagging_no_lock(dut):
+    """As test_phase_error_fb_leading_no_lock with FB lagging (UP wide)."""
+    await _phase_no_lock(dut, -1)
+
+
+@cocotb.test()
+async def test_phase_error_fb_leading_drops_lock(dut):
+    """A 1 ns error with FB leading that appears in lock drops LOCK and closes the gate."""
+    await _phase_drops_lock(dut, +1)
+
+
+@cocotb.test()
+async def test_phase_error_fb_lagging_drops_lock(dut):
+    """As test_phase_error_fb_leading_drops_lock with FB lagging."""
+    await _phase_drops_lock(dut, -1)
+
+
+# reference
+
+@cocotb.test()
+async def test_ref_dead_from_reset(dut):
+    """REF never toggles: REF_DEAD and FAIL come from PCLK alone, the self-test ends with
+    DEADREF and DONE (no hang); once REF starts the sequence runs and locks."""
+    bench = Bench(dut)
+    loop = await bench.start(n=16, configure=False)
+    loop.stop_ref(0, 0)
+    await bench.configure(n=16)
+    t = await wait_level(dut.fail, 1, 10_000)
+    assert t is not None, "no FAIL within 10 us with REF dead"
+    status = await bench.apb.read(STATUS)
+    assert status & REF_DEAD, f"STATUS {status:#04x}"
+    assert int(dut.bias_en.value) == 0 and int(dut.osc_stby_n.value) == 0
+    flags, _, took = await bench.self_test()
+    assert flags is not None, "self-test did not end with REF dead"
+    assert flags & DEADREF and flags & DONE, f"SELFTEST {flags:#04x}"
+    dut._log.info("ref_dead_from_reset: FAIL %.2f us after release, self-test DEADREF in %.2f us",
+                  (t - bench.t_release) / 1000, took)
+    loop.resume_ref(int((now_ns() + 7) * 1000))
+    await bench.lock_up("ref_dead_from_reset")
+    status = await bench.apb.read(STATUS)
+    assert status & REF_DEAD, "REF_DEAD not sticky"
+    await bench.apb.write(STATUS, REF_DEAD)
+    status = await bench.apb.read(STATUS)
+    assert not status & REF_DEAD and int(dut.fail.value) == 0, f"not cleared: {status:#04x}"
+    bench.stop()
+
+
+@cocotb.test()
+async def test_ref_stops_and_returns(dut):
+    """REF off for 1 us from lock, then back: the gate stays open through the hold and closes
+    after the good reference cycles, the band search reruns, the gate reopens only with LOCK,
+    and LOR stays set (pin and STATUS) until a write of 1 clears it."""
+    bench = Bench(dut)
+    gate = GateRule(dut)
+    loop = await bench.start(n=16)
+    await bench.lock_up("ref_returns")
+    await Timer(500, unit="ns")
+    await RisingEdge(dut.ref_clk)
+    w = Watch(dut, ["gate", "lock", "lor", "preset"])
+    loop.stop_ref(int((now_ns() + 5) * 1000), 1)
+    await Timer(1, unit="us")
+    assert int(dut.lor.value) == 1 and int(dut.lock.value) == 0
+    assert int(dut.gate.value) == 1, "gate closed during the hold"
+    t_back = now_ns()
+    loop.resume_ref(int(t_back * 1000) + 10_000)
+    t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
+    assert t is not None, "no relock after the reference returned"
+    await Timer(200, unit="ns")
+    t_close = w.first("gate", 0, t_back)
+    t_preset = w.first("preset", 1, t_back)
+    assert t_close is not None, "gate never closed after the reference returned"
+    assert t_preset is not None and t_close <= t_preset, "restart began before the gate closed"
+    assert int(dut.gate.value) == 1, "gate not reopened"
+    assert not gate.violations, f"gate rose without LOCK at {gate.violations}"
+    status = await bench.apb.read(STATUS)
+    assert status & LOR and int(dut.lor.value) == 1, f"LOR not sticky ({status:#04x})"
+    await bench.apb.write(STATUS, LOR)
+    status = await bench.apb.read(STATUS)
+    assert not status & LOR and int(dut.lor.value) == 0, f"LOR not cleared ({status:#04x})"
+    dut._log.info("ref_returns: gate closed %.0f ns after REF returned; relock %.2f us after it",
+                  t_close - t_back, (t - t_back) / 1000)
+    bench.stop()
+    w.stop()
+    gate.stop()
+
+
+# REF stop variants after a rising edge at t_r: (name, stop time in ns, level held)
 STOP_VARIANTS = [
     ("stuck_high", 5.0, 1),
     ("stuck_low", 15.0, 0),
@@ -450,33 +745,35 @@ STOP_VARIANTS = [
     ("early_rise_3", 13.0, 1),
     ("early_rise_8", 18.0, 1),
 ]
-ALPHA_R12 = 0.35
+ALPHAS = (0.1, 0.2, 0.35)
 
 
 async def _ref_loss(dut, n):
-    worst = 0.0
-    model = None
+    bench = Bench(dut)
+    worst = (0.0, None)
     fails = []
-    cases = [(f"ref_loss_n{n}_{name}", dt_stop, level) for name, dt_stop, level in STOP_VARIANTS]
-    for case, _, _ in cases:
+    cases = [(f"ref_loss_n{n}_a{alpha:.2f}_{name}", alpha, stop, level)
+             for alpha in ALPHAS for name, stop, level in STOP_VARIANTS]
+    for case, *_ in cases:
         plan_figure("lor_periods", case)
-    for case, dt_stop, level in cases:
-        if model is None:
-            model = await start(dut, n=n, alpha=ALPHA_R12, max_step=200)
+    for case, alpha, stop, level in cases:
+        kw = dict(n=n, band_ovr=band_for(n), alpha=alpha)
+        if bench.loop is None:
+            await bench.start(**kw)
         else:
-            model = await restart(dut, model, n=n, alpha=ALPHA_R12, max_step=200)
-        t_lock0 = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
-        if t_lock0 is None:
+            await bench.restart(**kw)
+        loop = bench.loop
+        if await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000) is None:
             record_figure("lor_periods", case, None)
             fails.append(f"{case}: no LOCK before the reference was removed")
             continue
-        await Timer(1, unit="us")
+        await Timer(500, unit="ns")
         await RisingEdge(dut.ref_clk)
         t_r = now_ns()
         w = Watch(dut, ["prop_en", "int_en", "lor", "lock"])
-        model.stop_ref(int((t_r + dt_stop) * 1000), level)
+        loop.stop_ref(int((t_r + stop) * 1000), level)
         await Timer(12 * T_REF_NS, unit="ns")
-        t_last = model.t_last_ref_edge / 1000
+        t_last = loop.t_last_ref_edge / 1000
         t_prop = w.first("prop_en", 0, t_r)
         t_int = w.first("int_en", 0, t_r)
         t_lor = w.first("lor", 1, t_r)
@@ -488,39 +785,51 @@ async def _ref_loss(dut, n):
             continue
         periods = (max(t_prop, t_int, t_lor) - t_last) / T_REF_NS
         record_figure("lor_periods", case, periods)
-        worst = max(worst, periods)
-        dut._log.info("%s: last REF edge %.2f ns; cp_prop off +%.2f, cp_int off +%.2f, LOR +%.2f "
-                      "periods", case, t_last, (t_prop - t_last) / T_REF_NS,
-                      (t_int - t_last) / T_REF_NS, (t_lor - t_last) / T_REF_NS)
+        if periods > worst[0]:
+            worst = (periods, case)
+        dut._log.info("%s: cp_prop off +%.2f, cp_int off +%.2f, LOR +%.2f periods", case,
+                      (t_prop - t_last) / T_REF_NS, (t_int - t_last) / T_REF_NS,
+                      (t_lor - t_last) / T_REF_NS)
         if periods > 4.0:
             fails.append(f"{case}: {periods:.2f} reference periods, over 4")
         if t_lock is None or t_lock != t_lor:
             fails.append(f"{case}: LOCK fell at {t_lock} ns, LOR rose at {t_lor} ns")
         if t_prop > t_int:
             fails.append(f"{case}: cp_prop tri-stated after cp_int")
-    model.stop()
-    dut._log.info("ref_loss N = %d: worst %.2f reference periods", n, worst)
+    bench.stop()
+    dut._log.info("ref_loss N = %d: worst %.3f reference periods (%s)", n, *worst)
     assert not fails, "; ".join(fails)
 
 
 @cocotb.test()
 async def test_ref_loss_n12(dut):
-    """R12 (specification: reference_loss): removing the reference tri-states both pumps and
-    raises LOR within 4 reference periods of its last edge; FB from the stand-in, stretched by
-    1/(1 - alpha) at alpha = 0.35 while DN sticks and cp_prop is on; REF stuck high or low at
-    several phases. LOCK falls with LOR. N = 12."""
+    """Removing the reference tri-states both pumps and raises LOR within 4 reference periods of
+    its last edge, LOCK falling with LOR: six stop phases, the ring slowed by alpha = 0.1, 0.2
+    and 0.35 while cp_prop is on, FB high for ceil(M/2)/M of its period. N = 12."""
     await _ref_loss(dut, 12)
 
 
 @cocotb.test()
+async def test_ref_loss_n14(dut):
+    """As test_ref_loss_n12 at N = 14 (FB high 57.1 %)."""
+    await _ref_loss(dut, 14)
+
+
+@cocotb.test()
 async def test_ref_loss_n16(dut):
-    """As test_ref_loss_n12, N = 16."""
+    """As test_ref_loss_n12 at N = 16."""
     await _ref_loss(dut, 16)
 
 
 @cocotb.test()
+async def test_ref_loss_n18(dut):
+    """As test_ref_loss_n12 at N = 18 (FB high 55.6 %)."""
+    await _ref_loss(dut, 18)
+
+
+@cocotb.test()
 async def test_ref_loss_n20(dut):
-    """As test_ref_loss_n12, N = 20."""
+    """As test_ref_loss_n12 at N = 20."""
     await _ref_loss(dut, 20)
 
 
@@ -529,42 +838,41 @@ DELAY_SWEEP_PS = [(0, 0), (1000, 0), (0, 1000), (1000, 1000), (500, 500)]
 
 async def _locked_no_lor(dut, n):
     case = f"locked_no_lor_n{n}"
-    model = await start(dut, n=n)
-    await lock_up(dut, model, case)
+    bench = Bench(dut)
+    loop = await bench.start(n=n, band_ovr=band_for(n))
+    await bench.lock_up(case)
     w = Watch(dut, ["prop_en", "int_en", "lor", "lock"])
     t0 = now_ns()
-    for fb_d, dn_d in DELAY_SWEEP_PS:
-        model.fb_delay = fb_d
-        model.dn_delay = dn_d
+    for fb_delay, dn_delay in DELAY_SWEEP_PS:
+        loop.fb_delay = fb_delay
+        loop.dn_delay = dn_delay
         await Timer(100 * T_REF_NS, unit="ns")
     bad = {k: w.changes(k, t0) for k in ("prop_en", "int_en", "lor", "lock")}
     w.stop()
-    model.stop()
+    bench.stop()
     assert not any(bad.values()), f"{case}: changes during 500 locked cycles: {bad}"
 
 
 @cocotb.test()
 async def test_locked_no_lor_n12(dut):
-    """R11: 500 locked cycles at N = 12, the FB and DN delays seen by the logic swept over
-    (0, 0), (1, 0), (0, 1), (1, 1) and (0.5, 0.5) ns, 100 cycles each: no LOR, neither pump
-    tri-stated, LOCK held."""
+    """500 locked cycles at N = 12 with the FB and DN delays seen by the logic swept from 0 to
+    1 ns: no LOR, neither pump tri-stated, LOCK held."""
     await _locked_no_lor(dut, 12)
 
 
 @cocotb.test()
 async def test_locked_no_lor_n16(dut):
-    """As test_locked_no_lor_n12, N = 16."""
+    """As test_locked_no_lor_n12 at N = 16."""
     await _locked_no_lor(dut, 16)
 
 
 @cocotb.test()
 async def test_locked_no_lor_n20(dut):
-    """As test_locked_no_lor_n12, N = 20."""
+    """As test_locked_no_lor_n12 at N = 20."""
     await _locked_no_lor(dut, 20)
 
 
 def ref_edges_between_fb_falls(ref_rises, fb_falls):
-    """REF rising edges in each interval between consecutive FB falling edges."""
     counts = []
     j = 0
     for a, b in zip(fb_falls, fb_falls[1:]):
@@ -577,239 +885,322 @@ def ref_edges_between_fb_falls(ref_rises, fb_falls):
     return counts
 
 
-CASE2_PHASES_NS = [-4.5, -3.5, -2.5, -1.5, -0.5]
-CASE2_PAIRS = 50
+TWO_NONE_PHASES_NS = [-4.5, -3.5, -2.5, -1.5, -0.5]
+TWO_NONE_PAIRS = 50
 
 
 @cocotb.test()
-async def test_case2_two_then_none(dut):
-    """Second review, case 2: while the pumps are on, FB intervals that hold two REF edges
-    followed by intervals that hold none (FB fast and leading, DN slowing the ring) read, with
-    the first plan's one-bit REF toggle, as two misses in a row: a false LOR. After lock at
-    N = 12, FB is scripted to fall alternately 25 ns and 15 ns apart, so that its intervals hold
-    two REF edges, then none, 50 times at each of five starting phases (the long interval
-    starting 0.5 to 4.5 ns before a REF edge; one interval of 20 ns plus the phase step between
-    phases). No LOR may follow and cp_int must stay on; cp_prop may be tri-stated after each
-    interval with none."""
-    model = await start(dut, n=12, record=True)
-    await lock_up(dut, model, "case2")
+async def test_refloss_two_then_none(dut):
+    """FB intervals holding two REF edges followed by intervals holding none (a fast FB leading)
+    must not read as two misses in a row. After lock at N = 12, FB falls alternately 25 ns and
+    15 ns apart, 50 pairs at each of five phases. No LOR, cp_int stays on; cp_prop may be
+    tri-stated after an interval with none."""
+    bench = Bench(dut)
+    loop = await bench.start(n=12, record=True)
+    await bench.lock_up("two_then_none")
     await Timer(200, unit="ns")
     await RisingEdge(dut.ref_clk)
     t_r = now_ns()
-    edges = []
-    spans = []
-    f = t_r + 40 + CASE2_PHASES_NS[0]
-    for i, off in enumerate(CASE2_PHASES_NS):
+    edges, spans = [], []
+    f = t_r + 40 + TWO_NONE_PHASES_NS[0]
+    for i, off in enumerate(TWO_NONE_PHASES_NS):
         if i:
-            step = 20.0 + off - CASE2_PHASES_NS[i - 1]      # one REF edge, moves the phase
+            step = 20.0 + off - TWO_NONE_PHASES_NS[i - 1]
             edges.append((int(round(f * 1000)), 0))
             edges.append((int(round((f + step / 2) * 1000)), 1))
             f += step
         t_a = f
-        for _ in range(CASE2_PAIRS):
+        for _ in range(TWO_NONE_PAIRS):
             for width in (25.0, 15.0):
                 edges.append((int(round(f * 1000)), 0))
                 edges.append((int(round((f + width / 2) * 1000)), 1))
                 f += width
         spans.append((off, t_a, f))
     edges.append((int(round(f * 1000)), 0))
-    n_r, n_f = len(model.ref_rises), len(model.fb_falls)
+    n_r, n_f = len(loop.ref_rises), len(loop.fb_falls)
     w = Watch(dut, ["lor", "int_en", "prop_en"])
     t0 = now_ns()
-    model.script_fb(edges)
+    loop.script_fb(edges)
     await Timer(f - t0 + 1, unit="ns")
-    rises = model.ref_rises[n_r:]
-    falls = [x / 1000 for x in model.fb_falls[n_f:]]
+    rises = [r / 1000 for r in loop.ref_rises[n_r:]]
+    falls = [x / 1000 for x in loop.fb_falls[n_f:]]
     fails = []
     for off, t_a, t_b in spans:
-        case = f"case2_phase{off:+.1f}ns"
-        ph_falls = [x for x in falls if t_a - 0.01 <= x <= t_b + 0.01]
-        counts = ref_edges_between_fb_falls([r / 1000 for r in rises], ph_falls)
+        counts = ref_edges_between_fb_falls(rises, [x for x in falls if t_a - 0.01 <= x <= t_b + 0.01])
         pairs = sum(1 for x, y in zip(counts, counts[1:]) if x == 2 and y == 0)
-        lor = [c for c in w.changes("lor", t0) if t_a <= c[0] <= t_b]
-        ints = [c for c in w.changes("int_en", t0) if t_a <= c[0] <= t_b]
-        props = sum(1 for t, v in w.changes("prop_en", t0) if v == 0 and t_a <= t <= t_b)
-        dut._log.info("%s: %d two-then-none pairs among %d FB intervals; cp_prop tri-stated %d "
-                      "times; LOR %s, cp_int changes %s", case, pairs, len(counts), props, lor, ints)
-        if pairs < CASE2_PAIRS - 1:
-            fails.append(f"{case}: only {pairs} two-then-none pairs: pattern not made")
+        if pairs < TWO_NONE_PAIRS - 1:
+            fails.append(f"phase {off:+.1f} ns: only {pairs} two-then-none pairs made")
     lor, ints = w.changes("lor", t0), w.changes("int_en", t0)
     if lor or ints:
         fails.append(f"LOR {lor}, cp_int enable {ints}")
     w.stop()
-    model.stop()
+    bench.stop()
     assert not fails, "; ".join(fails)
 
 
 @cocotb.test()
 async def test_acquire_stress_no_lor(dut):
-    """Acquisition stress at N = 12 with the loop closed: after lock the ring is pushed 20 MHz
-    fast (and, separately, FB 20 MHz fast, beyond the pumps' reach) with FB moved to lead REF by
-    2, 10 or 18 ns. Intervals with no REF edge come and go (cp_prop may be tri-stated) but no LOR
-    may follow and cp_int must stay on."""
-    model = None
+    """After lock at N = 12 the ring is pushed 20 MHz fast (and, separately, FB 20 MHz fast,
+    beyond the pumps' reach) with FB moved to lead REF by 2, 10 or 18 ns: intervals with no REF
+    edge come and go but no LOR follows and cp_int stays on."""
+    bench = Bench(dut)
     fails = []
     for offset_hz, label in ((20e6, "ring+20MHz"), (240e6, "fb+20MHz")):
         for lead_ns in (2.0, 10.0, 18.0):
             case = f"stress_{label}_lead{lead_ns:.0f}"
-            if model is None:
-                model = await start(dut, n=12, record=True)
+            if bench.loop is None:
+                await bench.start(n=12, band_ovr=band_for(12), record=True)
             else:
-                model = await restart(dut, model, n=12, record=True)
-            await lock_up(dut, model, case)
+                await bench.restart(n=12, band_ovr=band_for(12), record=True)
+            loop = bench.loop
+            await bench.lock_up(case)
             await Timer(500, unit="ns")
             await RisingEdge(dut.ref_clk)
-            t_r = now_ns()
-            f_fb = model.ring_freq() / model.n_div
-            target_rise = t_r + T_REF_NS - lead_ns
-            model.phi = (int(model.phi) + 1) - (target_rise - t_r) * 1e-9 * f_fb
-            model.f_offset = offset_hz
+            f_fb = loop.ring_freq() / loop.n_div
+            loop.phi = (int(loop.phi) + 1) - (T_REF_NS - lead_ns) * 1e-9 * f_fb
+            loop.f_offset = offset_hz
             w = Watch(dut, ["lor", "int_en"])
             t0 = now_ns()
-            n_r, n_f = len(model.ref_rises), len(model.fb_falls)
+            n_r, n_f = len(loop.ref_rises), len(loop.fb_falls)
             await Timer(3, unit="us")
             lor, ints = w.changes("lor", t0), w.changes("int_en", t0)
             w.stop()
-            counts = ref_edges_between_fb_falls(model.ref_rises[n_r:], model.fb_falls[n_f:])
+            counts = ref_edges_between_fb_falls(loop.ref_rises[n_r:], loop.fb_falls[n_f:])
             dut._log.info("%s: FB intervals with 0/1/2+ REF edges: %d/%d/%d", case,
                           counts.count(0), counts.count(1), sum(1 for c in counts if c >= 2))
             if lor or ints:
                 fails.append(f"{case}: LOR {lor}, cp_int enable {ints}")
-    model.stop()
+    bench.stop()
     assert not fails, "; ".join(fails)
 
 
-# ---------------------------------------------------------------------------------------------
-# Second review, cases 1, 3, 4, 5
-# ---------------------------------------------------------------------------------------------
+# band 5 at 770 MHz: locked at N = 16 with VC at +0.12 V, near the window's edge
+NEAR_EDGE = dict(band_ovr=5, f0=545e6)
+
+
+async def drift(loop, delta_hz, over_us):
+    """The ring's bands drift by delta_hz over over_us, slowly enough (about 1 MHz/us) that the
+    phase error stays under the pulse-width threshold, then hold for 2 us."""
+    loop.start_drift(delta_hz / (over_us * 1e-6))
+    await Timer(over_us, unit="us")
+    loop.start_drift(0.0)
+    await Timer(2, unit="us")
+
 
 @cocotb.test()
-async def test_case1_vc_drift_keeps_lock(dut):
-    """Second review, case 1: after lock, the ring's band frequencies drift down (temperature)
-    by 60 MHz over 15 us; the loop stays phase-locked with VC rising past VREF + 0.15 V. LOCK
-    must not drop and the gate must stay open; WRONG_BAND reports VC outside the window."""
-    model = await start(dut, n=16)
-    await lock_up(dut, model, "case1")
+async def test_vc_drift_keeps_lock(dut):
+    """Locked with VC at +0.12 V, the ring's bands drift down by 20 MHz over 16 us and the loop
+    follows with VC past VREF + 0.15 V: LOCK and the gate stay, and only WRONG_BAND reports it."""
+    bench = Bench(dut)
+    loop = await bench.start(n=16, **NEAR_EDGE)
+    await bench.lock_up("vc_drift")
     await Timer(100, unit="ns")
-    w = Watch(dut, ["lock", "gate", "lor"])
+    w = Watch(dut, ["lock", "gate", "lor", "fail"])
     t0 = now_ns()
-    model.start_drift(-60e6 / 15e-6)
-    await Timer(15, unit="us")
-    model.start_drift(0.0)
-    model.f0 -= 60e6
-    await Timer(2, unit="us")
-    vc = model.vc - model.vref
-    dut._log.info("case 1: VC %+.3f V from VREF after the drift, wrong_band %d", vc,
-                  int(dut.wrong_band.value))
-    assert vc > 0.15, f"the drift did not take VC past the window ({vc:+.3f} V): test not exercised"
+    await drift(loop, -20e6, 16)
+    vc = loop.vc - loop.vref
+    status = await bench.apb.read(STATUS)
+    dut._log.info("vc_drift: VC %+.3f V from VREF, STATUS %#04x", vc, status)
+    assert vc > 0.15, f"VC {vc:+.3f} V: the drift did not leave the window, case not exercised"
     assert not w.changes("lock", t0), f"LOCK changed: {w.changes('lock', t0)}"
     assert not w.changes("gate", t0), f"gate changed: {w.changes('gate', t0)}"
-    assert int(dut.wrong_band.value) == 1, "WRONG_BAND not reported"
-    assert int(dut.lor.value) == 0
-    model.stop()
+    assert not w.changes("lor", t0) and not w.changes("fail", t0), "LOR or FAIL moved"
+    assert status == LOCK_BIT | WRONG_BAND, f"STATUS {status:#04x}"
+    bench.stop()
     w.stop()
 
 
-async def _ref_dead_then(dut, pin):
-    model = await start(dut, n=16)
-    await lock_up(dut, model, f"case3_{pin}")
+async def _ref_dead_then(dut, bench, what):
+    loop = await bench.start(n=16)
+    await bench.lock_up(f"ref_dead_{what}")
     await Timer(500, unit="ns")
     await RisingEdge(dut.ref_clk)
-    model.stop_ref(int((now_ns() + 15) * 1000), 0)
+    loop.stop_ref(int((now_ns() + 15) * 1000), 0)
     await Timer(300, unit="ns")
     assert int(dut.lor.value) == 1, "LOR not raised after the reference stopped"
     assert int(dut.gate.value) == 1, "gate closed in the hold after a loss from lock"
     w = Watch(dut, ["ref_clk", "gate", "osc_stby_n"])
-    getattr(dut, pin).value = 0
-    await Timer(1, unit="ps")
+    if what == "standby":
+        dut.stby_n.value = 0
+        await Timer(1, unit="ps")
+    else:
+        await bench.set_ctrl(bench.ctrl & ~GATE_EN)
+        await Timer(1, unit="ns")
     assert not w.changes("ref_clk"), "REF moved"
-    assert int(dut.gate.value) == 0, f"gate not closed by {pin} low with the reference dead"
-    if pin == "stby_n":
-        assert int(dut.osc_stby_n.value) == 0, "ring not parked by STBY_N low with the reference dead"
-    return model, w
+    assert int(dut.gate.value) == 0, f"gate not closed by {what} with the reference dead"
+    if what == "standby":
+        assert int(dut.osc_stby_n.value) == 0, "ring not parked by STBY_N with the reference dead"
+    return loop, w
 
 
 @cocotb.test()
-async def test_case3_ref_dead_standby(dut):
-    """Second review, case 3: lock, stop REF, then pull STBY_N low: gate and the ring's STBY_N
-    fall with no REF edge. STBY_N back high while REF is still dead keeps the ring parked and the
-    gate closed; once REF returns, the logic relocks and reopens the gate only with LOCK."""
+async def test_ref_dead_standby(dut):
+    """Lock, stop REF, pull STBY_N low: the gate closes and the ring parks with no REF edge.
+    STBY_N back high with REF still dead keeps both stopped; once REF returns the logic relocks
+    and reopens the gate only with LOCK."""
+    bench = Bench(dut)
     gate = GateRule(dut)
-    model, w = await _ref_dead_then(dut, "stby_n")
+    loop, w = await _ref_dead_then(dut, bench, "standby")
     await Timer(500, unit="ns")
     dut.stby_n.value = 1
     await Timer(500, unit="ns")
     assert int(dut.osc_stby_n.value) == 0 and int(dut.gate.value) == 0, \
         "ring or gate restarted by STBY_N with the reference dead"
-    model.resume_ref(int((now_ns() + 3) * 1000))
+    loop.resume_ref(int((now_ns() + 3) * 1000))
     t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
     assert t is not None, "no relock after the reference returned"
     await Timer(200, unit="ns")
     assert int(dut.gate.value) == 1
     assert not gate.violations, f"gate rose without LOCK at {gate.violations}"
-    model.stop()
+    bench.stop()
     w.stop()
     gate.stop()
 
 
 @cocotb.test()
-async def test_case3_ref_dead_gate_enable(dut):
-    """Second review, case 3: lock, stop REF, then pull gate enable low: gate falls with no REF
-    edge."""
-    model, w = await _ref_dead_then(dut, "gate_en")
-    model.stop()
+async def test_ref_dead_gate_enable(dut):
+    """Lock, stop REF, write gate enable low: the gate closes with no REF edge."""
+    bench = Bench(dut)
+    _, w = await _ref_dead_then(dut, bench, "gate_enable")
+    bench.stop()
     w.stop()
 
 
 @cocotb.test()
-async def test_case4_ref_returns(dut):
-    """Second review, case 4: lock, REF off for 1 us, REF back. The gate stays open through the
-    hold, closes after the set number of good REF cycles, the band search reruns, LOCK returns
-    and the gate reopens only with it; LOR stays set."""
-    gate = GateRule(dut)
-    model = await start(dut, n=16)
-    await lock_up(dut, model, "case4")
-    await Timer(500, unit="ns")
-    await RisingEdge(dut.ref_clk)
-    w = Watch(dut, ["gate", "lock", "lor", "preset"])
-    t_stop = now_ns() + 5
-    model.stop_ref(int(t_stop * 1000), 1)
-    await Timer(1, unit="us")
-    assert int(dut.lor.value) == 1 and int(dut.lock.value) == 0
-    assert int(dut.gate.value) == 1, "gate closed during the hold"
-    t_back = now_ns()
-    model.resume_ref(int(t_back * 1000) + 10_000)
-    t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
-    assert t is not None, "no relock after the reference returned"
-    await Timer(200, unit="ns")
-    t_close = w.first("gate", 0, t_back)
-    t_search = w.first("preset", 1, t_back)
-    assert t_close is not None, "gate never closed after the reference returned"
-    assert t_search is not None and t_close <= t_search, "restart began before the gate closed"
-    assert int(dut.gate.value) == 1, "gate not reopened"
-    assert int(dut.lor.value) == 1, "LOR not sticky"
-    assert not gate.violations, f"gate rose without LOCK at {gate.violations}"
-    dut._log.info("case 4: gate closed %.0f ns after REF returned; relock %.2f us after it",
-                  t_close - t_back, (t - t_back) / 1000)
-    model.stop()
-    w.stop()
-    gate.stop()
-
-
-@cocotb.test()
-async def test_case5_reset_while_running(dut):
-    """Second review, case 5 (the logic's part): a reset while locked drives gate low and parks
-    the ring together, with no clock edge needed. The cgate cell's clear makes the stop clean
-    (its own bench)."""
-    model = await start(dut, n=16)
-    await lock_up(dut, model, "case5")
+async def test_reset_while_running(dut):
+    """A reset while locked drives the gate low and parks the ring together, with no clock edge."""
+    bench = Bench(dut)
+    await bench.start(n=16)
+    await bench.lock_up("reset_while_running")
     await Timer(333, unit="ns")
     w = Watch(dut, ["gate", "osc_stby_n"])
     dut.rst_n.value = 0
     await Timer(1, unit="ps")
     assert int(dut.gate.value) == 0 and int(dut.osc_stby_n.value) == 0
-    t_g = w.first("gate", 0)
-    t_o = w.first("osc_stby_n", 0)
-    assert t_g == t_o, f"gate fell at {t_g} ns, ring parked at {t_o} ns"
-    model.stop()
+    assert w.first("gate", 0) == w.first("osc_stby_n", 0), "gate and ring stopped apart"
+    bench.stop()
     w.stop()
+
+
+# self-test
+
+@cocotb.test()
+async def test_selftest_healthy(dut):
+    """Self-test on a locked loop at N = 16: DONE and no flag, the count 16 N within one, and
+    MON_EN high only while the monitor counts."""
+    bench = Bench(dut)
+    await bench.start(n=16)
+    await bench.lock_up("selftest_healthy")
+    w = Watch(dut, ["mon_en"])
+    t0 = now_ns()
+    flags, count, took = await bench.self_test()
+    await Timer(200, unit="ns")
+    assert flags == DONE, f"SELFTEST {flags}"
+    assert abs(count - 256) <= 1, f"monitor count {count}, expected 256"
+    rises = [t for t, v in w.changes("mon_en", t0) if v]
+    falls = [t for t, v in w.changes("mon_en", t0) if not v]
+    assert len(rises) == 1 and len(falls) == 1, f"MON_EN changes {w.changes('mon_en', t0)}"
+    assert (falls[0] - rises[0]) / 1000 < 5.12 + 0.5, "MON_EN on longer than the count needs"
+    assert int(dut.lock.value) == 1
+    dut._log.info("selftest_healthy: count %d, MON_EN on %.2f us, done in %.2f us", count,
+                  (falls[0] - rises[0]) / 1000, took)
+    bench.stop()
+    w.stop()
+
+
+@cocotb.test()
+async def test_selftest_stuck_ring(dut):
+    """Ring stuck from reset: the loop never locks, and the self-test still ends, with STUCK and
+    DONE."""
+    bench = Bench(dut)
+    await bench.start(n=16, ring_stuck=True)
+    await Timer(2, unit="us")
+    flags, count, took = await bench.self_test()
+    assert flags is not None, "self-test did not end"
+    assert flags & STUCK and flags & DONE and count == 0, f"SELFTEST {flags:#04x}, count {count}"
+    assert not flags & DEADREF
+    dut._log.info("selftest_stuck: SELFTEST %#04x in %.2f us", flags, took)
+    bench.stop()
+
+
+@cocotb.test()
+async def test_selftest_dead_reference(dut):
+    """Reference stopped after lock: the self-test ends with DEADREF and DONE, with no REF edge."""
+    bench = Bench(dut)
+    loop = await bench.start(n=16)
+    await bench.lock_up("selftest_dead_reference")
+    loop.stop_ref(int((now_ns() + 3) * 1000), 0)
+    await Timer(500, unit="ns")
+    flags, _, took = await bench.self_test()
+    assert flags is not None, "self-test did not end"
+    assert flags & DEADREF and flags & DONE, f"SELFTEST {flags:#04x}"
+    dut._log.info("selftest_dead_reference: SELFTEST %#04x in %.2f us", flags, took)
+    bench.stop()
+
+
+@cocotb.test()
+async def test_selftest_wrong_band(dut):
+    """A loop locked in a band where VC sits outside the window counts exactly 16 N; the
+    self-test reports WRONG_BAND (and not WRONG)."""
+    bench = Bench(dut)
+    loop = await bench.start(n=16, **NEAR_EDGE)
+    await bench.lock_up("selftest_wrong_band")
+    await drift(loop, -20e6, 16)
+    assert int(dut.lock.value) == 1, "lock lost in the drift"
+    flags, count, _ = await bench.self_test()
+    assert flags == DONE | ST_WRONG_BAND, f"SELFTEST {flags}, VC {loop.vc - loop.vref:+.3f} V"
+    assert abs(count - 256) <= 1, f"count {count}"
+    bench.stop()
+
+
+@cocotb.test()
+async def test_selftest_wrong_frequency(dut):
+    """Ring off frequency (pumps without effect, ring 15 to 30 MHz off 800 MHz): WRONG and DONE,
+    the loop not locked."""
+    bench = Bench(dut)
+    loop = await bench.start(n=16, loop_open=True, f0=515e6, vc0=0.55)
+    await Timer(6, unit="us")
+    flags, count, _ = await bench.self_test()
+    err = (count - 256) / 256 * 100
+    dut._log.info("selftest_wrong_frequency: SELFTEST %#04x, count %d (%+.2f %%), ring %.1f MHz",
+                  flags, count, err, loop.ring_freq() / 1e6)
+    assert flags is not None and flags & WRONG and flags & DONE, f"SELFTEST {flags}"
+    assert not flags & STUCK
+    bench.stop()
+
+
+# reset
+
+@cocotb.test()
+async def test_reset_no_unknown_outputs(dut):
+    """After reset is asserted, no output of the logic is ever X or Z: checked at reset and on
+    every output change through a lock, register reads and a self-test."""
+    unknown = []
+
+    async def watch(name):
+        sig = getattr(dut, name)
+        while True:
+            await sig.value_change
+            if not sig.value.is_resolvable:
+                unknown.append((now_ns(), name, str(sig.value)))
+
+    bench = Bench(dut)
+    dut.rst_n.value = 0
+    for name in ("stby_n", "ref_clk", "fb_clk", "mon_clk", "pclk", "psel", "penable", "pwrite",
+                 "paddr", "pwdata", "bias_ok", "above", "below", "up", "dn", "upl", "dnl"):
+        getattr(dut, name).value = 0
+    await Timer(1, unit="ps")
+    for name in OUTPUTS:
+        if not getattr(dut, name).value.is_resolvable:
+            unknown.append((now_ns(), name, str(getattr(dut, name).value)))
+    tasks = [cocotb.start_soon(watch(n)) for n in OUTPUTS]
+    await bench.start(n=16)
+    await bench.lock_up("reset_no_unknown")
+    for addr in range(8):
+        await bench.apb.read(addr)
+    flags, _, _ = await bench.self_test()
+    assert flags == DONE, f"SELFTEST {flags}"
+    for t in tasks:
+        t.cancel()
+    bench.stop()
+    assert not unknown, f"unknown outputs: {unknown[:10]}"

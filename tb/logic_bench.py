@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
-"""Logic bench: runs the whole cocotb bench of yelring_ctrl (tb/ctrl_tests.py, Icarus) in one
-simulator run and prints the specification's figures (rows logic_tests, reference_loss, no_band):
+"""Runs the whole cocotb bench of yelring_ctrl in one Icarus run and prints
 
-    failures = N           cocotb cases that failed (their names go to stderr)
+    failures = N           cases that failed (named on stderr)
     lor_periods = X        worst time from the last REF edge to both pumps tri-stated and LOR
                            raised, in reference periods, over every reference-loss case
-    no_band_flag_us = Y    worst time from reset release to the NO_BAND flag, over the no-band cases
+    no_band_flag_us = Y    worst time from reset release to FAIL with NO_BAND, over the no-band cases
+    cold_start_us = Z      worst time from reset release to LOCK in the lock cases
 
-It exits non-zero, printing no figure it could not measure, when the bench could not run (no
-simulator, a crash, no results file) or when a case meant to measure a figure did not (a
-reference-loss or no-band case that recorded nothing, or recorded that it could not measure).
-
-Run from anywhere: python3 tb/logic_bench.py (with the project's venv: cocotb, Icarus on PATH).
-Its runs go to build/tb/bench-<pid>/ under the project's root.
+A figure that a case planned and could not measure, or a bench that could not run, ends it with a
+non-zero exit and no figure. Runs go to build/tb/bench-<pid>/.
 """
 
 import json
@@ -25,7 +21,7 @@ from pathlib import Path
 TB_DIR = Path(__file__).resolve().parent
 sys.path.insert(0, str(TB_DIR))
 
-import runner  # noqa: E402  (after the path is set)
+import runner  # noqa: E402
 
 
 def fail(msg):
@@ -51,9 +47,9 @@ def main():
                          extra_env={"YELRING_FIGURES": str(figures)},
                          log_file=work / "run" / "sim.log")
         names, failed = runner.results(xml)
-    except SystemExit as e:      # the cocotb runner exits when the simulator fails
+    except SystemExit as e:
         fail(f"the simulator failed (exit {e.code}); see {work / 'run' / 'sim.log'}")
-    except Exception:            # noqa: BLE001
+    except Exception:  # noqa: BLE001
         traceback.print_exc()
         fail(f"the bench could not run; see {work}")
 
@@ -77,6 +73,7 @@ def main():
 
     lor, n_lor = worst("lor_periods", "test_ref_loss_*")
     nb, n_nb = worst("no_band_flag_us", "test_no_band_*")
+    cold, _ = worst("cold_start_us", "test_lock_n*")
 
     for name in failed:
         print(f"logic_bench: failed: {name.split('.')[-1]}", file=sys.stderr)
@@ -85,6 +82,7 @@ def main():
     print(f"failures = {len(failed)}")
     print(f"lor_periods = {lor:.3f}")
     print(f"no_band_flag_us = {nb:.3f}")
+    print(f"cold_start_us = {cold:.3f}")
     return 0
 
 

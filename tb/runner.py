@@ -1,8 +1,5 @@
-"""Builds yelring_ctrl for Icarus and runs the cocotb bench (tb/ctrl_tests.py) with cocotb's runner.
-
-Shared by the pytest runner (tb/test_logic.py) and tb/logic_bench.py. The timescale (1 ps) is
-given here, not in the product RTL.
-"""
+"""Builds yelring_ctrl for Icarus and runs tb/ctrl_tests.py with cocotb's runner. The timescale
+(1 ps) is given here, not in the RTL."""
 
 import re
 import sys
@@ -17,8 +14,7 @@ TEST_MODULE = "ctrl_tests"
 
 
 def sources(rtl_dir=None):
-    """The RTL (the product's, or a patched copy's), less the d_cosim wrapper (not used under
-    Icarus)."""
+    """The RTL of rtl_dir (the product's, or a patched copy's) less the d_cosim wrapper."""
     rtl_dir = Path(rtl_dir) if rtl_dir else ROOT / "rtl"
     srcs = sorted(rtl_dir.glob("yelring_*.sv"))
     srcs = [s for s in srcs if s.name != "yelring_ctrl_cosim.sv"]
@@ -28,8 +24,8 @@ def sources(rtl_dir=None):
 
 
 def cases():
-    """The cocotb test names, read from the test module's source (so that pytest can list them
-    without a simulator)."""
+    """The cocotb test names, read from the source so that pytest can list them without a
+    simulator."""
     text = (TB_DIR / f"{TEST_MODULE}.py").read_text(encoding="utf-8")
     names = re.findall(r"^@cocotb\.test\(\)\s*\nasync def (test_\w+)\(", text, flags=re.M)
     if not names:
@@ -53,9 +49,9 @@ def build(build_dir, rtl_dir=None, log_file=None):
 
 def run(runner, build_dir, test_dir, testcase=None, extra_env=None, results_xml="results.xml",
         log_file=None):
-    """Runs the bench (all cases, or the named ones); returns the xUnit results file. With
-    log_file, the simulator's output goes there instead of to stdout."""
-    if str(TB_DIR) not in sys.path:      # the runner passes sys.path on as the simulator's PYTHONPATH
+    """Runs all cases or the named ones; returns the xUnit results file."""
+    # the runner hands sys.path on as the simulator's PYTHONPATH
+    if str(TB_DIR) not in sys.path:
         sys.path.insert(0, str(TB_DIR))
     return runner.test(
         hdl_toplevel=TOPLEVEL,

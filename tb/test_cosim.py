@@ -1,7 +1,6 @@
-"""The logic co-simulated in ngspice (d_cosim under Verilator): builds the library with
-`make -f rtl/rtl.mk rtl`, runs tb/cosim_demo.sp with plain ngspice in a folder of its own under
-build/tb/ (not the project's root, to show the library is found from anywhere), and checks that
-the controller walks from reset through bias, ring release and the band search to LOCK."""
+"""The logic in ngspice through d_cosim and Verilator: tb/cosim_demo.sp runs in a folder of its own
+under build/tb/, so the library is found from anywhere, and walks from reset and a register write
+through bias, ring release and the band search to LOCK, then reads STATUS back."""
 
 import os
 import re
@@ -43,15 +42,16 @@ def test_cosim_demo():
         f"d_cosim did not load the library; log in {work}"
     meas = _measures(log)
     for name in ("t_bias_en", "t_ring", "t_pumps", "t_lock", "t_gate", "band_end", "m_end",
-                 "fail_end", "lor_end"):
+                 "fail_end", "lor_end", "status_read"):
         assert name in meas, f"measure {name} missing from the ngspice log in {work}"
-    # Order: bias first (2 REF cycles after reset release at 100 ns), ring after BIAS_OK and the
-    # VC preset, pumps after the search, LOCK last; gate with LOCK.
+    # bias two REF cycles after the release at 100 ns, the ring after BIAS_OK (1 us) and the
+    # NBIAS wait, the pumps after the search, LOCK last and the gate with it
     assert 0.1e-6 < meas["t_bias_en"] < 0.2e-6
-    assert meas["t_bias_en"] < 1.0e-6 < meas["t_ring"] < meas["t_pumps"] < meas["t_lock"]
+    assert meas["t_bias_en"] < 1.8e-6 < meas["t_ring"] < meas["t_pumps"] < meas["t_lock"] < 8.4e-6
     assert abs(meas["t_gate"] - meas["t_lock"]) < 1e-9
     assert meas["band_end"] == 2 and meas["m_end"] == 6
     assert meas["fail_end"] < 0.1 and meas["lor_end"] < 0.1
+    assert meas["status_read"] == 1, f"STATUS read {meas['status_read']}, LOCK alone expected"
 
     data = np.loadtxt(work / "cosim_demo.txt", skiprows=1)
     codes = []
@@ -59,4 +59,5 @@ def test_cosim_demo():
         if not codes or codes[-1] != b:
             codes.append(int(b))
     assert codes == [0, 8, 4, 2, 3, 2], f"band codes {codes}, expected 0 8 4 2 3 2"
-    (work / "cosim_demo.txt").unlink()   # 7 MB of waveform; kept only when a check fails
+    # the waveform is kept only when a check fails
+    (work / "cosim_demo.txt").unlink()

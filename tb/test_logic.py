@@ -1,6 +1,5 @@
-"""pytest runner of the cocotb bench of yelring_ctrl (Icarus): one pytest case for each cocotb
-test in tb/ctrl_tests.py, each in its own simulator run, and two planted bugs that named cocotb
-tests must catch. Runs are kept under build/tb/."""
+"""The cocotb bench of yelring_ctrl under pytest: each cocotb test in a simulator run of its own,
+and the planted bugs of tb/faults, each of which a named test must catch. Runs go to build/tb/."""
 
 import os
 import shutil
@@ -13,9 +12,9 @@ import runner
 
 FAULTS = Path(__file__).resolve().parent / "faults"
 
-# planted bug (patch in tb/faults) -> the cocotb test that must fail on it
+# planted bug -> the cocotb test that must fail on it
 PLANTED = {
-    "refloss_one_bit_toggle.patch": "test_case2_two_then_none",
+    "refloss_one_bit_toggle.patch": "test_refloss_two_then_none",
     "gate_without_lock.patch": "test_gate_not_before_lock",
 }
 
@@ -29,8 +28,8 @@ def _work_dir(name):
 
 
 def _run(monkeypatch, icarus, build_dir, case, test_dir):
-    # The cocotb runner exits the process on failures when it sees pytest; read the results
-    # file instead, to report the failing case's own message.
+    # the cocotb runner exits the process on a failure when it sees pytest, so the results file
+    # is read instead
     monkeypatch.delenv("PYTEST_CURRENT_TEST", raising=False)
     xml = runner.run(icarus, build_dir, test_dir, testcase=case)
     names, failed = runner.results(xml)

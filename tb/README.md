@@ -1,31 +1,28 @@
-# tb: the logic's benches
+# Logic testbench
 
-- `ctrl_tests.py`: the cocotb bench of `yelring_ctrl` (rtl/) under Icarus; each test names the
-  design-review finding or second-review case it covers.
-- `loop_standin.py`: the small time-domain stand-in of the analog loop that drives the logic's
-  inputs from its outputs (ring, dividers, PFD, pumps, hold, vcwin, bias), with the architecture's
-  target values (Loop design).
-- `runner.py`: builds the RTL for Icarus (timescale 1 ps, given here and not in the RTL) and runs
-  the bench through cocotb's runner.
-- `test_logic.py`: `pytest tb` runs each cocotb test in its own simulator run, and applies the
-  planted bugs of `faults/` to a copy of rtl/: each must make its named test fail.
-- `logic_bench.py`: runs the whole cocotb bench once and prints `failures`, `lor_periods` and
-  `no_band_flag_us` (specification rows logic_tests, reference_loss, no_band); it exits non-zero
-  when the bench cannot run or a figure cannot be measured.
-- `cosim_demo.sp`, `test_cosim.py`: the logic in ngspice through d_cosim and Verilator, in ideal
-  surroundings: reset, bias, ring release, the band search's codes, LOCK. Needs `make rtl`
-  (rtl/rtl.mk); `test_cosim.py` builds it and runs the deck in a folder under build/tb/.
+The cocotb testbench of `yelring_ctrl` runs under Icarus with its loops closed around a time-domain
+stand-in of the analog blocks. The register port is driven by a small APB master on a 25 MHz PCLK,
+and every flag is read back through it.
 
-Runs go under `build/tb/`. Commands, from the project's root with its venv:
+| File | Contents |
+|---|---|
+| `ctrl_tests.py` | the cocotb cases; `make_loop` is the one place that chooses the loop around the logic |
+| `loop_standin.py` | ring, dividers, MON, PFD with UPL and DNL, pumps, hold, vcwin and bias, edge by edge |
+| `runner.py` | builds the RTL for Icarus (timescale 1 ps) and runs the cases through cocotb's runner |
+| `test_logic.py` | pytest: each case in its own simulator run, and the planted bugs of `faults/` |
+| `logic_bench.py` | the whole testbench in one run, printing `failures`, `lor_periods`, `no_band_flag_us` and `cold_start_us` |
+| `cosim_demo.sp`, `test_cosim.py` | the logic in ngspice through d_cosim and Verilator, in ideal surroundings |
+
+Each planted bug in `faults/` is a patch applied to a copy of `rtl/`; its first lines say which
+case must fail on it.
+
+Runs go under `build/tb/`. From the project's root with its venv:
 
     python -m pytest tb
     python tb/logic_bench.py
-    make -f rtl/rtl.mk rtl && (cd build && ngspice -b ../tb/cosim_demo.sp)
+    make rtl && (cd build && ngspice -b ../tb/cosim_demo.sp)
 
-## Reading the stand-in's figures
-
-The stand-in is not the project's model (model/): it has no noise, no corner and no measured
-band table. Lock times it gives (about 5.8 us from reset release, with BIAS_OK 1 us after bias
-EN) follow from the sequencer's timers, not from transistors. The reference-loss times use the
-mechanism of design review R12: once DN sticks, the ring runs at (1 - alpha) f while cp_prop is
-enabled, at alpha = 0.35; the slowing stops when cp_prop is tri-stated.
+The stand-in is not the project's loop model. It uses the loop's design targets (band 0 at
+520 MHz, 45 MHz a band, 250 MHz/V, α = 0.2, β = 0.4, 40 pF, BIAS_OK 0.6 µs after bias EN), has no
+noise and no corner, and its lock times follow from the sequencer's waits. After the reference
+stops, DN sticks and the ring runs at (1 − α) f until cp_prop is tri-stated.
