@@ -17,6 +17,14 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **Loop bench ran past LOCK.** `stop when v(lock) > {vdd/2}` in the deck's control block was
   never true, since brace expressions are evaluated in the netlist only; the run went on to its
   stop time. Fix: the bench script writes the number (benches/pll.py).
+- **Behavioural ring deaf to the proportional pump.** XSPICE `d_osc` samples its control only
+  now and then, so a 0.35 ns pulse of 66 µA into ISUM moved the next period by 0.16 ps instead of
+  about 90 ps. The behavioural loop limit-cycled at ±0.35 ns and never met the pulse-width lock
+  rule. Fix: the stand-in integrates its phase on a node (1 nF charged by f × 1 nA) and squares it
+  through sin() and an adc_bridge; one pulse now moves the edge by about 100 ps.
+- **Loop stand-in of the cocotb bench too slow.** It woke every 2 ns and watched seven outputs
+  (3 µs of simulated time per CPU-second). Fix: it wakes on its own edges and the two pump
+  enables, with a 10 ns bound (12 µs per CPU-second).
 
 ## bias
 
@@ -56,6 +64,8 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **cocotb bench races.** The gate-rule check read LOCK in the same delta as the gate (fixed with
   ReadOnly), and pins written in the same step as RST_N made a delta pulse (RST_N is written
   first). In ngspice's control language `>` in `let` is a redirection: `gt` is used.
+- **Demo deck wrote PWDATA one bit off.** The write read 0x2C, so M = 12 was refused and M_ERR
+  read back. Fix: the deck's bit order; the refusal itself was shown working through d_cosim.
 
 ## vi, cp_int, cp_prop, hold, vcwin
 
