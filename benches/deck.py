@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["bias", "osc", "vi", "cp_int", "cp_prop", "hold", "vcwin",
           "pfd", "div2", "divm", "div16", "cgate", "obuf"]
 F_REF = 50e6
+CORNERS = {"tt": (1.80, 27), "ss": (1.71, 125), "ff": (1.89, -40), "sf": (1.80, 27), "fs": (1.80, 27)}
 
 
 class SimError(RuntimeError):
@@ -23,9 +24,25 @@ class SimError(RuntimeError):
 
 
 def kit_header(process="tt", vdd=1.8, temp=27):
-    """The models for a run outside signoff (signoff hands its own header to its benches)."""
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return f".lib {lib} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+    """The models for a run outside signoff, laid out as signoff's own corner headers: resistors
+    and capacitors high at ss, low at ff, typical elsewhere."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    rc = {"ss": ("high", "high"), "ff": ("low", "low")}.get(process, ("nom", "nom"))
+    rescap = {"high": "res_high__cap_high", "low": "res_low__cap_low"}.get(rc[0],
+                                                                         "res_typical__cap_typical")
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {kit}/continuous/parameters_fet_{process}.spice",
+             f".include {kit}/continuous/parameters_res_{rc[0]}.spice",
+             f".include {kit}/continuous/parameters_cap_{rc[1]}.spice"]
+    lines += [f".include {kit}/continuous/models_{m}.spice"
+              for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {kit}/corners/{process}.spice",
+              f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/{rescap}.spice",
+              f".include {kit}/rescap/{rescap}__lin.spice",
+              f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
 
 
 def split_cells(netlist_text):
@@ -159,13 +176,15 @@ class Sim:
         self.wall = 0.0
 
     @classmethod
-    def from_env(cls, out="build/sim", corner="tt", vdd=1.8, temp=27):
+    def from_env(cls, out="build/sim", corner="tt", vdd=None, temp=None):
         env = os.environ
         if "SIGNOFF_DIR" in env:
             return cls(env["SIGNOFF_DIR"], Path(env["SIGNOFF_HEADER"]).read_text(),
                        Path(env["SIGNOFF_NETLIST"]).read_text(),
                        float(env.get("SIGNOFF_VDD", "1.8")), float(env.get("SIGNOFF_TEMP", "27")),
                        env.get("SIGNOFF_CORNER", "tt"))
+        vdd = CORNERS[corner][0] if vdd is None else vdd
+        temp = CORNERS[corner][1] if temp is None else temp
         netlist = "\n".join((ROOT / "build/netlist" / f"{b}.spice").read_text()
                             for b in BLOCKS if (ROOT / "build/netlist" / f"{b}.spice").exists())
         work = Path(out)
