@@ -3,7 +3,11 @@
 
     python3 doc/plot.py lock RUN.raw OUT.png     lock transient of the whole loop (loop bench)
     python3 doc/plot.py tuning RUN.log OUT.png   tuning curve per band (osc_tune bench's log)
+    python3 doc/plot.py phase_noise RUN.json OUT.png
+                                                 open-loop phase noise by source (the
+                                                 phase_noise.json of python3 -m model.noise)
 """
+import json
 import sys
 from pathlib import Path
 
@@ -13,7 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np               # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'benches'))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure as ms  # noqa: E402
+from model import noise as nz  # noqa: E402
 
 
 def lock_plot(raw, out, title=None):
@@ -84,8 +90,38 @@ def tuning_plot(log, out, title=None):
     fig.savefig(out, dpi=90)
 
 
+def phase_noise_plot(run, out, title=None):
+    """Open-loop phase noise of each source, their sum, and the sum behind the run's stand-in loop."""
+    r = json.loads(Path(run).read_text())
+    freq = np.asarray(r["freq"])
+    sources = {k: np.asarray(v) for k, v in r["sources"].items()}
+    if not sources or any(v.shape != freq.shape for v in sources.values()):
+        raise SystemExit(f"{run}: no sources, or a source off the frequency grid")
+    total = sum(sources.values())
+    h = nz.second_order(r["loop_bandwidth"])
+    shaped = total * np.abs(1 - np.array([h(f) for f in freq])) ** 2
+    fig, ax = plt.subplots(figsize=(6.5, 4.5))
+    for name, density in sorted(sources.items(), key=lambda kv: -kv[1][np.argmin(abs(freq - 1e6))]):
+        ax.semilogx(freq, 10 * np.log10(np.maximum(density, 1e-30)), lw=0.9, label=name)
+    ax.semilogx(freq, 10 * np.log10(total), "k", lw=1.6, label="total, open loop")
+    ax.semilogx(freq, 10 * np.log10(np.maximum(shaped, 1e-30)), "k--", lw=1.0,
+                label="total, %.0f MHz second-order loop" % (r["loop_bandwidth"] / 1e6))
+    ax.axvspan(1e4, 25e6, color="0.93", zorder=0)
+    ax.set_ylim(-160, 0)
+    ax.set_xlim(freq[0], freq[-1])
+    ax.set_xlabel("offset frequency (Hz); shaded: the jitter band")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title(title or "Phase noise by source at %s, band %d (%.0f MHz), open loop: an estimate\n"
+                 "from the ring's ISF and .noise, schematic (%s)"
+                 % (r["corner"], r["band"], r["f0"] / 1e6, r["command"]), fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
 def main():
-    kinds = {"lock": lock_plot, "tuning": tuning_plot}
+    kinds = {"lock": lock_plot, "tuning": tuning_plot, "phase_noise": phase_noise_plot}
     if len(sys.argv) < 4 or sys.argv[1] not in kinds:
         print(__doc__)
         return 2
