@@ -1,22 +1,16 @@
 cp_int_iv: integral pump, UP and DN currents against VC, and the tri-state leakage
-* NCTL is the gate of a 25-unit master replica (nfet_01v8 W=4 L=0.5, as the ring's) fed an ideal
-* I_SUM = 400 uA, so the nominal pump current is 2/25 of it, 32 uA. Six pumps share NCTL (it sees
-* gates only): Xup with UP on, Xdn with DN on, both EN = 1 with VC swept 0.2 to 0.9 V in 1 mV steps;
-* Xz00, Xz10, Xz01, Xz11 with EN = 0 and UP, DN in each of their four states, at VC = VREF = 0.55 V.
-* i_up_ua: current out of Xup into VC at VC = VREF; i_dn_ua: current drawn by Xdn there.
-* mismatch_pct: (i_up - i_dn) over their mean.
-* window_lo_v, window_hi_v: the VC range around VREF over which both currents stay within 10 % of
-* their value at VREF (1 mV grid); a value at 0.2 or 0.9 means the range reaches the sweep's end.
-* leak_na: the largest |current| into VC of the four tri-stated pumps.
 Vdd vdd 0 {vdd}
+* master replica at I_SUM = 400 uA
 Iset vdd nctl 400u
 Xm nctl nctl 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=25
+* UP and DN on, VC swept
 Vc vc 0 0.55
 Vcz vcz 0 0.55
 Vup vcu vc 0
 Vdn vcd vc 0
 Xup vdd 0 vdd 0 vdd nctl vcu cp_int
 Xdn vdd 0 0 vdd vdd nctl vcd cp_int
+* tri-stated, four UP and DN states
 Vz00 vz00 vcz 0
 Vz10 vz10 vcz 0
 Vz01 vz01 vcz 0
@@ -49,6 +43,7 @@ let window_hi_v = 0.9
 if hi_bad < 10
   let window_hi_v = hi_bad - 0.001
 end
+* tri-state leakage
 let lka = (abs(i(vz00)) + abs(i(vz10)) + abs(abs(i(vz00)) - abs(i(vz10))))/2
 let lkb = (abs(i(vz01)) + abs(i(vz11)) + abs(abs(i(vz01)) - abs(i(vz11))))/2
 let lkab = (lka + lkb + abs(lka - lkb))/2

@@ -1,21 +1,9 @@
 cp_prop_iv: proportional pump, UP and DN currents into ISUM, tri-state leakage and turn-on time
-* NCTL is the gate of a 25-unit master replica (nfet_01v8 W=4 L=0.5, as the ring's) fed an ideal
-* I_SUM = 400 uA, so the nominal pump current is 5/25 of it, 80 uA. ISUM is held by sources.
-* DC: Xup (UP on) and Xdn (DN on), EN = 1, ISUM swept 0.6 to 0.9 V; Xz00..Xz11 with EN = 0 in the
-* four states of UP and DN, at 0.75 V.
-* i_up_ua, i_dn_ua: currents into and out of ISUM at 0.75 V (near the master's 0.74 V at 400 uA).
-* mismatch_pct: (i_up - i_dn) over their mean. leak_na: the largest |current| of the four
-* tri-stated pumps. i_up_0p9_ua, i_dn_0p6_ua: the currents at the ends of ISUM's range.
-* Transient: Xtu gets UP pulses of 5 ns every 20 ns (50 ps edges), Xtd the same on DN, both EN = 1
-* into ISUM = 0.75 V. t_on_ps: from the second UP pulse's rise through VDD/2 until the current
-* reaches 90 % of its value at the pulse's end; t_on_dn_ps: the same for DN.
-* Xtb gets UP and DN together, 250 ps wide every 20 ns from 12 ns (away from the other pulses, as all
-* pumps share NCTL), like the locked loop's reset pulses: q_net_fc is the net charge it puts into
-* ISUM over one whole period (21 to 41 ns). q_up_fc, q_dn_fc: the charge of Xtu's and Xtd's second
-* (5 ns) pulse over the same period, for scale.
 Vdd vdd 0 {vdd}
+* master replica at I_SUM = 400 uA
 Iset vdd nctl 400u
 Xm nctl nctl 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=25
+* UP and DN on, ISUM swept
 Vs isum 0 0.75
 Vsz isz 0 0.75
 Vst ist 0 0.75
@@ -23,6 +11,7 @@ Vup isu isum 0
 Vdn isd isum 0
 Xup vdd 0 vdd 0 vdd nctl isu cp_prop
 Xdn vdd 0 0 vdd vdd nctl isd cp_prop
+* tri-stated, four UP and DN states
 Vz00 iz00 isz 0
 Vz10 iz10 isz 0
 Vz01 iz01 isz 0
@@ -31,12 +20,14 @@ Xz00 vdd 0 0 0 0 nctl iz00 cp_prop
 Xz10 vdd 0 vdd 0 0 nctl iz10 cp_prop
 Xz01 vdd 0 0 vdd 0 nctl iz01 cp_prop
 Xz11 vdd 0 vdd vdd 0 nctl iz11 cp_prop
+* 5 ns UP and DN pulses for the turn-on time
 Vpu pu 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
 Vpd pd 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
 Vtu itu ist 0
 Vtd itd ist 0
 Xtu vdd 0 pu 0 vdd nctl itu cp_prop
 Xtd vdd 0 0 pd vdd nctl itd cp_prop
+* UP and DN together, as in lock, away from the other pulses
 Vpb pb 0 pulse(0 {vdd} 12n 50p 50p 200p 20n)
 Vtb itb ist 0
 Xtb vdd 0 pb pb vdd nctl itb cp_prop
@@ -49,6 +40,7 @@ meas dc iu0 find iu at=0.75
 meas dc id0 find idn at=0.75
 meas dc iu9 find iu at=0.9
 meas dc id6 find idn at=0.6
+* tri-state leakage
 let lka = (abs(i(vz00)) + abs(i(vz10)) + abs(abs(i(vz00)) - abs(i(vz10))))/2
 let lkb = (abs(i(vz01)) + abs(i(vz11)) + abs(abs(i(vz01)) - abs(i(vz11))))/2
 let lkab = (lka + lkb + abs(lka - lkb))/2
@@ -60,6 +52,7 @@ let leak_na = 1e9*leak
 let i_up_0p9_ua = 1e6*iu9
 let i_dn_0p6_ua = 1e6*id6
 print i_up_ua i_dn_ua mismatch_pct leak_na i_up_0p9_ua i_dn_0p6_ua
+* turn-on and charge per pulse
 tran 1p 41n
 let itu = i(vtu)
 let itd = -i(vtd)

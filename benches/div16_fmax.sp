@@ -1,34 +1,29 @@
-div16_fmax: div16 from an ideal rail-to-rail clock (50 ps edges): ratio at 1.6 GHz, the highest frequency, 0.5 GHz, and MON held while EN = 0
-* One div16 instance, MON loaded by 10 fF (the logic's bridge), run once a case from the control
-* section. In every run CK starts at 2 ns; EN is low until 10 ns, high for 4.5 MON periods plus
-* 2 ns (3.5 at 0.5 GHz), then low again for 30 ns, with CK running all the time (the ring runs while
-* the monitor is off).
-* MON is judged while EN is high, from 12 ns to EN's fall:
-*   clean: its rising and falling crossings at 20, 50 and 80 % of VDD, counted over the whole MON
-*          periods between the first and last rising edges, are each one per period, and there are
-*          at least three rising edges;
-*   ratio: the length of each MON period in CK periods, rounded, averaged over the periods; each
-*          must lie within a quarter CK period of a whole number. Exactly 16 for a correct divider;
-*          0 when MON is not clean.
-* ratio: the ratio at 1.6 GHz (the rating: the ring's top frequency times 1.3).
-* fmax_ghz: the highest CK frequency, of 1.6 and then 1.8 to 6.0 GHz in 0.2 GHz steps, up to which
-*           the ratio is exactly 16 with a clean MON; 6.0, the top of the search, means at least 6.0.
-* ok_500m: 1 if the ratio is exactly 16 with a clean MON at 0.5 GHz (dynamic nodes hold 8 ns).
-* mon_toggles_off: MON's crossings of 20, 50 or 80 % of VDD, summed over every run, while EN = 0:
-*                  from 2 ns (CK running) to EN's rise, and from 1 ns after EN's fall to the end.
+div16_fmax: div16 clocked through the ring's CK buffer: ratio at the rating (2.1 GHz), the highest frequency, 0.5 GHz, and MON held while EN = 0
 .csparam vd={vdd}
 Vdd vdd 0 {vdd}
-Vck ck 0 pulse(0 {vdd} 2n 50p 50p 262.5p 625p)
+Vck ckin 0 pulse(0 {vdd} 2n 50p 50p 188p 476p)
 Ven en 0 pwl(0 0 10n 0 10.05n {vdd} 60n {vdd} 60.05n 0)
+
+* copy of the osc's CK buffer, with the rest of CK's 30 fF
+Xbn1 ckb ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbp1 ckb ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn2 ck ckb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+Cck ck 0 25f
+
+* MON loaded by the logic
 Xdut vdd 0 ck en mon div16
 Cmon mon 0 10f
 .control
 let vh = 0.5*vd
 let cf = 0*vector(40)
+let cs = 0*vector(40)
 let cr = 0*vector(40)
-let cf[0] = 1.6
+let cf[0] = 2.1
 let cf[1] = 0.5
-let ncase = 2
+let cf[2] = 1.6
+let cs[2] = 1
+let ncase = 3
 let fmax_ghz = 0
 let offx = 0
 let c = 0
@@ -49,7 +44,7 @@ while c lt 40
   alter @ven[pwl] = [ 0 0 10n 0 10.05n $&vd $&tfall $&vd $&tfall2 0 ]
   let tst = tp/100
   tran $&tst $&tstop 0 10p
-  * ---- judge MON ----
+  * judge MON
   let n = length(time)
   let t1 = time[1,n-1]
   let t0 = time[0,n-2]
@@ -101,13 +96,14 @@ while c lt 40
     let cr[c] = cnt/(nedge - 1)
   end
   let pass = abs(cr[c] - 16) lt 0.001
-  * ---- fmax search: from 1.6 GHz, step up while it passes ----
-  if cf[c] gt 1.5
+  * fmax search from 1.6 GHz in 0.2 GHz steps
+  if cs[c] gt 0.5
     if pass gt 0.5
       let fmax_ghz = cf[c]
       let nextf = cf[c] + 0.2
       if nextf lt 6.05
         let cf[ncase] = nextf
+        let cs[ncase] = 1
         let ncase = ncase + 1
       end
     end

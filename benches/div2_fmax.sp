@@ -1,30 +1,29 @@
-div2_fmax: div2 from an ideal rail-to-rail clock (50 ps edges): the highest frequency, and 0.5 GHz
-* One div2 instance, Q loaded by 20 fF (divm's clock input, 17 fF measured from the divm netlist
-* at tt, and its wire), run once a case from the control section. In every run RST_N is low with
-* CK parked low until 1 ns (the ring is parked while the dividers are reset), and CK starts at 2 ns.
-* Q is judged from 5 ns to the end (10.5 Q periods later):
-*   clean: its rising and falling crossings at 20, 50 and 80 % of VDD, counted over the whole Q
-*          periods between the first and last rising edges, are each one per period, and there are
-*          at least three rising edges;
-*   ratio: the length of each Q period in CK periods, rounded, averaged over the periods; each must
-*          lie within a quarter CK period of a whole number. Exactly 2 for a correct divider.
-* fmax_ghz: the highest CK frequency, of 1.0 to 6.0 GHz in 0.2 GHz steps, up to which the ratio
-*           is exactly 2 with a clean Q; 6.0, the top of the search, would mean at least 6.0.
-* ok_500m: 1 if the ratio is exactly 2 with a clean Q at 0.5 GHz (the dynamic nodes hold 1 ns).
-* q_rst_v: Q at the start (RST_N = 0, CK low): must be low.
+div2_fmax: div2 clocked through the ring's CK buffer: the highest frequency, the rating (2.1 GHz) and 0.5 GHz
 .csparam vd={vdd}
 Vdd vdd 0 {vdd}
 Vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
-Vck ck 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
+Vck ckin 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
+
+* copy of the osc's CK buffer, with the rest of CK's 30 fF
+Xbn1 ckb ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbp1 ckb ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn2 ck ckb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+Cck ck 0 25f
+
+* Q loaded by divm's clock input and wire
 Xdut vdd 0 ck rst_n q div2
 Cq q 0 20f
 .control
 let vh = 0.5*vd
 let cf = 0*vector(40)
+let cs = 0*vector(40)
 let cr = 0*vector(40)
 let cf[0] = 0.5
-let cf[1] = 1.0
-let ncase = 2
+let cf[1] = 2.1
+let cf[2] = 1.0
+let cs[2] = 1
+let ncase = 3
 let fmax_ghz = 0
 let q_rst_v = 0
 let c = 0
@@ -41,7 +40,7 @@ while c lt 40
   if c eq 0
     let q_rst_v = v(q)[0]
   end
-  * ---- judge Q ----
+  * judge Q
   let n = length(time)
   let t1 = time[1,n-1]
   let t0 = time[0,n-2]
@@ -89,13 +88,14 @@ while c lt 40
     let cr[c] = cnt/(nedge - 1)
   end
   let pass = abs(cr[c] - 2) lt 0.001
-  * ---- fmax search: from 1.0 GHz, step up while it passes ----
-  if cf[c] gt 0.9
+  * fmax search from 1.0 GHz in 0.2 GHz steps
+  if cs[c] gt 0.5
     if pass gt 0.5
       let fmax_ghz = cf[c]
       let nextf = cf[c] + 0.2
       if nextf lt 6.05
         let cf[ncase] = nextf
+        let cs[ncase] = 1
         let ncase = ncase + 1
       end
     end
@@ -103,7 +103,9 @@ while c lt 40
   let c = c + 1
 end
 let ok_500m = abs(cr[0] - 2) lt 0.001
+let ok_rated = abs(cr[1] - 2) lt 0.001
 echo "fmax_ghz = $&fmax_ghz"
+echo "ok_rated = $&ok_rated"
 echo "ok_500m = $&ok_500m"
 echo "q_rst_v = $&q_rst_v"
 .endc

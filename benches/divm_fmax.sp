@@ -1,30 +1,21 @@
-divm_fmax: divm from an ideal rail-to-rail clock (50 ps edges): M = 6 to 10 at 0.8 GHz, the highest frequency for M = 7 and 10, M = 7 at 0.25 GHz
-* One divm instance, FB loaded by 10 fF (the pfd and the logic), run once a case from the control
-* section. In every run RST_N is low with CK parked low until 1 ns (div2 holds divm's clock low in
-* reset), and CK starts at 2 ns. FB is judged from 10 ns to the end (4.5 FB periods later; 3.5 at
-* 0.25 GHz):
-*   clean: its rising and falling crossings at 20, 50 and 80 % of VDD, counted over the whole FB
-*          periods between the first and last rising edges, are each one per period (no runt, no
-*          glitch, full swing), and there are at least three rising edges;
-*   ratio: the length of each FB period in input periods, rounded, averaged over the periods; each
-*          must lie within a quarter input period of a whole number. Exactly M for a correct
-*          divider; 0 when FB is not clean.
-* ratio_m6 ... ratio_m10: the ratio at 0.8 GHz.
-* fb_duty_m7_pct, fb_duty_m10_pct: FB's high share at 0.8 GHz, from the interpolated VDD/2
-*   crossings: the falling edges minus the rising edges of the whole periods, over their span.
-* fmax_ghz: the highest input frequency, of 0.8 and then 1.0 to 4.0 GHz in 0.2 GHz steps, up to
-*           which both M = 7 and M = 10 divide exactly with a clean FB (the lower of the two);
-*           4.0, the top of the search, would mean at least 4.0.
-* ok_250m: 1 if M = 7 divides exactly with a clean FB at 0.25 GHz (the dynamic nodes hold 2 ns).
-* fb_rst_v: FB at the start of the first run (RST_N = 0, CK low): must be low.
+divm_fmax: divm clocked through a copy of div2's output: M = 6 to 10 at the rating (1.05 GHz), the highest frequency for M = 7 and 10, M = 7 at 0.25 GHz
 .csparam vd={vdd}
 Vdd vdd 0 {vdd}
 Vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
-Vck ck 0 pulse(0 {vdd} 2n 50p 50p 575p 1.25n)
+Vck ckin 0 pulse(0 {vdd} 2n 50p 50p 426p 952p)
+
+* copy of div2's output inverter and the node that drives it, with 3 fF of wire
+Xbn1 ckx ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xbp1 ckx ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xbn2 ck ckx 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbp2 ck ckx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Cck ck 0 3f
+
 Vm0 m0 0 0
 Vm1 m1 0 {vdd}
 Vm2 m2 0 {vdd}
 Vm3 m3 0 0
+* FB loaded by the pfd and the logic
 Xdut vdd 0 ck rst_n m0 m1 m2 m3 fb divm
 Cfb fb 0 10f
 .control
@@ -40,15 +31,15 @@ let cm[2] = 8
 let cm[3] = 9
 let cm[4] = 10
 let cm[5] = 7
-let cf[0] = 0.8
-let cf[1] = 0.8
-let cf[2] = 0.8
-let cf[3] = 0.8
-let cf[4] = 0.8
+let cf[0] = 1.05
+let cf[1] = 1.05
+let cf[2] = 1.05
+let cf[3] = 1.05
+let cf[4] = 1.05
 let cf[5] = 0.25
 let ncase = 6
-let fmax7 = 0.8
-let fmax10 = 0.8
+let fmax7 = 1.05
+let fmax10 = 1.05
 let fb_rst_v = 0
 let c = 0
 while c lt 48
@@ -83,7 +74,7 @@ while c lt 48
   if c eq 0
     let fb_rst_v = v(fb)[0]
   end
-  * ---- judge FB ----
+  * judge FB
   let n = length(time)
   let t1 = time[1,n-1]
   let t0 = time[0,n-2]
@@ -134,9 +125,9 @@ while c lt 48
     let cr[c] = cnt/(nedge - 1)
   end
   let pass = abs(cr[c] - mm) lt 0.001
-  * ---- fmax search: after the 0.8 GHz case of M = 7 and of M = 10, step up while it passes ----
+  * fmax search from the rated cases of M = 7 and 10, then 1.2 GHz on in 0.2 GHz steps
   let grow = 0
-  if cf[c] gt 0.7
+  if cf[c] gt 1.0
     if pass gt 0.5
       let grow = 1
     end
@@ -149,8 +140,8 @@ while c lt 48
       let fmax10 = cf[c]
     end
     let nextf = cf[c] + 0.2
-    if cf[c] lt 0.9
-      let nextf = 1.0
+    if cf[c] lt 1.1
+      let nextf = 1.2
     end
     let spot = (mm eq 7) + (mm eq 10)
     if nextf lt 4.05

@@ -1,20 +1,15 @@
 hold_preset: hold capacitor preset from 0 V to VREF, then left alone; leakage from VC's drift
-* VREF = 0.55 V from a source. Xh: VC starts at 0 V (.ic); PRESET (50 ps edges) rises at 0.1 us,
-* falls at 1.1 us; then VC is left on the capacitor to 7 us.
-* t_settle_us: from PRESET's rise through VDD/2 to VC's last entry into VREF +/- 10 mV before
-* PRESET falls. err_mv: VC - VREF at 1.09 us, the end of PRESET. step_mv: VC's step as PRESET falls
-* (VC at 2 us less VC at 1.09 us).
-* c_pf: the capacitance on VC, from Xc (PRESET = 0, VC charged by 1 uA for 1 us from 0.3 V).
-* leak_na: c_pf times VC's drift from 2 us to 7 us over 5 us (positive: charge leaves VC).
-* leak_dc_na: cross-check, the DC current drawn by Xd (PRESET = 0) from a source holding VC at VREF.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.55
+* preset from 0 V, then hold
 Vpre pre 0 pwl(0 0 0.1u 0 0.10005u {vdd} 1.1u {vdd} 1.10005u 0)
 Xh vdd 0 vc pre vref hold
 .ic v(vc)=0
+* capacitance from a 1 uA ramp
 Xc vdd 0 vcc 0 vref hold
 Ic 0 vcc pwl(0 0 0.2u 0 0.20001u 1u 1.2u 1u 1.20001u 0)
 .ic v(vcc)=0.3
+* DC leakage at VREF
 Vvd vcd 0 0.55
 Xd vdd 0 vcd 0 vref hold
 .control

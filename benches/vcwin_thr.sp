@@ -1,19 +1,14 @@
 vcwin_thr: VC window comparators, thresholds on a slow VC ramp, and the outputs with EN = 0
-* VREF = 0.55 V from a source; NBIAS from an ideal 10 uA into one diode-connected bias unit
-* (nfet_01v8 W=2 L=2), as the bias cell makes it. VC ramps 0.2 -> 0.9 V over 50 us, then back to
-* 0.2 V over 50 us (14 mV/us). Xw has EN = 1; Xo, on the same VC, has EN = 0.
-* th_above_mv: VC - VREF where ABOVE rises through VDD/2 (VC rising); th_above_dn_mv: where it
-* falls again (VC falling). th_below_mv: VC - VREF where BELOW rises (VC falling);
-* th_below_up_mv: where BELOW falls (VC rising, from its start below the window).
-* above_off_v, below_off_v: the highest ABOVE and BELOW of Xo over the whole run (EN = 0: low).
-* p_uw: Xw's power from VDD with VC = VREF (at 25 us); i_off_na: Xo's current from VDD then.
 Vdd vdd 0 {vdd}
 Vref vref 0 0.55
+* slow VC ramp up and down, 14 mV/us
 Vc vc 0 pwl(0 0.2 50u 0.9 100u 0.2)
+* NBIAS from one bias unit
 Ib vdd nbias 10u
 Xu nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 Vdw vdd vddw 0
 Vdo vdd vddo 0
+* EN high and EN low on the same VC
 Xw vddw 0 vc vref nbias vdd above below vcwin
 Xo vddo 0 vc vref nbias 0 above_o below_o vcwin
 Cla above 0 5f

@@ -1,35 +1,458 @@
-# yelring: review table
+Design review
+=============
 
-One row for each finding of the design review of the plan (R1 to R15) and each case of the second
-review (C1 to C5), with the test or run that covers it and what that run gave. "Pending" names
-the issue that will cover a finding not covered yet; such rows are on the pending list.
+Every finding of the reviews of yelring has a row below, with the case that fails, its severity,
+the fix or the reason for none, and the test or run that covers it. The findings come from the
+design review of the plan (R1 to R15), a second reading of the plan (C1 to C5), a review of the
+first transistor loop (R16 to R21 and R27 to R29) and two reviews of the revised plan (R22 to R26
+and R30 to R33). Each finding was checked against the plan and, where one had landed, against the
+design before the plan was changed. No limit of the specification was eased.
 
-## Design review (R1 to R15)
+A finding is high when a binding row, the loop's function or the sign-off itself would fail,
+medium when it costs a margin or a figure of merit, and low when it concerns documentation or test
+coverage. A result given as pending has not been measured yet. The runs named in the results are
+listed at the end.
 
-| # | Finding (short) | Covered by | Result |
-|---|---|---|---|
-| R1 | start-up order: bias on, VC preset, then the ring | loop bench at tt (`signoff sim signoff/yelring.toml loop --corner tt`): VC − VREF when the ring is released for the first search window; cocotb `test_standby_relock`, `test_bias_timeout` | VC − VREF = 3.3 mV (≤ 10 mV); cocotb cases pass |
-| R2 | a dead reference stops every REF-clocked flag | pending: the register block (PCLK) and REF-dead watching come with the next issue | not built |
-| R3 | band search blind to a band step; VC window check | loop bench at tt: VC − VREF at LOCK; cocotb `test_lock_n12`, `_n16`, `_n20`, `test_no_band_high`, `test_no_band_low`. The model sweep over each corner's band table is pending (the model is not built) | +23 mV at LOCK (inside ± 0.15 V); cocotb cases pass |
-| R4 | runt pulses at park and gate changes | osc bench `osc_tune` (park and restart at 10 phases of CK); cgate bench `cgate_glitch` (EN at 16 phases and ± 20 ps around CK's rise, and a park). The duty bench at every corner with 20 mismatch samples is pending | osc: parked CK 4 µV, shortest phase 45.2 %; cgate at tt: shortest GCK phase 49.8 %, no runt. Open: at sf, and at 1.6 GHz, EN falling in a window ≈ 1 ps wide ≈ 195 ps before CK's rise shortens one GCK high phase (41.7 % at sf, 37 % at ss and 1.6 GHz in a finer sweep): on the pending list under duty |
-| R5 | output gate opened on a register bit alone | loop bench at tt (GATE_EN high from before reset release): CLKOUT edges before LOCK; cocotb `test_gate_not_before_lock` and the planted bug `tb/faults/gate_without_lock.patch` | 0 edges before LOCK; cocotb passes and the planted bug is caught |
-| R6 | zero too high, peaking near the limit | pending: the loop model (model bench, peaking row) | not built |
-| R7 | bandwidth judged on the sampled loop | pending: the loop model (bandwidth rows) | not built |
-| R8 | bias noise mirrored into ISUM | `.noise` in the bias bench `bias_start` at tt: the bias unit's drain-current noise at 1 MHz with the filter and with FAST = 1 (bypassed). The jitter row (.noise of bias, DAC and vi into ISUM at each corner, in the model) is pending | 2.53 pA/√Hz filtered against 6.11 pA/√Hz bypassed; NBIAS corner 11 kHz (< 80 kHz) |
-| R9 | bias current over temperature and corners | `signoff sim signoff/yelring.toml bias_start --corner tt --at temp=-40,27,125`; band_overlap at five corners × (−40, 125 °C) is pending | unit current 9.97 / 9.99 / 9.86 µA at −40 / 27 / 125 °C (−1.3 % to 0 %); over all five corners at −40, 27 and 125 °C (`signoff sim signoff/yelring.toml bias_start --corner tt,ss,ff,sf,fs --at temp=-40,27,125`) 8.93 µA (ss, 125 °C) to 11.35 µA (ff, 27 °C), −10.7 % to +13.5 %, mostly the resistor corner; VREF 0.530 to 0.575 V |
-| R10 | pump currents must track the ring's current | `signoff sim signoff/yelring.toml pump_track --corner tt`: transistor bias, osc, vi and both pumps, band 0 to 15 | α from 0.189 (band 0, I_SUM 138 µA) to 0.176 (band 15, 454 µA), β·α from 0.076 to 0.071: each within 7.3 % over a 3.3× range of the ring's current |
-| R11 | loss-of-reference detector tripped by the PFD's reset pulse | cocotb `test_locked_no_lor_n12`, `_n16`, `_n20` (500 locked cycles, FB and DN bridge delays 0 to 1 ns) | pass (`python tb/logic_bench.py`: failures = 0) |
-| R12 | reference-loss time with the ring slowing; divider rating | cocotb `test_ref_loss_n12`, `_n16`, `_n20` (six REF stop phases each, FB stretched by 1/(1 − α) at α = 0.35 while cp_prop is on); divider benches (`div2_fmax`, `divm_fmax`, `div16_fmax`) at tt. The divider check at the top band × 1.3 at ss needs the ss band table (bands bench, pending) | worst 3.547 reference periods (≤ 4; the architecture's budget was 3.5: the excess is the case of a last REF edge rising early); dividers at tt: div2 5.6 GHz, divm 3.6 GHz input, div16 ≥ 6 GHz, against a top band of 1.22 GHz (× 1.3 = 1.58 GHz) |
-| R13 | phase step measured over 4 µs | pending: model_agreement (the model and its step comparison) | not built |
-| R14 | self-test must finish whether or not the loop locked | pending: the self-test monitor (next issue) | not built |
-| R15 | sign-off time | loop bench at tt: MOSFET instances and minutes per simulated µs; the whole `signoff run` in CI | 343 MOSFET instances (1031 counting each `mult`); 29.3 min for 5.67 µs (5.2 min per µs) on a shared machine; CI wall time per bench: @CITIME@ |
+Review of the plan
+------------------
 
-## Second review (C1 to C5)
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
 
-| # | Case (short) | Outcome | Covered by |
-|---|---|---|---|
-| C1 | LOCK dropped when VC drifts past ±0.15 V after lock | fixed: the ±0.15 V window chooses the band and grants the first lock only; afterwards VC outside it sets WRONG_BAND with the gate left open, and LOCK drops only on frequency, phase or reference loss | cocotb `test_case1_vc_drift_keeps_lock` |
-| C2 | a one-bit REF toggle gives a false reference loss while acquiring | fixed: a three-bit Gray count of REF edges (two bits still aliased four edges in one FB interval); LOR only after two consecutive samples with no new edge | cocotb `test_case2_two_then_none`, `test_acquire_stress_no_lor`; planted bug `tb/faults/refloss_one_bit_toggle.patch` must fail it |
-| C3 | standby or gate enable cannot stop the clock with the reference dead | fixed: STBY_N low and GATE_EN low close the gate and (STBY_N) park the ring combinationally, with no REF edge; cgate clears its flip-flops while EN and CK are low | cocotb `test_case3_ref_dead_standby`, `test_case3_ref_dead_gate_enable`; cgate bench |
-| C4 | no exit when the reference comes back | fixed: 16 reference cycles after the reference returns, the gate closes, the hold clears, the band search reruns and the gate reopens with LOCK; LOR stays set until reset (the register block will clear it) | cocotb `test_case4_ref_returns` |
-| C5 | a reset while running leaves the gate open; a short pulse escapes at restart | fixed in cgate (clear while EN and CK are low: no pulse escapes a park, bench `parked_escape` = 0) and in the logic (a reset drives the gate low and parks the ring together); the duty bench's reset-while-running case is not built (pending, under duty) | cocotb `test_case5_reset_while_running`; cgate bench `parked_escape`; the duty bench's reset-while-running case is pending |
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - Standby also held the bias off, and the sequencer waited for BIAS_OK before it released
+       standby, so every reset ended in BIAS_FAIL. The hold capacitor also needed about 1.3 µs to
+       reach VREF, which fell inside the first search windows.
+     - high
+     - The bias has its own enable and STBY_N is a pin. Reset release turns on the bias, FAST and
+       PRESET, and the ring is released only after BIAS_OK and the VC preset.
+     - ``loop`` at tt (VC − VREF when the ring is released); ``hold_preset`` at five corners,
+       −40 and 125 °C (settling from 0 V to within 10 mV of VREF); cocotb
+       ``test_standby_relock`` and ``test_bias_timeout``
+     - 3.3 mV against 10 mV (loop); settling 0.56 µs at worst (ss, −40 °C) against the 0.96 µs
+       preset wait (hold corners); cocotb cases pass (logic)
+   * - R2
+     - With the reference dead every REF-clocked part stopped. The sequencer never left reset, its
+       time-outs never counted, LOR could not be read and LOCK stayed high.
+     - high
+     - Registers run on PCLK and watch REF activity from there (REF_DEAD). LOR clears LOCK at once,
+       and LOR and FAIL are sticky pins.
+     - ``logic``: REF dead from reset, stopped after lock and returning, with the flags read
+       through the register port
+     - pending
+   * - R3
+     - A 16-cycle count resolves 62.5 MHz at N = 20 against 50 MHz between bands, so the search
+       could choose a band in which VC rails or locks at the window's edge. A loop locked in a
+       wrong band still counts exactly 16·N, so the self-test could not see it.
+     - high
+     - vcwin compares VC with VREF ± 0.15 V. Once the loop is closed the sequencer steps one band
+       while VC is outside, and the monitor reports WRONG_BAND.
+     - ``loop`` at tt (VC − VREF at LOCK); cocotb ``test_lock_n12``, ``_n16``, ``_n20``,
+       ``test_no_band_high``, ``test_no_band_low``; ``model`` sweep across band pairs on each
+       corner's band table at N = 12 and 20
+     - +23 mV at LOCK (loop); cocotb cases pass (logic); model sweep pending
+   * - R4
+     - Standby parking the ring in CK's high phase cut that phase short, and gate enable reached
+       the gate's latch from the REF domain without a synchroniser. Either gives a runt pulse, which
+       fails the duty row.
+     - high
+     - cgate passes EN through two flip-flops on CK's falling edge and changes only while CK is
+       low. The osc takes STBY_N on CK's falling edge and parks with CK low.
+     - ``osc_tune`` (park and restart at 10 phases of CK); ``cgate_glitch`` (EN at 16 phases and
+       ± 20 ps around CK's rise, and a park); ``duty`` at every corner with 20 samples
+     - shortest phase 45.2 % (osc_tune) and 49.8 % with no runt (cgate_glitch), both at tt. At sf,
+       and at ss with a 1.6 GHz CK, EN falling in a window about 1 ps wide, about 195 ps before
+       CK's rise, shortens one GCK high phase to 41.7 % (sf) and 37 % (ss). ``duty`` pending
+   * - R5
+     - The output gate opened on a register bit alone, so CLKOUT ran during search and acquisition
+       with phases of 34 to 37 % of the nominal period.
+     - high
+     - CLKOUT runs only while gate enable and LOCK are both high, and on through a reference loss
+       in hold. The sequencer closes the gate before a band, N or standby change.
+     - ``loop`` at tt with gate enable set before reset release; cocotb
+       ``test_gate_not_before_lock`` with the planted bug ``gate_without_lock``
+     - no CLKOUT edge before LOCK (loop); cocotb passes and the planted bug is caught (logic)
+   * - R6
+     - The plan's own numbers put the zero at 0.31 MHz rather than 0.25 MHz, so ζ fell to 0.85 to
+       0.90 at low gain and low MIM capacitance, with 1.46 to 1.64 dB of peaking against a 1.5 dB
+       limit.
+     - high
+     - The zero is placed at 0.20 MHz with C_i of about 40 pF, for ζ ≥ 1.1 at the low-capacitance
+       corner.
+     - ``model`` at five corners and every N (peaking row, fitted parameters printed)
+     - pending
+   * - R7
+     - Bandwidth was estimated as 1.15·K_p/2π, but the sampled loop at K_p·T_ref = 0.34 gives
+       3.75 MHz where the formula gives 2.98 MHz.
+     - medium
+     - Bandwidth and peaking are judged on the edge-by-edge loop.
+     - ``model`` (bandwidth and peaking rows)
+     - pending
+   * - R8
+     - The bias unit's current noise, mirrored about 40 times into ISUM, modulates the ring
+       directly. It gives −84.5 dBc/Hz at 1 MHz from 800 MHz, 15.5 to 20 ps of jitter on its own
+       against the 15 ps limit.
+     - high
+     - NBIAS is filtered below 80 kHz and bypassed by FAST at start-up, the mirrors are long with
+       low gm/I, and the budget is set at the ring's input (ring ≤ −93 dBc/Hz, ISUM sources
+       ≤ −98 dBc/Hz at 1 MHz).
+     - ``bias_start`` at tt (``.noise`` of the unit with and without the filter); jitter row in
+       ``model`` at five corners
+     - 2.53 pA/√Hz filtered against 6.11 pA/√Hz bypassed at 1 MHz, NBIAS corner 11 kHz
+       (bias_start); jitter pending
+   * - R9
+     - With f proportional to I_SUM and a plain beta multiplier, the band map moves by ×0.63
+       (ss, −40 °C) to ×1.66 (ff, 125 °C), so band_overlap fails at both temperature ends.
+     - high
+     - The bias current is a PTAT plus CTAT sum, within ± 15 % over every corner and temperature,
+       and the bands bench prints it.
+     - ``bias_start`` at five corners and −40, 27 and 125 °C; band_overlap (``bands``)
+     - 8.93 µA (ss, 125 °C) to 11.35 µA (ff, 27 °C), −10.7 % to +13.5 % (bias_start corners);
+       band_overlap pending
+   * - R10
+     - Pump currents taken from NBIAS track neither K_ico nor N. K_ico·I_p spreads by about ×2 at
+       ss and 125 °C, which takes the bandwidth to 5 MHz.
+     - high
+     - Both pumps mirror NCTL, a filtered replica of the ring's own current, so the crossover
+       stays near α·f_ref at every N, band and corner.
+     - ``pump_track`` at tt (bands 0 to 15); bandwidth rows in ``model``
+     - α 0.189 to 0.176 and β·α 0.076 to 0.071 from band 0 to 15, each within 7.3 % over a 3.3×
+       range of ring current (pump_track); model rows pending
+   * - R11
+     - A loss-of-reference detector that samples DN on FB's edge sees the PFD's own reset pulse
+       (150 to 250 ps) in steady lock, trips and opens the loop.
+     - high
+     - REF edges are counted and sampled on FB's falling edge, armed while the pumps are on. DN's
+       level is not tested.
+     - cocotb ``test_locked_no_lor_n12``, ``_n16``, ``_n20`` (500 locked cycles, FB and DN delays
+       0 to 1 ns)
+     - pass (logic)
+   * - R12
+     - After a reference loss DN sticks and the proportional pump slows the ring by α ≈ 0.22, so
+       two FB edges take 3.6 to 4.1 reference periods against the 4-period limit. During
+       acquisition the same pump lifts the ring 22 to 35 % above its band, past the dividers'
+       rating.
+     - high
+     - The first missed REF edge tri-states cp_prop, and the second tri-states cp_int and raises
+       LOR. The dividers are rated to the top band times 1.3 at every corner, which is 2.1 GHz on
+       CK (1.05 GHz into divm).
+     - cocotb ``test_ref_loss_n12``, ``_n16``, ``_n20`` (six stop phases, FB stretched by
+       1/(1 − α) at α = 0.35); ``div2_fmax``, ``divm_fmax``, ``div16_fmax`` at five corners,
+       clocked through copies of the ring's CK buffer and div2's output stage
+     - worst 3.547 periods (logic); every divider divides at its rating at all five corners,
+       and the highest passing clock is 3.4 GHz for div2, 2.2 GHz into divm and 4.4 GHz for
+       div16, all at ss (divider corners)
+   * - R13
+     - The plan measured the phase step over 2 µs, while the locked row defines 4 µs.
+     - low
+     - The step is measured over 4 µs.
+     - ``step`` (model_agreement)
+     - pending
+   * - R14
+     - The self-test ran only after lock, which a stuck oscillator or a dead reference never
+       reaches, so the run would end in a crash rather than a flag.
+     - high
+     - The monitor ends its window whether or not the loop locked and reports its flags.
+     - ``selftest`` with the three planted faults (stuck oscillator, dead reference, wrong band)
+     - pending
+   * - R15
+     - A whole loop of about 500 MOSFETs run from reset for 17 to 25 µs at 1 GHz takes about
+       3 hours a corner (a 448-MOSFET trial took 576 s per simulated µs), against CI's 120 minutes.
+     - high
+     - The whole deck stays near 300 MOSFETs with compact dynamic flip-flops. The loop runs at
+       N = 12, and power is a short run of its own at N = 20.
+     - ``loop`` at tt (MOSFET count and minutes per simulated µs); CI wall time per bench
+     - 343 MOSFET instances, 5.2 minutes per simulated µs on a shared machine (loop); CI times
+       pending
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - After the first lock, VC drifting past VREF ± 0.15 V dropped LOCK and closed the gate in
+       normal running.
+     - high
+     - The window chooses the band and grants the first lock only. Afterwards VC outside it sets
+       WRONG_BAND and leaves LOCK and the gate alone, and LOCK drops only on count, phase or
+       reference loss.
+     - cocotb ``test_case1_vc_drift_keeps_lock``
+     - pass (logic)
+   * - C2
+     - A one-bit REF toggle sampled on FB aliases when two REF edges fall in one FB interval during
+       acquisition, which reads as a reference loss.
+     - high
+     - A three-bit Gray count of REF edges, with LOR only after two samples in a row that see no
+       new edge.
+     - cocotb ``test_case2_two_then_none``, ``test_acquire_stress_no_lor``; planted bug
+       ``refloss_one_bit_toggle``
+     - pass, and the planted bug is caught (logic)
+   * - C3
+     - With the reference dead, standby and gate enable could not stop the clock, because both
+       acted through REF-clocked logic.
+     - high
+     - STBY_N low or gate enable low closes the gate without a REF edge, and STBY_N also parks
+       the ring. cgate clears its flip-flops while EN and CK are low.
+     - cocotb ``test_case3_ref_dead_standby``, ``test_case3_ref_dead_gate_enable``;
+       ``cgate_glitch``
+     - pass (logic); no pulse escapes a park (cgate_glitch)
+   * - C4
+     - Nothing defined what happens when the reference returns, so the loop stayed in hold.
+     - high
+     - After a set number of good reference cycles the gate closes, the search reruns and the gate
+       reopens with LOCK. LOR stays readable until it is cleared.
+     - cocotb ``test_case4_ref_returns``
+     - pass (logic)
+   * - C5
+     - A reset while running left the gate open, so a short pulse could escape when the ring
+       restarted.
+     - high
+     - A reset drives the gate low and parks the ring together, and cgate clears while EN and CK
+       are low.
+     - cocotb ``test_case5_reset_while_running``; ``cgate_glitch`` (parked_escape); reset while
+       running in ``duty``
+     - pass (logic); parked_escape = 0 at tt (cgate_glitch); ``duty`` case pending
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R16
+     - The band DAC switched each bit at its mirror gates, so a bit turning on pulled up to 3 pF of
+       gate down onto a 20 µA diode. From band 7 to 8 the ring dipped to 421 MHz and settled after
+       about 0.2 µs at tt and 0.7 µs at ss, while the search judged each trial 80 ns after the
+       change. At ss the search kept a wrong bit, and four window steps (the most allowed) walked
+       the band down, one short of NO_BAND.
+     - high
+     - Bits switch in the current path or steer their current, so the mirror gates stay charged. A
+       band step settles to 0.5 % within half the search's settling time at every corner, and that
+       time is set from the measured figure.
+     - ``band_step`` at tt, ss and ff (steps 7 to 8 and 0 to 15 both ways); the ss loop locking in
+       the band the search chose
+     - pending
+   * - R17
+     - The sequencer's waits were fixed guesses (VC preset 0.96 µs, loop settle 1.28 µs, 0.48 µs a
+       window step), so timers and band steps set the lock time: 5.3 µs at tt and 11 µs at ss.
+       That time is also the length of every transistor-loop run in CI.
+     - medium
+     - Each wait is set from the settling it covers, measured at ss (hold preset, DAC settling, the
+       loop's settling to the window's resolution), plus margin.
+     - lock_time (``model`` at ss); ``loop``
+     - pending
+   * - R18
+     - CI took 56 to 68 minutes, set by the ss loop run alone (53.6 minutes for 13.2 µs). Adding
+       the phase step to that run would take every corner past an hour, beyond CI's limit on a
+       2-core machine.
+     - medium
+     - The cold start on transistors runs once, at tt. At each speed corner one run from preset
+       codes and voltages with a phase error serves loop_lock and model_agreement. Each
+       transistor-loop run stays within 30 minutes, and CI within 200 CPU-minutes.
+     - ``loop`` (wall minutes printed); CI time
+     - pending
+   * - R19
+     - The model comparison inside the loop run after LOCK doubled the longest run, and started
+       from a state the model did not share.
+     - medium
+     - A step run: the whole transistor deck from the corner's band with VC preset, static control
+       pins and a 1 ns reference phase error for 4 µs, and the model from the same start.
+     - ``step`` (model_agreement at tt, ss and ff)
+     - pending
+   * - R20
+     - The loop run stopped 300 ns after LOCK, so nothing showed that lock was held.
+     - low
+     - The loop run continues for two lock windows after LOCK and shows LOCK held with CLKOUT at
+       exactly N·f_ref.
+     - ``loop``
+     - pending
+   * - R21
+     - The tuning plot and K_ico came from I_SUM forced through vi's nominal gm, not from the
+       transistor vi within the pump's real compliance window, which band_overlap must use.
+     - medium
+     - The bands bench runs the ring with the transistor vi, with VC swept over the window in
+       which the transistor pumps stay within 10 % of nominal at that corner and temperature.
+     - ``bands`` (band_overlap at five corners, −40 and 125 °C)
+     - pending
+   * - R27
+     - At ss band 15 reached only 981 MHz at 125 °C and 852 MHz at −40 °C, even at VREF + 0.25 V,
+       and the tuning slope near the top fell to about 105 MHz/V. 1000 MHz was out of reach, so
+       band_overlap failed and N = 18 and 20 could not lock at ss.
+     - high
+     - Band 15 at VREF reaches at least 1.1 GHz at every corner and temperature in the schematic
+       with its wire loads, with the slope near the top at least half its tt value.
+     - ``bands`` at five corners, −40 and 125 °C; ``model`` and ``loop`` at N = 20 at ss
+     - pending
+   * - R28
+     - At ff band 0 ran at 641 MHz (−40 °C) and 678 MHz (125 °C) at VREF, so 600 MHz lay in band 0
+       alone at 125 °C and on the window's edge at −40 °C.
+     - high
+     - A lower base current or a wider DAC span, so that 600 MHz lies in two adjacent bands inside
+       the window at the fastest corner and temperature.
+     - ``bands`` at ff and fs, 125 °C
+     - pending
+   * - R29
+     - The phase test sampled UP and DN at REF's falling edge, half a reference period after the
+       rising edge, so it passed any error under 10 ns. In the ss loop run the DN pulses were 1.7
+       to 2.1 ns wide 0.3 µs after LOCK, and CLKOUT ran 0.12 % low.
+     - high
+     - LOCK also needs every UP and DN pulse below about 0.5 ns over the lock windows. The loop
+       bench prints the widest pulse before LOCK.
+     - ``loop`` at tt, ss and ff (widest pulse at LOCK); cocotb case with a 1 ns error held
+     - pending
+
+Reviews of the revised plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R22
+     - One count of a 16-cycle search window is 6.25 %, more than the 5.6 % band step. At N = 20 a
+       band 4.5 % fast is kept in about a quarter of windows, and the loop then locks at
+       VC − VREF ≈ −0.18 V, outside the window, so a window step follows. A check after about two
+       time constants of the slow pole can still pass a marginal VC.
+     - medium
+     - The last search trial counts over about 64 cycles (1.6 %), and the window check waits at
+       least three time constants of the model's slow pole.
+     - ``model`` with cocotb on each corner's band table, target swept across band pairs at N = 12
+       and 20; ``loop`` at ss
+     - pending
+   * - R23
+     - The plan's lock rule counted 16·N ± 1, which only the monitor's 256-cycle window gives, so
+       two lock windows would have taken the loop run past an hour.
+     - low
+     - The lock rule counts FB 16 ± 1 over 16-cycle windows, and the 16·N count over 256 cycles
+       belongs to the monitor. The landed logic already counted FB.
+     - ``loop`` at tt, ss and ff (lock time)
+     - 5.265 µs at tt (loop), 10.99 µs at ss and 5.345 µs at ff (loop-ss, loop-ff)
+   * - R24
+     - Standby while locked parks the ring, so FB stops while REF runs and the PFD holds UP. With
+       LOCK and gate enable still high the gate could reopen at once on release, with the ring fast
+       from the pumped-up VC and its phases at 36 to 39 % of nominal.
+     - high
+     - Standby drops LOCK and tri-states both pumps at once. The restart runs from the VC preset,
+       and the gate reopens only with a new LOCK.
+     - cocotb case: standby while locked, LOCK and both pump enables low within two REF cycles, no
+       CLKOUT before the new LOCK
+     - pending
+   * - R25
+     - A step run started with VC at VREF leaves the ring up to 2.8 % off its target, so frequency
+       acquisition swamps the 1 ns step, and a 1 % difference between the deck's and the model's
+       ring tables moves the result by about a third.
+     - medium
+     - VC is preset to the band's locked value from the bench's own ring runs, the dividers are
+       aligned to REF, and the 1 ns phase error is there from the start.
+     - ``step`` (model_agreement at tt, ss and ff)
+     - pending
+   * - R26
+     - At M = 7 FB is high for 4/7 of its period, and with the ring slowed by α after the last REF
+       edge the second miss falls near 3.9 to 4.0 reference periods before gate delays, against
+       the 4-period limit.
+     - high
+     - Reference-loss cases run at every N with divm's measured duty at odd M and the corner's
+       fitted α. If the margin is thin, both pumps are tri-stated at the first miss and LOR
+       follows on the second.
+     - ``logic`` (reference_loss over N = 12 to 20 and the worst stop phase)
+     - pending
+   * - R30
+     - R29's sample a fixed delay after REF misses a leading FB. DN rises at FB's edge and is reset
+       at REF's edge plus the reset delay, so it is low at the sample however wide it was, and a
+       ring held 6 % fast by the proportional pump with VC at its rail keeps LOCK.
+     - high
+     - Each pulse is judged by its own width. The pfd compares UP and DN with delayed copies of
+       themselves (a replica of the reset path plus about 0.25 ns, on UPL and DNL), and a pulse
+       that outlives its copy sets a flag that the logic clears every window.
+     - cocotb cases with a 1 ns error of either sign held (no LOCK, and LOCK drops from lock);
+       ``loop`` (widest pulse of each sign at LOCK)
+     - pending
+   * - R31
+     - The step figure was an RMS difference over 4 µs as a share of 1 ns. The transistor error
+       falls below 0.1 ns within 0.2 µs, so a model predicting no error scored 10.5 % and models
+       with half or double the bandwidth 6.5 % and 4.4 %, all inside 20 %. Settling within 0.5 ns
+       was also met with the integral pump disconnected.
+     - medium
+     - The figure divides by the transistor trajectory's own RMS over the same 4 µs, settle_us
+       counts to within 0.1 ns of the final error, the model takes its start frequency from the
+       transistor run's first FB periods, and a planted model fault (α doubled) must fail
+       model_agreement.
+     - ``step`` (model_agreement at tt, ss and ff) and the model fault
+     - pending
+   * - R32
+     - With replica pumps the crossover follows the tuning slope while the zero stays put. A slope
+       at half its tt value takes ss at N = 20 from 1.35 MHz to 0.77 MHz with ζ = 0.85 and 1.6 dB
+       of peaking, so bandwidth_low and peaking fail.
+     - high
+     - At the band where ss locks N = 20 the slope is at least 0.8 of its tt value at the same
+       frequency.
+     - ``bands``; bandwidth_low and peaking in ``model`` at ss, N = 20
+     - pending
+   * - R33
+     - The lock budget left out the settle wait (about 1.8 µs) and the window step, so the cold
+       start came to 8.0 to 8.5 µs, 33 to 42 minutes at tt, and with three step runs took half of
+       the 200 CPU-minute budget.
+     - medium
+     - The last search trial counts over about 64 cycles instead of budgeting a window step, for
+       about 7 µs. The cold start at tt is allowed 35 minutes and starts first, each step run
+       20 minutes, and every bench prints its CPU-minutes.
+     - ``loop`` at tt (wall minutes); CI's CPU-minute total
+     - pending
+
+Runs
+----
+
+Each run is made from the project's root after the netlists and the logic are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - Command
+   * - loop
+     - ``signoff sim signoff/yelring.toml loop --corner tt`` (first cut, before FAST was held to
+       ring release)
+   * - loop-ss, loop-ff
+     - ``signoff sim signoff/yelring.toml loop --corner ss,ff`` (first cut)
+   * - logic
+     - ``signoff sim signoff/yelring.toml logic``
+   * - a block bench (bias_start, osc_tune, pump_track, cgate_glitch)
+     - ``signoff sim signoff/yelring.toml BENCH --corner tt``
+   * - bias_start corners
+     - ``signoff sim signoff/yelring.toml bias_start --corner tt,ss,ff,sf,fs --at temp=-40,27,125``
+   * - divider corners
+     - ``signoff sim signoff/yelring.toml BENCH --corner tt,ss,ff,sf,fs`` for ``div2_fmax``,
+       ``divm_fmax`` and ``div16_fmax``
+   * - hold corners
+     - ``signoff sim signoff/yelring.toml hold_preset --corner tt,ss,ff,sf,fs`` and the same with
+       ``--at temp=-40,125``

@@ -4,13 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {cp_int: integral charge pump into VC; UP sources and DN sinks 2 master units' current (beta*alpha*I_SUM = 0.08 I_SUM)} -240 -540 0 0 0.4 0.4 {}
-T {Sources mirror NCTL: M10 (DN) is 2 master units on NCTL; M11 (2 units) feeds the PMOS diode M12, copied 1:1 by M8 (UP).} -240 -500 0 0 0.2 0.2 {}
-T {UP and DN switch on the supply side of the sources (M7 above M8, M9 below M10): UP through one inverter, DN through two,} -240 -480 0 0 0.2 0.2 {}
-T {so each input is one small inverter. Each switch has an always-on replica in the reference (M13 above M12, M15 below M11),} -240 -460 0 0 0.2 0.2 {}
-T {so its drop costs UP and DN the same share: small switches, little charge left on their nodes when they open.} -240 -440 0 0 0.2 0.2 {}
-T {C1 holds pg against the kick of M8's gate charge at each edge. EN = 0 opens M14 between the pump's node x and VC:} -240 -420 0 0 0.2 0.2 {}
-T {tri-state, VC's leakage being that of one NMOS held off. 15 MOSFETs; cp_prop is the same circuit on 5 units.} -240 -400 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -310 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -280 0 0 {name=p3 lab=UP}
@@ -20,8 +13,7 @@ C {ipin.sym} -200 -190 0 0 {name=p6 lab=NCTL}
 C {iopin.sym} -200 -160 0 0 {name=p7 lab=VC}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {UP inverter: upb drives M7 (about 10 fF);} -20 110 0 0 0.2 0.2 {}
-T {PMOS 2x NMOS for even edges; input 2.5 fF} -20 130 0 0 0.2 0.2 {}
+T {UP inverter, PMOS 2x NMOS for even edges} -20 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=UP}
 C {lab_pin.sym} 20 -60 0 0 {name=l3 lab=VDD}
@@ -32,7 +24,7 @@ C {lab_pin.sym} 20 60 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 90 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {DN inverter 1: the same input load as UP's} 380 110 0 0 0.2 0.2 {}
+T {DN inverter, input load as UP's} 380 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -90 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 -60 0 0 {name=l10 lab=DN}
 C {lab_pin.sym} 420 -60 0 0 {name=l11 lab=VDD}
@@ -43,7 +35,7 @@ C {lab_pin.sym} 420 60 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 90 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {DN inverter 2: x2, drives M9 (about 10 fF)} 780 110 0 0 0.2 0.2 {}
+T {DN inverter 2, drives M9} 780 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -90 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 -60 0 0 {name=l18 lab=dnb}
 C {lab_pin.sym} 820 -60 0 0 {name=l19 lab=VDD}
@@ -53,62 +45,59 @@ C {lab_pin.sym} 780 60 0 0 {name=l22 lab=dnb}
 C {lab_pin.sym} 820 60 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 90 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M7 W=5 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {UP switch, 2/5 of cp_prop's; L=0.2, not 0.15:} -20 340 0 0 0.2 0.2 {}
-T {60x less off-current at 125 C into VC between pulses} -20 360 0 0 0.2 0.2 {}
+T {UP switch, L=0.2 for low off-current at 125 C} -20 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=upb}
 C {lab_pin.sym} 20 300 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 20 330 0 0 {name=l28 lab=ps}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M8 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-T {UP source: 2 x (W=4 L=0.5), M12's copy, shaped as the} -20 540 0 0 0.2 0.2 {}
-T {master unit; at L=2 (no C1) cp_prop took 3.4 ns to 90 %: gate charge kicks pg} -20 560 0 0 0.2 0.2 {}
+T {UP source, copies M12} -20 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 0 {name=l29 lab=ps}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 20 500 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 20 530 0 0 {name=l32 lab=x}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M10 W=4 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-T {DN source: 2 master units on NCTL (each I_SUM/25)} -20 740 0 0 0.2 0.2 {}
+T {DN source, 2 master units on NCTL} -20 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 670 0 0 {name=l33 lab=x}
 C {lab_pin.sym} -20 700 0 0 {name=l34 lab=NCTL}
 C {lab_pin.sym} 20 700 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 730 0 0 {name=l36 lab=ns}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M9 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {DN switch, 2/5 of cp_prop's: about 4 mV at 30 uA} -20 940 0 0 0.2 0.2 {}
+T {DN switch, 4 mV at 30 uA} -20 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 870 0 0 {name=l37 lab=ns}
 C {lab_pin.sym} -20 900 0 0 {name=l38 lab=dnd}
 C {lab_pin.sym} 20 900 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 930 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=M11 W=4 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-T {reference: 2 master units on NCTL into M12} 580 740 0 0 0.2 0.2 {}
+T {reference, 2 master units into M12} 580 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 670 0 0 {name=l41 lab=pg}
 C {lab_pin.sym} 580 700 0 0 {name=l42 lab=NCTL}
 C {lab_pin.sym} 620 700 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 620 730 0 0 {name=l44 lab=nr}
 C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M15 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {replica of M9, always on (gate at VDD)} 580 940 0 0 0.2 0.2 {}
+T {M9 replica, always on, so UP and DN lose the same drop} 580 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 870 0 0 {name=l45 lab=nr}
 C {lab_pin.sym} 580 900 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 620 900 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 930 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M12 W=4 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-T {PMOS diode, as M8} 580 540 0 0 0.2 0.2 {}
+T {PMOS diode} 580 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 470 0 0 {name=l49 lab=pr}
 C {lab_pin.sym} 580 500 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 620 500 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 620 530 0 0 {name=l52 lab=pg}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M13 W=5 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {replica of M7, always on (gate at VSS)} 580 340 0 0 0.2 0.2 {}
+T {M7 replica, always on} 580 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 270 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 580 300 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 620 330 0 0 {name=l56 lab=pr}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-T {0.73 pF MIM from pg to VDD, 2/5 of cp_prop's} 920 540 0 0 0.2 0.2 {}
+T {holds pg against M8's gate kick} 920 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 470 0 0 {name=l57 lab=pg}
 C {lab_pin.sym} 900 530 0 0 {name=l58 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M14 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {EN pass: an NMOS passes VC up to 0.9 V with 0.9 V of gate drive;} 280 640 0 0 0.2 0.2 {}
-T {W=8 keeps UP flat to VC = 0.9 V (W=2 L=0.5 lost 13 % at 0.8 V at tt)} 280 660 0 0 0.2 0.2 {}
+T {EN pass, W=8 keeps UP flat to VC = 0.9 V} 280 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 570 0 0 {name=l59 lab=x}
 C {lab_pin.sym} 280 600 0 0 {name=l60 lab=EN}
 C {lab_pin.sym} 320 600 0 0 {name=l61 lab=VSS}

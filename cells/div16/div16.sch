@@ -4,12 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {div16: divide-by-16 for the monitor, four TSPC toggle flip-flops in a ripple chain (48 MOSFETs)} -400 -460 0 0 0.4 0.4 {}
-T {C1 = NOR(CK, not EN) clocks FF1 (on CK's falling edge); each X clocks the next stage, so MON = not X4 has one} -400 -410 0 0 0.2 0.2 {}
-T {rising edge per 16 CK periods. A toggle flip-flop never holds its output high across an edge, so no stage} -400 -390 0 0 0.2 0.2 {}
-T {clock has the TSPC dip. EN = 0 holds C1 low and then every n-latch is off, so X1..X3 are pulled low (each} -400 -370 0 0 0.2 0.2 {}
-T {next stage's clock low) and X4 high (MON low) with no contention: every node is driven, nothing decays,} -400 -350 0 0 0.2 0.2 {}
-T {and MON stays static however long the monitor is off while the ring runs. The chain restarts from that state.} -400 -330 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=CK}
@@ -17,7 +11,7 @@ C {ipin.sym} -400 -110 0 0 {name=p4 lab=EN}
 C {opin.sym} -400 -80 0 0 {name=p5 lab=MON}
 T {enable and clock gate} 0 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {ENB = not EN, static: minimum} 40 -40 0 0 0.15 0.15 {}
+T {ENB = not EN, minimum} 40 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1s lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l1g lab=EN}
 C {lab_pin.sym} 20 30 0 0 {name=l1d lab=ENB}
@@ -28,14 +22,13 @@ C {lab_pin.sym} -20 100 0 0 {name=l2g lab=EN}
 C {lab_pin.sym} 20 130 0 0 {name=l2s lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l2b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {NOR pull-up pair: two in series, wide, so C1 rises into} 40 160 0 0 0.15 0.15 {}
-T {FF1's four clock gates in 55 ps (20-80 %, tt)} 40 175 0 0 0.15 0.15 {}
+T {NOR pull-up pair, wide for four clock gates} 40 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l3s lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l3g lab=ENB}
 C {lab_pin.sym} 20 230 0 0 {name=l3d lab=NN}
 C {lab_pin.sym} 20 200 0 0 {name=l3b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {CK's PMOS next to C1; with M5, 3.2 fF on CK at tt} 40 260 0 0 0.15 0.15 {}
+T {CK's PMOS next to C1} 40 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 270 0 0 {name=l4s lab=NN}
 C {lab_pin.sym} -20 300 0 0 {name=l4g lab=CK}
 C {lab_pin.sym} 20 330 0 0 {name=l4d lab=C1}
@@ -47,14 +40,14 @@ C {lab_pin.sym} -20 400 0 0 {name=l5g lab=CK}
 C {lab_pin.sym} 20 430 0 0 {name=l5s lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l5b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {holds C1 low while EN = 0: minimum} 40 460 0 0 0.15 0.15 {}
+T {holds C1 low while EN is low, minimum} 40 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 470 0 0 {name=l6d lab=C1}
 C {lab_pin.sym} -20 500 0 0 {name=l6g lab=ENB}
 C {lab_pin.sym} 20 530 0 0 {name=l6s lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l6b lab=VSS}
-T {FF1: toggle on C1, at CK's rate} 400 -140 0 0 0.3 0.3 {}
+T {FF1, toggles on CK's falling edge} 400 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {p-latch, D = X1: as div2's} 440 -40 0 0 0.15 0.15 {}
+T {p-latch, D = X1, as div2's} 440 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l7s lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l7g lab=X1}
 C {lab_pin.sym} 420 30 0 0 {name=l7d lab=P1}
@@ -70,7 +63,7 @@ C {lab_pin.sym} 380 200 0 0 {name=l9g lab=X1}
 C {lab_pin.sym} 420 230 0 0 {name=l9s lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l9b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M10 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {precharge and evaluate: as div2's} 440 260 0 0 0.15 0.15 {}
+T {precharge and evaluate, as div2's} 440 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 270 0 0 {name=l10s lab=VDD}
 C {lab_pin.sym} 380 300 0 0 {name=l10g lab=C1}
 C {lab_pin.sym} 420 330 0 0 {name=l10d lab=B1}
@@ -86,7 +79,7 @@ C {lab_pin.sym} 380 500 0 0 {name=l12g lab=C1}
 C {lab_pin.sym} 420 530 0 0 {name=l12s lab=VSS}
 C {lab_pin.sym} 420 500 0 0 {name=l12b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {n-latch: X1 is FF2's clock (four gates) and FF1's D} 440 560 0 0 0.15 0.15 {}
+T {n-latch, X1 clocks FF2} 440 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 570 0 0 {name=l13s lab=VDD}
 C {lab_pin.sym} 380 600 0 0 {name=l13g lab=B1}
 C {lab_pin.sym} 420 630 0 0 {name=l13d lab=X1}
@@ -101,9 +94,8 @@ C {lab_pin.sym} 420 770 0 0 {name=l15d lab=K1}
 C {lab_pin.sym} 380 800 0 0 {name=l15g lab=B1}
 C {lab_pin.sym} 420 830 0 0 {name=l15s lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l15b lab=VSS}
-T {FF2: toggle on X1} 800 -140 0 0 0.3 0.3 {}
-T {FF2..FF4 alike, near minimum: half the rate or less,} 800 -110 0 0 0.15 0.15 {}
-T {and a light clock load on the stage before} 800 -95 0 0 0.15 0.15 {}
+T {FF2, toggles on X1} 800 -140 0 0 0.3 0.3 {}
+T {FF2 to FF4 alike, near minimum at half the rate or less} 800 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M16 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l16s lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l16g lab=X2}
@@ -149,7 +141,7 @@ C {lab_pin.sym} 820 770 0 0 {name=l24d lab=K2}
 C {lab_pin.sym} 780 800 0 0 {name=l24g lab=B2}
 C {lab_pin.sym} 820 830 0 0 {name=l24s lab=VSS}
 C {lab_pin.sym} 820 800 0 0 {name=l24b lab=VSS}
-T {FF3: toggle on X2} 1200 -140 0 0 0.3 0.3 {}
+T {FF3, toggles on X2} 1200 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M25 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25s lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l25g lab=X3}
@@ -195,7 +187,7 @@ C {lab_pin.sym} 1220 770 0 0 {name=l33d lab=K3}
 C {lab_pin.sym} 1180 800 0 0 {name=l33g lab=B3}
 C {lab_pin.sym} 1220 830 0 0 {name=l33s lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l33b lab=VSS}
-T {FF4: toggle on X3} 1600 -140 0 0 0.3 0.3 {}
+T {FF4, toggles on X3} 1600 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M34 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l34s lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l34g lab=X4}
@@ -243,7 +235,7 @@ C {lab_pin.sym} 1620 830 0 0 {name=l42s lab=VSS}
 C {lab_pin.sym} 1620 800 0 0 {name=l42b lab=VSS}
 T {stop state and output} 2000 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M43 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {X1 low while EN = 0: its n-latch is off then, so minimum} 2040 -40 0 0 0.15 0.15 {}
+T {X1 low while EN is low, minimum} 2040 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -30 0 0 {name=l43d lab=X1}
 C {lab_pin.sym} 1980 0 0 0 {name=l43g lab=ENB}
 C {lab_pin.sym} 2020 30 0 0 {name=l43s lab=VSS}
@@ -261,13 +253,13 @@ C {lab_pin.sym} 1980 200 0 0 {name=l45g lab=ENB}
 C {lab_pin.sym} 2020 230 0 0 {name=l45s lab=VSS}
 C {lab_pin.sym} 2020 200 0 0 {name=l45b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M46 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {X4 high (MON low) while EN = 0, minimum} 2040 260 0 0 0.15 0.15 {}
+T {X4 high (MON low) while EN is low, minimum} 2040 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 270 0 0 {name=l46s lab=VDD}
 C {lab_pin.sym} 1980 300 0 0 {name=l46g lab=EN}
 C {lab_pin.sym} 2020 330 0 0 {name=l46d lab=X4}
 C {lab_pin.sym} 2020 300 0 0 {name=l46b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M47 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MON inverter: X4 floats while X3 is low; 10 fF, rise 104 ps, fall 75 ps (20-80 %, tt)} 2040 360 0 0 0.15 0.15 {}
+T {MON inverter, X4 floats while X3 is low} 2040 360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 370 0 0 {name=l47s lab=VDD}
 C {lab_pin.sym} 1980 400 0 0 {name=l47g lab=X4}
 C {lab_pin.sym} 2020 430 0 0 {name=l47d lab=MON}

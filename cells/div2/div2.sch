@@ -4,45 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {div2: TSPC divide-by-2 on the rising edge of CK, with an active-low reset (12 MOSFETs)} -300 -560 0 0 0.4 0.4 {}
-T {Three clocked stages: a p-latch (A = not X while CK is low), a precharged n-stage (B, evaluated while} -300 -520 0 0 0.2 0.2 {}
-T {CK is high) and an n-latch (X = not B while CK is high). Three inversions, so X feeds back as D and} -300 -500 0 0 0.2 0.2 {}
-T {X toggles on every rising CK edge. X floats while CK is low: an inverter makes Q static and drives} -300 -480 0 0 0.2 0.2 {}
-T {divm's clock. RST_N = 0 pulls X high (Q low); the ring is parked with CK low then, so nothing fights it.
-Toggling never holds X high across an edge, so the TSPC dip of a held-high output does not arise.} -300 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=CK}
 C {ipin.sym} -300 -310 0 0 {name=p4 lab=RST_N}
 C {opin.sym} -300 -280 0 0 {name=p5 lab=Q}
-T {stage 1: p-latch} 0 -400 0 0 0.3 0.3 {}
+T {p-latch} 0 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {data PMOS: with M2 in series, A rises in 35 ps (20-80 %, tt)} 40 -330 0 0 0.15 0.15 {}
+T {data PMOS, in series with M2} 40 -330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -330 0 0 {name=l1s lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l1g lab=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l1d lab=S1}
 C {lab_pin.sym} 20 -300 0 0 {name=l1b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {clock PMOS: as wide as M1 (series pair); one of four CK gates, 3.1 fF in all at tt} 40 -230 0 0 0.15 0.15 {}
+T {clock PMOS, as wide as M1} 40 -230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l2s lab=S1}
 C {lab_pin.sym} -20 -200 0 0 {name=l2g lab=CK}
 C {lab_pin.sym} 20 -170 0 0 {name=l2d lab=A}
 C {lab_pin.sym} 20 -200 0 0 {name=l2b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {data NMOS: single device, minimum width} 40 -130 0 0 0.15 0.15 {}
+T {data NMOS, minimum} 40 -130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l3d lab=A}
 C {lab_pin.sym} -20 -100 0 0 {name=l3g lab=X}
 C {lab_pin.sym} 20 -70 0 0 {name=l3s lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l3b lab=VSS}
-T {stage 2: precharged} 300 -400 0 0 0.3 0.3 {}
+T {precharged stage} 300 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M4 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {precharge: only M7 and M9 load B, back high in 49 ps (20-80 %, tt)} 340 -330 0 0 0.15 0.15 {}
+T {precharge, light load on B} 340 -330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -330 0 0 {name=l4s lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l4g lab=CK}
 C {lab_pin.sym} 320 -270 0 0 {name=l4d lab=B}
 C {lab_pin.sym} 320 -300 0 0 {name=l4b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {evaluate pair, wider than stage 3: B falls before M8, M9 pull X far} 340 -230 0 0 0.15 0.15 {}
+T {evaluate pair, wider than the n-latch so B falls first} 340 -230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -230 0 0 {name=l5d lab=B}
 C {lab_pin.sym} 280 -200 0 0 {name=l5g lab=A}
 C {lab_pin.sym} 320 -170 0 0 {name=l5s lab=S2}
@@ -52,15 +46,15 @@ C {lab_pin.sym} 320 -130 0 0 {name=l6d lab=S2}
 C {lab_pin.sym} 280 -100 0 0 {name=l6g lab=CK}
 C {lab_pin.sym} 320 -70 0 0 {name=l6s lab=VSS}
 C {lab_pin.sym} 320 -100 0 0 {name=l6b lab=VSS}
-T {stage 3: n-latch} 600 -400 0 0 0.3 0.3 {}
+T {n-latch} 600 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M7 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pull-up of X: drives M1, M3 and the output inverter (5 fF)} 640 -330 0 0 0.15 0.15 {}
+T {X pull-up} 640 -330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -330 0 0 {name=l7s lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l7g lab=B}
 C {lab_pin.sym} 620 -270 0 0 {name=l7d lab=X}
 C {lab_pin.sym} 620 -300 0 0 {name=l7b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M8 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {pull-down pair of X, clock on top: S3 stays at VSS while CK is low; narrower than stage 2} 640 -230 0 0 0.15 0.15 {}
+T {X pull-down, clock on top} 640 -230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -230 0 0 {name=l8d lab=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l8g lab=CK}
 C {lab_pin.sym} 620 -170 0 0 {name=l8s lab=S3}
@@ -72,7 +66,7 @@ C {lab_pin.sym} 620 -70 0 0 {name=l9s lab=VSS}
 C {lab_pin.sym} 620 -100 0 0 {name=l9b lab=VSS}
 T {output and reset} 900 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M10 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {output inverter: divm's clock input (17 fF) plus wire, 20 fF in 78 ps (20-80 %, tt)} 940 -330 0 0 0.15 0.15 {}
+T {output inverter, X floats while CK is low} 940 -330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -330 0 0 {name=l10s lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l10g lab=X}
 C {lab_pin.sym} 920 -270 0 0 {name=l10d lab=Q}
@@ -83,7 +77,7 @@ C {lab_pin.sym} 880 -200 0 0 {name=l11g lab=X}
 C {lab_pin.sym} 920 -170 0 0 {name=l11s lab=VSS}
 C {lab_pin.sym} 920 -200 0 0 {name=l11b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {reset: X floats while CK is parked low, so a minimum PMOS holds it high (Q low)} 940 -130 0 0 0.15 0.15 {}
+T {reset, holds X high while CK is parked} 940 -130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -130 0 0 {name=l12s lab=VDD}
 C {lab_pin.sym} 880 -100 0 0 {name=l12g lab=RST_N}
 C {lab_pin.sym} 920 -70 0 0 {name=l12d lab=X}

@@ -4,18 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {divm: divide-by-M, M = 6 to 10 on M3..M0 (binary, M0 the LSB), on the rising edge of CK (67 MOSFETs)} -400 -520 0 0 0.4 0.4 {}
-T {A twisted-ring (Johnson) counter of five TSPC flip-flops FF1..FF5 whose loop length the M code picks:} -400 -470 0 0 0.2 0.2 {}
-T {Q1 next = NOR of the taps that M selects; Q2..Q5 each take the stage before. Taps: Q3 for M = 6 (six states),} -400 -450 0 0 0.2 0.2 {}
-T {Q3 and Q4 for M = 7 (seven), Q4 for M = 8, Q4 and Q5 for M = 9, Q5 for M = 10. Each TSPC stage inverts, so} -400 -430 0 0 0.2 0.2 {}
-T {the outputs alternate: Y1 = not Q1, Y2 = Q2, Y3 = not Q3, Y4 = Q4, Y5 = not Q5. FF1 has no p-latch of its own:} -400 -410 0 0 0.2 0.2 {}
-T {its precharged stage evaluates the tap network on p-latched taps, L3 = Q3 (FF4's own latch), L4 = Q4 (latch of FB)} -400 -390 0 0 0.2 0.2 {}
-T {and L5 = Q5 (latch of Y5), in series with the static select devices, so B1 falls when a selected tap is high and} -400 -370 0 0 0.2 0.2 {}
-T {Y1 = not Q1. Decode (valid codes only): tap 3 when M2; tap 4 when M0 or not M1; tap 5 when M3 and (M0 or M1).} -400 -350 0 0 0.2 0.2 {}
-T {FB = not Y4 = not Q4: one rising edge per M input cycles; 50 % high for even M, k/(2k-1) for odd M = 2k-1.} -400 -330 0 0 0.2 0.2 {}
-T {RST_N = 0 (CK held low by div2 then): Y1, Y2, Y4 pulled high and Y3, Y5 low, the state Q = 01111 (FB low),} -400 -310 0 0 0.2 0.2 {}
-T {which lies on the loop of every M. A held-high Y dips at a CK edge (TSPC): only p-latches, opaque then, and} -400 -290 0 0 0.2 0.2 {}
-T {FB's inverter see it, so stage 2 is made stronger than the n-latch to keep the dips shallow.} -400 -270 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=CK}
@@ -25,21 +13,21 @@ C {ipin.sym} -400 -50 0 0 {name=p6 lab=M1}
 C {ipin.sym} -400 -20 0 0 {name=p7 lab=M2}
 C {ipin.sym} -400 10 0 0 {name=p8 lab=M3}
 C {opin.sym} -400 40 0 0 {name=p9 lab=FB}
-T {FF1: precharged tap network} 0 -140 0 0 0.3 0.3 {}
+T {FF1 tap network, Q1 next = NOR of the selected taps} 0 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {precharge of B1 and, through on taps, F1: 190 ps (20-80 %, tt)} 40 -40 0 0 0.15 0.15 {}
+T {precharge of B1 and F1} 40 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1s lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l1g lab=CK}
 C {lab_pin.sym} 20 30 0 0 {name=l1d lab=B1}
 C {lab_pin.sym} 20 0 0 0 {name=l1b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tap Q3, next to B1: an off tap shares no charge} 40 60 0 0 0.15 0.15 {}
+T {tap Q3 next to B1, so an off tap shares no charge} 40 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 70 0 0 {name=l2d lab=B1}
 C {lab_pin.sym} -20 100 0 0 {name=l2g lab=L3}
 C {lab_pin.sym} 20 130 0 0 {name=l2s lab=N3}
 C {lab_pin.sym} 20 100 0 0 {name=l2b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {select tap 3 (M = 6, 7); static, wide: series resistance} 40 160 0 0 0.15 0.15 {}
+T {select tap 3 (M = 6, 7), wide for low series resistance} 40 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l3d lab=N3}
 C {lab_pin.sym} -20 200 0 0 {name=l3g lab=M2}
 C {lab_pin.sym} 20 230 0 0 {name=l3s lab=F1}
@@ -87,19 +75,19 @@ C {lab_pin.sym} 380 0 0 0 {name=l10g lab=M1}
 C {lab_pin.sym} 420 30 0 0 {name=l10s lab=F1}
 C {lab_pin.sym} 420 0 0 0 {name=l10b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {foot: off while B1 precharges; wide, F1 is charged by all branches} 440 60 0 0 0.15 0.15 {}
+T {foot, wide for the charge of every branch} 440 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 70 0 0 {name=l11d lab=F1}
 C {lab_pin.sym} 380 100 0 0 {name=l11g lab=CK}
 C {lab_pin.sym} 420 130 0 0 {name=l11s lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l11b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M12 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {FF1 n-latch: Y1 drives FF2's latch and a reset drain} 440 160 0 0 0.15 0.15 {}
+T {FF1 n-latch} 440 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 170 0 0 {name=l12s lab=VDD}
 C {lab_pin.sym} 380 200 0 0 {name=l12g lab=B1}
 C {lab_pin.sym} 420 230 0 0 {name=l12d lab=Y1}
 C {lab_pin.sym} 420 200 0 0 {name=l12b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {minimum: the network is slow to pull B1 down, so a held-high Y1 dips least} 440 260 0 0 0.15 0.15 {}
+T {minimum, so a held-high Y1 dips least} 440 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 270 0 0 {name=l13d lab=Y1}
 C {lab_pin.sym} 380 300 0 0 {name=l13g lab=CK}
 C {lab_pin.sym} 420 330 0 0 {name=l13s lab=K1}
@@ -109,9 +97,8 @@ C {lab_pin.sym} 420 370 0 0 {name=l14d lab=K1}
 C {lab_pin.sym} 380 400 0 0 {name=l14g lab=B1}
 C {lab_pin.sym} 420 430 0 0 {name=l14s lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l14b lab=VSS}
-T {FF2: TSPC, Y1 to Y2} 800 -140 0 0 0.3 0.3 {}
-T {FF2..FF5 alike: p-latch 0.84/0.84/0.42, precharge 0.6 and} 800 -110 0 0 0.15 0.15 {}
-T {evaluate 0.84 wider than the n-latch 0.42 (shallow dip)} 800 -95 0 0 0.15 0.15 {}
+T {FF2, Y1 to Y2} 800 -140 0 0 0.3 0.3 {}
+T {FF2 to FF5 alike, evaluate wider than the n-latch for a shallow dip} 800 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {data PMOS, in series with M16} 840 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l15s lab=VDD}
@@ -119,7 +106,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l15g lab=Y1}
 C {lab_pin.sym} 820 30 0 0 {name=l15d lab=P2}
 C {lab_pin.sym} 820 0 0 0 {name=l15b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {clock PMOS of the p-latch} 840 60 0 0 0.15 0.15 {}
+T {clock PMOS} 840 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 70 0 0 {name=l16s lab=P2}
 C {lab_pin.sym} 780 100 0 0 {name=l16g lab=CK}
 C {lab_pin.sym} 820 130 0 0 {name=l16d lab=A2}
@@ -131,7 +118,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l17g lab=Y1}
 C {lab_pin.sym} 820 230 0 0 {name=l17s lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=l17b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M18 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {precharge: only two gates on B2} 840 260 0 0 0.15 0.15 {}
+T {precharge} 840 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 270 0 0 {name=l18s lab=VDD}
 C {lab_pin.sym} 780 300 0 0 {name=l18g lab=CK}
 C {lab_pin.sym} 820 330 0 0 {name=l18d lab=B2}
@@ -148,7 +135,7 @@ C {lab_pin.sym} 780 500 0 0 {name=l20g lab=CK}
 C {lab_pin.sym} 820 530 0 0 {name=l20s lab=VSS}
 C {lab_pin.sym} 820 500 0 0 {name=l20b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {n-latch pull-up: drives the next p-latch} 840 560 0 0 0.15 0.15 {}
+T {n-latch pull-up} 840 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 570 0 0 {name=l21s lab=VDD}
 C {lab_pin.sym} 780 600 0 0 {name=l21g lab=B2}
 C {lab_pin.sym} 820 630 0 0 {name=l21d lab=Y2}
@@ -164,7 +151,7 @@ C {lab_pin.sym} 820 770 0 0 {name=l23d lab=K2}
 C {lab_pin.sym} 780 800 0 0 {name=l23g lab=B2}
 C {lab_pin.sym} 820 830 0 0 {name=l23s lab=VSS}
 C {lab_pin.sym} 820 800 0 0 {name=l23b lab=VSS}
-T {FF3: TSPC, Y2 to Y3} 1200 -140 0 0 0.3 0.3 {}
+T {FF3, Y2 to Y3} 1200 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M24 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l24s lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l24g lab=Y2}
@@ -210,14 +197,14 @@ C {lab_pin.sym} 1220 770 0 0 {name=l32d lab=K3}
 C {lab_pin.sym} 1180 800 0 0 {name=l32g lab=B3}
 C {lab_pin.sym} 1220 830 0 0 {name=l32s lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l32b lab=VSS}
-T {FF4: TSPC, Y3 to Y4; its p-latch is L3} 1600 -140 0 0 0.3 0.3 {}
+T {FF4, Y3 to Y4, its p-latch is L3} 1600 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M33 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l33s lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l33g lab=Y3}
 C {lab_pin.sym} 1620 30 0 0 {name=l33d lab=P4}
 C {lab_pin.sym} 1620 0 0 0 {name=l33b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=M34 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {L3 = not Y3 = Q3 also gates FF1's tap M2} 1640 60 0 0 0.15 0.15 {}
+T {L3 = Q3 also drives FF1's tap M2} 1640 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 70 0 0 {name=l34s lab=P4}
 C {lab_pin.sym} 1580 100 0 0 {name=l34g lab=CK}
 C {lab_pin.sym} 1620 130 0 0 {name=l34d lab=L3}
@@ -257,7 +244,7 @@ C {lab_pin.sym} 1620 770 0 0 {name=l41d lab=K4}
 C {lab_pin.sym} 1580 800 0 0 {name=l41g lab=B4}
 C {lab_pin.sym} 1620 830 0 0 {name=l41s lab=VSS}
 C {lab_pin.sym} 1620 800 0 0 {name=l41b lab=VSS}
-T {FF5: TSPC, Y4 to Y5} 2000 -140 0 0 0.3 0.3 {}
+T {FF5, Y4 to Y5} 2000 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M42 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l42s lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l42g lab=Y4}
@@ -305,7 +292,7 @@ C {lab_pin.sym} 2020 830 0 0 {name=l50s lab=VSS}
 C {lab_pin.sym} 2020 800 0 0 {name=l50b lab=VSS}
 T {tap latches and FB} 2400 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M51 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {p-latch of FB: L4 = not FB = Q4, as FF2's latch} 2440 -40 0 0 0.15 0.15 {}
+T {FB p-latch, L4 = Q4} 2440 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -30 0 0 {name=l51s lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l51g lab=FB}
 C {lab_pin.sym} 2420 30 0 0 {name=l51d lab=P6}
@@ -321,7 +308,7 @@ C {lab_pin.sym} 2380 200 0 0 {name=l53g lab=FB}
 C {lab_pin.sym} 2420 230 0 0 {name=l53s lab=VSS}
 C {lab_pin.sym} 2420 200 0 0 {name=l53b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M54 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {p-latch of Y5: L5 = Q5, as FF2's latch} 2440 260 0 0 0.15 0.15 {}
+T {Y5 p-latch, L5 = Q5} 2440 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 270 0 0 {name=l54s lab=VDD}
 C {lab_pin.sym} 2380 300 0 0 {name=l54g lab=Y5}
 C {lab_pin.sym} 2420 330 0 0 {name=l54d lab=P7}
@@ -337,8 +324,7 @@ C {lab_pin.sym} 2380 500 0 0 {name=l56g lab=Y5}
 C {lab_pin.sym} 2420 530 0 0 {name=l56s lab=VSS}
 C {lab_pin.sym} 2420 500 0 0 {name=l56b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=M57 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {FB inverter: 10 fF and L4's latch, rise 86 ps, fall 58 ps (20-80 %, tt);} 2440 560 0 0 0.15 0.15 {}
-T {its threshold ignores Y4's dip at a held-high edge} 2440 575 0 0 0.15 0.15 {}
+T {FB inverter, threshold clear of Y4's dip} 2440 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 570 0 0 {name=l57s lab=VDD}
 C {lab_pin.sym} 2380 600 0 0 {name=l57g lab=Y4}
 C {lab_pin.sym} 2420 630 0 0 {name=l57d lab=FB}
@@ -348,9 +334,9 @@ C {lab_pin.sym} 2420 670 0 0 {name=l58d lab=FB}
 C {lab_pin.sym} 2380 700 0 0 {name=l58g lab=Y4}
 C {lab_pin.sym} 2420 730 0 0 {name=l58s lab=VSS}
 C {lab_pin.sym} 2420 700 0 0 {name=l58b lab=VSS}
-T {decode and reset} 2800 -140 0 0 0.3 0.3 {}
+T {decode and reset, Q = 01111 lies on every loop} 2800 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M59 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {M1B = not M1, static: minimum} 2840 -40 0 0 0.15 0.15 {}
+T {M1B = not M1, minimum} 2840 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2820 -30 0 0 {name=l59s lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l59g lab=M1}
 C {lab_pin.sym} 2820 30 0 0 {name=l59d lab=M1B}
@@ -361,7 +347,7 @@ C {lab_pin.sym} 2780 100 0 0 {name=l60g lab=M1}
 C {lab_pin.sym} 2820 130 0 0 {name=l60s lab=VSS}
 C {lab_pin.sym} 2820 100 0 0 {name=l60b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=M61 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {RST = not RST_N, static: minimum} 2840 160 0 0 0.15 0.15 {}
+T {RST = not RST_N, minimum} 2840 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2820 170 0 0 {name=l61s lab=VDD}
 C {lab_pin.sym} 2780 200 0 0 {name=l61g lab=RST_N}
 C {lab_pin.sym} 2820 230 0 0 {name=l61d lab=RST}
@@ -372,7 +358,7 @@ C {lab_pin.sym} 2780 300 0 0 {name=l62g lab=RST_N}
 C {lab_pin.sym} 2820 330 0 0 {name=l62s lab=VSS}
 C {lab_pin.sym} 2820 300 0 0 {name=l62b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=M63 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {reset Y1 high (Q1 = 0): Y nodes float while CK is low, so minimum devices} 2840 360 0 0 0.15 0.15 {}
+T {reset Y1 high, minimum since Y nodes float while CK is low} 2840 360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2820 370 0 0 {name=l63s lab=VDD}
 C {lab_pin.sym} 2780 400 0 0 {name=l63g lab=RST_N}
 C {lab_pin.sym} 2820 430 0 0 {name=l63d lab=Y1}
