@@ -87,6 +87,11 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **vcwin drew 33 µA with EN = 0** through the pulled-up comparator node. Fix: a switch under
   both mirrors: 0.5 nA.
 - **vcwin thresholds +158 / −161 mV with 30 kΩ.** Fix: 28.5 kΩ: +150.5 / −152.8 mV.
+- **cp_prop UP switch too wide.** At W = 24 it left about 6 fC more charge on its inner node at
+  each opening. Fix: W = 12.
+- **cp_prop slow to turn on.** With nothing holding its mirror gate, the source at L = 0.5 took
+  660 ps to reach 90 %. Fix: a 1.8 pF MIM from that gate to VDD, about 30 times the source's gate
+  (210 ps).
 
 ## div2, divm, div16
 
@@ -100,6 +105,10 @@ Each failure met while designing, with its cause and its fix, newest last within
   after case from the control block (≈ 100 s).
 - **Duty read too low** from sampled levels (57.143 % against 57.191 %). Fix: interpolated
   crossing times.
+- **Divider benches did not check the rating.** div16's case sat at the old 1.6 GHz, div2 and divm
+  had none, and all three took their clock from an ideal source. Fix: each bench clocks the cell
+  through a copy of its real driver and checks the ratio at the top band times 1.3 (2.1 GHz on CK,
+  1.05 GHz at divm's input); every divider passes at the five corners.
 
 ## osc
 
