@@ -5,6 +5,10 @@
                                    band search to LOCK; prints lock_time_us
     python3 benches/pll.py power   measures the ring at the corner, starts the whole deck at N = 20
                                    at the measured band, prints power_mw once LOCK is up
+    python3 benches/pll.py model   fits the loop model to the blocks at the corner; prints its
+                                   parameters, bandwidth and peaking over N = 12 to 20, jitter_ps
+    python3 benches/pll.py hold    the VC node's leakage at the corner, then the model through a
+                                   reference loss at N = 16; prints step_pct and drift_pct
 
 Under signoff it reads $SIGNOFF_HEADER (the corner's models), $SIGNOFF_NETLIST (the leaf cells)
 and works in $SIGNOFF_DIR. Outside signoff (--out DIR) it takes the kit's library for the corner
@@ -13,14 +17,19 @@ stand-ins in spice/behavioural/. A figure is printed only when this run measured
 unfinished simulation exits non-zero.
 """
 import argparse
+import math
 import os
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import deck as dk      # noqa: E402
 import measure as ms   # noqa: E402
+from model import analysis, fit, loop as lp   # noqa: E402
 
 T_RESET = 100e-9
 
@@ -204,9 +213,118 @@ def run_power(args):
     return 0
 
 
+def cpu_s():
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+def print_params(p, record):
+    cur = record["currents"]
+    print(f"vref_v = {p.vref:.5g}")
+    print(f"c_i_pf = {p.c_i * 1e12:.5g}")
+    print(f"t_rst_ps = {p.t_rst * 1e12:.4g}")
+    print(f"t_flag_ps = {p.t_flag * 1e12:.4g}")
+    print(f"nctl_corner_mhz = {1e-6 / (2 * math.pi * p.tau_nctl):.4g}")
+    print(f"master_units = {cur['master_units']:.4g}")
+    print(f"ring_fit_rms_cycles = {record['fit_rms_cycles']:.3g}")
+    print(f"ring_vc_check_pct = {record['vc_check_pct']:.3g}")
+    mid = list(p.vc).index(0.0)
+    for b in range(16):
+        print(f"f_vref_b{b}_mhz = {p.f_vc(b, p.vref) / 1e6:.5g}")
+    for b in range(16):
+        print(f"kico_b{b}_mhz_per_ua = {record['k_ico'][b] / 1e12:.4g}")
+    for b in range(16):
+        print(f"tau_ring_b{b}_ps = {p.tau_ring[b] * 1e12:.4g}")
+    for b in fit.SWEEP_BANDS:
+        print(f"isum_b{b}_ua = {p.i_sum(b, p.vref) * 1e6:.4g}")
+        print(f"alpha_up_b{b} = {p.alpha_up[b, mid]:.4g}")
+        print(f"alpha_dn_b{b} = {p.alpha_dn[b, mid]:.4g}")
+        print(f"beta_alpha_up_b{b} = {p.ba_up[b, mid]:.4g}")
+        print(f"beta_alpha_dn_b{b} = {p.ba_dn[b, mid]:.4g}")
+        print(f"gm_b{b}_ua_per_v = {p.gm(b, p.vref) * 1e6:.4g}")
+    print(f"leak_vref_na = {p.leak[8, mid] * 1e9:.4g}")
+
+
+def run_model(args):
+    cpu0 = cpu_s()
+    sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
+    p, record = fit.fit(sim)
+    print_params(p, record)
+    f = analysis.grid(p.f_ref)
+    results, failed = [], []
+    for n in (12, 14, 16, 18, 20):
+        try:
+            band, vc = lp.search_band(p, n)
+        except lp.LoopError as e:
+            failed.append(str(e))
+            print(f"locks_n{n} = 0")
+            continue
+        s = analysis.small_signal(p, n, band, vc)
+        h = analysis.response(p, n, band=band, vc=vc)
+        bw, peak = analysis.bandwidth(f, analysis.transfer(h, f, p.f_ref))
+        results.append((bw, peak))
+        print(f"locks_n{n} = 1")
+        print(f"band_n{n} = {band}")
+        print(f"vc_n{n}_mv = {(vc - p.vref) * 1e3:.4g}")
+        print(f"kico_n{n}_mhz_per_ua = {s['k_ico'] / 1e12:.4g}")
+        print(f"zeta_n{n} = {s['zeta']:.4g}")
+        print(f"f_z_n{n}_mhz = {s['f_z'] / 1e6:.4g}")
+        print(f"bandwidth_n{n}_mhz = {bw / 1e6:.4g}")
+        print(f"peaking_n{n}_db = {peak:.4g}")
+    if not failed:
+        print(f"bandwidth_min_mhz = {min(b for b, _ in results) / 1e6:.4g}")
+        print(f"bandwidth_max_mhz = {max(b for b, _ in results) / 1e6:.4g}")
+        print(f"peaking_db = {max(pk for _, pk in results):.4g}")
+
+    # lock_time_us (reset release to LOCK at ss, the real RTL under cocotb around this model)
+    # is not run by this bench yet, so it is not printed
+
+    try:
+        from model import noise
+    except ImportError:
+        noise = None
+    if noise is None or not hasattr(noise, "measure") or not hasattr(noise, "jitter"):
+        raise dk.SimError("model/noise.py (measure, jitter) is missing: jitter_ps cannot be estimated")
+    n = 16
+    band, vc = lp.search_band(p, n)
+    densities = noise.measure(sim, band, vc - p.vref)
+    j = noise.jitter(densities, lambda x: analysis.closed_loop(p, n, x, band, vc), n * p.f_ref, n)
+    print(f"jitter_ps = {j['jitter'] * 1e12:.4g}")
+    for name, value in j["sources"].items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4g}")
+    print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
+    if failed:
+        raise lp.LoopError("; ".join(failed) + ": bandwidth and peaking are not judged over every N")
+    return 0
+
+
+def run_hold(args):
+    cpu0 = cpu_s()
+    sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
+    p, record = fit.fit(sim)
+    n = 16
+    band, vc = lp.search_band(p, n)
+    print(f"c_i_pf = {p.c_i * 1e12:.5g}")
+    print(f"band_n{n} = {band}")
+    print(f"vc_n{n}_mv = {(vc - p.vref) * 1e3:.4g}")
+    print(f"leak_lock_na = {p.table('leak', band, vc) * 1e9:.4g}")
+    window = p.vref + np.linspace(-p.vc_window, p.vc_window, 31)
+    print(f"leak_max_na = {max(abs(p.table('leak', band, v)) for v in window) * 1e9:.4g}")
+    loss = analysis.reference_loss(p, n)
+    f_hold, f_lock = loss["f_hold"], loss["f_lock"]
+    trace = loss["trace"]
+    drift = np.max(np.abs(trace[:, 1] - f_hold)) / f_hold
+    print(f"hold_after_periods = {(loss['t_hold'] - loss['t_stop']) * p.f_ref:.4g}")
+    print(f"step_pct = {100 * (f_hold - f_lock) / f_lock:.4g}")
+    print(f"drift_pct = {100 * drift:.4g}")
+    print(f"vc_drift_mv = {(trace[-1, 2] - trace[0, 2]) * 1e3:.4g}")
+    print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
+    return 0
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("bench", choices=["loop", "power"])
+    ap.add_argument("bench", choices=["loop", "power", "model", "hold"])
     ap.add_argument("--behavioural", default="", help="blocks to run as stand-ins, or 'all'")
     ap.add_argument("--transistor", default="",
                     help="blocks to run as transistors, all others as stand-ins")
@@ -216,9 +334,14 @@ def main():
     ap.add_argument("--timeout", type=float, default=None, help="seconds a simulation may take")
     ap.add_argument("--out", default="build/pll", help="run folder outside signoff")
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--vdd", type=float, default=1.8)
-    ap.add_argument("--temp", type=float, default=27)
+    ap.add_argument("--vdd", type=float, default=None, help="default: 1.8 V, or the corner's for "
+                    "model and hold")
+    ap.add_argument("--temp", type=float, default=None, help="default: 27 C, or the corner's for "
+                    "model and hold")
     args = ap.parse_args()
+    if args.bench in ("loop", "power"):
+        args.vdd = 1.8 if args.vdd is None else args.vdd
+        args.temp = 27 if args.temp is None else args.temp
     if args.m is None:
         args.m = 6 if args.bench == "loop" else 10
     if args.tstop is None:
@@ -229,9 +352,10 @@ def main():
         args.tmax = 1.0 / (2 * args.m * dk.F_REF) / 47
     if args.timeout is None:
         args.timeout = 110 * 60
+    run = dict(loop=run_loop, power=run_power, model=run_model, hold=run_hold)[args.bench]
     try:
-        return run_loop(args) if args.bench == "loop" else run_power(args)
-    except (dk.SimError, ms.MeasureError) as e:
+        return run(args)
+    except (dk.SimError, ms.MeasureError, lp.LoopError, ValueError, RuntimeError) as e:
         print(f"pll.py {args.bench}: {e}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,436 @@
+import re
+
+import numpy as np
+from scipy.optimize import least_squares
+
+import measure as ms
+from deck import SimError, bits
+
+OFFSETS = np.round(np.arange(-0.3, 0.3001, 0.1), 3)
+CK_LOAD = 30e-15
+
+
+class StepError(ms.MeasureError):
+    pass
+
+
+def _raw(sim, name):
+    path = sim.work / name
+    if not path.exists():
+        raise SimError(f"{name} was not written")
+    return ms.read_raw(path)
+
+
+def _band_sources(band):
+    return "\n".join(f"vb{k} B{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits(band)))
+
+
+def _band_alters(band, vdd):
+    return "\n".join(f"alter vb{k} dc = {vdd * b}" for k, b in enumerate(bits(band)))
+
+
+def port_list(sim, cell):
+    """The ports of a leaf cell, as its netlist names them."""
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*?)\n(?!\+)", sim.cells([cell]), re.I | re.M | re.S)
+    if not m:
+        raise SimError(f"no .subckt line for {cell}")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def master_unit(sim):
+    """One unit of the ring's master, the diode-connected nfet on ISUM, as its netlist draws it:
+    the instance line's model and W, L and nf, for a replica on NCTL."""
+    text = re.sub(r"\n\+", " ", sim.cells(["osc"]))
+    for line in text.splitlines():
+        tok = line.split()
+        diode = len(tok) > 5 and [t.upper() for t in tok[1:3]] == ["ISUM", "ISUM"]
+        if diode and tok[0][0] in "xX" and "nfet" in tok[5].lower():
+            size = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[6:] if "=" in t)}
+            if not {"w", "l"} <= size.keys():
+                raise SimError(f"osc master {tok[0]}: no W or L")
+            return f"{tok[5]} W={size['w']} L={size['l']} nf={size.get('nf', '1')}"
+    raise SimError("osc: no diode-connected nfet on ISUM (the master) in the netlist")
+
+
+def currents(sim, sweep_bands=(0, 8, 15), offsets=OFFSETS):
+    """Currents at the ring's master, from the pumps and into VC, with the ring parked, at each
+    band of sweep_bands over VC - VREF = offsets.
+
+    A replica master unit on NCTL, its drain held at V(ISUM), reads the master's current; its
+    ratio to the master is taken from the change of vi's current over the sweeps, so the unit
+    count is not assumed. The pumps and the tri-stated VC loads sit on copies of ISUM and VC, so
+    they disturb neither. Also NCTL's corner at each band and the VC node's capacitance.
+    """
+    offsets = np.asarray(offsets, float)
+    step = float(np.round(offsets[1] - offsets[0], 6))
+    vectors = ("v(vc) v(vref) v(isum) v(bias_ok) i(vrep) i(vvi) i(vpu) i(vpd) i(viu) i(vid)"
+               " i(vlh) i(vlc) i(vlw) i(vgate)")
+    body = f"""
+vdd VDD 0 {{vdd}}
+xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
+{_band_sources(0)}
+xosc VDD 0 ISUM B0 B1 B2 B3 0 NBIAS NCTL CK osc
+cck CK 0 {CK_LOAD}
+iac 0 ISUM dc 0 ac 1
+
+* vi from VC into ISUM
+evc VC D VREF 0 1
+vd D 0 0
+vgate VC VCG 0
+vvi VIO ISUM 0
+xvi VDD 0 VCG VREF NBIAS VIO vi
+
+* replica master unit and the pumps, on copies of ISUM and VC
+eis ISC 0 ISUM 0 1
+vrep ISC RD 0
+xrep RD NCTL 0 0 {master_unit(sim)}
+vpu PU ISC 0
+xcpu VDD 0 VDD 0 VDD NCTL PU cp_prop
+vpd PD ISC 0
+xcpd VDD 0 0 VDD VDD NCTL PD cp_prop
+ecv VCC 0 VC 0 1
+viu IU VCC 0
+xciu VDD 0 VDD 0 VDD NCTL IU cp_int
+vid ID VCC 0
+xcid VDD 0 0 VDD VDD NCTL ID cp_int
+
+* VC's loads as in hold: PRESET low, cp_int tri-stated with DN stuck high
+vlh VCC LH 0
+xlh VDD 0 LH 0 VREF hold
+vlc VCC LC 0
+xlc VDD 0 0 VDD 0 NCTL LC cp_int
+vlw VCC LW 0
+xlw VDD 0 LW VREF NBIAS VDD AB BE vcwin
+
+* the same loads on one node, for its capacitance
+eci CI0 0 VREF 0 1
+vci CI CI0 dc 0 ac 0
+xch VDD 0 CI 0 VREF hold
+xcc VDD 0 0 VDD 0 NCTL CI cp_int
+xcv VDD 0 CI VREF NBIAS ISC vi
+xcw VDD 0 CI VREF NBIAS VDD AC BC vcwin
+.control
+set num_threads=1
+"""
+    for b in sweep_bands:
+        body += f"""
+{_band_alters(b, sim.vdd)}
+dc vd {offsets[0]} {offsets[-1]} {step}
+write dc_b{b}.raw {vectors}
+ac dec 10 1e4 1e8
+let hn = mag(v(nctl)/v(isum))
+meas ac nctl_corner_b{b} when hn=0.7071067811865476 fall=1
+"""
+    body += """
+alter iac acmag = 0
+alter vci acmag = 1
+ac lin 1 1e6 1e6
+let c_vc = abs(imag(i(vci)))/(2*pi*1e6)
+print c_vc
+.endc
+"""
+    log = sim.run("currents", ["bias", "osc", "vi", "cp_int", "cp_prop", "hold", "vcwin"], body)
+    figs = _figures(log)
+    missing = [k for k in [f"nctl_corner_b{b}" for b in sweep_bands] + ["c_vc"] if k not in figs]
+    if missing:
+        raise SimError(f"currents: {missing} not measured")
+
+    sweeps = {}
+    for b in sweep_bands:
+        w = _raw(sim, f"dc_b{b}.raw")
+        if w["v(vc)"].size != offsets.size:
+            raise SimError(f"currents: band {b} swept {w['v(vc)'].size} of {offsets.size} points")
+        sweeps[b] = dict(vc=w["v(vc)"], vref=w["v(vref)"], bias_ok=w["v(bias_ok)"],
+                         i_rep=w["i(vrep)"], i_int=w["i(vvi)"], i_prop_up=w["i(vpu)"],
+                         i_prop_dn=-w["i(vpd)"], i_int_up=w["i(viu)"], i_int_dn=-w["i(vid)"],
+                         leak=w["i(vlh)"] + w["i(vlc)"] + w["i(vlw)"] + w["i(vgate)"])
+
+    units = master_ratio([s["i_rep"] for s in sweeps.values()],
+                         [s["i_int"] for s in sweeps.values()])
+    for s in sweeps.values():
+        s["i_sum"] = units * s["i_rep"]
+    return dict(vref=float(np.mean([s["vref"].mean() for s in sweeps.values()])),
+                bias_ok=float(np.min([s["bias_ok"].min() for s in sweeps.values()])),
+                master_units=units, offsets=offsets, sweeps=sweeps,
+                nctl_corner_hz=np.array([figs[f"nctl_corner_b{b}"] for b in sweep_bands]),
+                c_i=figs["c_vc"])
+
+
+def master_ratio(i_rep, i_ext):
+    """The master's current over its replica's: the slope of the current fed into ISUM against
+    the replica's current, over sweeps that change only that current (a least-squares fit with
+    each sweep's own offset)."""
+    d_rep, d_ext = [], []
+    for rep, ext in zip(i_rep, i_ext):
+        rep, ext = np.asarray(rep, float), np.asarray(ext, float)
+        if rep.size != ext.size or rep.size < 2:
+            raise ms.MeasureError("each sweep needs two or more points of both currents")
+        d_rep.append(rep - rep.mean())
+        d_ext.append(ext - ext.mean())
+    d_rep, d_ext = np.concatenate(d_rep), np.concatenate(d_ext)
+    spread = float(np.dot(d_rep, d_rep))
+    if not (np.isfinite(spread) and np.all(np.isfinite(d_ext))) or spread <= 0:
+        raise ms.MeasureError("the replica's current did not change over the sweeps")
+    ratio = float(np.dot(d_rep, d_ext) / spread)
+    if ratio <= 0:
+        raise ms.MeasureError("the replica's current fell as the master's rose")
+    return ratio
+
+
+def _figures(log):
+    out = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def ring(sim, plan, plateau=8e-9, last=16e-9, step=15e-12):
+    """The ring's frequency on plateaus of VC - VREF and of a current stepped into ISUM.
+
+    plan maps each band to its plateaus [(dv, di), ...], each held `plateau` (the first also
+    through the ring's release from park at 1 ns, the last `last`). A replica master unit reads
+    I_SUM at the start. Returns {band: dict(f, tau_i, tau_v, rms_cycles, i_rep)}: the settled
+    frequency of each plateau and the lags of the ring behind a current and a VC step, fitted to
+    the ring's edges (ring_fit), and the replica's current.
+    """
+    count = max(len(p) for p in plan.values())
+    start = 1e-9 + plateau
+    bounds = [0.0] + [start + plateau * k for k in range(count)]
+    edge = 50e-12
+
+    def pwl(name):
+        pts = [f"0 {{{name}0}}"]
+        for k in range(1, count):
+            pts.append(f"{bounds[k] * 1e9:.4f}n {{{name}{k - 1}}}")
+            pts.append(f"{(bounds[k] + edge) * 1e9:.4f}n {{{name}{k}}}")
+        return "pwl(" + " ".join(pts) + ")"
+
+    params = " ".join([f"bb{k}=0" for k in range(4)] + [f"dv{k}=0" for k in range(count)]
+                      + [f"di{k}=0" for k in range(count)])
+    body = f"""
+.param {params}
+vdd VDD 0 {{vdd}}
+xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
+""" + "\n".join(f"vb{k} B{k} 0 {{vdd*bb{k}}}" for k in range(4)) + f"""
+vst STBY_N 0 pwl(0 0 1n 0 1.05n {{vdd}})
+xosc VDD 0 ISUM B0 B1 B2 B3 STBY_N NBIAS NCTL CK osc
+cck CK 0 {CK_LOAD}
+xvi VDD 0 VC VREF NBIAS ISUM vi
+evc VC D VREF 0 1
+vd D 0 {pwl("dv")}
+iinj 0 ISUM {pwl("di")}
+eis ISC 0 ISUM 0 1
+vrep ISC RD 0
+xrep RD NCTL 0 0 {master_unit(sim)}
+.options method=trap
+.control
+set num_threads=1
+"""
+    for band, plateaus in plan.items():
+        full = list(plateaus) + [plateaus[-1]] * (count - len(plateaus))
+        sets = [f"bb{k} = {b}" for k, b in enumerate(bits(band))]
+        sets += [f"dv{k} = {dv:.6g}" for k, (dv, di) in enumerate(full)]
+        sets += [f"di{k} = {di:.6g}" for k, (dv, di) in enumerate(full)]
+        body += "\n".join(f"alterparam {s}" for s in sets) + f"""
+reset
+tran {step:.3g} {bounds[len(plateaus)] + last - plateau:.4g} 0 {step:.3g}
+write ring_b{band}.raw v(ck) i(vrep)
+destroy all
+"""
+    body += ".endc\n"
+    sim.run("ring", ["bias", "osc", "vi"], body)
+    out = {}
+    for band, plateaus in plan.items():
+        w = _raw(sim, f"ring_b{band}.raw")
+        rise = ms.crossings(w["time"], w["v(ck)"], 0.5 * sim.vdd, +1)
+        steps = [b + edge / 2 for b in bounds[1:len(plateaus)]]
+        kinds = ["v" if plateaus[k][0] != plateaus[k - 1][0] else "i"
+                 for k in range(1, len(plateaus))]
+        same = [list(plateaus).index(x) for x in plateaus]
+        t_end = bounds[len(plateaus)] + last - plateau
+        fit = ring_fit(rise, steps, kinds, t_fit=2.5e-9, t_end=t_end, same=same)
+        fit["i_rep"] = float(w["i(vrep)"][0])
+        out[band] = fit
+    return out
+
+
+def ring_fit(rise, steps, kinds, t_fit, t_end, same=None):
+    """Settled frequencies and lags from a ring's rising edges across steps of its input.
+
+    Between steps the frequency follows that plateau's own value through two equal first-order
+    lags (the ring's current mirrors), tau_i after a step of current and tau_v after a step of
+    VC; the phase is its integral. The edges after t_fit are fitted by least squares, the first
+    plateau starting from a free frequency and slope. same[k] names the plateau whose input
+    plateau k repeats, so that both share one frequency.
+    """
+    t = np.asarray(rise, float)
+    t = t[(t > t_fit) & (t <= t_end)]
+    bounds = np.array([t_fit] + list(steps) + [t_end])
+    count = len(steps) + 1
+    if t.size < 3 * count:
+        raise ms.MeasureError(f"ring: {t.size} edges for {count} plateaus")
+    index = np.arange(t.size, dtype=float)
+    kinds = ["i"] + list(kinds)
+    same = list(range(count)) if same is None else list(same)
+    free = sorted(set(same))
+
+    def phase(x):
+        x1, x2, theta0, tau_i, tau_v = x[:5]
+        own = dict(zip(free, x[5:]))
+        f_set = [own[same[k]] for k in range(count)]
+        theta = np.empty_like(t)
+        th = theta0
+        for k in range(count):
+            tau = tau_i if kinds[k] == "i" else tau_v
+            u = f_set[k]
+            a, b = x1 - u, x2 - u
+            lo, hi = bounds[k], bounds[k + 1]
+            sel = (t > lo) & (t <= hi)
+            z = (t[sel] - lo) / tau
+            e = np.exp(-z)
+            theta[sel] = th + u * (t[sel] - lo) + tau * (b * (1 - e) + a * (1 - e - z * e))
+            z = (hi - lo) / tau
+            e = np.exp(-z)
+            th += u * (hi - lo) + tau * (b * (1 - e) + a * (1 - e - z * e))
+            x1, x2 = u + a * e, u + (b + a * z) * e
+        return theta
+
+    f_guess = []
+    for k in range(count):
+        sel = t[(t > bounds[k]) & (t <= bounds[k + 1])]
+        f_guess.append((sel.size - 1) / (sel[-1] - sel[0]) if sel.size > 1 else 1e9)
+    x0 = np.array([f_guess[0], f_guess[0], -t[0] * f_guess[0], 0.7e-9, 0.7e-9]
+                  + [f_guess[k] for k in free])
+    scale = np.array([1e9, 1e9, 1.0, 1e-9, 1e-9] + [1e9] * len(free))
+    lower = [0, 0, -np.inf, 0.01, 0.01] + [0] * len(free)
+    r = least_squares(lambda x: phase(x * scale) - index, x0 / scale,
+                      bounds=(lower, [np.inf] * (5 + len(free))), x_scale="jac")
+    if not r.success:
+        raise ms.MeasureError(f"ring: fit did not converge ({r.message})")
+    x = r.x * scale
+    own = dict(zip(free, x[5:]))
+    rms = float(np.sqrt(np.mean(r.fun ** 2)))
+    return dict(f=np.array([own[same[k]] for k in range(count)]), tau_i=x[3], tau_v=x[4],
+                rms_cycles=rms)
+
+
+def pfd(sim, errors=None, spacing=5e-9, step=5e-12):
+    """The transistor PFD's reset delay, and where it has UPL and DNL, the width that raises them
+    (to 25 ps, the step of `errors`).
+
+    REF and FB (50 ps edges, 200 ohm source) pulse once every `spacing`, together once to clear
+    the power-up state, then REF leading by each of `errors` and FB leading by each; UP and DN
+    drive both pumps' inputs and 5 fF of logic.
+    Returns t_rst (UP and DN width at zero error, their mean), the UP and DN widths of every case,
+    and t_flag (the UP or DN width between the widest that left its flag low and the narrowest
+    that raised it), None when the cell has no flag outputs.
+    """
+    ports = port_list(sim, "pfd")
+    if ports[:6] != ["VDD", "VSS", "REF", "FB", "UP", "DN"] or len(ports) not in (6, 8):
+        raise SimError(f"pfd ports {ports}: VDD VSS REF FB UP DN [UPL DNL] expected")
+    flags = len(ports) == 8
+    if errors is None:
+        errors = np.arange(0, 0.61e-9, 0.05e-9) if flags else (0.0, 0.3e-9)
+    cases = [(e, 0.0) for e in errors] + [(0.0, e) for e in errors if e > 0]
+    edge = 50e-12
+    ref_pts, fb_pts = ["0 0"], ["0 0"]
+    for k, (lead_ref, lead_fb) in enumerate([(0.0, 0.0)] + cases):
+        t0 = (k + 1) * spacing
+        for pts, t in ((ref_pts, t0 - lead_ref), (fb_pts, t0 - lead_fb)):
+            pts.append(f"{t * 1e9:.4f}n 0 {(t + edge) * 1e9:.4f}n {{vdd}} "
+                       f"{(t + 2e-9) * 1e9:.4f}n {{vdd}} {(t + 2e-9 + edge) * 1e9:.4f}n 0")
+    t_end = (len(cases) + 2) * spacing
+    body = f"""
+vdd VDD 0 {{vdd}}
+vr RS 0 pwl({' '.join(ref_pts)})
+rr RS REF 200
+vf FS 0 pwl({' '.join(fb_pts)})
+rf FS FB 200
+xpfd VDD 0 REF FB UP DN{' UPL DNL' if flags else ''} pfd
+cup UP 0 5f
+cdn DN 0 5f
+{'cupl UPL 0 5f' + chr(10) + 'cdnl DNL 0 5f' if flags else ''}
+vvc VC 0 {{0.3*vdd}}
+vis IS 0 {{0.4*vdd}}
+xcpi VDD 0 UP DN VDD 0 VC cp_int
+xcpp VDD 0 UP DN VDD 0 IS cp_prop
+.options method=trap
+.control
+set num_threads=1
+tran {step:.3g} {t_end:.4g} 0 {step:.3g}
+write pfd.raw v(ref) v(fb) v(up) v(dn){' v(upl) v(dnl)' if flags else ''}
+.endc
+"""
+    sim.run("pfd", ["pfd", "cp_int", "cp_prop"], body)
+    w = _raw(sim, "pfd.raw")
+    waves = {name: w[f"v({name})"] for name in ("up", "dn", "upl", "dnl") if f"v({name})" in w}
+    return pfd_widths(w["time"], waves, cases, 2 * spacing, spacing, sim.vdd, flags)
+
+
+def pfd_widths(t, waves, cases, first, spacing, vdd, flags):
+    """UP and DN widths of each case of the pfd bench (the first at `first`), the reset delay,
+    and the flag threshold."""
+    half = 0.5 * vdd
+    widths = {"up": [], "dn": []}
+    fired = {"up": [], "dn": []}
+    for k in range(len(cases)):
+        lo, hi = first + k * spacing - 1.5e-9, first + (k + 1) * spacing - 1.5e-9
+        for name in ("up", "dn"):
+            r = ms.crossings(t, waves[name], half, +1)
+            f = ms.crossings(t, waves[name], half, -1)
+            r, f = r[(r > lo) & (r < hi)], f[(f > lo) & (f < hi)]
+            if r.size != 1 or f.size != 1 or f[0] <= r[0]:
+                raise ms.MeasureError(f"pfd case {k}: {name} did not pulse once")
+            widths[name].append(float(f[0] - r[0]))
+            if flags:
+                v = waves[name + "l"][(t > lo) & (t < hi)]
+                fired[name].append(bool(v.max() > half))
+    t_rst = 0.5 * (widths["up"][0] + widths["dn"][0])
+    t_flag = None
+    if flags:
+        below = [wd for name in ("up", "dn") for wd, on in zip(widths[name], fired[name]) if not on]
+        above = [wd for name in ("up", "dn") for wd, on in zip(widths[name], fired[name]) if on]
+        if not below or not above or max(below) >= min(above):
+            raise ms.MeasureError("pfd: UPL and DNL do not separate the widths tried")
+        t_flag = 0.5 * (max(below) + min(above))
+    return dict(t_rst=t_rst, widths=widths, t_flag=t_flag, cases=cases)
+
+
+def phase_errors(ref_rises, fb_rises, period):
+    """FB's rising edge less REF's nearest rising edge, at each REF rising edge that has an FB edge
+    within half a period (s). Returns (REF edge times, errors)."""
+    ref = np.asarray(ref_rises, float)
+    fb = np.asarray(fb_rises, float)
+    if ref.size < 2 or fb.size < 2:
+        raise StepError("fewer than two REF or FB edges")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
+        raise StepError("an edge time is not finite")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
+        raise StepError("edge times must increase")
+    k = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    nearest = np.where(np.abs(fb[k - 1] - ref) <= np.abs(fb[k] - ref), fb[k - 1], fb[k])
+    err = nearest - ref
+    keep = np.abs(err) < 0.5 * period
+    if keep.sum() < 2:
+        raise StepError("no REF edge has an FB edge within half a period")
+    return ref[keep], err[keep]
+
+
+def run_phase_errors(t, ref, fb, level, period):
+    """The phase error at each REF rising edge of a transistor run, from its REF and FB waveforms
+    crossing `level`; also FB's periods, rising edge to rising edge."""
+    ref_rises = ms.crossings(t, ref, level, +1)
+    fb_rises = ms.crossings(t, fb, level, +1)
+    times, err = phase_errors(ref_rises, fb_rises, period)
+    return times, err, np.diff(fb_rises)
+
+
+def raw_phase_errors(path, level, period, ref="v(ref)", fb="v(fb)"):
+    """run_phase_errors on the REF and FB vectors of an ngspice raw file."""
+    w = ms.read_raw(path)
+    for name in (ref, fb):
+        if name not in w:
+            raise ms.MeasureError(f"{path}: no vector {name}")
+    return run_phase_errors(w["time"], w[ref], w[fb], level, period)

@@ -1,0 +1,78 @@
+import math
+
+import numpy as np
+
+import blocks
+from model.loop import Params
+
+OFFSETS = np.round(np.arange(-0.4, 0.4001, 0.1), 3)
+SWEEP_BANDS = (0, 8, 15)
+K_ICO_STEP = 0.03
+VC_CHECKS = (-0.2, 0.2)
+
+
+def _along_bands(rows):
+    """16 rows from rows measured at SWEEP_BANDS, linear in the band code between them."""
+    rows = np.asarray(rows, float)
+    return np.array([[np.interp(b, SWEEP_BANDS, rows[:, k]) for k in range(rows.shape[1])]
+                     for b in range(16)])
+
+
+def fit(sim):
+    """The loop's parameters at the corner of `sim`, from its own block simulations.
+
+    Returns (Params, record), the record holding what was measured, for printing and checks.
+    """
+    cur = blocks.currents(sim, SWEEP_BANDS, OFFSETS)
+    if cur["bias_ok"] < 0.5 * sim.vdd:
+        raise blocks.SimError("the bias cell did not start in the operating point (BIAS_OK low)")
+    sweeps = [cur["sweeps"][b] for b in SWEEP_BANDS]
+    i_sum_sweep = np.array([s["i_sum"] for s in sweeps])
+    ratio = {name: _along_bands([s[name] / s["i_sum"] for s in sweeps])
+             for name in ("i_prop_up", "i_prop_dn", "i_int_up", "i_int_dn")}
+    i_int = _along_bands([s["i_int"] for s in sweeps])
+    leak = _along_bands([s["leak"] for s in sweeps])
+    mid = list(OFFSETS).index(0.0)
+
+    # ring per band: VREF, a small current step, the proportional pump's current of each sign.
+    # The sweep bands also take two VC points, which check the ring through vi's table.
+    i_guess = np.interp(np.arange(16), SWEEP_BANDS, i_sum_sweep[:, mid])
+    plan = {}
+    for b in range(16):
+        i_p = 0.5 * (ratio["i_prop_up"][b, mid] + ratio["i_prop_dn"][b, mid]) * i_guess[b]
+        plan[b] = [(0.0, 0.0), (0.0, K_ICO_STEP * i_guess[b]), (0.0, i_p), (0.0, -i_p)]
+        if b in SWEEP_BANDS:
+            plan[b][2:2] = [(dv, 0.0) for dv in VC_CHECKS]
+    ring = blocks.ring(sim, plan)
+
+    i_dac = np.zeros(16)
+    ring_i, ring_f, tau, k_ico = [], [], np.zeros(16), np.zeros(16)
+    for b in range(16):
+        r = ring[b]
+        i_sum = r["i_rep"] * cur["master_units"]
+        i_dac[b] = i_sum - i_int[b, mid]
+        current = [k for k, (dv, di) in enumerate(plan[b]) if dv == 0.0]
+        ring_i.append(np.array([i_sum + plan[b][k][1] for k in current]))
+        ring_f.append(np.array([r["f"][k] for k in current]))
+        tau[b] = r["tau_i"]
+        k_ico[b] = (r["f"][1] - r["f"][0]) / plan[b][1][1]
+
+    timing = blocks.pfd(sim)
+    p = Params(vref=cur["vref"], vc=OFFSETS, i_int=i_int, i_dac=i_dac, ring_i=ring_i,
+               ring_f=ring_f, alpha_up=ratio["i_prop_up"], alpha_dn=ratio["i_prop_dn"],
+               ba_up=ratio["i_int_up"], ba_dn=ratio["i_int_dn"], leak=leak, c_i=cur["c_i"],
+               t_rst=timing["t_rst"], t_flag=timing["t_flag"], tau_ring=tau,
+               tau_nctl=1 / (2 * math.pi * np.mean(cur["nctl_corner_hz"])),
+               vdd=sim.vdd, corner=sim.corner)
+
+    # the VC points against the model's ring through vi
+    checks = []
+    for b in SWEEP_BANDS:
+        for k, (dv, di) in enumerate(plan[b]):
+            if dv != 0.0:
+                model = p.f_vc(b, p.vref + dv)
+                checks.append(abs(model - ring[b]["f"][k]) / ring[b]["f"][k])
+    record = dict(currents=cur, ring=ring, plan=plan, pfd=timing, k_ico=k_ico,
+                  vc_check_pct=100 * max(checks),
+                  fit_rms_cycles=max(r["rms_cycles"] for r in ring.values()))
+    return p, record
