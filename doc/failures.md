@@ -183,3 +183,22 @@ Each failure met while designing, with its cause and its fix, newest last within
   (logic): FAST stays on through the VC preset and falls when the ring is released, as the
   architecture's order has it; cocotb case `test_fast_until_ring_release` (fails on the old
   logic, passes on the new).
+
+## Loop model
+
+- **Ring plateaus too short.** The ring follows a step into ISUM through its starving mirrors
+  with about 2 ns of lag, so 4 to 8 ns plateaus read 0.4 to 2 % off and a one-lag fit left
+  residuals of 7 mcycles. Fix: a two-lag fit of the edge phase across the plateaus, the last one
+  held longer.
+- **Current mapped to frequency before the lag.** Narrow pump pulses then saw the large-signal
+  secant gain, and the edge-by-edge and z-domain bandwidths differed by 2 to 3 %. Fix: the model
+  lags the current first and maps it to frequency after; the two now agree within 0.6 %.
+- **PFD powered up with UP high at ff, 125 °C.** The first case saw only a falling edge and the
+  hold bench failed. Fix: a clearing REF and FB pulse ahead of the measured cases.
+- **Bandwidth read at −3 dB, not half power.** A first-order test read 0.24 % low. Fix: −3.01 dB.
+- **DC sweeps of bias and osc together were slow.** Each point needed gmin stepping (about 0.3 s).
+  Fix: sweeps at bands 0, 8 and 15 only, with each band's I_SUM read from its own ring run.
+- **Jitter estimate 2.7 to 5.7 times the limit on the first-cut ring.** The ring's starving
+  mirrors copy I_SUM through three small units (W = 0.5 to 1, L = 0.3) into 99 starving units, so
+  their flicker noise reaches the ring multiplied; at tt and 1 MHz the NB diode alone gave
+  −74.7 dBc/Hz against a budget of −98 dBc/Hz for ISUM sources.
