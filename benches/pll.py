@@ -3,8 +3,11 @@
 
     python3 benches/pll.py loop    whole transistor deck at N = 12 from reset release through the
                                    band search to LOCK; prints lock_time_us
-    python3 benches/pll.py power   measures the ring at the corner, starts the whole deck at N = 20
-                                   at the measured band, prints power_mw once LOCK is up
+    python3 benches/pll.py power   the whole deck at N = 20 from the band and VC the fitted ring
+                                   table gives, gate open; prints power_mw once locked
+    python3 benches/pll.py step    the whole deck at N = 12 from the same kind of start with a 1 ns
+                                   reference phase error, and the model from the same start;
+                                   prints settle_us and error_pct
     python3 benches/pll.py model   fits the loop model to the blocks at the corner; prints its
                                    parameters, bandwidth and peaking over N = 12 to 20, jitter_ps
     python3 benches/pll.py hold    the VC node's leakage at the corner, then the model through a
@@ -30,6 +33,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import deck as dk      # noqa: E402
 import measure as ms   # noqa: E402
 from model import analysis, fit, loop as lp   # noqa: E402
+import whole                                  # noqa: E402
 
 T_RESET = 100e-9
 
@@ -60,7 +64,7 @@ def setup(args):
     return work, header, netlist, vdd, corner, beh
 
 
-def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_lock=300e-9):
+def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_lock=360e-9):
     """The whole deck from reset; stops 'after_lock' past LOCK, or at tstop."""
     return f"""* yelring whole loop, M = {m_div} (N = {2 * m_div})
 {header}
@@ -68,7 +72,7 @@ def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_
 {dk.ctrl_text()}
 .include {dk.ROOT / 'spice/yelring_core.spice'}
 {dk.stimulus(m_div, T_RESET, band_override)}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set filetype=binary
@@ -92,6 +96,7 @@ echo "ngspice_done = 1"
 
 
 def run_loop(args):
+    cpu0 = whole.cpu_s()
     work, header, netlist, vdd, corner, beh = setup(args)
     cells = dk.cells_text(netlist, beh)
     inst, mult = dk.mosfet_count(netlist, beh)
@@ -107,6 +112,7 @@ def run_loop(args):
     print(f"mosfets_with_m = {mult}")
     print(f"sim_us = {t[-1] * 1e6:.4g}")
     print(f"wall_min = {wall / 60:.4g}")
+    print(f"cpu_min = {(whole.cpu_s() - cpu0) / 60:.4g}")
     print(f"min_per_sim_us = {wall / 60 / (t[-1] * 1e6):.4g}")
     half = vdd / 2
     t_rel = ms.first_crossing(t, w["v(rst_n)"], half, +1)
@@ -115,103 +121,40 @@ def run_loop(args):
     except ms.MeasureError:
         t_lock = None
         print("locked = 0")
-    # R1: VC against VREF when the ring is released for the first search window
+
+    # VC at the first search window
     t_ring = ms.first_crossing(t, w["v(xcore.osc_stby_n)"], half, +1, after=t_rel)
     vc_err = ms.value_at(t, w["v(xcore.xana.vc)"] - w["v(xcore.xana.vref)"], t_ring)
     print(f"vc_first_window_mv = {vc_err * 1e3:.4g}")
     print(f"ring_release_us = {(t_ring - t_rel) * 1e6:.4g}")
     band = [ms.value_at(t, w[f"v(xcore.b{k})"], t[-1]) > half for k in range(4)]
     print(f"band = {sum(b << k for k, b in enumerate(band))}")
-    if t_lock is not None:
-        print("locked = 1")
-        print(f"lock_time_us = {(t_lock - t_rel) * 1e6:.4g}")
-        # R3: VC inside VREF +- 0.15 V at lock
-        vc_off = ms.value_at(t, w["v(xcore.xana.vc)"] - w["v(xcore.xana.vref)"], t_lock)
-        print(f"vc_lock_offset_v = {vc_off:.4g}")
-        # R5: no CLKOUT edge before LOCK
-        edges = ms.crossings(t, w["v(clkout)"], half, 0)
-        print(f"clkout_edges_before_lock = {int((edges < t_lock).sum())}")
-        if t[-1] > t_lock + 200e-9:
-            c = ms.clock(t[t > t_lock + 50e-9], w["v(clkout)"][t > t_lock + 50e-9], half)
-            print(f"clkout_mhz = {1e-6 / c['period']:.5g}")
-    return 0
-
-
-def ring_deck(header, cells, band, vdd):
-    """bias, osc and vi alone at a band, VC = VREF: the ring's frequency at the corner."""
-    return f"""* ring at band {band}, VC = VREF
-{header}
-{cells}
-vdd VDD 0 {{vdd}}
-xbias VDD 0 VDD VDD NBIAS VREF BIAS_OK bias
-xosc VDD 0 ISUM {' '.join('VDD' if b else '0' for b in dk.bits(band))} VDD NBIAS NCTL CK osc
-xvi VDD 0 VC VREF NBIAS ISUM vi
-evc VC 0 VREF 0 1
-cck CK 0 30f
-.options method=trap
-.control
-set num_threads=1
-tran 10p 400n 0 10p
-meas tran ta when v(ck)={vdd / 2:.4g} rise=100
-meas tran tb when v(ck)={vdd / 2:.4g} rise=300
-let f = 200/(tb - ta)
-echo "f_hz = $&f"
-.endc
-.end
-"""
-
-
-def ring_freq(work, header, netlist, band, vdd, timeout):
-    cells = dk.cells_text(netlist, set(dk.BLOCKS) - {"bias", "osc", "vi"})
-    deck = work / f"ring_b{band}.sp"
-    deck.write_text(ring_deck(header, cells, band, vdd))
-    dk.run_ngspice(deck, work / f"ring_b{band}.log", timeout)
-    for line in (work / f"ring_b{band}.log").read_text().splitlines():
-        if line.startswith("f_hz = "):
-            return float(line.split("=")[1])
-    raise dk.SimError(f"ring at band {band}: no frequency measured")
-
-
-def run_power(args):
-    work, header, netlist, vdd, corner, beh = setup(args)
-    target = 2 * args.m * dk.F_REF
-    # the ring at this corner, VC = VREF: binary search for the band nearest the target
-    band, seen = 0, {}
-    for k in (3, 2, 1, 0):
-        trial = band | (1 << k)
-        seen[trial] = ring_freq(work, header, netlist, trial, vdd, args.timeout)
-        if seen[trial] <= target:
-            band = trial
-    for b in (band, min(band + 1, 15)):
-        if b not in seen:
-            seen[b] = ring_freq(work, header, netlist, b, vdd, args.timeout)
-    band = min((band, min(band + 1, 15)), key=lambda b: abs(seen[b] - target))
-    for b in sorted(seen):
-        print(f"ring_b{b}_mhz = {seen[b] / 1e6:.5g}")
-    print(f"power_band = {band}")
-    cells = dk.cells_text(netlist, beh)
-    deck = work / "power.sp"
-    deck.write_text(loop_deck(header, cells, args.m, args.tstop, args.tmax, vdd, band_override=band,
-                              after_lock=400e-9))
-    wall = dk.run_ngspice(deck, work / "power.log", args.timeout)
-    w = ms.read_raw(work / "run.raw")
-    t = w["time"]
-    print(f"wall_min = {wall / 60:.4g}")
-    half = vdd / 2
-    t_rel = ms.first_crossing(t, w["v(rst_n)"], half, +1)
-    try:
-        t_lock = ms.first_crossing(t, w["v(lock)"], half, +1, after=t_rel)
-    except ms.MeasureError:
-        print("locked = 0")
+    if t_lock is None:
         return 0
+    print("locked = 1")
     print(f"lock_time_us = {(t_lock - t_rel) * 1e6:.4g}")
-    t0, t1 = t_lock + 100e-9, t_lock + 400e-9
-    c = ms.clock(t[(t > t0) & (t < t1)], w["v(clkout)"][(t > t0) & (t < t1)], half)
-    print(f"clkout_mhz = {1e-6 / c['period']:.5g}")
-    idd = -ms.average(t, w["i(vdd)"], t0, t1)
-    print(f"power_mw = {idd * vdd * 1e3:.4g}")
-    return 0
+    vc_off = ms.value_at(t, w["v(xcore.xana.vc)"] - w["v(xcore.xana.vref)"], t_lock)
+    print(f"vc_lock_offset_v = {vc_off:.4g}")
+    edges = ms.crossings(t, w["v(clkout)"], half, +1)
+    print(f"clkout_edges_before_lock = {int((edges < t_lock).sum())}")
 
+    # pulses over the last window before LOCK
+    window = 16 / dk.F_REF
+    for name in ("up", "dn"):
+        widest = whole.widest_pulse(t, w[f"v(xcore.{name})"], half, t_lock - window, t_lock)
+        print(f"widest_{name}_ps = {widest * 1e12:.4g}")
+
+    # one more window: LOCK held, CLKOUT at N times the reference
+    ref = ms.crossings(t, w["v(ref)"], half, +1)
+    ref = ref[ref > t_lock]
+    if len(ref) < 17:
+        raise ms.MeasureError("the run ends before a whole window after LOCK")
+    after = (t > t_lock) & (t < ref[16])
+    print(f"lock_held = {int(np.min(w['v(lock)'][after]) > half)}")
+    cycles = int(((edges >= ref[0]) & (edges < ref[16])).sum())
+    print(f"clkout_cycles_per_window = {cycles}")
+    print(f"clkout_mhz = {cycles / (ref[16] - ref[0]) / 1e6:.6g}")
+    return 0
 
 def cpu_s():
     t = os.times()
@@ -324,7 +267,7 @@ def run_hold(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("bench", choices=["loop", "power", "model", "hold"])
+    ap.add_argument("bench", choices=["loop", "power", "step", "model", "hold"])
     ap.add_argument("--behavioural", default="", help="blocks to run as stand-ins, or 'all'")
     ap.add_argument("--transistor", default="",
                     help="blocks to run as transistors, all others as stand-ins")
@@ -339,7 +282,7 @@ def main():
     ap.add_argument("--temp", type=float, default=None, help="default: 27 C, or the corner's for "
                     "model and hold")
     args = ap.parse_args()
-    if args.bench in ("loop", "power"):
+    if args.bench == "loop":
         args.vdd = 1.8 if args.vdd is None else args.vdd
         args.temp = 27 if args.temp is None else args.temp
     if args.m is None:
@@ -352,7 +295,8 @@ def main():
         args.tmax = 1.0 / (2 * args.m * dk.F_REF) / 47
     if args.timeout is None:
         args.timeout = 110 * 60
-    run = dict(loop=run_loop, power=run_power, model=run_model, hold=run_hold)[args.bench]
+    run = dict(loop=run_loop, power=whole.run_power, step=whole.run_step, model=run_model,
+               hold=run_hold)[args.bench]
     try:
         return run(args)
     except (dk.SimError, ms.MeasureError, lp.LoopError, ValueError, RuntimeError) as e:

@@ -1,7 +1,13 @@
+import csv
+import os
+import time
+
 import numpy as np
 
+import blocks
 import deck as dk
 import measure as ms
+from model import fit, loop as lp, step
 
 F_REF = dk.F_REF
 T_GO = 20e-9
@@ -61,22 +67,102 @@ def run_static(sim, name, band, m_div, vc, tstop, **kw):
 
 
 def free_run(sim, band, m_div, vc, tstop=200e-9):
-    """Ring and dividers alone, pumps off, no reference: FB's first rising edge and its frequency."""
+    """Ring and dividers alone, pumps off, no reference: FB's first rising edge and periods."""
     w = run_static(sim, "free", band, m_div, vc, tstop, pumps=False)
     fb = ms.crossings(w["time"], w["v(fb)"], sim.vdd / 2, +1)
-    if len(fb) < 4:
+    if len(fb) < 5:
         raise dk.SimError(f"free run: {len(fb)} FB edges in {tstop * 1e9:.0f} ns")
-    return fb[0], 1.0 / float(np.mean(np.diff(fb[:4])))
+    return fb[0], np.diff(fb[:5])
 
 
-def phase_error(t, ref, fb, level):
-    """FB's rising edge less REF's, edge for edge, from the first REF edge; positive: FB lags."""
-    r = ms.crossings(t, ref, level, +1)
-    f = ms.crossings(t, fb, level, +1)
-    if len(r) < 2 or len(f) < 2:
-        raise ms.MeasureError("phase error: too few REF or FB edges")
-    f = f[f > r[0] - 0.5 / F_REF]
-    n = min(len(r), len(f))
-    if n < 2 or abs(len(r) - len(f)) > 1:
-        raise ms.MeasureError(f"phase error: {len(r)} REF edges against {len(f)} FB edges")
-    return r[:n], f[:n] - r[:n]
+def widest_pulse(t, v, level, t0, t1):
+    """The widest high pulse of v that rises within [t0, t1] (s); 0 when none rises there. A
+    pulse still high at the end of the waveform has no width and fails."""
+    rises = ms.crossings(t, v, level, +1)
+    falls = ms.crossings(t, v, level, -1)
+    widest = 0.0
+    for r in rises[(rises >= t0) & (rises <= t1)]:
+        after = falls[falls > r]
+        if after.size == 0:
+            raise ms.MeasureError(f"a pulse rising at {r * 1e9:.3f} ns never falls")
+        widest = max(widest, float(after[0] - r))
+    return widest
+
+
+def cpu_s():
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+def run_step(args):
+    """The whole deck at N = 12 from the search's band and the VC that gives 600 MHz, dividers
+    aligned, REF leading FB by 1 ns; the model from the same start."""
+    cpu0, wall0 = cpu_s(), time.time()
+    sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
+    p, _ = fit.fit(sim)
+    n, error = 12, 1e-9
+    band, vc = lp.search_band(p, n)
+    print(f"band = {band}")
+    print(f"vc_preset_mv = {(vc - p.vref) * 1e3:.4g}")
+
+    t_fb, periods = free_run(sim, band, n // 2, vc)
+    print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
+
+    # REF's first edge 1 ns ahead of FB's, and nothing before it
+    t_ref0 = t_fb - error
+    w = run_static(sim, "step", band, n // 2, vc, t_ref0 + 4e-6 + 5e-9, ref_delay=t_ref0)
+    t_tr, e_tr, _ = blocks.run_phase_errors(w["time"], w["v(ref)"], w["v(fb)"], sim.vdd / 2,
+                                            1 / F_REF)
+    if abs(e_tr[0] - error) > 0.1e-9:
+        raise dk.SimError(f"the first phase error is {e_tr[0] * 1e9:.3f} ns, not 1 ns")
+    t_mo, e_mo, vc_model = step.run_step(p, n, band, vc, error, t_stop=4e-6, fb_periods=periods,
+                                         t_ref0=t_tr[0])
+    t_end = t_tr[0] + 4e-6
+    keep = t_tr <= t_end
+    t_tr, e_tr = t_tr[keep], e_tr[keep]
+    keep = t_mo <= t_end
+    t_mo, e_mo = t_mo[keep], e_mo[keep]
+    with open(sim.work / "step.csv", "w", newline="") as fh:
+        out = csv.writer(fh)
+        out.writerow(["t_us", "transistor_ns", "model_ns"])
+        k = np.clip(np.searchsorted(t_mo, t_tr), 0, len(t_mo) - 1)
+        for a, b, c in zip(t_tr - t_tr[0], e_tr, e_mo[k]):
+            out.writerow([f"{a * 1e6:.6f}", f"{b * 1e9:.6f}", f"{c * 1e9:.6f}"])
+
+    print(f"settle_us = {step.settle_us(t_tr - t_tr[0], e_tr):.4g}")
+    print(f"model_settle_us = {step.settle_us(t_mo - t_mo[0], e_mo):.4g}")
+    print(f"final_error_ps = {np.mean(e_tr[t_tr >= t_end - 1e-6]) * 1e12:.4g}")
+    print(f"model_vc_shift_mv = {(vc_model - vc) * 1e3:.4g}")
+    print(f"error_pct = {step.error_pct(t_tr, e_tr, t_mo, e_mo):.4g}")
+    print(f"wall_min = {(time.time() - wall0) / 60:.4g}")
+    print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
+    return 0
+
+
+def run_power(args):
+    """The whole deck at N = 20, output gate open into 100 fF, from the search's band and VC."""
+    cpu0 = cpu_s()
+    sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
+    p, _ = fit.fit(sim)
+    n = 20
+    band, vc = lp.search_band(p, n)
+    print(f"power_band = {band}")
+    t_fb, periods = free_run(sim, band, n // 2, vc)
+    print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
+    t_ref0 = t_fb
+    tstop = t_ref0 + 1.2e-6
+    w = run_static(sim, "power", band, n // 2, vc, tstop, ref_delay=t_ref0, gate=True)
+    t = w["time"]
+    t_tr, e_tr, fb_periods = blocks.run_phase_errors(t, w["v(ref)"], w["v(fb)"], sim.vdd / 2,
+                                                     1 / F_REF)
+    t0, t1 = tstop - 0.5e-6, tstop
+    late = t_tr >= t0
+    if late.sum() < 10 or np.max(np.abs(e_tr[late])) > 0.5e-9:
+        raise dk.SimError("the loop is not locked over the power window")
+    c = ms.clock(t[t > t0], w["v(clkout)"][t > t0], sim.vdd / 2)
+    print(f"clkout_mhz = {1e-6 / c['period']:.5g}")
+    print(f"phase_error_max_ps = {np.max(np.abs(e_tr[late])) * 1e12:.4g}")
+    idd = -ms.average(t, w["i(vdd)"], t0, t1)
+    print(f"power_mw = {idd * sim.vdd * 1e3:.4g}")
+    print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
+    return 0
