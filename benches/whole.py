@@ -106,13 +106,15 @@ def run_step(args):
     print(f"vc_preset_mv = {(vc - p.vref) * 1e3:.4g}")
 
     t_fb, periods = free_run(sim, band, n // 2, vc)
-    print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
+    print(f"free_run_mhz = {n / np.mean(periods) / 1e6:.5g}")
 
     # REF's first edge 1 ns ahead of FB's, and nothing before it
     t_ref0 = t_fb - error
     w = run_static(sim, "step", band, n // 2, vc, t_ref0 + 4e-6 + 5e-9, ref_delay=t_ref0)
-    t_tr, e_tr, _ = blocks.run_phase_errors(w["time"], w["v(ref)"], w["v(fb)"], sim.vdd / 2,
-                                            1 / F_REF)
+    t_tr, e_tr, periods = blocks.run_phase_errors(w["time"], w["v(ref)"], w["v(fb)"],
+                                                  sim.vdd / 2, 1 / F_REF)
+    periods = periods[:3]
+    print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
     if abs(e_tr[0] - error) > 0.1e-9:
         raise dk.SimError(f"the first phase error is {e_tr[0] * 1e9:.3f} ns, not 1 ns")
     t_mo, e_mo, vc_model = step.run_step(p, n, band, vc, error, t_stop=4e-6, fb_periods=periods,
