@@ -1,3 +1,4 @@
+import math
 import re
 
 import numpy as np
@@ -191,9 +192,10 @@ def ring(sim, plan, plateau=8e-9, last=16e-9, step=15e-12):
 
     plan maps each band to its plateaus [(dv, di), ...], each held `plateau` (the first also
     through the ring's release from park at 1 ns, the last `last`). A replica master unit reads
-    I_SUM at the start. Returns {band: dict(f, tau_i, tau_v, rms_cycles, i_rep)}: the settled
-    frequency of each plateau and the lags of the ring behind a current and a VC step, fitted to
-    the ring's edges (ring_fit), and the replica's current.
+    I_SUM at the start. Returns {band: dict(f, tau_i, tau_v, rms_cycles, i_rep, dead)}: the
+    settled frequency of each plateau and the lags of the ring behind a current and a VC step,
+    fitted to the ring's edges (ring_fit), and the replica's current. A band whose ring does not
+    oscillate is returned dead, with no frequency or lag.
     """
     count = max(len(p) for p in plan.values())
     start = 1e-9 + plateau
@@ -245,6 +247,10 @@ destroy all
     for band, plateaus in plan.items():
         w = _raw(sim, f"ring_b{band}.raw")
         rise = ms.crossings(w["time"], w["v(ck)"], 0.5 * sim.vdd, +1)
+        if not oscillates(rise):
+            out[band] = dict(f=np.zeros(len(plateaus)), tau_i=None, tau_v=None, rms_cycles=None,
+                             i_rep=float(w["i(vrep)"][0]), dead=True)
+            continue
         steps = [b + edge / 2 for b in bounds[1:len(plateaus)]]
         kinds = ["v" if plateaus[k][0] != plateaus[k - 1][0] else "i"
                  for k in range(1, len(plateaus))]
@@ -252,8 +258,15 @@ destroy all
         t_end = bounds[len(plateaus)] + last - plateau
         fit = ring_fit(rise, steps, kinds, t_fit=2.5e-9, t_end=t_end, same=same)
         fit["i_rep"] = float(w["i(vrep)"][0])
+        fit["dead"] = False
         out[band] = fit
     return out
+
+
+def oscillates(rise):
+    """Whether a ring released from park made at least three rising edges in its run: a ring that
+    does not is a measured fact of the circuit, not a failed measurement."""
+    return np.asarray(rise).size >= 3
 
 
 def ring_fit(rise, steps, kinds, t_fit, t_end, same=None):
@@ -434,3 +447,154 @@ def raw_phase_errors(path, level, period, ref="v(ref)", fb="v(fb)"):
         if name not in w:
             raise ms.MeasureError(f"{path}: no vector {name}")
     return run_phase_errors(w["time"], w[ref], w[fb], level, period)
+
+
+def startup(sim, steps=((7, 8), (8, 7), (0, 15), (15, 0)), plateau=1e-6, t_fast=1.5e-6,
+            t_steps=2e-6, tol_v=0.01, tol_i=0.005, step=1e-9):
+    """The start-up delays the sequencer waits on, from one run of bias, osc (parked), vi, hold,
+    both pumps (tri-stated) and vcwin (off), with VC at 0 V.
+
+    EN, FAST and PRESET rise together at 10 ns; FAST falls at t_fast; from t_steps the band code
+    takes each step (a, b) of `steps` for `plateau`. Returns t_bias (EN to BIAS_OK), t_preset
+    (EN until VC stays within tol_v of VREF) and tau_preset, the first-order lag from 0 V that
+    takes as long; each step's settling (until I_SUM stays within tol_i of its final value) and
+    tau_dac, the longest first-order lag that settles as late, or None when a step has not
+    settled by the end of its plateau.
+    """
+    codes = [steps[0][0]]
+    marks = []
+    for a, b in steps:
+        if codes[-1] != a:
+            codes.append(a)
+        codes.append(b)
+        marks.append(len(codes) - 1)
+    bounds = [t_steps + plateau * k for k in range(len(codes))]
+    t_end = bounds[-1] + plateau
+    edge = 50e-12
+
+    def pwl(points):
+        text = []
+        for t, v in points:
+            text.append(f"{t * 1e9:.4f}n {v}")
+        return "pwl(" + " ".join(text) + ")"
+
+    on = [(0, 0), (10e-9, 0), (10e-9 + edge, "{vdd}")]
+    fast = on + [(t_fast, "{vdd}"), (t_fast + edge, 0)]
+    bit_sources = []
+    for k in range(4):
+        level = (codes[0] >> k) & 1
+        points = [(0, "{vdd}" if level else 0)]
+        for when, code in zip(bounds[1:], codes[1:]):
+            new = (code >> k) & 1
+            if new != level:
+                points += [(when, "{vdd}" if level else 0), (when + edge, "{vdd}" if new else 0)]
+                level = new
+        bit_sources.append(f"vb{k} B{k} 0 {pwl(points)}")
+    body = f"""
+vdd VDD 0 {{vdd}}
+ven EN 0 {pwl(on)}
+vfast FAST 0 {pwl(fast)}
+vpre PRESET 0 {pwl(on)}
+xbias VDD 0 EN FAST NBIAS VREF BIAS_OK bias
+cok BIAS_OK 0 5f
+""" + "\n".join(bit_sources) + f"""
+xosc VDD 0 ISUM B0 B1 B2 B3 0 NBIAS NCTL CK osc
+cck CK 0 {CK_LOAD}
+xvi VDD 0 VC VREF NBIAS ISUM vi
+xhold VDD 0 VC PRESET VREF hold
+xcpi VDD 0 0 0 0 NCTL VC cp_int
+xcpp VDD 0 0 0 0 NCTL ISUM cp_prop
+xwin VDD 0 VC VREF NBIAS 0 AB BE vcwin
+
+* I_SUM: a replica master unit on a copy of ISUM
+eis ISC 0 ISUM 0 1
+vrep ISC RD 0
+xrep RD ISC 0 0 {master_unit(sim)}
+.ic v(VC)=0
+.options method=trap
+.control
+set num_threads=1
+tran {step:.3g} {t_end:.4g} 0 {step:.3g}
+write startup.raw v(en) v(bias_ok) v(vc) v(vref) i(vrep)
+.endc
+"""
+    sim.run("startup", ["bias", "osc", "vi", "hold", "cp_int", "cp_prop", "vcwin"], body)
+    w = _raw(sim, "startup.raw")
+    t = w["time"]
+    half = 0.5 * sim.vdd
+    t_en = ms.first_crossing(t, w["v(en)"], half, +1)
+    t_bias = ms.first_crossing(t, w["v(bias_ok)"], half, +1, after=t_en) - t_en
+    vref = ms.value_at(t, w["v(vref)"], t_fast)
+    t_preset = settle_time(t, w["v(vc)"] - w["v(vref)"], t_en, t_fast, 0.0, tol_v)
+    settling = band_steps(t, np.abs(w["i(vrep)"]), [bounds[k] for k in marks], plateau, tol_i)
+    for s, k in zip(settling, marks):
+        s["step"] = (codes[k - 1], codes[k])
+    settled = all(s["tau"] is not None for s in settling)
+    return dict(t_bias=t_bias, t_preset=t_preset, vref=vref, plateau=plateau,
+                tau_preset=lag_equivalent(t_preset, abs(vref), tol_v), steps=settling,
+                tau_dac=max(s["tau"] for s in settling) if settled else None)
+
+
+def band_steps(t, i_sum, starts, plateau, tol):
+    """The settling of I_SUM after each band step at `starts`, each held `plateau`: the time until
+    it stays within tol (a share) of its value at the plateau's end, and the first-order lag that
+    settles as late from the value before the step; both None for a step still moving by more
+    than tol over the plateau's last quarter."""
+    out = []
+    for t0 in starts:
+        t1 = t0 + plateau - 5e-9
+        before = ms.average(t, i_sum, t0 - 50e-9, t0)
+        final = ms.average(t, i_sum, t1 - 50e-9, t1)
+        late = ms.average(t, i_sum, t0 + 0.75 * plateau - 50e-9, t0 + 0.75 * plateau)
+        limit = tol * abs(final)
+        grid, smooth = smoothed(t, i_sum, t0, t1, 4e-9)
+        t_set = settle_time(grid, smooth, t0, t1, final, limit)
+        if t_set > 0.9 * plateau or abs(late - final) > limit:
+            out.append(dict(t_settle=None, tau=None))
+            continue
+        out.append(dict(t_settle=t_set, tau=lag_equivalent(t_set, abs(final - before), limit)))
+    return out
+
+
+def smoothed(t, x, t0, t1, window):
+    """x averaged over `window` about each point of a 1 ns grid from t0 to t1, which removes the
+    trapezoidal rule's point-to-point ringing from a branch current."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if t.size != x.size or t.size < 2 or not np.all(np.isfinite(x)) or np.any(np.diff(t) < 0):
+        raise ms.MeasureError("a waveform needs increasing times and finite values")
+    if t0 - window < t[0] or t1 + window > t[-1]:
+        raise ms.MeasureError(f"the waveform does not cover {t0:.4g} to {t1:.4g} s")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))))
+    grid = np.arange(t0, t1 + 0.5e-9, 1e-9)
+    return grid, (np.interp(grid + 0.5 * window, t, area)
+                  - np.interp(grid - 0.5 * window, t, area)) / window
+
+
+def settle_time(t, x, t0, t1, final, tol):
+    """Time from t0 after which x stays within tol of final up to t1 (0 if it always did)."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if t.size != x.size or not np.all(np.isfinite(x)) or not np.isfinite(final):
+        raise ms.MeasureError("settle_time needs finite values, one at each time")
+    inside = (t >= t0) & (t <= t1)
+    if inside.sum() < 2 or t[inside][-1] < t1 - 0.01 * (t1 - t0):
+        raise ms.MeasureError(f"the waveform does not reach {t1:.4g} s")
+    off = np.nonzero(np.abs(x[inside] - final) > tol)[0]
+    if off.size == 0:
+        return 0.0
+    k = off[-1]
+    times = t[inside]
+    if k == times.size - 1:
+        raise ms.MeasureError(f"not within {tol:.3g} of its final value by {t1:.4g} s")
+    return float(times[k + 1] - t0)
+
+
+def lag_equivalent(t_settle, start, tol):
+    """The time constant of a first-order lag that takes t_settle to bring an error of `start`
+    within tol; 0 when the error starts within tol."""
+    if not (np.isfinite(t_settle) and np.isfinite(start)) or t_settle < 0 or tol <= 0:
+        raise ms.MeasureError("a lag needs a finite settling time and error, and a tolerance")
+    if abs(start) <= tol:
+        return 0.0
+    return float(t_settle / math.log(abs(start) / tol))

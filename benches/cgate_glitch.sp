@@ -1,176 +1,214 @@
-cgate_glitch: cgate and obuf, EN stepped at 24 phases of a 1.2 GHz CK, then CK parked low with EN low
-* CK: ideal 1.2 GHz (T = 833.3 ps), 50 ps edges, first rise at 0.225 ns (VDD/2). CKON gates it to 0 for
-* 200 ns (the park) and back, switching only inside CK's low phases, so CK itself has no short phase.
-* EN: 50 ps edges (the logic's bridges). Block i (i = 0 to 23) is 12 CK periods from
-* tr0 + (12 i + 2) T: EN rises at phi_i after a CK rise, falls 6 T later at the same phase. phi: the
-* 16 phases k T/16, then 10 and 20 ps either side of CK's rise and of CK's fall.
-* Park: EN rises (T/4), the gate opens, CK parks low 6 T later, EN falls 10 ns into the park (gate open,
-* CK low), CK restarts 200 ns after it stopped, runs 12 T with EN low, then EN rises (0.3 T after a rise).
-* GCK drives one obuf with 100 fF on its output (CLKOUT).
-* Figures, on GCK at VDD/2:
-*  min_phase_pct  shortest complete GCK high or low phase while open or changing, % of T (low phases
-*                 longer than 1.5 T are the gate closed, not phases)
-*  runts          GCK high pulses shorter than 0.4 T, plus excursions above 0.2 VDD that never reach VDD/2
-*  parked_escape  GCK excursions above 0.2 VDD from the park until EN rises again (must be 0)
-*  open_cycles    CK falling edges from EN's last rise to the first GCK rise
-*  min_phase_y_pct  as min_phase_pct, on CLKOUT (the obuf's output)
-.param T={1/1.2e9}
-.param tr0=0.225n
-.param b24={tr0+(12*24+2)*T}
-.param tpark={b24+6*T+0.75*T}
-.param trestart={tpark+240*T}
-.param ten2={trestart+12*T+0.3*T}
-.param tend={ten2+10*T+0.75*T}
+cgate_glitch: cgate and obuf at 1.6 GHz, the top band times 1.3: EN at 24 phases, parks with EN low, and a search of each critical EN phase
+* CK and EN through 100 ohm with 50 ps edges; GCK drives one obuf with 100 fF on CLKOUT (y)
+* CK parks low by its on-gate, which switches inside CK's low phases
+* each run writes GCK and CLKOUT; the post script takes the least phase over all runs
+.param fck=1.6e9
+.param tck={1/fck}
+.param tstart=0.5n
+.param ten1=1 ten0=2 ten2=3 tpark=4 trestart=5
 Vdd vdd 0 {vdd}
-Vckf ckf 0 pulse(0 {vdd} 0.2n 50p 50p {T/2-50p} {T})
+Vckf ckf 0 pulse(0 {vdd} {tstart-25p} 50p 50p {tck/2-50p} {tck})
 Vckon ckon 0 pwl(0 1 {tpark} 1 {tpark+1p} 0 {trestart} 0 {trestart+1p} 1)
-Bck ck 0 V = v(ckf)*v(ckon)
-* EN: one single pulse a block, in series (they never overlap); each rises 50 % at tr0+(12i+2)T+phi.
-Ve0  en   e1  pulse(0 {vdd} {tr0+(12*0+2)*T+0*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve1  e1   e2  pulse(0 {vdd} {tr0+(12*1+2)*T+1*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve2  e2   e3  pulse(0 {vdd} {tr0+(12*2+2)*T+2*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve3  e3   e4  pulse(0 {vdd} {tr0+(12*3+2)*T+3*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve4  e4   e5  pulse(0 {vdd} {tr0+(12*4+2)*T+4*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve5  e5   e6  pulse(0 {vdd} {tr0+(12*5+2)*T+5*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve6  e6   e7  pulse(0 {vdd} {tr0+(12*6+2)*T+6*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve7  e7   e8  pulse(0 {vdd} {tr0+(12*7+2)*T+7*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve8  e8   e9  pulse(0 {vdd} {tr0+(12*8+2)*T+8*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve9  e9   e10 pulse(0 {vdd} {tr0+(12*9+2)*T+9*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve10 e10  e11 pulse(0 {vdd} {tr0+(12*10+2)*T+10*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve11 e11  e12 pulse(0 {vdd} {tr0+(12*11+2)*T+11*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve12 e12  e13 pulse(0 {vdd} {tr0+(12*12+2)*T+12*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve13 e13  e14 pulse(0 {vdd} {tr0+(12*13+2)*T+13*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve14 e14  e15 pulse(0 {vdd} {tr0+(12*14+2)*T+14*T/16-25p} 50p 50p {6*T-50p} 1)
-Ve15 e15  e16 pulse(0 {vdd} {tr0+(12*15+2)*T+15*T/16-25p} 50p 50p {6*T-50p} 1)
-* around CK's rise (phi = 0)
-Ve16 e16  e17 pulse(0 {vdd} {tr0+(12*16+2)*T-20p-25p} 50p 50p {6*T-50p} 1)
-Ve17 e17  e18 pulse(0 {vdd} {tr0+(12*17+2)*T-10p-25p} 50p 50p {6*T-50p} 1)
-Ve18 e18  e19 pulse(0 {vdd} {tr0+(12*18+2)*T+10p-25p} 50p 50p {6*T-50p} 1)
-Ve19 e19  e20 pulse(0 {vdd} {tr0+(12*19+2)*T+20p-25p} 50p 50p {6*T-50p} 1)
-* around CK's fall (phi = T/2)
-Ve20 e20  e21 pulse(0 {vdd} {tr0+(12*20+2)*T+T/2-20p-25p} 50p 50p {6*T-50p} 1)
-Ve21 e21  e22 pulse(0 {vdd} {tr0+(12*21+2)*T+T/2-10p-25p} 50p 50p {6*T-50p} 1)
-Ve22 e22  e23 pulse(0 {vdd} {tr0+(12*22+2)*T+T/2+10p-25p} 50p 50p {6*T-50p} 1)
-Ve23 e23  e24 pulse(0 {vdd} {tr0+(12*23+2)*T+T/2+20p-25p} 50p 50p {6*T-50p} 1)
-* park: open, fall 10 ns into the park, then the last rise after the restart
-Vep1 e24  e25 pulse(0 {vdd} {b24+T/4-25p} 50p 50p {tpark+10n-b24-T/4-50p} 1)
-Vep2 e25  0   pulse(0 {vdd} {ten2-25p} 50p 50p 1 2)
+Bck ck0 0 v = v(ckf)*v(ckon)
+Rck ck0 ck 100
+Ven en0 0 pwl(0 0 {ten1-25p} 0 {ten1+25p} {vdd} {ten0-25p} {vdd} {ten0+25p} 0 {ten2-25p} 0 {ten2+25p} {vdd})
+Ren en0 en 100
 Xg vdd 0 ck en gck cgate
 Xb vdd 0 gck y obuf
 Cl y 0 100f
-.tran 2p {tend} 0 5p
 .control
-run
-let vh = v(vdd)[0]
+* kept across runs in the constant plot
+setplot const
+let per = 1/1.6e9
+let t0 = 0.5e-9
+let vh = 0
+let vth = 0
+let escapes = 0
+let tclr = 0
+let opened = 0
+let lo = 0
+let hi = 0
+let tm = 0
+let nlo = 0
+let tq = 0
+let run = 0
+let j = 0
+let js = 0
+let tp = 0
+let tr = 0
+let ten1 = 0
+let ten0 = 0
+let ten2 = 0
+let tstop = 0
+let ph = 0
+let nsearch = 20
+let nruns = 28 + 2*nsearch
+op
+let vh = v(vdd)
 let vth = 0.5*vh
-let vlo = 0.2*vh
-let per = 1/1.2e9
-let tr0 = 0.225e-9
-let b24 = tr0+(12*24+2)*per
-let tpark = b24+6.75*per
-let trestart = tpark+240*per
-let ten2 = trestart+12.3*per
-* count crossings on the samples: rises at VDD/2 and at 0.2 VDD
-let np = length(time)
-let np1 = np - 1
-let np2 = np - 2
-let g50 = v(gck) gt vth
-let g20 = v(gck) gt vlo
-let d50 = g50[1,$&np1] - g50[0,$&np2]
-let d20 = g20[1,$&np1] - g20[0,$&np2]
-let n50r = mean(d50 gt 0)*length(d50)
-let n50f = mean(d50 lt 0)*length(d50)
-let n20r = mean(d20 gt 0)*length(d20)
-* every GCK pulse at VDD/2: high phase, and the low phase to the next pulse
-let hmin = per
-let lmin = per
-let nshort = 0
-let tg1 = -1
-let k = 1
-while k <= n50r
-  meas tran rk when v(gck)=$&vth rise=$&k > /dev/null
-  if k <= n50f
-    meas tran fk when v(gck)=$&vth fall=$&k > /dev/null
-    let hk = fk - rk
-    if hk < hmin
-      let hmin = hk
+destroy all
+
+* runs 0 to 23: EN at 24 phases; 24 to 27: parks; then the two searches
+while run < nruns
+  let tp = 1
+  let tr = 2
+  let ten1 = t0 + 2*per
+  let ten0 = 1
+  let ten2 = 1
+  let tstop = t0 + 12*per
+
+* EN rises at a phase after CK's 5th rise and falls at the same phase 5 periods later:
+* 16 phases k T/16, then 10 and 20 ps either side of CK's rise and of its fall
+  if run < 24
+    let ph = run*per/16
+    if run >= 16
+      let j = run - 16
+      let ph = -20e-12 + 10e-12*(j - 2*floor(j/2)) + 30e-12*floor(j/2 - 2*floor(j/4))
+      if j >= 4
+        let ph = ph + per/2
+      end
     end
-    if hk < 0.4*per
-      let nshort = nshort + 1
+    let ten1 = t0 + 4*per + ph
+    let ten0 = ten1 + 5*per
+  end
+
+* parks: CK stops a quarter period into its 9th low phase and restarts 24 ns later; EN falls a
+* period before the park, 0.6 T before it (its last high phase), and 2 and 20 ns into it, and
+* rises 10 periods after the restart
+  if run >= 24
+    if run < 28
+      let tp = t0 + 8.75*per
+      let tr = tp + floor(24e-9/per)*per
+      let j = run - 24
+      let ten0 = tp - per
+      if j = 1
+        let ten0 = tp - 0.6*per
+      end
+      if j = 2
+        let ten0 = tp + 2e-9
+      end
+      if j = 3
+        let ten0 = tp + 20e-9
+      end
+      let ten2 = tr + 10*per
+      let tstop = ten2 + 6*per
     end
-    if k < n50r
-      let k1 = k + 1
-      meas tran rk1 when v(gck)=$&vth rise=$&k1 > /dev/null
-      let lk = rk1 - fk
-      if lk < 1.5*per
-        if lk < lmin
-          let lmin = lk
-        end
+  end
+
+* searches: bisect the time of EN's fall (gate open), then of EN's rise (gate closed), over one
+* period that starts half a period from the expected critical point, for the point where the
+* gate's last or first pulse moves by a cycle; both ends run first
+  if run >= 28
+    let j = run - 28
+    let js = j - nsearch*floor(j/nsearch)
+    if j = 0
+      let lo = t0 + 7.5*per
+      let hi = lo + per
+    end
+    if j = nsearch
+      let lo = t0 + 3*per
+      let hi = lo + per
+    end
+    let tm = (lo + hi)/2
+    if js = 0
+      let tm = lo
+    end
+    if js = 1
+      let tm = hi
+    end
+    if j < nsearch
+      let ten0 = tm
+    else
+      let ten1 = tm
+    end
+  end
+
+* events a run does not use come after its end
+  if ten0 > 0.5
+    let ten0 = tstop + 1e-9
+  end
+  if ten2 > 0.5
+    let ten2 = tstop + 2e-9
+  end
+  if tp > 0.5
+    let tp = tstop + 3e-9
+    let tr = tstop + 4e-9
+  end
+  alterparam ten1 = $&ten1
+  alterparam ten0 = $&ten0
+  alterparam ten2 = $&ten2
+  alterparam tpark = $&tp
+  alterparam trestart = $&tr
+  reset
+  tran 1p $&tstop 0 10p
+  set name = "$&run"
+  write glitch_{$name}.raw v(gck) v(y)
+
+* GCK's rises through VDD/2 and 0.2 VDD, counted on the samples
+  let np = length(time)
+  let np1 = np - 1
+  let np2 = np - 2
+  let g50 = v(gck) gt vth
+  let g20 = v(gck) gt 0.2*vh
+  let d50 = g50[1,$&np1] - g50[0,$&np2]
+  let d20 = g20[1,$&np1] - g20[0,$&np2]
+  let rises = mean(d50 gt 0)*length(d50)
+
+* parks: GCK above 0.2 VDD from the restart until EN rises again; the clear's delay after CK
+* fell; CK falling edges from EN's rise to the gate's first pulse
+  if run >= 24
+    if run < 28
+      let w = (time gt tr)*(time lt ten2)
+      let escapes = escapes + mean(w[1,$&np1]*(d20 gt 0))*length(d20)
+      let tq = tp - per/2
+      meas tran tckd when v(ck)=$&vth fall=1 from=$&tq > /dev/null
+      meas tran tpkb when v(xg.pkb)=$&vth fall=1 from=$&tp > /dev/null
+      if tpkb - tckd > tclr
+        let tclr = tpkb - tckd
+      end
+      meas tran topen when v(gck)=$&vth rise=1 from=$&ten2 > /dev/null
+      let oc = floor((topen - t0 - per/2)/per) - floor((ten2 - t0 - per/2)/per)
+      if oc > opened
+        let opened = oc
       end
     end
   end
-  if tg1 < 0
-    if rk > ten2
-      let tg1 = rk
+
+* searches: the pulse count decides the half
+  if run >= 28
+    if js = 0
+      let nlo = rises
     end
-  end
-  let k = k + 1
-end
-* excursions above 0.2 VDD from the park to EN's last rise
-let nesc = 0
-let k = 1
-while k <= n20r
-  meas tran ek when v(gck)=$&vlo rise=$&k > /dev/null
-  if ek > tpark
-    if ek < ten2
-      let nesc = nesc + 1
-    end
-  end
-  let k = k + 1
-end
-* the same phases on CLKOUT (obuf output)
-let y50 = v(y) gt vth
-let dy = y50[1,$&np1] - y50[0,$&np2]
-let nyr = mean(dy gt 0)*length(dy)
-let nyf = mean(dy lt 0)*length(dy)
-let ymin = per
-let k = 1
-while k <= nyr
-  meas tran yr when v(y)=$&vth rise=$&k > /dev/null
-  if k <= nyf
-    meas tran yf when v(y)=$&vth fall=$&k > /dev/null
-    if yf - yr < ymin
-      let ymin = yf - yr
-    end
-    if k < nyr
-      let k1 = k + 1
-      meas tran yr1 when v(y)=$&vth rise=$&k1 > /dev/null
-      if yr1 - yf < 1.5*per
-        if yr1 - yf < ymin
-          let ymin = yr1 - yf
-        end
+    if js = 1
+      if rises = nlo
+        echo "error: EN's edge moved over a whole period moved no pulse"
       end
     end
+    if js > 1
+      if rises = nlo
+        let lo = tm
+      else
+        let hi = tm
+      end
+    end
+    if j = nsearch - 1
+      meas tran tcr when v(ck)=$&vth rise=1 from=$&hi > /dev/null
+      let en_fall_critical_ps = (tcr - hi)*1e12
+      echo "en_fall_critical_ps = $&en_fall_critical_ps"
+    end
+    if j = 2*nsearch - 1
+      meas tran tcf when v(ck)=$&vth fall=1 from=$&hi > /dev/null
+      let en_rise_critical_ps = (tcf - hi)*1e12
+      echo "en_rise_critical_ps = $&en_rise_critical_ps"
+    end
   end
-  let k = k + 1
+  destroy all
+  let run = run + 1
 end
-let mp = 100*hmin/per
-if lmin < hmin
-  let mp = 100*lmin/per
-end
-let runts = nshort + n20r - n50r
-let mpy = 100*ymin/per
-echo "gck_pulses = $&n50r"
-echo "min_phase_pct = $&mp"
-echo "runts = $&runts"
-echo "parked_escape = $&nesc"
-if tg1 > 0
-  let tf0 = 0.2e-9 + 0.5*per + 25e-12
-  let oc = floor((tg1-tf0)/per) - floor((ten2-tf0)/per)
-  echo "open_cycles = $&oc"
-else
-  echo "error: the gate never opened after EN's last rise"
-end
-echo "min_phase_y_pct = $&mpy"
+
+let park_clear_ns = tclr*1e9
+echo "parked_escape = $&escapes"
+echo "park_clear_ns = $&park_clear_ns"
+echo "open_cycles = $&opened"
 .endc
 .end

@@ -16,27 +16,39 @@ def read_raw(path):
     """Read an ngspice raw file (binary or ascii, one real plot) into {name: array}."""
     with open(path, "rb") as f:
         data = f.read()
+
+    def count(line):
+        try:
+            return int(line.split(":", 1)[1])
+        except ValueError:
+            raise MeasureError(f"{path}: a garbled line: {line}") from None
+
     names, npoints, nvars, binary, pos = [], None, None, None, 0
     while True:
-        end = data.index(b"\n", pos)
+        end = data.find(b"\n", pos)
+        if end < 0:
+            raise MeasureError(f"{path}: no data section (not an ngspice raw file)")
         line = data[pos:end].decode("latin-1")
         pos = end + 1
         key = line.split(":", 1)[0].strip().lower()
         if key == "no. variables":
-            nvars = int(line.split(":", 1)[1])
+            nvars = count(line)
         elif key == "no. points":
-            npoints = int(line.split(":", 1)[1])
+            npoints = count(line)
         elif key == "flags" and "complex" in line.lower():
             raise MeasureError(f"{path}: complex plots are not read here")
         elif key == "variables":
-            for _ in range(nvars):
-                end = data.index(b"\n", pos)
-                names.append(data[pos:end].decode("latin-1").split()[1].lower())
+            for _ in range(nvars or 0):
+                end = data.find(b"\n", pos)
+                fields = data[pos:end].decode("latin-1").split()
+                if end < 0 or len(fields) < 2:
+                    raise MeasureError(f"{path}: a garbled variable list")
+                names.append(fields[1].lower())
                 pos = end + 1
         elif key in ("binary", "values"):
             binary = key == "binary"
             break
-    if nvars is None or npoints is None or len(names) != nvars:
+    if not nvars or npoints is None or len(names) != nvars:
         raise MeasureError(f"{path}: not an ngspice raw file")
     if binary:
         arr = np.frombuffer(data, dtype="<f8", offset=pos)
@@ -44,15 +56,12 @@ def read_raw(path):
         arr = arr[: points * nvars].reshape(points, nvars)
     else:
         tokens = data[pos:].split()
-        rows = []
-        i = 0
-        while i < len(tokens):
-            row = [float(tokens[i + 1])]
-            row += [float(x) for x in tokens[i + 2: i + 1 + nvars]]
-            rows.append(row)
-            i += 1 + nvars
-        arr = np.array(rows)
-        points = len(rows)
+        points = len(tokens) // (1 + nvars)
+        try:
+            arr = np.array([[float(x) for x in tokens[i * (1 + nvars) + 1: (i + 1) * (1 + nvars)]]
+                            for i in range(points)]).reshape(points, nvars)
+        except ValueError:
+            raise MeasureError(f"{path}: a garbled value") from None
     if points < npoints:
         raise MeasureError(f"{path}: {points} of {npoints} points (truncated)")
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
@@ -110,15 +119,47 @@ def clock(t, v, level, cycles=None):
                 high=high, low=low)
 
 
-def min_phase_pct(t, v, level, nominal_period):
-    """The shortest complete high or low phase, as a percentage of a nominal period.
+def phases(t, v, vdd, runt_low=0.25, runt_high=0.75):
+    """Complete high and low phases of a clock at VDD/2, and its runts.
 
-    Only phases bounded by two edges count; the waveform must hold at least one whole cycle.
+    A runt is an excursion past runt_low * VDD from below (or past runt_high * VDD from above)
+    that returns without crossing VDD/2. Returns (durations, runts); MeasureError if the waveform
+    holds no complete phase.
     """
-    edges = np.sort(np.concatenate([crossings(t, v, level, +1), crossings(t, v, level, -1)]))
-    if edges.size < 3:
-        raise MeasureError("fewer than three edges: no whole phase of each kind")
-    return 100.0 * float(np.min(np.diff(edges))) / nominal_period
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size != v.size or t.size < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("a waveform needs finite samples at increasing times")
+    edges = np.sort(np.concatenate([crossings(t, v, vdd / 2, +1), crossings(t, v, vdd / 2, -1)]))
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges at VDD/2: no complete phase")
+    runts = 0
+    for level, into in ((runt_low * vdd, +1), (runt_high * vdd, -1)):
+        start = crossings(t, v, level, into)
+        end = crossings(t, v, level, -into)
+        for a in start:
+            later = end[end > a]
+            if later.size and not np.any((edges > a) & (edges < later[0])):
+                runts += 1
+    return np.diff(edges), runts
+
+
+def worst_phase_pct(waveforms, vdd, nominal_period):
+    """The least high or low phase over several clocks, as a percentage of a nominal period.
+
+    waveforms: (t, v) pairs, e.g. one per case of a run or per sample. A runt counts as a phase
+    of zero. Every waveform must hold a complete phase.
+    """
+    if nominal_period <= 0:
+        raise MeasureError("the nominal period must be positive")
+    worst = None
+    for t, v in waveforms:
+        durations, runts = phases(t, v, vdd)
+        least = 0.0 if runts else float(np.min(durations))
+        worst = least if worst is None else min(worst, least)
+    if worst is None:
+        raise MeasureError("no waveform given")
+    return 100.0 * worst / nominal_period
 
 
 def phase_lag(t, a, b, level, period):

@@ -1,11 +1,8 @@
-obuf_edges: obuf from an ideal 1 GHz square wave (50 ps edges) into 100 fF (CLKOUT's load)
-* Figures, on the sixth period (after start-up):
-*  t_rise_ps, t_fall_ps  10-90 % rise and fall of Y
-*  duty_pct   Y's high phase as a share of the period, at VDD/2 (A: 50 %)
-*  delay_ps   A rising to Y rising, both at VDD/2
-*  power_mw   the cell's own supply, averaged over five periods, at 1 GHz into 100 fF
+obuf_edges: obuf from a 1 GHz square wave into 100 fF, CLKOUT's load
+* A through 100 ohm with 50 ps edges; figures on the sixth period, after start-up
 Vdd vdd 0 {vdd}
-Va a 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
+Va a0 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
+Ra a0 a 100
 Xdut vdd 0 a y obuf
 Cl y 0 100f
 .tran 1p 11n
@@ -24,6 +21,8 @@ meas tran m_yf6 when v(y)=$&v50 fall=6 > /dev/null
 meas tran m_yr7 when v(y)=$&v50 rise=7 > /dev/null
 meas tran m_ar6 when v(a)=$&v50 rise=6 > /dev/null
 meas tran m_idd avg i(vdd) from=5.2n to=10.2n > /dev/null
+
+* 10-90 % edges, Y's high phase at VDD/2 (A's is 50 %), delay A to Y, the cell's own power
 let t_rise_ps = (m_tr90 - m_tr10)*1e12
 let t_fall_ps = (m_tf10 - m_tf90)*1e12
 let duty_pct = 100*(m_yf6 - m_yr6)/(m_yr7 - m_yr6)

@@ -9,7 +9,10 @@
                                    reference phase error, and the model from the same start;
                                    prints settle_us and error_pct
     python3 benches/pll.py model   fits the loop model to the blocks at the corner; prints its
-                                   parameters, bandwidth and peaking over N = 12 to 20, jitter_ps
+                                   parameters, bandwidth and peaking over N = 12 to 20, jitter_ps,
+                                   and lock_time_us from the real RTL around it at N = 12, 16, 20
+    python3 benches/pll.py selftest  the fit, then the real RTL around the model at N = 16 through
+                                   lock and one self-test window; prints flags
     python3 benches/pll.py hold    the VC node's leakage at the corner, then the model through a
                                    reference loss at N = 16; prints step_pct and drift_pct
 
@@ -32,6 +35,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import deck as dk      # noqa: E402
 import measure as ms   # noqa: E402
+import rtl_loop        # noqa: E402
 from model import analysis, fit, loop as lp   # noqa: E402
 import whole                                  # noqa: E402
 
@@ -219,8 +223,28 @@ def run_model(args):
         print(f"bandwidth_max_mhz = {max(b for b, _ in results) / 1e6:.4g}")
         print(f"peaking_db = {max(pk for _, pk in results):.4g}")
 
-    # lock_time_us (reset release to LOCK at ss, the real RTL under cocotb around this model)
-    # is not run by this bench yet, so it is not printed
+    # cold start: the real RTL under Icarus around this model, reset release to LOCK
+    print_startup(record)
+    cold = {}
+    if record["unmeasured"]:
+        print(f"pll.py model: {', '.join(record['unmeasured'])} not measured: the cold start is "
+              "not run and lock_time_us is not printed", file=sys.stderr)
+    else:
+        cold = rtl_loop.run(p, "test_cold_start", sim.work, COLD_N)
+    times = []
+    for n in COLD_N if cold else ():
+        r = cold[str(n)]
+        print(f"cold_locked_n{n} = {int(r['lock_us'] is not None)}")
+        print(f"cold_band_n{n} = {r['band']}")
+        print(f"cold_window_steps_n{n} = {r['steps']}")
+        if r["lock_us"] is None:
+            print(f"pll.py model: no LOCK at N = {n} within {WAIT_US:g} us of reset release "
+                  f"(STATUS {r['status']:#04x}): lock_time_us is not printed", file=sys.stderr)
+            continue
+        print(f"cold_lock_n{n}_us = {r['lock_us']:.4g}")
+        times.append(r["lock_us"])
+    if len(times) == len(COLD_N):
+        print(f"lock_time_us = {max(times):.4g}")
 
     try:
         from model import noise
@@ -238,6 +262,54 @@ def run_model(args):
     print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
     if failed:
         raise lp.LoopError("; ".join(failed) + ": bandwidth and peaking are not judged over every N")
+    return 0
+
+
+COLD_N = (12, 16, 20)
+WAIT_US = 40.0
+
+
+def print_startup(record):
+    start = record["startup"]
+    print(f"t_bias_us = {start['t_bias'] * 1e6:.4g}")
+    print(f"t_preset_us = {start['t_preset'] * 1e6:.4g}")
+    print(f"tau_preset_ns = {start['tau_preset'] * 1e9:.4g}")
+    for s in start["steps"]:
+        a, b = s["step"]
+        if s["t_settle"] is None:
+            print(f"pll.py: band step {a} to {b} still settling at the end of its "
+                  f"{start['plateau'] * 1e6:.3g} us: the band DAC's lag is not measured",
+                  file=sys.stderr)
+            continue
+        print(f"band_step_{a}_{b}_settle_ns = {s['t_settle'] * 1e9:.4g}")
+    if start["tau_dac"] is not None:
+        print(f"tau_dac_ns = {start['tau_dac'] * 1e9:.4g}")
+    print(f"ring_dead_bands = {len(record['dead_bands'])}")
+
+
+def run_selftest(args):
+    cpu0 = cpu_s()
+    sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
+    p, record = fit.fit(sim)
+    print_startup(record)
+    if record["unmeasured"]:
+        raise rtl_loop.RtlLoopError(f"{', '.join(record['unmeasured'])} not measured: the model "
+                                    "around the self-test is incomplete")
+    n = 16
+    r = rtl_loop.run(p, "test_selftest", sim.work, n)
+    print(f"locked = {int(r['lock_us'] is not None)}")
+    if r["lock_us"] is not None:
+        print(f"lock_time_us = {r['lock_us']:.4g}")
+    print(f"status = {r['status']}")
+    print(f"done = {r['done']}")
+    if not r["done"]:
+        raise rtl_loop.RtlLoopError("the self-test never read DONE: its flags are not judged")
+    for name in ("stuck", "wrong", "wrong_band", "deadref"):
+        print(f"{name} = {r[name]}")
+    print(f"flags = {r['stuck'] + r['wrong'] + r['wrong_band'] + r['deadref']}")
+    print(f"count = {r['count']}")
+    print(f"expected = {16 * n}")
+    print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
     return 0
 
 
@@ -267,7 +339,7 @@ def run_hold(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("bench", choices=["loop", "power", "step", "model", "hold"])
+    ap.add_argument("bench", choices=["loop", "power", "step", "model", "hold", "selftest"])
     ap.add_argument("--behavioural", default="", help="blocks to run as stand-ins, or 'all'")
     ap.add_argument("--transistor", default="",
                     help="blocks to run as transistors, all others as stand-ins")
@@ -296,7 +368,7 @@ def main():
     if args.timeout is None:
         args.timeout = 110 * 60
     run = dict(loop=run_loop, power=whole.run_power, step=whole.run_step, model=run_model,
-               hold=run_hold)[args.bench]
+               hold=run_hold, selftest=run_selftest)[args.bench]
     try:
         return run(args)
     except (dk.SimError, ms.MeasureError, lp.LoopError, ValueError, RuntimeError) as e:

@@ -44,6 +44,8 @@ def fit(sim):
         if b in SWEEP_BANDS:
             plan[b][2:2] = [(dv, 0.0) for dv in VC_CHECKS]
     ring = blocks.ring(sim, plan)
+    dead = [ring[b]["dead"] for b in range(16)]
+    live = [b for b in range(16) if not dead[b]]
 
     i_dac = np.zeros(16)
     ring_i, ring_f, tau, k_ico = [], [], np.zeros(16), np.zeros(16)
@@ -54,25 +56,42 @@ def fit(sim):
         current = [k for k, (dv, di) in enumerate(plan[b]) if dv == 0.0]
         ring_i.append(np.array([i_sum + plan[b][k][1] for k in current]))
         ring_f.append(np.array([r["f"][k] for k in current]))
+        if dead[b]:
+            continue
         tau[b] = r["tau_i"]
         k_ico[b] = (r["f"][1] - r["f"][0]) / plan[b][1][1]
+    # a dead band's ring never runs, so its lag is never used: the nearest live band's stands in,
+    # and 1 ns when no band runs
+    for b in range(16):
+        if dead[b]:
+            tau[b] = tau[min(live, key=lambda x: abs(x - b))] if live else 1e-9
 
     timing = blocks.pfd(sim)
+    start = blocks.startup(sim)
+    # a band DAC that has not settled by the end of its plateau has no lag to fit: the record says
+    # so, and the runs that need it refuse to start (a locked loop never steps its band)
+    unmeasured = [] if start["tau_dac"] is not None else ["tau_dac"]
     p = Params(vref=cur["vref"], vc=OFFSETS, i_int=i_int, i_dac=i_dac, ring_i=ring_i,
                ring_f=ring_f, alpha_up=ratio["i_prop_up"], alpha_dn=ratio["i_prop_dn"],
                ba_up=ratio["i_int_up"], ba_dn=ratio["i_int_dn"], leak=leak, c_i=cur["c_i"],
                t_rst=timing["t_rst"], t_flag=timing["t_flag"], tau_ring=tau,
                tau_nctl=1 / (2 * math.pi * np.mean(cur["nctl_corner_hz"])),
-               vdd=sim.vdd, corner=sim.corner)
+               t_bias=start["t_bias"], tau_preset=start["tau_preset"],
+               tau_dac=start["tau_dac"] or 0.0,
+               ring_dead=dead, vdd=sim.vdd, corner=sim.corner)
 
     # the VC points against the model's ring through vi
     checks = []
     for b in SWEEP_BANDS:
+        if dead[b]:
+            continue
         for k, (dv, di) in enumerate(plan[b]):
             if dv != 0.0:
                 model = p.f_vc(b, p.vref + dv)
                 checks.append(abs(model - ring[b]["f"][k]) / ring[b]["f"][k])
-    record = dict(currents=cur, ring=ring, plan=plan, pfd=timing, k_ico=k_ico,
-                  vc_check_pct=100 * max(checks),
-                  fit_rms_cycles=max(r["rms_cycles"] for r in ring.values()))
+    record = dict(currents=cur, ring=ring, plan=plan, pfd=timing, startup=start, k_ico=k_ico,
+                  unmeasured=unmeasured,
+                  dead_bands=[b for b in range(16) if dead[b]],
+                  vc_check_pct=100 * max(checks) if checks else None,
+                  fit_rms_cycles=max(ring[b]["rms_cycles"] for b in live) if live else None)
     return p, record

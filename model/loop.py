@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+from bisect import bisect_left, bisect_right
 from dataclasses import dataclass, field, asdict
 
 import numpy as np
@@ -11,6 +12,7 @@ INF = math.inf
 INPUTS = ("bias_en", "fast", "preset", "osc_stby_n", "div_rst_n", "band", "m_div",
           "prop_en", "int_en", "win_en", "mon_en")
 OUTPUTS = ("ref", "fb", "up", "dn", "upl", "dnl", "above", "below", "bias_ok", "mon")
+TABLES = ("i_int", "alpha_up", "alpha_dn", "ba_up", "ba_dn", "leak")
 
 
 class LoopError(ValueError):
@@ -46,6 +48,7 @@ class Params:
     tau_preset: float = 100e-9
     t_bias: float = 0.5e-6
     tau_dac: float = 0.0
+    ring_dead: list = None
     corner: str = ""
     _curves: list = field(default=None, repr=False, compare=False)
 
@@ -70,49 +73,84 @@ class Params:
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise LoopError(f"parameter {name} must be positive, not {value}")
+        for name in ("t_bias", "tau_preset", "tau_dac"):
+            value = getattr(self, name)
+            if math.isnan(value) or value < 0 or (name == "tau_preset" and value == 0):
+                raise LoopError(f"parameter {name} cannot be {value}")
         if self.t_flag is None:
             self.t_flag = self.t_rst + 0.25e-9
+        self.ring_dead = [bool(d) for d in (self.ring_dead or [False] * 16)]
+        if len(self.ring_dead) != 16:
+            raise LoopError("ring_dead needs 16 bands")
         self._curves = []
         for b in range(16):
             i = np.asarray(self.ring_i[b], float)
             f = np.asarray(self.ring_f[b], float)
             order = np.argsort(i)
             i, f = i[order], f[order]
+            self.ring_i[b], self.ring_f[b] = i, f
+            if self.ring_dead[b]:
+                self._curves.append(None)
+                continue
             if i.size < 2 or np.any(np.diff(i) <= 0) or np.any(np.diff(f) <= 0):
                 raise LoopError(f"band {b}: the ring's frequency must rise with its current")
-            self._curves.append(PchipInterpolator(i, f, extrapolate=False))
-            self.ring_i[b], self.ring_f[b] = i, f
+            curve = PchipInterpolator(i, f, extrapolate=False)
+            self._curves.append((curve.x.tolist(), curve.c.T.tolist()))
+
+        # the tables as plain lists, read a point at a time
+        self._grid = self.vc.tolist()
+        self._rows = {name: getattr(self, name).tolist() for name in TABLES}
+        self._gm = (np.diff(self.i_int, axis=1) / np.diff(self.vc)).tolist()
 
     # ring
     def f_ring(self, band, i_sum):
-        """The ring's settled frequency at a band and a master current; linear past the table."""
+        """The ring's settled frequency at a band and a master current; linear past the table, and
+        0 in a band whose ring was measured not to oscillate."""
+        if self.ring_dead[band]:
+            return 0.0
         i, f = self.ring_i[band], self.ring_f[band]
         if i_sum < i[0]:
             return max(f[0] + (i_sum - i[0]) * (f[1] - f[0]) / (i[1] - i[0]), 0.0)
         if i_sum > i[-1]:
             return f[-1] + (i_sum - i[-1]) * (f[-1] - f[-2]) / (i[-1] - i[-2])
-        return float(self._curves[band](i_sum))
+        x, c = self._curves[band]
+        k = min(bisect_right(x, i_sum) - 1, len(c) - 1)
+        d = i_sum - x[k]
+        return ((c[k][0] * d + c[k][1]) * d + c[k][2]) * d + c[k][3]
 
     def k_ico(self, band, i_sum):
+        if self.ring_dead[band]:
+            return 0.0
         i, f = self.ring_i[band], self.ring_f[band]
         if i_sum <= i[0]:
             return (f[1] - f[0]) / (i[1] - i[0])
         if i_sum >= i[-1]:
             return (f[-1] - f[-2]) / (i[-1] - i[-2])
-        return float(self._curves[band](i_sum, 1))
+        x, c = self._curves[band]
+        k = min(bisect_right(x, i_sum) - 1, len(c) - 1)
+        d = i_sum - x[k]
+        return (3 * c[k][0] * d + 2 * c[k][1]) * d + c[k][2]
 
-    # tables over VC
+    # tables over VC: linear between the grid's points, held past its ends
     def table(self, name, band, vc):
-        return float(np.interp(vc - self.vref, self.vc, getattr(self, name)[band]))
+        g, y = self._grid, self._rows[name][band]
+        x = vc - self.vref
+        if x <= g[0]:
+            return y[0]
+        if x >= g[-1]:
+            return y[-1]
+        k = bisect_right(g, x) - 1
+        return y[k] + (y[k + 1] - y[k]) * (x - g[k]) / (g[k + 1] - g[k])
 
     def gm(self, band, vc):
+        g = self._grid
         x = vc - self.vref
-        g = np.diff(self.i_int[band]) / np.diff(self.vc)
-        k = int(np.clip(np.searchsorted(self.vc, x) - 1, 0, g.size - 1))
-        return float(g[k]) if self.vc[0] <= x <= self.vc[-1] else 0.0
+        if not g[0] <= x <= g[-1]:
+            return 0.0
+        return self._gm[band][min(max(bisect_left(g, x) - 1, 0), len(g) - 2)]
 
     def i_sum(self, band, vc):
-        return float(self.i_dac[band] + self.table("i_int", band, vc))
+        return float(self.i_dac[band]) + self.table("i_int", band, vc)
 
     def f_vc(self, band, vc):
         return self.f_ring(band, self.i_sum(band, vc))
@@ -188,9 +226,14 @@ class Loop:
     I_SUM = I_dac + I_int(VC) +- alpha * I_nctl while cp_prop is on and UP or DN is high;
     the ring's current follows I_SUM through two equal lags tau_ring[band] (its mirrors), and
     its phase is the integral of f_ring(band, that current); C_i dVC/dt = +- beta*alpha *
-    I_nctl - I_leak(VC) while cp_int is on; I_nctl follows I_SUM with tau_nctl. An outside
-    driver calls set() with the logic's outputs and advance() up to next_event(), and applies the
-    changes each returns.
+    I_nctl - I_leak(VC) while cp_int is on; I_nctl follows I_SUM with tau_nctl; I_dac follows
+    the band code with tau_dac. An outside driver calls set() with the logic's outputs and
+    advance() up to next_event(), and applies the changes each returns.
+
+    A bench may disturb the loop through plain attributes, which the product's loop leaves at
+    their rest values: the ring runs at ring_scale * f_ring + f_offset, f_offset moving at
+    f_drift (Hz/s); extra_leak (A) leaves VC besides I_leak; pump_scale multiplies both pumps'
+    currents.
     """
 
     def __init__(self, params, t=0.0, max_step=20e-9, vc=0.0, **inputs):
@@ -216,6 +259,12 @@ class Loop:
         self.rst_at = self.upl_at = self.dnl_at = self.bias_ok_at = INF
         self.ref_rises, self.fb_rises = [], []
         self.trace = None
+        self.ring_scale = 1.0
+        self.f_offset = 0.0
+        self.f_drift = 0.0
+        self.extra_leak = 0.0
+        self.pump_scale = 1.0
+        self._memo = None
         self._reported = dict(self.out)
         self.set(t, **inputs)
 
@@ -239,6 +288,7 @@ class Loop:
 
     def _input(self, name, value):
         p = self.p
+        self._memo = None
         if name == "bias_en":
             self.bias_ok_at = self.t + p.t_bias if value else INF
             if not value:
@@ -272,33 +322,55 @@ class Loop:
     def stop_ref(self, at, level=0):
         """From `at` on, REF stays at `level`."""
         self.ref_stop, self.ref_stop_level = at, level
+        self._memo = None
 
     def resume_ref(self, at):
         """REF runs again from `at`, with an edge at `at`."""
         self.ref_stop = INF
         self.next_ref = at
+        self._memo = None
 
     def shift_ref(self, delta):
         """Every REF edge from now on comes `delta` later: a step of the reference's phase."""
         self.next_ref += delta
+        self._memo = None
+
+    def jump_fb(self, delay):
+        """FB's next rising edge comes `delay` from now at the present frequency: a step of the
+        dividers' phase. FB falls at once when its low phase no longer fits before that edge."""
+        if self.next_fb == INF or not self.running():
+            raise LoopError("FB is not running")
+        cycles = delay * self.frequency()
+        low = self._n() * (1 - self._duty())
+        self._memo = None
+        if not self.out["fb"]:
+            self.next_fb = self.theta + cycles
+        elif cycles >= low:
+            self.next_fb = self.theta + cycles - low
+        else:
+            self.out["fb"] = 0
+            self.next_fb = self.theta + cycles
 
     # state
     def running(self):
-        return bool(self.inp["bias_en"] and self.out["bias_ok"] and not self.parked)
+        return bool(self.inp["bias_en"] and self.out["bias_ok"] and not self.parked
+                    and not self.p.ring_dead[self.inp["band"]])
 
     def i_prop(self):
         if not self.inp["prop_en"]:
             return 0.0
         b = self.inp["band"]
-        return self.i_nctl * (self.out["up"] * self.p.table("alpha_up", b, self.vc)
-                              - self.out["dn"] * self.p.table("alpha_dn", b, self.vc))
+        return self.pump_scale * self.i_nctl * (
+            self.out["up"] * self.p.table("alpha_up", b, self.vc)
+            - self.out["dn"] * self.p.table("alpha_dn", b, self.vc))
 
     def i_int_pump(self):
         if not self.inp["int_en"] or self.inp["preset"]:
             return 0.0
         b = self.inp["band"]
-        return self.i_nctl * (self.out["up"] * self.p.table("ba_up", b, self.vc)
-                              - self.out["dn"] * self.p.table("ba_dn", b, self.vc))
+        return self.pump_scale * self.i_nctl * (
+            self.out["up"] * self.p.table("ba_up", b, self.vc)
+            - self.out["dn"] * self.p.table("ba_dn", b, self.vc))
 
     def i_sum_now(self):
         if not self.inp["bias_en"]:
@@ -308,9 +380,17 @@ class Loop:
     def _tau(self):
         return self.p.tau_ring[self.inp["band"]]
 
+    def _f(self, i_ring, dt=0.0):
+        """The ring's frequency at a master current, dt from now."""
+        return (self.ring_scale * self.p.f_ring(self.inp["band"], i_ring) + self.f_offset
+                + self.f_drift * dt)
+
     def frequency(self):
         """The ring's present frequency (Hz), 0 while it is stopped."""
-        return self.p.f_ring(self.inp["band"], self.i_ring) if self.running() else 0.0
+        return self._f(self.i_ring) if self.running() else 0.0
+
+    def _dac_target(self):
+        return self.p.i_dac[self.inp["band"]] if self.inp["bias_en"] else 0.0
 
     def _rates(self):
         """VC's slope, and the master's current and its slope, held over the next step."""
@@ -318,12 +398,15 @@ class Loop:
         if self.inp["preset"]:
             dvc = (p.vref - self.vc) / p.tau_preset
         else:
-            dvc = (self.i_int_pump() - p.table("leak", b, self.vc)) / p.c_i
+            dvc = (self.i_int_pump() - p.table("leak", b, self.vc) - self.extra_leak) / p.c_i
             if (self.vc <= 0 and dvc < 0) or (self.vc >= p.vdd and dvc > 0):
                 dvc = 0.0
         if not self.inp["bias_en"]:
             return dvc, 0.0, 0.0
-        return dvc, self.i_sum_now(), p.gm(b, self.vc) * dvc
+        di = p.gm(b, self.vc) * dvc
+        if p.tau_dac > 0:
+            di += (self._dac_target() - self.i_dac) / p.tau_dac
+        return dvc, self.i_sum_now(), di
 
     def _step(self, dt, rates):
         """The ring's lagged current and the phase it gains over dt: the frequency is taken
@@ -338,7 +421,8 @@ class Loop:
         di = i2 - self.i_ring
         slope = ((self.p.f_ring(band, i2) - f0) / di if abs(di) > 1e-12
                  else self.p.k_ico(band, self.i_ring))
-        return i1, i2, f0 * dt + slope * (charge - self.i_ring * dt)
+        cycles = f0 * dt + slope * (charge - self.i_ring * dt)
+        return i1, i2, self.ring_scale * cycles + self.f_offset * dt + 0.5 * self.f_drift * dt * dt
 
     def _integrate(self, dt, rates):
         if dt <= 0:
@@ -354,11 +438,12 @@ class Loop:
         else:
             self.vc = min(max(self.vc + dvc * dt, 0.0), p.vdd)
         self.i_nctl = i_sum + (self.i_nctl - i_sum) * math.exp(-dt / p.tau_nctl)
-        target = p.i_dac[self.inp["band"]] if self.inp["bias_en"] else 0.0
+        target = self._dac_target()
         if p.tau_dac > 0:
             self.i_dac = target + (self.i_dac - target) * math.exp(-dt / p.tau_dac)
         else:
             self.i_dac = target
+        self.f_offset += self.f_drift * dt
         self.t += dt
 
     def _time_of_theta(self, target, rates, dt_max):
@@ -366,6 +451,8 @@ class Loop:
         if not self.running():
             return INF
         need = target - self.theta
+        if need <= 0:
+            return 0.0
         if self._step(dt_max, rates)[2] < need:
             return INF
         lo, hi = 0.0, dt_max
@@ -379,8 +466,8 @@ class Loop:
                 hi = dt
             else:
                 lo = dt
-            f_end = self.p.f_ring(self.inp["band"], _two_lags(self.i_lag, self.i_ring, rates[1],
-                                                             rates[2], self._tau(), dt)[1])
+            f_end = self._f(_two_lags(self.i_lag, self.i_ring, rates[1], rates[2], self._tau(),
+                                      dt)[1], dt)
             nxt = dt - err / f_end if f_end > 0 else -1.0
             dt = nxt if lo < nxt < hi else 0.5 * (lo + hi)
         return dt
@@ -393,12 +480,24 @@ class Loop:
 
     def next_event(self):
         """When the model must next be called: its next event, or at most max_step away."""
-        rates = self._rates()
-        return self.t + self._next(rates)[0]
+        return self.t + self._plan()[1]
+
+    def _plan(self):
+        """The rates held over the next step, the step and its phase event; kept until the state
+        moves, since a driver asks for it again before it steps."""
+        key = (self.t, self.theta, self.vc, self.next_fb, self.next_ref, self.ref_stop,
+               self.max_step, self.ring_scale, self.f_offset, self.f_drift, self.extra_leak,
+               self.pump_scale)
+        if self._memo is None or self._memo[0] != key:
+            rates = self._rates()
+            self._memo = (key, rates, *self._next(rates))
+        return self._memo[1:]
 
     def _next(self, rates):
         p = self.p
         dt = self.max_step
+        if p.tau_dac > 0 and abs(self.i_dac - self._dac_target()) > 1e-4 * abs(self._dac_target()):
+            dt = min(dt, 0.25 * p.tau_dac)
         ref_at = self.next_ref if self.next_ref < self.ref_stop else self.ref_stop
         for when in (ref_at, self.rst_at, self.upl_at, self.dnl_at, self.bias_ok_at):
             dt = min(dt, when - self.t)
@@ -413,8 +512,7 @@ class Loop:
         """Runs the loop to t_end; returns the output changes [(time, name, level)]."""
         changes = []
         while True:
-            rates = self._rates()
-            dt, theta_event = self._next(rates)
+            rates, dt, theta_event = self._plan()
             dt = max(dt, 0.0)
             if self.t + dt > t_end:
                 self._integrate(t_end - self.t, rates)
@@ -434,6 +532,7 @@ class Loop:
         p, t = self.p, self.t
         eps = 1e-15
         changes = []
+        self._memo = None
 
         def put(name, level):
             if self.out[name] != level:

@@ -1,238 +1,68 @@
-"""cocotb bench of yelring_ctrl under Icarus, its loops closed around loop_standin.py.
-
-Figures for logic_bench.py go as JSON lines to the file named by $YELRING_FIGURES.
-"""
-
+import dataclasses
 import json
 import math
-import os
+from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import (FallingEdge, Lock, ReadOnly, RisingEdge, SimTimeoutError, Timer,
-                             with_timeout)
-from cocotb.utils import get_sim_time
+import numpy as np
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from loop_standin import LoopStandIn
+from bench import (BAND, BIAS_FAIL, BOVR, CTRL, DEADREF, DONE, GATE_EN, LOCK_BIT, LOCK_FAIL,
+                   LOCK_LIMIT_US, LOR, M_ERR, MONCNT_HI, MONCNT_LO, NO_BAND, OUTPUTS, REF_DEAD,
+                   SELFTEST, ST_WRONG_BAND, STATUS, STUCK, T_REF_NS, WRONG, WRONG_BAND, Bench,
+                   GateRule, Watch, now_ns, plan_figure, record_figure, wait_level)
+from loop_driver import LoopDriver
+from model import analysis
+from model.loop import Params, search_band
 
-T_REF_NS = 20.0
-T_RESET_NS = 100.0
-T_PCLK_NS = 40.0
-LOCK_LIMIT_US = 20.0
-
-CTRL, BOVR, STATUS, SELFTEST, BAND, MONCNT_LO, MONCNT_HI = range(7)
-GATE_EN, BOVR_EN, ST_START = 0x10, 0x20, 0x40
-LOCK_BIT, LOR, REF_DEAD, NO_BAND, LOCK_FAIL, BIAS_FAIL, WRONG_BAND, M_ERR = (1 << k for k in range(8))
-DONE, STUCK, WRONG, ST_WRONG_BAND, DEADREF, BUSY = (1 << k for k in range(6))
-
-OUTPUTS = ["bias_en", "fast", "preset", "osc_stby_n", "div_rst_n", "band", "m_div", "prop_en",
-           "int_en", "win_en", "gate", "mon_en", "lock", "lor", "fail", "prdata"]
+# the bench's loop: one parameter set, and each corner's proportional gain for the reference-loss
+# cases (tests/cases/logic_params.json and its generator)
+CASES = json.loads((Path(__file__).resolve().parents[1] / "tests/cases/logic_params.json")
+                   .read_text(encoding="utf-8"))
+PARAMS = Params.from_json(json.dumps(CASES["params"]))
+CORNER_ALPHA = {corner: (np.asarray(a["alpha_up"]), np.asarray(a["alpha_dn"]))
+                for corner, a in CASES["alpha"].items()}
 
 
-def make_loop(dut, **kw):
+def variant(**changes):
+    return dataclasses.replace(PARAMS, **changes)
+
+
+def make_loop(dut, params=PARAMS, **controls):
     """The analog loop around the logic; the one place that chooses it."""
-    return LoopStandIn(dut, **kw)
+    return LoopDriver(dut, params, **controls)
 
 
-def now_ns():
-    return get_sim_time("ns")
+def band_for(n):
+    return search_band(PARAMS, n)[0]
 
 
-def _append_record(rec):
-    path = os.environ.get("YELRING_FIGURES")
-    if path:
-        with open(path, "a", encoding="utf-8") as fh:
-            fh.write(json.dumps(rec) + "\n")
+def f_vc(band, dv):
+    return PARAMS.f_vc(band, PARAMS.vref + dv)
 
 
-def plan_figure(name, case):
-    _append_record({"plan": name, "case": case})
+def window_walk(n, band):
+    """The bands that the window check visits from `band` at N = n, one step at a time."""
+    target, path = n * PARAMS.f_ref, [band]
+    while 0 <= band <= 15:
+        if f_vc(band, PARAMS.vc_window) < target:
+            band += 1
+        elif f_vc(band, -PARAMS.vc_window) > target:
+            band -= 1
+        else:
+            return path
+        path.append(band)
+    raise ValueError(f"N = {n}: no band from {path[0]} locks inside the window")
 
 
-def record_figure(name, case, value):
-    _append_record({"figure": name, "case": case, "value": value})
+def open_loop(n=16, miss=20e6):
+    """Both pumps without effect, and the bands moved so that the one the search keeps runs
+    `miss` below the target at VREF."""
+    band = max(b for b in range(16) if f_vc(b, 0.0) <= n * PARAMS.f_ref)
+    return dict(pump_scale=0.0, f_offset=n * PARAMS.f_ref - miss - f_vc(band, 0.0))
 
 
-async def wait_level(sig, level, timeout_ns):
-    """Time in ns when `sig` is at `level`, or None after timeout_ns."""
-    if int(sig.value) == level:
-        return now_ns()
-    edge = RisingEdge(sig) if level else FallingEdge(sig)
-    try:
-        await with_timeout(edge, timeout_ns, "ns")
-    except SimTimeoutError:
-        return None
-    return now_ns()
-
-
-class Watch:
-    """Every change of some one-bit signals, with its time."""
-
-    def __init__(self, dut, names):
-        self.dut = dut
-        self.log = {n: [] for n in names}
-        self.tasks = [cocotb.start_soon(self._watch(n)) for n in names]
-
-    async def _watch(self, name):
-        sig = getattr(self.dut, name)
-        while True:
-            await sig.value_change
-            self.log[name].append((now_ns(), int(sig.value)))
-
-    def first(self, name, level, after=0.0):
-        return next((t for t, v in self.log[name] if t >= after and v == level), None)
-
-    def changes(self, name, after=0.0):
-        return [(t, v) for t, v in self.log[name] if t >= after]
-
-    def stop(self):
-        for t in self.tasks:
-            t.cancel()
-
-
-class GateRule:
-    """The gate may rise only with LOCK, gate enable and STBY_N high."""
-
-    def __init__(self, dut):
-        self.dut = dut
-        self.violations = []
-        self.rises = []
-        self.task = cocotb.start_soon(self._watch())
-
-    async def _watch(self):
-        d = self.dut
-        while True:
-            await RisingEdge(d.gate)
-            t = now_ns()
-            self.rises.append(t)
-            await ReadOnly()
-            if not (int(d.lock.value) and int(d.u_regs.gate_en.value) and int(d.stby_n.value)):
-                self.violations.append(t)
-
-    def stop(self):
-        self.task.cancel()
-
-
-class Apb:
-    """APB3 master on PCLK: signals change on PCLK's falling edge."""
-
-    def __init__(self, dut):
-        self.dut = dut
-        self.lock = Lock()
-
-    async def write(self, addr, data):
-        d = self.dut
-        async with self.lock:
-            await FallingEdge(d.pclk)
-            d.psel.value = 1
-            d.pwrite.value = 1
-            d.paddr.value = addr
-            d.pwdata.value = data
-            d.penable.value = 0
-            await FallingEdge(d.pclk)
-            d.penable.value = 1
-            await FallingEdge(d.pclk)
-            d.psel.value = 0
-            d.penable.value = 0
-            d.pwrite.value = 0
-
-    async def read(self, addr):
-        d = self.dut
-        async with self.lock:
-            await FallingEdge(d.pclk)
-            d.psel.value = 1
-            d.pwrite.value = 0
-            d.paddr.value = addr
-            d.penable.value = 0
-            await FallingEdge(d.pclk)
-            d.penable.value = 1
-            await ReadOnly()
-            value = int(d.prdata.value)
-            await FallingEdge(d.pclk)
-            d.psel.value = 0
-            d.penable.value = 0
-            return value
-
-
-class Bench:
-    def __init__(self, dut):
-        self.dut = dut
-        self.apb = Apb(dut)
-        self.loop = None
-        self.clock = None
-        self.ctrl = 0
-        self.t_release = None
-
-    async def start(self, n=16, gate_en=1, band_ovr=None, configure=True, **loop_kw):
-        """Reset, drive the pins, start the loop, release reset at 100 ns, write the registers."""
-        d = self.dut
-        d.rst_n.value = 0
-        await Timer(1, unit="ps")
-        d.stby_n.value = 1
-        for name in ("ref_clk", "fb_clk", "mon_clk", "psel", "penable", "pwrite", "paddr",
-                     "pwdata", "bias_ok", "above", "below", "up", "dn", "upl", "dnl"):
-            getattr(d, name).value = 0
-        if self.clock is None:
-            d.pclk.value = 0
-            await Timer(2500, unit="ps")
-            self.clock = Clock(d.pclk, T_PCLK_NS, unit="ns").start(start_high=False)
-        await Timer(1, unit="ns")
-        self.loop = make_loop(d, **loop_kw)
-        cocotb.start_soon(self.loop.run())
-        period = int(T_RESET_NS * 1000)
-        await Timer(period - int(get_sim_time("ps")) % period, unit="ps")
-        d.rst_n.value = 1
-        self.t_release = now_ns()
-        if configure:
-            await self.configure(n, gate_en, band_ovr)
-        return self.loop
-
-    async def configure(self, n=16, gate_en=1, band_ovr=None):
-        for _ in range(3):
-            await RisingEdge(self.dut.pclk)
-        if band_ovr is not None:
-            await self.apb.write(BOVR, band_ovr)
-        self.ctrl = (n // 2) | (GATE_EN if gate_en else 0) | (BOVR_EN if band_ovr is not None else 0)
-        await self.apb.write(CTRL, self.ctrl)
-
-    async def restart(self, **kw):
-        self.loop.stop()
-        self.dut.rst_n.value = 0
-        await Timer(100, unit="ns")
-        return await self.start(**kw)
-
-    async def lock_up(self, case):
-        t = await wait_level(self.dut.lock, 1, LOCK_LIMIT_US * 1000)
-        assert t is not None, f"{case}: no LOCK within {LOCK_LIMIT_US} us of reset release"
-        t_us = (t - self.t_release) / 1000
-        self.dut._log.info("%s: LOCK %.2f us after reset release, band %d", case, t_us,
-                           int(self.dut.band.value))
-        return t_us
-
-    async def set_ctrl(self, value):
-        self.ctrl = value
-        await self.apb.write(CTRL, value)
-
-    async def self_test(self, timeout_us=20.0):
-        """Starts the self-test and polls SELFTEST; (flags, count, microseconds taken)."""
-        t0 = now_ns()
-        await self.apb.write(CTRL, self.ctrl | ST_START)
-        while now_ns() - t0 < timeout_us * 1000:
-            flags = await self.apb.read(SELFTEST)
-            if flags & DONE:
-                lo = await self.apb.read(MONCNT_LO)
-                hi = await self.apb.read(MONCNT_HI)
-                return flags, lo | (hi << 8), (now_ns() - t0) / 1000
-            await Timer(200, unit="ns")
-        return None, None, timeout_us
-
-    def stop(self):
-        if self.loop:
-            self.loop.stop()
-
-
-def band_for(n, f0=520e6, f_step=45e6):
-    return max(0, min(15, round((n * 50e6 - f0) / f_step)))
+NO_BIAS = variant(t_bias=math.inf)
 
 
 # start-up and lock
@@ -240,7 +70,7 @@ def band_for(n, f0=520e6, f_step=45e6):
 async def _lock_at(dut, n):
     case = f"lock_n{n}"
     plan_figure("cold_start_us", case)
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     gate = GateRule(dut)
     loop = await bench.start(n=n)
     t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
@@ -254,7 +84,7 @@ async def _lock_at(dut, n):
     assert int(dut.gate.value) == 1, f"{case}: gate not open in lock"
     assert int(dut.fail.value) == 0 and int(dut.lor.value) == 0, f"{case}: a flag pin is set"
     assert not gate.violations, f"{case}: gate rose without LOCK at {gate.violations}"
-    vc = loop.vc - loop.vref
+    vc = loop.vc
     assert abs(vc) <= 0.15, f"{case}: locked VC {vc:+.3f} V from VREF, outside the window"
     status = await bench.apb.read(STATUS)
     assert status == LOCK_BIT, f"{case}: STATUS {status:#04x}, only LOCK expected"
@@ -285,7 +115,7 @@ async def test_lock_n20(dut):
 async def test_gate_not_before_lock(dut):
     """Gate enable written right after reset release: no gate before LOCK, and it opens with
     LOCK."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     gate = GateRule(dut)
     await bench.start(n=16, gate_en=1)
     t_lock = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
@@ -299,23 +129,26 @@ async def test_gate_not_before_lock(dut):
 
 @cocotb.test()
 async def test_search_lands_in_window(dut):
-    """Targets swept across one band step at N = 12 and 20: every start locks with VC inside the
-    window, and a one-band step after the search stays rare (at most one, in few starts)."""
-    bench = Bench(dut)
+    """Targets swept across one band step at N = 12 and 20 (every band moved up by a sixth of the
+    step at a time): every start locks with VC inside the window, and a one-band step after the
+    search stays rare (at most one, in few starts)."""
+    bench = Bench(dut, make_loop)
     results = []
     for n in (12, 20):
+        b = band_for(n)
+        step = f_vc(b + 1, 0.0) - f_vc(b, 0.0)
         for k in range(6):
-            f0 = 520e6 + k * 7.5e6
-            case = f"search_n{n}_f0_{f0 / 1e6:.1f}MHz"
+            offset = k * step / 6
+            case = f"search_n{n}_offset_{offset / 1e6:.1f}MHz"
             if bench.loop is None:
-                await bench.start(n=n, f0=f0)
+                await bench.start(n=n, f_offset=offset)
             else:
-                await bench.restart(n=n, f0=f0)
+                await bench.restart(n=n, f_offset=offset)
             pumps = Watch(dut, ["int_en"])
             t_us = await bench.lock_up(case)
             starts = sum(1 for _, v in pumps.changes("int_en") if v == 1)
             pumps.stop()
-            vc = bench.loop.vc - bench.loop.vref
+            vc = bench.loop.vc
             results.append((case, t_us, starts - 1, vc))
             dut._log.info("%s: lock %.2f us, band %d, %d band steps, VC %+.3f V", case, t_us,
                           int(dut.band.value), starts - 1, vc)
@@ -330,13 +163,13 @@ async def test_standby_while_locked(dut):
     """Standby while locked: LOCK and both pump enables fall at once (within two reference
     cycles) with no REF edge needed, the ring parks, the restart runs from the VC preset, and
     the gate reopens only with a new LOCK."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     gate = GateRule(dut)
     loop = await bench.start(n=16)
     await bench.lock_up("standby")
     await Timer(500, unit="ns")
     w = Watch(dut, ["lock", "prop_en", "int_en", "gate", "osc_stby_n", "preset"])
-    loop.stop_ref(int((now_ns() + 3) * 1000), loop.ref)
+    loop.stop_ref(int((now_ns() + 3) * 1000), int(dut.ref_clk.value))
     await Timer(5, unit="ns")
     t0 = now_ns()
     dut.stby_n.value = 0
@@ -368,7 +201,7 @@ async def test_standby_while_locked(dut):
 @cocotb.test()
 async def test_band_override(dut):
     """Band override: the search is skipped and the loop locks in the override band."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     bands = []
 
     async def band_watch():
@@ -376,12 +209,13 @@ async def test_band_override(dut):
             await dut.band.value_change
             bands.append(int(dut.band.value))
 
-    await bench.start(n=16, band_ovr=6)
+    override = band_for(16)
+    await bench.start(n=16, band_ovr=override)
     task = cocotb.start_soon(band_watch())
     await bench.lock_up("band_override")
-    assert bands and all(b == 6 for b in bands), f"band codes {bands}"
-    assert await bench.apb.read(BOVR) == 6
-    assert await bench.apb.read(BAND) == 6
+    assert bands and all(b == override for b in bands), f"band codes {bands}"
+    assert await bench.apb.read(BOVR) == override
+    assert await bench.apb.read(BAND) == override
     bench.stop()
     task.cancel()
 
@@ -390,7 +224,7 @@ async def test_band_override(dut):
 async def test_fast_until_ring_release(dut):
     """FAST, the NBIAS filter's bypass, stays on after BIAS_OK for the NBIAS settling wait and
     falls only when the ring is released."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     await bench.start(n=12)
     t_ok = await wait_level(dut.bias_ok, 1, 5000)
     assert t_ok is not None, "no BIAS_OK"
@@ -405,9 +239,11 @@ async def test_fast_until_ring_release(dut):
 @cocotb.test()
 async def test_band_settled_before_pumps(dut):
     """The band changes only with the loop open and VC preset, and the pumps start no sooner than
-    160 ns after the last change. A wrong override (4 where 6 fits 800 MHz) forces two one-band
-    steps."""
-    bench = Bench(dut)
+    160 ns after the last change. A wrong override, two bands below the one that fits 800 MHz,
+    forces two one-band steps."""
+    override = max(b for b in range(band_for(16)) if len(window_walk(16, b)) == 3)
+    final = window_walk(16, override)[-1]
+    bench = Bench(dut, make_loop)
     changes, starts, bad = [], [], []
 
     async def band_watch():
@@ -424,11 +260,11 @@ async def test_band_settled_before_pumps(dut):
             await RisingEdge(dut.int_en)
             starts.append(now_ns())
 
-    await bench.start(n=16, band_ovr=4)
+    await bench.start(n=16, band_ovr=override)
     t1 = cocotb.start_soon(band_watch())
     t2 = cocotb.start_soon(pump_watch())
     await bench.lock_up("band_settled_before_pumps")
-    assert int(dut.band.value) == 6, f"locked in band {int(dut.band.value)}, not 6"
+    assert int(dut.band.value) == final, f"locked in band {int(dut.band.value)}, not {final}"
     assert not bad, f"band changed with the loop closed or VC not preset at {bad} ns"
     assert len(starts) >= 3, f"pumps started {len(starts)} times; two steps expected"
     for t in starts:
@@ -444,7 +280,7 @@ async def test_band_settled_before_pumps(dut):
 async def test_n_change(dut):
     """An N change written while locked closes the gate before M changes, then the loop relocks
     at the new N and the gate reopens only with LOCK."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     gate = GateRule(dut)
     m_changes = []
 
@@ -482,8 +318,8 @@ async def test_n_change(dut):
 async def test_register_reset_values(dut):
     """Every register reads its reset value after reset release (BIAS_OK held off, so the
     sequence waits)."""
-    bench = Bench(dut)
-    await bench.start(configure=False, bias_delay=None)
+    bench = Bench(dut, make_loop)
+    await bench.start(configure=False, params=NO_BIAS)
     for _ in range(3):
         await RisingEdge(dut.pclk)
     expected = {CTRL: 0x06, BOVR: 0, STATUS: 0, SELFTEST: 0, BAND: 0, MONCNT_LO: 0,
@@ -498,8 +334,8 @@ async def test_register_bad_writes(dut):
     """Writes of M = 5, 11 and 15 are refused (M keeps its value, M_ERR is set, the other CTRL
     bits are taken); M_ERR clears on a write of 1; writes to the read-only and unused
     addresses change nothing; unused addresses read 0."""
-    bench = Bench(dut)
-    await bench.start(n=16, gate_en=0, bias_delay=None)
+    bench = Bench(dut, make_loop)
+    await bench.start(n=16, gate_en=0, params=NO_BIAS)
     apb = bench.apb
     for bad in (5, 11, 15):
         await apb.write(CTRL, bad | GATE_EN)
@@ -526,10 +362,10 @@ async def test_register_bad_writes(dut):
 
 # failures end in flags
 
-async def _no_band(dut, case, n, f0):
+async def _no_band(dut, case, n, scale):
     plan_figure("no_band_flag_us", case)
-    bench = Bench(dut)
-    await bench.start(n=n, f0=f0)
+    bench = Bench(dut, make_loop)
+    await bench.start(n=n, ring_scale=scale)
     t = await wait_level(dut.fail, 1, 40_000)
     flag_us = None if t is None else (t - bench.t_release) / 1000
     record_figure("no_band_flag_us", case, flag_us)
@@ -546,23 +382,26 @@ async def _no_band(dut, case, n, f0):
 
 @cocotb.test()
 async def test_no_band_high(dut):
-    """No fitting band, ring too slow (N = 20 with band 0 at 200 MHz): NO_BAND and FAIL within
-    20 us of reset release, not a hang."""
-    await _no_band(dut, "no_band_high", 20, 200e6)
+    """No fitting band, ring too slow (N = 20 with band 15 at 70 % of 1000 MHz at the top of the VC
+    table): NO_BAND and FAIL within 20 us of reset release, not a hang."""
+    top = PARAMS.vc[-1]
+    await _no_band(dut, "no_band_high", 20, 0.7 * 1000e6 / f_vc(15, top))
 
 
 @cocotb.test()
 async def test_no_band_low(dut):
-    """No fitting band, ring too fast (N = 12 with band 0 at 700 MHz)."""
-    await _no_band(dut, "no_band_low", 12, 700e6)
+    """No fitting band, ring too fast (N = 12 with band 0 at 130 % of 600 MHz at the bottom of the
+    VC table)."""
+    bottom = PARAMS.vc[0]
+    await _no_band(dut, "no_band_low", 12, 1.3 * 600e6 / f_vc(0, bottom))
 
 
 @cocotb.test()
 async def test_bias_timeout(dut):
     """BIAS_OK never comes: BIAS_FAIL and FAIL after the time-out, the ring never released; the
     flag clears on a write of 1 and stays clear."""
-    bench = Bench(dut)
-    await bench.start(n=16, bias_delay=None)
+    bench = Bench(dut, make_loop)
+    await bench.start(n=16, params=NO_BIAS)
     w = Watch(dut, ["osc_stby_n"])
     t = await wait_level(dut.fail, 1, 10_000)
     assert t is not None, "no FAIL within 10 us"
@@ -584,15 +423,15 @@ async def test_bias_timeout(dut):
 async def test_lock_timeout(dut):
     """A lock that never comes (pumps without effect, ring 15 to 30 MHz off) ends in LOCK_FAIL
     and FAIL with the gate closed."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     gate = GateRule(dut)
-    loop = await bench.start(n=16, loop_open=True, f0=515e6, vc0=0.55)
+    loop = await bench.start(n=16, **open_loop())
     t = await wait_level(dut.fail, 1, 40_000)
     assert t is not None, "no FAIL within 40 us"
     status = await bench.apb.read(STATUS)
     assert status & LOCK_FAIL, f"STATUS {status:#04x}"
     assert int(dut.lock.value) == 0 and not gate.rises, "LOCK or gate without lock"
-    err = loop.ring_freq() - 800e6
+    err = loop.frequency() - 800e6
     dut._log.info("lock_timeout: FAIL %.2f us after reset release (band %d, ring %+.1f MHz)",
                   (t - bench.t_release) / 1000, int(dut.band.value), err / 1e6)
     assert abs(err) > 5e6, "the ring ended near its target: case not exercised"
@@ -600,24 +439,26 @@ async def test_lock_timeout(dut):
     gate.stop()
 
 
-# phase error held by a leak on VC: I_int * error / T_ref = leak
+# phase error held by a current on VC: I_int * error / T_ref = current
 
-def leak_for(error_ns, n):
-    i_int = 0.4 * 0.2 * n * 50e6 / 2e12
-    return i_int * error_ns / T_REF_NS
+def held_error(error_ns, n, sign):
+    """The extra leak (out of VC) that holds FB leading (sign +1) or lagging by error_ns."""
+    i_int = analysis.small_signal(PARAMS, n)["i_i"]
+    return -sign * i_int * error_ns / T_REF_NS
 
 
 async def _phase_no_lock(dut, sign):
     case = "fb_leading" if sign > 0 else "fb_lagging"
-    bench = Bench(dut)
-    loop = await bench.start(n=16, vc_leak=sign * leak_for(1.0, 16))
+    bench = Bench(dut, make_loop)
+    loop = await bench.start(n=16, extra_leak=held_error(1.0, 16, sign))
     t = await wait_level(dut.lock, 1, 10_000)
     assert t is None, f"{case}: LOCK at {t} ns with a 1 ns phase error held"
-    loop.widest_up = loop.widest_dn = 0
+    loop.widest = {"up": 0, "dn": 0}
     t = await wait_level(dut.lock, 1, 1000)
-    held, other = (loop.widest_dn, loop.widest_up) if sign > 0 else (loop.widest_up, loop.widest_dn)
+    held, other = (loop.widest["dn"], loop.widest["up"]) if sign > 0 else \
+        (loop.widest["up"], loop.widest["dn"])
     dut._log.info("%s: widest pulses over 1 us from 10 us: %.2f ns held, %.2f ns other, VC %+.3f V",
-                  case, held / 1000, other / 1000, loop.vc - loop.vref)
+                  case, held / 1000, other / 1000, loop.vc)
     assert t is None, f"{case}: LOCK at {t} ns with a 1 ns phase error held"
     assert 1000 <= held <= 1600 and other <= 300, f"{case}: error not held near 1 ns"
     t = await wait_level(dut.fail, 1, 4000)
@@ -629,12 +470,12 @@ async def _phase_no_lock(dut, sign):
 
 async def _phase_drops_lock(dut, sign):
     case = "fb_leading" if sign > 0 else "fb_lagging"
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     loop = await bench.start(n=16)
     await bench.lock_up(case)
     await Timer(300, unit="ns")
     t0 = now_ns()
-    loop.vc_leak = sign * leak_for(1.0, 16)
+    loop.control(extra_leak=held_error(1.0, 16, sign))
     t = await wait_level(dut.lock, 0, 8000)
     assert t is not None, f"{case}: LOCK held 8 us with a 1 ns phase error growing"
     assert int(dut.gate.value) == 0, f"{case}: gate open without LOCK"
@@ -673,7 +514,7 @@ async def test_phase_error_fb_lagging_drops_lock(dut):
 async def test_ref_dead_from_reset(dut):
     """REF never toggles: REF_DEAD and FAIL come from PCLK alone, the self-test ends with
     DEADREF and DONE (no hang); once REF starts the sequence runs and locks."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     loop = await bench.start(n=16, configure=False)
     loop.stop_ref(0, 0)
     await bench.configure(n=16)
@@ -702,7 +543,7 @@ async def test_ref_stops_and_returns(dut):
     """REF off for 1 us from lock, then back: the gate stays open through the hold and closes
     after the good reference cycles, the band search reruns, the gate reopens only with LOCK,
     and LOR stays set (pin and STATUS) until a write of 1 clears it."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     gate = GateRule(dut)
     loop = await bench.start(n=16)
     await bench.lock_up("ref_returns")
@@ -745,19 +586,20 @@ STOP_VARIANTS = [
     ("early_rise_3", 13.0, 1),
     ("early_rise_8", 18.0, 1),
 ]
-ALPHAS = (0.1, 0.2, 0.35)
 
 
 async def _ref_loss(dut, n):
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     worst = (0.0, None)
     fails = []
-    cases = [(f"ref_loss_n{n}_a{alpha:.2f}_{name}", alpha, stop, level)
-             for alpha in ALPHAS for name, stop, level in STOP_VARIANTS]
+    cases = [(f"ref_loss_n{n}_{corner}_{name}", corner, stop, level)
+             for corner in CORNER_ALPHA for name, stop, level in STOP_VARIANTS]
     for case, *_ in cases:
         plan_figure("lor_periods", case)
-    for case, alpha, stop, level in cases:
-        kw = dict(n=n, band_ovr=band_for(n), alpha=alpha)
+    for case, corner, stop, level in cases:
+        alpha_up, alpha_dn = CORNER_ALPHA[corner]
+        kw = dict(n=n, band_ovr=band_for(n),
+                  params=variant(alpha_up=alpha_up, alpha_dn=alpha_dn))
         if bench.loop is None:
             await bench.start(**kw)
         else:
@@ -773,7 +615,7 @@ async def _ref_loss(dut, n):
         w = Watch(dut, ["prop_en", "int_en", "lor", "lock"])
         loop.stop_ref(int((t_r + stop) * 1000), level)
         await Timer(12 * T_REF_NS, unit="ns")
-        t_last = loop.t_last_ref_edge / 1000
+        t_last = loop.t_last_ref / 1000
         t_prop = w.first("prop_en", 0, t_r)
         t_int = w.first("int_en", 0, t_r)
         t_lor = w.first("lor", 1, t_r)
@@ -804,8 +646,8 @@ async def _ref_loss(dut, n):
 @cocotb.test()
 async def test_ref_loss_n12(dut):
     """Removing the reference tri-states both pumps and raises LOR within 4 reference periods of
-    its last edge, LOCK falling with LOR: six stop phases, the ring slowed by alpha = 0.1, 0.2
-    and 0.35 while cp_prop is on, FB high for ceil(M/2)/M of its period. N = 12."""
+    its last edge, LOCK falling with LOR: six stop phases, the ring slowed by each corner's
+    fitted alpha while cp_prop is on, FB high for ceil(M/2)/M of its period. N = 12."""
     await _ref_loss(dut, 12)
 
 
@@ -838,7 +680,7 @@ DELAY_SWEEP_PS = [(0, 0), (1000, 0), (0, 1000), (1000, 1000), (500, 500)]
 
 async def _locked_no_lor(dut, n):
     case = f"locked_no_lor_n{n}"
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     loop = await bench.start(n=n, band_ovr=band_for(n))
     await bench.lock_up(case)
     w = Watch(dut, ["prop_en", "int_en", "lor", "lock"])
@@ -895,8 +737,8 @@ async def test_refloss_two_then_none(dut):
     must not read as two misses in a row. After lock at N = 12, FB falls alternately 25 ns and
     15 ns apart, 50 pairs at each of five phases. No LOR, cp_int stays on; cp_prop may be
     tri-stated after an interval with none."""
-    bench = Bench(dut)
-    loop = await bench.start(n=12, record=True)
+    bench = Bench(dut, make_loop)
+    loop = await bench.start(n=12)
     await bench.lock_up("two_then_none")
     await Timer(200, unit="ns")
     await RisingEdge(dut.ref_clk)
@@ -943,22 +785,21 @@ async def test_acquire_stress_no_lor(dut):
     """After lock at N = 12 the ring is pushed 20 MHz fast (and, separately, FB 20 MHz fast,
     beyond the pumps' reach) with FB moved to lead REF by 2, 10 or 18 ns: intervals with no REF
     edge come and go but no LOR follows and cp_int stays on."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     fails = []
     for offset_hz, label in ((20e6, "ring+20MHz"), (240e6, "fb+20MHz")):
         for lead_ns in (2.0, 10.0, 18.0):
             case = f"stress_{label}_lead{lead_ns:.0f}"
             if bench.loop is None:
-                await bench.start(n=12, band_ovr=band_for(12), record=True)
+                await bench.start(n=12, band_ovr=band_for(12))
             else:
-                await bench.restart(n=12, band_ovr=band_for(12), record=True)
+                await bench.restart(n=12, band_ovr=band_for(12))
             loop = bench.loop
             await bench.lock_up(case)
             await Timer(500, unit="ns")
             await RisingEdge(dut.ref_clk)
-            f_fb = loop.ring_freq() / loop.n_div
-            loop.phi = (int(loop.phi) + 1) - (T_REF_NS - lead_ns) * 1e-9 * f_fb
-            loop.f_offset = offset_hz
+            loop.jump_fb(int((T_REF_NS - lead_ns) * 1000))
+            loop.control(f_offset=offset_hz)
             w = Watch(dut, ["lor", "int_en"])
             t0 = now_ns()
             n_r, n_f = len(loop.ref_rises), len(loop.fb_falls)
@@ -974,16 +815,16 @@ async def test_acquire_stress_no_lor(dut):
     assert not fails, "; ".join(fails)
 
 
-# band 5 at 770 MHz: locked at N = 16 with VC at +0.12 V, near the window's edge
-NEAR_EDGE = dict(band_ovr=5, f0=545e6)
+# the search's band at N = 16, moved so that it locks with VC at +0.12 V, near the window's edge
+NEAR_EDGE = dict(band_ovr=band_for(16), f_offset=800e6 - f_vc(band_for(16), 0.12))
 
 
 async def drift(loop, delta_hz, over_us):
     """The ring's bands drift by delta_hz over over_us, slowly enough (about 1 MHz/us) that the
     phase error stays under the pulse-width threshold, then hold for 2 us."""
-    loop.start_drift(delta_hz / (over_us * 1e-6))
+    loop.control(f_drift=delta_hz / (over_us * 1e-6))
     await Timer(over_us, unit="us")
-    loop.start_drift(0.0)
+    loop.control(f_drift=0.0)
     await Timer(2, unit="us")
 
 
@@ -991,14 +832,14 @@ async def drift(loop, delta_hz, over_us):
 async def test_vc_drift_keeps_lock(dut):
     """Locked with VC at +0.12 V, the ring's bands drift down by 20 MHz over 16 us and the loop
     follows with VC past VREF + 0.15 V: LOCK and the gate stay, and only WRONG_BAND reports it."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     loop = await bench.start(n=16, **NEAR_EDGE)
     await bench.lock_up("vc_drift")
     await Timer(100, unit="ns")
     w = Watch(dut, ["lock", "gate", "lor", "fail"])
     t0 = now_ns()
     await drift(loop, -20e6, 16)
-    vc = loop.vc - loop.vref
+    vc = loop.vc
     status = await bench.apb.read(STATUS)
     dut._log.info("vc_drift: VC %+.3f V from VREF, STATUS %#04x", vc, status)
     assert vc > 0.15, f"VC {vc:+.3f} V: the drift did not leave the window, case not exercised"
@@ -1038,7 +879,7 @@ async def test_ref_dead_standby(dut):
     """Lock, stop REF, pull STBY_N low: the gate closes and the ring parks with no REF edge.
     STBY_N back high with REF still dead keeps both stopped; once REF returns the logic relocks
     and reopens the gate only with LOCK."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     gate = GateRule(dut)
     loop, w = await _ref_dead_then(dut, bench, "standby")
     await Timer(500, unit="ns")
@@ -1060,7 +901,7 @@ async def test_ref_dead_standby(dut):
 @cocotb.test()
 async def test_ref_dead_gate_enable(dut):
     """Lock, stop REF, write gate enable low: the gate closes with no REF edge."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     _, w = await _ref_dead_then(dut, bench, "gate_enable")
     bench.stop()
     w.stop()
@@ -1069,7 +910,7 @@ async def test_ref_dead_gate_enable(dut):
 @cocotb.test()
 async def test_reset_while_running(dut):
     """A reset while locked drives the gate low and parks the ring together, with no clock edge."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     await bench.start(n=16)
     await bench.lock_up("reset_while_running")
     await Timer(333, unit="ns")
@@ -1088,7 +929,7 @@ async def test_reset_while_running(dut):
 async def test_selftest_healthy(dut):
     """Self-test on a locked loop at N = 16: DONE and no flag, the count 16 N within one, and
     MON_EN high only while the monitor counts."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     await bench.start(n=16)
     await bench.lock_up("selftest_healthy")
     w = Watch(dut, ["mon_en"])
@@ -1112,8 +953,8 @@ async def test_selftest_healthy(dut):
 async def test_selftest_stuck_ring(dut):
     """Ring stuck from reset: the loop never locks, and the self-test still ends, with STUCK and
     DONE."""
-    bench = Bench(dut)
-    await bench.start(n=16, ring_stuck=True)
+    bench = Bench(dut, make_loop)
+    await bench.start(n=16, params=variant(ring_dead=[True] * 16))
     await Timer(2, unit="us")
     flags, count, took = await bench.self_test()
     assert flags is not None, "self-test did not end"
@@ -1126,7 +967,7 @@ async def test_selftest_stuck_ring(dut):
 @cocotb.test()
 async def test_selftest_dead_reference(dut):
     """Reference stopped after lock: the self-test ends with DEADREF and DONE, with no REF edge."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     loop = await bench.start(n=16)
     await bench.lock_up("selftest_dead_reference")
     loop.stop_ref(int((now_ns() + 3) * 1000), 0)
@@ -1142,13 +983,13 @@ async def test_selftest_dead_reference(dut):
 async def test_selftest_wrong_band(dut):
     """A loop locked in a band where VC sits outside the window counts exactly 16 N; the
     self-test reports WRONG_BAND (and not WRONG)."""
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     loop = await bench.start(n=16, **NEAR_EDGE)
     await bench.lock_up("selftest_wrong_band")
     await drift(loop, -20e6, 16)
     assert int(dut.lock.value) == 1, "lock lost in the drift"
     flags, count, _ = await bench.self_test()
-    assert flags == DONE | ST_WRONG_BAND, f"SELFTEST {flags}, VC {loop.vc - loop.vref:+.3f} V"
+    assert flags == DONE | ST_WRONG_BAND, f"SELFTEST {flags}, VC {loop.vc:+.3f} V"
     assert abs(count - 256) <= 1, f"count {count}"
     bench.stop()
 
@@ -1157,13 +998,13 @@ async def test_selftest_wrong_band(dut):
 async def test_selftest_wrong_frequency(dut):
     """Ring off frequency (pumps without effect, ring 15 to 30 MHz off 800 MHz): WRONG and DONE,
     the loop not locked."""
-    bench = Bench(dut)
-    loop = await bench.start(n=16, loop_open=True, f0=515e6, vc0=0.55)
+    bench = Bench(dut, make_loop)
+    loop = await bench.start(n=16, **open_loop())
     await Timer(6, unit="us")
     flags, count, _ = await bench.self_test()
     err = (count - 256) / 256 * 100
     dut._log.info("selftest_wrong_frequency: SELFTEST %#04x, count %d (%+.2f %%), ring %.1f MHz",
-                  flags, count, err, loop.ring_freq() / 1e6)
+                  flags, count, err, loop.frequency() / 1e6)
     assert flags is not None and flags & WRONG and flags & DONE, f"SELFTEST {flags}"
     assert not flags & STUCK
     bench.stop()
@@ -1184,7 +1025,7 @@ async def test_reset_no_unknown_outputs(dut):
             if not sig.value.is_resolvable:
                 unknown.append((now_ns(), name, str(sig.value)))
 
-    bench = Bench(dut)
+    bench = Bench(dut, make_loop)
     dut.rst_n.value = 0
     for name in ("stby_n", "ref_clk", "fb_clk", "mon_clk", "pclk", "psel", "penable", "pwrite",
                  "paddr", "pwdata", "bias_ok", "above", "below", "up", "dn", "upl", "dnl"):

@@ -6,8 +6,10 @@
                            raised, in reference periods, over every reference-loss case
     no_band_flag_us = Y    worst time from reset release to FAIL with NO_BAND, over the no-band cases
     cold_start_us = Z      worst time from reset release to LOCK in the lock cases
+    planted_caught = K     planted bugs of tb/faults whose case failed on them, of planted_bugs
 
-A figure that a case planned and could not measure, or a bench that could not run, ends it with a
+The loop around the logic is model.Loop with the parameters of tests/cases/logic_params.json. A
+figure that a case planned and could not measure, or a bench that could not run, ends it with a
 non-zero exit and no figure. Runs go to build/tb/bench-<pid>/.
 """
 
@@ -75,6 +77,25 @@ def main():
     nb, n_nb = worst("no_band_flag_us", "test_no_band_*")
     cold, _ = worst("cold_start_us", "test_lock_n*")
 
+    caught = 0
+    for patch, case in runner.PLANTED.items():
+        where = work / f"planted-{Path(patch).stem}"
+        try:
+            rtl = runner.planted_copy(patch, where)
+            icarus = runner.build(where / "sim", rtl_dir=rtl, log_file=where / "build.log")
+            (where / "run").mkdir()
+            _, missed = runner.results(runner.run(icarus, where / "sim", where / "run",
+                                                  testcase=[case],
+                                                  log_file=where / "run" / "sim.log"))
+        except SystemExit as e:
+            fail(f"{patch}: the simulator failed (exit {e.code}); see {where}")
+        except Exception:  # noqa: BLE001
+            traceback.print_exc()
+            fail(f"{patch}: the planted run could not run; see {where}")
+        caught += bool(missed)
+        if not missed:
+            print(f"logic_bench: {case} passed on the planted bug {patch}", file=sys.stderr)
+
     for name in failed:
         print(f"logic_bench: failed: {name.split('.')[-1]}", file=sys.stderr)
     print(f"logic_bench: {len(ran)} cases, {n_lor} reference-loss and {n_nb} no-band "
@@ -83,6 +104,8 @@ def main():
     print(f"lor_periods = {lor:.3f}")
     print(f"no_band_flag_us = {nb:.3f}")
     print(f"cold_start_us = {cold:.3f}")
+    print(f"planted_bugs = {len(runner.PLANTED)}")
+    print(f"planted_caught = {caught}")
     return 0
 
 

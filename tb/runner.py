@@ -1,4 +1,4 @@
-"""Builds yelring_ctrl for Icarus and runs tb/ctrl_tests.py with cocotb's runner. The timescale
+"""Builds yelring_ctrl for Icarus and runs its cocotb cases with cocotb's runner. The timescale
 (1 ps) is given here, not in the RTL."""
 
 import re
@@ -11,6 +11,12 @@ TB_DIR = Path(__file__).resolve().parent
 ROOT = TB_DIR.parent
 TOPLEVEL = "yelring_ctrl"
 TEST_MODULE = "ctrl_tests"
+
+# planted bug in tb/faults -> the cocotb case that must fail on it
+PLANTED = {
+    "refloss_one_bit_toggle.patch": "test_refloss_two_then_none",
+    "gate_without_lock.patch": "test_gate_not_before_lock",
+}
 
 
 def sources(rtl_dir=None):
@@ -48,14 +54,15 @@ def build(build_dir, rtl_dir=None, log_file=None):
 
 
 def run(runner, build_dir, test_dir, testcase=None, extra_env=None, results_xml="results.xml",
-        log_file=None):
-    """Runs all cases or the named ones; returns the xUnit results file."""
+        log_file=None, test_module=TEST_MODULE):
+    """Runs all cases of test_module or the named ones; returns the xUnit results file."""
     # the runner hands sys.path on as the simulator's PYTHONPATH
-    if str(TB_DIR) not in sys.path:
-        sys.path.insert(0, str(TB_DIR))
+    for path in (ROOT, TB_DIR):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
     return runner.test(
         hdl_toplevel=TOPLEVEL,
-        test_module=TEST_MODULE,
+        test_module=test_module,
         testcase=testcase,
         build_dir=str(build_dir),
         test_dir=str(test_dir),
@@ -81,3 +88,20 @@ def results(xml_path):
     if not names:
         raise RuntimeError(f"{xml_path} holds no test case")
     return names, failed
+
+
+def planted_copy(patch, work):
+    """A copy of rtl/ under work with the planted bug `patch` of tb/faults applied."""
+    import shutil
+    import subprocess
+
+    copy = Path(work) / "tree"
+    if copy.exists():
+        shutil.rmtree(copy)
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    with open(TB_DIR / "faults" / patch, "rb") as fh:
+        res = subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=fh, capture_output=True,
+                             check=False)
+    if res.returncode != 0:
+        raise RuntimeError(f"{patch} does not apply: {res.stdout!r} {res.stderr!r}")
+    return copy / "rtl"

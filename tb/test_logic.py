@@ -3,20 +3,13 @@ and the planted bugs of tb/faults, each of which a named test must catch. Runs g
 
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 import runner
 
-FAULTS = Path(__file__).resolve().parent / "faults"
-
-# planted bug -> the cocotb test that must fail on it
-PLANTED = {
-    "refloss_one_bit_toggle.patch": "test_refloss_two_then_none",
-    "gate_without_lock.patch": "test_gate_not_before_lock",
-}
+PLANTED = runner.PLANTED
 
 
 def _work_dir(name):
@@ -55,12 +48,7 @@ def test_cocotb(product_build, case, monkeypatch):
 def test_planted_bug_is_caught(patch, monkeypatch):
     case = PLANTED[patch]
     work = _work_dir(f"planted-{Path(patch).stem}")
-    copy = work / "tree"
-    shutil.copytree(runner.ROOT / "rtl", copy / "rtl")
-    with open(FAULTS / patch, "rb") as fh:
-        res = subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=fh, capture_output=True,
-                             text=False, check=False)
-    assert res.returncode == 0, f"{patch} does not apply: {res.stdout!r} {res.stderr!r}"
-    icarus = runner.build(work / "sim", rtl_dir=copy / "rtl")
+    rtl = runner.planted_copy(patch, work)
+    icarus = runner.build(work / "sim", rtl_dir=rtl)
     failed = _run(monkeypatch, icarus, work / "sim", case, work / "run")
     assert failed, f"{case} passed on the planted bug {patch}: the test does not catch it"

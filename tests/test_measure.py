@@ -34,21 +34,57 @@ def test_phase_lag_known_and_antisymmetric():
     assert m.phase_lag(t, b, a, 0.9, period) == pytest.approx(-1.4e-9, abs=20e-12)
 
 
-def test_min_phase_picks_the_worst_in_either_order():
-    """Two unequal clocks: the worst phase is the same whichever is given first."""
+def test_worst_phase_of_a_known_clock():
+    """43 % high: the low phase is 57 %, so only the high phase may set the answer."""
+    period = 1e-9
+    t, v = square(period, 0.43, 0.1e-9, 20 * period)
+    assert m.worst_phase_pct([(t, v)], 1.8, period) == pytest.approx(43.0, abs=0.2)
+    assert m.worst_phase_pct([(t, v)], 1.8, 2 * period) == pytest.approx(21.5, abs=0.1)
+    t, v = square(period, 0.57, 0.1e-9, 20 * period)
+    assert m.worst_phase_pct([(t, v)], 1.8, period) == pytest.approx(43.0, abs=0.2)
+
+
+def test_worst_phase_in_either_order():
+    """Unequal clocks: the product function picks 42 % whichever comes first."""
     period = 1e-9
     t, a = square(period, 0.5, 0.1e-9, 20 * period)
     _, b = square(period, 0.42, 0.1e-9, 20 * period)
-    worst_ab = min(m.min_phase_pct(t, a, 0.9, period), m.min_phase_pct(t, b, 0.9, period))
-    worst_ba = min(m.min_phase_pct(t, b, 0.9, period), m.min_phase_pct(t, a, 0.9, period))
-    assert worst_ab == worst_ba == pytest.approx(42.0, abs=0.2)
+    ab = m.worst_phase_pct([(t, a), (t, b)], 1.8, period)
+    ba = m.worst_phase_pct([(t, b), (t, a)], 1.8, period)
+    assert ab == ba == pytest.approx(42.0, abs=0.2)
 
 
-def test_min_phase_sees_a_runt():
+def test_worst_phase_sees_a_short_phase_and_a_runt():
     period = 1e-9
     t, v = square(period, 0.5, 0.1e-9, 10 * period)
-    v[(t > 5.0e-9) & (t < 5.3e-9)] = 0.0           # one high phase now 5.3 to 5.6 ns
-    assert m.min_phase_pct(t, v, 0.9, period) == pytest.approx(30.0, abs=0.5)
+    short = v.copy()
+    short[(t > 5.0e-9) & (t < 5.3e-9)] = 0.0           # one high phase now 5.3 to 5.6 ns
+    assert m.worst_phase_pct([(t, v), (t, short)], 1.8, period) == pytest.approx(30.0, abs=0.5)
+    runt = v.copy()
+    low = (t > 5.65e-9) & (t < 5.95e-9)                 # inside a low phase, up to 0.6 V
+    runt[low] = 0.6 * np.sin(np.pi * (t[low] - 5.65e-9) / 0.3e-9)
+    assert m.phases(t, runt, 1.8)[1] == 1
+    assert m.worst_phase_pct([(t, runt), (t, v)], 1.8, period) == 0.0
+    assert m.worst_phase_pct([(t, v), (t, runt)], 1.8, period) == 0.0
+
+
+def test_worst_phase_refuses_bad_input():
+    period = 1e-9
+    t, v = square(period, 0.5, 0.1e-9, 10 * period)
+    with pytest.raises(m.MeasureError):
+        m.worst_phase_pct([], 1.8, period)
+    with pytest.raises(m.MeasureError):
+        m.worst_phase_pct([(t, np.zeros_like(t))], 1.8, period)          # no edge
+    with pytest.raises(m.MeasureError):
+        m.worst_phase_pct([(t[t < 0.4e-9], v[t < 0.4e-9])], 1.8, period)  # cut before a phase
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.worst_phase_pct([(t, v), (t, bad)], 1.8, period)
+    with pytest.raises(m.MeasureError):
+        m.worst_phase_pct([(t[::-1], v)], 1.8, period)
+    with pytest.raises(m.MeasureError):
+        m.worst_phase_pct([(t, v)], 1.8, 0.0)
 
 
 def test_truncated_waveform_is_refused():
@@ -85,3 +121,57 @@ def test_raw_reader_refuses_a_truncated_file(tmp_path):
     bad.write_bytes(head + pts[:7].astype("<f8").tobytes())
     with pytest.raises(m.MeasureError):
         m.read_raw(bad)
+
+
+def write_raw(path, columns, keep=None):
+    """A binary ngspice raw file of real vectors; keep cuts the data to that many points."""
+    names = list(columns)
+    data = np.column_stack([columns[n] for n in names])
+    head = ["Title: t", "Date: x", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    head += [f"\t{k}\t{n}\t{'time' if k == 0 else 'voltage'}" for k, n in enumerate(names)]
+    body = data if keep is None else data[:keep]
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + body.astype("<f8").tobytes())
+
+
+def test_raw_reader_refuses_garbled_files(tmp_path):
+    garbage = tmp_path / "garbage.raw"
+    garbage.write_bytes(b"\x00\x17 not a raw file at all")
+    with pytest.raises(m.MeasureError):
+        m.read_raw(garbage)
+    bad = tmp_path / "bad_count.raw"
+    bad.write_bytes(b"Title: t\nNo. Variables: two\nNo. Points: 3\nVariables:\nBinary:\n")
+    with pytest.raises(m.MeasureError):
+        m.read_raw(bad)
+
+
+def post_figure(tmp_path, capsys, *pairs):
+    import duty_post
+    duty_post.main(["1e-9", *pairs, "--dir", str(tmp_path), "--vdd", "1.8"])
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+@pytest.mark.parametrize("first,second", [(0.5, 0.42), (0.42, 0.5)])
+def test_duty_post_takes_the_worst_file_in_either_order(tmp_path, capsys, first, second):
+    period = 1e-9
+    t, a = square(period, first, 0.1e-9, 20 * period, dt=2e-12)
+    _, b = square(period, second, 0.1e-9, 20 * period, dt=2e-12)
+    write_raw(tmp_path / "a.raw", {"time": t, "v(clkout)": a})
+    write_raw(tmp_path / "b.raw", {"time": t, "v(clkout)": b})
+    figures = post_figure(tmp_path, capsys, "clkout:min_phase_pct")
+    assert figures["min_phase_pct"] == pytest.approx(42.0, abs=0.2)
+    assert figures["waveforms"] == 2
+
+
+def test_duty_post_fails_on_missing_or_cut_waveforms(tmp_path, capsys):
+    with pytest.raises(m.MeasureError):
+        post_figure(tmp_path, capsys, "clkout:min_phase_pct")             # no file
+    period = 1e-9
+    t, v = square(period, 0.5, 0.1e-9, 20 * period, dt=2e-12)
+    write_raw(tmp_path / "a.raw", {"time": t, "v(ck)": v})
+    with pytest.raises(m.MeasureError):
+        post_figure(tmp_path, capsys, "clkout:min_phase_pct")             # no such vector
+    write_raw(tmp_path / "a.raw", {"time": t, "v(clkout)": v}, keep=len(t) // 2)
+    with pytest.raises(m.MeasureError):
+        post_figure(tmp_path, capsys, "clkout:min_phase_pct")             # truncated

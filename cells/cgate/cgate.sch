@@ -4,253 +4,294 @@ K {}
 V {}
 S {}
 E {}
-T {cgate: glitch-free clock gate, GCK = CKD AND Q2 (CKD: CK delayed by two inverters, about 105 ps at tt)} -300 -700 0 0 0.4 0.4 {}
-T {EN passes two flip-flops on CK's falling edge. Each is a master latch (open while CK is high; static: latch inverter} -300 -660 0 0 0.2 0.2 {}
-T {and long keeper) and a slave (open while CK is low). Clear: EN low pulls M1B high at once (any CK); EN low with CK} -300 -640 0 0 0.2 0.2 {}
-T {low pulls M2B high; the slaves pass both on, so a ring parked with CK low and EN low restarts closed.} -300 -620 0 0 0.2 0.2 {}
-T {Slave 2 decides at CK's rise: it is written only while CK and CKD are both low, and its always-on pair regenerates} -300 -600 0 0 0.2 0.2 {}
-T {from there. The output follows CKDB, about 110 ps later, so a clear that CK's rise cuts short has mostly settled} -300 -580 0 0 0.2 0.2 {}
-T {before GCK can move. Open item: EN falling in a window about 1 ps wide, near 195 ps before CK's rise at tt, still shortens one GCK high phase (to 37 % at worst in a 0.25 ps sweep).} -300 -560 0 0 0.2 0.2 {}
-T {Slave 2 stays shut until GCK has fallen (CKD low). Opening takes two CK falling edges after EN rises; EN falling takes effect in the next CK low phase.} -300 -540 0 0 0.2 0.2 {}
-C {iopin.sym} -300 -480 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -450 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -420 0 0 {name=p3 lab=CK}
-C {ipin.sym} -300 -390 0 0 {name=p4 lab=EN}
-C {opin.sym} -300 -360 0 0 {name=p5 lab=GCK}
-T {clock chain: CKB, CKD, CKDB, PMOS 2x to 3x NMOS for equal edges; CKD at L = 0.25 for the delay that lets slave 2 settle} -20 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l1s lab=VDD}
-C {lab_pin.sym} -20 -200 0 0 {name=l1g lab=CK}
-C {lab_pin.sym} 20 -170 0 0 {name=l1d lab=CKB}
-C {lab_pin.sym} 20 -200 0 0 {name=l1b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l2d lab=CKB}
-C {lab_pin.sym} -20 -100 0 0 {name=l2g lab=CK}
-C {lab_pin.sym} 20 -70 0 0 {name=l2s lab=VSS}
-C {lab_pin.sym} 20 -100 0 0 {name=l2b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M40 W=1.6 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l40s lab=VDD}
-C {lab_pin.sym} -20 100 0 0 {name=l40g lab=CKB}
-C {lab_pin.sym} 20 130 0 0 {name=l40d lab=CKD}
-C {lab_pin.sym} 20 100 0 0 {name=l40b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M41 W=0.55 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l41d lab=CKD}
-C {lab_pin.sym} -20 200 0 0 {name=l41g lab=CKB}
-C {lab_pin.sym} 20 230 0 0 {name=l41s lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l41b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M42 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l42s lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l42g lab=CKD}
-C {lab_pin.sym} 20 430 0 0 {name=l42d lab=CKDB}
-C {lab_pin.sym} 20 400 0 0 {name=l42b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M43 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {CKDB drives the output NOR: sharp edges} -20 540 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 470 0 0 {name=l43d lab=CKDB}
-C {lab_pin.sym} -20 500 0 0 {name=l43g lab=CKD}
-C {lab_pin.sym} 20 530 0 0 {name=l43s lab=VSS}
-C {lab_pin.sym} 20 500 0 0 {name=l43b lab=VSS}
-T {master 1: M1B = NOT EN while CK is high; EN low sets M1B at any time} 180 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M3 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {beats the keeper NMOS many times over} 180 -250 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 -230 0 0 {name=l3s lab=VDD}
-C {lab_pin.sym} 180 -200 0 0 {name=l3g lab=EN}
-C {lab_pin.sym} 220 -170 0 0 {name=l3d lab=M1B}
-C {lab_pin.sym} 220 -200 0 0 {name=l3b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M4 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 0 {name=l4d lab=M1B}
-C {lab_pin.sym} 180 -100 0 0 {name=l4g lab=EN}
-C {lab_pin.sym} 220 -70 0 0 {name=l4s lab=X1}
-C {lab_pin.sym} 220 -100 0 0 {name=l4b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M5 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {series pair beats the keeper PMOS} 180 40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 -30 0 0 {name=l5d lab=X1}
-C {lab_pin.sym} 180 0 0 0 {name=l5g lab=CK}
-C {lab_pin.sym} 220 30 0 0 {name=l5s lab=VSS}
-C {lab_pin.sym} 220 0 0 0 {name=l5b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l6s lab=VDD}
-C {lab_pin.sym} 380 -200 0 0 {name=l6g lab=M1B}
-C {lab_pin.sym} 420 -170 0 0 {name=l6d lab=M1}
-C {lab_pin.sym} 420 -200 0 0 {name=l6b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {latch inverter: drives only the keeper; minimum} 380 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -130 0 0 {name=l7d lab=M1}
-C {lab_pin.sym} 380 -100 0 0 {name=l7g lab=M1B}
-C {lab_pin.sym} 420 -70 0 0 {name=l7s lab=VSS}
-C {lab_pin.sym} 420 -100 0 0 {name=l7b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M8 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 70 0 0 {name=l8s lab=VDD}
-C {lab_pin.sym} 380 100 0 0 {name=l8g lab=M1}
-C {lab_pin.sym} 420 130 0 0 {name=l8d lab=M1B}
-C {lab_pin.sym} 420 100 0 0 {name=l8b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M9 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {keeper: long (L = 1), so every write wins; holds M1B while CK is parked low} 380 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 170 0 0 {name=l9d lab=M1B}
-C {lab_pin.sym} 380 200 0 0 {name=l9g lab=M1}
-C {lab_pin.sym} 420 230 0 0 {name=l9s lab=VSS}
-C {lab_pin.sym} 420 200 0 0 {name=l9b lab=VSS}
-T {slave 1: Q1 = NOT M1B while CK is low} 580 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 0 {name=l10s lab=VDD}
-C {lab_pin.sym} 580 -200 0 0 {name=l10g lab=CK}
-C {lab_pin.sym} 620 -170 0 0 {name=l10d lab=S1P}
-C {lab_pin.sym} 620 -200 0 0 {name=l10b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 0 {name=l11s lab=S1P}
-C {lab_pin.sym} 580 -100 0 0 {name=l11g lab=M1B}
-C {lab_pin.sym} 620 -70 0 0 {name=l11d lab=Q1}
-C {lab_pin.sym} 620 -100 0 0 {name=l11b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l12d lab=Q1}
-C {lab_pin.sym} 580 0 0 0 {name=l12g lab=M1B}
-C {lab_pin.sym} 620 30 0 0 {name=l12s lab=S1N}
-C {lab_pin.sym} 620 0 0 0 {name=l12b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {clocked inverter, PMOS 2x NMOS; dynamic while CK is high (half a period); four gates of load} 580 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 70 0 0 {name=l13d lab=S1N}
-C {lab_pin.sym} 580 100 0 0 {name=l13g lab=CKB}
-C {lab_pin.sym} 620 130 0 0 {name=l13s lab=VSS}
-C {lab_pin.sym} 620 100 0 0 {name=l13b lab=VSS}
-T {master 2: M2B = NOT Q1 while CK is high; EN low with CK low sets M2B (the clear)} 780 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l14s lab=VDD}
-C {lab_pin.sym} 780 -200 0 0 {name=l14g lab=Q1}
-C {lab_pin.sym} 820 -170 0 0 {name=l14d lab=X2P}
-C {lab_pin.sym} 820 -200 0 0 {name=l14b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 0 {name=l15s lab=X2P}
-C {lab_pin.sym} 780 -100 0 0 {name=l15g lab=CKB}
-C {lab_pin.sym} 820 -70 0 0 {name=l15d lab=M2B}
-C {lab_pin.sym} 820 -100 0 0 {name=l15b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M18 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l18d lab=M2B}
-C {lab_pin.sym} 780 0 0 0 {name=l18g lab=Q1}
-C {lab_pin.sym} 820 30 0 0 {name=l18s lab=X2N}
-C {lab_pin.sym} 820 0 0 0 {name=l18b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M19 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {write: as master 1} 780 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 70 0 0 {name=l19d lab=X2N}
-C {lab_pin.sym} 780 100 0 0 {name=l19g lab=CK}
-C {lab_pin.sym} 820 130 0 0 {name=l19s lab=VSS}
-C {lab_pin.sym} 820 100 0 0 {name=l19b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 0 {name=l16s lab=VDD}
-C {lab_pin.sym} 980 -200 0 0 {name=l16g lab=EN}
-C {lab_pin.sym} 1020 -170 0 0 {name=l16d lab=X2C}
-C {lab_pin.sym} 1020 -200 0 0 {name=l16b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M17 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {clear pair: M2B past VDD/2 about 85 ps after EN falls, well inside the 310 ps low phase at 1.6 GHz} 980 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1020 -130 0 0 {name=l17s lab=X2C}
-C {lab_pin.sym} 980 -100 0 0 {name=l17g lab=CK}
-C {lab_pin.sym} 1020 -70 0 0 {name=l17d lab=M2B}
-C {lab_pin.sym} 1020 -100 0 0 {name=l17b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 0 {name=l20s lab=VDD}
-C {lab_pin.sym} 1180 -200 0 0 {name=l20g lab=M2B}
-C {lab_pin.sym} 1220 -170 0 0 {name=l20d lab=M2}
-C {lab_pin.sym} 1220 -200 0 0 {name=l20b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {latch inverter, as in master 1} 1180 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -130 0 0 {name=l21d lab=M2}
-C {lab_pin.sym} 1180 -100 0 0 {name=l21g lab=M2B}
-C {lab_pin.sym} 1220 -70 0 0 {name=l21s lab=VSS}
-C {lab_pin.sym} 1220 -100 0 0 {name=l21b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M22 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 0 {name=l22s lab=VDD}
-C {lab_pin.sym} 1180 100 0 0 {name=l22g lab=M2}
-C {lab_pin.sym} 1220 130 0 0 {name=l22d lab=M2B}
-C {lab_pin.sym} 1220 100 0 0 {name=l22b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M23 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {keeper, as in master 1} 1180 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 170 0 0 {name=l23d lab=M2B}
-C {lab_pin.sym} 1180 200 0 0 {name=l23g lab=M2}
-C {lab_pin.sym} 1220 230 0 0 {name=l23s lab=VSS}
-C {lab_pin.sym} 1220 200 0 0 {name=l23b lab=VSS}
-T {slave 2: cross-coupled pair Q2, Q2B; written only while CK and CKD are both low (CKB and CKDB high)} 1380 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=M26 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -230 0 0 {name=l26d lab=Q2}
-C {lab_pin.sym} 1380 -200 0 0 {name=l26g lab=CKB}
-C {lab_pin.sym} 1420 -170 0 0 {name=l26s lab=S2N}
-C {lab_pin.sym} 1420 -200 0 0 {name=l26b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M27 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -130 0 0 {name=l27d lab=S2N}
-C {lab_pin.sym} 1380 -100 0 0 {name=l27g lab=M2B}
-C {lab_pin.sym} 1420 -70 0 0 {name=l27s lab=S2M}
-C {lab_pin.sym} 1420 -100 0 0 {name=l27b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M45 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {reset stack (M2B high: Q2 low): clock next to Q2, so a closed stack hides its inner nodes; three NMOS of 1.5 um beat the pair's PMOS} 1380 40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 -30 0 0 {name=l45d lab=S2M}
-C {lab_pin.sym} 1380 0 0 0 {name=l45g lab=CKDB}
-C {lab_pin.sym} 1420 30 0 0 {name=l45s lab=VSS}
-C {lab_pin.sym} 1420 0 0 0 {name=l45b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M24 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=l24d lab=Q2B}
-C {lab_pin.sym} 1380 200 0 0 {name=l24g lab=CKB}
-C {lab_pin.sym} 1420 230 0 0 {name=l24s lab=S2S}
-C {lab_pin.sym} 1420 200 0 0 {name=l24b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M44 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 0 {name=l44d lab=S2S}
-C {lab_pin.sym} 1380 300 0 0 {name=l44g lab=M2}
-C {lab_pin.sym} 1420 330 0 0 {name=l44s lab=S2T}
-C {lab_pin.sym} 1420 300 0 0 {name=l44b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M25 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {set stack (M2 high: Q2B low), the same} 1380 440 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1420 370 0 0 {name=l25d lab=S2T}
-C {lab_pin.sym} 1380 400 0 0 {name=l25g lab=CKDB}
-C {lab_pin.sym} 1420 430 0 0 {name=l25s lab=VSS}
-C {lab_pin.sym} 1420 400 0 0 {name=l25b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M28 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -230 0 0 {name=l28s lab=VDD}
-C {lab_pin.sym} 1580 -200 0 0 {name=l28g lab=Q2}
-C {lab_pin.sym} 1620 -170 0 0 {name=l28d lab=Q2B}
-C {lab_pin.sym} 1620 -200 0 0 {name=l28b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M29 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -130 0 0 {name=l29d lab=Q2B}
-C {lab_pin.sym} 1580 -100 0 0 {name=l29g lab=Q2}
-C {lab_pin.sym} 1620 -70 0 0 {name=l29s lab=VSS}
-C {lab_pin.sym} 1620 -100 0 0 {name=l29b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M30 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -230 0 0 {name=l30s lab=VDD}
-C {lab_pin.sym} 1780 -200 0 0 {name=l30g lab=Q2B}
-C {lab_pin.sym} 1820 -170 0 0 {name=l30d lab=Q2}
-C {lab_pin.sym} 1820 -200 0 0 {name=l30b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M31 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {pair: minimum length, unstacked, always on, so a half-written state regenerates;} 1780 -60 0 0 0.15 0.15 {}
-T {PMOS small enough that the stacks write it about 2:1} 1780 -40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 -130 0 0 {name=l31d lab=Q2}
-C {lab_pin.sym} 1780 -100 0 0 {name=l31g lab=Q2B}
-C {lab_pin.sym} 1820 -70 0 0 {name=l31s lab=VSS}
-C {lab_pin.sym} 1820 -100 0 0 {name=l31b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=M48 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 70 0 0 {name=l48s lab=VDD}
-C {lab_pin.sym} 1980 100 0 0 {name=l48g lab=Q2}
-C {lab_pin.sym} 2020 130 0 0 {name=l48d lab=QX}
-C {lab_pin.sym} 2020 100 0 0 {name=l48b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M49 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {QX = NOT Q2 for the NOR: keeps the output's load off the pair, which regenerates faster} 1980 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 170 0 0 {name=l49d lab=QX}
-C {lab_pin.sym} 1980 200 0 0 {name=l49g lab=Q2}
-C {lab_pin.sym} 2020 230 0 0 {name=l49s lab=VSS}
-C {lab_pin.sym} 2020 200 0 0 {name=l49b lab=VSS}
-T {output: GCK = NOR(CKDB, QX); CKDB, which switches last, next to the output} 2180 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M34 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -230 0 0 {name=l34s lab=VDD}
-C {lab_pin.sym} 2180 -200 0 0 {name=l34g lab=QX}
-C {lab_pin.sym} 2220 -170 0 0 {name=l34d lab=XO}
-C {lab_pin.sym} 2220 -200 0 0 {name=l34b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=M35 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -130 0 0 {name=l35s lab=XO}
-C {lab_pin.sym} 2180 -100 0 0 {name=l35g lab=CKDB}
-C {lab_pin.sym} 2220 -70 0 0 {name=l35d lab=GCK}
-C {lab_pin.sym} 2220 -100 0 0 {name=l35b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M36 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 0 {name=l36d lab=GCK}
-C {lab_pin.sym} 2180 0 0 0 {name=l36g lab=CKDB}
-C {lab_pin.sym} 2220 30 0 0 {name=l36s lab=VSS}
-C {lab_pin.sym} 2220 0 0 0 {name=l36b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M37 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {NOR: series PMOS 2x NMOS; one obuf input (about 3 fF) is light} 2180 40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2420 -30 0 0 {name=l37d lab=GCK}
-C {lab_pin.sym} 2380 0 0 0 {name=l37g lab=QX}
-C {lab_pin.sym} 2420 30 0 0 {name=l37s lab=VSS}
-C {lab_pin.sym} 2420 0 0 0 {name=l37b lab=VSS}
+
+C {iopin.sym} -300 -210 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -180 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -150 0 0 {name=p3 lab=CK}
+C {ipin.sym} -300 -120 0 0 {name=p4 lab=EN}
+C {opin.sym} -300 -90 0 0 {name=p5 lab=GCK}
+T {clock and enable complements} 0 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l0 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=CK}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=CKB}
+C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VDD}
+T {CKB: PMOS 2x for equal edges} -20 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l4 lab=CKB}
+C {lab_pin.sym} 180 0 0 0 {name=l5 lab=CK}
+C {lab_pin.sym} 220 30 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 220 0 0 0 {name=l7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l8 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l9 lab=EN}
+C {lab_pin.sym} 420 30 0 0 {name=l10 lab=ENB}
+C {lab_pin.sym} 420 0 0 0 {name=l11 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l12 lab=ENB}
+C {lab_pin.sym} 580 0 0 0 {name=l13 lab=EN}
+C {lab_pin.sym} 620 30 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l15 lab=VSS}
+T {master 1: M1 = EN while CK is high} 0 250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=M5 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 320 0 0 {name=l16 lab=M1B}
+C {lab_pin.sym} -20 350 0 0 {name=l17 lab=CK}
+C {lab_pin.sym} 20 380 0 0 {name=l18 lab=SM1}
+C {lab_pin.sym} 20 350 0 0 {name=l19 lab=VSS}
+T {write stacks 1.5 um, two high} -20 390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=M6 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 320 0 0 {name=l20 lab=SM1}
+C {lab_pin.sym} 180 350 0 0 {name=l21 lab=EN}
+C {lab_pin.sym} 220 380 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 220 350 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 350 0 0 {name=M7 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 320 0 0 {name=l24 lab=M1}
+C {lab_pin.sym} 380 350 0 0 {name=l25 lab=CK}
+C {lab_pin.sym} 420 380 0 0 {name=l26 lab=RM1}
+C {lab_pin.sym} 420 350 0 0 {name=l27 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=M8 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 320 0 0 {name=l28 lab=RM1}
+C {lab_pin.sym} 580 350 0 0 {name=l29 lab=ENB}
+C {lab_pin.sym} 620 380 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 620 350 0 0 {name=l31 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 350 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 320 0 0 {name=l32 lab=VDD}
+C {lab_pin.sym} 780 350 0 0 {name=l33 lab=M1B}
+C {lab_pin.sym} 820 380 0 0 {name=l34 lab=M1}
+C {lab_pin.sym} 820 350 0 0 {name=l35 lab=VDD}
+T {pair unstacked: a balanced state} 780 390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=M10 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 320 0 0 {name=l36 lab=M1}
+C {lab_pin.sym} 980 350 0 0 {name=l37 lab=M1B}
+C {lab_pin.sym} 1020 380 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 1020 350 0 0 {name=l39 lab=VSS}
+T {resolves in tens of ps; stacks win 2:1 at sf} 980 390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 510 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} -20 540 0 0 {name=l41 lab=M1}
+C {lab_pin.sym} 20 570 0 0 {name=l42 lab=M1B}
+C {lab_pin.sym} 20 540 0 0 {name=l43 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=M12 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 510 0 0 {name=l44 lab=M1B}
+C {lab_pin.sym} 180 540 0 0 {name=l45 lab=M1}
+C {lab_pin.sym} 220 570 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 220 540 0 0 {name=l47 lab=VSS}
+T {slave 1: Q1 = M1 while CK is low} 0 790 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 890 0 0 {name=M13 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 860 0 0 {name=l48 lab=Q1B}
+C {lab_pin.sym} -20 890 0 0 {name=l49 lab=CKB}
+C {lab_pin.sym} 20 920 0 0 {name=l50 lab=SQ1}
+C {lab_pin.sym} 20 890 0 0 {name=l51 lab=VSS}
+T {as master 1} -20 930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 890 0 0 {name=M14 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 860 0 0 {name=l52 lab=SQ1}
+C {lab_pin.sym} 180 890 0 0 {name=l53 lab=M1}
+C {lab_pin.sym} 220 920 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 220 890 0 0 {name=l55 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 890 0 0 {name=M15 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 860 0 0 {name=l56 lab=Q1}
+C {lab_pin.sym} 380 890 0 0 {name=l57 lab=CKB}
+C {lab_pin.sym} 420 920 0 0 {name=l58 lab=RQ1}
+C {lab_pin.sym} 420 890 0 0 {name=l59 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 890 0 0 {name=M16 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 860 0 0 {name=l60 lab=RQ1}
+C {lab_pin.sym} 580 890 0 0 {name=l61 lab=M1B}
+C {lab_pin.sym} 620 920 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 620 890 0 0 {name=l63 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 890 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 860 0 0 {name=l64 lab=VDD}
+C {lab_pin.sym} 780 890 0 0 {name=l65 lab=Q1B}
+C {lab_pin.sym} 820 920 0 0 {name=l66 lab=Q1}
+C {lab_pin.sym} 820 890 0 0 {name=l67 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 890 0 0 {name=M18 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 860 0 0 {name=l68 lab=Q1}
+C {lab_pin.sym} 980 890 0 0 {name=l69 lab=Q1B}
+C {lab_pin.sym} 1020 920 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1020 890 0 0 {name=l71 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=M19 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1050 0 0 {name=l72 lab=VDD}
+C {lab_pin.sym} -20 1080 0 0 {name=l73 lab=Q1}
+C {lab_pin.sym} 20 1110 0 0 {name=l74 lab=Q1B}
+C {lab_pin.sym} 20 1080 0 0 {name=l75 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=M20 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1050 0 0 {name=l76 lab=Q1B}
+C {lab_pin.sym} 180 1080 0 0 {name=l77 lab=Q1}
+C {lab_pin.sym} 220 1110 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 220 1080 0 0 {name=l79 lab=VSS}
+T {master 2: M2 = Q1 while CK is high} 1200 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M21 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l80 lab=M2B}
+C {lab_pin.sym} 1180 0 0 0 {name=l81 lab=CK}
+C {lab_pin.sym} 1220 30 0 0 {name=l82 lab=SM2}
+C {lab_pin.sym} 1220 0 0 0 {name=l83 lab=VSS}
+T {as master 1} 1180 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M22 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l84 lab=SM2}
+C {lab_pin.sym} 1380 0 0 0 {name=l85 lab=Q1}
+C {lab_pin.sym} 1420 30 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 1420 0 0 0 {name=l87 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M23 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l88 lab=M2}
+C {lab_pin.sym} 1580 0 0 0 {name=l89 lab=CK}
+C {lab_pin.sym} 1620 30 0 0 {name=l90 lab=RM2}
+C {lab_pin.sym} 1620 0 0 0 {name=l91 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M24 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l92 lab=RM2}
+C {lab_pin.sym} 1780 0 0 0 {name=l93 lab=Q1B}
+C {lab_pin.sym} 1820 30 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1820 0 0 0 {name=l95 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M25 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l96 lab=VDD}
+C {lab_pin.sym} 1980 0 0 0 {name=l97 lab=M2B}
+C {lab_pin.sym} 2020 30 0 0 {name=l98 lab=M2}
+C {lab_pin.sym} 2020 0 0 0 {name=l99 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M26 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l100 lab=M2}
+C {lab_pin.sym} 2180 0 0 0 {name=l101 lab=M2B}
+C {lab_pin.sym} 2220 30 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 2220 0 0 0 {name=l103 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 190 0 0 {name=M27 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 160 0 0 {name=l104 lab=VDD}
+C {lab_pin.sym} 1180 190 0 0 {name=l105 lab=M2}
+C {lab_pin.sym} 1220 220 0 0 {name=l106 lab=M2B}
+C {lab_pin.sym} 1220 190 0 0 {name=l107 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 190 0 0 {name=M28 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 160 0 0 {name=l108 lab=M2B}
+C {lab_pin.sym} 1380 190 0 0 {name=l109 lab=M2}
+C {lab_pin.sym} 1420 220 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 1420 190 0 0 {name=l111 lab=VSS}
+T {slave 2, the gating latch: Q2 = M2 while CK is low} 1200 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 540 0 0 {name=M29 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 510 0 0 {name=l112 lab=Q2B}
+C {lab_pin.sym} 1180 540 0 0 {name=l113 lab=CKB}
+C {lab_pin.sym} 1220 570 0 0 {name=l114 lab=SQ2}
+C {lab_pin.sym} 1220 540 0 0 {name=l115 lab=VSS}
+T {as master 1} 1180 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 540 0 0 {name=M30 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 510 0 0 {name=l116 lab=SQ2}
+C {lab_pin.sym} 1380 540 0 0 {name=l117 lab=M2}
+C {lab_pin.sym} 1420 570 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 1420 540 0 0 {name=l119 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 540 0 0 {name=M31 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 510 0 0 {name=l120 lab=Q2}
+C {lab_pin.sym} 1580 540 0 0 {name=l121 lab=CKB}
+C {lab_pin.sym} 1620 570 0 0 {name=l122 lab=RQ2}
+C {lab_pin.sym} 1620 540 0 0 {name=l123 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 540 0 0 {name=M32 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 510 0 0 {name=l124 lab=RQ2}
+C {lab_pin.sym} 1780 540 0 0 {name=l125 lab=M2B}
+C {lab_pin.sym} 1820 570 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 1820 540 0 0 {name=l127 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 540 0 0 {name=M33 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 510 0 0 {name=l128 lab=VDD}
+C {lab_pin.sym} 1980 540 0 0 {name=l129 lab=Q2B}
+C {lab_pin.sym} 2020 570 0 0 {name=l130 lab=Q2}
+C {lab_pin.sym} 2020 540 0 0 {name=l131 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 540 0 0 {name=M34 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 510 0 0 {name=l132 lab=Q2}
+C {lab_pin.sym} 2180 540 0 0 {name=l133 lab=Q2B}
+C {lab_pin.sym} 2220 570 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 2220 540 0 0 {name=l135 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 730 0 0 {name=M35 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 700 0 0 {name=l136 lab=VDD}
+C {lab_pin.sym} 1180 730 0 0 {name=l137 lab=Q2}
+C {lab_pin.sym} 1220 760 0 0 {name=l138 lab=Q2B}
+C {lab_pin.sym} 1220 730 0 0 {name=l139 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 730 0 0 {name=M36 W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 700 0 0 {name=l140 lab=Q2B}
+C {lab_pin.sym} 1380 730 0 0 {name=l141 lab=Q2}
+C {lab_pin.sym} 1420 760 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 1420 730 0 0 {name=l143 lab=VSS}
+T {clear of both masters while CK is parked and EN is low} 1200 980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1080 0 0 {name=M37 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1050 0 0 {name=l144 lab=M1}
+C {lab_pin.sym} 1180 1080 0 0 {name=l145 lab=CLR}
+C {lab_pin.sym} 1220 1110 0 0 {name=l146 lab=XA}
+C {lab_pin.sym} 1220 1080 0 0 {name=l147 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1080 0 0 {name=M38 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1050 0 0 {name=l148 lab=XA}
+C {lab_pin.sym} 1380 1080 0 0 {name=l149 lab=ENB}
+C {lab_pin.sym} 1420 1110 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 1420 1080 0 0 {name=l151 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1080 0 0 {name=M39 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1050 0 0 {name=l152 lab=M2}
+C {lab_pin.sym} 1580 1080 0 0 {name=l153 lab=CLR}
+C {lab_pin.sym} 1620 1110 0 0 {name=l154 lab=XC}
+C {lab_pin.sym} 1620 1080 0 0 {name=l155 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1080 0 0 {name=M40 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1050 0 0 {name=l156 lab=XC}
+C {lab_pin.sym} 1780 1080 0 0 {name=l157 lab=ENB}
+C {lab_pin.sym} 1820 1110 0 0 {name=l158 lab=VSS}
+C {lab_pin.sym} 1820 1080 0 0 {name=l159 lab=VSS}
+T {park timer: CLR after CK has been low for 3 to 9 ns} 2400 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M41 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l160 lab=VDD}
+C {lab_pin.sym} 2380 0 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 2420 30 0 0 {name=l162 lab=PK}
+C {lab_pin.sym} 2420 0 0 0 {name=l163 lab=VDD}
+T {long: about 1 uA into PK} 2380 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 0 {name=l164 lab=PK}
+C {lab_pin.sym} 2580 0 0 0 {name=l165 lab=CK}
+C {lab_pin.sym} 2620 30 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 2620 0 0 0 {name=l167 lab=VSS}
+T {empties PK in every high phase} 2580 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -30 0 0 {name=l168 lab=PK}
+C {lab_pin.sym} 2800 30 0 0 {name=l169 lab=VSS}
+T {with M41: 5.3 ns at tt} 2780 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=M43 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l170 lab=VDD}
+C {lab_pin.sym} 2980 0 0 0 {name=l171 lab=PK}
+C {lab_pin.sym} 3020 30 0 0 {name=l172 lab=PKB}
+C {lab_pin.sym} 3020 0 0 0 {name=l173 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M44 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l174 lab=PKB}
+C {lab_pin.sym} 3180 0 0 0 {name=l175 lab=PK}
+C {lab_pin.sym} 3220 30 0 0 {name=l176 lab=VSS}
+C {lab_pin.sym} 3220 0 0 0 {name=l177 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=M45 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -30 0 0 {name=l178 lab=VDD}
+C {lab_pin.sym} 3380 0 0 0 {name=l179 lab=PKB}
+C {lab_pin.sym} 3420 30 0 0 {name=l180 lab=CLR}
+C {lab_pin.sym} 3420 0 0 0 {name=l181 lab=VDD}
+T {sharp edge for the clear stacks} 3380 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 190 0 0 {name=M46 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 160 0 0 {name=l182 lab=CLR}
+C {lab_pin.sym} 2380 190 0 0 {name=l183 lab=PKB}
+C {lab_pin.sym} 2420 220 0 0 {name=l184 lab=VSS}
+C {lab_pin.sym} 2420 190 0 0 {name=l185 lab=VSS}
+T {output: GCK = NOR(CKB, QX) = CK AND Q2} 2400 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 540 0 0 {name=M47 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 510 0 0 {name=l186 lab=VDD}
+C {lab_pin.sym} 2380 540 0 0 {name=l187 lab=Q2}
+C {lab_pin.sym} 2420 570 0 0 {name=l188 lab=QX}
+C {lab_pin.sym} 2420 540 0 0 {name=l189 lab=VDD}
+T {keeps the NOR off the pair} 2380 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 540 0 0 {name=M48 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 510 0 0 {name=l190 lab=QX}
+C {lab_pin.sym} 2580 540 0 0 {name=l191 lab=Q2}
+C {lab_pin.sym} 2620 570 0 0 {name=l192 lab=VSS}
+C {lab_pin.sym} 2620 540 0 0 {name=l193 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 540 0 0 {name=M49 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 510 0 0 {name=l194 lab=VDD}
+C {lab_pin.sym} 2780 540 0 0 {name=l195 lab=QX}
+C {lab_pin.sym} 2820 570 0 0 {name=l196 lab=XO}
+C {lab_pin.sym} 2820 540 0 0 {name=l197 lab=VDD}
+T {series PMOS 2x NMOS; one obuf input} 2780 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 540 0 0 {name=M50 W=1.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 510 0 0 {name=l198 lab=XO}
+C {lab_pin.sym} 2980 540 0 0 {name=l199 lab=CKB}
+C {lab_pin.sym} 3020 570 0 0 {name=l200 lab=GCK}
+C {lab_pin.sym} 3020 540 0 0 {name=l201 lab=VDD}
+T {CKB, which switches last, next to GCK} 2980 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 540 0 0 {name=M51 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 510 0 0 {name=l202 lab=GCK}
+C {lab_pin.sym} 3180 540 0 0 {name=l203 lab=CKB}
+C {lab_pin.sym} 3220 570 0 0 {name=l204 lab=VSS}
+C {lab_pin.sym} 3220 540 0 0 {name=l205 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 540 0 0 {name=M52 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 510 0 0 {name=l206 lab=GCK}
+C {lab_pin.sym} 3380 540 0 0 {name=l207 lab=QX}
+C {lab_pin.sym} 3420 570 0 0 {name=l208 lab=VSS}
+C {lab_pin.sym} 3420 540 0 0 {name=l209 lab=VSS}

@@ -4,17 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {obuf: four tapered inverters, A to Y in phase, driving CLKOUT (100 fF)} -240 -300 0 0 0.4 0.4 {}
-T {Taper about 2.4 to 3.2 a stage from a small input (1.5 um of gate: the cgate's load) to a last stage} -240 -260 0 0 0.2 0.2 {}
-T {sized for 10-90 % edges near 65 ps into 100 fF (100 ps limit, margin for ss). PMOS 2.6x to 2.9x NMOS: equal edges,} -240 -240 0 0 0.2 0.2 {}
-T {so the output phases stay near 50 % for a 50 % input. L = 0.15 (minimum) everywhere: speed.} -240 -220 0 0 0.2 0.2 {}
+T {four tapered inverters into CLKOUT's 100 fF, A to Y in phase} -240 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -130 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -100 0 0 {name=p3 lab=A}
 C {opin.sym} -200 -70 0 0 {name=p4 lab=Y}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1 W=1.1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1 W=0.9 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {stage 1: NMOS at the kit minimum, PMOS 1.1 um: sets Y's duty to 50 % (0.9 gave 51.5 %)} -20 120 0 0 0.2 0.2 {}
+T {stage 1: PMOS 0.9 um centres CLKOUT's duty behind the gate} -20 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -60 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l3 lab=A}
@@ -47,7 +44,7 @@ C {lab_pin.sym} 420 60 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 90 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=M7 W=26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=M8 W=9 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {stage 4: x3.2; 9 um NMOS, 26 um PMOS: 100 fF in about 60 ps (6 um gave 80 and 112 ps)} 580 120 0 0 0.2 0.2 {}
+T {stage 4: x3.2, 100 fF in about 60 ps} 580 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -90 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 620 -60 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 580 -60 0 0 {name=l27 lab=n3}

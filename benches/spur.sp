@@ -1,0 +1,231 @@
+spur: 50 MHz reference spur at the 1000 MHz output from the transistor pfd, both pumps and vi on the ring's bias, with the ring's measured gain
+* bias, osc, vi, hold, cp_int, cp_prop and pfd as in the core; REF and FB from bench sources through 100 ohm
+* the ring, started from park at 0.5 ns with VC preset to VREF, picks the band nearest 1000 MHz and
+* gives K_ico with 10 uA more into ISUM; it is then parked, which keeps ISUM and NCTL, while the
+* pumps run in lock
+.param bb0=0 bb1=0 bb2=0 bb3=0 ik=0 run=1 fbdel=0
+Vdd vdd 0 {vdd}
+Vaux vaux 0 {vdd}
+Ven en 0 {vdd}
+Vfast fast 0 0
+Xbias vdd 0 en fast nbias vref bias_ok bias
+Cok bias_ok 0 5f
+
+* ring and its current
+Vb0 b0 0 {vdd*bb0}
+Vb1 b1 0 {vdd*bb1}
+Vb2 b2 0 {vdd*bb2}
+Vb3 b3 0 {vdd*bb3}
+Vstby stbyn 0 pwl(0 0 0.475n 0 0.525n {vdd*run})
+Xosc vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
+Cck ck 0 30f
+Ik vaux isum {ik}
+
+* integral path: VC held at VREF while the ring runs; in the pump runs released at 1 ns
+Vpre preset 0 pwl(0 {vdd} 0.975n {vdd} 1.025n {vdd*run})
+Xhold vdd 0 vc preset vref hold
+Xvi vdd 0 vc vref nbias ivi vi
+Vsv ivi isum 0
+
+* pumps, enabled, on the pfd's outputs; the current senses are in series with their outputs
+Xcpi vdd 0 up dn en nctl icp cp_int
+Vsi icp vc 0
+Xcpp vdd 0 up dn en nctl ipp cp_prop
+Vsp ipp isum 0
+
+* REF at 50 MHz from 4 ns; FB the same, later by fbdel
+Vref ref0 0 pulse(0 {vdd} 3.975n 50p 50p 9.95n 20n)
+Rref ref0 ref 100
+Vfb fb0 0 pulse(0 {vdd} {3.975n+fbdel} 50p 50p 9.95n 20n)
+Rfb fb0 fb 100
+Xpfd vdd 0 ref fb up dn upl dnl pfd
+* the logic's bridges on UP, DN, UPL and DNL
+Cup up 0 5f
+Cdn dn 0 5f
+Cupl upl 0 5f
+Cdnl dnl 0 5f
+
+* the current into ISUM from cp_prop and vi, projected on the reference's fundamental
+Bic pc 0 v = (i(vsp) + i(vsv))*cos(2*pi*50e6*time)
+Bis ps 0 v = (i(vsp) + i(vsv))*sin(2*pi*50e6*time)
+Bpc qc 0 v = i(vsp)*cos(2*pi*50e6*time)
+Bps qs 0 v = i(vsp)*sin(2*pi*50e6*time)
+.control
+* kept across runs in the constant plot
+setplot const
+let fout = 1e9
+let fref = 50e6
+let vth = 0
+let band = 8
+let f = 0
+let fb = vector(16)*0
+let bv = 0
+let x0 = 0
+let x1 = 0
+let x2 = 0
+let x3 = 0
+let np1 = 0
+let np2 = 0
+let nr = 0
+let k = 0
+let fk = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let qi = 0
+let qlo = 0
+let qhi = 0
+let qp = 0
+let i1 = 0
+let i1p = 0
+op
+let vth = 0.5*v(vdd)
+destroy all
+
+* band nearest fout: the highest band at or below it by halving the codes, then the band above it;
+* each ring run is 10 ns and its last four periods count
+let band = 0
+foreach step 8 4 2 1 0
+  let bv = band + $step
+  if $step = 0
+    let bv = band + 1
+  end
+  if bv > 15
+    let bv = 15
+  end
+  if fb[bv] = 0
+    let x0 = bv - 2*floor(bv/2)
+    let x1 = floor(bv/2) - 2*floor(bv/4)
+    let x2 = floor(bv/4) - 2*floor(bv/8)
+    let x3 = floor(bv/8)
+    alterparam bb0 = $&x0
+    alterparam bb1 = $&x1
+    alterparam bb2 = $&x2
+    alterparam bb3 = $&x3
+    reset
+    tran 2p 10n 0 20p
+    let np1 = length(time) - 1
+    let np2 = length(time) - 2
+    let c = v(ck) gt vth
+    let d = c[1,$&np1] - c[0,$&np2]
+    let nr = mean(d gt 0)*length(d)
+    let k = nr - 4
+    meas tran ta when v(ck)=$&vth rise=$&k > /dev/null
+    meas tran tb when v(ck)=$&vth rise=$&nr > /dev/null
+    let f = 4/(tb - ta)
+    setplot const
+    let fb[bv] = f
+    destroy all
+  end
+  if $step > 0
+    if fb[bv] <= fout
+      let band = bv
+    end
+  end
+end
+if abs(fb[bv] - fout) < abs(fb[band] - fout)
+  let band = bv
+end
+let f = fb[band]
+
+* K_ico: the same band with 10 uA more into ISUM
+let bv = band
+let x0 = bv - 2*floor(bv/2)
+let x1 = floor(bv/2) - 2*floor(bv/4)
+let x2 = floor(bv/4) - 2*floor(bv/8)
+let x3 = floor(bv/8)
+alterparam bb0 = $&x0
+alterparam bb1 = $&x1
+alterparam bb2 = $&x2
+alterparam bb3 = $&x3
+alterparam ik = 10u
+reset
+tran 2p 10n 0 20p
+let np1 = length(time) - 1
+let np2 = length(time) - 2
+let c = v(ck) gt vth
+let d = c[1,$&np1] - c[0,$&np2]
+let nr = mean(d gt 0)*length(d)
+let k = nr - 4
+meas tran ta when v(ck)=$&vth rise=$&k > /dev/null
+meas tran tb when v(ck)=$&vth rise=$&nr > /dev/null
+let fk = 4/(tb - ta)
+setplot const
+destroy all
+alterparam ik = 0
+let kico = (fk - f)/10e-6
+
+* lock: the FB delay for zero net integral-pump charge over the second reference period (23 to
+* 43 ns), by secant from -20 and +20 ps, with the ring parked and VC released; charge to 1e-18 C,
+* since the pulses carry a few fC
+alterparam run = 0
+let k = 0
+let lo = -20e-12
+let hi = 20e-12
+while k < 5
+  let mid = lo
+  if k = 1
+    let mid = hi
+  end
+  if k > 1
+    let mid = lo - qlo*(hi - lo)/(qhi - qlo)
+  end
+  alterparam fbdel = $&mid
+  reset
+  option reltol=3e-4 abstol=1e-14 chgtol=1e-18
+  tran 2p 45n 0 100p
+  meas tran qi integ i(vsi) from=23n to=43n > /dev/null
+  if k = 0
+    let qlo = qi
+  end
+  if k = 1
+    let qhi = qi
+  end
+  if k > 1
+    if abs(qi) < 0.02e-15
+      let k = 9
+    else
+      let lo = hi
+      let qlo = qhi
+      let hi = mid
+      let qhi = qi
+    end
+  end
+  if k < 9
+    destroy all
+  end
+  let k = k + 1
+end
+if k < 10
+  echo "error: the integral pump's net charge did not reach zero"
+end
+
+* the last run's currents into ISUM over that period
+meas tran qp integ i(vsp) from=23n to=43n > /dev/null
+meas tran ac integ v(pc) from=23n to=43n > /dev/null
+meas tran as integ v(ps) from=23n to=43n > /dev/null
+meas tran bc integ v(qc) from=23n to=43n > /dev/null
+meas tran bs integ v(qs) from=23n to=43n > /dev/null
+let i1 = 2*fref*sqrt(ac^2 + as^2)
+let i1p = 2*fref*sqrt(bc^2 + bs^2)
+destroy all
+
+let ref_spur_dbc = 20*log10(kico*i1/(2*fref))
+let prop_spur_dbc = 20*log10(kico*i1p/(2*fref))
+let kico_mhz_per_ua = kico/1e12
+let f_band_mhz = f/1e6
+let offset_ps = mid*1e12
+let q_int_fc = qi*1e15
+let q_prop_fc = qp*1e15
+let i1_na = i1*1e9
+echo "band = $&band"
+echo "f_band_mhz = $&f_band_mhz"
+echo "kico_mhz_per_ua = $&kico_mhz_per_ua"
+echo "offset_ps = $&offset_ps"
+echo "q_int_fc = $&q_int_fc"
+echo "q_prop_fc = $&q_prop_fc"
+echo "i1_na = $&i1_na"
+echo "prop_spur_dbc = $&prop_spur_dbc"
+echo "ref_spur_dbc = $&ref_spur_dbc"
+.endc
+.end
