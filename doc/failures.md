@@ -25,6 +25,14 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **Loop stand-in of the cocotb bench too slow.** It woke every 2 ns and watched seven outputs
   (3 µs of simulated time per CPU-second). Fix: it wakes on its own edges and the two pump
   enables, with a 10 ns bound (12 µs per CPU-second).
+- **Spur bench charge noisy.** ngspice's default charge tolerance gave ±0.3 fC of noise on the
+  charge a cycle. Fix: reltol 3e-4 and chgtol 1e-18 in the pump runs.
+- **Duty bench ran the ring fast.** Taking the lowest band at or above 1 GHz ran the ring up to
+  11 % fast, and band steps with the gate open added 10 % more: 60 of 100 runs fell under 40 %
+  against a nominal 1 ns. Fix: the ring is set to 1 GHz with the current, and the band steps with
+  the gate closed, as the sequencer does.
+- **ngspice measures miss a crossing within one time step of their start.** Fix: the searches
+  start half a period early.
 
 ## bias
 
@@ -162,6 +170,26 @@ Each failure met while designing, with its cause and its fix, newest last within
   co-simulation library over the old file, which two running ngspice processes had mapped; one
   stopped on an illegal instruction, the other was interrupted. Fix: the library is written to a
   temporary name and renamed into place, so a running simulation keeps its own copy.
+- **cgate: short GCK phase at a critical EN edge.** The asynchronous clear (EN low while CK low)
+  wrote the gating latch inside its open window, so EN falling about 210 ps before CK's rise left
+  the latch balanced as CK rose and one high phase came out 37 to 44 % long. Fix: EN passes two
+  flip-flops on CK's falling edge both ways, and the clear acts only once CK has been low longer
+  than any running low phase (a timer of 3 to 9 ns).
+- **cgate: master 2 could not be written high.** Its L = 1 keeper carried about 50 µA and held the
+  node at 0.68 to 0.92 V, so the gate closed only through the racing clear. Fix: latches without
+  keepers, cross-coupled pairs written by NMOS stacks.
+- **cgate: clocked-feedback latches resolved slowly** (60 to 100 ps at ss), and EN falling skipped
+  master 1 through its asynchronous set, leaving runts in a 0.15 ps window at ss. Fix: master 1
+  samples EN both ways, and the pairs are unstacked, written by 1.5 µm stacks with 0.84 µm PMOS.
+- **cgate: gating window too short.** From the delayed clock's fall to CK's rise there were
+  168 ps at ss and 1.6 GHz, too little to write the pair, and the first pulse after opening was
+  32 %. Fix: GCK = CK and Q2, the latch open for the whole low phase.
+- **pfd: reset too slow with the pulse-width replicas.** Their load on UP and DN put the reset at
+  256 ps at ss. Fix: the reset path resized (reset PMOS 3 µm, output NMOS 1.9 µm, NAND NMOS
+  1.5 µm); 151 to 248 ps over the corners.
+- **pfd_reset bench read long.** A 20 ps step overstated the reset by 2.6 ps, and at ss the cell
+  powered up with DN high. Fix: 5 ps steps, and REF and FB rise together once before the cases.
+- **obuf: CLKOUT high phase 47.8 % at ss behind the gate.** Fix: stage 1's PMOS at 0.9 µm.
 
 ## Loop dynamics
 
