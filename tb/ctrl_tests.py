@@ -382,18 +382,16 @@ async def _no_band(dut, case, n, scale):
 
 @cocotb.test()
 async def test_no_band_high(dut):
-    """No fitting band, ring too slow (N = 20 with band 15 at 70 % of 1000 MHz at the top of the VC
-    table): NO_BAND and FAIL within 20 us of reset release, not a hang."""
-    top = PARAMS.vc[-1]
-    await _no_band(dut, "no_band_high", 20, 0.7 * 1000e6 / f_vc(15, top))
+    """No fitting band, ring too slow (N = 20 with band 15 at 70 % of 1000 MHz at the window's top
+    edge): NO_BAND and FAIL within 20 us of reset release, not a hang."""
+    await _no_band(dut, "no_band_high", 20, 0.7 * 1000e6 / f_vc(15, PARAMS.vc_window))
 
 
 @cocotb.test()
 async def test_no_band_low(dut):
-    """No fitting band, ring too fast (N = 12 with band 0 at 130 % of 600 MHz at the bottom of the
-    VC table)."""
-    bottom = PARAMS.vc[0]
-    await _no_band(dut, "no_band_low", 12, 1.3 * 600e6 / f_vc(0, bottom))
+    """No fitting band, ring too fast (N = 12 with band 0 at 130 % of 600 MHz at the window's
+    bottom edge)."""
+    await _no_band(dut, "no_band_low", 12, 1.3 * 600e6 / f_vc(0, -PARAMS.vc_window))
 
 
 @cocotb.test()
