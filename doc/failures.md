@@ -230,3 +230,15 @@ Each failure met while designing, with its cause and its fix, newest last within
   mirrors copy I_SUM through three small units (W = 0.5 to 1, L = 0.3) into 99 starving units, so
   their flicker noise reaches the ring multiplied; at tt and 1 MHz the NB diode alone gave
   −74.7 dBc/Hz against a budget of −98 dBc/Hz for ISUM sources.
+- **Logic bench around the model too slow.** Waiting on all eleven logic outputs at once made a
+  task per output at every wake, and the model read its curves through scipy one point at a
+  time: 10 µs took about 5 s. Fix: one long-lived watcher per output, plain-list lookups and a
+  cached next-event plan (about 1 s).
+- **Band-step settling read as settled while still moving.** A slow tail judged against its own
+  end value passed. Fix: the value at three quarters of the plateau is compared with the end; a
+  step still moving is reported unmeasured.
+- **No-band case never flagged.** The ring's scale was taken at the bottom of the VC table, which
+  ran the ring 2.9 times too fast; the reference-loss detector then saw two FB intervals with no
+  REF edge and the sequence looped through hold and restart. Fix: the scale at the window's edge.
+- **Wrong-band fault drafted as bit 3 wired to B2.** At N = 16 the search still reached bands 1 to
+  3 and the fault went unseen at tt and ff. Fix: bit 3 stuck on.
