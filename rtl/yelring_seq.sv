@@ -13,6 +13,7 @@ module yelring_seq #(
     parameter int PHASE_WINS   = 2,    // a single disturbed window is forgiven
     parameter int LOCK_TO_WINS = 16,   // 5.12 us
     parameter int T_REFBACK    = 16,   // reference back for 0.32 us before the restart
+    parameter int MAX_HOLDS    = 2,    // holds without a lock between them: LOCK_FAIL
     parameter int T_GATE       = 2,    // cgate closes within two CK cycles
     parameter int W            = 8
 ) (
@@ -84,6 +85,7 @@ module yelring_seq #(
     logic [3:0] band_n, m_use_n;
     logic       first_lock, first_lock_n;
     logic       wrong_band, wrong_band_n;
+    logic [1:0] holds, holds_n;
 
     // window verdicts
     logic count_ok, vc_inside, fast_trial, m_change;
@@ -99,7 +101,7 @@ module yelring_seq #(
                          (st == S_HOLD) || (st == S_GCLOSE) || (st == S_NO_BAND) ||
                          (st == S_LOCK_FAIL) || (st == S_BIAS_FAIL);
     assign loop_states = (st == S_SETTLE) || (st == S_ACQ) || (st == S_LOCKED) ||
-                         (st == S_LOCK_FAIL);
+                         ((st == S_LOCK_FAIL) && (holds != 2'(MAX_HOLDS)));
 
     assign win_run     = ((st == S_SEARCH) && (timer == '0)) || (st == S_ACQ) || (st == S_LOCKED);
     assign long_window = (st == S_SEARCH) && (trial_bit == 2'd0);
@@ -117,6 +119,7 @@ module yelring_seq #(
         m_use_n      = m_use;
         first_lock_n = first_lock;
         wrong_band_n = wrong_band;
+        holds_n      = holds;
 
         // M is taken only while the dividers are held in reset
         if (!div_run && m_stable) m_use_n = m_cfg;
@@ -124,9 +127,12 @@ module yelring_seq #(
         if (stby && stby_states) begin
             st_n = S_STBY;
         end else if (hold && loop_states) begin
+            // FB more than twice REF during acquisition also reads as a hold
             st_n    = S_HOLD;
             timer_n = L_REFBACK;
+            holds_n = (st == S_LOCKED) ? 2'd1 : holds + 1'b1;
         end else if (m_change && stby_states && st != S_GCLOSE && st != S_BIAS_FAIL) begin
+            holds_n = '0;
             if (gate_ok) begin
                 st_n    = S_GCLOSE;
                 timer_n = L_GATE;
@@ -225,6 +231,7 @@ module yelring_seq #(
                                 st_n         = S_LOCKED;
                                 first_lock_n = 1'b1;
                                 phase_bad_n  = '0;
+                                holds_n      = '0;
                             end else begin
                                 good_n = good + 1'b1;
                             end
@@ -263,7 +270,9 @@ module yelring_seq #(
 
                 S_HOLD: begin
                     if (timer == '0) begin
-                        if (gate_ok) begin
+                        if (holds == 2'(MAX_HOLDS)) begin
+                            st_n = S_LOCK_FAIL;
+                        end else if (gate_ok) begin
                             st_n    = S_GCLOSE;
                             timer_n = L_GATE;
                         end else begin
@@ -281,6 +290,7 @@ module yelring_seq #(
                 end
 
                 S_STBY: begin
+                    holds_n = '0;
                     if (stby_n && run_ok) begin
                         if (bias_ok) begin
                             st_n    = S_VCSET;
@@ -327,6 +337,7 @@ module yelring_seq #(
             m_use       <= 4'd6;
             first_lock  <= 1'b0;
             wrong_band  <= 1'b0;
+            holds       <= '0;
             {bias_en, fast, preset, osc_run, div_run, pumps_on, win_en} <= '0;
             gate_ok     <= 1'b0;
             lock_q      <= 1'b0;
@@ -344,6 +355,7 @@ module yelring_seq #(
             m_use       <= m_use_n;
             first_lock  <= first_lock_n;
             wrong_band  <= wrong_band_n;
+            holds       <= holds_n;
             {bias_en, fast, preset, osc_run, div_run, pumps_on, win_en} <= controls(st_n);
             // the gate opens only in lock and stays as it was through a hold
             gate_ok     <= (st_n == S_LOCKED) || ((st_n == S_HOLD) && gate_ok);

@@ -395,6 +395,27 @@ async def test_no_band_low(dut):
 
 
 @cocotb.test()
+async def test_fast_ring_ends_flagged(dut):
+    """A ring so fast at band 0 that FB runs near three times REF once the pumps start: each
+    restart reads as a reference loss, and the second without a lock between ends in LOCK_FAIL
+    and FAIL instead of restarting for ever."""
+    bench = Bench(dut, make_loop)
+    await bench.start(n=12, ring_scale=2.9 * 600e6 / f_vc(0, -PARAMS.vc_window))
+    t = await wait_level(dut.fail, 1, 40_000)
+    assert t is not None, "no FAIL within 40 us"
+    status = await bench.apb.read(STATUS)
+    dut._log.info("fast_ring: FAIL %.2f us after reset release, STATUS %#04x",
+                  (t - bench.t_release) / 1000, status)
+    assert status & LOCK_FAIL, f"STATUS {status:#04x} has no LOCK_FAIL"
+    assert int(dut.lock.value) == 0 and int(dut.gate.value) == 0, "LOCK or gate"
+    w = Watch(dut, ["div_rst_n"])
+    await Timer(5, unit="us")
+    assert not w.changes("div_rst_n"), "the sequence restarted after LOCK_FAIL"
+    bench.stop()
+    w.stop()
+
+
+@cocotb.test()
 async def test_bias_timeout(dut):
     """BIAS_OK never comes: BIAS_FAIL and FAIL after the time-out, the ring never released; the
     flag clears on a write of 1 and stays clear."""
