@@ -136,8 +136,9 @@ cells with 50 ps edges.
   FB is high for half its period at even M and k/(2k − 1) of it at odd M = 2k − 1.
 - div16: MON = CK / 16 while EN is high; EN low holds MON low.
 - cgate: EN passes two flip-flops on CK's falling edge, and the gate changes only while CK is low.
-  EN low while CK is low clears both flip-flops, so a parked ring always restarts with the gate
-  closed.
+  EN low clears both flip-flops once CK has been low longer than any running low phase (a timer
+  of 3 to 9 ns over the corners), so a parked ring always restarts with the gate closed and no
+  clear lands near a running clock edge.
 - obuf: drives 100 fF with rise and fall below 100 ps.
 
 div2, div16 and cgate must work with CK at 2.1 GHz, and divm with its input at 1.05 GHz, which is
