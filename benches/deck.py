@@ -141,8 +141,16 @@ def ctrl_text():
     return f".include {ROOT / 'spice/yelring_ctrl.spice'}"
 
 
+# the start-up file signoff gives its own runs; runs outside it get the same one
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
+
+
 def run_ngspice(deck_path, log_path, timeout_s):
     """Run one ngspice in batch mode, one thread; SimError on a failure or a time-out."""
+    init = Path(deck_path).parent / ".spiceinit"
+    if "SIGNOFF_DIR" not in os.environ and not init.exists():
+        init.write_text("\n".join(SPICEINIT) + "\n")
     t0 = time.time()
     try:
         with open(log_path, "w") as log:
@@ -152,6 +160,8 @@ def run_ngspice(deck_path, log_path, timeout_s):
         raise SimError(f"{deck_path.name}: ngspice ran over {timeout_s} s")
     wall = time.time() - t0
     text = Path(log_path).read_text(errors="replace")
+    if "SIGNOFF_DIR" not in os.environ and "Compatibility modes selected: hs a" not in text:
+        raise SimError(f"{deck_path.name}: ngspice ran without the kit's compatibility mode")
     if p.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|"
                                       r"no such (vector|function)|Error on line|"
                                       r"could not find a valid modelname|failed to load|Cannot open shared library", text, re.I):

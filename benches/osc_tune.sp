@@ -1,14 +1,14 @@
 * osc_tune: tuning curve per band, I_SUM, K_ico, power and the park/restart test of the cell osc
 *
-* Stand-ins: NBIAS from an ideal 10 uA into one diode-connected bias unit; an ideal 50 uA into
-* ISUM for vi at VC = VREF, plus an offset of -31, 0 or +31 uA for the ends of vi's window
-* (gm 125 uA/V over VREF +-0.25 V); 30 fF on CK. The stand-ins are fed from VAUX, so the cell's
+* Stand-ins: NBIAS from an ideal 10 uA into one diode-connected bias unit; an ideal 68 uA into
+* ISUM for vi at VC = VREF, plus an offset of -32, 0 or +32 uA for VREF -+0.25 V (gm 130 uA/V);
+* 30 fF on CK. The stand-ins are fed from VAUX, so the cell's
 * own supply current is measured alone at its VDD. One transient a setting, trap, 16 ps steps
 * (50 a cycle up to 1.25 GHz); each run starts parked and releases STBY_N at 1 ns.
-* f_bK_mhz, f_bK_lo_mhz, f_bK_hi_mhz: CK frequency at band K = 0..15 with vi's 50, 19 and 81 uA,
+* f_bK_mhz, f_bK_lo_mhz, f_bK_hi_mhz: CK frequency at band K = 0..15 with vi's 68, 36 and 100 uA,
 *   over 10 cycles after the 5th rising edge.
-* kico_mhz_per_ua: band 8, (f_b8_hi - f_b8_lo) / 62 uA, the mean over vi's window.
-* isum_bK_ua (K = 0, 8, 15): I_SUM at DC with vi's 50 uA, read as 25 x the current of one master
+* kico_mhz_per_ua: band 8, (f_b8_hi - f_b8_lo) / 64 uA, the mean over vi's window.
+* isum_bK_ua (K = 0, 8, 15): I_SUM at DC with vi's 68 uA, read as 25 x the current of one master
 *   unit on NCTL with its drain held at V(ISUM) (the way the pumps copy it).
 * idd_ma, power_mw: the cell's mean supply current and power over the same 10 cycles, at the band
 *   whose f_bK_mhz is nearest 1000 MHz (band_1ghz, f_band_1ghz_mhz).
@@ -19,7 +19,7 @@ Vdd vdd 0 {vdd}
 Vaux vaux 0 {vdd}
 Inb vaux nbias 10u
 Xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=1
-Ivi vaux isum 50u
+Ivi vaux isum 68u
 Ioff vaux isum {ioff}
 Vb0 b0 0 {vdd*bb0}
 Vb1 b1 0 {vdd*bb1}
@@ -46,8 +46,8 @@ let fmid = vector(16)*0
 let flo = vector(16)*0
 let fhi = vector(16)*0
 let iddb = vector(16)*0
-* band 0 runs for 70 ns: 16 rising edges down to 240 MHz
-let tlast = 70e-9
+* band 0 runs for 100 ns: 16 rising edges down to 170 MHz
+let tlast = 100e-9
 let kico_mhz_per_ua = 0
 let bsel = 0
 let tper = 0
@@ -78,7 +78,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bb2 = $&x2
   alterparam bb3 = $&x3
   alterparam tsd = 1
-  foreach io -31u 0 31u
+  foreach io -32u 0 32u
     alterparam ioff = $io
     reset
     tran 16p $&tlast 0 16p
@@ -91,12 +91,12 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran idd avg i(vdd) from=ta to=tb
       let iddb[bv] = -idd
     end
-    if $io = -31u
+    if $io = -32u
       let flo[bv] = fr
 *     the lowest frequency of the band sets the length of the next runs
       let tlast = 2e-9 + 18/(fr*1e6)
     end
-    if $io = 31u
+    if $io = 32u
       let fhi[bv] = fr
     end
     destroy all
@@ -109,11 +109,11 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo f_b{$b}_hi_mhz = $&fh
 end
 
-* K_ico at band 8: frequency change across vi's window over its 62 uA
-let kico_mhz_per_ua = (fhi[8]-flo[8])/62
+* K_ico at band 8: frequency change across vi's window over its 64 uA
+let kico_mhz_per_ua = (fhi[8]-flo[8])/64
 print kico_mhz_per_ua
 
-* I_SUM at bands 0, 8 and 15 with vi's 50 uA (DC, ring parked: the ring draws nothing from ISUM)
+* I_SUM at bands 0, 8 and 15 with vi's 68 uA (DC, ring parked: the ring draws nothing from ISUM)
 alterparam ioff = 0
 foreach b 0 8 15
   let bv = $b
@@ -150,7 +150,7 @@ echo band_1ghz = $&bsel
 echo f_band_1ghz_mhz = $&fsel
 print idd_ma power_mw
 
-* Park and restart (R4), at the band nearest 1000 MHz: STBY_N falls at 10 phases spread over one
+* Park and restart at the band nearest 1000 MHz: STBY_N falls at 10 phases spread over one
 * CK period, stays low for 5 periods, then rises (50 ps edges).
 * park_min_phase_pct: the shortest of five CK phases (the last low and last high phase before the
 * park, the first high, low and high after the restart) over the running period (mean of 5 periods

@@ -1,4 +1,4 @@
-pump_track: pump currents against the ring's own current, band 0 to 15 (design review R10)
+pump_track: pump currents against the ring's own current, band 0 to 15
 * The transistor bias, osc (parked: its band DAC and the master still carry I_SUM), and vi at
 * VC = VREF set I_SUM band by band. A replica master unit on NCTL (nfet_01v8 W=4 L=0.5, drain held
 * at 0.9 V) reads I_SUM/25. cp_int (UP on) drives a source at VREF; cp_prop (UP on, then DN on)

@@ -4,15 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bias: self-biased PTAT + CTAT current reference with start-up, filtered NBIAS and VREF, and BIAS_OK} -240 -520 0 0 0.4 0.4 {}
-T {Core (Banba form): MP1 = MP2 feed A and B; the amplifier MNA..MPLB holds A = B, so Q1 (1 emitter) and R1 + Q2 (24 emitters) carry equal currents:} -240 -480 0 0 0.2 0.2 {}
-T {I(Q) = dVBE / R1 (PTAT), and R2A = R2B each carry VBE / R2 (CTAT). Branch current I = dVBE/R1 + VBE/R2, about 4.9 uA at 27 C, near half PTAT: flat over temperature.} -240 -460 0 0 0.2 0.2 {}
-T {R1, R2, R3 and ROK are one kind (res_high_po, small and faithfully modelled temperature coefficient), so VREF = I*R3 and the BIAS_OK threshold do not move with the resistor corner.} -240 -440 0 0 0.2 0.2 {}
-T {Outputs: MP4 (2x) puts 2I = 10 uA into MN4, one bias unit as a diode: NB0 is the unit's gate voltage. NBIAS = NB0 through RF1 (3.2 Mohm) and MC1 (4.4 pF): 11 kHz.} -240 -420 0 0 0.2 0.2 {}
-T {MP6 puts 2I into R3: VR0 = 0.55 V; VREF = VR0 through RF2 (4 Mohm) and CF2 (2 pF): 20 kHz. FAST = 1 shorts both resistors (MF1, MF2) for start-up.} -240 -400 0 0 0.2 0.2 {}
-T {Start-up and BIAS_OK: MREP, a bias unit on NBIAS, sinks its current through ROK, so X = VDD - I(unit)*ROK (0.38 V at nominal). While X is high (current low) MS1 pulls G down;} -240 -380 0 0 0.2 0.2 {}
-T {the inverter MI1P/MI1N (threshold about 0.68 V) raises BIAS_OK once the unit current passes about 80 % of its final value. EN = 0: MDIS parks G at VDD, MOFF pulls NBIAS to VSS, MS1's source is at VDD: no current.} -240 -360 0 0 0.2 0.2 {}
-T {23 MOSFETs, 2 PNPs (1 and 24 emitters), 8 resistors, 2 MIM capacitors (CF2, CC). About 50 uA from 1.8 V at 27 C (tt).} -240 -340 0 0 0.2 0.2 {}
+T {Core (Banba form): A = B, so I = dVBE/R1 + VBE/R2, PTAT + CTAT, 4.9 uA at 27 C} -240 -480 0 0 0.3 0.3 {}
+T {Outputs: 2I into the bias unit MN4 (NB0) and into R3 (VR0), each filtered; FAST bypasses both filters} -240 -440 0 0 0.3 0.3 {}
+T {Start-up and BIAS_OK: the replica unit MREP into ROK sets X; EN = 0 leaves no current} -240 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -260 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -230 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -200 0 0 {name=p3 lab=EN}
@@ -53,7 +47,7 @@ C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=XB}
 C {lab_pin.sym} 1320 0 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1320 30 0 0 {name=l20 lab=G}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPLB W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {amplifier load diode; W=2 L=1 puts XB near G, so MNA and MNB see about the same VDS} 1580 50 0 0 0.2 0.2 {}
+T {amplifier load diode: XB near G, so MNA and MNB see the same VDS} 1580 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=XB}
 C {lab_pin.sym} 1620 0 0 0 {name=l23 lab=VDD}
@@ -99,9 +93,8 @@ C {lab_pin.sym} 900 370 0 0 {name=l47 lab=VR0}
 C {lab_pin.sym} 900 430 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 880 400 0 0 {name=l49 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MNA W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {amplifier input on A, source at VSS: VGS = VBE biases it} 1280 460 0 0 0.2 0.2 {}
-T {(1.4 to 10 uA, 125 to -40 C); L=2 for offset, kept small} 1280 480 0 0 0.2 0.2 {}
-T {because A and B must stay fast nodes (W=4 L=4 made the loop ring)} 1280 500 0 0 0.2 0.2 {}
+T {amplifier input on A, biased by VBE (1.4 to 10 uA, 125 to -40 C);} 1280 460 0 0 0.2 0.2 {}
+T {L=2 for offset, kept short so that A and B stay fast nodes} 1280 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 370 0 0 {name=l50 lab=G}
 C {lab_pin.sym} 1280 400 0 0 {name=l51 lab=A}
 C {lab_pin.sym} 1320 400 0 0 {name=l52 lab=VSS}
@@ -113,8 +106,8 @@ C {lab_pin.sym} 1580 400 0 0 {name=l55 lab=B}
 C {lab_pin.sym} 1620 400 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 1620 430 0 0 {name=l57 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MS1 W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {start-up: pulls G down while X is high (NBIAS low); L=16 keeps} 1880 460 0 0 0.2 0.2 {}
-T {it weak: with L=8 the core overshot (VREF to 0.74 V)} 1880 480 0 0 0.2 0.2 {}
+T {start-up: pulls G down while X is high (NBIAS low);} 1880 460 0 0 0.2 0.2 {}
+T {L=16 keeps it weak, so VREF does not overshoot} 1880 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 370 0 0 {name=l58 lab=G}
 C {lab_pin.sym} 1880 400 0 0 {name=l59 lab=X}
 C {lab_pin.sym} 1920 400 0 0 {name=l60 lab=VSS}
@@ -152,8 +145,8 @@ C {lab_pin.sym} 700 770 0 0 {name=l79 lab=NB0}
 C {lab_pin.sym} 700 830 0 0 {name=l80 lab=NBIAS}
 C {lab_pin.sym} 680 800 0 0 {name=l81 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MF1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {FAST bypass of RF1, NMOS half of a transmission gate. W=4 each: at ss, -40 C} 980 860 0 0 0.2 0.2 {}
-T {both halves are near threshold (NB0 = 0.88 V) and the pair is 28 kohm, 0.12 us on MC1} 980 880 0 0 0.2 0.2 {}
+T {FAST bypass of RF1, NMOS half; W=4 each, both halves near} 980 860 0 0 0.2 0.2 {}
+T {threshold at ss, -40 C (NB0 = 0.88 V): 28 kOhm together} 980 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 770 0 0 {name=l82 lab=NB0}
 C {lab_pin.sym} 980 800 0 0 {name=l83 lab=FAST}
 C {lab_pin.sym} 1020 800 0 0 {name=l84 lab=VSS}
@@ -173,8 +166,7 @@ C {lab_pin.sym} 1580 800 0 0 {name=l91 lab=ENB}
 C {lab_pin.sym} 1620 800 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 1620 830 0 0 {name=l93 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1200 0 0 {name=RF2 L=543 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {VREF filter, 4 Mohm with CF2: 20 kHz. VR0 carries the amplifier's and the sources'} 720 1260 0 0 0.2 0.2 {}
-T {noise times R3 (0.4 uV/rtHz at 1 MHz when R3 was twice as large); VREF is 6 nV/rtHz} 720 1280 0 0 0.2 0.2 {}
+T {VREF filter, 4 MOhm with CF2: 20 kHz; VREF 6 nV/rtHz at 1 MHz} 720 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 1170 0 0 {name=l94 lab=VR0}
 C {lab_pin.sym} 700 1230 0 0 {name=l95 lab=VREF}
 C {lab_pin.sym} 680 1200 0 0 {name=l96 lab=VSS}
@@ -201,8 +193,8 @@ C {lab_pin.sym} 1880 1200 0 0 {name=l107 lab=NBIAS}
 C {lab_pin.sym} 1920 1200 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 1920 1230 0 0 {name=l109 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MF1P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {FAST bypass of RF1, PMOS half: at ss and -40 C the NMOS alone is 67 kohm} 980 1650 0 0 0.2 0.2 {}
-T {(NB0 near 0.9 V, its gate at 1.71 V); body on NB0, so no body effect} 980 1670 0 0 0.2 0.2 {}
+T {FAST bypass of RF1, PMOS half: the NMOS alone is 67 kOhm at ss, -40 C;} 980 1650 0 0 0.2 0.2 {}
+T {body on NB0, so no body effect} 980 1670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1570 0 0 {name=l110 lab=NB0}
 C {lab_pin.sym} 980 1600 0 0 {name=l111 lab=FASTB}
 C {lab_pin.sym} 1020 1600 0 0 {name=l112 lab=NB0}

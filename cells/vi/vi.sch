@@ -11,51 +11,51 @@ C {ipin.sym} -600 -110 0 0 {name=p4 lab=VREF}
 C {ipin.sym} -600 -80 0 0 {name=p5 lab=NBIAS}
 C {opin.sym} -600 -50 0 0 {name=p6 lab=ISUM}
 T {Tails} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2 W=28 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2 W=20 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=pb}
-T {tail diode, L=2 for low flicker into ISUM} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 W=28 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {tail diode, L=2 for low flicker into ISUM;} -20 50 0 0 0.2 0.2 {}
+T {wide so the copies keep 0.33 V or more} -20 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 W=20 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 420 0 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 30 0 0 {name=l8 lab=s1}
-T {VC side tail, 70 uA} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M4 W=28 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {VC side tail, 50 uA} 380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M4 W=20 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} 820 0 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 30 0 0 {name=l12 lab=s2}
-T {VREF side tail, 70 uA} 780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 W=2 L=2 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+T {VREF side tail, 50 uA} 780 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 W=2 L=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=NBIAS}
 C {lab_pin.sym} 20 200 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 230 0 0 {name=l16 lab=VSS}
-T {7 bias units, 70 uA: I0 and the current span} -20 250 0 0 0.2 0.2 {}
-T {that covers two band steps} -20 270 0 0 0.2 0.2 {}
+T {5 bias units: I0 = 50 uA} -20 250 0 0 0.2 0.2 {}
 T {Degenerated pair} 400 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M5 W=10 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M5 W=10 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l17 lab=s1}
 C {lab_pin.sym} 380 300 0 0 {name=l18 lab=VC}
 C {lab_pin.sym} 420 300 0 0 {name=l19 lab=s1}
 C {lab_pin.sym} 420 330 0 0 {name=l20 lab=dmp}
-T {W=60 L=0.15, body to source: low VSG} 380 350 0 0 0.2 0.2 {}
-T {keeps the VC side tail in saturation} 380 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M6 W=10 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+T {W=40 L=0.15, body to source: lowest VSG,} 380 350 0 0 0.2 0.2 {}
+T {so s1 stays under VDD at the window's top} 380 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M6 W=10 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 780 300 0 0 {name=l22 lab=VREF}
 C {lab_pin.sym} 820 300 0 0 {name=l23 lab=s2}
 C {lab_pin.sym} 820 330 0 0 {name=l24 lab=ISUM}
 T {output into ISUM} 780 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 180 0 0 {name=R1 L=9.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 180 0 0 {name=R1 L=7.8 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 150 0 0 {name=l25 lab=s2}
 C {lab_pin.sym} 600 210 0 0 {name=l26 lab=s1}
 C {lab_pin.sym} 580 180 0 0 {name=l27 lab=VSS}
-T {4.9 kOhm with 2/gm5 near 2.8 kOhm:} 580 230 0 0 0.2 0.2 {}
-T {gm 130 uA/V at tt} 580 250 0 0 0.2 0.2 {}
+T {4.2 kOhm: with 2/gm5 (3.8 kOhm) gm is} 580 230 0 0 0.2 0.2 {}
+T {125 uA/V and set mostly by the resistor} 580 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M7 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l28 lab=dmp}
 C {lab_pin.sym} 380 500 0 0 {name=l29 lab=dmp}
