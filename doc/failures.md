@@ -33,6 +33,16 @@ Each failure met while designing, with its cause and its fix, newest last within
   the gate closed, as the sequencer does.
 - **ngspice measures miss a crossing within one time step of their start.** Fix: the searches
   start half a period early.
+- **bands: a PWL source altered between runs kept its old DC value** in later DC sweeps, so I_SUM
+  read 0.37 V off. Fix: I_SUM from each transient's operating point and vi's measured current.
+- **bands: DC sweeps with the bias cell need gmin stepping at every point** (68 s a window
+  sweep). Fix: the window from a 1 µs ramp of the pump outputs with the ring parked, one per band.
+- **bands: window read too narrow.** A band change mid-ramp left NCTL settling. Fix: one ramp a
+  band.
+- **bands: two bands read 20 % high.** A time mask counted one edge before the first measured
+  edge. Fix: counting starts at the first measured edge.
+- **band_step: "timestep too small".** A fixed 20 ps step landed on a bit source's breakpoint at
+  140 ns. Fix: 19 ps.
 
 ## bias
 
@@ -143,6 +153,25 @@ Each failure met while designing, with its cause and its fix, newest last within
   ngspice's step collapsed to 1e-23 s, whichever block was behavioural; 10, 25 and 33 ps ran.
   Fix: the loop bench takes a ring cycle over 47, off the 5 ns grid of the reference's edges.
   The reset pin's PWL also had two equal time points from a four-digit format; now in ns.
+- **Ring too slow at the slow corner, too fast at the bottom at the fast one (first-cut ring).**
+  At ss band 15 reached 981 MHz at 125 °C and 852 MHz at −40 °C, the switches and 20 fF timing
+  capacitors setting the speed; at ff band 1 at the window's low edge ran at 659 MHz. Fix: no
+  timing capacitors (each node keeps its 18.3 fF wire load), 12.5 µm and 5 µm two-finger
+  switches, and a DAC of 40 µA plus 30 µA a band (was 85 plus 21): band 15 at VREF reaches
+  1274 MHz at ss, −40 °C, and 600 MHz lies in bands 0 and 1 at ff, 125 °C.
+- **Ring stalled at mid-rail without timing capacitors** (ff, 125 °C, 100 µA; ff, −40 °C with lvt
+  switches). VP and VN held as much capacitance as the ring node. Fix: fingered starving devices
+  and two-finger switches with the inner node on the shared middle diffusion; no lvt devices.
+- **Weak starving bias let the ring pump PB and NB.** With three master units into single-unit
+  diodes the frequency at low current followed the ring's own kicks, not I_SUM. Fix: ten units
+  into four-finger diodes.
+- **Band DAC switched at its mirror gates (first cut).** A bit turning on pulled up to 3 pF of gate
+  down to the 20 µA diode, and at ss the ring sat near 500 MHz for 0.25 µs and settled to 884 MHz
+  after 0.7 µs. A current-steering DAC settled in 8 ns but burned every off bit's current (about
+  0.5 mW). Fix: a series PMOS in each bit's drain, the gate left on PD: 33 ns at ss.
+- **Early sizing ran without the kit's compatibility mode.** Without `set ngbehavior=hsa` ring
+  frequencies read a few to 20 % off, and a DAC was sized for the wrong range. Fix: every run
+  uses signoff's start-up file, and runs outside signoff get the same one.
 
 ## pfd, cgate, obuf
 
