@@ -7,7 +7,10 @@ module yelring_seq #(
     parameter int T_CLOSE      = 8,    // final band before the pumps start: the trial wait, 2x
     parameter int T_STEP       = 36,   // preset back to VREF after a band step, as T_VC
     parameter int T_SETTLE     = 90,   // 3 time constants of the loop's 0.6 us slow pole
-    parameter int LONG_KEEP    = 65,   // last trial over 64 cycles: kept up to half a band fast
+    parameter int T_EARLY      = 30,   // one time constant: VC past the window's edge by then
+    parameter int T_OUTSIDE    = 16,   // and held there this long settles no further back
+    parameter int LONG_KEEP    = 67,   // last trial over 64 cycles: kept up to 4.7 % fast, which
+                                       // VC takes back within the window at bands 0 to 7
     parameter int MAX_STEPS    = 4,
     parameter int LOCK_WINS    = 2,
     parameter int PHASE_WINS   = 2,    // a single disturbed window is forgiven
@@ -72,6 +75,7 @@ module yelring_seq #(
     localparam logic [9:0]   L_CLOSE    = 10'(T_CLOSE);
     localparam logic [9:0]   L_STEP     = 10'(T_STEP);
     localparam logic [9:0]   L_SETTLE   = 10'(T_SETTLE);
+    localparam logic [9:0]   L_EARLY    = 10'(T_SETTLE - T_EARLY);
     localparam logic [9:0]   L_REFBACK  = 10'(T_REFBACK);
     localparam logic [9:0]   L_GATE     = 10'(T_GATE);
 
@@ -86,6 +90,8 @@ module yelring_seq #(
     logic       first_lock, first_lock_n;
     logic       wrong_band, wrong_band_n;
     logic [1:0] holds, holds_n;
+    logic [4:0] outside, outside_n;
+    logic       outside_above, outside_above_n;
 
     // window verdicts
     logic count_ok, vc_inside, fast_trial, m_change;
@@ -120,6 +126,8 @@ module yelring_seq #(
         first_lock_n = first_lock;
         wrong_band_n = wrong_band;
         holds_n      = holds;
+        outside_n       = outside;
+        outside_above_n = outside_above;
 
         // M is taken only while the dividers are held in reset
         if (!div_run && m_stable) m_use_n = m_cfg;
@@ -196,14 +204,23 @@ module yelring_seq #(
 
                 S_CLOSE: begin
                     if (timer == '0) begin
-                        st_n    = S_SETTLE;
-                        timer_n = L_SETTLE;
+                        st_n      = S_SETTLE;
+                        timer_n   = L_SETTLE;
+                        outside_n = '0;
                     end
                 end
 
-                // VC window check, one band a step
+                // VC window check, one band a step; VC held past an edge steps early
                 S_SETTLE: begin
-                    if (timer == '0) begin
+                    if (!(above || below))
+                        outside_n = '0;
+                    else if (outside == '0 || outside_above != above) begin
+                        outside_n       = 5'd1;
+                        outside_above_n = above;
+                    end else if (outside != 5'd31)
+                        outside_n = outside + 1'b1;
+
+                    if (timer == '0 || (timer <= L_EARLY && outside >= 5'(T_OUTSIDE) && (above || below))) begin
                         if (above || below) begin
                             if (steps == 3'(MAX_STEPS) ||
                                 (above && band == 4'd15) || (below && band == 4'd0)) begin
@@ -338,6 +355,8 @@ module yelring_seq #(
             first_lock  <= 1'b0;
             wrong_band  <= 1'b0;
             holds       <= '0;
+            outside     <= '0;
+            outside_above <= 1'b0;
             {bias_en, fast, preset, osc_run, div_run, pumps_on, win_en} <= '0;
             gate_ok     <= 1'b0;
             lock_q      <= 1'b0;
@@ -356,6 +375,8 @@ module yelring_seq #(
             first_lock  <= first_lock_n;
             wrong_band  <= wrong_band_n;
             holds       <= holds_n;
+            outside     <= outside_n;
+            outside_above <= outside_above_n;
             {bias_en, fast, preset, osc_run, div_run, pumps_on, win_en} <= controls(st_n);
             // the gate opens only in lock and stays as it was through a hold
             gate_ok     <= (st_n == S_LOCKED) || ((st_n == S_HOLD) && gate_ok);
