@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""yelring's command bench for the whole loop (architecture, Benches and what they print).
-
-    python3 benches/pll.py loop    whole transistor deck at N = 12 from reset release through the
-                                   band search to LOCK; prints lock_time_us
-    python3 benches/pll.py power   the whole deck at N = 20 from the band and VC the fitted ring
-                                   table gives, gate open; prints power_mw once locked
-    python3 benches/pll.py step    the whole deck at N = 12 from the same kind of start with a 1 ns
-                                   reference phase error, and the model from the same start;
-                                   prints settle_us and error_pct
-    python3 benches/pll.py model   fits the loop model to the blocks at the corner; prints its
-                                   parameters, bandwidth and peaking over N = 12 to 20, jitter_ps,
-                                   and lock_time_us from the real RTL around it at N = 12, 16, 20
-    python3 benches/pll.py selftest  the fit, then the real RTL around the model at N = 16 through
-                                   lock and one self-test window; prints flags
-    python3 benches/pll.py hold    the VC node's leakage at the corner, then the model through a
-                                   reference loss at N = 16; prints step_pct and drift_pct
-
-Under signoff it reads $SIGNOFF_HEADER (the corner's models), $SIGNOFF_NETLIST (the leaf cells)
-and works in $SIGNOFF_DIR. Outside signoff (--out DIR) it takes the kit's library for the corner
-and the netlists in build/netlist/. --behavioural swaps named blocks (or 'all') for their
-stand-ins in spice/behavioural/. A figure is printed only when this run measured it; a failed or
-unfinished simulation exits non-zero.
-"""
+"""The whole loop at one corner: transistor decks, and the model fitted to the blocks."""
 import argparse
 import math
 import os
@@ -339,7 +317,11 @@ def run_hold(args):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("bench", choices=["loop", "power", "step", "model", "hold", "selftest"])
+    ap.add_argument("bench", choices=["loop", "power", "step", "model", "hold", "selftest"],
+                    help="loop: cold start on transistors with the logic; power: locked at N = 20; "
+                         "step: 1 ns phase step on transistors and in the model; model: fit, "
+                         "bandwidth, peaking, jitter and cold start; hold: reference loss; "
+                         "selftest: the monitor around the model")
     ap.add_argument("--behavioural", default="", help="blocks to run as stand-ins, or 'all'")
     ap.add_argument("--transistor", default="",
                     help="blocks to run as transistors, all others as stand-ins")
