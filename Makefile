@@ -44,9 +44,11 @@ pytest: venv netlists rtl
 signoff: venv netlists rtl
 	signoff run signoff/yelring.toml
 
-test: pytest signoff
+# the project's tests beside the sign-off: both run, and either failing fails
+test: venv netlists rtl
 	@echo "==== signoff/pending: what is not met or not built yet ===="
 	@cat signoff/pending
+	$(MAKE) -j2 --output-sync=target pytest signoff
 
 # One bench at one corner while designing: make bench B=osc_tune [CORNER=tt]
 bench: venv netlists rtl
@@ -58,11 +60,18 @@ demo: venv netlists rtl
 	$(PYTHON) doc/plot.py lock build/signoff/yelring.sim.loop/spec/loop/tt/run.raw \
 	  doc/plots/lock_transient.png "Whole transistor loop, N = 12, tt, schematic (make demo)"
 
-# The datasheet's other plot (generated; doc/plot.py is its generator): osc tuning per band at tt.
-plots: venv netlists
-	signoff sim signoff/yelring.toml osc_tune --corner tt
-	$(PYTHON) doc/plot.py tuning build/signoff/yelring.sim.osc_tune/spec/osc_tune/tt/run.log \
-	  doc/plots/osc_tuning_tt.png "osc tuning per band, tt, schematic (make plots)"
+# The datasheet's other plots (generated; doc/plot.py is their generator): the ring per band over
+# the pump's window at every corner and temperature, phase noise by source at tt, the phase step.
+plots: venv netlists rtl
+	signoff sim signoff/yelring.toml bands
+	$(PYTHON) doc/plot.py tuning build/signoff/yelring.sim.bands/spec/bands \
+	  doc/plots/tuning_corners.png "Ring per band over the pump's window, schematic (make plots)"
+	signoff sim signoff/yelring.toml model --corner tt
+	$(PYTHON) doc/plot.py phase_noise build/signoff/yelring.sim.model/spec/model/tt/phase_noise.json \
+	  doc/plots/phase_noise_tt.png
+	signoff sim signoff/yelring.toml step --corner tt
+	$(PYTHON) doc/plot.py step build/signoff/yelring.sim.step/spec/step/tt/step.csv \
+	  doc/plots/step_tt.png "1 ns phase step at tt, N = 12: transistors and model (make plots)"
 
 # The behavioural loop (every block a stand-in) at N = 12 and 20: the fast check of the logic.
 beh: venv rtl

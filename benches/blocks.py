@@ -411,6 +411,193 @@ def pfd_widths(t, waves, cases, first, spacing, vdd, flags):
     return dict(t_rst=t_rst, widths=widths, t_flag=t_flag, cases=cases)
 
 
+PULSE_ERRORS = (0.0, 0.1e-9, 0.4e-9, -0.2e-9)
+
+
+def pump_pulses(sim, band, dv, n=16, errors=PULSE_ERRORS, fine=10e-12):
+    """Each pump's charge per reference period against the phase error, the PFD driving both as
+    in the loop: bias, osc parked at `band` (its master on ISUM and NCTL's filter), vi with VC
+    held at VREF + dv, cp_int into VC and cp_prop into ISUM through ammeters.
+
+    FB has divm's own edges: a first run of div2 and divm (M = n / 2, clocked at n times the
+    reference through 100 ohm) into the PFD records FB, and a source replays its rising and
+    falling edges. REF (50 ps edges, 100 ohm) pulses once a period, the first period with FB to
+    settle the pumps' internal nodes, then FB late by each of `errors` (negative: early).
+    Breakpoints every `fine` seconds over each period's pulses hold the step short while the PFD
+    and the pumps switch; the rest runs at 100 ps steps.
+    Returns the measured error, UP and DN widths and both charges (C, positive: UP) of each case.
+    """
+    period = 1 / 50e6
+    edge = 50e-12
+    cases = [0.0] + list(errors)
+    fb_rise, fb_fall, high = fb_edges(sim, n)
+
+    ref_pts, fb_pts, fine_pts = ["0 0"], ["0 0"], ["0 0"]
+    starts = []
+    level = 0
+    for k, e in enumerate(cases):
+        t0 = (k + 2) * period
+        starts.append(t0)
+        a = t0 - edge / 2
+        ref_pts.append(f"{a * 1e9:.4f}n 0 {(a + edge) * 1e9:.4f}n {{vdd}} "
+                       f"{(a + period / 2) * 1e9:.4f}n {{vdd}} "
+                       f"{(a + period / 2 + edge) * 1e9:.4f}n 0")
+        for shape, at in ((fb_rise, t0 + e), (fb_fall, t0 + e + high)):
+            fb_pts += [f"{(at + dt) * 1e9:.4f}n {v:.5g}" for dt, v in shape]
+        lo, hi = t0 + min(e, 0.0) - 0.1e-9, t0 + max(e, 0.0) + 0.6e-9
+        for t in np.arange(lo, hi, fine):
+            level ^= 1
+            fine_pts.append(f"{t * 1e9:.4f}n {level}")
+    t_end = starts[-1] + period
+    body = f"""
+vdd VDD 0 {{vdd}}
+xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
+{_band_sources(band)}
+xosc VDD 0 ISUM B0 B1 B2 B3 0 NBIAS NCTL CK osc
+cck CK 0 {CK_LOAD}
+evc VC VR VREF 0 1
+vdv VR 0 {dv:.6g}
+xvi VDD 0 VC VREF NBIAS ISUM vi
+
+* the pfd on REF and on FB as divm drives it
+vr RS 0 pwl({' '.join(ref_pts)})
+rr RS REF 100
+vf FB 0 pwl({' '.join(fb_pts)})
+xpfd VDD 0 REF FB UP DN UPL DNL pfd
+
+* both pumps on, each through an ammeter
+xcpi VDD 0 UP DN VDD NCTL IC cp_int
+vqi IC VC 0
+xcpp VDD 0 UP DN VDD NCTL IP cp_prop
+vqp IP ISUM 0
+
+* breakpoints only: nothing is connected to this source's node but its load
+vfine FINE 0 pwl({' '.join(fine_pts)})
+rfine FINE 0 1meg
+.options method=trap
+.control
+set num_threads=1
+tran 100p {t_end:.4g} 0 100p
+write pulses.raw v(ref) v(fb) v(up) v(dn) i(vqi) i(vqp)
+.endc
+"""
+    sim.run("pulses", ["bias", "osc", "vi", "pfd", "cp_int", "cp_prop"], body)
+    w = _raw(sim, "pulses.raw")
+    waves = {name: w[f"v({name})"] for name in ("ref", "fb", "up", "dn")}
+    return pulse_charges(w["time"], waves, w["i(vqi)"], w["i(vqp)"], starts[1:], period,
+                         sim.vdd)
+
+
+def fb_edges(sim, n, span=(-0.2e-9, 0.3e-9)):
+    """FB's rising and falling edges as div2 and divm (M = n / 2) drive the PFD, clocked at n
+    times the reference (50 ps edges, 100 ohm): each as [(time from its mid-supply crossing,
+    volts)] over `span`, and the time FB is high."""
+    edge = 50e-12
+    half = 0.5 / (n * 50e6)
+    body = f"""
+vdd VDD 0 {{vdd}}
+vrst RST_N 0 pwl(0 0 1n 0 1.05n {{vdd}})
+vck CS 0 pulse(0 {{vdd}} 2n {edge:.3g} {edge:.3g} {half - edge:.4g} {2 * half:.4g})
+rck CS CK 100
+xdiv2 VDD 0 CK RST_N CK2 div2
+""" + "\n".join(f"vm{k} MD{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits(n // 2))) + f"""
+xdivm VDD 0 CK2 RST_N MD0 MD1 MD2 MD3 FB divm
+xpfd VDD 0 0 FB UP DN UPL DNL pfd
+.options method=trap
+.control
+set num_threads=1
+tran 10p {2e-9 + 0.8 / 50e6 + 5 * half:.4g} 0 10p
+write dividers.raw v(fb)
+.endc
+"""
+    sim.run("dividers", ["div2", "divm", "pfd"], body)
+    w = _raw(sim, "dividers.raw")
+    return edge_shapes(w["time"], w["v(fb)"], sim.vdd, 1 / 50e6, span)
+
+
+def edge_shapes(t, v, vdd, period, span, levels=(0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8,
+                                                0.9, 0.98)):
+    """The first rising edge of a clock of `period` and the falling edge after it, each as
+    [(time from its mid-supply crossing, volts)] at the crossings of `levels` (shares of the
+    supply), between the rails at the ends of `span`; and the time between the two mid-supply
+    crossings, which must be 30 to 70 % of the period."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    rises = ms.crossings(t, v, 0.5 * vdd, +1)
+    falls = ms.crossings(t, v, 0.5 * vdd, -1)
+    if rises.size < 1 or rises[0] + span[0] < t[0]:
+        raise ms.MeasureError("the clock has no whole rising edge")
+    after = falls[falls > rises[0]]
+    if after.size < 1 or after[0] + span[1] > t[-1]:
+        raise ms.MeasureError("the clock's first pulse is cut off")
+    if not 0.3 * period < after[0] - rises[0] < 0.7 * period:
+        raise ms.MeasureError(f"the clock is high {(after[0] - rises[0]) * 1e9:.3g} ns, not "
+                              f"about half of its {period * 1e9:.3g} ns period")
+    shapes = []
+    for at, direction in ((rises[0], +1), (after[0], -1)):
+        sel = (t > at + span[0]) & (t < at + span[1])
+        points = []
+        for share in levels[::direction]:
+            c = ms.crossings(t[sel], v[sel], share * vdd, direction)
+            if c.size != 1:
+                raise ms.MeasureError(f"the clock's edge crosses {share:.2f} of the supply "
+                                      f"{c.size} times")
+            points.append((float(c[0] - at), share * vdd))
+        rails = (0.0, vdd)[::direction]
+        shapes.append([(span[0], rails[0])] + points + [(span[1], rails[1])])
+    return shapes[0], shapes[1], float(after[0] - rises[0])
+
+
+def pulse_charges(t, waves, i_int, i_prop, starts, period, vdd):
+    """FB's delay after REF, the UP and DN widths and the charge of each pump over the period
+    from 2 ns before each of `starts` (currents positive out of the pump)."""
+    half = 0.5 * vdd
+    t = np.asarray(t, float)
+    edges = {name: (ms.crossings(t, v, half, +1), ms.crossings(t, v, half, -1))
+             for name, v in waves.items()}
+    out = dict(error=[], up=[], dn=[], q_int=[], q_prop=[])
+    for k, t0 in enumerate(starts):
+        lo, hi = t0 - 2e-9, t0 - 2e-9 + period
+        if t[0] > lo or t[-1] < hi:
+            raise ms.MeasureError(f"pulses case {k}: the waveform does not cover its period")
+        times = {}
+        for name, (rise, fall) in edges.items():
+            r, f = rise[(rise > lo) & (rise < hi)], fall[(fall > lo) & (fall < hi)]
+            if r.size != 1 or f.size != 1 or f[0] <= r[0]:
+                raise ms.MeasureError(f"pulses case {k}: {name} did not pulse once")
+            times[name] = (r[0], f[0])
+        out["error"].append(float(times["fb"][0] - times["ref"][0]))
+        for name in ("up", "dn"):
+            out[name].append(float(times[name][1] - times[name][0]))
+        sel = (t >= lo) & (t <= hi)
+        out["q_int"].append(float(np.trapezoid(np.asarray(i_int, float)[sel], t[sel])))
+        out["q_prop"].append(float(np.trapezoid(np.asarray(i_prop, float)[sel], t[sel])))
+    return {k: np.array(v) for k, v in out.items()}
+
+
+def pulse_fit(error, charge, i_up, i_dn, t_rst):
+    """The gains and width of a pump driven by the model's PFD, from its charge per period at
+    each phase error (s, FB late positive): UP is high t_rst + max(e, 0) and DN t_rst +
+    max(-e, 0), and charge = i_up gain_up UP - i_dn gain_dn DN + (i_up + i_dn) / 2 width, fitted
+    by least squares. The cases within 25 ps of zero error weigh ten times as much, since they
+    set the phase at which the loop settles. i_up and i_dn are the pump's DC currents (A).
+    Returns (gain_up, gain_dn, width, rms residual in C)."""
+    e = np.asarray(error, float)
+    q = np.asarray(charge, float)
+    if e.size != q.size or not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+        raise ms.MeasureError("each phase error needs one finite charge")
+    if np.sum(e > 0) < 1 or np.sum(e < 0) < 1 or e.size < 4:
+        raise ms.MeasureError("the pulse fit needs cases with FB late and with FB early, four "
+                              "or more in all")
+    if not (i_up > 0 and i_dn > 0 and t_rst > 0):
+        raise ms.MeasureError("the pump's DC currents and the reset pulse must be positive")
+    a = np.column_stack([i_up * (t_rst + np.maximum(e, 0)), -i_dn * (t_rst + np.maximum(-e, 0)),
+                         np.full(e.size, 0.5 * (i_up + i_dn))])
+    weight = np.where(np.abs(e) < 25e-12, 10.0, 1.0)
+    x, *_ = np.linalg.lstsq(a * weight[:, None], q * weight, rcond=None)
+    rms = float(np.sqrt(np.mean((a @ x - q) ** 2)))
+    return float(x[0]), float(x[1]), float(x[2]), rms
+
+
 def phase_errors(ref_rises, fb_rises, period):
     """FB's rising edge less REF's nearest rising edge, at each REF rising edge that has an FB edge
     within half a period (s). Returns (REF edge times, errors)."""

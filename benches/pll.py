@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The whole loop at one corner: transistor decks, and the model fitted to the blocks."""
 import argparse
+import json
 import math
 import os
 import sys
@@ -54,7 +55,8 @@ def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_
 {dk.ctrl_text()}
 .include {dk.ROOT / 'spice/yelring_core.spice'}
 {dk.stimulus(m_div, T_RESET, band_override)}
-.options method=trap klu
+* the bridges would cut trtol to 1 for the whole deck: 29 % more cpu
+.options method=trap klu xtrtol=7
 .control
 set num_threads=1
 set filetype=binary
@@ -237,6 +239,17 @@ def run_model(args):
     print(f"jitter_ps = {j['jitter'] * 1e12:.4g}")
     for name, value in j["sources"].items():
         print(f"jitter_{name}_ps = {value * 1e12:.4g}")
+    # for the phase-noise plot: each source open loop, and the loop's |1 - H|^2 up to 25 MHz
+    freq = np.asarray(densities["freq"], float)
+    inband = freq[freq <= 25e6]
+    shaping = [abs(1 - analysis.closed_loop(p, n, f, band, vc)) ** 2 for f in inband]
+    record = dict(corner=sim.corner, band=int(band), vc=float(vc - p.vref), f0=n * p.f_ref, n=n,
+                  freq=freq.tolist(),
+                  sources={k: np.asarray(x, float).tolist() for k, x in densities["sources"].items()},
+                  shaping_freq=inband.tolist(), shaping=[float(x) for x in shaping],
+                  jitter=j["jitter"], jitter_sources=j["sources"],
+                  command=f"signoff sim signoff/yelring.toml model --corner {sim.corner}")
+    (sim.work / "phase_noise.json").write_text(json.dumps(record, indent=1))
     print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
     if failed:
         raise lp.LoopError("; ".join(failed) + ": bandwidth and peaking are not judged over every N")

@@ -96,49 +96,60 @@ def cpu_s():
 
 def run_step(args):
     """The whole deck at N = 12 from the search's band and the VC that gives 600 MHz, dividers
-    aligned, REF leading FB by 1 ns; the model from the same start."""
+    aligned, REF leading FB by 1 ns, for 2 us; the model from the same start."""
     cpu0, wall0 = cpu_s(), time.time()
     sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
-    p, _ = fit.fit(sim)
-    n, error = 12, 1e-9
+    n, error, span = 12, 1e-9, 2e-6
+    p, record = fit.fit(sim, n)
+    (sim.work / "model.json").write_text(p.to_json())
     band, vc = lp.search_band(p, n)
     print(f"band = {band}")
     print(f"vc_preset_mv = {(vc - p.vref) * 1e3:.4g}")
+    print_pulses(p, record)
 
     t_fb, periods = free_run(sim, band, n // 2, vc)
     print(f"free_run_mhz = {n / np.mean(periods) / 1e6:.5g}")
 
     # REF's first edge 1 ns ahead of FB's, and nothing before it
     t_ref0 = t_fb - error
-    w = run_static(sim, "step", band, n // 2, vc, t_ref0 + 4e-6 + 5e-9, ref_delay=t_ref0)
+    w = run_static(sim, "step", band, n // 2, vc, t_ref0 + span + 5e-9, ref_delay=t_ref0)
     t_tr, e_tr, periods = blocks.run_phase_errors(w["time"], w["v(ref)"], w["v(fb)"],
                                                   sim.vdd / 2, 1 / F_REF)
     periods = periods[:3]
     print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
     if abs(e_tr[0] - error) > 0.1e-9:
         raise dk.SimError(f"the first phase error is {e_tr[0] * 1e9:.3f} ns, not 1 ns")
-    t_mo, e_mo, vc_model = step.run_step(p, n, band, vc, error, t_stop=4e-6, fb_periods=periods,
+    t_mo, e_mo, vc_model = step.run_step(p, n, band, vc, error, t_stop=span, fb_periods=periods,
                                          t_ref0=t_tr[0])
-    t_end = t_tr[0] + 4e-6
-    keep = t_tr <= t_end
-    t_tr, e_tr = t_tr[keep], e_tr[keep]
-    keep = t_mo <= t_end
-    t_mo, e_mo = t_mo[keep], e_mo[keep]
+    # REF edges over the span after the first, each run's edge times within a quarter period
+    t_end = t_tr[0] + span
+    t_tr, e_tr = t_tr[t_tr < t_end + 0.25 / F_REF], e_tr[t_tr < t_end + 0.25 / F_REF]
+    t_mo, e_mo = t_mo[t_mo < t_end + 0.5 / F_REF], e_mo[t_mo < t_end + 0.5 / F_REF]
     with open(sim.work / "step.csv", "w", newline="") as fh:
         out = csv.writer(fh)
         out.writerow(["t_us", "transistor_ns", "model_ns"])
-        k = np.clip(np.searchsorted(t_mo, t_tr), 0, len(t_mo) - 1)
+        k = np.abs(t_mo[None, :] - t_tr[:, None]).argmin(axis=1)
         for a, b, c in zip(t_tr - t_tr[0], e_tr, e_mo[k]):
             out.writerow([f"{a * 1e6:.6f}", f"{b * 1e9:.6f}", f"{c * 1e9:.6f}"])
 
     print(f"settle_us = {step.settle_us(t_tr - t_tr[0], e_tr):.4g}")
     print(f"model_settle_us = {step.settle_us(t_mo - t_mo[0], e_mo):.4g}")
     print(f"final_error_ps = {np.mean(e_tr[t_tr >= t_end - 1e-6]) * 1e12:.4g}")
+    print(f"model_final_error_ps = {np.mean(e_mo[t_mo >= t_end - 1e-6]) * 1e12:.4g}")
     print(f"model_vc_shift_mv = {(vc_model - vc) * 1e3:.4g}")
     print(f"error_pct = {step.error_pct(t_tr, e_tr, t_mo, e_mo):.4g}")
     print(f"wall_min = {(time.time() - wall0) / 60:.4g}")
     print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
     return 0
+
+
+def print_pulses(p, record):
+    """The pumps' pulse gains and widths, and how well the pulse fit holds."""
+    for pump in ("int", "prop"):
+        print(f"gain_{pump}_up = {getattr(p, f'gain_{pump}_up'):.4g}")
+        print(f"gain_{pump}_dn = {getattr(p, f'gain_{pump}_dn'):.4g}")
+        print(f"width_{pump}_ps = {getattr(p, f'width_{pump}') * 1e12:.4g}")
+        print(f"pulse_fit_{pump}_rms_fc = {record['pulses'][f'rms_{pump}'] * 1e15:.3g}")
 
 
 def run_power(args):
@@ -152,12 +163,12 @@ def run_power(args):
     t_fb, periods = free_run(sim, band, n // 2, vc)
     print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
     t_ref0 = t_fb
-    tstop = t_ref0 + 1.2e-6
+    tstop = t_ref0 + 0.8e-6
     w = run_static(sim, "power", band, n // 2, vc, tstop, ref_delay=t_ref0, gate=True)
     t = w["time"]
     t_tr, e_tr, fb_periods = blocks.run_phase_errors(t, w["v(ref)"], w["v(fb)"], sim.vdd / 2,
                                                      1 / F_REF)
-    t0, t1 = tstop - 0.5e-6, tstop
+    t0, t1 = tstop - 0.4e-6, tstop
     late = t_tr >= t0
     if late.sum() < 10 or np.max(np.abs(e_tr[late])) > 0.5e-9:
         raise dk.SimError("the loop is not locked over the power window")

@@ -2,11 +2,17 @@
 """Plots for the datasheet, made from a run's raw file.
 
     python3 doc/plot.py lock RUN.raw OUT.png     lock transient of the whole loop (loop bench)
-    python3 doc/plot.py tuning RUN.log OUT.png   tuning curve per band (osc_tune bench's log)
+    python3 doc/plot.py tuning RUNS OUT.png      ring per band over the pump's window, a panel
+                                                 per corner and temperature (the bands
+                                                 bench's run folders)
     python3 doc/plot.py phase_noise RUN.json OUT.png
                                                  open-loop phase noise by source (the
                                                  phase_noise.json of python3 -m model.noise)
+    python3 doc/plot.py step RUN/step.csv OUT.png
+                                                 phase error after the 1 ns step, transistors
+                                                 and model (the step bench's step.csv)
 """
+import csv
 import json
 import sys
 from pathlib import Path
@@ -70,24 +76,40 @@ def figures(log):
     return out
 
 
-def tuning_plot(log, out, title=None):
-    """f per band at vi's current for VC = VREF - 0.25, VREF, VREF + 0.25 V (osc_tune's lo, mid, hi)."""
-    f = figures(log)
-    fig, ax = plt.subplots(figsize=(6.5, 4.5))
-    x = [-0.25, 0.0, 0.25]
-    for b in range(16):
-        keys = [f"f_b{b}_lo_mhz", f"f_b{b}_mhz", f"f_b{b}_hi_mhz"]
-        if not all(k in f for k in keys):
-            raise SystemExit(f"{log}: band {b} is not in the log")
-        ax.plot(x, [f[k] for k in keys], "o-", ms=3, lw=0.8)
-        ax.text(0.26, f[keys[2]], str(b), fontsize=6, va="center")
-    for g in range(600, 1001, 100):
-        ax.axhline(g, color="gray", lw=0.4, ls=":")
-    ax.set_xlabel("VC - VREF (V), through vi's nominal gm (19 to 81 uA into ISUM)")
-    ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title(title or "osc tuning per band", fontsize=10)
+def tuning_plot(folder, out, title=None):
+    """f per band at the window's edges and at VREF, one panel per corner and temperature (the
+    bands bench's run folders)."""
+    runs = sorted(p for p in Path(folder).iterdir() if (p / "run.log").exists())
+    if not runs:
+        raise SystemExit(f"{folder}: no bands runs")
+    cols = min(5, len(runs))
+    rows = (len(runs) + cols - 1) // cols
+    fig, axes = plt.subplots(rows, cols, figsize=(2.3 * cols, 2.6 * rows), sharey=True,
+                             squeeze=False)
+    for ax, run in zip(axes.flat, runs):
+        f = figures(run / "run.log")
+        for key in ("window_lo_v", "window_hi_v", "vref_v"):
+            if key not in f:
+                raise SystemExit(f"{run}: {key} is not in the log")
+        x = [f["window_lo_v"] - f["vref_v"], 0.0, f["window_hi_v"] - f["vref_v"]]
+        for b in range(16):
+            keys = [f"f_b{b}_lo_mhz", f"f_b{b}_mhz", f"f_b{b}_hi_mhz"]
+            if not all(k in f for k in keys):
+                raise SystemExit(f"{run}: band {b} is not in the log")
+            ax.plot(x, [f[k] for k in keys], "-", lw=0.7)
+        for g in range(600, 1001, 100):
+            ax.axhline(g, color="gray", lw=0.4, ls=":")
+        ax.set_title(run.name.replace("_temp_", ", ") + " C", fontsize=8)
+        ax.tick_params(labelsize=7)
+    for ax in axes[-1]:
+        ax.set_xlabel("VC - VREF (V)", fontsize=7)
+    for ax in axes[:, 0]:
+        ax.set_ylabel("MHz", fontsize=7)
+    for ax in list(axes.flat)[len(runs):]:
+        ax.set_visible(False)
+    fig.suptitle(title or "ring per band over the pump's window", fontsize=9)
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=80)
 
 
 def phase_noise_plot(run, out, title=None):
@@ -98,14 +120,20 @@ def phase_noise_plot(run, out, title=None):
     if not sources or any(v.shape != freq.shape for v in sources.values()):
         raise SystemExit(f"{run}: no sources, or a source off the frequency grid")
     total = sum(sources.values())
-    h = nz.second_order(r["loop_bandwidth"])
-    shaped = total * np.abs(1 - np.array([h(f) for f in freq])) ** 2
+    if "shaping" in r:
+        keep = freq <= r["shaping_freq"][-1] * (1 + 1e-9)
+        shaped = np.full_like(freq, np.nan)
+        shaped[keep] = total[keep] * np.interp(freq[keep], r["shaping_freq"], r["shaping"])
+        loop_label = "total, closed loop (the model's loop at N = %d)" % r["n"]
+    else:
+        h = nz.second_order(r["loop_bandwidth"])
+        shaped = total * np.abs(1 - np.array([h(f) for f in freq])) ** 2
+        loop_label = "total, %.0f MHz second-order loop" % (r["loop_bandwidth"] / 1e6)
     fig, ax = plt.subplots(figsize=(6.5, 4.5))
     for name, density in sorted(sources.items(), key=lambda kv: -kv[1][np.argmin(abs(freq - 1e6))]):
         ax.semilogx(freq, 10 * np.log10(np.maximum(density, 1e-30)), lw=0.9, label=name)
     ax.semilogx(freq, 10 * np.log10(total), "k", lw=1.6, label="total, open loop")
-    ax.semilogx(freq, 10 * np.log10(np.maximum(shaped, 1e-30)), "k--", lw=1.0,
-                label="total, %.0f MHz second-order loop" % (r["loop_bandwidth"] / 1e6))
+    ax.semilogx(freq, 10 * np.log10(np.maximum(shaped, 1e-30)), "k--", lw=1.0, label=loop_label)
     ax.axvspan(1e4, 25e6, color="0.93", zorder=0)
     ax.set_ylim(-160, 0)
     ax.set_xlim(freq[0], freq[-1])
@@ -120,8 +148,32 @@ def phase_noise_plot(run, out, title=None):
     fig.savefig(out, dpi=80)
 
 
+def step_plot(table, out, title=None):
+    """FB's phase error at each REF edge after the 1 ns step: the whole transistor deck and the
+    model from the same start, in full and around zero."""
+    rows = list(csv.DictReader(Path(table).open()))
+    if not rows or set(rows[0]) != {"t_us", "transistor_ns", "model_ns"}:
+        raise SystemExit(f"{table}: not a step bench's step.csv")
+    t, tran, model = (np.array([float(r[k]) for r in rows]) for k in
+                      ("t_us", "transistor_ns", "model_ns"))
+    fig, ax = plt.subplots(2, 1, figsize=(6.5, 5.5), sharex=True)
+    for a in ax:
+        a.plot(t, tran * 1e3, ".-", ms=2, lw=0.8, label="transistors")
+        a.plot(t, model * 1e3, lw=1.0, label="model")
+        a.grid(True, lw=0.3)
+    ax[0].set_ylabel("FB late (ps)")
+    ax[0].legend(fontsize=8)
+    ax[1].set_ylim(-60, 60)
+    ax[1].set_ylabel("FB late (ps), detail")
+    ax[1].set_xlabel("time after the first REF edge (us)")
+    fig.suptitle(title or f"Phase step, {Path(table).parent.name}", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
 def main():
-    kinds = {"lock": lock_plot, "tuning": tuning_plot, "phase_noise": phase_noise_plot}
+    kinds = {"lock": lock_plot, "tuning": tuning_plot, "phase_noise": phase_noise_plot,
+             "step": step_plot}
     if len(sys.argv) < 4 or sys.argv[1] not in kinds:
         print(__doc__)
         return 2

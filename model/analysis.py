@@ -8,6 +8,7 @@ from model.loop import LoopError, locked, search_band
 def small_signal(p, n, band=None, vc=None):
     """The loop's gains at its lock point, per reference period T.
 
+    alpha and beta_alpha are the pumps' pulse currents over I_SUM, UP and DN averaged.
     kappa: FB's advance (s) per second of UP, through the proportional path.
     ki: FB's advance per period (s) per second of UP, through the integral path.
     """
@@ -17,8 +18,10 @@ def small_signal(p, n, band=None, vc=None):
     f0 = n * p.f_ref
     i0 = p.i_sum(band, vc)
     k_ico = p.k_ico(band, i0)
-    alpha = 0.5 * (p.table("alpha_up", band, vc) + p.table("alpha_dn", band, vc))
-    beta_alpha = 0.5 * (p.table("ba_up", band, vc) + p.table("ba_dn", band, vc))
+    alpha = 0.5 * (p.gain_prop_up * p.table("alpha_up", band, vc)
+                   + p.gain_prop_dn * p.table("alpha_dn", band, vc))
+    beta_alpha = 0.5 * (p.gain_int_up * p.table("ba_up", band, vc)
+                        + p.gain_int_dn * p.table("ba_dn", band, vc))
     gm = p.gm(band, vc)
     i_p, i_i = alpha * i0, beta_alpha * i0
     kappa = k_ico * i_p / f0

@@ -1,9 +1,10 @@
+import dataclasses
 import math
 
 import numpy as np
 
 import blocks
-from model.loop import Params
+from model.loop import LoopError, Params, search_band
 
 OFFSETS = np.round(np.arange(-0.4, 0.4001, 0.1), 3)
 SWEEP_BANDS = (0, 8, 15)
@@ -18,10 +19,12 @@ def _along_bands(rows):
                      for b in range(16)])
 
 
-def fit(sim):
+def fit(sim, n=16):
     """The loop's parameters at the corner of `sim`, from its own block simulations.
 
-    Returns (Params, record), the record holding what was measured, for printing and checks.
+    The pumps' pulse gains and widths are measured at the band and VC where the search locks N
+    = n (band 8 at VREF when no band locks it). Returns (Params, record), the record holding
+    what was measured, for printing and checks.
     """
     cur = blocks.currents(sim, SWEEP_BANDS, OFFSETS)
     if cur["bias_ok"] < 0.5 * sim.vdd:
@@ -80,6 +83,24 @@ def fit(sim):
                tau_dac=start["tau_dac"] or 0.0,
                ring_dead=dead, vdd=sim.vdd, corner=sim.corner)
 
+    # both pumps on the PFD's pulses at the lock point
+    try:
+        band, vc = search_band(p, n)
+    except LoopError:
+        band, vc = 8, p.vref
+    pulses = blocks.pump_pulses(sim, band, vc - p.vref, n)
+    i0 = p.i_sum(band, vc)
+    gain = {}
+    for pump, up, dn, charge in (("int", "ba_up", "ba_dn", "q_int"),
+                                 ("prop", "alpha_up", "alpha_dn", "q_prop")):
+        g_up, g_dn, width, rms = blocks.pulse_fit(
+            pulses["error"], pulses[charge], i0 * p.table(up, band, vc),
+            i0 * p.table(dn, band, vc), p.t_rst)
+        gain.update({f"gain_{pump}_up": g_up, f"gain_{pump}_dn": g_dn, f"width_{pump}": width})
+        pulses[f"rms_{pump}"] = rms
+    pulses.update(band=band, vc=vc)
+    p = dataclasses.replace(p, **gain)
+
     # the VC points against the model's ring through vi
     checks = []
     for b in SWEEP_BANDS:
@@ -90,6 +111,7 @@ def fit(sim):
                 model = p.f_vc(b, p.vref + dv)
                 checks.append(abs(model - ring[b]["f"][k]) / ring[b]["f"][k])
     record = dict(currents=cur, ring=ring, plan=plan, pfd=timing, startup=start, k_ico=k_ico,
+                  pulses=pulses,
                   unmeasured=unmeasured,
                   dead_bands=[b for b in range(16) if dead[b]],
                   vc_check_pct=100 * max(checks) if checks else None,

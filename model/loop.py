@@ -25,6 +25,10 @@ class Params:
 
     Tables over VC are on the grid `vc` (VC - VREF); tables per band have 16 rows. Currents are
     in amperes, positive into the node named (leak: out of VC).
+
+    The pump tables are DC currents. Driven by the PFD's pulses a side delivers `gain_*` of its
+    DC current for each second of pulse, and every PFD reset adds the charge of `width_*`
+    seconds of the mean UP and DN current (positive: UP) to its pump's output.
     """
     vref: float
     vc: np.ndarray
@@ -49,6 +53,12 @@ class Params:
     t_bias: float = 0.5e-6
     tau_dac: float = 0.0
     ring_dead: list = None
+    gain_int_up: float = 1.0
+    gain_int_dn: float = 1.0
+    gain_prop_up: float = 1.0
+    gain_prop_dn: float = 1.0
+    width_int: float = 0.0
+    width_prop: float = 0.0
     corner: str = ""
     _curves: list = field(default=None, repr=False, compare=False)
 
@@ -69,10 +79,16 @@ class Params:
             raise LoopError("the ring needs 16 bands")
         if np.any(self.tau_ring <= 0):
             raise LoopError("the ring's lags must be positive")
-        for name in ("c_i", "t_rst", "tau_nctl", "f_ref"):
+        for name in ("c_i", "t_rst", "tau_nctl", "f_ref", "gain_int_up", "gain_int_dn",
+                     "gain_prop_up", "gain_prop_dn"):
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise LoopError(f"parameter {name} must be positive, not {value}")
+        for name in ("width_int", "width_prop"):
+            value = getattr(self, name)
+            if not (np.isfinite(value) and abs(value) < self.t_rst):
+                raise LoopError(f"parameter {name} must be finite and shorter than the reset "
+                                f"pulse, not {value}")
         for name in ("t_bias", "tau_preset", "tau_dac"):
             value = getattr(self, name)
             if math.isnan(value) or value < 0 or (name == "tau_preset" and value == 0):
@@ -223,10 +239,11 @@ class Loop:
 
     Inputs are the logic's outputs (INPUTS); outputs are the logic's inputs (OUTPUTS). Time is in
     seconds. Between events every rate is held, or ramps with VC, and is integrated exactly:
-    I_SUM = I_dac + I_int(VC) +- alpha * I_nctl while cp_prop is on and UP or DN is high;
-    the ring's current follows I_SUM through two equal lags tau_ring[band] (its mirrors), and
-    its phase is the integral of f_ring(band, that current); C_i dVC/dt = +- beta*alpha *
-    I_nctl - I_leak(VC) while cp_int is on; I_nctl follows I_SUM with tau_nctl; I_dac follows
+    I_SUM = I_dac + I_int(VC) +- gain * alpha * I_nctl while cp_prop is on and UP or DN is
+    high; the ring's current follows I_SUM through two equal lags tau_ring[band] (its mirrors),
+    and its phase is the integral of f_ring(band, that current); C_i dVC/dt = +- gain *
+    beta*alpha * I_nctl - I_leak(VC) while cp_int is on; each PFD reset adds each enabled pump's
+    width_* charge; I_nctl follows I_SUM with tau_nctl; I_dac follows
     the band code with tau_dac. An outside driver calls set() with the logic's outputs and
     advance() up to next_event(), and applies the changes each returns.
 
@@ -361,16 +378,16 @@ class Loop:
             return 0.0
         b = self.inp["band"]
         return self.pump_scale * self.i_nctl * (
-            self.out["up"] * self.p.table("alpha_up", b, self.vc)
-            - self.out["dn"] * self.p.table("alpha_dn", b, self.vc))
+            self.out["up"] * self.p.gain_prop_up * self.p.table("alpha_up", b, self.vc)
+            - self.out["dn"] * self.p.gain_prop_dn * self.p.table("alpha_dn", b, self.vc))
 
     def i_int_pump(self):
         if not self.inp["int_en"] or self.inp["preset"]:
             return 0.0
         b = self.inp["band"]
         return self.pump_scale * self.i_nctl * (
-            self.out["up"] * self.p.table("ba_up", b, self.vc)
-            - self.out["dn"] * self.p.table("ba_dn", b, self.vc))
+            self.out["up"] * self.p.gain_int_up * self.p.table("ba_up", b, self.vc)
+            - self.out["dn"] * self.p.gain_int_dn * self.p.table("ba_dn", b, self.vc))
 
     def i_sum_now(self):
         if not self.inp["bias_en"]:
@@ -577,6 +594,7 @@ class Loop:
 
         # pfd reset and pulse-width flags
         if self.rst_at <= t + eps:
+            self._reset_charge()
             self.rst_at = self.upl_at = self.dnl_at = INF
             for name in ("up", "dn", "upl", "dnl"):
                 put(name, 0)
@@ -587,6 +605,20 @@ class Loop:
             self.dnl_at = INF
             put("dnl", self.out["dn"])
         return changes + self._levels()
+
+    def _reset_charge(self):
+        """The charge each pump adds at a PFD reset, beyond its pulses' gain times their width:
+        into VC through C_i, and into ISUM as an impulse through the ring's lags and NCTL's."""
+        p, b = self.p, self.inp["band"]
+        if self.inp["int_en"] and not self.inp["preset"] and p.width_int:
+            mean = 0.5 * (p.table("ba_up", b, self.vc) + p.table("ba_dn", b, self.vc))
+            charge = self.pump_scale * self.i_nctl * mean * p.width_int
+            self.vc = min(max(self.vc + charge / p.c_i, 0.0), p.vdd)
+        if self.inp["prop_en"] and self.inp["bias_en"] and p.width_prop:
+            mean = 0.5 * (p.table("alpha_up", b, self.vc) + p.table("alpha_dn", b, self.vc))
+            charge = self.pump_scale * self.i_nctl * mean * p.width_prop
+            self.i_lag += charge / self._tau()
+            self.i_nctl += charge / p.tau_nctl
 
     def _ref_edge(self, put):
         level = 1 - self.out["ref"]

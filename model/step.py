@@ -37,7 +37,7 @@ def run_step(p, n, band, vc, phase_error, t_stop=4e-6, fb_periods=None, t_ref0=N
         if mismatch(lo) * mismatch(hi) > 0:
             raise StepError("no VC within 50 mV of the preset gives the run's first FB periods")
         vc = brentq(mismatch, lo, hi, xtol=1e-7)
-    loop = run(vc, t_stop + 0.5 * t_ref)
+    loop = run(vc, t_stop + t_ref)
     t, e = phase_errors(loop.ref_rises, loop.fb_rises, t_ref)
     if t_ref0 is not None:
         t = t - loop.ref_rises[0] + t_ref0

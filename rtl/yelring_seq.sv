@@ -1,7 +1,7 @@
 module yelring_seq #(
     parameter int T_BIAS_TO    = 250,  // BIAS_OK 0.46 us at tt, 0.59 us at ss: 8x
     parameter int T_NBIAS      = 41,   // NBIAS to 0.5 mV 0.41 us after BIAS_OK at ss: 2x
-    parameter int T_VC         = 36,   // hold preset 0 V to 10 mV 0.36 us at tt: 2x
+    parameter int T_VC         = 36,   // hold preset 0 V to 10 mV: 0.50 us at ss, 0.56 at ss -40 C
     parameter int T_RING       = 4,    // ring restart 0.55 ns, first FB edge, count synchroniser
     parameter int T_TRIAL      = 4,    // trial band: count synchroniser 2, DAC 2
     parameter int T_CLOSE      = 8,    // final band before the pumps start: the trial wait, 2x

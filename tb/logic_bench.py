@@ -9,8 +9,9 @@
     planted_caught = K     planted bugs of tb/faults whose case failed on them, of planted_bugs
 
 The loop around the logic is model.Loop with the parameters of tests/cases/logic_params.json. A
-figure that a case planned and could not measure, or a bench that could not run, ends it with a
-non-zero exit and no figure. Runs go to build/tb/bench-<pid>/.
+figure that a case planned and could not measure is left out, with the cases named on stderr, so
+its row has no value and fails while the others are still printed; a bench that could not run
+ends with a non-zero exit and no figure. Runs go to build/tb/bench-<pid>/.
 """
 
 import json
@@ -70,7 +71,8 @@ def main():
             fail(f"no case planned to measure {name} (expected from {cases_from})")
         unmeasured = [c for c in planned if recs.get(c) is None]
         if unmeasured:
-            fail(f"{name} could not be measured in {unmeasured}")
+            print(f"logic_bench: {name} could not be measured in {unmeasured}", file=sys.stderr)
+            return None, len(planned)
         return max(recs[c] for c in planned), len(planned)
 
     lor, n_lor = worst("lor_periods", "test_ref_loss_*")
@@ -90,8 +92,11 @@ def main():
         except SystemExit as e:
             fail(f"{patch}: the simulator failed (exit {e.code}); see {where}")
         except Exception:  # noqa: BLE001
+            # on a copy that already carries the patch it no longer applies: counted not caught
             traceback.print_exc()
-            fail(f"{patch}: the planted run could not run; see {where}")
+            print(f"logic_bench: {patch}: the planted run could not run, counted as not caught; "
+                  f"see {where}", file=sys.stderr)
+            continue
         caught += bool(missed)
         if not missed:
             print(f"logic_bench: {case} passed on the planted bug {patch}", file=sys.stderr)
@@ -101,9 +106,9 @@ def main():
     print(f"logic_bench: {len(ran)} cases, {n_lor} reference-loss and {n_nb} no-band "
           f"measurements; simulator log {work / 'run' / 'sim.log'}", file=sys.stderr)
     print(f"failures = {len(failed)}")
-    print(f"lor_periods = {lor:.3f}")
-    print(f"no_band_flag_us = {nb:.3f}")
-    print(f"cold_start_us = {cold:.3f}")
+    for name, value in (("lor_periods", lor), ("no_band_flag_us", nb), ("cold_start_us", cold)):
+        if value is not None:
+            print(f"{name} = {value:.3f}")
     print(f"planted_bugs = {len(runner.PLANTED)}")
     print(f"planted_caught = {caught}")
     return 0

@@ -5,7 +5,7 @@ import pytest
 
 import blocks
 from model import fit
-from model.loop import Loop
+from model.loop import Loop, search_band
 
 
 def f_linear(i):
@@ -43,7 +43,18 @@ def fake_blocks(monkeypatch, dead=(), ring_error=None):
                           i_rep=i0 / 25, dead=False)
         return out
 
+    def pump_pulses(sim, band, dv, n):
+        """Pumps whose pulses deliver 0.9 of the DC current on UP and 0.8 on DN, and 20 ps
+        more of DN at every reset, on a PFD with a 0.19 ns reset."""
+        i_sum = 85e-6 + 20.7e-6 * band + 50e-6 + 125e-6 * dv
+        e = np.array(blocks.PULSE_ERRORS)
+        up, dn = 0.19e-9 + np.maximum(e, 0), 0.19e-9 + np.maximum(-e, 0)
+        charge = {name: i_sum * ratio * (0.9 * up - 0.8 * dn - 20e-12)
+                  for name, ratio in (("q_int", 0.075), ("q_prop", 0.19))}
+        return dict(error=e, up=up, dn=dn, **charge)
+
     monkeypatch.setattr(blocks, "currents", currents)
+    monkeypatch.setattr(blocks, "pump_pulses", pump_pulses)
     monkeypatch.setattr(blocks, "ring", ring)
     monkeypatch.setattr(blocks, "pfd", lambda sim: dict(t_rst=0.19e-9, t_flag=0.44e-9))
     monkeypatch.setattr(blocks, "startup", lambda sim: dict(t_bias=0.47e-6, tau_preset=140e-9,
@@ -95,3 +106,14 @@ def test_fit_fails_when_a_ring_run_fails(monkeypatch):
     fake_blocks(monkeypatch, ring_error=blocks.SimError("ngspice failed"))
     with pytest.raises(blocks.SimError):
         fit.fit(SIM)
+
+
+def test_fit_takes_the_pumps_pulse_gains_and_widths(monkeypatch):
+    fake_blocks(monkeypatch)
+    p, record = fit.fit(SIM)
+    for pump in ("int", "prop"):
+        assert getattr(p, f"gain_{pump}_up") == pytest.approx(0.9, rel=1e-6)
+        assert getattr(p, f"gain_{pump}_dn") == pytest.approx(0.8, rel=1e-6)
+        assert getattr(p, f"width_{pump}") == pytest.approx(-20e-12, abs=1e-16)
+    band, vc = search_band(p, 16)
+    assert (record["pulses"]["band"], record["pulses"]["vc"]) == (band, pytest.approx(vc))

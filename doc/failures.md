@@ -84,6 +84,13 @@ Each failure met while designing, with its cause and its fix, newest last within
   first). In ngspice's control language `>` in `let` is a redirection: `gt` is used.
 - **Demo deck wrote PWDATA one bit off.** The write read 0x2C, so M = 12 was refused and M_ERR
   read back. Fix: the deck's bit order; the refusal itself was shown working through d_cosim.
+- **Planted logic slip gave the sign-off no figure.** With the one-bit toggle the loop never
+  locked in the reference-loss cases, and the logic bench stopped with a non-zero exit on the
+  unmeasured reference-loss figure, and again when its own planted run met a copy that already
+  carried the patch: logic_tests had no value, so the fault was not caught. Fix: a figure that
+  cannot be measured is left out with its cases on stderr (its row has no value and fails), the
+  others are printed, and a planted patch that no longer applies counts as not caught. On the
+  slip the bench now prints failures = 8.
 
 ## vi, cp_int, cp_prop, hold, vcwin
 
@@ -240,6 +247,13 @@ Each failure met while designing, with its cause and its fix, newest last within
   (logic): FAST stays on through the VC preset and falls when the ring is released, as the
   architecture's order has it; cocotb case `test_fast_until_ring_release` (fails on the old
   logic, passes on the new).
+
+- **Whole deck twice as slow as the first cut.** The cold start at tt took 76.6 minutes for
+  7.8 µs (9.8 minutes a simulated µs on 400 MOSFETs), and CI 115 minutes. ngspice cuts trtol from
+  7 to 1 for the whole deck when XSPICE devices (the logic's bridges) are present. Fix:
+  `xtrtol=7` in the loop deck, 29 % less CPU over the first 2.6 µs; the free-running ring's edges
+  drift 0.3 % apart between the two settings over 1.2 µs, which the loop absorbs. The deck
+  without the logic (step, power) never had the cut.
 
 ## Loop model
 
