@@ -168,7 +168,9 @@ def run_power(args):
     t = w["time"]
     t_tr, e_tr, fb_periods = blocks.run_phase_errors(t, w["v(ref)"], w["v(fb)"], sim.vdd / 2,
                                                      1 / F_REF)
-    t0, t1 = tstop - 0.4e-6, tstop
+    # the deck's stop time is printed to four digits: the window ends where the run did
+    t1 = t[-1]
+    t0 = t1 - 0.4e-6
     late = t_tr >= t0
     if late.sum() < 10 or np.max(np.abs(e_tr[late])) > 0.5e-9:
         raise dk.SimError("the loop is not locked over the power window")

@@ -2,21 +2,23 @@
 
 yelring is clock-generation IP for the fabric of a network-on-chip switch: an integer-N,
 dual-path ring PLL on SKY130 that multiplies a 50 MHz reference to 600 to 1000 MHz in 100 MHz
-steps (N = 12 to 20), with a three-stage current-starved ring oscillator in sixteen overlapping
-bands, a proportional pump straight into the ring's starving node and an integral pump on a MIM
-hold capacitor ahead of a V-to-I converter, a self-biased supply-independent bias, a glitch-free
-output gate, and a built-in frequency self-test. It is designed at transistor level: every analog
-and clock block is an xschem schematic of kit devices, the levels above them are hand-written
-SPICE, and the start-up sequencer, lock and loss-of-reference logic is synthesisable
-SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator.
+steps (N = 12 to 20), with a built-in frequency self-test. A three-stage current-starved ring runs
+in sixteen overlapping bands set by a current DAC. The proportional pump injects straight into
+the ring's starving node and the integral pump charges a MIM hold capacitor ahead of a V-to-I
+converter, and both pumps mirror the ring's own master, so the loop gain tracks the ring across
+bands and corners. A self-biased bias cell, a glitch-free output gate and an APB register port
+complete the IP. Every analog and clock block is an xschem schematic of kit devices, the levels
+above them are hand-written SPICE, and the sequencer, lock, reference-loss, register and monitor
+logic is synthesisable SystemVerilog, co-simulated with the transistors through ngspice's d_cosim
+and Verilator.
 
 ## Block diagram
 
 ```
- RST_N, STBY_N ---->+------------------ yelring_ctrl (SystemVerilog, rtl/) ---------------------+
- REF -------------->| sequencer, lock (REF) | reference loss (FB) | [registers, monitor: next]  |
- GATE_EN, M, BOVR ->+--^bias_ok-^above/below-^fb-^up/dn----v bias_en,fast v stby v band v m ---+
-                                                           v prop_en v int_en v gate v preset
+ RST_N, STBY_N ---->+-------------------- yelring_ctrl (SystemVerilog, rtl/) -------------------+
+ REF -------------->| sequencer, lock (REF) | reference loss (FB) | registers (PCLK) | monitor  |
+ PCLK, APB -------->+--^bias_ok-^above/below-^fb-^up/dn/upl/dnl-^mon--v bias_en,fast v stby v band
+                                                          v m v prop_en v int_en v gate v preset
  REF --> [pfd] --UP,DN--+--> [cp_int] --VC--+--> [hold: 40 pF MIM, preset buffer to VREF]
                         |                   +--> [vcwin: VC vs VREF +- 0.15 V] --ABOVE, BELOW
                         |                   +--> [vi: PMOS pair, degenerated] --I_int--\
@@ -31,55 +33,67 @@ SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and V
 
 ## Results
 
-Every figure is from the **schematic** (kit devices, the ring's explicit wire-load capacitors);
-no block is drawn yet and the loop model is not built, so no figure comes from the model or the
-extracted layout. The datasheet (`doc/datasheet.md`) has the block figures and the runs' commands.
+Figures come from the schematic (kit devices, explicit wire loads on the ring) or from the loop
+model fitted at each corner; no block is drawn yet. The worst figure over the sign-off's corners
+(tt, ss, ff, sf, fs, and −40 and 125 °C where the row asks) is given, from one run of
+`signoff run signoff/yelring.toml` (signoff-run in the datasheet).
 
-| Row | Limit | Figure | Source | Run |
-|---|---|---|---|---|
-| loop_lock, tt | ≤ 20 µs | 5.445 µs | schematic | `signoff sim signoff/yelring.toml loop --corner tt,ss,ff` (logic before FAST was held to ring release) |
-| loop_lock, ss | ≤ 20 µs | 10.99 µs | schematic | `signoff sim signoff/yelring.toml loop --corner tt,ss,ff` (logic before FAST was held to ring release) |
-| loop_lock, ff | ≤ 20 µs | 5.345 µs | schematic | `signoff sim signoff/yelring.toml loop --corner tt,ss,ff` (logic before FAST was held to ring release) |
-| power, tt, N = 20 | ≤ 10 mW | 2.894 mW (lock at 5.57 µs, CLKOUT 999.9 MHz) | schematic | `python3 benches/pll.py power --out build/pwr_tt2` (same logic) |
-| logic_tests | 0 | 0 failed cases | logic alone (cocotb, Icarus) | `signoff sim signoff/yelring.toml logic` |
-| reference_loss | ≤ 4 periods | 3.547 periods | logic alone | same |
-| no_band | ≤ 20 µs | 5.171 µs | logic alone | same |
-| band_overlap, lock_time, bandwidth_low/high, peaking, jitter, ref_spur, hold_drift, duty, model_agreement, selftest_clean, flow_* | | not measured: benches not built | | `signoff/pending` |
+| Row | Limit | Worst figure | Source |
+|---|---|---|---|
+| band_overlap | ≥ 2 bands | 2 | schematic |
+| lock_time (ss) | ≤ 20 µs | 7.83 µs | model with the logic's RTL |
+| bandwidth | 1 to 5 MHz | 1.128 to 1.537 MHz | model |
+| peaking | ≤ 1.5 dB | 1.342 dB | model |
+| jitter | ≤ 15 ps | **85.1 ps, unmet** | model (estimate) |
+| ref_spur | ≤ −35 dBc | −46.2 dBc | schematic |
+| power (tt, N = 20) | ≤ 10 mW | 2.717 mW | schematic |
+| hold_drift (125 °C) | ≤ 2 % | 0.071 % | model |
+| duty | ≥ 40 % | 44.3 % | schematic, 100 mismatch runs |
+| loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 0.72 µs | schematic, whole deck |
+| loop_lock_typical (cold start, tt) | ≤ 20 µs | 6.73 µs, CLKOUT 600.0 MHz | schematic, whole deck with the logic |
+| model_agreement | ≤ 20 % | 15.8 % | model against schematic |
+| selftest_clean | 0 flags | 0 | model with the logic's RTL |
+| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.42, 6.16 µs | logic alone |
+| flow_setup, flow_hold, flow_drc, flow_antenna | | not built | |
 
-Plots: `doc/plots/lock_transient.png` (the whole transistor loop locking at tt, `make demo`),
-`doc/plots/osc_tuning_tt.png` (the ring's tuning per band at tt, `make plots`); both are made by
-`doc/plot.py`.
+The jitter estimate is set by the flicker noise of the ring's master chain, and the row stays
+open with the logic's OpenROAD flow and the drawn oscillator (`signoff/pending`).
+
+The datasheet (`doc/datasheet.md`) has every figure with its corner, source and run, the pins and
+registers, the start-up sequence and the plots. Design failures and their fixes are in
+`doc/failures.md`, and the review findings with the tests that cover them in
+`doc/design_review.rst`.
 
 ## Set-up and use
 
-A fresh machine of this kind (ngspice 45, xschem, Verilator, Icarus, the SKY130 kit in
-`$PDK_ROOT`, and the `signoff` command) needs two commands:
+A machine with ngspice 45, xschem, Verilator, Icarus, the SKY130 kit in `$PDK_ROOT` and the
+`signoff` command needs two commands, which build the Python environment of `requirements.txt`
+in `.venv` themselves:
 
-    make demo    # the whole transistor loop locking at tt, and doc/plots/lock_transient.png
-    make test    # netlists, logic, the project's own tests, then signoff run and signoff/pending
+    make demo    # the whole transistor loop's cold start at tt, and doc/plots/lock_transient.png
+    make test    # netlists, logic, the project's own tests beside signoff run, then the pending list
 
-`make test` is what CI runs (`.ci/run` installs the Python packages of `requirements.txt` into
-`.venv` first). Other targets: `make netlists`, `make rtl`, `make bench B=osc_tune CORNER=tt` (one
-block bench at one corner), `make beh` (the behavioural loop at N = 12 and 20, the fast check of
-logic changes).
+`make test` is what CI runs. Other targets are `make netlists`, `make rtl`, `make bench
+B=osc_tune CORNER=tt` (one bench at one corner), `make plots` (the datasheet's other plots) and
+`make beh` (the behavioural loop at N = 12 and 20, a fast check of logic changes).
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`: `signoff run signoff/yelring.toml`
+The project needs the machine's sign-off command, `signoff`. `signoff run signoff/yelring.toml`
 judges every row of the specification at its corners and prints a verdict as its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list,
-`signoff/pending`, which CI prints after the run; the project stands at `SIGNOFF OPEN` today.
+`signoff/pending`, which CI prints, and the project stands at `SIGNOFF OPEN` today.
 
 ## Repository
 
-| Folder | What |
+| Folder | Contents |
 |---|---|
 | `cells/NAME/NAME.sch` | leaf cells, xschem schematics with the reason for each size beside the device |
-| `spice/` | the hand-written top level `yelring_core.spice`, the logic's wrapper, and `behavioural/` stand-ins |
+| `spice/` | the hand-written levels `yelring_core` and `yelring_ana`, the logic's wrapper, and `behavioural/` stand-ins |
 | `rtl/` | the logic (SystemVerilog) and its co-simulation build |
-| `benches/` | one deck a block, and `pll.py`, the whole-loop command bench (`loop`, `power`) |
-| `tb/` | the logic's cocotb bench under Icarus |
-| `model/` | the loop model |
-| `tests/` | pytest: measurements against synthetic clocks, the behavioural loop |
+| `benches/` | one deck a block, and `pll.py`, the command bench of the model and the whole loop (`model`, `hold`, `selftest`, `loop`, `step`, `power`) |
+| `model/` | the loop model, its fit, small-signal analysis and jitter estimate |
+| `tb/` | the logic's cocotb bench under Icarus, closed around the model |
+| `tests/` | pytest: measurements against known signals, the model, planted faults |
 | `signoff/` | the sign-off configuration, the specification's locked limits, the pending list |
-| `doc/` | datasheet, block interfaces, design failures, review table, plots |
+| `doc/` | datasheet, interfaces, design failures, review table, plots and their generator |

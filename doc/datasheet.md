@@ -1,112 +1,233 @@
-# yelring datasheet (first cut)
+# yelring datasheet
 
-A 600 to 1000 MHz integer-N dual-path ring PLL on SKY130 for a network-on-chip switch fabric, with
-a 50 MHz reference, N = 12 to 20 in steps of 2, and a built-in frequency self-test (the self-test
-monitor is not built yet). This first cut has every block in transistors at the typical corner; no
-block is drawn and the loop model is not built, so **every figure below comes from the schematic**
-(kit devices, explicit wire-load capacitors on the ring), at tt (1.8 V, 27 °C) unless it says
-otherwise. Each figure names the run that made it:
+yelring is an integer-N, dual-path ring PLL on SKY130 that multiplies a 50 MHz reference to 600
+to 1000 MHz in 100 MHz steps (N = 2·M = 12 to 20) for the fabric clock of a network-on-chip
+switch. A three-stage current-starved ring runs from a diode master at the summing node ISUM, in
+sixteen bands set by a 4-bit current DAC. The proportional pump injects its current straight into
+ISUM, so the loop's zero comes from the ring's own current rather than from a resistor, and the
+integral pump charges a 40 pF MIM hold capacitor whose voltage VC reaches ISUM through a
+degenerated V-to-I converter. Both pumps mirror NCTL, the master's filtered gate, so their
+currents and the ring's gain scale together across bands and corners. A self-biased bias cell
+gives NBIAS and VREF, the middle of VC's window. The logic searches the band at start-up, closes
+the loop, watches lock and the reference, gates the output glitch-free, and runs a frequency
+self-test that counts CK/16 over 256 reference cycles.
 
-| Run | Command (from the project's root, after `make netlists rtl`) |
-|---|---|
-| blocks | `signoff sim signoff/yelring.toml BENCH --corner tt` for the bench named in the table |
-| loop | `signoff sim signoff/yelring.toml loop --corner tt` (whole transistor deck, N = 12) |
-| loop-ss, loop-ff | `signoff sim signoff/yelring.toml loop --corner ss,ff` |
-| power | `python3 benches/pll.py power --out build/pwr_tt` (the `power` bench's script outside signoff, the kit's tt models) |
-| logic | `signoff sim signoff/yelring.toml logic` (cocotb bench of the logic under Icarus) |
-| beh | `make beh` (behavioural loop: every analog block a stand-in, the real logic) |
+Every figure below names its run (the table of runs is at the end) and its source: the
+**schematic** (xschem netlists of kit devices, each ring node with an explicit wire-load
+capacitor), the **model** (the loop model of `model/`, fitted at each corner from block
+simulations in the same run), or the logic alone. No block is drawn yet, so no figure comes from
+an extracted layout. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C), ff
+(1.89 V, −40 °C), sf and fs (1.8 V, 27 °C), and rows marked −40/125 °C run both temperatures.
+
+## Results against the specification
+
+| Row | Limit | Worst figure | All corners | Source | Run |
+|---|---|---|---|---|---|
+| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (tt, ss, sf and fs at 125 °C; ss and ff at −40 °C; ff at 125 °C) | 3 at tt, sf and fs, −40 °C; band 15 at VREF 1274 MHz at ss, −40 °C, the slowest | schematic | signoff-run |
+| lock_time: reset release to LOCK, N = 12, 16 and 20, worst | ≤ 20 µs at ss | 7.83 µs | tt 7.69, ff 8.95, sf 7.07, fs 7.69 µs | model, with the logic's RTL | signoff-run |
+| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.128 MHz (ss) | 1.128 to 1.281 MHz | model | signoff-run |
+| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 1.537 MHz (fs) | 1.345 to 1.537 MHz | model | signoff-run |
+| peaking | ≤ 1.5 dB | 1.342 dB (ff) | 0.888 to 1.342 dB | model | signoff-run |
+| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **85.1 ps (ff), unmet** | 57.3 to 85.1 ps | model (estimate from ISF and .noise) | signoff-run |
+| ref_spur | ≤ −35 dBc | −46.2 dBc (ff) | −58.2 to −46.2 dBc | schematic (PFD, pumps), ring gain measured | signoff-run |
+| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 2.717 mW | CLKOUT 1000.1 MHz, band 5, phase error within 112 ps over the 0.4 µs window | schematic, whole deck | power-tt |
+| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.071 % (fs) | 0.029 to 0.071 %; the step at the instant of the hold −0.41 to −0.81 % | model, leakage from the schematic | signoff-run |
+| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 44.3 % (sf) | 44.3 to 49.7 % over 100 runs, with a reset while running in each | schematic | signoff-run |
+| loop_lock: 1 ns phase step settled (step bench) | ≤ 20 µs | 0.72 µs (ff) | tt 0.34, ss 0.56 µs | schematic, whole deck | signoff-run |
+| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.73 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 187 ps and DN 269 ps | schematic, whole deck with the logic | signoff-run |
+| model_agreement: the step, model against transistors | ≤ 20 % | 15.8 % (tt) | ss 5.3 %, ff 8.2 % | model and schematic | signoff-run |
+| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff | model with the logic's RTL | signoff-run |
+| logic_tests | = 0 failed | 0 of 43 cocotb cases | | logic alone | signoff-run |
+| reference_loss | ≤ 4 periods | 3.42 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | signoff-run |
+| no_band | ≤ 20 µs | 6.16 µs | | logic alone | signoff-run |
+| flow_setup, flow_hold, flow_drc, flow_antenna | | not built | | | |
+| band_step_settle (the project's own row) | ≤ 40 ns | 33.1 ns (ss) | tt 28.4, ff 23.9 ns | schematic | signoff-run |
+| jitter_stretch (stretch) | ≤ 12 ps | 85.1 ps (ff), unmet | | model | signoff-run |
+| monitor_accuracy (stretch) | ≤ 1 % | not measured: the monitor bench is not built | | | |
+| hold_step (stretch, no limit) | | −0.81 % (ff) | −0.41 to −0.81 % | model | signoff-run |
+
+Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck
+oscillator, a dead reference and a wrong band (each must raise a self-test flag,
+selftest_clean), the hold capacitor's multiplier losing a digit (peaking), the integral pump's DN
+source doubled (ref_spur) and the reference-loss detector's one-bit toggle (logic_tests). Each
+was caught in signoff-run. A seventh, alpha doubled in the model's proportional pump, is written
+but not entered, since its three step reruns would take CI past its time limit; applied by hand
+to signoff-run's saved parameters and transistor steps it gives 89 % (tt), 61 % (ss) and 67 % (ff)
+against the 20 % of model_agreement.
 
 ## Pins
 
-| Pin | Dir | What |
+| Pin | Dir | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V ± 5 % |
 | REF | in | 50 MHz reference |
-| RST_N | in | active-low reset; release starts the sequence |
-| STBY_N | in | active-low standby: closes the output gate and parks the ring without a REF edge |
-| GATE_EN, M3..M0, BOVR_EN, BO3..BO0 | in | register-side inputs (gate enable, M = 6..10, band override), driven by the register block in a later issue |
-| CLKOUT | out | gated output, 100 fF load |
-| LOCK, LOR, FAIL | out | lock; loss of reference (sticky); failure (sticky: bias, no band, lock time-out) |
-| MON | out | CK / 16 for the self-test monitor (off: the monitor is not built) |
+| RST_N | in | active-low reset; its release starts the sequence below |
+| STBY_N | in | active-low standby: closes the output gate and parks the ring, with no REF edge needed |
+| PCLK | in | register clock, asynchronous to REF |
+| PSEL, PENABLE, PWRITE, PADDR[2:0], PWDATA[7:0] | in | register port (APB3 subset, no wait states) |
+| PRDATA[7:0] | out | read data |
+| CLKOUT | out | gated clock, N × 50 MHz into 100 fF |
+| LOCK | out | high while the loop is locked |
+| LOR | out | loss of reference, sticky |
+| FAIL | out | sticky on BIAS_FAIL, NO_BAND or LOCK_FAIL |
 
-## Against the specification
+## Registers
 
-| Row | Limit | Figure | Source, run |
+Sticky bits are cleared by writing 1 to them. Bits not listed read 0.
+
+| Address | Register | Access | Bits |
 |---|---|---|---|
-| loop_lock (tt) | ≤ 20 µs | **5.265 µs** from reset release to LOCK, N = 12, band search included | schematic, loop |
-| loop_lock (ss, ff) | ≤ 20 µs | ss **10.99 µs** (band 5, VC − VREF = −0.119 V at LOCK), ff **5.345 µs** (band 0, −0.034 V), logic before FAST was held to ring release | schematic, loop-ss, loop-ff |
-| power (tt, N = 20) | ≤ 10 mW | **2.894 mW** once LOCK is up (lock 5.57 µs after reset release at band 11, CLKOUT 999.9 MHz), logic before FAST was held to ring release | schematic, power |
-| logic_tests | 0 failed | **0** of 24 cocotb cases failed | logic |
-| reference_loss | ≤ 4 periods | **3.547** periods (worst of 18 stop phases at N = 12, 16, 20; ring slowing by α = 0.35 while cp_prop is on) | logic |
-| no_band | ≤ 20 µs | **5.171 µs** from reset release to NO_BAND | logic |
-| band_overlap, lock_time (model), bandwidth, peaking, jitter, ref_spur, hold_drift, duty, model_agreement, selftest_clean, flow rows, monitor_accuracy | | not measured: their benches are not built (pending list) | |
+| 0 | CTRL | read-write | [3:0] M, reset 6 (a write outside 6 to 10 is refused and sets M_ERR); [4] GATE_EN, reset 0; [5] BOVR_EN, reset 0; [6] ST_START, writing 1 starts a self-test, reads 0 |
+| 1 | BOVR | read-write | [3:0] band override, used at the next start while BOVR_EN is set |
+| 2 | STATUS | read, write 1 to clear | [0] LOCK (live); [1] LOR, [2] REF_DEAD, [3] NO_BAND, [4] LOCK_FAIL, [5] BIAS_FAIL, [6] WRONG_BAND, [7] M_ERR (sticky) |
+| 3 | SELFTEST | read, write 1 to clear | [0] DONE, [1] STUCK, [2] WRONG, [3] WRONG_BAND, [4] DEADREF (sticky); [5] BUSY (live) |
+| 4 | BAND | read-only | [3:0] band chosen by the search |
+| 5 | MONCNT_LO | read-only | monitor count [7:0] |
+| 6 | MONCNT_HI | read-only | monitor count [11:8] in [3:0] |
 
-## The whole loop at tt (schematic, run loop)
+REF_DEAD is raised from PCLK when 64 PCLK cycles pass with no REF edge (2.56 µs at 25 MHz), so a
+reference that is dead from reset is reported although every REF-clocked part is stopped. The
+self-test counts MON (CK/16) over 256 reference cycles and expects 16·N. It flags STUCK for no
+count, WRONG for a count off by more than 1 %, WRONG_BAND for VC outside its window, and DEADREF
+when MON runs with no reference, and it ends its window whether or not the loop locked.
 
-| Figure | Value |
-|---|---|
-| lock time, reset release to LOCK (N = 12) | 5.265 µs (the sequencer's timers set it; the behavioural loop gives 5.185 µs, run beh) |
-| VC − VREF when the ring is released for the first search window (R1) | 3.3 mV |
-| chosen band (N = 12) | 2 |
-| VC − VREF at LOCK (R3: inside ± 0.15 V) | +23 mV |
-| CLKOUT edges before LOCK (R5) | 0 |
-| CLKOUT frequency, 50 to 300 ns after LOCK | 600.36 MHz |
-| MOSFET instances in the deck (R15) | 343 (1031 counting each `mult`) |
-| simulation time | 29.3 min for 5.67 µs simulated: 5.2 min per µs, on a machine shared with two other runs |
+## Start-up sequence
 
-The lock transient is in `plots/lock_transient.png` (made by `make demo`).
+The sequencer runs on REF (20 ns a cycle). Each wait is set from the settling it covers at the
+slow corner.
 
-## Blocks at tt (schematic, run blocks)
+| Step | Wait | Covers |
+|---|---|---|
+| reset release: bias EN, FAST (NBIAS filter bypassed) and PRESET (VC to VREF) on | up to 250 cycles for BIAS_OK, else BIAS_FAIL | BIAS_OK 0.46 µs at tt, 0.59 µs at ss |
+| BIAS_OK: hold the VC preset | 41 cycles (0.82 µs) | NBIAS within 0.5 mV 0.41 µs after BIAS_OK at ss, and the preset within 10 mV in 0.50 µs at ss (0.56 µs at ss, −40 °C) |
+| FAST off, ring and dividers released at band 8 | 4 cycles | ring restart and the count's synchroniser |
+| binary band search, MSB first: each trial band settles 4 cycles and is counted over 16 (the last over 64) | 4 × (4 + 16) cycles, the last trial 4 + 64 | band-step settling (row band_step_settle) |
+| final band applied with the loop open and VC preset | 8 cycles | the trial wait, twice |
+| PRESET off, both pumps and vcwin on | 90 cycles, or 30 when VC has held past an edge of VREF ± 0.15 V for 16 cycles | three time constants of the loop's 0.6 µs slow pole |
+| VC outside the window: one band step, preset, settle again | at most 4 steps; past band 0 or 15: NO_BAND | |
+| two good 16-cycle windows: LOCK | 16 windows without: LOCK_FAIL | |
+
+A window is good when FB counts 16 ± 1 against REF, no UP or DN pulse outlives its own delayed
+copy (the PFD's reset path plus about 0.25 ns, caught in UPL and DNL and cleared every window),
+and, before the first lock, VC lies inside VREF ± 0.15 V. After the first lock VC outside the
+window sets WRONG_BAND and leaves LOCK and the gate alone. LOCK drops on a count error, on two
+windows in a row with a wide pulse, or on a reference loss. CLKOUT runs only while GATE_EN and
+LOCK are set.
+
+## Reference loss, hold and standby
+
+The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge,
+armed while the pumps are on. The first sample with no new REF edge tri-states cp_prop, the
+second tri-states cp_int and raises LOR, at worst 3.42 reference periods after the last edge
+(limit 4, logic alone, signoff-run). The output then runs on in hold: VC keeps its charge, and the frequency drifts by
+at most 0.071 % (model, signoff-run) over 20 µs at 125 °C. After 16 good reference cycles with the reference back the gate
+closes, the search runs again and the gate reopens with the new LOCK; LOR stays set until it is
+cleared. Two holds with no lock between them end in LOCK_FAIL.
+
+STBY_N low or GATE_EN low closes the gate with no REF edge needed, and STBY_N also parks the ring
+with CK low. Standby drops LOCK and tri-states both pumps at once, and the restart runs from the
+VC preset, so the gate reopens only with a new LOCK. A reset drives the gate low and parks the
+ring together, and cgate clears its flip-flops once CK has been low longer than any running low
+phase, so no short pulse escapes at the restart.
+
+## Loop at tt (model, run model-corners)
+
+| N | band | VC − VREF (mV) | K_ico (MHz/µA) | ζ | zero (MHz) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|
+| 12 | 1 | -34.44 | 4.301 | 1.199 | 0.1954 | 1.355 | 0.9934 |
+| 14 | 2 | -69.34 | 3.933 | 1.167 | 0.1952 | 1.287 | 1.031 |
+| 16 | 2 | 144.5 | 3.683 | 1.184 | 0.1831 | 1.244 | 1.022 |
+| 18 | 3 | 142.4 | 3.402 | 1.158 | 0.1833 | 1.198 | 1.056 |
+| 20 | 5 | -74.23 | 3.146 | 1.098 | 0.1952 | 1.162 | 1.121 |
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| f at VREF (MHz) | 490 | 618 | 734 | 840 | 938 | 1029 | 1114 | 1195 | 1271 | 1342 | 1410 | 1473 | 1533 | 1589 | 1641 | 1690 |
+| K_ico (MHz/µA) | 5.38 | 4.25 | 3.84 | 3.53 | 3.3 | 3.06 | 2.87 | 2.71 | 2.56 | 2.4 | 2.25 | 2.13 | 1.99 | 1.88 | 1.76 | 1.67 |
+
+Fitted at tt: C_i 40.36 pF, PFD reset 183.4 ps, NCTL corner 0.351 MHz, cold start (model with the RTL, N = 12, 16 and 20, worst) 7.694 µs.
+
+## Blocks at tt (schematic, run blocks-tt)
 
 | Block | Bench | Figures |
 |---|---|---|
-| bias | bias_start | unit current 9.99 µA; VREF 0.549 V; BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current); 49.9 µA supply (90 µW); NBIAS filter corner 11.0 kHz; unit drain-current noise at 1 MHz 2.53 pA/√Hz filtered, 6.11 pA/√Hz with FAST = 1 (R8); NBIAS step when FAST falls −0.32 mV |
-| bias over temperature (R9) | bias_start with `--at temp=-40,27,125` | unit current 9.97 / 9.99 / 9.86 µA; VREF 0.533 / 0.549 / 0.574 V |
-| osc | osc_tune | band 0: 421 / 520 / 609 MHz, band 15: 1128 / 1174 / 1217 MHz (VC at VREF − 0.25, VREF, VREF + 0.25 V through vi's nominal gm); every band overlaps its neighbours (`plots/osc_tuning_tt.png`); K_ico 2.00 MHz/µA at band 8; I_SUM 135 µA (band 0) to 448 µA (band 15); 1.56 mW at 1005 MHz (band 10); NCTL corner 0.52 MHz; parked CK 4 µV, shortest phase through park and restart at 10 phases 45.2 % (R4); 391 µA parked; restart 549 ps after STBY_N |
-| vi | vi_iv | I0 48.4 µA; gm 126.6 µA/V; 18.3 to 78.1 µA over VREF ± 0.25 V, linearity error 1.3 %; 263 µW |
-| cp_int | cp_int_iv | UP 29.1 µA, DN 28.9 µA at I_SUM = 400 µA (β·α = 0.073), mismatch 0.64 %; both within 10 % from VC = 0.2 to 0.9 V (the sweep's ends); 0.7 pA tri-stated |
-| cp_prop | cp_prop_iv | UP 72.2 µA, DN 74.4 µA at I_SUM = 400 µA (α = 0.18), mismatch −2.9 %; on in 195 ps; net charge of a 250 ps UP-and-DN pulse −2.74 fC |
-| pumps against the ring (R10) | pump_track | over bands 0 to 15 (I_SUM 138 to 454 µA): α 0.189 to 0.176, β·α 0.076 to 0.071, spread 7.3 % each |
-| hold | hold_preset | 39.9 pF; preset to within 10 mV of VREF in 0.358 µs from 0 V, 3.8 mV offset; leakage 0.12 nA |
-| vcwin | vcwin_thr | thresholds +150.5 mV and −152.8 mV from VREF (hysteresis < 0.1 mV); 52 µW; 0.5 nA with EN = 0 |
-| pfd | pfd_reset | reset delay 192 ps (UP and DN); UP 1193 ps for a 1 ns REF lead; UP held high with FB absent |
-| div2 | div2_fmax | divides up to 5.6 GHz (the highest tried); divides at 500 MHz |
-| divm | divm_fmax | ratios exactly 6, 7, 8, 9, 10; up to 3.6 GHz input; divides at 250 MHz; FB duty 57.2 % (M = 7), 50.0 % (M = 10) |
-| div16 | div16_fmax | ratio 16; at least 6 GHz (the highest tried); no MON edge while EN = 0 |
-| cgate | cgate_glitch | at 1.2 GHz, EN stepped at 16 phases and around CK's rise: shortest GCK phase 49.8 %, no runt, no pulse escapes a park with EN low (second review, case 5), opens after 2 CK falling edges |
-| obuf | obuf_edges | into 100 fF at 1 GHz: rise 68 ps, fall 60 ps, duty 50.4 %, delay 207 ps, 0.66 mW |
+| bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV |
+| osc | osc_tune | with I_SUM through vi's nominal gm at VREF − 0.25, VREF and VREF + 0.25 V: band 0 424 / 573 / 705 MHz, band 8 1239 / 1320 / 1396 MHz, band 15 1671 / 1723 / 1772 MHz; I_SUM 108 µA (band 0) to 545 µA (band 15); K_ico 2.45 MHz/µA and 1.39 mW at 998 MHz (band 4); NCTL corner 0.52 MHz; parked CK 4 µV, 410 µA parked, shortest phase through a park and restart 46.5 %, restart 586 ps after STBY_N |
+| vi | vi_iv | I0 48.4 µA, gm 126.6 µA/V, 18.3 to 78.1 µA over VREF ± 0.25 V, linearity error 1.3 %, 263 µW |
+| cp_int | cp_int_iv | UP 29.1 µA, DN 28.9 µA at I_SUM = 400 µA, mismatch 0.64 %, within 10 % from VC = 0.2 to 0.9 V, 0.7 pA tri-stated |
+| cp_prop | cp_prop_iv | UP 72.2 µA, DN 74.4 µA at I_SUM = 400 µA, mismatch −2.9 %, on in 195 ps, net charge of a 250 ps UP and DN pulse −2.74 fC |
+| pumps against the ring | pump_track | over bands 0 to 15 (I_SUM 93 to 532 µA) α 0.192 to 0.174 and β·α 0.077 to 0.070 |
+| hold | hold_preset | 39.9 pF, preset from 0 V to within 10 mV of VREF in 0.358 µs with 3.8 mV offset, leakage 0.12 nA |
+| vcwin | vcwin_thr | thresholds +150.5 and −152.8 mV from VREF, 52 µW, 0.5 nA with EN low |
+| pfd | pfd_reset | reset delay 191 ps (UP and DN), UP 1193 ps for a 1 ns REF lead, UPL and DNL threshold 435 ps (244 ps over the reset), UP held high with FB absent |
+| div2, divm, div16 | div2_fmax, divm_fmax, div16_fmax | div2 up to 4.8 GHz, div16 up to 5 GHz (the highest tried), divm ratios 6 to 10 exactly up to 3.2 GHz in, FB duty 57.0 % at M = 7 and 49.9 % at M = 10, no MON edge with EN low |
+| cgate | cgate_glitch | at 1.2 GHz with EN stepped at 16 phases and around CK's rise: shortest GCK phase 48.8 %, no pulse escapes a park, opens after 2 CK falling edges, clears 5.3 ns after a park |
+| obuf | obuf_edges | into 100 fF at 1 GHz: rise 68 ps, fall 60 ps, duty 51.5 %, delay 206 ps, 0.66 mW |
 
-MOSFET instances: bias 23, osc 50, vi 7, cp_int 15, cp_prop 15, hold 9, vcwin 20, pfd 26, div2 12,
-divm 67, div16 48, cgate 43, obuf 8 (343).
+## Jitter by source (model, run model-corners)
 
-## Start-up sequence (logic, parameters in REF cycles of 20 ns)
+| Corner | total (ps) | master | ring | dac | vi | bias | cp_int | cp_prop |
+|---|---|---|---|---|---|---|---|---|
+| tt | 71.1 | 67.3 | 18.6 | 10.2 | 7.21 | 3.25 | 1.79 | 1.25 |
+| ss | 57.3 | 53.1 | 16.6 | 11.4 | 6.01 | 3.66 | 1.36 | 1.09 |
+| ff | 85.1 | 80.2 | 24.4 | 12 | 7.35 | 3.34 | 2.32 | 1.43 |
+| sf | 75 | 70.9 | 19.8 | 12.2 | 5.95 | 3.38 | 1.78 | 1.22 |
+| fs | 64.8 | 61.2 | 16.7 | 10.5 | 7.22 | 3.26 | 1.83 | 1.26 |
 
-Reset release → bias EN, FAST and PRESET on → BIAS_OK (time-out 250 cycles: BIAS_FAIL) → VC preset
-48 cycles → FAST off, ring and dividers released (4 cycles) → binary band search, each trial band
-settled 4 cycles and counted over 16 → PRESET off, pumps and vcwin on → 64 cycles → VC window
-check, one-band steps (at most 4; past band 0 or 15: NO_BAND) → two good 16-cycle windows: LOCK
-(16 windows without: LOCK_FAIL). After lock, VC outside the window sets WRONG_BAND only; LOCK drops
-on a count error, on UP or DN at REF's falling edge in two windows in a row, or on a reference
-loss. A reference loss (a three-bit Gray count of REF edges sampled on FB's falling edge, armed
-while the pumps are on) tri-states cp_prop at the first sample with no new edge and cp_int with
-LOR at the second; the output runs on in hold; 16 reference cycles after the reference returns the
-gate closes and the search runs again. STBY_N low or GATE_EN low closes the gate and (STBY_N)
-parks the ring with no REF edge needed.
+Each source's share is its jitter alone (ps RMS, 10 kHz to 25 MHz at 800 MHz, N = 16); the shares add in power.
 
-## Bring-up: blocks swapped into the loop one at a time (N = 12, tt)
+The estimate combines the ring's impulse sensitivity (charge kicks in one transient) with `.noise`
+of the ISUM sources and ring devices at the cycle's bias points, shaped by the model's closed
+loop. ngspice's devices are silent in transient, so this is an estimate and not a simulated
+random jitter. The master chain (the NB diode and the I_SUM mirrors) dominates through its
+flicker noise; the row stays open with the figures above.
 
-`python3 benches/pll.py loop --transistor LIST --m 6` with the rest behavioural; each locked.
+## Sign-off time
 
-| Transistor blocks | Lock time | VC − VREF at LOCK | MOSFETs | min per simulated µs |
-|---|---|---|---|---|
-| none (run beh) | 5.185 µs | −47 mV | 0 | 0.13 |
-| bias | 5.265 µs | −41 mV | 23 | 0.31 |
-| + vi | 5.265 µs | −4.4 mV | 30 | — |
-| + hold | 5.265 µs | −3.9 mV | 39 | — |
-| + vcwin | 5.265 µs | −1.8 mV | 59 | — |
-| + cp_int | 5.265 µs | −0.7 mV | 74 | — |
-| + cp_prop | 5.265 µs | −4.6 mV | 89 | 0.78 |
-| + pfd | 5.265 µs | −5.8 mV | 115 | 1.13 |
-| + div2, divm | 5.265 µs | −22 mV | 194 | 2.47 |
-| + div16, cgate, obuf (all but osc) | 5.265 µs | −24 mV | 293 | 4.11 |
-| all (run loop) | 5.265 µs | +23 mV | 343 | 5.2 |
+The sign-off's rows took 50 minutes on 8 cores in signoff-run. CPU-minutes by bench, from each
+command bench's own `cpu_min` and each deck run's log times:
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| step | 3 | 53.5 (16.4 to 20.0 a run) |
+| loop | 1 | 40.9 (7.19 simulated µs, 5.7 minutes a µs) |
+| model | 5 | 20.8 |
+| duty | 100 | 17.0 |
+| power | 1 | 10.5 (power-tt) |
+| hold | 5 | 14.3 |
+| selftest | 3 | 10.2 |
+| bands | 10 | 7.8 |
+| spur | 5 | 4.6 |
+| logic | 1 | 3.2 |
+| band_step | 3 | 1.9 |
+| all rows | | 185 |
+
+The planted faults rerun their rows: three self-test faults at three corners (about 30
+CPU-minutes), the hold capacitor slip at five (about 21), the pump slip at five (about 5) and
+the logic slip once; they took 17 minutes after the rows in signoff-run. With pytest
+(13 CPU-minutes) the whole of CI comes to about 270 CPU-minutes, over its budget of about 200,
+and this stands on the pending list.
+
+## Plots
+
+| Plot | Source, run |
+|---|---|
+| `plots/tuning_corners.png`: the ring per band over the pump's window at every corner and temperature | schematic, `make plots` (bands bench) |
+| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model, `make plots` (model bench) |
+| `plots/step_tt.png`: phase error after the 1 ns step, transistors and model | schematic and model, `make plots` (step bench) |
+| `plots/lock_transient.png`: the whole transistor loop's cold start at tt | schematic, `make demo` (loop bench) |
+
+## Runs
+
+Each run is made from the project's root after `make netlists rtl venv`, with `.venv/bin` first
+on PATH.
+
+| Run | Command |
+|---|---|
+| signoff-run | `signoff run signoff/yelring.toml` at commit 9d5eef0, with the power bench's window fixed after it (report in `build/signoff/yelring/report.json`) |
+| model-corners | `signoff sim signoff/yelring.toml model` (all five corners) |
+| step-tt-4us | `signoff sim signoff/yelring.toml step --corner tt`, with the step run over 4 µs (the bench before its span was cut to 2 µs) |
+| blocks-tt | `signoff sim signoff/yelring.toml BENCH --corner tt` for every block bench |
+| power-tt | `signoff sim signoff/yelring.toml power --corner tt` (the power bench as committed; in signoff-run it stopped on its window's end, since fixed) |
+| loop-tt | `signoff sim signoff/yelring.toml loop --corner tt` |
+| logic | `signoff sim signoff/yelring.toml logic` |

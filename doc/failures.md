@@ -285,3 +285,17 @@ Each failure met while designing, with its cause and its fix, newest last within
   REF edge and the sequence looped through hold and restart. Fix: the scale at the window's edge.
 - **Wrong-band fault drafted as bit 3 wired to B2.** At N = 16 the search still reached bands 1 to
   3 and the fault went unseen at tt and ff. Fix: bit 3 stuck on.
+- **Model settled to no phase offset, the transistors to +92 ps** (step bench at tt, first-cut
+  ring). The model's pumps delivered their DC current for exactly the width of each pulse, and
+  the PFD's common reset pulse carried no charge, so the step figure was 32 %. Fix: a bench drives
+  both pumps from the PFD at four phase errors (FB as divm gives it) and fits each side's pulse
+  gain and the net charge of the reset pulse; the model applies them. At tt the gains are 0.85 to
+  0.91 and the reset charge is that of −40 ps of the proportional pump's current.
+- **Step bench with breakpoints over every PFD pulse ran past its 40-minute time-out.** Forcing
+  20 ps points across 1.6 ns of each reference period kept ngspice's step near 2 ps there. Fix:
+  no breakpoints; the run over 4 µs then took 32.5 CPU-minutes at tt. The span is now 2 µs, since
+  the step settles in 0.34 µs at tt, to keep each step run near 20 minutes.
+- **Model's static phase offset of the wrong sign** (open). Over 4 µs at tt the transistors
+  settle to +15.4 ps and the model to −16.6 ps; the step figure is 22.1 % over 4 µs and 15.8 %
+  over the first 2 µs of the same run, and 4.1 % with the offsets matched. The pulse fit's sign
+  of the reset charge, or the integral pump's gain asymmetry, is the likely cause.
