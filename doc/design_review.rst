@@ -35,9 +35,10 @@ Review of the plan
        PRESET, and the ring is released only after BIAS_OK and the VC preset.
      - ``loop`` at tt (VC − VREF when the ring is released); ``hold_preset`` at five corners,
        −40 and 125 °C (settling from 0 V to within 10 mV of VREF); cocotb
-       ``test_standby_relock`` and ``test_bias_timeout``
-     - 3.3 mV against 10 mV (loop); settling 0.56 µs at worst (ss, −40 °C) against the 0.96 µs
-       preset wait (hold corners); cocotb cases pass (logic)
+       ``test_standby_while_locked`` and ``test_bias_timeout``
+     - VC − VREF is 3.9 mV at ring release against 10 mV (signoff-run), and the preset settles
+       to 10 mV in 0.56 µs at worst (ss, −40 °C) against the 0.82 µs held after BIAS_OK (hold
+       corners). The cocotb cases pass (signoff-run).
    * - R2
      - With the reference dead every REF-clocked part stopped. The sequencer never left reset, its
        time-outs never counted, LOR could not be read and LOCK stayed high.
@@ -46,7 +47,8 @@ Review of the plan
        and LOR and FAIL are sticky pins.
      - ``logic``: REF dead from reset, stopped after lock and returning, with the flags read
        through the register port
-     - pending
+     - ``test_ref_dead_from_reset`` (REF_DEAD and FAIL 2.68 µs after release) and
+       ``test_ref_stops_and_returns`` pass (signoff-run).
    * - R3
      - A 16-cycle count resolves 62.5 MHz at N = 20 against 50 MHz between bands, so the search
        could choose a band in which VC rails or locks at the window's edge. A loop locked in a
@@ -57,7 +59,10 @@ Review of the plan
      - ``loop`` at tt (VC − VREF at LOCK); cocotb ``test_lock_n12``, ``_n16``, ``_n20``,
        ``test_no_band_high``, ``test_no_band_low``; ``model`` sweep across band pairs on each
        corner's band table at N = 12 and 20
-     - +23 mV at LOCK (loop); cocotb cases pass (logic); model sweep pending
+     - VC − VREF is −34 mV at LOCK (signoff-run loop), and the cocotb cases pass (signoff-run).
+       The model's cold start locks at N = 12, 16 and 20 on each corner's band table, with one
+       window step at ff, N = 16 (model, signoff-run). A sweep across band pairs on each
+       corner's table is not run.
    * - R4
      - Standby parking the ring in CK's high phase cut that phase short, and gate enable reached
        the gate's latch from the REF domain without a synchroniser. Either gives a runt pulse, which
@@ -67,9 +72,10 @@ Review of the plan
        low. The osc takes STBY_N on CK's falling edge and parks with CK low.
      - ``osc_tune`` (park and restart at 10 phases of CK); ``cgate_glitch`` (EN at 16 phases and
        ± 20 ps around CK's rise, and a park); ``duty`` at every corner with 20 samples
-     - shortest phase 45.2 % (osc_tune) and 49.8 % with no runt (cgate_glitch), both at tt. At sf,
-       and at ss with a 1.6 GHz CK, EN falling in a window about 1 ps wide, about 195 ps before
-       CK's rise, shortens one GCK high phase to 41.7 % (sf) and 37 % (ss). ``duty`` pending
+     - Least phase 46.5 % through a park and restart (osc_tune) and 48.8 % with no runt
+       (cgate_glitch) at tt (blocks-tt), and at least 48.17 % on GCK and 46.35 % on CLKOUT at
+       the five corners (cgate corners). ``duty`` gives at least 44.28 % (sf) against 40 % over
+       20 samples at each corner (signoff-run).
    * - R5
      - The output gate opened on a register bit alone, so CLKOUT ran during search and acquisition
        with phases of 34 to 37 % of the nominal period.
@@ -78,7 +84,9 @@ Review of the plan
        in hold. The sequencer closes the gate before a band, N or standby change.
      - ``loop`` at tt with gate enable set before reset release; cocotb
        ``test_gate_not_before_lock`` with the planted bug ``gate_without_lock``
-     - no CLKOUT edge before LOCK (loop); cocotb passes and the planted bug is caught (logic)
+     - No CLKOUT edge before LOCK, with gate enable written about 0.25 µs after reset release,
+       before the ring starts (signoff-run loop). The cocotb case passes and fails on the planted
+       bug (signoff-run).
    * - R6
      - The plan's own numbers put the zero at 0.31 MHz rather than 0.25 MHz, so ζ fell to 0.85 to
        0.90 at low gain and low MIM capacitance, with 1.46 to 1.64 dB of peaking against a 1.5 dB
@@ -87,14 +95,17 @@ Review of the plan
      - The zero is placed at 0.20 MHz with C_i of about 40 pF, for ζ ≥ 1.1 at the low-capacitance
        corner.
      - ``model`` at five corners and every N (peaking row, fitted parameters printed)
-     - pending
+     - Peaking 0.89 dB (ss) to 1.34 dB (ff, N = 20) against 1.5 dB, with the zero at 0.13 (ss)
+       to 0.26 MHz (ff) (model, signoff-run). ζ is 0.99 to 1.07 at ff, the low-capacitance
+       corner (35.7 pF), short of the 1.1 aimed at, and 1.10 to 1.42 at the other corners.
    * - R7
      - Bandwidth was estimated as 1.15·K_p/2π, but the sampled loop at K_p·T_ref = 0.34 gives
        3.75 MHz where the formula gives 2.98 MHz.
      - medium
      - Bandwidth and peaking are judged on the edge-by-edge loop.
      - ``model`` (bandwidth and peaking rows)
-     - pending
+     - Bandwidth 1.13 MHz (ss, N = 20) to 1.54 MHz (fs, N = 12) against 1 to 5 MHz, and peaking
+       at most 1.34 dB (ff) against 1.5 dB (model, signoff-run).
    * - R8
      - The bias unit's current noise, mirrored about 40 times into ISUM, modulates the ring
        directly. It gives −84.5 dBc/Hz at 1 MHz from 800 MHz, 15.5 to 20 ps of jitter on its own
@@ -105,8 +116,10 @@ Review of the plan
        ≤ −98 dBc/Hz at 1 MHz).
      - ``bias_start`` at tt (``.noise`` of the unit with and without the filter); jitter row in
        ``model`` at five corners
-     - 2.53 pA/√Hz filtered against 6.11 pA/√Hz bypassed at 1 MHz, NBIAS corner 11 kHz
-       (bias_start); jitter pending
+     - 2.53 pA/√Hz filtered against 6.11 pA/√Hz bypassed at 1 MHz, NBIAS corner 11.0 kHz
+       (blocks-tt). Jitter misses its limit at 57.3 ps (ss) to 85.1 ps (ff) against 15 ps, of
+       which the master chain gives 53 to 80 ps, the ring devices 17 to 24 ps and the bias 3.3 to
+       3.7 ps (model, signoff-run).
    * - R9
      - With f proportional to I_SUM and a plain beta multiplier, the band map moves by ×0.63
        (ss, −40 °C) to ×1.66 (ff, 125 °C), so band_overlap fails at both temperature ends.
@@ -114,8 +127,10 @@ Review of the plan
      - The bias current is a PTAT plus CTAT sum, within ± 15 % over every corner and temperature,
        and the bands bench prints it.
      - ``bias_start`` at five corners and −40, 27 and 125 °C; band_overlap (``bands``)
-     - 8.93 µA (ss, 125 °C) to 11.35 µA (ff, 27 °C), −10.7 % to +13.5 % (bias_start corners);
-       band_overlap pending
+     - The bias unit gives 8.93 µA (ss, 125 °C) to 11.33 µA (ff, −40 °C), −10.6 % to +13.4 % of
+       its 9.99 µA at tt (signoff-run bands, blocks-tt). The corners at 27 °C are not run.
+       band_overlap is met, with at least two bands for every output at every corner and
+       temperature (signoff-run).
    * - R10
      - Pump currents taken from NBIAS track neither K_ico nor N. K_ico·I_p spreads by about ×2 at
        ss and 125 °C, which takes the bandwidth to 5 MHz.
@@ -123,8 +138,9 @@ Review of the plan
      - Both pumps mirror NCTL, a filtered replica of the ring's own current, so the crossover
        stays near α·f_ref at every N, band and corner.
      - ``pump_track`` at tt (bands 0 to 15); bandwidth rows in ``model``
-     - α 0.189 to 0.176 and β·α 0.076 to 0.071 from band 0 to 15, each within 7.3 % over a 3.3×
-       range of ring current (pump_track); model rows pending
+     - From band 0 to 15, over 93 to 532 µA of ring current, α falls from 0.192 to 0.174 (UP)
+       and 0.188 to 0.181 (DN) and β·α from 0.077 to 0.070, a spread of 10.5 % (blocks-tt).
+       Bandwidth stays within 1.13 to 1.54 MHz over every N and corner (model, signoff-run).
    * - R11
      - A loss-of-reference detector that samples DN on FB's edge sees the PFD's own reset pulse
        (150 to 250 ps) in steady lock, trips and opens the loop.
@@ -133,7 +149,7 @@ Review of the plan
        level is not tested.
      - cocotb ``test_locked_no_lor_n12``, ``_n16``, ``_n20`` (500 locked cycles, FB and DN delays
        0 to 1 ns)
-     - pass (logic)
+     - pass (signoff-run)
    * - R12
      - After a reference loss DN sticks and the proportional pump slows the ring by α ≈ 0.22, so
        two FB edges take 3.6 to 4.1 reference periods against the 4-period limit. During
@@ -146,22 +162,29 @@ Review of the plan
      - cocotb ``test_ref_loss_n12``, ``_n16``, ``_n20`` (six stop phases, FB stretched by
        1/(1 − α) at α = 0.35); ``div2_fmax``, ``divm_fmax``, ``div16_fmax`` at five corners,
        clocked through copies of the ring's CK buffer and div2's output stage
-     - worst 3.547 periods (logic); every divider divides at its rating at all five corners,
-       and the highest passing clock is 3.4 GHz for div2, 2.2 GHz into divm and 4.4 GHz for
-       div16, all at ss (divider corners)
+     - Worst 3.42 periods against 4 (N = 14, ff's α) over 150 cases at N = 12 to 20
+       (signoff-run). Every divider divides at its rating at all five corners, and the highest
+       passing clock is 3.4 GHz for div2, 2.2 GHz into divm and 4.4 GHz for div16, all at ss
+       (divider corners).
    * - R13
      - The plan measured the phase step over 2 µs, while the locked row defines 4 µs.
      - low
      - The step is measured over 4 µs.
      - ``step`` (model_agreement)
-     - pending
+     - Not met as written, because the step bench now runs over 2 µs. Over 4 µs at tt
+       model_agreement was 22.11 % against 20 % (step-tt-4us), and over 2 µs it is 15.8 % at
+       tt, 5.3 % at ss and 8.2 % at ff (signoff-run).
    * - R14
      - The self-test ran only after lock, which a stuck oscillator or a dead reference never
        reaches, so the run would end in a crash rather than a flag.
      - high
      - The monitor ends its window whether or not the loop locked and reports its flags.
      - ``selftest`` with the three planted faults (stuck oscillator, dead reference, wrong band)
-     - pending
+     - No flag on a healthy loop at tt, ss and ff, with 256 counted of 256 (signoff-run). Each
+       planted fault raises one flag at all three corners: STUCK for the stuck oscillator and
+       DEADREF for the dead reference, and WRONG rather than WRONG_BAND for the wrong band (counts
+       364 to 474). With the stuck oscillator and the wrong band the loop never locks, and the
+       self-test still ends with its flag (signoff-run).
    * - R15
      - A whole loop of about 500 MOSFETs run from reset for 17 to 25 µs at 1 GHz takes about
        3 hours a corner (a 448-MOSFET trial took 576 s per simulated µs), against CI's 120 minutes.
@@ -169,8 +192,11 @@ Review of the plan
      - The whole deck stays near 300 MOSFETs with compact dynamic flip-flops. The loop runs at
        N = 12, and power is a short run of its own at N = 20.
      - ``loop`` at tt (MOSFET count and minutes per simulated µs); CI wall time per bench
-     - 343 MOSFET instances, 5.2 minutes per simulated µs on a shared machine (loop); CI times
-       pending
+     - 400 MOSFET instances (1053 devices with multipliers) at 5.7 minutes per simulated µs at
+       tt (signoff-run loop). The signoff-run took 69 wall minutes and 241 CPU-minutes, of which the
+       specification rows took 50 wall minutes and the loop 40.9. The power run at N = 20 ended
+       without a figure because its window ran past the end of the waveform (signoff-run); with
+       the window fixed it gives 2.717 mW in 10.5 CPU-minutes (power-tt).
 
 Second reading of the plan
 --------------------------
@@ -192,42 +218,48 @@ Second reading of the plan
      - The window chooses the band and grants the first lock only. Afterwards VC outside it sets
        WRONG_BAND and leaves LOCK and the gate alone, and LOCK drops only on count, phase or
        reference loss.
-     - cocotb ``test_case1_vc_drift_keeps_lock``
-     - pass (logic)
+     - cocotb ``test_vc_drift_keeps_lock``
+     - pass (signoff-run)
    * - C2
      - A one-bit REF toggle sampled on FB aliases when two REF edges fall in one FB interval during
        acquisition, which reads as a reference loss.
      - high
      - A three-bit Gray count of REF edges, with LOR only after two samples in a row that see no
        new edge.
-     - cocotb ``test_case2_two_then_none``, ``test_acquire_stress_no_lor``; planted bug
+     - cocotb ``test_refloss_two_then_none``, ``test_acquire_stress_no_lor``; planted bug
        ``refloss_one_bit_toggle``
-     - pass, and the planted bug is caught (logic)
+     - Both cases pass, and ``test_refloss_two_then_none`` fails on the planted bug
+       (signoff-run). As a sign-off fault the same bug fails 8 cases of logic_tests
+       (signoff-run).
    * - C3
      - With the reference dead, standby and gate enable could not stop the clock, because both
        acted through REF-clocked logic.
      - high
      - STBY_N low or gate enable low closes the gate without a REF edge, and STBY_N also parks
        the ring. cgate clears its flip-flops while EN and CK are low.
-     - cocotb ``test_case3_ref_dead_standby``, ``test_case3_ref_dead_gate_enable``;
+     - cocotb ``test_ref_dead_standby``, ``test_ref_dead_gate_enable``;
        ``cgate_glitch``
-     - pass (logic); no pulse escapes a park (cgate_glitch)
+     - The cocotb cases pass (signoff-run), and no pulse escapes a park at any of the five
+       corners (cgate corners).
    * - C4
      - Nothing defined what happens when the reference returns, so the loop stayed in hold.
      - high
      - After a set number of good reference cycles the gate closes, the search reruns and the gate
        reopens with LOCK. LOR stays readable until it is cleared.
-     - cocotb ``test_case4_ref_returns``
-     - pass (logic)
+     - cocotb ``test_ref_stops_and_returns``
+     - Passes, with the gate closed 400 ns after REF returns and LOCK again 6.52 µs after it
+       (signoff-run).
    * - C5
      - A reset while running left the gate open, so a short pulse could escape when the ring
        restarted.
      - high
      - A reset drives the gate low and parks the ring together, and cgate clears while EN and CK
        are low.
-     - cocotb ``test_case5_reset_while_running``; ``cgate_glitch`` (parked_escape); reset while
+     - cocotb ``test_reset_while_running``; ``cgate_glitch`` (parked_escape); reset while
        running in ``duty``
-     - pass (logic); parked_escape = 0 at tt (cgate_glitch); ``duty`` case pending
+     - The cocotb case passes (signoff-run), parked_escape is 0 at the five corners (cgate
+       corners), and the ``duty`` runs, each parked as a reset parks the ring, give at least
+       44.28 % (sf) against 40 % (signoff-run).
 
 Review of the first transistor loop
 -----------------------------------
@@ -254,7 +286,10 @@ Review of the first transistor loop
        time is set from the measured figure.
      - ``band_step`` at tt, ss and ff (steps 7 to 8 and 0 to 15 both ways); the ss loop locking in
        the band the search chose
-     - pending
+     - band_step settles in 28.4 ns at tt, 33.1 ns at ss and 23.9 ns at ff against 40 ns, the
+       15 to 0 step the slowest (signoff-run). At ss the model's cold start with the logic keeps
+       the band the search chose at N = 12, 16 and 20 (model, signoff-run), and no transistor
+       loop runs at ss.
    * - R17
      - The sequencer's waits were fixed guesses (VC preset 0.96 µs, loop settle 1.28 µs, 0.48 µs a
        window step), so timers and band steps set the lock time: 5.3 µs at tt and 11 µs at ss.
@@ -263,7 +298,9 @@ Review of the first transistor loop
      - Each wait is set from the settling it covers, measured at ss (hold preset, DAC settling, the
        loop's settling to the window's resolution), plus margin.
      - lock_time (``model`` at ss); ``loop``
-     - pending
+     - lock_time is 7.83 µs at ss against 20 µs, and 6.63 to 8.95 µs over the five corners, the
+       longest at ff after one window step (model, signoff-run). The cold start on transistors
+       locks in 6.73 µs at tt (signoff-run loop).
    * - R18
      - CI took 56 to 68 minutes, set by the ss loop run alone (53.6 minutes for 13.2 µs). Adding
        the phase step to that run would take every corner past an hour, beyond CI's limit on a
@@ -273,7 +310,10 @@ Review of the first transistor loop
        codes and voltages with a phase error serves loop_lock and model_agreement. Each
        transistor-loop run stays within 30 minutes, and CI within 200 CPU-minutes.
      - ``loop`` (wall minutes printed); CI time
-     - pending
+     - Missed for the cold start, which took 40.9 wall minutes at tt against 30 (signoff-run)
+       and 76.6 before xtrtol=7 (loop-tt-before-xtrtol). The step runs took 17.3, 16.4 and
+       20.0 minutes at tt, ss and ff, and signoff-run used 241 CPU-minutes, over the 200
+       allowed for CI (signoff-run).
    * - R19
      - The model comparison inside the loop run after LOCK doubled the longest run, and started
        from a state the model did not share.
@@ -281,14 +321,16 @@ Review of the first transistor loop
      - A step run: the whole transistor deck from the corner's band with VC preset, static control
        pins and a 1 ns reference phase error for 4 µs, and the model from the same start.
      - ``step`` (model_agreement at tt, ss and ff)
-     - pending
+     - model_agreement is 15.8 % at tt, 5.3 % at ss and 8.2 % at ff against 20 % over 2 µs
+       (signoff-run). Over 4 µs at tt it was 22.11 %, which misses the limit (step-tt-4us).
    * - R20
      - The loop run stopped 300 ns after LOCK, so nothing showed that lock was held.
      - low
      - The loop run continues for two lock windows after LOCK and shows LOCK held with CLKOUT at
        exactly N·f_ref.
      - ``loop``
-     - pending
+     - LOCK holds through the window after LOCK, with 192 CLKOUT cycles in it (600.0 MHz)
+       (signoff-run loop). The run stops 360 ns after LOCK, so it shows one lock window, not two.
    * - R21
      - The tuning plot and K_ico came from I_SUM forced through vi's nominal gm, not from the
        transistor vi within the pump's real compliance window, which band_overlap must use.
@@ -296,7 +338,9 @@ Review of the first transistor loop
      - The bands bench runs the ring with the transistor vi, with VC swept over the window in
        which the transistor pumps stay within 10 % of nominal at that corner and temperature.
      - ``bands`` (band_overlap at five corners, −40 and 125 °C)
-     - pending
+     - band_overlap is met. Every output lies in at least two adjacent bands at the five corners,
+       −40 and 125 °C, with VC inside the window where both transistor pumps stay within 10 %
+       (signoff-run).
    * - R27
      - At ss band 15 reached only 981 MHz at 125 °C and 852 MHz at −40 °C, even at VREF + 0.25 V,
        and the tuning slope near the top fell to about 105 MHz/V. 1000 MHz was out of reach, so
@@ -305,7 +349,10 @@ Review of the first transistor loop
      - Band 15 at VREF reaches at least 1.1 GHz at every corner and temperature in the schematic
        with its wire loads, with the slope near the top at least half its tt value.
      - ``bands`` at five corners, −40 and 125 °C; ``model`` and ``loop`` at N = 20 at ss
-     - pending
+     - Band 15 at VREF reaches 1274 MHz at worst (ss, −40 °C), and its slope over the window is
+       0.72 (ss, −40 °C) to 1.16 times tt's at the same temperature (signoff-run bands). At ss
+       the model locks N = 20 in band 6 with 1.13 MHz and 0.89 dB (model, signoff-run). No
+       transistor loop runs at N = 20 at ss.
    * - R28
      - At ff band 0 ran at 641 MHz (−40 °C) and 678 MHz (125 °C) at VREF, so 600 MHz lay in band 0
        alone at 125 °C and on the window's edge at −40 °C.
@@ -313,7 +360,8 @@ Review of the first transistor loop
      - A lower base current or a wider DAC span, so that 600 MHz lies in two adjacent bands inside
        the window at the fastest corner and temperature.
      - ``bands`` at ff and fs, 125 °C
-     - pending
+     - 600 MHz lies in two adjacent bands inside the window at ff and fs, 125 °C, and at ff,
+       −40 °C (signoff-run bands).
    * - R29
      - The phase test sampled UP and DN at REF's falling edge, half a reference period after the
        rising edge, so it passed any error under 10 ns. In the ss loop run the DN pulses were 1.7
@@ -321,8 +369,11 @@ Review of the first transistor loop
      - high
      - LOCK also needs every UP and DN pulse below about 0.5 ns over the lock windows. The loop
        bench prints the widest pulse before LOCK.
-     - ``loop`` at tt, ss and ff (widest pulse at LOCK); cocotb case with a 1 ns error held
-     - pending
+     - ``loop`` at tt, ss and ff (widest pulse at LOCK); cocotb
+       ``test_phase_error_fb_leading_no_lock`` and ``test_phase_error_fb_lagging_no_lock``
+     - The widest pulse before LOCK is 187 ps on UP and 269 ps on DN at tt (signoff-run loop),
+       and ss and ff are not run on transistors. Both cocotb cases pass, a held 1 ns error giving
+       1.16 to 1.20 ns pulses and no LOCK (signoff-run).
 
 Reviews of the revised plan
 ---------------------------
@@ -347,7 +398,11 @@ Reviews of the revised plan
        least three time constants of the model's slow pole.
      - ``model`` with cocotb on each corner's band table, target swept across band pairs at N = 12
        and 20; ``loop`` at ss
-     - pending
+     - The model's cold start with the logic locks at N = 12, 16 and 20 on each corner's band
+       table and needs a window step only at ff, N = 16 (model, signoff-run).
+       ``test_search_lands_in_window`` (six targets across one band step at N = 12 and 20, one
+       band table) passes with one step in twelve starts (signoff-run). The sweep on every
+       corner's table and the loop at ss are not run.
    * - R23
      - The plan's lock rule counted 16·N ± 1, which only the monitor's 256-cycle window gives, so
        two lock windows would have taken the loop run past an hour.
@@ -355,7 +410,8 @@ Reviews of the revised plan
      - The lock rule counts FB 16 ± 1 over 16-cycle windows, and the 16·N count over 256 cycles
        belongs to the monitor. The landed logic already counted FB.
      - ``loop`` at tt, ss and ff (lock time)
-     - 5.265 µs at tt (loop), 10.99 µs at ss and 5.345 µs at ff (loop-ss, loop-ff)
+     - 6.73 µs at tt (signoff-run loop). ss and ff are not run on transistors, and the model's
+       cold start gives 7.83 µs at ss and 8.95 µs at ff (model, signoff-run).
    * - R24
      - Standby while locked parks the ring, so FB stops while REF runs and the PFD holds UP. With
        LOCK and gate enable still high the gate could reopen at once on release, with the ring fast
@@ -363,9 +419,9 @@ Reviews of the revised plan
      - high
      - Standby drops LOCK and tri-states both pumps at once. The restart runs from the VC preset,
        and the gate reopens only with a new LOCK.
-     - cocotb case: standby while locked, LOCK and both pump enables low within two REF cycles, no
-       CLKOUT before the new LOCK
-     - pending
+     - cocotb ``test_standby_while_locked``: standby while locked, LOCK and both pump enables low
+       within two REF cycles, no CLKOUT before the new LOCK
+     - Passes, with LOCK again 6.17 µs after STBY_N rose (signoff-run).
    * - R25
      - A step run started with VC at VREF leaves the ring up to 2.8 % off its target, so frequency
        acquisition swamps the 1 ns step, and a 1 % difference between the deck's and the model's
@@ -374,7 +430,9 @@ Reviews of the revised plan
      - VC is preset to the band's locked value from the bench's own ring runs, the dividers are
        aligned to REF, and the 1 ns phase error is there from the start.
      - ``step`` (model_agreement at tt, ss and ff)
-     - pending
+     - With VC preset at −34, +53 and +78 mV the runs start 0.51 % (tt), 0.36 % (ss) and 0.28 %
+       (ff) above 600 MHz, and model_agreement is 15.8 %, 5.3 % and 8.2 % against 20 %
+       (signoff-run).
    * - R26
      - At M = 7 FB is high for 4/7 of its period, and with the ring slowed by α after the last REF
        edge the second miss falls near 3.9 to 4.0 reference periods before gate delays, against
@@ -384,7 +442,9 @@ Reviews of the revised plan
        fitted α. If the margin is thin, both pumps are tri-stated at the first miss and LOR
        follows on the second.
      - ``logic`` (reference_loss over N = 12 to 20 and the worst stop phase)
-     - pending
+     - Worst 3.42 periods against 4 over N = 12 to 20, six stop phases and every corner's fitted
+       α (signoff-run). The cases hold FB high for 57.1 % at M = 7, where divm gives 57.0 %
+       (blocks-tt).
    * - R30
      - R29's sample a fixed delay after REF misses a leading FB. DN rises at FB's edge and is reset
        at REF's edge plus the reset delay, so it is low at the sample however wide it was, and a
@@ -393,9 +453,12 @@ Reviews of the revised plan
      - Each pulse is judged by its own width. The pfd compares UP and DN with delayed copies of
        themselves (a replica of the reset path plus about 0.25 ns, on UPL and DNL), and a pulse
        that outlives its copy sets a flag that the logic clears every window.
-     - cocotb cases with a 1 ns error of either sign held (no LOCK, and LOCK drops from lock);
-       ``loop`` (widest pulse of each sign at LOCK)
-     - pending
+     - cocotb ``test_phase_error_fb_leading_no_lock``, ``_lagging_no_lock``,
+       ``_leading_drops_lock`` and ``_lagging_drops_lock`` (a 1 ns error of either sign held: no
+       LOCK, and LOCK drops from lock); ``loop`` (widest pulse of each sign at LOCK)
+     - The four cases pass, and LOCK drops 0.98 µs after the error appears (signoff-run). At
+       LOCK the widest pulses are 187 ps (UP) and 269 ps (DN) at tt (signoff-run loop), inside
+       the 435 ps at which the replica flags a pulse (pfd_reset, blocks-tt).
    * - R31
      - The step figure was an RMS difference over 4 µs as a share of 1 ns. The transistor error
        falls below 0.1 ns within 0.2 µs, so a model predicting no error scored 10.5 % and models
@@ -407,7 +470,11 @@ Reviews of the revised plan
        transistor run's first FB periods, and a planted model fault (α doubled) must fail
        model_agreement.
      - ``step`` (model_agreement at tt, ss and ff) and the model fault
-     - pending
+     - The bench divides by the transistor trajectory's own RMS, counts settle_us to within
+       0.1 ns and starts the model from the transistor run's FB periods, giving 15.8 % at tt,
+       5.3 % at ss and 8.2 % at ff over 2 µs (signoff-run). The planted model fault (α doubled)
+       is written but was not entered as a fault in signoff-run, so nothing shows yet that
+       model_agreement catches it.
    * - R32
      - With replica pumps the crossover follows the tuning slope while the zero stays put. A slope
        at half its tt value takes ss at N = 20 from 1.35 MHz to 0.77 MHz with ζ = 0.85 and 1.6 dB
@@ -416,7 +483,9 @@ Reviews of the revised plan
      - At the band where ss locks N = 20 the slope is at least 0.8 of its tt value at the same
        frequency.
      - ``bands``; bandwidth_low and peaking in ``model`` at ss, N = 20
-     - pending
+     - Missed. At 1 GHz the ss ring's slope is 265 MHz/V against 385 MHz/V at tt, 0.69 of it at
+       125 °C (0.65 at −40 °C), against at least 0.8 (signoff-run bands). bandwidth_low and
+       peaking still hold at ss, N = 20, with 1.13 MHz and 0.89 dB (model, signoff-run).
    * - R33
      - The lock budget left out the settle wait (about 1.8 µs) and the window step, so the cold
        start came to 8.0 to 8.5 µs, 33 to 42 minutes at tt, and with three step runs took half of
@@ -426,12 +495,17 @@ Reviews of the revised plan
        about 7 µs. The cold start at tt is allowed 35 minutes and starts first, each step run
        20 minutes, and every bench prints its CPU-minutes.
      - ``loop`` at tt (wall minutes); CI's CPU-minute total
-     - pending
+     - Missed. The cold start at tt took 40.9 wall minutes against 35 and started about
+       8 minutes into the run, not first, and signoff-run used 241 CPU-minutes, over CI's 200
+       (signoff-run). The cold start took 76.6 minutes before xtrtol=7 (loop-tt-before-xtrtol).
+       The deck benches print no CPU-minutes, so the total by bench is not measured.
 
 Runs
 ----
 
-Each run is made from the project's root after the netlists and the logic are built.
+Each run is made from the project's root after the netlists and the logic are built. Figures
+marked model come from the loop model fitted in the same run, and the cocotb cases drive the
+logic alone. Every other figure comes from the schematic, since no block is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -439,17 +513,22 @@ Each run is made from the project's root after the netlists and the logic are bu
 
    * - Run
      - Command
-   * - loop
-     - ``signoff sim signoff/yelring.toml loop --corner tt`` (first cut, before FAST was held to
-       ring release)
-   * - loop-ss, loop-ff
-     - ``signoff sim signoff/yelring.toml loop --corner ss,ff`` (first cut)
-   * - logic
-     - ``signoff sim signoff/yelring.toml logic``
-   * - a block bench (bias_start, osc_tune, pump_track, cgate_glitch)
-     - ``signoff sim signoff/yelring.toml BENCH --corner tt``
-   * - bias_start corners
-     - ``signoff sim signoff/yelring.toml bias_start --corner tt,ss,ff,sf,fs --at temp=-40,27,125``
+   * - signoff-run
+     - ``signoff run signoff/yelring.toml`` at commit 9d5eef0, with the step run over 2 µs (report
+       in ``build/signoff/yelring/report.json``)
+   * - step-tt-4us
+     - ``signoff sim signoff/yelring.toml step --corner tt``, with the step run over 4 µs (the
+       bench before its span was cut to 2 µs)
+   * - loop-tt-before-xtrtol
+     - ``signoff sim signoff/yelring.toml loop --corner tt``, before xtrtol=7 was set in the loop
+       deck
+   * - power-tt
+     - ``signoff sim signoff/yelring.toml power --corner tt``, with the power window fixed
+   * - blocks-tt
+     - ``signoff sim signoff/yelring.toml BENCH --corner tt`` for every block bench (bias_start,
+       osc_tune, pump_track, pfd_reset, divm_fmax, cgate_glitch and the others)
+   * - cgate corners
+     - ``signoff sim signoff/yelring.toml cgate_glitch --corner tt,ss,ff,sf,fs``
    * - divider corners
      - ``signoff sim signoff/yelring.toml BENCH --corner tt,ss,ff,sf,fs`` for ``div2_fmax``,
        ``divm_fmax`` and ``div16_fmax``

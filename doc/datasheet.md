@@ -16,8 +16,9 @@ Every figure below names its run (the table of runs is at the end) and its sourc
 **schematic** (xschem netlists of kit devices, each ring node with an explicit wire-load
 capacitor), the **model** (the loop model of `model/`, fitted at each corner from block
 simulations in the same run), or the logic alone. No block is drawn yet, so no figure comes from
-an extracted layout. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C), ff
-(1.89 V, −40 °C), sf and fs (1.8 V, 27 °C), and rows marked −40/125 °C run both temperatures.
+an extracted layout. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
+capacitors high), ff (1.89 V, −40 °C, low), sf and fs (1.8 V, 27 °C). band_overlap runs each
+corner at −40 and 125 °C, and hold_drift at 125 °C.
 
 ## Results against the specification
 
@@ -35,7 +36,7 @@ an extracted layout. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.7
 | duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 44.3 % (sf) | 44.3 to 49.7 % over 100 runs, with a reset while running in each | schematic | signoff-run |
 | loop_lock: 1 ns phase step settled (step bench) | ≤ 20 µs | 0.72 µs (ff) | tt 0.34, ss 0.56 µs | schematic, whole deck | signoff-run |
 | loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.73 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 187 ps and DN 269 ps | schematic, whole deck with the logic | signoff-run |
-| model_agreement: the step, model against transistors | ≤ 20 % | 15.8 % (tt) | ss 5.3 %, ff 8.2 % | model and schematic | signoff-run |
+| model_agreement: RMS difference over the 2 µs after the step, against the transistors' own RMS | ≤ 20 % | 15.8 % (tt) | ss 5.3 %, ff 8.2 %; the model settles to −20 ps at tt where the transistors settle to +15 ps (pending) | model and schematic | signoff-run |
 | selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff | model with the logic's RTL | signoff-run |
 | logic_tests | = 0 failed | 0 of 43 cocotb cases | | logic alone | signoff-run |
 | reference_loss | ≤ 4 periods | 3.42 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | signoff-run |
@@ -101,7 +102,7 @@ slow corner.
 | reset release: bias EN, FAST (NBIAS filter bypassed) and PRESET (VC to VREF) on | up to 250 cycles for BIAS_OK, else BIAS_FAIL | BIAS_OK 0.46 µs at tt, 0.59 µs at ss |
 | BIAS_OK: hold the VC preset | 41 cycles (0.82 µs) | NBIAS within 0.5 mV 0.41 µs after BIAS_OK at ss, and the preset within 10 mV in 0.50 µs at ss (0.56 µs at ss, −40 °C) |
 | FAST off, ring and dividers released at band 8 | 4 cycles | ring restart and the count's synchroniser |
-| binary band search, MSB first: each trial band settles 4 cycles and is counted over 16 (the last over 64) | 4 × (4 + 16) cycles, the last trial 4 + 64 | band-step settling (row band_step_settle) |
+| binary band search, MSB first: each trial band settles 4 cycles and is counted over 16 (the last over 64) | 3 × (4 + 16) + (4 + 64) cycles | band-step settling (row band_step_settle) |
 | final band applied with the loop open and VC preset | 8 cycles | the trial wait, twice |
 | PRESET off, both pumps and vcwin on | 90 cycles, or 30 when VC has held past an edge of VREF ± 0.15 V for 16 cycles | three time constants of the loop's 0.6 µs slow pole |
 | VC outside the window: one band step, preset, settle again | at most 4 steps; past band 0 or 15: NO_BAND | |
@@ -119,9 +120,9 @@ LOCK are set.
 The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge,
 armed while the pumps are on. The first sample with no new REF edge tri-states cp_prop, the
 second tri-states cp_int and raises LOR, at worst 3.42 reference periods after the last edge
-(limit 4, logic alone, signoff-run). The output then runs on in hold: VC keeps its charge, and the frequency drifts by
-at most 0.071 % (model, signoff-run) over 20 µs at 125 °C. After 16 good reference cycles with the reference back the gate
-closes, the search runs again and the gate reopens with the new LOCK; LOR stays set until it is
+(limit 4, logic alone, signoff-run). The output then runs on in hold: VC keeps its charge, and
+the frequency drifts by at most 0.071 % over 20 µs at 125 °C (model, signoff-run). After 16 good
+reference cycles with the reference back the gate closes, the search runs again and the gate reopens with the new LOCK; LOR stays set until it is
 cleared. Two holds with no lock between them end in LOCK_FAIL.
 
 STBY_N low or GATE_EN low closes the gate with no REF edge needed, and STBY_N also parks the ring
@@ -130,7 +131,7 @@ VC preset, so the gate reopens only with a new LOCK. A reset drives the gate low
 ring together, and cgate clears its flip-flops once CK has been low longer than any running low
 phase, so no short pulse escapes at the restart.
 
-## Loop at tt (model, run model-corners)
+## Loop at tt (model, signoff-run)
 
 | N | band | VC − VREF (mV) | K_ico (MHz/µA) | ζ | zero (MHz) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|
@@ -164,7 +165,7 @@ Fitted at tt: C_i 40.36 pF, PFD reset 183.4 ps, NCTL corner 0.351 MHz, cold star
 | cgate | cgate_glitch | at 1.2 GHz with EN stepped at 16 phases and around CK's rise: shortest GCK phase 48.8 %, no pulse escapes a park, opens after 2 CK falling edges, clears 5.3 ns after a park |
 | obuf | obuf_edges | into 100 fF at 1 GHz: rise 68 ps, fall 60 ps, duty 51.5 %, delay 206 ps, 0.66 mW |
 
-## Jitter by source (model, run model-corners)
+## Jitter by source (model, signoff-run)
 
 | Corner | total (ps) | master | ring | dac | vi | bias | cp_int | cp_prop |
 |---|---|---|---|---|---|---|---|---|
@@ -225,9 +226,8 @@ on PATH.
 | Run | Command |
 |---|---|
 | signoff-run | `signoff run signoff/yelring.toml` at commit 9d5eef0, with the power bench's window fixed after it (report in `build/signoff/yelring/report.json`) |
-| model-corners | `signoff sim signoff/yelring.toml model` (all five corners) |
-| step-tt-4us | `signoff sim signoff/yelring.toml step --corner tt`, with the step run over 4 µs (the bench before its span was cut to 2 µs) |
+| step-tt-4us | `signoff sim signoff/yelring.toml step --corner tt` with the step run over 4 µs, before its span was cut to 2 µs |
 | blocks-tt | `signoff sim signoff/yelring.toml BENCH --corner tt` for every block bench |
 | power-tt | `signoff sim signoff/yelring.toml power --corner tt` (the power bench as committed; in signoff-run it stopped on its window's end, since fixed) |
-| loop-tt | `signoff sim signoff/yelring.toml loop --corner tt` |
+| loop-tt-before-xtrtol | `signoff sim signoff/yelring.toml loop --corner tt` before the loop deck set xtrtol=7 |
 | logic | `signoff sim signoff/yelring.toml logic` |

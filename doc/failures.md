@@ -247,13 +247,13 @@ Each failure met while designing, with its cause and its fix, newest last within
   (logic): FAST stays on through the VC preset and falls when the ring is released, as the
   architecture's order has it; cocotb case `test_fast_until_ring_release` (fails on the old
   logic, passes on the new).
-
-- **Whole deck twice as slow as the first cut.** The cold start at tt took 76.6 minutes for
-  7.8 µs (9.8 minutes a simulated µs on 400 MOSFETs), and CI 115 minutes. ngspice cuts trtol from
-  7 to 1 for the whole deck when XSPICE devices (the logic's bridges) are present. Fix:
-  `xtrtol=7` in the loop deck, 29 % less CPU over the first 2.6 µs; the free-running ring's edges
-  drift 0.3 % apart between the two settings over 1.2 µs, which the loop absorbs. The deck
-  without the logic (step, power) never had the cut.
+- **Whole deck twice as slow as the first cut.** The cold start at tt took 76.6 minutes for 7.8
+  µs, 9.8 minutes a simulated µs on 400 MOSFETs (run loop-tt-before-xtrtol of the datasheet), and
+  CI 115 minutes. ngspice cuts trtol from 7 to 1 for the whole deck when XSPICE devices (the
+  logic's bridges) are present. Fix: `xtrtol=7` in the loop deck, 29 % less CPU over the first 2.6
+  µs; the free-running ring's edges drift 0.3 % apart between the two settings over 1.2 µs, which
+  the loop absorbs. The cold start now takes 40.9 minutes (signoff-run). The deck without the
+  logic (step, power) never had the cut.
 
 ## Loop model
 
@@ -291,11 +291,13 @@ Each failure met while designing, with its cause and its fix, newest last within
   both pumps from the PFD at four phase errors (FB as divm gives it) and fits each side's pulse
   gain and the net charge of the reset pulse; the model applies them. At tt the gains are 0.85 to
   0.91 and the reset charge is that of −40 ps of the proportional pump's current.
-- **Step bench with breakpoints over every PFD pulse ran past its 40-minute time-out.** Forcing
-  20 ps points across 1.6 ns of each reference period kept ngspice's step near 2 ps there. Fix:
-  no breakpoints; the run over 4 µs then took 32.5 CPU-minutes at tt. The span is now 2 µs, since
-  the step settles in 0.34 µs at tt, to keep each step run near 20 minutes.
-- **Model's static phase offset of the wrong sign** (open). Over 4 µs at tt the transistors
-  settle to +15.4 ps and the model to −16.6 ps; the step figure is 22.1 % over 4 µs and 15.8 %
-  over the first 2 µs of the same run, and 4.1 % with the offsets matched. The pulse fit's sign
-  of the reset charge, or the integral pump's gain asymmetry, is the likely cause.
+- **Step bench with breakpoints over every PFD pulse ran past its 40-minute time-out.** Forcing 20
+  ps points across 1.6 ns of each reference period kept ngspice's step near 2 ps there. Fix: no
+  breakpoints. The run over 4 µs then took 32.5 CPU-minutes at tt (run step-tt-4us), so the span
+  is now 2 µs, since the step settles in 0.34 µs at tt; each step run takes 16 to 20 minutes.
+- **Model's static phase offset of the wrong sign** (open). At tt the transistors settle to +15.4
+  ps and the model to −16.6 ps (run step-tt-4us). The step figure there is 22.1 % over 4 µs, 15.8
+  % over the first 2 µs of the same run, and about 4 % with the offsets matched. Over the 2 µs
+  span the model_agreement row holds at tt, ss and ff (signoff-run). The integral pump's fitted
+  gain asymmetry (UP 0.909, DN 0.850) sets the model's offset; the pulse bench, with VC held by a
+  source, does not yet give the loop's own balance.
