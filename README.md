@@ -71,7 +71,7 @@ A machine with ngspice 45, xschem, Verilator, Icarus, the SKY130 kit in `$PDK_RO
 in `.venv` themselves:
 
     make demo    # the whole transistor loop's cold start at tt, and doc/plots/lock_transient.png
-    make test    # netlists, logic, the project's own tests beside signoff run, then the pending list
+    make test    # netlists and logic, the pending list, then the project's tests beside signoff run
 
 `make test` is what CI runs. Other targets are `make netlists`, `make rtl`, `make bench
 B=osc_tune CORNER=tt` (one bench at one corner), `make plots` (the datasheet's other plots) and

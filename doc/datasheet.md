@@ -1,24 +1,24 @@
 # yelring datasheet
 
-yelring is an integer-N, dual-path ring PLL on SKY130 that multiplies a 50 MHz reference to 600
-to 1000 MHz in 100 MHz steps (N = 2·M = 12 to 20) for the fabric clock of a network-on-chip
-switch. A three-stage current-starved ring runs from a diode master at the summing node ISUM, in
-sixteen bands set by a 4-bit current DAC. The proportional pump injects its current straight into
-ISUM, so the loop's zero comes from the ring's own current rather than from a resistor, and the
-integral pump charges a 40 pF MIM hold capacitor whose voltage VC reaches ISUM through a
-degenerated V-to-I converter. Both pumps mirror NCTL, the master's filtered gate, so their
-currents and the ring's gain scale together across bands and corners. A self-biased bias cell
-gives NBIAS and VREF, the middle of VC's window. The logic searches the band at start-up, closes
-the loop, watches lock and the reference, gates the output glitch-free, and runs a frequency
-self-test that counts CK/16 over 256 reference cycles.
+yelring is an integer-N, dual-path ring PLL on SKY130 that multiplies a 50 MHz reference to 600 to
+1000 MHz in 100 MHz steps (N = 2·M = 12 to 20) for the fabric clock of a network-on-chip switch. A
+three-stage current-starved ring runs from a diode master at the summing node ISUM, in sixteen
+bands set by a 4-bit current DAC. The proportional pump injects its current straight into ISUM, so
+the loop's zero comes from the ring's own current rather than from a resistor, and the integral
+pump charges a 40 pF MIM hold capacitor whose voltage VC reaches ISUM through a degenerated V-to-I
+converter. Both pumps mirror NCTL, the master's filtered gate, so their currents and the ring's
+gain scale together across bands and corners. A self-biased bias cell gives NBIAS and VREF, the
+middle of VC's window. The logic searches the band at start-up, closes the loop, watches lock and
+the reference, gates the output glitch-free, and runs a frequency self-test that counts CK/16 over
+256 reference cycles.
 
 Every figure below names its run (the table of runs is at the end) and its source: the
 **schematic** (xschem netlists of kit devices, each ring node with an explicit wire-load
 capacitor), the **model** (the loop model of `model/`, fitted at each corner from block
 simulations in the same run), or the logic alone. No block is drawn yet, so no figure comes from
-an extracted layout. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
-capacitors high), ff (1.89 V, −40 °C, low), sf and fs (1.8 V, 27 °C). band_overlap runs each
-corner at −40 and 125 °C, and hold_drift at 125 °C.
+an extracted layout. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+resistors and capacitors high), ff (1.89 V, −40 °C, low), sf and fs (1.8 V, 27 °C). band_overlap
+runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 
 ## Results against the specification
 
@@ -47,14 +47,14 @@ corner at −40 and 125 °C, and hold_drift at 125 °C.
 | monitor_accuracy (stretch) | ≤ 1 % | not measured: the monitor bench is not built | | | |
 | hold_step (stretch, no limit) | | −0.81 % (ff) | −0.41 to −0.81 % | model | signoff-run |
 
-Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck
-oscillator, a dead reference and a wrong band (each must raise a self-test flag,
-selftest_clean), the hold capacitor's multiplier losing a digit (peaking), the integral pump's DN
-source doubled (ref_spur) and the reference-loss detector's one-bit toggle (logic_tests). Each
-was caught in signoff-run. A seventh, alpha doubled in the model's proportional pump, is written
-but not entered, since its three step reruns would take CI past its time limit; applied by hand
-to signoff-run's saved parameters and transistor steps it gives 89 % (tt), 61 % (ss) and 67 % (ff)
-against the 20 % of model_agreement.
+Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
+a dead reference and a wrong band (each must raise a self-test flag, selftest_clean), the hold
+capacitor's multiplier losing a digit (peaking), the integral pump's DN source doubled (ref_spur)
+and the reference-loss detector's one-bit toggle (logic_tests). Each was caught in signoff-run. A
+seventh, alpha doubled in the model's proportional pump, is written but not entered, since its
+three step reruns would take CI past its time limit; applied by hand to signoff-run's saved
+parameters and transistor steps it gives 89 % (tt), 61 % (ss) and 67 % (ff) against the 20 % of
+model_agreement.
 
 ## Pins
 
@@ -118,12 +118,13 @@ LOCK are set.
 ## Reference loss, hold and standby
 
 The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge,
-armed while the pumps are on. The first sample with no new REF edge tri-states cp_prop, the
-second tri-states cp_int and raises LOR, at worst 3.42 reference periods after the last edge
-(limit 4, logic alone, signoff-run). The output then runs on in hold: VC keeps its charge, and
-the frequency drifts by at most 0.071 % over 20 µs at 125 °C (model, signoff-run). After 16 good
-reference cycles with the reference back the gate closes, the search runs again and the gate reopens with the new LOCK; LOR stays set until it is
-cleared. Two holds with no lock between them end in LOCK_FAIL.
+armed while the pumps are on. The first sample with no new REF edge tri-states cp_prop, the second
+tri-states cp_int and raises LOR, at worst 3.42 reference periods after the last edge (limit 4,
+logic alone, signoff-run). The output then runs on in hold: VC keeps its charge, and the frequency
+drifts by at most 0.071 % over 20 µs at 125 °C (model, signoff-run). After 16 good reference
+cycles with the reference back the gate closes, the search runs again and the gate reopens with
+the new LOCK; LOR stays set until it is cleared. Two holds with no lock between them end in
+LOCK_FAIL.
 
 STBY_N low or GATE_EN low closes the gate with no REF edge needed, and STBY_N also parks the ring
 with CK low. Standby drops LOCK and tri-states both pumps at once, and the restart runs from the
@@ -146,7 +147,8 @@ phase, so no short pulse escapes at the restart.
 | f at VREF (MHz) | 490 | 618 | 734 | 840 | 938 | 1029 | 1114 | 1195 | 1271 | 1342 | 1410 | 1473 | 1533 | 1589 | 1641 | 1690 |
 | K_ico (MHz/µA) | 5.38 | 4.25 | 3.84 | 3.53 | 3.3 | 3.06 | 2.87 | 2.71 | 2.56 | 2.4 | 2.25 | 2.13 | 1.99 | 1.88 | 1.76 | 1.67 |
 
-Fitted at tt: C_i 40.36 pF, PFD reset 183.4 ps, NCTL corner 0.351 MHz, cold start (model with the RTL, N = 12, 16 and 20, worst) 7.694 µs.
+Fitted at tt: C_i 40.36 pF, PFD reset 183.4 ps, NCTL corner 0.351 MHz, cold start (model with the
+RTL, N = 12, 16 and 20, worst) 7.694 µs.
 
 ## Blocks at tt (schematic, run blocks-tt)
 
@@ -175,13 +177,14 @@ Fitted at tt: C_i 40.36 pF, PFD reset 183.4 ps, NCTL corner 0.351 MHz, cold star
 | sf | 75 | 70.9 | 19.8 | 12.2 | 5.95 | 3.38 | 1.78 | 1.22 |
 | fs | 64.8 | 61.2 | 16.7 | 10.5 | 7.22 | 3.26 | 1.83 | 1.26 |
 
-Each source's share is its jitter alone (ps RMS, 10 kHz to 25 MHz at 800 MHz, N = 16); the shares add in power.
+Each source's share is its jitter alone (ps RMS, 10 kHz to 25 MHz at 800 MHz, N = 16); the shares
+add in power.
 
 The estimate combines the ring's impulse sensitivity (charge kicks in one transient) with `.noise`
 of the ISUM sources and ring devices at the cycle's bias points, shaped by the model's closed
-loop. ngspice's devices are silent in transient, so this is an estimate and not a simulated
-random jitter. The master chain (the NB diode and the I_SUM mirrors) dominates through its
-flicker noise; the row stays open with the figures above.
+loop. ngspice's devices are silent in transient, so this is an estimate and not a simulated random
+jitter. The master chain (the NB diode and the I_SUM mirrors) dominates through its flicker noise;
+the row stays open with the figures above.
 
 ## Sign-off time
 
@@ -203,11 +206,11 @@ command bench's own `cpu_min` and each deck run's log times:
 | band_step | 3 | 1.9 |
 | all rows | | 185 |
 
-The planted faults rerun their rows: three self-test faults at three corners (about 30
-CPU-minutes), the hold capacitor slip at five (about 21), the pump slip at five (about 5) and
-the logic slip once; they took 17 minutes after the rows in signoff-run. With pytest
-(13 CPU-minutes) the whole of CI comes to about 270 CPU-minutes, over its budget of about 200,
-and this stands on the pending list.
+The planted faults rerun their rows: three self-test faults at three corners (about 30 CPU-
+minutes), the hold capacitor slip at five (about 21), the pump slip at five (about 5) and the
+logic slip once; they took 17 minutes after the rows in signoff-run. With pytest (13 CPU-minutes)
+the whole of CI comes to about 270 CPU-minutes, over its budget of about 200, and this stands on
+the pending list.
 
 ## Plots
 
@@ -220,8 +223,8 @@ and this stands on the pending list.
 
 ## Runs
 
-Each run is made from the project's root after `make netlists rtl venv`, with `.venv/bin` first
-on PATH.
+Each run is made from the project's root after `make netlists rtl venv`, with `.venv/bin` first on
+PATH.
 
 | Run | Command |
 |---|---|
