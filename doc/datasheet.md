@@ -206,11 +206,12 @@ command bench's own `cpu_min` and each deck run's log times:
 | band_step | 3 | 1.9 |
 | all rows | | 185 |
 
-The planted faults rerun their rows: three self-test faults at three corners (about 30 CPU-
-minutes), the hold capacitor slip at five (about 21), the pump slip at five (about 5) and the
-logic slip once; they took 17 minutes after the rows in signoff-run. With pytest (13 CPU-minutes)
-the whole of CI comes to about 270 CPU-minutes, over its budget of about 200, and this stands on
-the pending list.
+The planted faults rerun their rows: three self-test faults at three corners (about 30
+CPU-minutes), the hold capacitor slip at five (about 21), the pump slip at five (about 5) and the
+logic slip once, and they took 19 minutes after the rows in signoff-run. The clean-clone CI run
+(`bash .ci/run` with an empty HOME, pytest beside the sign-off) took 86 wall minutes and 295
+CPU-minutes on this 8-core machine, over CI's budget of about 200 CPU-minutes, and this stands on
+the pending list. Under that load the cold start took 51.1 minutes.
 
 ## Plots
 
@@ -230,6 +231,7 @@ PATH.
 |---|---|
 | signoff-run | `signoff run signoff/yelring.toml` at commit 9d5eef0, with the power bench's window fixed after it (report in `build/signoff/yelring/report.json`) |
 | step-tt-4us | `signoff sim signoff/yelring.toml step --corner tt` with the step run over 4 µs, before its span was cut to 2 µs |
+| ci-clone | `bash .ci/run` in a clean clone of commit e37d633 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN |
 | blocks-tt | `signoff sim signoff/yelring.toml BENCH --corner tt` for every block bench |
 | power-tt | `signoff sim signoff/yelring.toml power --corner tt` (the power bench as committed; in signoff-run it stopped on its window's end, since fixed) |
 | loop-tt-before-xtrtol | `signoff sim signoff/yelring.toml loop --corner tt` before the loop deck set xtrtol=7 |
