@@ -248,7 +248,7 @@ def run_model(args):
                   sources={k: np.asarray(x, float).tolist() for k, x in densities["sources"].items()},
                   shaping_freq=inband.tolist(), shaping=[float(x) for x in shaping],
                   jitter=j["jitter"], jitter_sources=j["sources"],
-                  command=f"signoff sim signoff/yelring.toml model --corner {sim.corner}")
+                  command=f"python3 benches/pll.py model, {sim.corner}")
     (sim.work / "phase_noise.json").write_text(json.dumps(record, indent=1))
     print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
     if failed:

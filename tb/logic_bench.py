@@ -92,7 +92,7 @@ def main():
         except SystemExit as e:
             fail(f"{patch}: the simulator failed (exit {e.code}); see {where}")
         except Exception:  # noqa: BLE001
-            # on a copy that already carries the patch it no longer applies: counted not caught
+            # counted not caught; on a copy already carrying the patch it does not apply
             traceback.print_exc()
             print(f"logic_bench: {patch}: the planted run could not run, counted as not caught; "
                   f"see {where}", file=sys.stderr)

@@ -46,7 +46,7 @@ model fitted at each corner; no block is drawn yet. The worst figure over the si
 | peaking | ≤ 1.5 dB | 1.342 dB | model |
 | jitter | ≤ 15 ps | **85.1 ps, unmet** | model (estimate) |
 | ref_spur | ≤ −35 dBc | −46.2 dBc | schematic |
-| power (tt, N = 20) | ≤ 10 mW | 2.717 mW | schematic |
+| power (tt, N = 20) | ≤ 10 mW | 2.717 mW (power-tt) | schematic |
 | hold_drift (125 °C) | ≤ 2 % | 0.071 % | model |
 | duty | ≥ 40 % | 44.3 % | schematic, 100 mismatch runs |
 | loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 0.72 µs | schematic, whole deck |

@@ -95,7 +95,9 @@ when MON runs with no reference, and it ends its window whether or not the loop 
 ## Start-up sequence
 
 The sequencer runs on REF (20 ns a cycle). Each wait is set from the settling it covers at the
-slow corner.
+slow corner. The settling times below are schematic figures from the bias_start and hold_preset
+benches at their corners, run before this release and not rerun on it (hold corners in the
+review table's runs).
 
 | Step | Wait | Covers |
 |---|---|---|

@@ -90,7 +90,8 @@ Each failure met while designing, with its cause and its fix, newest last within
   carried the patch: logic_tests had no value, so the fault was not caught. Fix: a figure that
   cannot be measured is left out with its cases on stderr (its row has no value and fails), the
   others are printed, and a planted patch that no longer applies counts as not caught. On the
-  slip the bench now prints failures = 8.
+  slip the bench now prints failures = 8 (logic bench on a patched copy, and the fault in
+  signoff-run).
 
 ## vi, cp_int, cp_prop, hold, vcwin
 
@@ -285,12 +286,13 @@ Each failure met while designing, with its cause and its fix, newest last within
   REF edge and the sequence looped through hold and restart. Fix: the scale at the window's edge.
 - **Wrong-band fault drafted as bit 3 wired to B2.** At N = 16 the search still reached bands 1 to
   3 and the fault went unseen at tt and ff. Fix: bit 3 stuck on.
-- **Model settled to no phase offset, the transistors to +92 ps** (step bench at tt, first-cut
-  ring). The model's pumps delivered their DC current for exactly the width of each pulse, and
-  the PFD's common reset pulse carried no charge, so the step figure was 32 %. Fix: a bench drives
-  both pumps from the PFD at four phase errors (FB as divm gives it) and fits each side's pulse
-  gain and the net charge of the reset pulse; the model applies them. At tt the gains are 0.85 to
-  0.91 and the reset charge is that of −40 ps of the proportional pump's current.
+- **Model settled to no phase offset, the transistors to +92 ps** (step bench at tt outside the
+  sign-off, before the pulse model, not rerun). The model's pumps delivered their DC current for
+  exactly the width of each pulse, and the PFD's common reset pulse carried no charge, so the step
+  figure was 32 %. Fix: a bench drives both pumps from the PFD at four phase errors (FB as divm
+  gives it) and fits each side's pulse gain and the net charge of the reset pulse; the model
+  applies them. At tt the gains are 0.85 to 0.91 and the reset charge is that of −40 ps of the
+  proportional pump's current.
 - **Step bench with breakpoints over every PFD pulse ran past its 40-minute time-out.** Forcing 20
   ps points across 1.6 ns of each reference period kept ngspice's step near 2 ps there. Fix: no
   breakpoints. The run over 4 µs then took 32.5 CPU-minutes at tt (run step-tt-4us), so the span
