@@ -113,18 +113,11 @@ def run_step(args):
     # REF's first edge 1 ns ahead of FB's, and nothing before it
     t_ref0 = t_fb - error
     w = run_static(sim, "step", band, n // 2, vc, t_ref0 + span + 5e-9, ref_delay=t_ref0)
-    t_tr, e_tr, periods = blocks.run_phase_errors(w["time"], w["v(ref)"], w["v(fb)"],
-                                                  sim.vdd / 2, 1 / F_REF)
-    periods = periods[:3]
+    t_tr, e_tr, periods = transistor_step(w, sim.vdd, error)
     print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
-    if abs(e_tr[0] - error) > 0.1e-9:
-        raise dk.SimError(f"the first phase error is {e_tr[0] * 1e9:.3f} ns, not 1 ns")
-    t_mo, e_mo, vc_model = step.run_step(p, n, band, vc, error, t_stop=span, fb_periods=periods,
-                                         t_ref0=t_tr[0])
-    # REF edges over the span after the first, each run's edge times within a quarter period
+    t_tr, e_tr, t_mo, e_mo, vc_model = model_step(p, n, band, vc, error, span, t_tr, e_tr,
+                                                  periods)
     t_end = t_tr[0] + span
-    t_tr, e_tr = t_tr[t_tr < t_end + 0.25 / F_REF], e_tr[t_tr < t_end + 0.25 / F_REF]
-    t_mo, e_mo = t_mo[t_mo < t_end + 0.5 / F_REF], e_mo[t_mo < t_end + 0.5 / F_REF]
     with open(sim.work / "step.csv", "w", newline="") as fh:
         out = csv.writer(fh)
         out.writerow(["t_us", "transistor_ns", "model_ns"])
@@ -141,6 +134,27 @@ def run_step(args):
     print(f"wall_min = {(time.time() - wall0) / 60:.4g}")
     print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
     return 0
+
+
+def transistor_step(w, vdd, error):
+    """REF edge times and phase errors of a step run's waveforms, and FB's first three periods;
+    the first error must be the step's own."""
+    t_tr, e_tr, periods = blocks.run_phase_errors(w["time"], w["v(ref)"], w["v(fb)"], vdd / 2,
+                                                  1 / F_REF)
+    if abs(e_tr[0] - error) > 0.1e-9:
+        raise dk.SimError(f"the first phase error is {e_tr[0] * 1e9:.3f} ns, not 1 ns")
+    return t_tr, e_tr, periods[:3]
+
+
+def model_step(p, n, band, vc, error, span, t_tr, e_tr, periods):
+    """The model from the transistor step's start, and both trajectories cut to the span after
+    REF's first edge (each run's edges within a quarter period of its end)."""
+    t_mo, e_mo, vc_model = step.run_step(p, n, band, vc, error, t_stop=span, fb_periods=periods,
+                                         t_ref0=t_tr[0])
+    t_end = t_tr[0] + span
+    keep_tr = t_tr < t_end + 0.25 / F_REF
+    keep_mo = t_mo < t_end + 0.5 / F_REF
+    return t_tr[keep_tr], e_tr[keep_tr], t_mo[keep_mo], e_mo[keep_mo], vc_model
 
 
 def print_pulses(p, record):
