@@ -473,8 +473,9 @@ Reviews of the revised plan
      - The bench divides by the transistor trajectory's own RMS, counts settle_us to within
        0.1 ns and starts the model from the transistor run's FB periods, giving 15.8 % at tt,
        5.3 % at ss and 8.2 % at ff over 2 µs (signoff-run). The planted model fault (α doubled)
-       is written but was not entered as a fault in signoff-run, so nothing shows yet that
-       model_agreement catches it.
+       is caught by replaying the recorded tt step against the model: 83.9 % against 20 %, and
+       15.8 % without it (run faults-only); the sign-off's own rerun of model_agreement is not
+       used, since it runs the three step corners one after another.
    * - R32
      - With replica pumps the crossover follows the tuning slope while the zero stays put. A slope
        at half its tt value takes ss at N = 20 from 1.35 MHz to 0.77 MHz with ζ = 0.85 and 1.6 dB

@@ -50,11 +50,12 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
 a dead reference and a wrong band (each must raise a self-test flag, selftest_clean), the hold
 capacitor's multiplier losing a digit (peaking), the integral pump's DN source doubled (ref_spur)
-and the reference-loss detector's one-bit toggle (logic_tests). Each was caught in signoff-run. A
-seventh, alpha doubled in the model's proportional pump, is written but not entered, since its
-three step reruns would take CI past its time limit; applied by hand to signoff-run's saved
-parameters and transistor steps it gives 89 % (tt), 61 % (ss) and 67 % (ff) against the 20 % of
-model_agreement.
+and the reference-loss detector's one-bit toggle (logic_tests). Each was caught in signoff-run. The
+seventh, alpha about doubled in the model's proportional pump, is caught by replaying the recorded
+transistor step at tt against the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`,
+written from signoff-run's step run at tt): the clean model stays at 15.8 %, within the 20 % of
+model_agreement, and the slip gives 83.9 % (run faults-only). The sign-off's own rerun of
+model_agreement would run the three step corners one after another, past CI's time limit.
 
 ## Pins
 
@@ -238,3 +239,5 @@ PATH.
 | power-tt | `signoff sim signoff/yelring.toml power --corner tt` (the power bench as committed; in signoff-run it stopped on its window's end, since fixed) |
 | loop-tt-before-xtrtol | `signoff sim signoff/yelring.toml loop --corner tt` before the loop deck set xtrtol=7 |
 | logic | `signoff sim signoff/yelring.toml logic` |
+| faults-only | `signoff run signoff/yelring.toml --only faults` on the tree committed as 7551cd2, every planted fault in a copy |
+| jitter-probe | outside signoff: model/noise.py's `measure` on netlist variants of osc at one corner and band near 800 MHz, shaped by an assumed second-order loop of 2 MHz and ζ = 1.0 |

@@ -185,18 +185,19 @@ Each failure met while designing, with its cause and its fix, newest last within
   59 ps at ff (run jitter-probe).
 - **Third attempt, not landed: 12 to 16 ps with the loop at 2 MHz** (run jitter-probe, netlist
   variants of osc). Starving diodes at 1:1 with their stages, the NB diode and NMOS starving
-  devices at L = 1 and the I_SUM mirrors at L = 2 gave 20.4 ps at tt and 27.7 ps at ff. With
-  every ring device and the starving chain doubled as well (2.4 I_SUM into PB) and 55 fF on each
-  ring node, the ring drew 2.4 mA against 0.97 mA and gave 11.4 ps at tt, 9.8 ps at ss and
-  13.6 ps at ff (master chain 7.6 to 9.1, band DAC 5.0 to 6.4, vi 2.4 to 4.6, ring 4.8 to 6.5);
-  NMOS starving devices at L = 0.5 gave 12.3 to 15.6 ps. Not landed: the 85 large I_SUM mirror
-  units lag the ring 1.4 to 3.6 ns behind a current step (0.34 to 0.72 ns before), too long for
-  the fit's 8 ns plateaus (band 0's K_ico read negative at ss, −40 °C); band 15 at VREF fell to
-  1122 MHz at ss, −40 °C (at least 1.1 GHz asked) and its slope from 1.5 to 1.0 MHz/µA; wider
-  NMOS starving devices, tried for the top band, stopped band 0 at ff, 125 °C; and both pumps
-  must rise by about 1.6 for 2 MHz. The 1.4 ps left at ff also asks for the I_SUM side (vi,
-  band DAC, pumps) at about twice its current, since its mirror (XM0), the DAC's reference
-  mirror and vi are the largest terms left.
+  devices at L = 1 and the I_SUM mirrors at L = 2 gave 20.4 ps at tt (877 MHz) and 27.7 ps at ff
+  (1054 MHz). With every ring device and the starving chain doubled as well (2.4 I_SUM into PB)
+  and 55 fF on each ring node, the osc cell drew 2.4 mA against 0.97 mA (tt, band 3, 150 µA into
+  ISUM) and gave 11.4 ps at tt, 9.8 ps at ss and 13.6 ps at ff (master chain 6.6 to 9.1, band DAC
+  4.8 to 6.4, vi 2.4 to 4.1, ring 4.8 to 6.5); NMOS starving devices at L = 0.5 gave 12.3 to 15.6
+  ps. Not landed: the 85 large I_SUM mirror units lag the ring 1.4 to 4.1 ns behind a current step
+  (0.33 to 0.89 ns before), too long for the fit's 8 ns plateaus (band 0's K_ico read negative at
+  ss, −40 °C); band 15 at VREF fell to 1122 MHz at ss, −40 °C (at least 1.1 GHz asked) and its
+  slope from 1.5 to 1.0 MHz/µA; wider NMOS starving devices (W = 48 and 64), tried for the top
+  band, left too few ring edges to fit at ff, 125 °C; and both pumps must rise by about 1.6 for 2
+  MHz. The thin margin at ff (1.4 ps) also asks for the I_SUM side (vi, band DAC, pumps) at about
+  twice its current, since its mirror (XM0), the DAC's reference mirror and vi are the largest
+  terms left.
 - **Early sizing ran without the kit's compatibility mode.** Without `set ngbehavior=hsa` ring
   frequencies read a few to 20 % off, and a DAC was sized for the wrong range. Fix: every run
   uses signoff's start-up file, and runs outside signoff get the same one.
