@@ -187,7 +187,7 @@ def _figures(log):
     return out
 
 
-def ring(sim, plan, plateau=8e-9, last=16e-9, step=15e-12):
+def ring(sim, plan, plateau=8e-9, last=16e-9, step=20e-12):
     """The ring's frequency on plateaus of VC - VREF and of a current stepped into ISUM.
 
     plan maps each band to its plateaus [(dv, di), ...], each held `plateau` (the first also
@@ -329,7 +329,7 @@ def ring_fit(rise, steps, kinds, t_fit, t_end, same=None):
                 rms_cycles=rms)
 
 
-def pfd(sim, errors=None, spacing=5e-9, step=5e-12):
+def pfd(sim, errors=None, spacing=5e-9, step=10e-12):
     """The transistor PFD's reset delay, and where it has UPL and DNL, the width that raises them
     (to 25 ps, the step of `errors`).
 

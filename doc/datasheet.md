@@ -240,4 +240,5 @@ PATH.
 | loop-tt-before-xtrtol | `signoff sim signoff/yelring.toml loop --corner tt` before the loop deck set xtrtol=7 |
 | logic | `signoff sim signoff/yelring.toml logic` |
 | faults-only | `signoff run signoff/yelring.toml --only faults` on the tree committed as 7551cd2, every planted fault in a copy |
+| fit-steps | outside signoff: model/fit.py's `fit` at tt with the ring and PFD runs' largest steps at 15 and 5 ps against 20 and 10 ps |
 | jitter-probe | outside signoff: model/noise.py's `measure` on netlist variants of osc at one corner and band near 800 MHz, shaped by an assumed second-order loop of 2 MHz and ζ = 1.0 |

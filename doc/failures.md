@@ -44,6 +44,12 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **band_step: "timestep too small".** A fixed 20 ps step landed on a bit source's breakpoint at
   140 ns. Fix: 19 ps.
 
+- **The fit's block runs took most of CI's CPU.** Each corner's fit took about 3 CPU-minutes, 80 s
+  of it the ring per band at 15 ps steps and 40 s the PFD at 5 ps, and the model, hold, self-test
+  and step benches and their planted faults fit 30 times. Fix: 20 ps and 10 ps. At tt the fitted
+  ring frequencies moved by at most 0.16 %, the PFD's reset width by 0.4 % and the pulse gains by
+  under 0.01 % (run fit-steps), and a fit takes about 2 minutes.
+
 ## bias
 
 - **FAST bypass as a lone NMOS.** At ss and fs, −40 °C, the ≈ 0.88 V NBIAS node sat at the
