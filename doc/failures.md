@@ -282,6 +282,19 @@ Each failure met while designing, with its cause and its fix, newest last within
   µs; the free-running ring's edges drift 0.3 % apart between the two settings over 1.2 µs, which
   the loop absorbs. The cold start now takes 40.9 minutes (signoff-run). The deck without the
   logic (step, power) never had the cut.
+- **A larger time step for the whole deck moved the step figures and saved little (not landed).**
+  Both decks take nearly every point at their largest step (58855 points over the step run's
+  2.03 µs at 35.5 ps), so that step, not ngspice's error control, sets their accuracy. At tt the
+  step bench with a ring cycle over 37 and over 31 settled at 0.50 and 0.78 µs to 62.8 and 57.5
+  ps, against 0.34 µs and 15.35 ps over 47 (runs tmax-37, tmax-31, tmax-47). Over 23 and 17 the
+  loop slipped and never settled (tmax-23, tmax-17). The free ring ran 0.15, 0.31, 0.71 and 1.8 %
+  slow, and each larger step took more iterations: the bench took 13.3 and 12.9 CPU-minutes
+  against 14.2. Over the loop deck's first 2.6 µs, a ring cycle over 37, 31 and 17 kept the
+  logic's events (BIAS_OK, ring release, three band steps) within 0.03 ns, but ran the ring 0.2
+  to 1.3 % slow, for 10.0, 10.2 and 9.5 CPU-minutes against 11.5. Kept: a ring cycle over 47.
+  Over 61 and 79 the step settled at 0.30 and 0.24 µs to −54.7 and −30.0 ps (tmax-61, and
+  tmax-79 with the fit's finer steps), so the final error is set by the step size, not by the
+  loop (see "Model's static phase offset of the wrong sign").
 
 ## Loop model
 
@@ -324,9 +337,23 @@ Each failure met while designing, with its cause and its fix, newest last within
   ps points across 1.6 ns of each reference period kept ngspice's step near 2 ps there. Fix: no
   breakpoints. The run over 4 µs then took 32.5 CPU-minutes at tt (run step-tt-4us), so the span
   is now 2 µs, since the step settles in 0.34 µs at tt; each step run takes 16 to 20 minutes.
-- **Model's static phase offset of the wrong sign** (open). At tt the transistors settle to +15.4
-  ps and the model to −16.6 ps (run step-tt-4us). The step figure there is 22.1 % over 4 µs, 15.8
-  % over the first 2 µs of the same run, and about 4 % with the offsets matched. Over the 2 µs
-  span the model_agreement row holds at tt, ss and ff (signoff-run). The integral pump's fitted
-  gain asymmetry (UP 0.909, DN 0.850) sets the model's offset; the pulse bench, with VC held by a
-  source, does not yet give the loop's own balance.
+- **Model's static phase offset of the wrong sign** (open). At tt the transistors settled to +15.4
+  ps and the model to −20.3 ps (signoff-run). The transistor figure came from the step deck's time
+  points. Its largest step is a 47th of a ring cycle (35.5 ps at N = 12), and REF's breakpoints
+  restart the step sequence at each edge, so every period has the same points and the ends of the
+  PFD's pulses fall between points 35.5 ps apart. The pump charge then depends on where FB lands
+  among them, and the loop sticks where that error cancels the integral pump's own charge. At rest
+  the tt loop's integral charge, read as C_i times VC's change over a period, was 0.25 fC below the
+  fit's, and at ss the error stood on plateaus 28 to 36 ps apart (signoff-run). From one start near
+  lock, 8.9 and 5 ps steps gave the fit's charge within 0.02 fC near zero error, while 35.5 ps stuck
+  at +7 to +13 ps with 0.25 to 0.29 fC missing (offset-loop). The pulse bench gave the same charges
+  with the hold cell as with VC's source, within 0.001 fC, and charges up to 0.5 fC off with a 35.5
+  ps step (offset-pulses). The hold's 0.12 nA of leakage moves the balance by 0.3 ps. With the step
+  at 8.9 ps the step runs took 38 and 40 CPU-minutes and read −55.3 ps at tt and −42.0 ps at ff over
+  their last µs, against the model's −79.6 and −57.7 ps, at 19.5 and 16.9 % (step-fine). A smaller
+  part is the fit's. Its zero is −16.5 ps, where cases at ±20 and ±40 ps put the pump's at −11.9 ps,
+  since UP narrows by 9 ps as FB moves 20 ps early (offset-pulses). Refitted with cases at ±20 ps,
+  the step figure is 7.9 % at tt and 13.6 % at ff against step-fine, and 11.6, 3.9 and 7.9 % at tt,
+  ss and ff against signoff-run, where the model still ends 28 ps from the transistors at tt
+  (offset-replay). Fix, not yet applied: a step deck that resolves the pulses, and the ±20 ps cases
+  in the pulse fit.
