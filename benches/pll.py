@@ -357,8 +357,8 @@ def main():
     if args.tstop is None:
         args.tstop = 15e-6 if args.bench == "loop" else 8e-6
     if args.tmax is None:
-        # about 50 steps a ring cycle; 47 keeps the step off the reference's 5 ns grid, where a
-        # step landing on a source's breakpoint made ngspice's step collapse (doc/failures.md)
+        # about 50 steps a ring cycle, printed to three digits so that whole steps miss the
+        # reference's 5 ns edges: a step landing on a breakpoint collapsed ngspice's step
         args.tmax = 1.0 / (2 * args.m * dk.F_REF) / 47
     if args.timeout is None:
         args.timeout = 110 * 60

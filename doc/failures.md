@@ -165,8 +165,10 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **Whole deck stopped at 75 ns with "timestep too small".** With a largest step of exactly 20 ps
   (N = 20: 50 steps a cycle) a step landed on the reference source's breakpoint at 75 ns and
   ngspice's step collapsed to 1e-23 s, whichever block was behavioural; 10, 25 and 33 ps ran.
-  Fix: the loop bench takes a ring cycle over 47, off the 5 ns grid of the reference's edges.
-  The reset pin's PWL also had two equal time points from a four-digit format; now in ns.
+  Fix: the loop bench takes a ring cycle over 47, printed to three digits. A ring cycle over any
+  whole number divides 5 ns at N = 12 and 20, so it is the rounding that keeps whole steps off the
+  reference's edges. The reset pin's PWL also had two equal time points from a four-digit format;
+  now in ns.
 - **Ring too slow at the slow corner, too fast at the bottom at the fast one (first-cut ring).**
   At ss band 15 reached 981 MHz at 125 °C and 852 MHz at −40 °C, the switches and 20 fF timing
   capacitors setting the speed; at ff band 1 at the window's low edge ran at 659 MHz. Fix: no
