@@ -411,7 +411,7 @@ def pfd_widths(t, waves, cases, first, spacing, vdd, flags):
     return dict(t_rst=t_rst, widths=widths, t_flag=t_flag, cases=cases)
 
 
-PULSE_ERRORS = (0.0, 0.1e-9, 0.4e-9, -0.2e-9)
+PULSE_ERRORS = (0.0, 0.1e-9, 0.4e-9, -0.2e-9, 0.02e-9, -0.02e-9)
 
 
 def pump_pulses(sim, band, dv, n=16, errors=PULSE_ERRORS, fine=10e-12):

@@ -357,5 +357,5 @@ Each failure met while designing, with its cause and its fix, newest last within
   since UP narrows by 9 ps as FB moves 20 ps early (offset-pulses). Refitted with cases at ±20 ps,
   the step figure is 7.9 % at tt and 13.6 % at ff against step-fine, and 11.6, 3.9 and 7.9 % at tt,
   ss and ff against signoff-run, where the model still ends 28 ps from the transistors at tt
-  (offset-replay). Fix, not yet applied: a step deck that resolves the pulses, and the ±20 ps cases
-  in the pulse fit.
+  (offset-replay). Fix: the pulse fit takes cases at ±20 ps as well. Still open: a step deck that
+  resolves the pulses, which at 8.9 ps steps costs 38 CPU-minutes a corner.
