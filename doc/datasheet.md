@@ -243,6 +243,7 @@ PATH.
 | fit-steps | outside signoff: model/fit.py's `fit` at tt with the ring and PFD runs' largest steps at 15 and 5 ps against 20 and 10 ps |
 | jitter-probe | outside signoff: model/noise.py's `measure` on netlist variants of osc at one corner and band near 800 MHz, shaped by an assumed second-order loop of 2 MHz and ζ = 1.0 |
 | tmax-D | outside signoff: the step bench at tt (`signoff sim signoff/yelring.toml step --corner tt`) and the loop deck's first 2.6 µs (`python3 benches/pll.py loop --tstop 2.6e-6`), each in a copy of the project with the whole deck's largest step a ring cycle over D (17, 23, 31, 37, 47, 61 and 79) |
+| trtol-1 | outside signoff: the step bench at tt in a copy of the project with `trtol=1` in the whole deck's options |
 | offset-loop | outside signoff: ngspice on copies of signoff-run's tt step deck, started near lock (VC 32.5 mV below VREF, FB's first edge 57 to 75 ps after REF's) for 0.45 µs, with the largest step at 35.5, 8.9 and 5 ps |
 | offset-pulses | outside signoff: the pulse bench (`blocks.pump_pulses`) on signoff-run's netlists and models at N = 12 with phase errors of −200, −40, −20, 0, +10, +20, +40 and +100 ps, at tt, ss and ff as committed, and at tt with the hold cell in place of VC's source and with a 35.5 ps step and no breakpoints |
 | offset-replay | outside signoff: both pumps refitted by `blocks.pulse_fit` from offset-pulses' cases at 0, ±20, +100 and −200 ps and signoff-run's +400 ps case, and the model run by `whole.model_step` against the transistor steps of signoff-run and step-fine |
