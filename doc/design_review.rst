@@ -117,9 +117,9 @@ Review of the plan
      - ``bias_start`` at tt (``.noise`` of the unit with and without the filter); jitter row in
        ``model`` at five corners
      - 2.53 pA/√Hz filtered against 6.11 pA/√Hz bypassed at 1 MHz, NBIAS corner 11.0 kHz
-       (blocks-tt). Jitter misses its limit at 57.3 ps (ss) to 85.1 ps (ff) against 15 ps, of
-       which the master chain gives 53 to 80 ps, the ring devices 17 to 24 ps and the bias 3.3 to
-       3.7 ps (model, signoff-run).
+       (blocks-tt). Jitter misses its limit at 54.4 ps (ss) to 81.6 ps (ff) against 15 ps, of
+       which the master chain gives 50 to 77 ps, the ring devices 16 to 23 ps and the bias 3.0 to
+       3.4 ps (model, ci-clone-2).
    * - R9
      - With f proportional to I_SUM and a plain beta multiplier, the band map moves by ×0.63
        (ss, −40 °C) to ×1.66 (ff, 125 °C), so band_overlap fails at both temperature ends.
@@ -172,8 +172,8 @@ Review of the plan
      - The step is measured over 4 µs.
      - ``step`` (model_agreement)
      - Not met as written, because the step bench now runs over 2 µs. Over 4 µs at tt
-       model_agreement was 22.11 % against 20 % (step-tt-4us), and over 2 µs it is 15.8 % at
-       tt, 5.3 % at ss and 8.2 % at ff (signoff-run).
+       model_agreement was 22.11 % against 20 % (step-tt-4us), and over 2 µs it is 11.7 % at
+       tt, 5.1 % at ss and 5.7 % at ff (ci-clone-2).
    * - R14
      - The self-test ran only after lock, which a stuck oscillator or a dead reference never
        reaches, so the run would end in a crash rather than a flag.
@@ -196,7 +196,9 @@ Review of the plan
        tt (signoff-run loop). The signoff-run took 69 wall minutes and 241 CPU-minutes, of which the
        specification rows took 50 wall minutes and the loop 40.9. The power run at N = 20 ended
        without a figure because its window ran past the end of the waveform (signoff-run); with
-       the window fixed it gives 2.717 mW in 10.5 CPU-minutes (power-tt).
+       the window fixed it gives 2.717 mW in 10.5 CPU-minutes (power-tt). The clean-clone CI run
+       ci-clone-2 took 74 wall minutes and 257 CPU-minutes (rows 54 minutes, faults 18, the cold
+       start 43.9), over the budget of about 200 CPU-minutes, which stays pending.
 
 Second reading of the plan
 --------------------------
@@ -321,8 +323,8 @@ Review of the first transistor loop
      - A step run: the whole transistor deck from the corner's band with VC preset, static control
        pins and a 1 ns reference phase error for 4 µs, and the model from the same start.
      - ``step`` (model_agreement at tt, ss and ff)
-     - model_agreement is 15.8 % at tt, 5.3 % at ss and 8.2 % at ff against 20 % over 2 µs
-       (signoff-run). Over 4 µs at tt it was 22.11 %, which misses the limit (step-tt-4us).
+     - model_agreement is 11.7 % at tt, 5.1 % at ss and 5.7 % at ff against 20 % over 2 µs
+       (ci-clone-2). Over 4 µs at tt it was 22.11 %, which misses the limit (step-tt-4us).
    * - R20
      - The loop run stopped 300 ns after LOCK, so nothing showed that lock was held.
      - low
@@ -432,7 +434,8 @@ Reviews of the revised plan
      - ``step`` (model_agreement at tt, ss and ff)
      - With VC preset at −34, +53 and +78 mV the runs start 0.51 % (tt), 0.36 % (ss) and 0.28 %
        (ff) above 600 MHz, and model_agreement is 15.8 %, 5.3 % and 8.2 % against 20 %
-       (signoff-run).
+       (signoff-run); with the pulse fit's cases at ±20 ps it is 11.7 %, 5.1 % and 5.7 %
+       (ci-clone-2).
    * - R26
      - At M = 7 FB is high for 4/7 of its period, and with the ring slowed by α after the last REF
        edge the second miss falls near 3.9 to 4.0 reference periods before gate delays, against
@@ -471,11 +474,12 @@ Reviews of the revised plan
        model_agreement.
      - ``step`` (model_agreement at tt, ss and ff) and the model fault
      - The bench divides by the transistor trajectory's own RMS, counts settle_us to within
-       0.1 ns and starts the model from the transistor run's FB periods, giving 15.8 % at tt,
-       5.3 % at ss and 8.2 % at ff over 2 µs (signoff-run). The planted model fault (α doubled)
-       is caught by replaying the recorded tt step against the model: 83.9 % against 20 %, and
-       15.8 % without it (run faults-only); the sign-off's own rerun of model_agreement is not
-       used, since it runs the three step corners one after another.
+       0.1 ns and starts the model from the transistor run's FB periods, giving 11.7 % at tt,
+       5.1 % at ss and 5.7 % at ff over 2 µs (ci-clone-2). The planted model fault (α doubled)
+       is caught by replaying signoff-run's recorded tt step against the model: 83.9 % against
+       20 %, and 15.8 % without it (faults-only, and caught again in ci-clone-2); the sign-off's
+       own rerun of model_agreement is not used, since it runs the three step corners one after
+       another.
    * - R32
      - With replica pumps the crossover follows the tuning slope while the zero stays put. A slope
        at half its tt value takes ss at N = 20 from 1.35 MHz to 0.77 MHz with ζ = 0.85 and 1.6 dB

@@ -24,33 +24,33 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 
 | Row | Limit | Worst figure | All corners | Source | Run |
 |---|---|---|---|---|---|
-| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (tt, ss, sf and fs at 125 °C; ss and ff at −40 °C; ff at 125 °C) | 3 at tt, sf and fs, −40 °C; band 15 at VREF 1274 MHz at ss, −40 °C, the slowest | schematic | signoff-run |
-| lock_time: reset release to LOCK, N = 12, 16 and 20, worst | ≤ 20 µs at ss | 7.83 µs | tt 7.69, ff 8.95, sf 7.07, fs 7.69 µs | model, with the logic's RTL | signoff-run |
-| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.128 MHz (ss) | 1.128 to 1.281 MHz | model | signoff-run |
-| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 1.537 MHz (fs) | 1.345 to 1.537 MHz | model | signoff-run |
-| peaking | ≤ 1.5 dB | 1.342 dB (ff) | 0.888 to 1.342 dB | model | signoff-run |
-| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **85.1 ps (ff), unmet** | 57.3 to 85.1 ps | model (estimate from ISF and .noise) | signoff-run |
-| ref_spur | ≤ −35 dBc | −46.2 dBc (ff) | −58.2 to −46.2 dBc | schematic (PFD, pumps), ring gain measured | signoff-run |
-| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 2.717 mW | CLKOUT 1000.1 MHz, band 5, phase error within 112 ps over the 0.4 µs window | schematic, whole deck | power-tt |
-| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.071 % (fs) | 0.029 to 0.071 %; the step at the instant of the hold −0.41 to −0.81 % | model, leakage from the schematic | signoff-run |
-| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 44.3 % (sf) | 44.3 to 49.7 % over 100 runs, with a reset while running in each | schematic | signoff-run |
-| loop_lock: 1 ns phase step settled (step bench) | ≤ 20 µs | 0.72 µs (ff) | tt 0.34, ss 0.56 µs | schematic, whole deck | signoff-run |
-| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.73 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 187 ps and DN 269 ps | schematic, whole deck with the logic | signoff-run |
-| model_agreement: RMS difference over the 2 µs after the step, against the transistors' own RMS | ≤ 20 % | 15.8 % (tt) | ss 5.3 %, ff 8.2 %; the model settles to −20 ps at tt where the transistors settle to +15 ps (pending) | model and schematic | signoff-run |
-| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff | model with the logic's RTL | signoff-run |
-| logic_tests | = 0 failed | 0 of 43 cocotb cases | | logic alone | signoff-run |
-| reference_loss | ≤ 4 periods | 3.42 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | signoff-run |
-| no_band | ≤ 20 µs | 6.16 µs | | logic alone | signoff-run |
+| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (tt, ss, sf and fs at 125 °C; ss and ff at −40 °C; ff at 125 °C) | 3 at tt, sf and fs, −40 °C; band 15 at VREF 1274 MHz at ss, −40 °C, the slowest | schematic | ci-clone-2 (band 15: signoff-run) |
+| lock_time: reset release to LOCK, N = 12, 16 and 20, worst | ≤ 20 µs at ss | 7.83 µs | tt 7.69, ff 6.95, sf 7.07, fs 7.69 µs | model, with the logic's RTL | ci-clone-2 |
+| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.151 MHz (ss) | 1.151 to 1.380 MHz | model | ci-clone-2 |
+| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 1.579 MHz (fs) | 1.478 to 1.579 MHz | model | ci-clone-2 |
+| peaking | ≤ 1.5 dB | 1.232 dB (ff) | 0.873 to 1.232 dB | model | ci-clone-2 |
+| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **81.6 ps (ff), unmet** | 54.4 to 81.6 ps | model (estimate from ISF and .noise) | ci-clone-2 |
+| ref_spur | ≤ −35 dBc | −46.2 dBc (ff) | −58.2 to −46.2 dBc | schematic (PFD, pumps), ring gain measured | ci-clone-2 |
+| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 2.716 mW | CLKOUT 1000 MHz, band 5, phase error within 37 ps over the 0.4 µs window | schematic, whole deck | ci-clone-2 |
+| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.075 % (fs) | 0.031 to 0.075 %; the step at the instant of the hold −0.47 to −0.97 % | model, leakage from the schematic | ci-clone-2 |
+| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 44.3 % (sf) | 44.3 to 49.7 % over 100 runs, with a reset while running in each | schematic | ci-clone-2 |
+| loop_lock: 1 ns phase step settled (step bench) | ≤ 20 µs | 0.78 µs (ff) | tt 0.34, ss 0.52 µs | schematic, whole deck | ci-clone-2 |
+| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.73 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 187 ps and DN 269 ps | schematic, whole deck with the logic | ci-clone-2 |
+| model_agreement: RMS difference over the 2 µs after the step, against the transistors' own RMS | ≤ 20 % | 11.7 % (tt) | ss 5.1 %, ff 5.7 %; the whole deck's static offset is set by its time step (pending) | model and schematic | ci-clone-2 |
+| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff | model with the logic's RTL | ci-clone-2 |
+| logic_tests | = 0 failed | 0 of 43 cocotb cases | | logic alone | ci-clone-2 |
+| reference_loss | ≤ 4 periods | 3.42 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-2 |
+| no_band | ≤ 20 µs | 6.16 µs | | logic alone | ci-clone-2 |
 | flow_setup, flow_hold, flow_drc, flow_antenna | | not built | | | |
-| band_step_settle (the project's own row) | ≤ 40 ns | 33.1 ns (ss) | tt 28.4, ff 23.9 ns | schematic | signoff-run |
-| jitter_stretch (stretch) | ≤ 12 ps | 85.1 ps (ff), unmet | | model | signoff-run |
+| band_step_settle (the project's own row) | ≤ 40 ns | 33.1 ns (ss) | tt 28.4, ff 23.9 ns | schematic | ci-clone-2 |
+| jitter_stretch (stretch) | ≤ 12 ps | 81.6 ps (ff), unmet | | model | ci-clone-2 |
 | monitor_accuracy (stretch) | ≤ 1 % | not measured: the monitor bench is not built | | | |
-| hold_step (stretch, no limit) | | −0.81 % (ff) | −0.41 to −0.81 % | model | signoff-run |
+| hold_step (stretch, no limit) | | −0.97 % (ff) | −0.47 to −0.97 % | model | ci-clone-2 |
 
 Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
 a dead reference and a wrong band (each must raise a self-test flag, selftest_clean), the hold
 capacitor's multiplier losing a digit (peaking), the integral pump's DN source doubled (ref_spur)
-and the reference-loss detector's one-bit toggle (logic_tests). Each was caught in signoff-run. The
+and the reference-loss detector's one-bit toggle (logic_tests). Each was caught in ci-clone-2. The
 seventh, alpha about doubled in the model's proportional pump, is caught by replaying the recorded
 transistor step at tt against the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`,
 written from signoff-run's step run at tt): the clean model stays at 15.8 %, within the 20 % of
@@ -123,8 +123,8 @@ LOCK are set.
 The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge,
 armed while the pumps are on. The first sample with no new REF edge tri-states cp_prop, the second
 tri-states cp_int and raises LOR, at worst 3.42 reference periods after the last edge (limit 4,
-logic alone, signoff-run). The output then runs on in hold: VC keeps its charge, and the frequency
-drifts by at most 0.071 % over 20 µs at 125 °C (model, signoff-run). After 16 good reference
+logic alone, ci-clone-2). The output then runs on in hold: VC keeps its charge, and the frequency
+drifts by at most 0.075 % over 20 µs at 125 °C (model, ci-clone-2). After 16 good reference
 cycles with the reference back the gate closes, the search runs again and the gate reopens with
 the new LOCK; LOR stays set until it is cleared. Two holds with no lock between them end in
 LOCK_FAIL.
@@ -135,22 +135,22 @@ VC preset, so the gate reopens only with a new LOCK. A reset drives the gate low
 ring together, and cgate clears its flip-flops once CK has been low longer than any running low
 phase, so no short pulse escapes at the restart.
 
-## Loop at tt (model, signoff-run)
+## Loop at tt (model, ci-clone-2)
 
 | N | band | VC − VREF (mV) | K_ico (MHz/µA) | ζ | zero (MHz) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|
-| 12 | 1 | -34.44 | 4.301 | 1.199 | 0.1954 | 1.355 | 0.9934 |
-| 14 | 2 | -69.34 | 3.933 | 1.167 | 0.1952 | 1.287 | 1.031 |
-| 16 | 2 | 144.5 | 3.683 | 1.184 | 0.1831 | 1.244 | 1.022 |
-| 18 | 3 | 142.4 | 3.402 | 1.158 | 0.1833 | 1.198 | 1.056 |
-| 20 | 5 | -74.23 | 3.146 | 1.098 | 0.1952 | 1.162 | 1.121 |
+| 12 | 1 | -34.29 | 4.297 | 1.238 | 0.1965 | 1.513 | 0.9185 |
+| 14 | 2 | -68.76 | 3.927 | 1.205 | 0.1962 | 1.436 | 0.9532 |
+| 16 | 2 | 145.4 | 3.676 | 1.222 | 0.1843 | 1.387 | 0.9458 |
+| 18 | 3 | 144.0 | 3.394 | 1.194 | 0.1845 | 1.334 | 0.977 |
+| 20 | 5 | -72.68 | 3.132 | 1.133 | 0.1962 | 1.290 | 1.04 |
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| f at VREF (MHz) | 490 | 618 | 734 | 840 | 938 | 1029 | 1114 | 1195 | 1271 | 1342 | 1410 | 1473 | 1533 | 1589 | 1641 | 1690 |
-| K_ico (MHz/µA) | 5.38 | 4.25 | 3.84 | 3.53 | 3.3 | 3.06 | 2.87 | 2.71 | 2.56 | 2.4 | 2.25 | 2.13 | 1.99 | 1.88 | 1.76 | 1.67 |
+| f at VREF (MHz) | 490 | 618 | 734 | 839 | 937 | 1028 | 1114 | 1194 | 1269 | 1341 | 1408 | 1471 | 1531 | 1586 | 1639 | 1688 |
+| K_ico (MHz/µA) | 5.4 | 4.25 | 3.84 | 3.52 | 3.29 | 3.03 | 2.84 | 2.71 | 2.55 | 2.4 | 2.25 | 2.14 | 1.98 | 1.84 | 1.77 | 1.66 |
 
-Fitted at tt: C_i 40.36 pF, PFD reset 183.4 ps, NCTL corner 0.351 MHz, cold start (model with the
+Fitted at tt: C_i 40.36 pF, PFD reset 184.1 ps, NCTL corner 0.351 MHz, cold start (model with the
 RTL, N = 12, 16 and 20, worst) 7.694 µs.
 
 ## Blocks at tt (schematic, run blocks-tt)
@@ -170,15 +170,15 @@ RTL, N = 12, 16 and 20, worst) 7.694 µs.
 | cgate | cgate_glitch | at 1.2 GHz with EN stepped at 16 phases and around CK's rise: shortest GCK phase 48.8 %, no pulse escapes a park, opens after 2 CK falling edges, clears 5.3 ns after a park |
 | obuf | obuf_edges | into 100 fF at 1 GHz: rise 68 ps, fall 60 ps, duty 51.5 %, delay 206 ps, 0.66 mW |
 
-## Jitter by source (model, signoff-run)
+## Jitter by source (model, ci-clone-2)
 
 | Corner | total (ps) | master | ring | dac | vi | bias | cp_int | cp_prop |
 |---|---|---|---|---|---|---|---|---|
-| tt | 71.1 | 67.3 | 18.6 | 10.2 | 7.21 | 3.25 | 1.79 | 1.25 |
-| ss | 57.3 | 53.1 | 16.6 | 11.4 | 6.01 | 3.66 | 1.36 | 1.09 |
-| ff | 85.1 | 80.2 | 24.4 | 12 | 7.35 | 3.34 | 2.32 | 1.43 |
-| sf | 75 | 70.9 | 19.8 | 12.2 | 5.95 | 3.38 | 1.78 | 1.22 |
-| fs | 64.8 | 61.2 | 16.7 | 10.5 | 7.22 | 3.26 | 1.83 | 1.26 |
+| tt | 67.4 | 63.9 | 17.6 | 9.8 | 6.9 | 3.02 | 1.66 | 1.19 |
+| ss | 54.4 | 50.4 | 15.8 | 10.9 | 5.77 | 3.40 | 1.27 | 1.04 |
+| ff | 81.6 | 76.9 | 23.3 | 11.5 | 7.09 | 3.18 | 2.21 | 1.37 |
+| sf | 71.7 | 67.8 | 19.0 | 11.8 | 5.73 | 3.21 | 1.70 | 1.17 |
+| fs | 61.3 | 57.9 | 15.8 | 10.1 | 6.90 | 2.99 | 1.67 | 1.20 |
 
 Each source's share is its jitter alone (ps RMS, 10 kHz to 25 MHz at 800 MHz, N = 16); the shares
 add in power.
@@ -191,30 +191,25 @@ the row stays open with the figures above.
 
 ## Sign-off time
 
-The sign-off's rows took 50 minutes on 8 cores in signoff-run. CPU-minutes by bench, from each
-command bench's own `cpu_min` and each deck run's log times:
+In the clean-clone CI run ci-clone-2 (`bash .ci/run` with an empty HOME, pytest beside the
+sign-off) the rows took 54 minutes and the planted faults 18 minutes after them on this 8-core
+machine, 74 wall minutes in all, and the whole run took 257 CPU-minutes (`/usr/bin/time`). The
+command benches' own `cpu_min`:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| step | 3 | 53.5 (16.4 to 20.0 a run) |
-| loop | 1 | 40.9 (7.19 simulated µs, 5.7 minutes a µs) |
-| model | 5 | 20.8 |
-| duty | 100 | 17.0 |
-| power | 1 | 10.5 (power-tt) |
-| hold | 5 | 14.3 |
-| selftest | 3 | 10.2 |
-| bands | 10 | 7.8 |
-| spur | 5 | 4.6 |
-| logic | 1 | 3.2 |
-| band_step | 3 | 1.9 |
-| all rows | | 185 |
+| step | 3 | 55.7 (16.9 to 21.0 a run) |
+| loop | 1 | 43.2 (7.19 simulated µs, 43.9 wall minutes) |
+| model | 5 | 19.6 |
+| power | 1 | 14.4 |
+| hold | 5 | 13.1 |
+| selftest | 3 | 8.5 |
 
-The planted faults rerun their rows: three self-test faults at three corners (about 30
-CPU-minutes), the hold capacitor slip at five (about 21), the pump slip at five (about 5) and the
-logic slip once, and they took 19 minutes after the rows in signoff-run. The clean-clone CI run
-(`bash .ci/run` with an empty HOME, pytest beside the sign-off) took 86 wall minutes and 295
-CPU-minutes on this 8-core machine, over CI's budget of about 200 CPU-minutes, and this stands on
-the pending list. Under that load the cold start took 51.1 minutes.
+pytest took 13.6 minutes. The deck benches (duty's 100 runs, bands, spur, band_step) and the
+faults make up the rest. The planted faults rerun their rows: three self-test faults at three
+corners, the hold capacitor slip at five, the pump slip at five, the logic slip once, and the
+model fault's replay test once. The run stays over CI's budget of about 200 CPU-minutes, and the
+cold start over its 35 minutes, and both stand on the pending list.
 
 ## Plots
 
@@ -234,6 +229,7 @@ PATH.
 |---|---|
 | signoff-run | `signoff run signoff/yelring.toml` at commit 9d5eef0, with the power bench's window fixed after it (report in `build/signoff/yelring/report.json`) |
 | step-tt-4us | `signoff sim signoff/yelring.toml step --corner tt` with the step run over 4 µs, before its span was cut to 2 µs |
+| ci-clone-2 | `bash .ci/run` in a clean clone of commit c4d1154 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN with 7 of 7 faults caught |
 | ci-clone | `bash .ci/run` in a clean clone of commit e37d633 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN |
 | blocks-tt | `signoff sim signoff/yelring.toml BENCH --corner tt` for every block bench |
 | power-tt | `signoff sim signoff/yelring.toml power --corner tt` (the power bench as committed; in signoff-run it stopped on its window's end, since fixed) |
@@ -243,7 +239,7 @@ PATH.
 | fit-steps | outside signoff: model/fit.py's `fit` at tt with the ring and PFD runs' largest steps at 15 and 5 ps against 20 and 10 ps |
 | jitter-probe | outside signoff: model/noise.py's `measure` on netlist variants of osc at one corner and band near 800 MHz, shaped by an assumed second-order loop of 2 MHz and ζ = 1.0 |
 | tmax-D | outside signoff: the step bench at tt (`signoff sim signoff/yelring.toml step --corner tt`) and the loop deck's first 2.6 µs (`python3 benches/pll.py loop --tstop 2.6e-6`), each in a copy of the project with the whole deck's largest step a ring cycle over D (17, 23, 31, 37, 47, 61 and 79) |
-| trtol-1 | outside signoff: the step bench at tt in a copy of the project with `trtol=1` in the whole deck's options |
+| trtol-1 | outside signoff: the step bench at tt and ff in copies of the project with `trtol=1` in the whole deck's options |
 | offset-loop | outside signoff: ngspice on copies of signoff-run's tt step deck, started near lock (VC 32.5 mV below VREF, FB's first edge 57 to 75 ps after REF's) for 0.45 µs, with the largest step at 35.5, 8.9 and 5 ps |
 | offset-pulses | outside signoff: the pulse bench (`blocks.pump_pulses`) on signoff-run's netlists and models at N = 12 with phase errors of −200, −40, −20, 0, +10, +20, +40 and +100 ps, at tt, ss and ff as committed, and at tt with the hold cell in place of VC's source and with a 35.5 ps step and no breakpoints |
 | offset-replay | outside signoff: both pumps refitted by `blocks.pulse_fit` from offset-pulses' cases at 0, ±20, +100 and −200 ps and signoff-run's +400 ps case, and the model run by `whole.model_step` against the transistor steps of signoff-run and step-fine |

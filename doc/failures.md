@@ -359,4 +359,5 @@ Each failure met while designing, with its cause and its fix, newest last within
   ss and ff against signoff-run, where the model still ends 28 ps from the transistors at tt
   (offset-replay). Fix: the pulse fit takes cases at ±20 ps as well. Still open: a step deck that
   resolves the pulses, which at 8.9 ps steps costs 38 CPU-minutes a corner. Tightening ngspice's
-  error control instead (trtol = 1) took 20.0 CPU-minutes at tt and settled to −6.5 ps (run trtol-1).
+  error control instead (trtol = 1) took 20.0 and 22.9 CPU-minutes at tt and ff and settled to
+  −6.5 and −11.4 ps (run trtol-1).
