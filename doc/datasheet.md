@@ -216,8 +216,8 @@ cold start over its 35 minutes, and both stand on the pending list.
 | Plot | Source, run |
 |---|---|
 | `plots/tuning_corners.png`: the ring per band over the pump's window at every corner and temperature | schematic, `make plots` (bands bench) |
-| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model, `make plots` (model bench) |
-| `plots/step_tt.png`: phase error after the 1 ns step, transistors and model | schematic and model, `make plots` (step bench) |
+| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model, doc/plot.py on ci-clone-2's model run at tt (as `make plots` does) |
+| `plots/step_tt.png`: phase error after the 1 ns step, transistors and model | schematic and model, doc/plot.py on ci-clone-2's step run at tt (as `make plots` does); the transistors' alternating 13 and 17 ps at rest come from the deck's time grid |
 | `plots/lock_transient.png`: the whole transistor loop's cold start at tt | schematic, `make demo` (loop bench) |
 
 ## Runs
