@@ -11,6 +11,7 @@ from model import fit, loop as lp, step
 
 F_REF = dk.F_REF
 T_GO = 20e-9
+STEP_N, STEP_ERROR, STEP_SPAN = 12, 1e-9, 2e-6
 
 
 def static_deck(sim, band, m_div, vc, tstop, ref_delay=None, pumps=True, gate=False):
@@ -99,7 +100,7 @@ def run_step(args):
     aligned, REF leading FB by 1 ns, for 2 us; the model from the same start."""
     cpu0, wall0 = cpu_s(), time.time()
     sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
-    n, error, span = 12, 1e-9, 2e-6
+    n, error, span = STEP_N, STEP_ERROR, STEP_SPAN
     p, record = fit.fit(sim, n)
     (sim.work / "model.json").write_text(p.to_json())
     band, vc = lp.search_band(p, n)

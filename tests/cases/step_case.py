@@ -12,7 +12,7 @@ import measure as ms     # noqa: E402
 import whole             # noqa: E402
 from model import loop as lp   # noqa: E402
 
-N, ERROR, SPAN = 12, 1e-9, 2e-6
+N, ERROR, SPAN = whole.STEP_N, whole.STEP_ERROR, whole.STEP_SPAN
 
 
 def main():
