@@ -67,7 +67,7 @@ def run_static(sim, name, band, m_div, vc, tstop, **kw):
     return ms.read_raw(raw)
 
 
-def free_run(sim, band, m_div, vc, tstop=200e-9):
+def free_run(sim, band, m_div, vc, tstop=130e-9):
     """Ring and dividers alone, pumps off, no reference: FB's first rising edge and periods."""
     w = run_static(sim, "free", band, m_div, vc, tstop, pumps=False)
     fb = ms.crossings(w["time"], w["v(fb)"], sim.vdd / 2, +1)
@@ -178,14 +178,14 @@ def run_power(args):
     t_fb, periods = free_run(sim, band, n // 2, vc)
     print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
     t_ref0 = t_fb
-    tstop = t_ref0 + 0.8e-6
+    tstop = t_ref0 + 0.5e-6
     w = run_static(sim, "power", band, n // 2, vc, tstop, ref_delay=t_ref0, gate=True)
     t = w["time"]
     t_tr, e_tr, fb_periods = blocks.run_phase_errors(t, w["v(ref)"], w["v(fb)"], sim.vdd / 2,
                                                      1 / F_REF)
     # the deck's stop time is printed to four digits: the window ends where the run did
     t1 = t[-1]
-    t0 = t1 - 0.4e-6
+    t0 = t1 - 12 / F_REF
     late = t_tr >= t0
     if late.sum() < 10 or np.max(np.abs(e_tr[late])) > 0.5e-9:
         raise dk.SimError("the loop is not locked over the power window")
