@@ -593,7 +593,10 @@ def pulse_fit(error, charge, i_up, i_dn, t_rst):
     a = np.column_stack([i_up * (t_rst + np.maximum(e, 0)), -i_dn * (t_rst + np.maximum(-e, 0)),
                          np.full(e.size, 0.5 * (i_up + i_dn))])
     weight = np.where(np.abs(e) < 25e-12, 10.0, 1.0)
-    x, *_ = np.linalg.lstsq(a * weight[:, None], q * weight, rcond=None)
+    # the width's column is 1e10 times the gains' columns: scaled to one, or lstsq loses digits
+    scale = np.max(np.abs(a), axis=0)
+    x, *_ = np.linalg.lstsq(a * weight[:, None] / scale, q * weight, rcond=None)
+    x = x / scale
     rms = float(np.sqrt(np.mean((a @ x - q) ** 2)))
     return float(x[0]), float(x[1]), float(x[2]), rms
 
