@@ -11,13 +11,16 @@ from model import fit, loop as lp, step
 
 F_REF = dk.F_REF
 T_GO = 20e-9
-STEP_N, STEP_ERROR, STEP_SPAN = 12, 1e-9, 2e-6
+STEP_N, STEP_ERROR, STEP_SPAN = 12, 1e-9, 4e-6
+# the PFD's pulses need about 100 points a ring cycle: at 47 the static phase error read
+# +15 ps against -60 ps at 94 and 188
+STEPS_PER_CYCLE = 94
 
 
 def static_deck(sim, band, m_div, vc, tstop, ref_delay=None, pumps=True, gate=False):
     """yelring_ana with its control pins held, ring and dividers released together at T_GO."""
     vdd = sim.vdd
-    tmax = 1.0 / (2 * m_div * F_REF) / 47
+    tmax = 1.0 / (2 * m_div * F_REF) / STEPS_PER_CYCLE
     hi, lo = "{vdd}", "0"
     pins = {
         "BIAS_EN": hi, "FAST": lo, "PRESET": lo,
@@ -97,7 +100,7 @@ def cpu_s():
 
 def run_step(args):
     """The whole deck at N = 12 from the search's band and the VC that gives 600 MHz, dividers
-    aligned, REF leading FB by 1 ns, for 2 us; the model from the same start."""
+    aligned, REF leading FB by 1 ns, for 4 us; the model from the same start."""
     cpu0, wall0 = cpu_s(), time.time()
     sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
     n, error, span = STEP_N, STEP_ERROR, STEP_SPAN

@@ -171,9 +171,8 @@ Review of the plan
      - low
      - The step is measured over 4 µs.
      - ``step`` (model_agreement)
-     - Not met as written, because the step bench now runs over 2 µs. Over 4 µs at tt
-       model_agreement was 22.11 % against 20 % (step-tt-4us), and over 2 µs it is 11.7 % at
-       tt, 5.1 % at ss and 5.7 % at ff (ci-clone-2).
+     - Met. The step bench runs over 4 µs with a ring cycle over 94 in the whole deck:
+       model_agreement 8.88 % at tt, 9.65 % at ss and 9.59 % at ff (step-corners).
    * - R14
      - The self-test ran only after lock, which a stuck oscillator or a dead reference never
        reaches, so the run would end in a crash rather than a flag.
@@ -474,10 +473,10 @@ Reviews of the revised plan
        model_agreement.
      - ``step`` (model_agreement at tt, ss and ff) and the model fault
      - The bench divides by the transistor trajectory's own RMS, counts settle_us to within
-       0.1 ns and starts the model from the transistor run's FB periods, giving 11.7 % at tt,
-       5.1 % at ss and 5.7 % at ff over 2 µs (ci-clone-2). The planted model fault (α doubled)
-       is caught by replaying signoff-run's recorded tt step against the model: 83.9 % against
-       20 %, and 15.8 % without it (faults-only, and caught again in ci-clone-2); the sign-off's
+       0.1 ns and starts the model from the transistor run's FB periods, giving 8.88 % at tt,
+       9.65 % at ss and 9.59 % at ff over 4 µs (step-corners). The planted model fault (α
+       doubled) is caught by replaying step-corners' recorded tt step against the model: 119.6 %
+       against 20 %, and 8.88 % without it (run outside signoff on a patched copy); the sign-off's
        own rerun of model_agreement is not used, since it runs the three step corners one after
        another.
    * - R32

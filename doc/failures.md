@@ -297,6 +297,15 @@ Each failure met while designing, with its cause and its fix, newest last within
   Over 61 and 79 the step settled at 0.30 and 0.24 µs to −54.7 and −30.0 ps (tmax-61, and
   tmax-79 with the fit's finer steps), so the final error is set by the step size, not by the
   loop (see "Model's static phase offset of the wrong sign").
+- **Device bypass for the whole deck (not landed).** Every MOSFET of the whole deck costs about
+  the same CPU whether its block is switching or idle: over the loop deck's first 2.4 µs at tt,
+  replacing div16 (48 MOSFETs, idle) by its stand-in saved 10 % and the six static analog cells
+  (89) 29 % (runs prof-blocks). ngspice's `bypass=1`, which skips a device's evaluation within a
+  time point while its voltages and currents stay inside the Newton tolerances, saved 19 % of the
+  CPU there but moved BIAS_OK by 68 ns and the ring's release by 60 ns. The cold start at tt then
+  locked one window later (7.745 against 6.725 µs, run cold-tt-bypass), and the 1 ns step at tt
+  settled only after 2.88 µs to −73.1 ps, with model_agreement at 48 % against 18.2 % without it
+  (run step-4us-bypass). Kept: no bypass.
 
 ## Loop model
 
@@ -338,8 +347,11 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **Step bench with breakpoints over every PFD pulse ran past its 40-minute time-out.** Forcing 20
   ps points across 1.6 ns of each reference period kept ngspice's step near 2 ps there. Fix: no
   breakpoints. The run over 4 µs then took 32.5 CPU-minutes at tt (run step-tt-4us), so the span
-  is now 2 µs, since the step settles in 0.34 µs at tt; each step run takes 16 to 20 minutes.
-- **Model's static phase offset of the wrong sign** (open). At tt the transistors settled to +15.4
+  was cut to 2 µs, since the step settles in 0.34 µs at tt. Over 4 µs model_agreement read 22.1 %
+  at tt. The span is back at 4 µs, as the row defines it, since this session's machine runs the
+  whole deck about 2.5 times as fast (2.26 minutes a simulated µs for the cold start, run
+  cold-tt-base).
+- **Model's static phase offset of the wrong sign.** At tt the transistors settled to +15.4
   ps and the model to −20.3 ps (signoff-run). The transistor figure came from the step deck's time
   points. Its largest step is a 47th of a ring cycle (35.5 ps at N = 12), and REF's breakpoints
   restart the step sequence at each edge, so every period has the same points and the ends of the
@@ -357,7 +369,11 @@ Each failure met while designing, with its cause and its fix, newest last within
   since UP narrows by 9 ps as FB moves 20 ps early (offset-pulses). Refitted with cases at ±20 ps,
   the step figure is 7.9 % at tt and 13.6 % at ff against step-fine, and 11.6, 3.9 and 7.9 % at tt,
   ss and ff against signoff-run, where the model still ends 28 ps from the transistors at tt
-  (offset-replay). Fix: the pulse fit takes cases at ±20 ps as well. Still open: a step deck that
-  resolves the pulses, which at 8.9 ps steps costs 38 CPU-minutes a corner. Tightening ngspice's
-  error control instead (trtol = 1) took 20.0 and 22.9 CPU-minutes at tt and ff and settled to
-  −6.5 and −11.4 ps (run trtol-1).
+  (offset-replay). Fix: the pulse fit takes cases at ±20 ps as well. Tightening ngspice's error
+  control instead of the step (trtol = 1) took 20.0 and 22.9 CPU-minutes at tt and ff and settled
+  to −6.5 and −11.4 ps (run trtol-1). Over 2 µs at tt with a ring cycle over 70, 94, 188 and 376
+  the transistors settled to −97.8, −62.2, −58.5 and −56.7 ps and the model to −45.0, −58.1,
+  −65.1 and −67.0 ps, the free ring ran at 599.74, 599.99, 600.19 and 600.24 MHz, and the step
+  figure was 20.0, 8.8, 8.1 and 8.7 % (run step-converge). Fix: the step, power and free-run decks
+  take a ring cycle over 94. On this session's machine a 4 µs step run then takes 16 to 18
+  CPU-minutes (run step-corners).
