@@ -124,6 +124,46 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **cp_prop slow to turn on.** With nothing holding its mirror gate, the source at L = 0.5 took
   660 ps to reach 90 %. Fix: a 1.8 pF MIM from that gate to VDD, about 30 times the source's gate
   (210 ps).
+- **Tuning slope at the slow corner 0.65 of its tt value at 1 GHz (not landed).** The ring's
+  K_ico and vi's gm both fall at ss, and ss needs band 9 (−40 °C) and 6 (125 °C) for 1 GHz where
+  tt uses bands 6 and 4: 254 against 390 MHz/V at −40 °C and 265 against 385 MHz/V at 125 °C
+  (bands, run slope-base). Tried: vi's gain grows with the band code. Bit k steers 2^k units of
+  (I0 − I5)/8 into ISUM, a tail copy less a copy of the dumped side, so the current at VREF does
+  not move and the tail diode's noise cancels in the boost. One of the four output fingers is
+  dumped (gm × 0.75 at band 0) and its 12.5 µA comes back from a long tail copy. The slope became
+  510 against 591 MHz/V at −40 °C (0.86) and 387 against 471 MHz/V at 125 °C (0.82), with band
+  overlap, the pump window and band 15 at VREF (1276 MHz at ss, −40 °C) unchanged or better and
+  band_step at 28, 35 and 25 ns (run slope-landed). Not landed, because the rows it serves lost
+  margin: peaking rose to 1.40 dB at ff, N = 20 (1.23 dB before, limit 1.5), vi drew 0.91 mW
+  against 0.26 mW, the whole transistor cold start at tt locked one window later (7.705 against
+  6.725 µs), model_agreement at ff rose to 16.6 % (9.6 % before), and the 35 added MOSFETs took
+  the step runs to 20.9 to 24.8 minutes and the cold start to 25.4 minutes on a loaded machine
+  (run slope-whole, against 16.3 to 18.0 and 16.2 minutes in step-corners and cold-tt-base).
+- **Band boost with a larger degeneration resistor doubled vi's jitter (not landed).** A boost of
+  0.2 a code step with the resistor raised to 10.7 kΩ (gm × 0.55 at band 0) and L = 0.5 mirrors
+  gave slope ratios of 0.92 and 0.85 and 1.14 dB of peaking at tt, but vi's jitter was 13.8 ps
+  against 6.9 ps (model, tt, run slope-v1). With 1/6 a step, 8.5 kΩ and L = 1 mirrors it was 9.2
+  ps (run slope-v2). The larger resistor refers the tails' noise to VC in proportion, 20 to 26 %
+  more in .noise over 1 kHz to 100 MHz. The later variants kept 4.2 kΩ and lowered gm by dumping
+  a finger instead.
+- **bands read a ring period short after a VC step (run slope-v1, not fixed).** At ff, 125 °C the
+  bench gave band 3 at the window's top as 935 MHz against 1008 MHz at VREF, so least_bands fell
+  to 1. A plain transient of the same point runs at 1.31 GHz, and the bench's log shows five
+  rising edges in the segment but four counted between its first and last. The committed vi and
+  the later variants do not hit it, but the bench's edge count can misread a point.
+- **Boost copies switched at their drains kicked the tail diode.** band_step 15 to 0 settled in 44
+  ns at tt against 40 (28.4 ns before, runs slope-v3b and slope-base), and 42 ns with switches a
+  quarter the size (slope-v3c). Cutting a copy's drain moves its channel charge onto pb, which
+  with the copies holds about 15 pF. Steered copies, never cut, gave 27.6 ns (slope-v3d).
+- **NMOS pass for the tail copies had no drive at ss, −40 °C.** Passing near ISUM's 0.79 V at a
+  1.71 V gate, the switch let the copy's drain rise to 1.68 V, and band 15 at VREF lost 58 µA
+  (1170 against 1264 MHz, run slope-v3d). A PMOS pass on the inverted bit, as in the band DAC,
+  mended it (slope-v3h).
+- **Boost mirrors raised vi's jitter 13 %.** 7.8 against 6.9 ps at tt, N = 16, in band 2 where gm
+  equals its old value (model, run slope-v3b). Most of vi's noise in the loop's band comes from
+  the tail diode and its NBIAS mirror. With the tail diode at 200 µA (20 bias units into 16 tail
+  units) its noise reaches ISUM a quarter as large: 5.4 ps at tt, 5.6 ps at ss and 6.9 ps at ff
+  (runs slope-v3g and slope-landed).
 
 ## div2, divm, div16
 
