@@ -97,8 +97,8 @@ when MON runs with no reference, and it ends its window whether or not the loop 
 
 The sequencer runs on REF (20 ns a cycle). Each wait is set from the settling it covers at the
 slow corner. The settling times below are schematic figures from the bias_start and hold_preset
-benches at their corners, run before this release and not rerun on it (hold corners in the
-review table's runs).
+benches at tt, ss and ff (run bias-hold-corners); the preset's figure at ss, −40 °C is from the
+review table's runs.
 
 | Step | Wait | Covers |
 |---|---|---|
@@ -244,3 +244,14 @@ PATH.
 | offset-pulses | outside signoff: the pulse bench (`blocks.pump_pulses`) on signoff-run's netlists and models at N = 12 with phase errors of −200, −40, −20, 0, +10, +20, +40 and +100 ps, at tt, ss and ff as committed, and at tt with the hold cell in place of VC's source and with a 35.5 ps step and no breakpoints |
 | offset-replay | outside signoff: both pumps refitted by `blocks.pulse_fit` from offset-pulses' cases at 0, ±20, +100 and −200 ps and signoff-run's +400 ps case, and the model run by `whole.model_step` against the transistor steps of signoff-run and step-fine |
 | step-fine | outside signoff: the step bench (`whole.run_step`) at tt and ff on signoff-run's netlists and models, with the deck's largest step cut to a quarter (8.9 ps at N = 12) |
+| step-corners | `signoff sim signoff/yelring.toml step --corner tt,ss,ff -j 3` with the step run over 4 µs and a ring cycle over 94 (commit 68f5119's bench); its tt run is the model fault's replay case |
+| step-converge | outside signoff: the step bench at tt over 2 µs (`whole.run_step`) with the whole deck's largest step a ring cycle over 70, 94, 188 and 376 |
+| cold-tt-base | outside signoff: `python3 benches/pll.py loop --out DIR` at tt on this session's machine, three other runs beside it |
+| cold-tt-bypass | as cold-tt-base with `bypass=1` added to the loop deck's options |
+| step-4us-bypass | outside signoff: the step bench at tt over 4 µs (ring cycle over 47), with and without `bypass=1` in the whole deck's options |
+| prof-blocks | outside signoff: the loop deck's first 2.4 µs at tt with `rusage all`, all transistors, and with div16, cgate and obuf, pfd, divm and div2, the six static analog cells, or osc as stand-ins |
+| bias-hold-corners | `signoff sim signoff/yelring.toml bias_start hold_preset --corner tt,ss,ff -j 3` |
+| slope-base | `signoff sim signoff/yelring.toml bands --corner C` at the five corners on the committed cells |
+| slope-v1 to slope-v3h | `signoff sim VARIANT.toml BENCH --corner C` (bands, pump_track, band_step, model) on copies of the configuration whose vi cell is a band-boosted variant |
+| slope-landed | bands at five corners and pump_track, model, band_step and spur at tt, ss and ff, from `signoff/yelring.toml` with slope-v3h's vi put in `cells/vi` for the run and taken out after |
+| slope-whole | `signoff sim signoff/yelring.toml step --corner tt,ss,ff -j 3` and `signoff sim signoff/yelring.toml loop --corner tt` with slope-v3h's vi, four to eight runs on the machine at once |
