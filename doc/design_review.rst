@@ -172,7 +172,8 @@ Review of the plan
      - The step is measured over 4 µs.
      - ``step`` (model_agreement)
      - Met. The step bench runs over 4 µs with a ring cycle over 94 in the whole deck:
-       model_agreement 8.88 % at tt, 9.65 % at ss and 9.59 % at ff (step-corners).
+       model_agreement 8.88 % at tt, 9.64 % at ss and 9.59 % at ff (step-corners, and the same in
+       ci-clone-3).
    * - R14
      - The self-test ran only after lock, which a stuck oscillator or a dead reference never
        reaches, so the run would end in a crash rather than a flag.
@@ -197,7 +198,9 @@ Review of the plan
        without a figure because its window ran past the end of the waveform (signoff-run); with
        the window fixed it gives 2.717 mW in 10.5 CPU-minutes (power-tt). The clean-clone CI run
        ci-clone-2 took 74 wall minutes and 257 CPU-minutes (rows 54 minutes, faults 18, the cold
-       start 43.9), over the budget of about 200 CPU-minutes, which stays pending.
+       start 43.9). On this session's machine ci-clone-3 took 37.8 wall minutes and 164.6
+       CPU-minutes (rows 26.7 minutes, faults 10.4, the cold start 19.5 at 2.7 minutes a
+       simulated µs).
 
 Second reading of the plan
 --------------------------
@@ -311,10 +314,12 @@ Review of the first transistor loop
        codes and voltages with a phase error serves loop_lock and model_agreement. Each
        transistor-loop run stays within 30 minutes, and CI within 200 CPU-minutes.
      - ``loop`` (wall minutes printed); CI time
-     - Missed for the cold start, which took 40.9 wall minutes at tt against 30 (signoff-run)
-       and 76.6 before xtrtol=7 (loop-tt-before-xtrtol). The step runs took 17.3, 16.4 and
-       20.0 minutes at tt, ss and ff, and signoff-run used 241 CPU-minutes, over the 200
-       allowed for CI (signoff-run).
+     - Met in ci-clone-3 except for one step run: the cold start took 19.5 wall minutes, the
+       step runs 19.5, 19.8 and 21.2 at tt, ss and ff, and CI 164.6 CPU-minutes and 37.8 wall
+       minutes on this session's machine. The ff step run's 21.2 minutes stands on the pending
+       list. On the previous session's machine the cold start took 40.9 minutes (signoff-run) and
+       CI 257 CPU-minutes (ci-clone-2), and 76.6 minutes before xtrtol=7
+       (loop-tt-before-xtrtol).
    * - R19
      - The model comparison inside the loop run after LOCK doubled the longest run, and started
        from a state the model did not share.
@@ -322,8 +327,9 @@ Review of the first transistor loop
      - A step run: the whole transistor deck from the corner's band with VC preset, static control
        pins and a 1 ns reference phase error for 4 µs, and the model from the same start.
      - ``step`` (model_agreement at tt, ss and ff)
-     - model_agreement is 11.7 % at tt, 5.1 % at ss and 5.7 % at ff against 20 % over 2 µs
-       (ci-clone-2). Over 4 µs at tt it was 22.11 %, which misses the limit (step-tt-4us).
+     - model_agreement is 8.88 % at tt, 9.64 % at ss and 9.59 % at ff against 20 % over 4 µs,
+       with a ring cycle over 94 in the whole deck (ci-clone-3). Over 4 µs at a ring cycle over
+       47 it was 22.11 % at tt before the pulse fit (step-tt-4us).
    * - R20
      - The loop run stopped 300 ns after LOCK, so nothing showed that lock was held.
      - low
@@ -433,8 +439,8 @@ Reviews of the revised plan
      - ``step`` (model_agreement at tt, ss and ff)
      - With VC preset at −34, +53 and +78 mV the runs start 0.51 % (tt), 0.36 % (ss) and 0.28 %
        (ff) above 600 MHz, and model_agreement is 15.8 %, 5.3 % and 8.2 % against 20 %
-       (signoff-run); with the pulse fit's cases at ±20 ps it is 11.7 %, 5.1 % and 5.7 %
-       (ci-clone-2).
+       (signoff-run); with the pulse fit's cases at ±20 ps, 4 µs and a ring cycle over 94 it is
+       8.88 %, 9.64 % and 9.59 % (ci-clone-3).
    * - R26
      - At M = 7 FB is high for 4/7 of its period, and with the ring slowed by α after the last REF
        edge the second miss falls near 3.9 to 4.0 reference periods before gate delays, against
@@ -489,7 +495,11 @@ Reviews of the revised plan
      - ``bands``; bandwidth_low and peaking in ``model`` at ss, N = 20
      - Missed. At 1 GHz the ss ring's slope is 265 MHz/V against 385 MHz/V at tt, 0.69 of it at
        125 °C (0.65 at −40 °C), against at least 0.8 (signoff-run bands). bandwidth_low and
-       peaking still hold at ss, N = 20, with 1.13 MHz and 0.89 dB (model, signoff-run).
+       peaking still hold at ss, N = 20, with 1.13 MHz and 0.89 dB (model, signoff-run). A vi
+       whose gain grows with the band code reached 0.86 and 0.82 (slope-landed) but was not
+       landed: peaking at ff rose to 1.40 dB, the cold start at tt locked one window later, and
+       the whole deck grew by 35 MOSFETs (slope-whole; the design failures list has the
+       figures).
    * - R33
      - The lock budget left out the settle wait (about 1.8 µs) and the window step, so the cold
        start came to 8.0 to 8.5 µs, 33 to 42 minutes at tt, and with three step runs took half of
@@ -499,10 +509,14 @@ Reviews of the revised plan
        about 7 µs. The cold start at tt is allowed 35 minutes and starts first, each step run
        20 minutes, and every bench prints its CPU-minutes.
      - ``loop`` at tt (wall minutes); CI's CPU-minute total
-     - Missed. The cold start at tt took 40.9 wall minutes against 35 and started about
-       8 minutes into the run, not first, and signoff-run used 241 CPU-minutes, over CI's 200
-       (signoff-run). The cold start took 76.6 minutes before xtrtol=7 (loop-tt-before-xtrtol).
-       The deck benches print no CPU-minutes, so the total by bench is not measured.
+     - Met on this session's machine except for the ff step run. The cold start at tt took
+       19.5 wall minutes against 35 and CI 164.6 CPU-minutes, while the step runs took 19.5,
+       19.8 and 21.2 wall minutes against 20 each (ci-clone-3, pending). On the previous
+       session's machine the cold start took 40.9 minutes and signoff-run 241 CPU-minutes
+       (signoff-run). The cold start still locks at 6.73 µs at tt on transistors, but the
+       model's cold start takes 6.95 to 7.83 µs over the corners against the 7 µs aimed at
+       (ci-clone-3, pending). The deck benches print no CPU-minutes, so the total by bench is
+       not measured.
 
 Runs
 ----
@@ -517,6 +531,21 @@ logic alone. Every other figure comes from the schematic, since no block is draw
 
    * - Run
      - Command
+   * - ci-clone-3
+     - ``bash .ci/run`` in a clean clone of commit f0ead57 with an empty HOME, on this session's
+       machine
+   * - ci-clone-2
+     - ``bash .ci/run`` in a clean clone of commit c4d1154 with an empty HOME, on the previous
+       session's machine
+   * - slope-landed
+     - bands at five corners and pump_track, model, band_step and spur at tt, ss and ff, with a
+       band-boosted vi put in ``cells/vi`` for the runs and taken out after
+   * - slope-whole
+     - ``signoff sim signoff/yelring.toml step --corner tt,ss,ff -j 3`` and ``loop --corner tt``
+       with the same vi
+   * - step-corners
+     - ``signoff sim signoff/yelring.toml step --corner tt,ss,ff -j 3`` with the step run over
+       4 µs and a ring cycle over 94
    * - signoff-run
      - ``signoff run signoff/yelring.toml`` at commit 9d5eef0, with the step run over 2 µs (report
        in ``build/signoff/yelring/report.json``)

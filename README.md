@@ -36,7 +36,7 @@ and Verilator.
 Figures come from the schematic (kit devices, explicit wire loads on the ring) or from the loop
 model fitted at each corner; no block is drawn yet. The worst figure over the sign-off's corners
 (tt, ss, ff, sf, fs, and −40 and 125 °C where the row asks) is given, from one clean-clone run of
-`bash .ci/run` (ci-clone-2 in the datasheet).
+`bash .ci/run` (ci-clone-3 in the datasheet).
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -46,14 +46,14 @@ model fitted at each corner; no block is drawn yet. The worst figure over the si
 | peaking | ≤ 1.5 dB | 1.232 dB | model |
 | jitter | ≤ 15 ps | **81.6 ps, unmet** | model (estimate) |
 | ref_spur | ≤ −35 dBc | −46.2 dBc | schematic |
-| power (tt, N = 20) | ≤ 10 mW | 2.716 mW | schematic |
+| power (tt, N = 20) | ≤ 10 mW | 2.711 mW | schematic |
 | hold_drift (125 °C) | ≤ 2 % | 0.075 % | model |
 | duty | ≥ 40 % | 44.3 % | schematic, 100 mismatch runs |
 | loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 0.78 µs | schematic, whole deck |
 | loop_lock_typical (cold start, tt) | ≤ 20 µs | 6.73 µs, CLKOUT 600.0 MHz | schematic, whole deck with the logic |
-| model_agreement | ≤ 20 % | 11.7 % | model against schematic |
+| model_agreement (4 µs after the step) | ≤ 20 % | 9.64 % | model against schematic |
 | selftest_clean | 0 flags | 0 | model with the logic's RTL |
-| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.42, 6.16 µs | logic alone |
+| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.403, 6.181 µs | logic alone |
 | flow_setup, flow_hold, flow_drc, flow_antenna | | not built | |
 
 The jitter estimate is set by the flicker noise of the ring's master chain, and the row stays

@@ -24,38 +24,38 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 
 | Row | Limit | Worst figure | All corners | Source | Run |
 |---|---|---|---|---|---|
-| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (tt, ss, sf and fs at 125 °C; ss and ff at −40 °C; ff at 125 °C) | 3 at tt, sf and fs, −40 °C; band 15 at VREF 1274 MHz at ss, −40 °C, the slowest | schematic | ci-clone-2 (band 15: signoff-run) |
-| lock_time: reset release to LOCK, N = 12, 16 and 20, worst | ≤ 20 µs at ss | 7.83 µs | tt 7.69, ff 6.95, sf 7.07, fs 7.69 µs | model, with the logic's RTL | ci-clone-2 |
-| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.151 MHz (ss) | 1.151 to 1.380 MHz | model | ci-clone-2 |
-| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 1.579 MHz (fs) | 1.478 to 1.579 MHz | model | ci-clone-2 |
-| peaking | ≤ 1.5 dB | 1.232 dB (ff) | 0.873 to 1.232 dB | model | ci-clone-2 |
-| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **81.6 ps (ff), unmet** | 54.4 to 81.6 ps | model (estimate from ISF and .noise) | ci-clone-2 |
-| ref_spur | ≤ −35 dBc | −46.2 dBc (ff) | −58.2 to −46.2 dBc | schematic (PFD, pumps), ring gain measured | ci-clone-2 |
-| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 2.716 mW | CLKOUT 1000 MHz, band 5, phase error within 37 ps over the 0.4 µs window | schematic, whole deck | ci-clone-2 |
-| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.075 % (fs) | 0.031 to 0.075 %; the step at the instant of the hold −0.47 to −0.97 % | model, leakage from the schematic | ci-clone-2 |
-| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 44.3 % (sf) | 44.3 to 49.7 % over 100 runs, with a reset while running in each | schematic | ci-clone-2 |
-| loop_lock: 1 ns phase step settled (step bench) | ≤ 20 µs | 0.78 µs (ff) | tt 0.34, ss 0.52 µs | schematic, whole deck | ci-clone-2 |
-| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.73 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 187 ps and DN 269 ps | schematic, whole deck with the logic | ci-clone-2 |
-| model_agreement: RMS difference over the 2 µs after the step, against the transistors' own RMS | ≤ 20 % | 11.7 % (tt) | ss 5.1 %, ff 5.7 %; the whole deck's static offset is set by its time step (pending) | model and schematic | ci-clone-2 |
-| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff | model with the logic's RTL | ci-clone-2 |
-| logic_tests | = 0 failed | 0 of 43 cocotb cases | | logic alone | ci-clone-2 |
-| reference_loss | ≤ 4 periods | 3.42 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-2 |
-| no_band | ≤ 20 µs | 6.16 µs | | logic alone | ci-clone-2 |
+| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (tt, ss, sf and fs at 125 °C; ss and ff at −40 °C; ff at 125 °C) | 3 at tt, sf and fs, −40 °C; band 15 at VREF 1274 MHz at ss, −40 °C, the slowest | schematic | ci-clone-3 (band 15: signoff-run) |
+| lock_time: reset release to LOCK, N = 12, 16 and 20, worst | ≤ 20 µs at ss | 7.83 µs | tt 7.69, ff 6.95, sf 7.07, fs 7.69 µs | model, with the logic's RTL | ci-clone-3 |
+| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.151 MHz (ss) | 1.151 to 1.380 MHz | model | ci-clone-3 |
+| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 1.579 MHz (fs) | 1.478 to 1.579 MHz | model | ci-clone-3 |
+| peaking | ≤ 1.5 dB | 1.232 dB (ff) | 0.873 to 1.232 dB | model | ci-clone-3 |
+| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **81.6 ps (ff), unmet** | 54.4 to 81.6 ps | model (estimate from ISF and .noise) | ci-clone-3 |
+| ref_spur | ≤ −35 dBc | −46.2 dBc (ff) | −58.2 to −46.2 dBc | schematic (PFD, pumps), ring gain measured | ci-clone-3 |
+| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 2.711 mW | CLKOUT 1000 MHz, band 5, phase error within 119 ps over the window of 12 reference cycles | schematic, whole deck | ci-clone-3 |
+| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.075 % (fs) | 0.031 to 0.075 %; the step at the instant of the hold −0.47 to −0.97 % | model, leakage from the schematic | ci-clone-3 |
+| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 44.3 % (sf) | 44.3 to 49.7 % over 100 runs, with a reset while running in each | schematic | ci-clone-3 |
+| loop_lock: 1 ns phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 0.78 µs (tt) | ss 0.34, ff 0.42 µs | schematic, whole deck | ci-clone-3 |
+| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.73 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 187 ps and DN 269 ps | schematic, whole deck with the logic | ci-clone-3 |
+| model_agreement: RMS difference over the 4 µs after the step, against the transistors' own RMS | ≤ 20 % | 9.64 % (ss) | tt 8.88 %, ff 9.59 %; final errors −17.6, +49.9 and −62.5 ps on transistors against −15.8, +60.5 and −47.1 ps in the model | model and schematic | ci-clone-3 |
+| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff | model with the logic's RTL | ci-clone-3 |
+| logic_tests | = 0 failed | 0 of 43 cocotb cases | | logic alone | ci-clone-3 |
+| reference_loss | ≤ 4 periods | 3.403 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-3 |
+| no_band | ≤ 20 µs | 6.181 µs | | logic alone | ci-clone-3 |
 | flow_setup, flow_hold, flow_drc, flow_antenna | | not built | | | |
-| band_step_settle (the project's own row) | ≤ 40 ns | 33.1 ns (ss) | tt 28.4, ff 23.9 ns | schematic | ci-clone-2 |
-| jitter_stretch (stretch) | ≤ 12 ps | 81.6 ps (ff), unmet | | model | ci-clone-2 |
+| band_step_settle (the project's own row) | ≤ 40 ns | 33.1 ns (ss) | tt 28.4, ff 23.9 ns | schematic | ci-clone-3 |
+| jitter_stretch (stretch) | ≤ 12 ps | 81.6 ps (ff), unmet | | model | ci-clone-3 |
 | monitor_accuracy (stretch) | ≤ 1 % | not measured: the monitor bench is not built | | | |
-| hold_step (stretch, no limit) | | −0.97 % (ff) | −0.47 to −0.97 % | model | ci-clone-2 |
+| hold_step (stretch, no limit) | | −0.97 % (ff) | −0.47 to −0.97 % | model | ci-clone-3 |
 
 Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
 a dead reference and a wrong band (each must raise a self-test flag, selftest_clean), the hold
 capacitor's multiplier losing a digit (peaking), the integral pump's DN source doubled (ref_spur)
-and the reference-loss detector's one-bit toggle (logic_tests). Each was caught in ci-clone-2. The
-seventh, alpha about doubled in the model's proportional pump, is caught by replaying the recorded
-transistor step at tt against the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`,
-written from signoff-run's step run at tt): the clean model stays at 15.8 %, within the 20 % of
-model_agreement, and the slip gives 83.9 % (run faults-only). The sign-off's own rerun of
-model_agreement would run the three step corners one after another, past CI's time limit.
+and the reference-loss detector's one-bit toggle (logic_tests). The seventh, alpha about doubled in
+the model's proportional pump, is caught by replaying the recorded transistor step at tt against
+the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`, written from step-corners'
+run at tt): the clean model stays at 8.88 %, within the 20 % of model_agreement, and the slip
+gives 119.6 % (a patched copy outside signoff). The sign-off's own rerun of model_agreement would
+run the three step corners one after another. All seven were caught in ci-clone-3.
 
 ## Pins
 
@@ -122,9 +122,9 @@ LOCK are set.
 
 The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge,
 armed while the pumps are on. The first sample with no new REF edge tri-states cp_prop, the second
-tri-states cp_int and raises LOR, at worst 3.42 reference periods after the last edge (limit 4,
-logic alone, ci-clone-2). The output then runs on in hold: VC keeps its charge, and the frequency
-drifts by at most 0.075 % over 20 µs at 125 °C (model, ci-clone-2). After 16 good reference
+tri-states cp_int and raises LOR, at worst 3.403 reference periods after the last edge (limit 4,
+logic alone, ci-clone-3). The output then runs on in hold: VC keeps its charge, and the frequency
+drifts by at most 0.075 % over 20 µs at 125 °C (model, ci-clone-3). After 16 good reference
 cycles with the reference back the gate closes, the search runs again and the gate reopens with
 the new LOCK; LOR stays set until it is cleared. Two holds with no lock between them end in
 LOCK_FAIL.
@@ -135,7 +135,7 @@ VC preset, so the gate reopens only with a new LOCK. A reset drives the gate low
 ring together, and cgate clears its flip-flops once CK has been low longer than any running low
 phase, so no short pulse escapes at the restart.
 
-## Loop at tt (model, ci-clone-2)
+## Loop at tt (model, ci-clone-3)
 
 | N | band | VC − VREF (mV) | K_ico (MHz/µA) | ζ | zero (MHz) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|
@@ -170,7 +170,7 @@ RTL, N = 12, 16 and 20, worst) 7.694 µs.
 | cgate | cgate_glitch | at 1.2 GHz with EN stepped at 16 phases and around CK's rise: shortest GCK phase 48.8 %, no pulse escapes a park, opens after 2 CK falling edges, clears 5.3 ns after a park |
 | obuf | obuf_edges | into 100 fF at 1 GHz: rise 68 ps, fall 60 ps, duty 51.5 %, delay 206 ps, 0.66 mW |
 
-## Jitter by source (model, ci-clone-2)
+## Jitter by source (model, ci-clone-3)
 
 | Corner | total (ps) | master | ring | dac | vi | bias | cp_int | cp_prop |
 |---|---|---|---|---|---|---|---|---|
@@ -191,33 +191,38 @@ the row stays open with the figures above.
 
 ## Sign-off time
 
-In the clean-clone CI run ci-clone-2 (`bash .ci/run` with an empty HOME, pytest beside the
-sign-off) the rows took 54 minutes and the planted faults 18 minutes after them on this 8-core
-machine, 74 wall minutes in all, and the whole run took 257 CPU-minutes (`/usr/bin/time`). The
-command benches' own `cpu_min`:
+In the clean-clone CI run ci-clone-3 (`bash .ci/run` with an empty HOME, pytest beside the
+sign-off) the rows took 26.7 minutes and the planted faults 10.4 minutes after them on this
+session's 8-core machine, 37.8 wall minutes in all, and the whole run took 164.6 CPU-minutes
+(`/usr/bin/time`). The command benches' own `cpu_min`:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| step | 3 | 55.7 (16.9 to 21.0 a run) |
-| loop | 1 | 43.2 (7.19 simulated µs, 43.9 wall minutes) |
-| model | 5 | 19.6 |
-| power | 1 | 14.4 |
-| hold | 5 | 13.1 |
-| selftest | 3 | 8.5 |
+| step | 3 | 59.7 (19.2 to 21.0 a run; 19.5, 19.8 and 21.2 wall minutes) |
+| loop | 1 | 19.2 (7.19 simulated µs, 19.5 wall minutes) |
+| model | 5 | 10.7 |
+| power | 1 | 6.4 |
+| hold | 5 | 7.1 |
+| selftest | 3 | 4.1 |
 
-pytest took 13.6 minutes. The deck benches (duty's 100 runs, bands, spur, band_step) and the
+pytest took 7.9 minutes. The deck benches (duty's 100 runs, bands, spur, band_step) and the
 faults make up the rest. The planted faults rerun their rows: three self-test faults at three
 corners, the hold capacitor slip at five, the pump slip at five, the logic slip once, and the
-model fault's replay test once. The run stays over CI's budget of about 200 CPU-minutes, and the
-cold start over its 35 minutes, and both stand on the pending list.
+model fault's replay test once.
+
+The figures depend on the machine. The same cold start deck ran at 5.7 minutes a simulated µs in
+the previous session's runs (43.9 wall minutes and 257 CPU-minutes for CI in ci-clone-2) and at
+2.7 in ci-clone-3. The step runs now cover the row's 4 µs at a ring cycle over 94, about four
+times the work of the earlier 2 µs at 47, and the ff run took 21.2 wall minutes against the 20
+allowed to a step run, which stands on the pending list.
 
 ## Plots
 
 | Plot | Source, run |
 |---|---|
 | `plots/tuning_corners.png`: the ring per band over the pump's window at every corner and temperature | schematic, `make plots` (bands bench) |
-| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model, doc/plot.py on ci-clone-2's model run at tt (as `make plots` does) |
-| `plots/step_tt.png`: phase error after the 1 ns step, transistors and model | schematic and model, doc/plot.py on ci-clone-2's step run at tt (as `make plots` does); the transistors' alternating 13 and 17 ps at rest come from the deck's time grid |
+| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model, doc/plot.py on ci-clone-2's model run at tt (as `make plots` does); ci-clone-3 gives the same figures |
+| `plots/step_tt.png`: phase error after the 1 ns step, transistors and model | schematic and model, doc/plot.py on ci-clone-3's step run at tt (as `make plots` does) |
 | `plots/lock_transient.png`: the whole transistor loop's cold start at tt | schematic, `make demo` (loop bench) |
 
 ## Runs
@@ -229,7 +234,8 @@ PATH.
 |---|---|
 | signoff-run | `signoff run signoff/yelring.toml` at commit 9d5eef0, with the power bench's window fixed after it (report in `build/signoff/yelring/report.json`) |
 | step-tt-4us | `signoff sim signoff/yelring.toml step --corner tt` with the step run over 4 µs, before its span was cut to 2 µs |
-| ci-clone-2 | `bash .ci/run` in a clean clone of commit c4d1154 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN with 7 of 7 faults caught |
+| ci-clone-3 | `bash .ci/run` in a clean clone of commit f0ead57 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN with 7 of 7 faults caught |
+| ci-clone-2 | `bash .ci/run` in a clean clone of commit c4d1154 with an empty HOME, ending in SIGNOFF OPEN with 7 of 7 faults caught |
 | ci-clone | `bash .ci/run` in a clean clone of commit e37d633 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN |
 | blocks-tt | `signoff sim signoff/yelring.toml BENCH --corner tt` for every block bench |
 | power-tt | `signoff sim signoff/yelring.toml power --corner tt` (the power bench as committed; in signoff-run it stopped on its window's end, since fixed) |
