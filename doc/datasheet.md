@@ -237,7 +237,7 @@ PATH.
 | ci-clone-3 | `bash .ci/run` in a clean clone of commit f0ead57 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN with 7 of 7 faults caught |
 | ci-clone-2 | `bash .ci/run` in a clean clone of commit c4d1154 with an empty HOME, ending in SIGNOFF OPEN with 7 of 7 faults caught |
 | ci-clone | `bash .ci/run` in a clean clone of commit e37d633 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN |
-| blocks-tt | `signoff sim signoff/yelring.toml BENCH --corner tt` for every block bench |
+| blocks-tt | `signoff sim signoff/yelring.toml BENCH --corner tt` for every block bench, last run on commit fd84de2's cells with the figures of the table above |
 | power-tt | `signoff sim signoff/yelring.toml power --corner tt` (the power bench as committed; in signoff-run it stopped on its window's end, since fixed) |
 | loop-tt-before-xtrtol | `signoff sim signoff/yelring.toml loop --corner tt` before the loop deck set xtrtol=7 |
 | logic | `signoff sim signoff/yelring.toml logic` |
