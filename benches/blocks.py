@@ -593,7 +593,7 @@ def pulse_fit(error, charge, i_up, i_dn, t_rst):
     a = np.column_stack([i_up * (t_rst + np.maximum(e, 0)), -i_dn * (t_rst + np.maximum(-e, 0)),
                          np.full(e.size, 0.5 * (i_up + i_dn))])
     weight = np.where(np.abs(e) < 25e-12, 10.0, 1.0)
-    # the width's column is 1e10 times the gains' columns: scaled to one, or lstsq loses digits
+    # columns scaled to one: the width's is 1e10 times the gains', which costs lstsq digits
     scale = np.max(np.abs(a), axis=0)
     x, *_ = np.linalg.lstsq(a * weight[:, None] / scale, q * weight, rcond=None)
     x = x / scale

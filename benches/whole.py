@@ -12,8 +12,7 @@ from model import fit, loop as lp, step
 F_REF = dk.F_REF
 T_GO = 20e-9
 STEP_N, STEP_ERROR, STEP_SPAN = 12, 1e-9, 4e-6
-# the PFD's pulses need about 100 points a ring cycle: at 47 the static phase error read
-# +15 ps against -60 ps at 94 and 188
+# fewer points a ring cycle leave the pfd's pulses unresolved
 STEPS_PER_CYCLE = 94
 
 
@@ -100,7 +99,7 @@ def cpu_s():
 
 def run_step(args):
     """The whole deck at N = 12 from the search's band and the VC that gives 600 MHz, dividers
-    aligned, REF leading FB by 1 ns, for 4 us; the model from the same start."""
+    aligned, REF leading FB by STEP_ERROR, for STEP_SPAN; the model from the same start."""
     cpu0, wall0 = cpu_s(), time.time()
     sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
     n, error, span = STEP_N, STEP_ERROR, STEP_SPAN
