@@ -198,7 +198,7 @@ Review of the plan
        without a figure because its window ran past the end of the waveform (signoff-run); with
        the window fixed it gives 2.717 mW in 10.5 CPU-minutes (power-tt). The clean-clone CI run
        ci-clone-2 took 74 wall minutes and 257 CPU-minutes (rows 54 minutes, faults 18, the cold
-       start 43.9). On this session's machine ci-clone-3 took 37.8 wall minutes and 164.6
+       start 43.9). On a faster machine ci-clone-3 took 37.8 wall minutes and 164.6
        CPU-minutes (rows 26.7 minutes, faults 10.4, the cold start 19.5 at 2.7 minutes a
        simulated µs).
 
@@ -316,8 +316,8 @@ Review of the first transistor loop
      - ``loop`` (wall minutes printed); CI time
      - Met in ci-clone-3 except for one step run: the cold start took 19.5 wall minutes, the
        step runs 19.5, 19.8 and 21.2 at tt, ss and ff, and CI 164.6 CPU-minutes and 37.8 wall
-       minutes on this session's machine. The ff step run's 21.2 minutes stands on the pending
-       list. On the previous session's machine the cold start took 40.9 minutes (signoff-run) and
+       minutes on ci-clone-3's machine. The ff step run's 21.2 minutes stands on the pending
+       list. On ci-clone-2's machine the cold start took 40.9 minutes (signoff-run) and
        CI 257 CPU-minutes (ci-clone-2), and 76.6 minutes before xtrtol=7
        (loop-tt-before-xtrtol).
    * - R19
@@ -509,10 +509,10 @@ Reviews of the revised plan
        about 7 µs. The cold start at tt is allowed 35 minutes and starts first, each step run
        20 minutes, and every bench prints its CPU-minutes.
      - ``loop`` at tt (wall minutes); CI's CPU-minute total
-     - Met on this session's machine except for the ff step run. The cold start at tt took
+     - Met on ci-clone-3's machine except for the ff step run. The cold start at tt took
        19.5 wall minutes against 35 and CI 164.6 CPU-minutes, while the step runs took 19.5,
-       19.8 and 21.2 wall minutes against 20 each (ci-clone-3, pending). On the previous
-       session's machine the cold start took 40.9 minutes and signoff-run 241 CPU-minutes
+       19.8 and 21.2 wall minutes against 20 each (ci-clone-3, pending). On ci-clone-2's
+       machine the cold start took 40.9 minutes and signoff-run 241 CPU-minutes
        (signoff-run). The cold start still locks at 6.73 µs at tt on transistors, but the
        model's cold start takes 6.95 to 7.83 µs over the corners against the 7 µs aimed at
        (ci-clone-3, pending). The deck benches print no CPU-minutes, so the total by bench is
@@ -532,11 +532,10 @@ logic alone. Every other figure comes from the schematic, since no block is draw
    * - Run
      - Command
    * - ci-clone-3
-     - ``bash .ci/run`` in a clean clone of commit f0ead57 with an empty HOME, on this session's
-       machine
+     - ``bash .ci/run`` in a clean clone of commit f0ead57 with an empty HOME, on an 8-core
+       machine about 2.5 times as fast per simulated µs as ci-clone-2's
    * - ci-clone-2
-     - ``bash .ci/run`` in a clean clone of commit c4d1154 with an empty HOME, on the previous
-       session's machine
+     - ``bash .ci/run`` in a clean clone of commit c4d1154 with an empty HOME
    * - slope-landed
      - bands at five corners and pump_track, model, band_step and spur at tt, ss and ff, with a
        band-boosted vi put in ``cells/vi`` for the runs and taken out after

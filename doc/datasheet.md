@@ -192,8 +192,8 @@ the row stays open with the figures above.
 ## Sign-off time
 
 In the clean-clone CI run ci-clone-3 (`bash .ci/run` with an empty HOME, pytest beside the
-sign-off) the rows took 26.7 minutes and the planted faults 10.4 minutes after them on this
-session's 8-core machine, 37.8 wall minutes in all, and the whole run took 164.6 CPU-minutes
+sign-off) the rows took 26.7 minutes and the planted faults 10.4 minutes after them on its own
+8-core machine, 37.8 wall minutes in all, and the whole run took 164.6 CPU-minutes
 (`/usr/bin/time`). The command benches' own `cpu_min`:
 
 | Bench | Runs | CPU-minutes |
@@ -211,7 +211,7 @@ corners, the hold capacitor slip at five, the pump slip at five, the logic slip 
 model fault's replay test once.
 
 The figures depend on the machine. The same cold start deck ran at 5.7 minutes a simulated µs in
-the previous session's runs (43.9 wall minutes and 257 CPU-minutes for CI in ci-clone-2) and at
+the earlier machine's runs (43.9 wall minutes and 257 CPU-minutes for CI in ci-clone-2) and at
 2.7 in ci-clone-3. The step runs now cover the row's 4 µs at a ring cycle over 94, about four
 times the work of the earlier 2 µs at 47, and the ff run took 21.2 wall minutes against the 20
 allowed to a step run, which stands on the pending list.
@@ -252,7 +252,7 @@ PATH.
 | step-fine | outside signoff: the step bench (`whole.run_step`) at tt and ff on signoff-run's netlists and models, with the deck's largest step cut to a quarter (8.9 ps at N = 12) |
 | step-corners | `signoff sim signoff/yelring.toml step --corner tt,ss,ff -j 3` with the step run over 4 µs and a ring cycle over 94 (commit 68f5119's bench); its tt run is the model fault's replay case |
 | step-converge | outside signoff: the step bench at tt over 2 µs (`whole.run_step`) with the whole deck's largest step a ring cycle over 70, 94, 188 and 376 |
-| cold-tt-base | outside signoff: `python3 benches/pll.py loop --out DIR` at tt on this session's machine, three other runs beside it |
+| cold-tt-base | outside signoff: `python3 benches/pll.py loop --out DIR` at tt on ci-clone-3's machine, three other runs beside it |
 | cold-tt-bypass | as cold-tt-base with `bypass=1` added to the loop deck's options |
 | step-4us-bypass | outside signoff: the step bench at tt over 4 µs (ring cycle over 47), with and without `bypass=1` in the whole deck's options |
 | prof-blocks | outside signoff: the loop deck's first 2.4 µs at tt with `rusage all`, all transistors, and with div16, cgate and obuf, pfd, divm and div2, the six static analog cells, or osc as stand-ins |

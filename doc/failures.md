@@ -388,7 +388,7 @@ Each failure met while designing, with its cause and its fix, newest last within
   ps points across 1.6 ns of each reference period kept ngspice's step near 2 ps there. Fix: no
   breakpoints. The run over 4 µs then took 32.5 CPU-minutes at tt (run step-tt-4us), so the span
   was cut to 2 µs, since the step settles in 0.34 µs at tt. Over 4 µs model_agreement read 22.1 %
-  at tt. The span is back at 4 µs, as the row defines it, since this session's machine runs the
+  at tt. The span is back at 4 µs, as the row defines it, since ci-clone-3's machine runs the
   whole deck about 2.5 times as fast (2.26 minutes a simulated µs for the cold start, run
   cold-tt-base).
 - **Model's static phase offset of the wrong sign.** At tt the transistors settled to +15.4
@@ -415,5 +415,5 @@ Each failure met while designing, with its cause and its fix, newest last within
   the transistors settled to −97.8, −62.2, −58.5 and −56.7 ps and the model to −45.0, −58.1,
   −65.1 and −67.0 ps, the free ring ran at 599.74, 599.99, 600.19 and 600.24 MHz, and the step
   figure was 20.0, 8.8, 8.1 and 8.7 % (run step-converge). Fix: the step, power and free-run decks
-  take a ring cycle over 94. On this session's machine a 4 µs step run then takes 16 to 18
+  take a ring cycle over 94. On ci-clone-3's machine a 4 µs step run then takes 16 to 18
   CPU-minutes (run step-corners).
