@@ -214,7 +214,10 @@ The figures depend on the machine. The same cold start deck ran at 5.7 minutes a
 the earlier machine's runs (43.9 wall minutes and 257 CPU-minutes for CI in ci-clone-2) and at
 2.7 in ci-clone-3. The step runs now cover the row's 4 µs at a ring cycle over 94, about four
 times the work of the earlier 2 µs at 47, and the ff run took 21.2 wall minutes against the 20
-allowed to a step run, which stands on the pending list.
+allowed to a step run, which stands on the pending list. A second clean-clone run, ci-clone-4
+(commit b9c3275, which changes comments and documents only), gave the same figures in 30.6
+wall minutes and 144.9 CPU-minutes, with step runs of 16.1 to 17.3 and a cold start of 16.2
+wall minutes.
 
 ## Plots
 
@@ -234,6 +237,7 @@ PATH.
 |---|---|
 | signoff-run | `signoff run signoff/yelring.toml` at commit 9d5eef0, with the power bench's window fixed after it (report in `build/signoff/yelring/report.json`) |
 | step-tt-4us | `signoff sim signoff/yelring.toml step --corner tt` with the step run over 4 µs, before its span was cut to 2 µs |
+| ci-clone-4 | `bash .ci/run` in a clean clone of commit b9c3275 with an empty HOME, ending in SIGNOFF OPEN with 7 of 7 faults caught |
 | ci-clone-3 | `bash .ci/run` in a clean clone of commit f0ead57 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN with 7 of 7 faults caught |
 | ci-clone-2 | `bash .ci/run` in a clean clone of commit c4d1154 with an empty HOME, ending in SIGNOFF OPEN with 7 of 7 faults caught |
 | ci-clone | `bash .ci/run` in a clean clone of commit e37d633 with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN |
