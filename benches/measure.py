@@ -194,3 +194,22 @@ def value_at(t, y, when):
     if when < t[0] or when > t[-1]:
         raise MeasureError("time %.4g s outside the waveform" % when)
     return float(np.interp(when, t, y))
+
+
+def worst(values, side):
+    """The worst of a set of figures: the largest for side "max", the smallest for "min".
+
+    Every figure is judged, whichever order they arrive in; an empty set, a value that is not a
+    finite number, or an unknown side raises MeasureError rather than picking from what is left.
+    """
+    if side not in ("max", "min"):
+        raise MeasureError(f"worst: side must be 'max' or 'min', not {side!r}")
+    try:
+        x = np.array([float(v) for v in values], float)
+    except (TypeError, ValueError):
+        raise MeasureError("worst: a figure is not a number") from None
+    if x.size == 0:
+        raise MeasureError("worst: no figure given")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("worst: a figure is not finite")
+    return float(x.max() if side == "max" else x.min())

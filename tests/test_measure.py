@@ -175,3 +175,24 @@ def test_duty_post_fails_on_missing_or_cut_waveforms(tmp_path, capsys):
     write_raw(tmp_path / "a.raw", {"time": t, "v(clkout)": v}, keep=len(t) // 2)
     with pytest.raises(m.MeasureError):
         post_figure(tmp_path, capsys, "clkout:min_phase_pct")             # truncated
+
+
+@pytest.mark.parametrize("values", [(1.151, 1.387, 1.2), (1.2, 1.387, 1.151), (1.387, 1.151)])
+def test_worst_picks_either_side_in_any_order(values):
+    assert m.worst(values, "min") == 1.151
+    assert m.worst(values, "max") == 1.387
+    assert m.worst(list(reversed(values)), "max") == 1.387
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf"), 2.0], [1.0, None],
+                                    ["x"]])
+def test_worst_refuses_an_empty_or_non_finite_set(values):
+    with pytest.raises(m.MeasureError):
+        m.worst(values, "max")
+    with pytest.raises(m.MeasureError):
+        m.worst(values, "min")
+
+
+def test_worst_refuses_an_unknown_side():
+    with pytest.raises(m.MeasureError):
+        m.worst([1.0, 2.0], "mean")
