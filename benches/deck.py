@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["bias", "osc", "vi", "cp_int", "cp_prop", "hold", "vcwin",
           "pfd", "div2", "divm", "div16", "cgate", "obuf"]
 F_REF = 50e6
+SOURCE_OHM = 200
 CORNERS = {"tt": (1.80, 27), "ss": (1.71, 125), "ff": (1.89, -40), "sf": (1.80, 27), "fs": (1.80, 27)}
 
 
@@ -89,14 +90,19 @@ def bits(value, n=4):
 def stimulus(m_div, t_reset=100e-9, band_override=None, gate_en=True, stby_n=True):
     """Pins of yelring_core: REF at 50 MHz, PCLK at 25 MHz, RST_N released at t_reset, and APB
     writes of BOVR and CTRL (M, gate enable, band override) once the register port is out of
-    reset, about 0.25 us later."""
+    reset, about 0.25 us later. Every pin is driven through SOURCE_OHM with 50 ps edges."""
     ref_ns, pclk_ns, pclk_first_ns, edge_ns = 20.0, 40.0, 12.5, 0.05
-    lines = ["vdd VDD 0 {vdd}",
-             f"vref_in REF 0 pulse(0 {{vdd}} 5n {edge_ns}n {edge_ns}n {ref_ns / 2 - edge_ns}n {ref_ns}n)",
-             f"vpclk PCLK 0 pulse(0 {{vdd}} {pclk_first_ns}n {edge_ns}n {edge_ns}n "
-             f"{pclk_ns / 2 - edge_ns}n {pclk_ns}n)",
-             f"vrst RST_N 0 pwl(0 0 {t_reset * 1e9:.4f}n 0 {t_reset * 1e9 + edge_ns:.4f}n {{vdd}})",
-             "vstby STBY_N 0 %s" % ("{vdd}" if stby_n else "0")]
+    lines = ["vdd VDD 0 {vdd}"]
+
+    def pin(name, source):
+        lines.append(f"v{name.lower()} {name}_SRC 0 {source}")
+        lines.append(f"r{name.lower()} {name}_SRC {name} {SOURCE_OHM}")
+
+    pin("REF", f"pulse(0 {{vdd}} 5n {edge_ns}n {edge_ns}n {ref_ns / 2 - edge_ns}n {ref_ns}n)")
+    pin("PCLK", f"pulse(0 {{vdd}} {pclk_first_ns}n {edge_ns}n {edge_ns}n "
+                f"{pclk_ns / 2 - edge_ns}n {pclk_ns}n)")
+    pin("RST_N", f"pwl(0 0 {t_reset * 1e9:.4f}n 0 {t_reset * 1e9 + edge_ns:.4f}n {{vdd}})")
+    pin("STBY_N", "{vdd}" if stby_n else "0")
 
     # register writes on PCLK's falling edges, from the second rising edge after the release
     writes = []
@@ -123,8 +129,7 @@ def stimulus(m_div, t_reset=100e-9, band_override=None, gate_en=True, stby_n=Tru
                 points.append(f"{when:.4f}n {'{vdd}' if level else '0'} "
                               f"{when + edge_ns:.4f}n {'{vdd}' if value else '0'}")
                 level = value
-        source = f"pwl({' '.join(points)})" if len(points) > 1 else "0"
-        lines.append(f"v{name.lower()} {name} 0 {source}")
+        pin(name, f"pwl({' '.join(points)})" if len(points) > 1 else "0")
 
     pins = ("REF RST_N STBY_N PCLK PSEL PENABLE PWRITE PADDR0 PADDR1 PADDR2 "
             + " ".join(f"PWDATA{k}" for k in range(8)) + " "

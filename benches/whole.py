@@ -12,6 +12,8 @@ from model import fit, loop as lp, step
 F_REF = dk.F_REF
 T_GO = 20e-9
 STEP_N, STEP_ERROR, STEP_SPAN = 12, 1e-9, 4e-6
+# off the lock point, so that the integral path carries the tail
+STEP_VC_OFFSET = -10e-3
 # fewer points a ring cycle leave the pfd's pulses unresolved
 STEPS_PER_CYCLE = 94
 
@@ -37,9 +39,10 @@ def static_deck(sim, band, m_div, vc, tstop, ref_delay=None, pumps=True, gate=Fa
     go = f"pwl(0 0 {T_GO * 1e9:.4f}n 0 {T_GO * 1e9 + 0.05:.4f}n {{vdd}})"
     lines += [f"vgo OSC_STBY_N 0 {go}", f"vdr DIV_RST_N 0 {go}"]
     if ref_delay is None:
-        lines.append("vref REF 0 0")
+        lines.append("vref REF_SRC 0 0")
     else:
-        lines.append(f"vref REF 0 pulse(0 {{vdd}} {ref_delay * 1e9:.4f}n 50p 50p 9.95n 20n)")
+        lines.append(f"vref REF_SRC 0 pulse(0 {{vdd}} {ref_delay * 1e9:.4f}n 50p 50p 9.95n 20n)")
+    lines.append(f"rref REF_SRC REF {dk.SOURCE_OHM}")
     lines += [
         "xana VDD 0 REF BIAS_EN FAST PRESET OSC_STBY_N DIV_RST_N B0 B1 B2 B3 MD0 MD1 MD2 MD3",
         "+ PROP_EN INT_EN WIN_EN GATE MON_EN BIAS_OK ABOVE BELOW UP DN UPL DNL FB MON CLKOUT",
@@ -98,29 +101,31 @@ def cpu_s():
 
 
 def run_step(args):
-    """The whole deck at N = 12 from the search's band and the VC that gives 600 MHz, dividers
-    aligned, REF leading FB by STEP_ERROR, for STEP_SPAN; the model from the same start."""
+    """The whole deck at N = 12 from the search's band with VC STEP_VC_OFFSET off the point that
+    gives 600 MHz, dividers aligned, REF leading FB by STEP_ERROR, for STEP_SPAN; the model from
+    the same start through its own fitted ring."""
     cpu0, wall0 = cpu_s(), time.time()
     sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
     n, error, span = STEP_N, STEP_ERROR, STEP_SPAN
     p, record = fit.fit(sim, n)
     (sim.work / "model.json").write_text(p.to_json())
-    band, vc = lp.search_band(p, n)
+    band, vc_lock = lp.search_band(p, n)
+    vc = vc_lock + STEP_VC_OFFSET
     print(f"band = {band}")
+    print(f"vc_lock_mv = {(vc_lock - p.vref) * 1e3:.4g}")
     print(f"vc_preset_mv = {(vc - p.vref) * 1e3:.4g}")
     print_pulses(p, record)
 
     t_fb, periods = free_run(sim, band, n // 2, vc)
     print(f"free_run_mhz = {n / np.mean(periods) / 1e6:.5g}")
+    print(f"model_free_run_mhz = {p.f_vc(band, vc) / 1e6:.5g}")
 
     # REF's first edge 1 ns ahead of FB's, and nothing before it
     t_ref0 = t_fb - error
     w = run_static(sim, "step", band, n // 2, vc, t_ref0 + span + 5e-9, ref_delay=t_ref0)
-    t_tr, e_tr, periods = transistor_step(w, sim.vdd, error)
-    print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
-    t_tr, e_tr, t_mo, e_mo, vc_model = model_step(p, n, band, vc, error, span, t_tr, e_tr,
-                                                  periods)
-    t_end = t_tr[0] + span
+    t_tr, e_tr = transistor_step(w, sim.vdd, error)
+    r = compare(p, n, band, vc, error, span, t_tr, e_tr)
+    t_mo, e_mo = r["t_model"], r["e_model"]
     with open(sim.work / "step.csv", "w", newline="") as fh:
         out = csv.writer(fh)
         out.writerow(["t_us", "transistor_ns", "model_ns"])
@@ -128,36 +133,37 @@ def run_step(args):
         for a, b, c in zip(t_tr - t_tr[0], e_tr, e_mo[k]):
             out.writerow([f"{a * 1e6:.6f}", f"{b * 1e9:.6f}", f"{c * 1e9:.6f}"])
 
-    print(f"settle_us = {step.settle_us(t_tr - t_tr[0], e_tr):.4g}")
-    print(f"model_settle_us = {step.settle_us(t_mo - t_mo[0], e_mo):.4g}")
-    print(f"final_error_ps = {np.mean(e_tr[t_tr >= t_end - 1e-6]) * 1e12:.4g}")
-    print(f"model_final_error_ps = {np.mean(e_mo[t_mo >= t_end - 1e-6]) * 1e12:.4g}")
-    print(f"model_vc_shift_mv = {(vc_model - vc) * 1e3:.4g}")
-    print(f"error_pct = {step.error_pct(t_tr, e_tr, t_mo, e_mo):.4g}")
+    t_end = t_tr[0] + span
+    print(f"settle_us = {r['settle_us']:.4g}")
+    print(f"model_settle_us = {r['model_settle_us']:.4g}")
+    last = (t_tr >= t_end - 1e-6) & (t_tr <= t_end)
+    print(f"final_error_ps = {np.mean(e_tr[last]) * 1e12:.4g}")
+    last = (t_mo >= t_end - 1e-6) & (t_mo <= t_end)
+    print(f"model_final_error_ps = {np.mean(e_mo[last]) * 1e12:.4g}")
+    print(f"error_pct = {r['error_pct']:.4g}")
     print(f"wall_min = {(time.time() - wall0) / 60:.4g}")
     print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
     return 0
 
 
 def transistor_step(w, vdd, error):
-    """REF edge times and phase errors of a step run's waveforms, and FB's first three periods;
-    the first error must be the step's own."""
-    t_tr, e_tr, periods = blocks.run_phase_errors(w["time"], w["v(ref)"], w["v(fb)"], vdd / 2,
-                                                  1 / F_REF)
+    """REF edge times and phase errors of a step run's waveforms; the first error must be the
+    step's own."""
+    t_tr, e_tr, _ = blocks.run_phase_errors(w["time"], w["v(ref)"], w["v(fb)"], vdd / 2, 1 / F_REF)
     if abs(e_tr[0] - error) > 0.1e-9:
         raise dk.SimError(f"the first phase error is {e_tr[0] * 1e9:.3f} ns, not 1 ns")
-    return t_tr, e_tr, periods[:3]
+    return t_tr, e_tr
 
 
-def model_step(p, n, band, vc, error, span, t_tr, e_tr, periods):
-    """The model from the transistor step's start, and both trajectories cut to the span after
-    REF's first edge (each run's edges within a quarter period of its end)."""
-    t_mo, e_mo, vc_model = step.run_step(p, n, band, vc, error, t_stop=span, fb_periods=periods,
-                                         t_ref0=t_tr[0])
+def compare(p, n, band, vc, error, span, t_tr, e_tr):
+    """The model from the transistor step's start, and the step figures of both runs over the
+    span after REF's first edge: the share is taken from the second edge on."""
+    t_mo, e_mo = step.run_step(p, n, band, vc, error, t_stop=span, t_ref0=t_tr[0])
     t_end = t_tr[0] + span
-    keep_tr = t_tr < t_end + 0.25 / F_REF
-    keep_mo = t_mo < t_end + 0.5 / F_REF
-    return t_tr[keep_tr], e_tr[keep_tr], t_mo[keep_mo], e_mo[keep_mo], vc_model
+    return dict(t_model=t_mo, e_model=e_mo,
+                settle_us=step.settle_us(t_tr, e_tr, t_end),
+                model_settle_us=step.settle_us(t_mo, e_mo, t_end),
+                error_pct=step.error_pct(t_tr, e_tr, t_mo, e_mo, t_tr[0] + 1 / F_REF, t_end))
 
 
 def print_pulses(p, record):

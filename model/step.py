@@ -1,89 +1,84 @@
 import numpy as np
-from scipy.optimize import brentq
 
 from blocks import StepError, phase_errors
-from model.loop import LoopError, locked
+from model.loop import locked
 
 
-def run_step(p, n, band, vc, phase_error, t_stop=4e-6, fb_periods=None, t_ref0=None):
-    """The model from the step bench's start: the ring at `band` and `vc`, FB's first rising edge
-    `phase_error` after REF's (positive: FB late), the dividers aligned, both pumps on.
+def run_step(p, n, band, vc, phase_error, t_stop=4e-6, t_ref0=None):
+    """The model from the step bench's start: the ring at `band` and `vc` through its own fitted
+    tables, FB's first rising edge `phase_error` after REF's (positive: FB late), the dividers
+    aligned, both pumps on.
 
-    With fb_periods (the transistor run's first FB periods, s), VC is moved so that the model's
-    own first periods match theirs on average, which gives it the transistor ring's start
-    frequency. t_stop counts from the first REF rising edge, which is placed at t_ref0 when it is
-    given. Returns (REF edge times, phase errors, VC used).
+    t_stop counts from the first REF rising edge, which is placed at t_ref0 when it is given.
+    Returns (REF edge times, phase errors).
     """
     t_ref = 1 / p.f_ref
-
-    def run(v, t_end):
-        loop = locked(p, n, band, v, phase_error)
-        loop.advance(t_end)
-        return loop
-
-    if fb_periods is not None:
-        periods = np.asarray(fb_periods, float)
-        if periods.size < 1 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
-            raise StepError("the start's FB periods are missing or not positive")
-        count = periods.size
-
-        def mismatch(v):
-            fb = np.array(run(v, (count + 2) * t_ref).fb_rises)
-            if fb.size < count + 1:
-                raise LoopError("the model gave too few FB edges")
-            return float(np.mean(np.diff(fb[:count + 1]) - periods))
-
-        lo, hi = vc - 0.05, vc + 0.05
-        if mismatch(lo) * mismatch(hi) > 0:
-            raise StepError("no VC within 50 mV of the preset gives the run's first FB periods")
-        vc = brentq(mismatch, lo, hi, xtol=1e-7)
-    loop = run(vc, t_stop + t_ref)
+    loop = locked(p, n, band, vc, phase_error)
+    loop.advance(t_stop + 1.5 * t_ref)
     t, e = phase_errors(loop.ref_rises, loop.fb_rises, t_ref)
     if t_ref0 is not None:
         t = t - loop.ref_rises[0] + t_ref0
-    return t, e, vc
+    return t, e
 
 
-def settle_us(t, e, t_end=None, tolerance=0.1e-9, window=1e-6):
-    """Time (us) after which the phase error stays within `tolerance` of its final value, the
-    mean over the last `window` of the run, to the run's end (t_end, or the last edge)."""
-    t = np.asarray(t, float)
-    e = np.asarray(e, float)
-    if t.size != e.size or t.size < 3:
-        raise StepError("settle_us needs a phase error at three or more edges")
+def span_edges(t, e, t_first, t_end, period, name):
+    """The edges of one run from t_first to t_end (s). The run must cover the span: an edge
+    within a quarter period of t_first, and edges on to within a period of t_end."""
+    t, e = np.asarray(t, float), np.asarray(e, float)
+    if t.size != e.size or t.size < 2:
+        raise StepError(f"the {name} run needs equal numbers of edge times and errors")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))) or np.any(np.diff(t) <= 0):
-        raise StepError("edge times must be finite and increasing, errors finite")
-    end = t[-1] if t_end is None else t_end
-    if end - t[0] < window:
+        raise StepError(f"the {name} run's edge times must be finite and increasing, its "
+                        "errors finite")
+    if t_end <= t_first:
+        raise StepError("the span ends before it starts")
+    if t[0] > t_first + 0.25 * period:
+        raise StepError(f"the {name} run starts at {t[0] * 1e6:.4g} us, after the span's first "
+                        f"edge at {t_first * 1e6:.4g} us")
+    if t[-1] < t_end - period:
+        raise StepError(f"the {name} run ends at {t[-1] * 1e6:.4g} us, before the span's end at "
+                        f"{t_end * 1e6:.4g} us")
+    keep = (t > t_first - 0.25 * period) & (t < t_end + 0.25 * period)
+    return t[keep], e[keep]
+
+
+def settle_us(t, e, t_end, period=20e-9, tolerance=0.1e-9, window=1e-6):
+    """Time (us, from the run's first edge) after which the phase error stays within `tolerance`
+    of its final value, the mean over the last `window` before t_end, up to t_end. The run must
+    reach t_end."""
+    t, e = np.asarray(t, float), np.asarray(e, float)
+    if t.size < 3:
+        raise StepError("settle_us needs a phase error at three or more edges")
+    t, e = span_edges(t, e, t[0], t_end, period, "settling")
+    if t_end - t[0] < window:
         raise StepError("the run is shorter than the window for the final value")
-    last = t >= end - window
-    final = float(np.mean(e[last]))
+    final = float(np.mean(e[t >= t_end - window]))
     outside = np.nonzero(np.abs(e - final) > tolerance)[0]
     if outside.size == 0:
         return 0.0
     k = outside[-1]
     if k == t.size - 1:
         raise StepError("the phase error is outside the tolerance at the run's last edge")
-    return float(t[k + 1] * 1e6)
+    return float((t[k + 1] - t[0]) * 1e6)
 
 
-def error_pct(t_tran, e_tran, t_model, e_model, period=20e-9):
-    """RMS difference of the model's phase error from the transistors' over the transistor run's
-    edges, as a share (%) of the transistor trajectory's own RMS. Edges are paired by time; an
-    edge of either run without a partner within a quarter period fails."""
-    t_tran, e_tran = np.asarray(t_tran, float), np.asarray(e_tran, float)
-    t_model, e_model = np.asarray(t_model, float), np.asarray(e_model, float)
-    if t_tran.size != e_tran.size or t_model.size != e_model.size or t_tran.size < 2:
-        raise StepError("each run needs equal numbers of edge times and errors")
-    for x in (t_tran, e_tran, t_model, e_model):
-        if not np.all(np.isfinite(x)):
-            raise StepError("an edge time or error is not finite")
-    k = np.clip(np.searchsorted(t_model, t_tran), 1, max(t_model.size - 1, 1))
-    pick = np.where(np.abs(t_model[k - 1] - t_tran) <= np.abs(t_model[k] - t_tran), k - 1, k)
-    if np.any(np.abs(t_model[pick] - t_tran) > 0.25 * period):
-        raise StepError("a transistor edge has no model edge within a quarter period")
+def error_pct(t_tran, e_tran, t_model, e_model, t_first, t_end, period=20e-9):
+    """RMS difference of the model's phase error from the transistors' over the REF edges from
+    t_first to t_end, as a share (%) of the transistor trajectory's own RMS over the same edges.
+    Both runs must cover the span, and every edge of either run in it must have a partner in the
+    other within a quarter period."""
+    t_tran, e_tran = span_edges(t_tran, e_tran, t_first, t_end, period, "transistor")
+    t_model, e_model = span_edges(t_model, e_model, t_first, t_end, period, "model")
+    for a, b, name in ((t_tran, t_model, "transistor"), (t_model, t_tran, "model")):
+        k = np.clip(np.searchsorted(b, a), 1, max(b.size - 1, 1))
+        gap = np.minimum(np.abs(b[k - 1] - a), np.abs(b[k] - a))
+        if np.any(gap > 0.25 * period):
+            raise StepError(f"a {name} edge at {a[np.argmax(gap)] * 1e6:.4g} us has no partner "
+                            "within a quarter period")
+    if t_tran.size != t_model.size:
+        raise StepError("the two runs pair unequal numbers of edges")
     own = float(np.sqrt(np.mean(e_tran ** 2)))
     if own == 0:
         raise StepError("the transistor trajectory is zero: no share can be taken of it")
-    diff = float(np.sqrt(np.mean((e_model[pick] - e_tran) ** 2)))
+    diff = float(np.sqrt(np.mean((e_model - e_tran) ** 2)))
     return 100 * diff / own

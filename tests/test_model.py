@@ -82,6 +82,20 @@ def test_bandwidth_reads_a_known_first_order_transfer():
     assert peak == pytest.approx(0.0, abs=1e-9)
 
 
+def test_bandwidth_and_peaking_of_a_known_second_order_transfer():
+    """wn^2 / (s^2 + 2 zeta wn s + wn^2) at zeta = 0.3: peaking 1 / (2 zeta sqrt(1 - zeta^2)),
+    4.85 dB, and the half-power frequency of its closed form."""
+    zeta, fn = 0.3, 2e6
+    w = 2j * np.pi * F
+    wn = 2 * np.pi * fn
+    h = wn ** 2 / (w * w + 2 * zeta * wn * w + wn ** 2)
+    bw, peak = analysis.bandwidth(F, h)
+    x = 1 - 2 * zeta ** 2
+    assert bw == pytest.approx(fn * math.sqrt(x + math.sqrt(x * x + 1)), rel=2e-3)
+    assert peak == pytest.approx(4.85, abs=0.05)
+    assert peak == pytest.approx(-20 * math.log10(2 * zeta * math.sqrt(1 - zeta ** 2)), abs=0.01)
+
+
 def test_bandwidth_refuses_garbled_input():
     with pytest.raises(ValueError):
         analysis.bandwidth(F, np.full(F.size, np.nan))
@@ -107,21 +121,23 @@ def test_phase_step_settles_with_the_right_sign():
     lags are shorter than the pulse), and the loop ends where it started."""
     p = synthetic()
     band, vc = search_band(p, 16)
-    t, e, _ = step.run_step(p, 16, band, vc, 1e-9, t_stop=4e-6)
+    t, e = step.run_step(p, 16, band, vc, 1e-9, t_stop=4e-6)
     assert 0.97e-9 < e[0] < 1e-9
     assert e[1] < e[0]
     assert abs(e[-1]) < 2e-12
-    assert 0.05 < step.settle_us(t, e) < 1.5
+    assert 0.05 < step.settle_us(t, e, t[0] + 4e-6) < 1.5
 
 
-def test_step_start_recovers_vc_from_fb_periods():
+def test_step_from_a_slow_start_pulls_in_and_settles():
+    """VC 10 mV low: the ring starts slow, FB falls further behind before the loop pulls it in,
+    and the integral path carries the tail back to the lock point."""
     p = synthetic()
     band, vc = search_band(p, 12)
-    loop = locked(p, 12, band, vc + 0.01, 1e-9)
-    loop.advance(6 * T_REF)
-    periods = np.diff(loop.fb_rises[:4])
-    _, _, vc_found = step.run_step(p, 12, band, vc, 1e-9, t_stop=0.5e-6, fb_periods=periods)
-    assert vc_found == pytest.approx(vc + 0.01, abs=1e-5)
+    t, e = step.run_step(p, 12, band, vc - 0.01, 1e-9, t_stop=4e-6)
+    t0, e0 = step.run_step(p, 12, band, vc, 1e-9, t_stop=4e-6)
+    assert np.all(e[1:10] > e0[1:10])
+    assert abs(e[-1]) < 5e-12
+    assert step.settle_us(t, e, t[0] + 4e-6) > step.settle_us(t0, e0, t0[0] + 4e-6)
 
 
 def test_search_band_is_the_fastest_not_above_the_target():
@@ -245,52 +261,89 @@ def decay(tau=0.2e-6, amplitude=1e-9, offset=5e-12, stop=4e-6):
     return t, offset + amplitude * np.exp(-t / tau)
 
 
+END = 10e-9 + 4e-6
+
+
 def test_settle_us_known_decay():
     t, e = decay()
-    expected = 0.2 * math.log(1e-9 / 0.1e-9)
-    assert step.settle_us(t, e) == pytest.approx(expected, abs=0.021)
+    expected = 0.2 * math.log(1e-9 / 0.1e-9) + 0.01
+    assert step.settle_us(t, e, END) == pytest.approx(expected, abs=0.021)
 
 
 def test_settle_us_sees_a_late_excursion_in_either_order():
     t, e = decay()
     late = e.copy()
-    late[t > 2e-6] = late[t > 2e-6]
     late[(t > 2.0e-6) & (t < 2.05e-6)] += 0.3e-9
-    assert step.settle_us(t, late) == pytest.approx(2.05, abs=0.021)
+    assert step.settle_us(t, late, END) == pytest.approx(2.04, abs=0.021)
     early = e.copy()
     early[(t > 0.1e-6) & (t < 0.15e-6)] -= 2e-9
-    assert step.settle_us(t, early) == pytest.approx(step.settle_us(t, e), abs=1e-9)
+    assert step.settle_us(t, early, END) == pytest.approx(step.settle_us(t, e, END), abs=1e-9)
 
 
 def test_settle_us_refuses_truncated_or_unsettled_runs():
     t, e = decay()
     with pytest.raises(ms.MeasureError):
-        step.settle_us(t[:30], e[:30])
+        step.settle_us(t[:30], e[:30], END)
+    cut = t < 1.2e-6
+    with pytest.raises(ms.MeasureError):
+        step.settle_us(t[cut], e[cut], END)
     bad = e.copy()
     bad[-1] += 1e-9
     with pytest.raises(ms.MeasureError):
-        step.settle_us(t, bad)
+        step.settle_us(t, bad, END)
     with pytest.raises(ms.MeasureError):
-        step.settle_us(t, np.where(t > 1e-6, np.nan, e))
+        step.settle_us(t, np.where(t > 1e-6, np.nan, e), END)
 
 
 def test_error_pct_known_cases():
     t, e = decay()
-    assert step.error_pct(t, e, t, e) == pytest.approx(0.0)
-    assert step.error_pct(t, e, t, 0 * e) == pytest.approx(100.0)
-    assert step.error_pct(t, e, t, 2 * e) == pytest.approx(100.0)
-    assert step.error_pct(t, e, t, -e) == pytest.approx(200.0)
-    assert step.error_pct(t, e, t + 1e-12, 0.9 * e) == pytest.approx(10.0, rel=1e-6)
+    span = (t[1], END)
+    assert step.error_pct(t, e, t, e, *span) == pytest.approx(0.0)
+    assert step.error_pct(t, e, t, 0 * e, *span) == pytest.approx(100.0)
+    assert step.error_pct(t, e, t, 2 * e, *span) == pytest.approx(100.0)
+    assert step.error_pct(t, e, t, -e, *span) == pytest.approx(200.0)
+    assert step.error_pct(t, e, t + 1e-12, 0.9 * e, *span) == pytest.approx(10.0, rel=1e-6)
 
 
-def test_error_pct_refuses_missing_edges():
+def test_error_pct_starts_at_the_span_given():
+    t, e = decay()
+    model = e.copy()
+    model[0] += 1e-9
+    assert step.error_pct(t, e, t, model, t[1], END) == pytest.approx(0.0)
+    assert step.error_pct(t, e, t, model, t[0], END) > 10
+
+
+@pytest.mark.parametrize("side", ["transistor", "model"])
+def test_error_pct_refuses_a_cut_run_on_either_side(side):
+    t, e = decay()
+    cut = t < 1.2e-6
+    runs = [(t, e), (t[cut], e[cut])]
+    if side == "transistor":
+        runs.reverse()
+    with pytest.raises(ms.MeasureError, match=side):
+        step.error_pct(*runs[0], *runs[1], t[1], END)
+
+
+@pytest.mark.parametrize("side", ["transistor", "model"])
+def test_error_pct_refuses_an_unpaired_edge_on_either_side(side):
+    t, e = decay()
+    gap = np.ones(t.size, bool)
+    gap[100] = False
+    runs = [(t, e), (t[gap], e[gap])]
+    if side == "model":
+        runs.reverse()
+    with pytest.raises(ms.MeasureError, match=f"{side} edge"):
+        step.error_pct(*runs[0], *runs[1], t[1], END)
+
+
+def test_error_pct_refuses_garbled_input():
     t, e = decay()
     with pytest.raises(ms.MeasureError):
-        step.error_pct(t, e, t[::2], e[::2])
+        step.error_pct(t, e[:-1], t, e, t[1], END)
     with pytest.raises(ms.MeasureError):
-        step.error_pct(t, e[:-1], t, e)
+        step.error_pct(t, 0 * e, t, e, t[1], END)
     with pytest.raises(ms.MeasureError):
-        step.error_pct(t, 0 * e, t, e)
+        step.error_pct(t, np.where(t > 1e-6, np.nan, e), t, e, t[1], END)
 
 
 # phase error of a transistor run
