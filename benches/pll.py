@@ -177,20 +177,51 @@ def run_model(args):
     sim = dk.Sim.from_env(args.out, args.corner, args.vdd, args.temp)
     p, record = fit.fit(sim)
     print_params(p, record)
-    f = analysis.grid(p.f_ref)
-    results, failed = [], []
-    for n in (12, 14, 16, 18, 20):
-        try:
-            band, vc = lp.search_band(p, n)
-        except lp.LoopError as e:
-            failed.append(str(e))
-            print(f"locks_n{n} = 0")
+    print_startup(record)
+    if record["unmeasured"]:
+        raise dk.SimError(f"{', '.join(record['unmeasured'])} not measured: the cold start "
+                          "cannot run, so no lock point is known")
+
+    # lock points: the real RTL under Icarus around this model, reset release to LOCK at each N
+    cold = rtl_loop.run(p, "test_cold_start", sim.work, list(ALL_N))
+    points, times, failed = {}, [], []
+    for n in ALL_N:
+        r = cold[str(n)]
+        print(f"cold_locked_n{n} = {int(r['lock_us'] is not None)}")
+        print(f"cold_band_n{n} = {r['band']}")
+        print(f"cold_window_steps_n{n} = {r['steps']}")
+        if r["lock_us"] is None:
+            failed.append(f"no LOCK at N = {n} within {WAIT_US:g} us of reset release "
+                          f"(STATUS {r['status']:#04x})")
             continue
+        print(f"cold_lock_n{n}_us = {r['lock_us']:.4g}")
+        times.append(r["lock_us"])
+        points[n] = (r["band"], lp.lock_vc(p, r["band"], n))
+    if failed:
+        raise lp.LoopError("; ".join(failed) + ": no lock point, so bandwidth, peaking, lock "
+                           "time and jitter are not judged")
+    print(f"lock_time_us = {ms.worst(times, 'max'):.4g}")
+
+    # the model's own search, which the hold, step and power benches use, must agree
+    differ = []
+    for n in ALL_N:
+        band, _ = lp.search_band(p, n)
+        print(f"search_band_n{n} = {band}")
+        if band != points[n][0]:
+            differ.append(f"N = {n}: band {band} against the cold start's {points[n][0]}")
+    if differ:
+        raise lp.LoopError("the model's band search and the cold start with the RTL differ ("
+                           + "; ".join(differ) + "): the model's figures are not reported")
+
+    f = analysis.grid(p.f_ref)
+    bandwidths, peaks = [], []
+    for n in ALL_N:
+        band, vc = points[n]
         s = analysis.small_signal(p, n, band, vc)
         h = analysis.response(p, n, band=band, vc=vc)
         bw, peak = analysis.bandwidth(f, analysis.transfer(h, f, p.f_ref))
-        results.append((bw, peak))
-        print(f"locks_n{n} = 1")
+        bandwidths.append(bw)
+        peaks.append(peak)
         print(f"band_n{n} = {band}")
         print(f"vc_n{n}_mv = {(vc - p.vref) * 1e3:.4g}")
         print(f"kico_n{n}_mhz_per_ua = {s['k_ico'] / 1e12:.4g}")
@@ -198,34 +229,11 @@ def run_model(args):
         print(f"f_z_n{n}_mhz = {s['f_z'] / 1e6:.4g}")
         print(f"bandwidth_n{n}_mhz = {bw / 1e6:.4g}")
         print(f"peaking_n{n}_db = {peak:.4g}")
-    if not failed:
-        print(f"bandwidth_min_mhz = {min(b for b, _ in results) / 1e6:.4g}")
-        print(f"bandwidth_max_mhz = {max(b for b, _ in results) / 1e6:.4g}")
-        print(f"peaking_db = {max(pk for _, pk in results):.4g}")
+    print(f"bandwidth_min_mhz = {ms.worst(bandwidths, 'min') / 1e6:.4g}")
+    print(f"bandwidth_max_mhz = {ms.worst(bandwidths, 'max') / 1e6:.4g}")
+    print(f"peaking_db = {ms.worst(peaks, 'max'):.4g}")
 
-    # cold start: the real RTL under Icarus around this model, reset release to LOCK
-    print_startup(record)
-    cold = {}
-    if record["unmeasured"]:
-        print(f"pll.py model: {', '.join(record['unmeasured'])} not measured: the cold start is "
-              "not run and lock_time_us is not printed", file=sys.stderr)
-    else:
-        cold = rtl_loop.run(p, "test_cold_start", sim.work, COLD_N)
-    times = []
-    for n in COLD_N if cold else ():
-        r = cold[str(n)]
-        print(f"cold_locked_n{n} = {int(r['lock_us'] is not None)}")
-        print(f"cold_band_n{n} = {r['band']}")
-        print(f"cold_window_steps_n{n} = {r['steps']}")
-        if r["lock_us"] is None:
-            print(f"pll.py model: no LOCK at N = {n} within {WAIT_US:g} us of reset release "
-                  f"(STATUS {r['status']:#04x}): lock_time_us is not printed", file=sys.stderr)
-            continue
-        print(f"cold_lock_n{n}_us = {r['lock_us']:.4g}")
-        times.append(r["lock_us"])
-    if len(times) == len(COLD_N):
-        print(f"lock_time_us = {max(times):.4g}")
-
+    # jitter at the lock point the cold start chose for N = 16
     try:
         from model import noise
     except ImportError:
@@ -233,7 +241,7 @@ def run_model(args):
     if noise is None or not hasattr(noise, "measure") or not hasattr(noise, "jitter"):
         raise dk.SimError("model/noise.py (measure, jitter) is missing: jitter_ps cannot be estimated")
     n = 16
-    band, vc = lp.search_band(p, n)
+    band, vc = points[n]
     densities = noise.measure(sim, band, vc - p.vref)
     j = noise.jitter(densities, lambda x: analysis.closed_loop(p, n, x, band, vc), n * p.f_ref, n)
     print(f"jitter_ps = {j['jitter'] * 1e12:.4g}")
@@ -251,12 +259,10 @@ def run_model(args):
                   command=f"python3 benches/pll.py model, {sim.corner}")
     (sim.work / "phase_noise.json").write_text(json.dumps(record, indent=1))
     print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
-    if failed:
-        raise lp.LoopError("; ".join(failed) + ": bandwidth and peaking are not judged over every N")
     return 0
 
 
-COLD_N = (12, 16, 20)
+ALL_N = (12, 14, 16, 18, 20)
 WAIT_US = 40.0
 
 
@@ -315,7 +321,7 @@ def run_hold(args):
     print(f"vc_n{n}_mv = {(vc - p.vref) * 1e3:.4g}")
     print(f"leak_lock_na = {p.table('leak', band, vc) * 1e9:.4g}")
     window = p.vref + np.linspace(-p.vc_window, p.vc_window, 31)
-    print(f"leak_max_na = {max(abs(p.table('leak', band, v)) for v in window) * 1e9:.4g}")
+    print(f"leak_max_na = {ms.worst([abs(p.table('leak', band, v)) for v in window], 'max') * 1e9:.4g}")
     loss = analysis.reference_loss(p, n)
     f_hold, f_lock = loss["f_hold"], loss["f_lock"]
     trace = loss["trace"]

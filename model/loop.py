@@ -13,6 +13,9 @@ INPUTS = ("bias_en", "fast", "preset", "osc_stby_n", "div_rst_n", "band", "m_div
           "prop_en", "int_en", "win_en", "mon_en")
 OUTPUTS = ("ref", "fb", "up", "dn", "upl", "dnl", "above", "below", "bias_ok", "mon")
 TABLES = ("i_int", "alpha_up", "alpha_dn", "ba_up", "ba_dn", "leak")
+# the sequencer's search: reference cycles a trial window, and the most FB edges a kept bit counts
+SEARCH_WINDOWS = (16, 64)
+SEARCH_KEEP = (16, 67)
 
 
 class LoopError(ValueError):
@@ -200,12 +203,17 @@ def lock_vc(p, band, n):
 
 
 def search_band(p, n, max_steps=4):
-    """The band the logic settles on: a binary search for the fastest band not above the
-    target at VREF, then one-band steps while the locked VC is outside VREF +- vc_window."""
+    """The band the logic settles on. A binary search from the MSB counts FB's edges over a
+    window of SEARCH_WINDOWS[0] reference cycles at each trial band, the last over
+    SEARCH_WINDOWS[1], with the ring at VREF, and drops the trial bit when the count passes
+    SEARCH_KEEP; the count is taken at the middle of its phase, half an edge above the
+    cycles' share. Then one-band steps while the locked VC lies outside the window."""
     target = n * p.f_ref
     band = 0
     for bit in (8, 4, 2, 1):
-        if p.f_vc(band | bit, p.vref) <= target:
+        last = int(bit == 1)
+        cycles, keep = SEARCH_WINDOWS[last], SEARCH_KEEP[last]
+        if math.floor(cycles * p.f_vc(band | bit, p.vref) / target + 0.5) <= keep:
             band |= bit
     for _ in range(max_steps + 1):
         lo, hi = p.vref - p.vc_window, p.vref + p.vc_window

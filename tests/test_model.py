@@ -140,11 +140,22 @@ def test_step_from_a_slow_start_pulls_in_and_settles():
     assert step.settle_us(t, e, t[0] + 4e-6) > step.settle_us(t0, e0, t0[0] + 4e-6)
 
 
-def test_search_band_is_the_fastest_not_above_the_target():
+@pytest.mark.parametrize("fast,band", [(1.04, 7), (1.06, 6)])
+def test_search_band_keeps_the_last_trial_as_its_long_count_does(fast, band):
+    """Band 7 runs at 809.8 MHz at VREF: 4 % fast it counts 67 of 64 cycles and is kept, 6 %
+    fast it counts 68 and band 6 is left."""
     p = synthetic()
-    band, vc = search_band(p, 16)
-    assert p.f_vc(band, p.vref) <= 800e6 < p.f_vc(band + 1, p.vref)
-    assert p.f_vc(band, vc) == pytest.approx(800e6, rel=1e-6)
+    p.f_ref = 809.8e6 / fast / 16
+    chosen, vc = search_band(p, 16)
+    assert chosen == band
+    assert p.f_vc(chosen, vc) == pytest.approx(16 * p.f_ref, rel=1e-6)
+
+
+def test_search_band_drops_a_short_trial_one_edge_fast():
+    """Band 8 at 851.2 MHz against 800 MHz counts 17 of 16 cycles and is dropped."""
+    band, vc = search_band(synthetic(), 16)
+    assert band == 7
+    assert vc < synthetic().vref
 
 
 def test_search_band_steps_when_the_target_lies_outside_the_window():
