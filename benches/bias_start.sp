@@ -1,7 +1,7 @@
 bias_start: bias cell start-up from EN with FAST, unit current, VREF, supply current, FAST step, noise
-* EN and FAST rise together at 100 ns with 50 ps edges, as the logic's bridges drive them; FAST
-* falls at 1.5 us. The load is one bias unit (nfet_01v8 W=2 L=2) with its gate on NBIAS and its
-* drain on 0.9 V: its drain current is the unit current. VDD feeds the cell alone.
+* EN and FAST rise together at 100 ns with 50 ps edges through 200 ohm, as the logic drives
+* them; FAST falls at 1.5 us. The load is one bias unit (nfet_01v8 W=2 L=2) with its gate on NBIAS
+* and its drain on 0.9 V: its drain current is the unit current. VDD feeds the cell alone.
 * t_bias_ok_us: EN rising to BIAS_OK rising, both at VDD/2.
 * i_unit_ua: the unit current, averaged over 3.5 to 4 us (FAST low since 1.5 us).
 * vref_v: VREF at 4 us. idd_ua: the cell's supply current, averaged over 3.5 to 4 us.
@@ -20,8 +20,10 @@ bias_start: bias cell start-up from EN with FAST, unit current, VREF, supply cur
 * Currents are averaged over 0.5 us: trap's point-to-point ringing in branch currents (about
 * 2 % of the unit current, step to step) averages out.
 VDD vdd 0 {vdd}
-VEN en 0 dc 0 pwl(0 0 100n 0 100.05n {vdd} 4.2u {vdd} 4.20005u 0)
-VFAST fast 0 dc 0 pwl(0 0 100n 0 100.05n {vdd} 1.5u {vdd} 1.50005u 0)
+VEN ens 0 dc 0 pwl(0 0 100n 0 100.05n {vdd} 4.2u {vdd} 4.20005u 0)
+REN ens en 200
+VFAST fasts 0 dc 0 pwl(0 0 100n 0 100.05n {vdd} 1.5u {vdd} 1.50005u 0)
+RFAST fasts fast 200
 XDUT vdd 0 en fast nbias vref bias_ok bias
 * BIAS_OK's load: one logic input and its wire
 CLOAD bias_ok 0 5f

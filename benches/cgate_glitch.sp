@@ -1,5 +1,5 @@
 cgate_glitch: cgate and obuf at 1.6 GHz, the top band times 1.3: EN at 24 phases, parks with EN low, and a search of each critical EN phase
-* CK and EN through 100 ohm with 50 ps edges; GCK drives one obuf with 100 fF on CLKOUT (y)
+* CK and EN through 200 ohm with 50 ps edges; GCK drives one obuf with 100 fF on CLKOUT (y)
 * CK parks low by its on-gate, which switches inside CK's low phases
 * each run writes GCK and CLKOUT; the post script takes the least phase over all runs
 .param fck=1.6e9
@@ -10,9 +10,9 @@ Vdd vdd 0 {vdd}
 Vckf ckf 0 pulse(0 {vdd} {tstart-25p} 50p 50p {tck/2-50p} {tck})
 Vckon ckon 0 pwl(0 1 {tpark} 1 {tpark+1p} 0 {trestart} 0 {trestart+1p} 1)
 Bck ck0 0 v = v(ckf)*v(ckon)
-Rck ck0 ck 100
+Rck ck0 ck 200
 Ven en0 0 pwl(0 0 {ten1-25p} 0 {ten1+25p} {vdd} {ten0-25p} {vdd} {ten0+25p} 0 {ten2-25p} 0 {ten2+25p} {vdd})
-Ren en0 en 100
+Ren en0 en 200
 Xg vdd 0 ck en gck cgate
 Xb vdd 0 gck y obuf
 Cl y 0 100f

@@ -20,17 +20,21 @@ Xz00 vdd 0 0 0 0 nctl iz00 cp_prop
 Xz10 vdd 0 vdd 0 0 nctl iz10 cp_prop
 Xz01 vdd 0 0 vdd 0 nctl iz01 cp_prop
 Xz11 vdd 0 vdd vdd 0 nctl iz11 cp_prop
-* 5 ns UP and DN pulses for the turn-on time
-Vpu pu 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
-Vpd pd 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
+* 5 ns UP and DN pulses for the turn-on time, each through 200 ohm
+Vpu pus 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
+Rpu pus pu 200
+Vpd pds 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
+Rpd pds pd 200
 Vtu itu ist 0
 Vtd itd ist 0
 Xtu vdd 0 pu 0 vdd nctl itu cp_prop
 Xtd vdd 0 0 pd vdd nctl itd cp_prop
 * UP and DN together, as in lock, away from the other pulses
-Vpb pb 0 pulse(0 {vdd} 12n 50p 50p 200p 20n)
+Vpb pbs 0 pulse(0 {vdd} 12n 50p 50p 200p 20n)
+Rpbu pbs pbu 200
+Rpbd pbs pbd 200
 Vtb itb ist 0
-Xtb vdd 0 pb pb vdd nctl itb cp_prop
+Xtb vdd 0 pbu pbd vdd nctl itb cp_prop
 .control
 dc vs 0.6 0.9 0.005
 * current out of a pump flows into its V source's plus node

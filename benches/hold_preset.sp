@@ -2,7 +2,8 @@ hold_preset: hold capacitor preset from 0 V to VREF, then left alone; leakage fr
 Vdd vdd 0 {vdd}
 Vref vref 0 0.55
 * preset from 0 V, then hold
-Vpre pre 0 pwl(0 0 0.1u 0 0.10005u {vdd} 1.1u {vdd} 1.10005u 0)
+Vpre pres 0 pwl(0 0 0.1u 0 0.10005u {vdd} 1.1u {vdd} 1.10005u 0)
+Rpre pres pre 200
 Xh vdd 0 vc pre vref hold
 .ic v(vc)=0
 * capacitance from a 1 uA ramp

@@ -1,8 +1,8 @@
 obuf_edges: obuf from a 1 GHz square wave into 100 fF, CLKOUT's load
-* A through 100 ohm with 50 ps edges; figures on the sixth period, after start-up
+* A through 200 ohm with 50 ps edges; figures on the sixth period, after start-up
 Vdd vdd 0 {vdd}
 Va a0 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
-Ra a0 a 100
+Ra a0 a 200
 Xdut vdd 0 a y obuf
 Cl y 0 100f
 .tran 1p 11n
