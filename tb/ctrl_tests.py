@@ -1,7 +1,7 @@
 import dataclasses
 import json
 import math
-from pathlib import Path
+import os
 
 import cocotb
 import numpy as np
@@ -11,14 +11,14 @@ from bench import (BAND, BIAS_FAIL, BOVR, CTRL, DEADREF, DONE, GATE_EN, LOCK_BIT
                    LOCK_LIMIT_US, LOR, M_ERR, MONCNT_HI, MONCNT_LO, NO_BAND, OUTPUTS, REF_DEAD,
                    SELFTEST, ST_WRONG_BAND, STATUS, STUCK, T_REF_NS, WRONG, WRONG_BAND, Bench,
                    GateRule, Watch, now_ns, plan_figure, record_figure, wait_level)
+import netlist_digest
 from loop_driver import LoopDriver
 from model import analysis
 from model.loop import Params, search_band
 
 # the bench's loop: one parameter set, and each corner's proportional gain for the reference-loss
-# cases (tests/cases/logic_params.json and its generator)
-CASES = json.loads((Path(__file__).resolve().parents[1] / "tests/cases/logic_params.json")
-                   .read_text(encoding="utf-8"))
+# cases (tests/cases/logic_params.json and its generator), refused when fitted on other netlists
+CASES = netlist_digest.check(folder=os.environ.get("YELRING_NETLISTS", netlist_digest.NETLISTS))
 PARAMS = Params.from_json(json.dumps(CASES["params"]))
 CORNER_ALPHA = {corner: (np.asarray(a["alpha_up"]), np.asarray(a["alpha_dn"]))
                 for corner, a in CASES["alpha"].items()}

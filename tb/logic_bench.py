@@ -8,12 +8,14 @@
     cold_start_us = Z      worst time from reset release to LOCK in the lock cases
     planted_caught = K     planted bugs of tb/faults whose case failed on them, of planted_bugs
 
-The loop around the logic is model.Loop with the parameters of tests/cases/logic_params.json. A
-figure that a case planned and could not measure is left out, with the cases named on stderr, so
-its row has no value and fails while the others are still printed; a bench that could not run
-ends with a non-zero exit and no figure. Runs go to build/tb/bench-<pid>/.
+The loop around the logic is model.Loop with the parameters of tests/cases/logic_params.json,
+which the bench refuses when the netlists (build/netlist, or --netlists) are not the ones it was
+fitted on. A figure that a case planned and could not measure is left out, with the cases named on
+stderr, so its row has no value and fails while the others are still printed; a bench that could
+not run ends with a non-zero exit and no figure. Runs go to build/tb/bench-<pid>/.
 """
 
+import argparse
 import json
 import os
 import shutil
@@ -24,6 +26,7 @@ from pathlib import Path
 TB_DIR = Path(__file__).resolve().parent
 sys.path.insert(0, str(TB_DIR))
 
+import netlist_digest  # noqa: E402
 import runner  # noqa: E402
 
 
@@ -33,6 +36,15 @@ def fail(msg):
 
 
 def main():
+    ap = argparse.ArgumentParser(description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlists", default=str(netlist_digest.NETLISTS),
+                    help="the netlists the committed fit must match (default build/netlist)")
+    args = ap.parse_args()
+    try:
+        netlist_digest.check(folder=args.netlists)
+    except (netlist_digest.StaleFit, OSError, ValueError) as e:
+        fail(f"refused: {e}")
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         fail("Icarus Verilog (iverilog, vvp) not on PATH")
     work = runner.ROOT / "build" / "tb" / f"bench-{os.getpid()}"
@@ -47,7 +59,8 @@ def main():
         icarus = runner.build(work / "sim", log_file=work / "build.log")
         (work / "run").mkdir()
         xml = runner.run(icarus, work / "sim", work / "run",
-                         extra_env={"YELRING_FIGURES": str(figures)},
+                         extra_env={"YELRING_FIGURES": str(figures),
+                                    "YELRING_NETLISTS": str(Path(args.netlists).resolve())},
                          log_file=work / "run" / "sim.log")
         names, failed = runner.results(xml)
     except SystemExit as e:

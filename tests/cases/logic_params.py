@@ -2,15 +2,15 @@
 """Writes logic_params.json beside this file: the loop around the logic's cocotb bench, fitted at
 tt, and the proportional pump's gain fitted at every corner, all from fresh block runs."""
 import argparse
-import hashlib
 import json
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
-import deck as dk        # noqa: E402
-from model import fit    # noqa: E402
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT), str(ROOT / "tb")]
+import deck as dk              # noqa: E402
+import netlist_digest          # noqa: E402
+from model import fit          # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -19,6 +19,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=str(ROOT / "build/logic_params"), help="run folder")
     args = ap.parse_args()
+    netlists = netlist_digest.digests()
     alpha, params = {}, None
     for corner in CORNERS:
         sim = dk.Sim.from_env(Path(args.out) / corner, corner)
@@ -28,8 +29,8 @@ def main():
                                  "model bench's block runs, made outside signoff by this generator")
         if corner == "tt":
             params = json.loads(p.to_json())
-    netlists = {b: hashlib.sha256((ROOT / "build/netlist" / f"{b}.spice").read_bytes()).hexdigest()
-                for b in dk.BLOCKS}
+    if netlist_digest.digests() != netlists:
+        sys.exit("logic_params: build/netlist changed during the fits; nothing written")
     out = dict(generated_by="python3 tests/cases/logic_params.py (do not edit): the loop fitted at "
                             "tt, and each corner's fitted alpha for the reference-loss cases",
                netlists_sha256=netlists, params=params, alpha=alpha)
