@@ -17,6 +17,7 @@ not run ends with a non-zero exit and no figure. Runs go to build/tb/bench-<pid>
 
 import argparse
 import json
+import math
 import os
 import shutil
 import sys
@@ -24,10 +25,11 @@ import traceback
 from pathlib import Path
 
 TB_DIR = Path(__file__).resolve().parent
-sys.path.insert(0, str(TB_DIR))
+sys.path[:0] = [str(TB_DIR), str(TB_DIR.parent / "benches")]
 
 import netlist_digest  # noqa: E402
 import runner  # noqa: E402
+from measure import MeasureError, worst  # noqa: E402
 
 
 def fail(msg):
@@ -77,7 +79,7 @@ def main():
     records = [json.loads(line) for line in figures.read_text(encoding="utf-8").splitlines()
                if line.strip()]
 
-    def worst(name, cases_from):
+    def worst_of(name, cases_from):
         planned = [r["case"] for r in records if r.get("plan") == name]
         recs = {r["case"]: r["value"] for r in records if r.get("figure") == name}
         if not planned:
@@ -86,11 +88,18 @@ def main():
         if unmeasured:
             print(f"logic_bench: {name} could not be measured in {unmeasured}", file=sys.stderr)
             return None, len(planned)
-        return max(recs[c] for c in planned), len(planned)
+        try:
+            return worst([recs[c] for c in planned], "max"), len(planned)
+        except MeasureError as e:
+            bad = [c for c in planned if not isinstance(recs[c], (int, float))
+                   or not math.isfinite(recs[c])]
+            print(f"logic_bench: {name} could not be measured in {bad or planned} ({e})",
+                  file=sys.stderr)
+            return None, len(planned)
 
-    lor, n_lor = worst("lor_periods", "test_ref_loss_*")
-    nb, n_nb = worst("no_band_flag_us", "test_no_band_*")
-    cold, _ = worst("cold_start_us", "test_lock_n*")
+    lor, n_lor = worst_of("lor_periods", "test_ref_loss_*")
+    nb, n_nb = worst_of("no_band_flag_us", "test_no_band_*")
+    cold, _ = worst_of("cold_start_us", "test_lock_n*")
 
     caught = 0
     for patch, case in runner.PLANTED.items():
