@@ -13,7 +13,7 @@ F_REF = dk.F_REF
 T_GO = 20e-9
 STEP_N, STEP_ERROR, STEP_SPAN = 12, 1e-9, 4e-6
 # off the lock point, so that the integral path carries the tail
-STEP_VC_OFFSET = -10e-3
+STEP_VC_OFFSET = -30e-3
 # fewer points a ring cycle leave the pfd's pulses unresolved
 STEPS_PER_CYCLE = 94
 

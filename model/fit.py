@@ -37,15 +37,18 @@ def fit(sim, n=16):
     leak = _along_bands([s["leak"] for s in sweeps])
     mid = list(OFFSETS).index(0.0)
 
-    # ring per band: VREF, a small current step, the proportional pump's current of each sign.
-    # The sweep bands also take two VC points, which check the ring through vi's table.
+    # ring per band: VREF, a small current step of each sign, the proportional pump's current of
+    # each sign. The sweep bands also take two VC points, which check the ring through vi's table.
+    # VREF comes again last and shares its frequency with the first plateau, whose few cycles
+    # after the ring's release read about 0.2 % slow on their own.
     i_guess = np.interp(np.arange(16), SWEEP_BANDS, i_sum_sweep[:, mid])
     plan = {}
     for b in range(16):
         i_p = 0.5 * (ratio["i_prop_up"][b, mid] + ratio["i_prop_dn"][b, mid]) * i_guess[b]
-        plan[b] = [(0.0, 0.0), (0.0, K_ICO_STEP * i_guess[b]), (0.0, i_p), (0.0, -i_p)]
+        step = K_ICO_STEP * i_guess[b]
+        plan[b] = [(0.0, 0.0), (0.0, step), (0.0, -step), (0.0, i_p), (0.0, -i_p), (0.0, 0.0)]
         if b in SWEEP_BANDS:
-            plan[b][2:2] = [(dv, 0.0) for dv in VC_CHECKS]
+            plan[b][3:3] = [(dv, 0.0) for dv in VC_CHECKS]
     ring = blocks.ring(sim, plan)
     dead = [ring[b]["dead"] for b in range(16)]
     live = [b for b in range(16) if not dead[b]]
@@ -56,13 +59,14 @@ def fit(sim, n=16):
         r = ring[b]
         i_sum = r["i_rep"] * cur["master_units"]
         i_dac[b] = i_sum - i_int[b, mid]
-        current = [k for k, (dv, di) in enumerate(plan[b]) if dv == 0.0]
-        ring_i.append(np.array([i_sum + plan[b][k][1] for k in current]))
-        ring_f.append(np.array([r["f"][k] for k in current]))
+        points = {di: f for (dv, di), f in zip(plan[b], r["f"]) if dv == 0.0}
+        ring_i.append(np.array([i_sum + di for di in points]))
+        ring_f.append(np.array(list(points.values())))
         if dead[b]:
             continue
         tau[b] = r["tau_i"]
-        k_ico[b] = (r["f"][1] - r["f"][0]) / plan[b][1][1]
+        step = plan[b][1][1]
+        k_ico[b] = (points[step] - points[-step]) / (2 * step)
     # a dead band's ring never runs, so its lag is never used: the nearest live band's stands in,
     # and 1 ns when no band runs
     for b in range(16):
