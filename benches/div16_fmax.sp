@@ -1,19 +1,29 @@
 div16_fmax: div16 clocked through the ring's CK buffer: ratio at the rating (2.1 GHz), the highest frequency, 0.5 GHz, and MON held while EN = 0
 .csparam vd={vdd}
 Vdd vdd 0 {vdd}
-Vck ckin 0 pulse(0 {vdd} 2n 50p 50p 188p 476p)
-Ven en 0 pwl(0 0 10n 0 10.05n {vdd} 60n {vdd} 60.05n 0)
+Vck cks 0 pulse(0 {vdd} 2n 50p 50p 188p 476p)
+Rck cks ckin 200
+Ven ens 0 pwl(0 0 10n 0 10.05n {vdd} 60n {vdd} 60.05n 0)
+Ren ens en 200
 
-* copy of the osc's CK buffer, with the rest of CK's 30 fF
+* copy of the osc's CK buffer
 Xbn1 ckb ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbp1 ckb ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbn2 ck ckb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xbp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-Cck ck 0 25f
 
 * MON loaded by the logic
 Xdut vdd 0 ck en mon div16
 Cmon mon 0 10f
+
+* the rest of CK's loads: the dividers at M = 10, the output gate open
+Xdiv2 vdd 0 ck vdd ck2 div2
+Xdivm vdd 0 ck2 vdd 0 vdd 0 vdd fb divm
+Xcg vdd 0 ck vdd gck cgate
+Xob vdd 0 gck clkout obuf
+Cout clkout 0 100f
+* the logic's bridge on FB
+Cfb fb 0 5f
 .control
 let vh = 0.5*vd
 let cf = 0*vector(40)

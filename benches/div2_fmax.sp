@@ -1,19 +1,28 @@
 div2_fmax: div2 clocked through the ring's CK buffer: the highest frequency, the rating (2.1 GHz) and 0.5 GHz
 .csparam vd={vdd}
 Vdd vdd 0 {vdd}
-Vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
-Vck ckin 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
+Vrst rsts 0 pwl(0 0 1n 0 1.05n {vdd})
+Rrst rsts rst_n 200
+Vck cks 0 pulse(0 {vdd} 2n 50p 50p 450p 1n)
+Rck cks ckin 200
 
-* copy of the osc's CK buffer, with the rest of CK's 30 fF
+* copy of the osc's CK buffer
 Xbn1 ckb ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbp1 ckb ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbn2 ck ckb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xbp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-Cck ck 0 25f
 
-* Q loaded by divm's clock input and wire
 Xdut vdd 0 ck rst_n q div2
-Cq q 0 20f
+
+* the rest of CK's loads: div16 off, the output gate open; divm at M = 10 on Q
+Xdiv16 vdd 0 ck 0 mon div16
+Xcg vdd 0 ck vdd gck cgate
+Xob vdd 0 gck clkout obuf
+Cout clkout 0 100f
+Xdivm vdd 0 q rst_n 0 vdd 0 vdd fb divm
+* the logic's bridges on FB and MON
+Cfb fb 0 5f
+Cmon mon 0 5f
 .control
 let vh = 0.5*vd
 let cf = 0*vector(40)

@@ -1,8 +1,10 @@
 divm_fmax: divm clocked through a copy of div2's output: M = 6 to 10 at the rating (1.05 GHz), the highest frequency for M = 7 and 10, M = 7 at 0.25 GHz
 .csparam vd={vdd}
 Vdd vdd 0 {vdd}
-Vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
-Vck ckin 0 pulse(0 {vdd} 2n 50p 50p 426p 952p)
+Vrst rsts 0 pwl(0 0 1n 0 1.05n {vdd})
+Rrst rsts rst_n 200
+Vck cks 0 pulse(0 {vdd} 2n 50p 50p 426p 952p)
+Rck cks ckin 200
 
 * copy of div2's output inverter and the node that drives it, with 3 fF of wire
 Xbn1 ckx ckin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -15,9 +17,10 @@ Vm0 m0 0 0
 Vm1 m1 0 {vdd}
 Vm2 m2 0 {vdd}
 Vm3 m3 0 0
-* FB loaded by the pfd and the logic
 Xdut vdd 0 ck rst_n m0 m1 m2 m3 fb divm
-Cfb fb 0 10f
+* FB loaded by the pfd, with REF held low, and the logic's bridge
+Xpfd vdd 0 0 fb up dn upl dnl pfd
+Cfb fb 0 5f
 .control
 let vh = 0.5*vd
 * the cases: M and input frequency (GHz); fmax cases are appended as the search goes
