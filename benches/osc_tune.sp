@@ -1,8 +1,8 @@
 * osc_tune: tuning curve per band, I_SUM, K_ico, power and the park/restart test of the cell osc
 *
 * Stand-ins: NBIAS from an ideal 10 uA into one diode-connected bias unit; an ideal 68 uA into
-* ISUM for vi at VC = VREF, plus an offset of -32, 0 or +32 uA for VREF -+0.25 V (gm 130 uA/V);
-* 30 fF on CK. The stand-ins are fed from VAUX, so the cell's
+* ISUM for vi at VC = VREF, plus an offset of -32, 0 or +32 uA for VREF -+0.25 V (gm 130 uA/V).
+* The stand-ins are fed from VAUX and CK's loads from VLOAD, so the cell's
 * own supply current is measured alone at its VDD. One transient a setting, trap, 16 ps steps
 * (50 a cycle up to 1.25 GHz); each run starts parked and releases STBY_N at 1 ns.
 * f_bK_mhz, f_bK_lo_mhz, f_bK_hi_mhz: CK frequency at band K = 0..15 with vi's 68, 36 and 100 uA,
@@ -27,9 +27,21 @@ Vb2 b2 0 {vdd*bb2}
 Vb3 b3 0 {vdd*bb3}
 * STBY_N: low (parked) until 1 ns, then high; the second source takes it low for tpw from tsd
 Vs1 s1 0 pwl(0 0 1n 0 1.05n {vdd})
-Vs2 stbyn s1 pulse(0 {-vdd} {tsd} 50p 50p {tpw} 1)
+Vs2 stbys s1 pulse(0 {-vdd} {tsd} 50p 50p {tpw} 1)
+Rs stbys stbyn 200
 Xdut vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
-Cck ck 0 30f
+
+* CK's loads as in lock: dividers at M = 10 reset with STBY_N, div16 off, the output gate open
+Vload vload 0 {vdd}
+Xdiv2 vload 0 ck stbyn ck2 div2
+Xdivm vload 0 ck2 stbyn 0 vload 0 vload fb divm
+Xdiv16 vload 0 ck 0 mon div16
+Xcg vload 0 ck vload gck cgate
+Xob vload 0 gck clkout obuf
+Cout clkout 0 100f
+* the logic's bridges on FB and MON
+Cfb fb 0 5f
+Cmon mon 0 5f
 * I_SUM read at DC: one master unit on NCTL with its drain held at V(ISUM) carries I_SUM/25
 Erep nrep 0 isum 0 1
 Vrep nrep drep 0
