@@ -212,6 +212,7 @@ module yelring_ctrl (
         .rst_ref_n  (rst_ref_n),
         .fb_clk     (fb_clk),
         .rst_fb_n   (rst_fb_n),
+        .div_run    (div_run),
         .pumps_on   (pumps_on),
         .prop_ok    (prop_ok),
         .hold       (hold_q),

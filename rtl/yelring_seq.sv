@@ -3,6 +3,8 @@ module yelring_seq #(
     parameter int T_NBIAS      = 41,   // NBIAS to 0.5 mV 0.41 us after BIAS_OK at ss: 2x
     parameter int T_VC         = 36,   // hold preset 0 V to 10 mV: 0.50 us at ss, 0.56 at ss -40 C
     parameter int T_RING       = 4,    // ring restart 0.55 ns, first FB edge, count synchroniser
+    parameter int T_WATCH      = 8,    // loss detector learns band 8's FB: 6 cycles at 0.74x REF
+                                       // (band 15 fitting), and the count synchroniser
     parameter int T_TRIAL      = 4,    // trial band: count synchroniser 2, DAC 2
     parameter int T_CLOSE      = 8,    // final band before the pumps start: the trial wait, 2x
     parameter int T_STEP       = 36,   // preset back to VREF after a band step, as T_VC
@@ -70,7 +72,7 @@ module yelring_seq #(
     localparam logic [9:0]   L_BIAS_TO  = 10'(T_BIAS_TO);
     localparam logic [9:0]   L_START_VC = 10'((T_VC > T_NBIAS) ? T_VC : T_NBIAS);
     localparam logic [9:0]   L_VC       = 10'(T_VC);
-    localparam logic [9:0]   L_RING     = 10'(T_RING);
+    localparam logic [9:0]   L_RING     = 10'((T_RING > T_WATCH) ? T_RING : T_WATCH);
     localparam logic [9:0]   L_TRIAL    = 10'(T_TRIAL);
     localparam logic [9:0]   L_CLOSE    = 10'(T_CLOSE);
     localparam logic [9:0]   L_STEP     = 10'(T_STEP);
@@ -106,7 +108,8 @@ module yelring_seq #(
                          (st == S_SETTLE) || (st == S_ACQ) || (st == S_LOCKED) ||
                          (st == S_HOLD) || (st == S_GCLOSE) || (st == S_NO_BAND) ||
                          (st == S_LOCK_FAIL) || (st == S_BIAS_FAIL);
-    assign loop_states = (st == S_SETTLE) || (st == S_ACQ) || (st == S_LOCKED) ||
+    assign loop_states = (st == S_START) || (st == S_SEARCH) || (st == S_CLOSE) ||
+                         (st == S_SETTLE) || (st == S_ACQ) || (st == S_LOCKED) ||
                          ((st == S_LOCK_FAIL) && (holds != 2'(MAX_HOLDS)));
 
     assign win_run     = ((st == S_SEARCH) && (timer == '0)) || (st == S_ACQ) || (st == S_LOCKED);
@@ -135,7 +138,8 @@ module yelring_seq #(
         if (stby && stby_states) begin
             st_n = S_STBY;
         end else if (hold && loop_states) begin
-            // FB more than twice REF during acquisition also reads as a hold
+            // a hold in the search restarts it, so a reference gap is never read as a fast
+            // band; FB more than twice REF during acquisition also reads as a hold
             st_n    = S_HOLD;
             timer_n = L_REFBACK;
             holds_n = (st == S_LOCKED) ? 2'd1 : holds + 1'b1;

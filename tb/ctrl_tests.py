@@ -596,6 +596,43 @@ async def test_ref_stops_and_returns(dut):
     gate.stop()
 
 
+@cocotb.test()
+async def test_ref_gap_in_search(dut):
+    """REF paused for 1 us in the first search trial (bit 3, band 8) at N = 20, with the ring
+    moved so that band 12 fits 1000 MHz at VREF: read as a fast band, the gap would leave the
+    search more than the four window steps below it. The gap reads as a reference loss instead,
+    the search restarts from the VC preset, and the loop locks within 20 us of REF's return with
+    LOR set and NO_BAND clear."""
+    bench = Bench(dut, make_loop)
+    gate = GateRule(dut)
+    loop = await bench.start(n=20, ring_scale=1000e6 / f_vc(12, 0.0))
+    t_run = await wait_level(dut.osc_stby_n, 1, 10_000)
+    assert t_run is not None, "ring never released"
+    for _ in range(10):
+        await RisingEdge(dut.ref_clk)
+    assert int(dut.band.value) == 8 and int(dut.win_en.value) == 0, \
+        f"not in the bit-3 trial (band {int(dut.band.value)})"
+    t_stop = int(round(now_ns() * 1000)) + 5000
+    loop.stop_ref(t_stop, 1)
+    await Timer(t_stop + 1_000_000 - int(round(now_ns() * 1000)), unit="ps")
+    assert int(dut.band.value) == 8, "the trial moved on with REF stopped"
+    t_back = now_ns()
+    loop.resume_ref(int(round(t_back * 1000)))
+    t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
+    status = await bench.apb.read(STATUS)
+    assert t is not None, \
+        f"no LOCK within {LOCK_LIMIT_US} us of REF's return (STATUS {status:#04x})"
+    await Timer(200, unit="ns")
+    status = await bench.apb.read(STATUS)
+    dut._log.info("ref_gap_in_search: LOCK %.2f us after REF returned, band %d, STATUS %#04x",
+                  (t - t_back) / 1000, int(dut.band.value), status)
+    assert status == LOCK_BIT | LOR, f"STATUS {status:#04x}, LOCK and LOR expected"
+    assert not gate.violations, f"gate rose without LOCK at {gate.violations}"
+    assert abs(loop.vc) <= 0.15, f"locked VC {loop.vc:+.3f} V from VREF, outside the window"
+    bench.stop()
+    gate.stop()
+
+
 # REF stop variants after a rising edge at t_r: (name, stop time in ns, level held)
 STOP_VARIANTS = [
     ("stuck_high", 5.0, 1),
