@@ -2,24 +2,49 @@ band_step: ring settling after band-code steps, transistor bias and vi with VC a
 .param tseg=60n
 Vdd vdd 0 {vdd}
 Xbias vdd 0 vdd 0 nbias vref bok bias
-Vst stbyn 0 pwl(0 0 0.5n 0 0.55n {vdd})
+* STBY_N and div2's reset rise together, as the logic raises them
+Vst sts 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Rst sts stbyn 200
 
-* band 7, then 8, 7, 0, 15, 0 at 20 ns + k*tseg, 50 ps edges
-Vb0 b0 0 pwl(0 {vdd} {20n+tseg} {vdd} {20n+tseg+50p} 0 {20n+2*tseg} 0 {20n+2*tseg+50p} {vdd}
+* band 7, then 8, 7, 0, 15, 0 at 20 ns + k*tseg, 50 ps edges through 200 ohm
+Vb0 b0s 0 pwl(0 {vdd} {20n+tseg} {vdd} {20n+tseg+50p} 0 {20n+2*tseg} 0 {20n+2*tseg+50p} {vdd}
 + {20n+3*tseg} {vdd} {20n+3*tseg+50p} 0 {20n+4*tseg} 0 {20n+4*tseg+50p} {vdd} {20n+5*tseg} {vdd}
 + {20n+5*tseg+50p} 0)
-Vb1 b1 0 pwl(0 {vdd} {20n+tseg} {vdd} {20n+tseg+50p} 0 {20n+2*tseg} 0 {20n+2*tseg+50p} {vdd}
+Vb1 b1s 0 pwl(0 {vdd} {20n+tseg} {vdd} {20n+tseg+50p} 0 {20n+2*tseg} 0 {20n+2*tseg+50p} {vdd}
 + {20n+3*tseg} {vdd} {20n+3*tseg+50p} 0 {20n+4*tseg} 0 {20n+4*tseg+50p} {vdd} {20n+5*tseg} {vdd}
 + {20n+5*tseg+50p} 0)
-Vb2 b2 0 pwl(0 {vdd} {20n+tseg} {vdd} {20n+tseg+50p} 0 {20n+2*tseg} 0 {20n+2*tseg+50p} {vdd}
+Vb2 b2s 0 pwl(0 {vdd} {20n+tseg} {vdd} {20n+tseg+50p} 0 {20n+2*tseg} 0 {20n+2*tseg+50p} {vdd}
 + {20n+3*tseg} {vdd} {20n+3*tseg+50p} 0 {20n+4*tseg} 0 {20n+4*tseg+50p} {vdd} {20n+5*tseg} {vdd}
 + {20n+5*tseg+50p} 0)
-Vb3 b3 0 pwl(0 0 {20n+tseg} 0 {20n+tseg+50p} {vdd} {20n+2*tseg} {vdd} {20n+2*tseg+50p} 0
+Vb3 b3s 0 pwl(0 0 {20n+tseg} 0 {20n+tseg+50p} {vdd} {20n+2*tseg} {vdd} {20n+2*tseg+50p} 0
 + {20n+4*tseg} 0 {20n+4*tseg+50p} {vdd} {20n+5*tseg} {vdd} {20n+5*tseg+50p} 0)
+Rb0 b0s b0 200
+Rb1 b1s b1 200
+Rb2 b2s b2 200
+Rb3 b3s b3 200
 
 Xosc vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
-* div2, div16 and cgate on CK
-Cck ck 0 30f
+
+* CK's loads as in lock: div2, div16 off and the output gate open
+* div16 and divm by their input stages
+Xdiv2 vdd 0 ck stbyn ck2 div2
+Xcg vdd 0 ck vdd gck cgate
+Xob vdd 0 gck clkout obuf
+Cout clkout 0 100f
+* div16's clock input: with EN low it holds the rest of the cell still
+Xd16a enb16 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16b enb16 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16c nn16 enb16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16d c16 ck nn16 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16e c16 ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xd16f c16 enb16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* divm's clock gates on CK2, each channel on its own rail
+Xdmp1 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=7
+Xdmp2 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 m=4
+Xdmn1 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+Xdmn2 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=4
+Xdmn3 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=5
+
 Xvi vdd 0 vref vref nbias isum vi
 
 .control

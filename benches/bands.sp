@@ -8,10 +8,31 @@ Bb0 b0 0 V = V(vdd)*(floor(V(band) + 0.5) - 2*floor(V(band)/2 + 0.25))
 Bb1 b1 0 V = V(vdd)*(floor(V(band)/2 + 0.25) - 2*floor(V(band)/4 + 0.125))
 Bb2 b2 0 V = V(vdd)*(floor(V(band)/4 + 0.125) - 2*floor(V(band)/8 + 0.0625))
 Bb3 b3 0 V = V(vdd)*floor(V(band)/8 + 0.0625)
-Vst stbyn 0 pwl(0 0 0.5n 0 0.55n {vdd})
+* STBY_N and div2's reset rise together, as the logic raises them
+Vst sts 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Rst sts stbyn 200
 Xosc vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
-* div2, div16 and cgate on CK
-Cck ck 0 30f
+
+* CK's loads as in lock: div2, div16 off and the output gate open
+* div16 and divm by their input stages: the whole cells make the run 45 % longer and move no
+* band by 0.1 %
+Xdiv2 vdd 0 ck stbyn ck2 div2
+Xcg vdd 0 ck vdd gck cgate
+Xob vdd 0 gck clkout obuf
+Cout clkout 0 100f
+* div16's clock input: with EN low it holds the rest of the cell still
+Xd16a enb16 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16b enb16 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16c nn16 enb16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16d c16 ck nn16 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16e c16 ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xd16f c16 enb16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* divm's clock gates on CK2, each channel on its own rail
+Xdmp1 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=7
+Xdmp2 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 m=4
+Xdmn1 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+Xdmn2 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=4
+Xdmn3 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=5
 
 * VC = VREF + offset
 Evc vcr 0 vref 0 1

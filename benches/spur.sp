@@ -1,5 +1,7 @@
 spur: 50 MHz reference spur at the 1000 MHz output from the transistor pfd, both pumps and vi on the ring's bias, with the ring's measured gain
-* bias, osc, vi, hold, cp_int, cp_prop and pfd as in the core; REF and FB from bench sources through 100 ohm
+* bias, osc, vi, hold, cp_int, cp_prop and pfd as in the core; REF and FB from bench sources through
+* 200 ohm with 50 ps edges
+* CK carries div2, div16 with MON off and the output gate open, as in lock; div2's reset is STBY_N
 * the ring, started from park at 0.5 ns with VC preset to VREF, picks the band nearest 1000 MHz and
 * gives K_ico with 10 uA more into ISUM; it is then parked, which keeps ISUM and NCTL, while the
 * pumps run in lock
@@ -16,13 +18,33 @@ Vb0 b0 0 {vdd*bb0}
 Vb1 b1 0 {vdd*bb1}
 Vb2 b2 0 {vdd*bb2}
 Vb3 b3 0 {vdd*bb3}
-Vstby stbyn 0 pwl(0 0 0.475n 0 0.525n {vdd*run})
+Vstby stbys 0 pwl(0 0 0.475n 0 0.525n {vdd*run})
+Rstby stbys stbyn 200
 Xosc vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
-Cck ck 0 30f
 Ik vaux isum {ik}
 
+* CK's loads; div16 and divm by their input stages
+Xdiv2 vdd 0 ck stbyn ck2 div2
+Xcg vdd 0 ck vdd gck cgate
+Xob vdd 0 gck clkout obuf
+Cout clkout 0 100f
+* div16's clock input: with EN low it holds the rest of the cell still
+Xd16a enb16 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16b enb16 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16c nn16 enb16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16d c16 ck nn16 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16e c16 ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xd16f c16 enb16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* divm's clock gates on CK2, each channel on its own rail
+Xdmp1 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=7
+Xdmp2 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 m=4
+Xdmn1 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+Xdmn2 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=4
+Xdmn3 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=5
+
 * integral path: VC held at VREF while the ring runs; in the pump runs released at 1 ns
-Vpre preset 0 pwl(0 {vdd} 0.975n {vdd} 1.025n {vdd*run})
+Vpre pres 0 pwl(0 {vdd} 0.975n {vdd} 1.025n {vdd*run})
+Rpre pres preset 200
 Xhold vdd 0 vc preset vref hold
 Xvi vdd 0 vc vref nbias ivi vi
 Vsv ivi isum 0
@@ -35,9 +57,9 @@ Vsp ipp isum 0
 
 * REF at 50 MHz from 4 ns; FB the same, later by fbdel
 Vref ref0 0 pulse(0 {vdd} 3.975n 50p 50p 9.95n 20n)
-Rref ref0 ref 100
+Rref ref0 ref 200
 Vfb fb0 0 pulse(0 {vdd} {3.975n+fbdel} 50p 50p 9.95n 20n)
-Rfb fb0 fb 100
+Rfb fb0 fb 200
 Xpfd vdd 0 ref fb up dn upl dnl pfd
 * the logic's bridges on UP, DN, UPL and DNL
 Cup up 0 5f
