@@ -8,7 +8,14 @@ import measure as ms
 from deck import SimError, bits
 
 OFFSETS = np.round(np.arange(-0.3, 0.3001, 0.1), 3)
-CK_LOAD = 30e-15
+F_REF = 50e6
+EDGE = 50e-12
+SOURCE_OHMS = 200
+
+# the fit's decks carry only the gates that CK reaches in its loads: div2, div16 and cgate with
+# divm, obuf and 100 fF behind them cost about 2.8 times the fit's CPU and moved the ring by
+# under 0.1 % in every band at tt
+CK_LOADS = ("div2", "div16", "cgate")
 
 
 class StepError(ms.MeasureError):
@@ -30,12 +37,42 @@ def _band_alters(band, vdd):
     return "\n".join(f"alter vb{k} dc = {vdd * b}" for k, b in enumerate(bits(band)))
 
 
+def _tokens(line):
+    return re.findall(r"\S+='[^']*'|\S+", line)
+
+
 def port_list(sim, cell):
     """The ports of a leaf cell, as its netlist names them."""
     m = re.search(rf"^\.subckt\s+{cell}\s+(.*?)\n(?!\+)", sim.cells([cell]), re.I | re.M | re.S)
     if not m:
         raise SimError(f"no .subckt line for {cell}")
     return m.group(1).replace("\n+", " ").split()
+
+
+def input_gates(sim, node="CK", cells=CK_LOADS):
+    """Deck lines for the gates that `node` reaches in each of `cells`: every MOSFET whose gate is
+    on the cell's CK pin, copied with its model and sizes, its channel and body on the rail of its
+    body."""
+    rails = {"VDD": "VDD", "VSS": "0"}
+    lines = []
+    for cell in cells:
+        ports = [p.upper() for p in port_list(sim, cell)]
+        text = re.sub(r"\n\+", " ", sim.cells([cell]))
+        found = 0
+        for line in text.splitlines():
+            tok = _tokens(line)
+            if len(tok) < 6 or tok[0][0] not in "xX" or not re.search(r"__[np]fet", tok[5]):
+                continue
+            if tok[2].upper() != "CK":
+                continue
+            if tok[4].upper() not in rails or tok[4].upper() not in ports:
+                raise SimError(f"{cell} {tok[0]}: body on {tok[4]}, not a supply pin")
+            rail = rails[tok[4].upper()]
+            lines.append(" ".join([f"xin_{cell}_{tok[0].lower()}", rail, node, rail, rail] + tok[5:]))
+            found += 1
+        if not found:
+            raise SimError(f"{cell}: no MOSFET gate on CK")
+    return "\n".join(lines)
 
 
 def master_unit(sim):
@@ -71,7 +108,7 @@ vdd VDD 0 {{vdd}}
 xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
 {_band_sources(0)}
 xosc VDD 0 ISUM B0 B1 B2 B3 0 NBIAS NCTL CK osc
-cck CK 0 {CK_LOAD}
+{input_gates(sim)}
 iac 0 ISUM dc 0 ac 1
 
 * vi from VC into ISUM
@@ -151,7 +188,7 @@ print c_vc
     for s in sweeps.values():
         s["i_sum"] = units * s["i_rep"]
     return dict(vref=float(np.mean([s["vref"].mean() for s in sweeps.values()])),
-                bias_ok=float(np.min([s["bias_ok"].min() for s in sweeps.values()])),
+                bias_ok=ms.worst(np.concatenate([s["bias_ok"] for s in sweeps.values()]), "min"),
                 master_units=units, offsets=offsets, sweeps=sweeps,
                 nctl_corner_hz=np.array([figs[f"nctl_corner_b{b}"] for b in sweep_bands]),
                 c_i=figs["c_vc"])
@@ -200,7 +237,7 @@ def ring(sim, plan, plateau=8e-9, last=16e-9, step=20e-12):
     count = max(len(p) for p in plan.values())
     start = 1e-9 + plateau
     bounds = [0.0] + [start + plateau * k for k in range(count)]
-    edge = 50e-12
+    edge = EDGE
 
     def pwl(name):
         pts = [f"0 {{{name}0}}"]
@@ -216,9 +253,10 @@ def ring(sim, plan, plateau=8e-9, last=16e-9, step=20e-12):
 vdd VDD 0 {{vdd}}
 xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
 """ + "\n".join(f"vb{k} B{k} 0 {{vdd*bb{k}}}" for k in range(4)) + f"""
-vst STBY_N 0 pwl(0 0 1n 0 1.05n {{vdd}})
+vst STS 0 pwl(0 0 1n 0 1.05n {{vdd}})
+rst STS STBY_N {SOURCE_OHMS}
 xosc VDD 0 ISUM B0 B1 B2 B3 STBY_N NBIAS NCTL CK osc
-cck CK 0 {CK_LOAD}
+{input_gates(sim)}
 xvi VDD 0 VC VREF NBIAS ISUM vi
 evc VC D VREF 0 1
 vd D 0 {pwl("dv")}
@@ -335,7 +373,9 @@ def pfd(sim, errors=None, spacing=5e-9, step=10e-12):
 
     REF and FB (50 ps edges, 200 ohm source) pulse once every `spacing`, together once to clear
     the power-up state, then REF leading by each of `errors` and FB leading by each; UP and DN
-    drive both pumps' inputs and 5 fF of logic.
+    drive both pumps' inputs and 5 fF of logic. FB comes from a source, not from divm: the
+    dividers cannot pulse FB every 5 ns, and at one pulse a reference period the run would be
+    four times as long.
     Returns t_rst (UP and DN width at zero error, their mean), the UP and DN widths of every case,
     and t_flag (the UP or DN width between the widest that left its flag low and the narrowest
     that raised it), None when the cell has no flag outputs.
@@ -347,7 +387,7 @@ def pfd(sim, errors=None, spacing=5e-9, step=10e-12):
     if errors is None:
         errors = np.arange(0, 0.61e-9, 0.05e-9) if flags else (0.0, 0.3e-9)
     cases = [(e, 0.0) for e in errors] + [(0.0, e) for e in errors if e > 0]
-    edge = 50e-12
+    edge = EDGE
     ref_pts, fb_pts = ["0 0"], ["0 0"]
     for k, (lead_ref, lead_fb) in enumerate([(0.0, 0.0)] + cases):
         t0 = (k + 1) * spacing
@@ -358,9 +398,9 @@ def pfd(sim, errors=None, spacing=5e-9, step=10e-12):
     body = f"""
 vdd VDD 0 {{vdd}}
 vr RS 0 pwl({' '.join(ref_pts)})
-rr RS REF 200
+rr RS REF {SOURCE_OHMS}
 vf FS 0 pwl({' '.join(fb_pts)})
-rf FS FB 200
+rf FS FB {SOURCE_OHMS}
 xpfd VDD 0 REF FB UP DN{' UPL DNL' if flags else ''} pfd
 cup UP 0 5f
 cdn DN 0 5f
@@ -412,6 +452,7 @@ def pfd_widths(t, waves, cases, first, spacing, vdd, flags):
 
 
 PULSE_ERRORS = (0.0, 0.1e-9, 0.4e-9, -0.2e-9, 0.02e-9, -0.02e-9)
+PLACE_TOL = 5e-12
 
 
 def pump_pulses(sim, band, dv, n=16, errors=PULSE_ERRORS, fine=10e-12):
@@ -419,32 +460,28 @@ def pump_pulses(sim, band, dv, n=16, errors=PULSE_ERRORS, fine=10e-12):
     in the loop: bias, osc parked at `band` (its master on ISUM and NCTL's filter), vi with VC
     held at VREF + dv, cp_int into VC and cp_prop into ISUM through ammeters.
 
-    FB has divm's own edges: a first run of div2 and divm (M = n / 2, clocked at n times the
-    reference through 100 ohm) into the PFD records FB, and a source replays its rising and
-    falling edges. REF (50 ps edges, 100 ohm) pulses once a period, the first period with FB to
-    settle the pumps' internal nodes, then FB late by each of `errors` (negative: early).
-    Breakpoints every `fine` seconds over each period's pulses hold the step short while the PFD
-    and the pumps switch; the rest runs at 100 ps steps.
+    div2 and divm (M = n / 2) drive FB in the same deck, from a clock at n times the reference.
+    REF pulses against each FB rising edge, placed from FB's first edge in a run of the dividers
+    alone (fb_edges) and the reference period: with the first to settle the pumps' internal
+    nodes, then with FB late by each of `errors` (negative: early). Each case's error is measured,
+    and one more than PLACE_TOL from its place raises MeasureError. Breakpoints every `fine`
+    seconds over each period's pulses hold the step short while the PFD and the pumps switch.
     Returns the measured error, UP and DN widths and both charges (C, positive: UP) of each case.
     """
-    period = 1 / 50e6
-    edge = 50e-12
+    period = 1 / F_REF
+    edge = EDGE
     cases = [0.0] + list(errors)
-    fb_rise, fb_fall, high = fb_edges(sim, n)
+    first = fb_edges(sim, n)[0]
+    starts = [first + k * period for k in range(len(cases))]
 
-    ref_pts, fb_pts, fine_pts = ["0 0"], ["0 0"], ["0 0"]
-    starts = []
+    ref_pts, fine_pts = ["0 0"], ["0 0"]
     level = 0
-    for k, e in enumerate(cases):
-        t0 = (k + 2) * period
-        starts.append(t0)
-        a = t0 - edge / 2
+    for t0, e in zip(starts, cases):
+        a = t0 - e - edge / 2
         ref_pts.append(f"{a * 1e9:.4f}n 0 {(a + edge) * 1e9:.4f}n {{vdd}} "
                        f"{(a + period / 2) * 1e9:.4f}n {{vdd}} "
                        f"{(a + period / 2 + edge) * 1e9:.4f}n 0")
-        for shape, at in ((fb_rise, t0 + e), (fb_fall, t0 + e + high)):
-            fb_pts += [f"{(at + dt) * 1e9:.4f}n {v:.5g}" for dt, v in shape]
-        lo, hi = t0 + min(e, 0.0) - 0.1e-9, t0 + max(e, 0.0) + 0.6e-9
+        lo, hi = t0 - max(e, 0.0) - 0.1e-9, t0 + max(-e, 0.0) + 0.6e-9
         for t in np.arange(lo, hi, fine):
             level ^= 1
             fine_pts.append(f"{t * 1e9:.4f}n {level}")
@@ -454,15 +491,15 @@ vdd VDD 0 {{vdd}}
 xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
 {_band_sources(band)}
 xosc VDD 0 ISUM B0 B1 B2 B3 0 NBIAS NCTL CK osc
-cck CK 0 {CK_LOAD}
+{input_gates(sim)}
 evc VC VR VREF 0 1
 vdv VR 0 {dv:.6g}
 xvi VDD 0 VC VREF NBIAS ISUM vi
 
-* the pfd on REF and on FB as divm drives it
+* the pfd on REF and on FB from the dividers
+{_dividers(n)}
 vr RS 0 pwl({' '.join(ref_pts)})
-rr RS REF 100
-vf FB 0 pwl({' '.join(fb_pts)})
+rr RS REF {SOURCE_OHMS}
 xpfd VDD 0 REF FB UP DN UPL DNL pfd
 
 * both pumps on, each through an ammeter
@@ -481,70 +518,51 @@ tran 100p {t_end:.4g} 0 100p
 write pulses.raw v(ref) v(fb) v(up) v(dn) i(vqi) i(vqp)
 .endc
 """
-    sim.run("pulses", ["bias", "osc", "vi", "pfd", "cp_int", "cp_prop"], body)
+    sim.run("pulses", ["bias", "osc", "vi", "pfd", "cp_int", "cp_prop", "div2", "divm"], body)
     w = _raw(sim, "pulses.raw")
     waves = {name: w[f"v({name})"] for name in ("ref", "fb", "up", "dn")}
-    return pulse_charges(w["time"], waves, w["i(vqi)"], w["i(vqp)"], starts[1:], period,
-                         sim.vdd)
+    out = pulse_charges(w["time"], waves, w["i(vqi)"], w["i(vqp)"], starts[1:], period, sim.vdd)
+    off = np.abs(out["error"] - np.asarray(errors, float))
+    if np.any(off > PLACE_TOL):
+        raise ms.MeasureError(f"REF missed its place against FB by up to {off.max() * 1e12:.3g} ps")
+    return out
 
 
-def fb_edges(sim, n, span=(-0.2e-9, 0.3e-9)):
-    """FB's rising and falling edges as div2 and divm (M = n / 2) drive the PFD, clocked at n
-    times the reference (50 ps edges, 100 ohm): each as [(time from its mid-supply crossing,
-    volts)] over `span`, and the time FB is high."""
-    edge = 50e-12
-    half = 0.5 / (n * 50e6)
+def _dividers(n):
+    """div2 and divm (M = n / 2) driving FB from a clock at n times the reference from 2 ns, their
+    reset released at 1 ns, both through the source resistance with 50 ps edges; FB also carries
+    the logic's 5 fF."""
+    half = 0.5 / (n * F_REF)
+    return f"""vrst RSTS 0 pwl(0 0 1n 0 {(1e-9 + EDGE) * 1e9:.4f}n {{vdd}})
+rrst RSTS RST_N {SOURCE_OHMS}
+vck CKS 0 pulse(0 {{vdd}} 2n {EDGE:.3g} {EDGE:.3g} {half - EDGE:.12g} {2 * half:.12g})
+rck CKS CKD {SOURCE_OHMS}
+xdiv2 VDD 0 CKD RST_N CK2 div2
+""" + "\n".join(f"vm{k} MD{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits(n // 2))) + """
+xdivm VDD 0 CK2 RST_N MD0 MD1 MD2 MD3 FB divm
+cfb FB 0 5f"""
+
+
+def fb_edges(sim, n):
+    """FB's rising edges (s) at mid-supply over its first reference period, as div2 and divm (M =
+    n / 2) drive the PFD in the dividers' own deck (_dividers)."""
     body = f"""
 vdd VDD 0 {{vdd}}
-vrst RST_N 0 pwl(0 0 1n 0 1.05n {{vdd}})
-vck CS 0 pulse(0 {{vdd}} 2n {edge:.3g} {edge:.3g} {half - edge:.4g} {2 * half:.4g})
-rck CS CK 100
-xdiv2 VDD 0 CK RST_N CK2 div2
-""" + "\n".join(f"vm{k} MD{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits(n // 2))) + f"""
-xdivm VDD 0 CK2 RST_N MD0 MD1 MD2 MD3 FB divm
+{_dividers(n)}
 xpfd VDD 0 0 FB UP DN UPL DNL pfd
 .options method=trap
 .control
 set num_threads=1
-tran 10p {2e-9 + 0.8 / 50e6 + 5 * half:.4g} 0 10p
+tran 10p {2e-9 + 1.1 / F_REF:.4g} 0 10p
 write dividers.raw v(fb)
 .endc
 """
     sim.run("dividers", ["div2", "divm", "pfd"], body)
     w = _raw(sim, "dividers.raw")
-    return edge_shapes(w["time"], w["v(fb)"], sim.vdd, 1 / 50e6, span)
-
-
-def edge_shapes(t, v, vdd, period, span, levels=(0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8,
-                                                0.9, 0.98)):
-    """The first rising edge of a clock of `period` and the falling edge after it, each as
-    [(time from its mid-supply crossing, volts)] at the crossings of `levels` (shares of the
-    supply), between the rails at the ends of `span`; and the time between the two mid-supply
-    crossings, which must be 30 to 70 % of the period."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    rises = ms.crossings(t, v, 0.5 * vdd, +1)
-    falls = ms.crossings(t, v, 0.5 * vdd, -1)
-    if rises.size < 1 or rises[0] + span[0] < t[0]:
-        raise ms.MeasureError("the clock has no whole rising edge")
-    after = falls[falls > rises[0]]
-    if after.size < 1 or after[0] + span[1] > t[-1]:
-        raise ms.MeasureError("the clock's first pulse is cut off")
-    if not 0.3 * period < after[0] - rises[0] < 0.7 * period:
-        raise ms.MeasureError(f"the clock is high {(after[0] - rises[0]) * 1e9:.3g} ns, not "
-                              f"about half of its {period * 1e9:.3g} ns period")
-    shapes = []
-    for at, direction in ((rises[0], +1), (after[0], -1)):
-        sel = (t > at + span[0]) & (t < at + span[1])
-        points = []
-        for share in levels[::direction]:
-            c = ms.crossings(t[sel], v[sel], share * vdd, direction)
-            if c.size != 1:
-                raise ms.MeasureError(f"the clock's edge crosses {share:.2f} of the supply "
-                                      f"{c.size} times")
-            points.append((float(c[0] - at), share * vdd))
-        rails = (0.0, vdd)[::direction]
-        shapes.append([(span[0], rails[0])] + points + [(span[1], rails[1])])
-    return shapes[0], shapes[1], float(after[0] - rises[0])
+    rises = ms.crossings(w["time"], w["v(fb)"], 0.5 * sim.vdd, +1)
+    if rises.size < 1:
+        raise ms.MeasureError("FB did not rise in its first reference period")
+    return rises
 
 
 def pulse_charges(t, waves, i_int, i_prop, starts, period, vdd):
@@ -660,7 +678,7 @@ def startup(sim, steps=((7, 8), (8, 7), (0, 15), (15, 0)), plateau=1e-6, t_fast=
         marks.append(len(codes) - 1)
     bounds = [t_steps + plateau * k for k in range(len(codes))]
     t_end = bounds[-1] + plateau
-    edge = 50e-12
+    edge = EDGE
 
     def pwl(points):
         text = []
@@ -679,17 +697,20 @@ def startup(sim, steps=((7, 8), (8, 7), (0, 15), (15, 0)), plateau=1e-6, t_fast=
             if new != level:
                 points += [(when, "{vdd}" if level else 0), (when + edge, "{vdd}" if new else 0)]
                 level = new
-        bit_sources.append(f"vb{k} B{k} 0 {pwl(points)}")
+        bit_sources.append(f"vb{k} BS{k} 0 {pwl(points)}\nrb{k} BS{k} B{k} {SOURCE_OHMS}")
     body = f"""
 vdd VDD 0 {{vdd}}
-ven EN 0 {pwl(on)}
-vfast FAST 0 {pwl(fast)}
-vpre PRESET 0 {pwl(on)}
+ven ENS 0 {pwl(on)}
+ren ENS EN {SOURCE_OHMS}
+vfast FASTS 0 {pwl(fast)}
+rfast FASTS FAST {SOURCE_OHMS}
+vpre PRES 0 {pwl(on)}
+rpre PRES PRESET {SOURCE_OHMS}
 xbias VDD 0 EN FAST NBIAS VREF BIAS_OK bias
 cok BIAS_OK 0 5f
 """ + "\n".join(bit_sources) + f"""
 xosc VDD 0 ISUM B0 B1 B2 B3 0 NBIAS NCTL CK osc
-cck CK 0 {CK_LOAD}
+{input_gates(sim)}
 xvi VDD 0 VC VREF NBIAS ISUM vi
 xhold VDD 0 VC PRESET VREF hold
 xcpi VDD 0 0 0 0 NCTL VC cp_int
@@ -722,7 +743,7 @@ write startup.raw v(en) v(bias_ok) v(vc) v(vref) i(vrep)
     settled = all(s["tau"] is not None for s in settling)
     return dict(t_bias=t_bias, t_preset=t_preset, vref=vref, plateau=plateau,
                 tau_preset=lag_equivalent(t_preset, abs(vref), tol_v), steps=settling,
-                tau_dac=max(s["tau"] for s in settling) if settled else None)
+                tau_dac=ms.worst([s["tau"] for s in settling], "max") if settled else None)
 
 
 def band_steps(t, i_sum, starts, plateau, tol):
