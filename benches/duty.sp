@@ -1,6 +1,8 @@
-duty: osc, cgate and obuf serving the 1000 MHz output, stepping STBY_N, band code and gate enable, and a reset while running
-* NBIAS from a bench unit and vi's current from a bench source; 20 fF of dividers on CK
-* the logic's pins through 100 ohm with 50 ps edges
+duty: osc, cgate and obuf serving the 1000 MHz output with the dividers on CK, stepping STBY_N, band code and gate enable, and a reset while running
+* NBIAS from a bench unit and vi's current from a bench source
+* CK carries div2, with divm's input stage behind it, and div16's input stage with MON off, as in
+* lock; div2's reset is STBY_N, which the logic drops and raises with it
+* the logic's pins through 200 ohm with 50 ps edges
 * the ring is set to the output's frequency first, as the loop would: the band nearest it with
 * vi's 50 uA, then the current that brings it there
 * the test run writes CLKOUT; the post script takes its least phase as a share of 1 ns
@@ -36,18 +38,31 @@ Ve1 ens e0 pwl(0 0 {ta1-25p} 0 {ta1+25p} {-vdd*test} {ta2-25p} {-vdd*test} {ta2+
 + 11.593n 0 11.643n {-vdd*test} 17.829n {-vdd*test} 17.879n 0
 + 20.447n 0 20.497n {-vdd*test} 34.447n {-vdd*test} 34.497n 0)
 
-Rb0 b0s b0 100
-Rb1 b1s b1 100
-Rb2 b2s b2 100
-Rb3 b3s b3 100
-Rs stbys stbyn 100
-Re ens en 100
+Rb0 b0s b0 200
+Rb1 b1s b1 200
+Rb2 b2s b2 200
+Rb3 b3s b3 200
+Rs stbys stbyn 200
+Re ens en 200
 
 Xosc vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
-Cdiv ck 0 20f
+Xdiv2 vdd 0 ck stbyn ck2 div2
 Xg vdd 0 ck en gck cgate
 Xb vdd 0 gck clkout obuf
 Cl clkout 0 100f
+* div16's clock input: with EN low it holds the rest of the cell still
+Xd16a enb16 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16b enb16 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16c nn16 enb16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16d c16 ck nn16 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16e c16 ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xd16f c16 enb16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* divm's clock gates on CK2, each channel on its own rail
+Xdmp1 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=7
+Xdmp2 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 m=4
+Xdmn1 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+Xdmn2 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=4
+Xdmn3 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=5
 .control
 * kept across runs in the constant plot
 setplot const
