@@ -633,6 +633,49 @@ async def test_ref_gap_in_search(dut):
     gate.stop()
 
 
+# (gap in ns, REF edges from the ring's release to the gap): gaps of five to seven cycles, at the
+# end of the ring's start and inside the first trial
+SHORT_GAPS = [(100, 3), (140, 3), (100, 10), (140, 10)]
+
+
+@cocotb.test()
+async def test_short_ref_gaps_in_search(dut):
+    """Short REF gaps early in the search at N = 20, with band 12 fitting 1000 MHz at VREF as in
+    test_ref_gap_in_search: with band 8 slower than REF, each gap either restarts the search as
+    a reference loss or leaves it unharmed, and the loop locks within 20 us of REF's return with
+    NO_BAND clear."""
+    bench = Bench(dut, make_loop)
+    fails = []
+    for gap_ns, edges in SHORT_GAPS:
+        case = f"short_gap_{gap_ns}ns_after_{edges}"
+        kw = dict(n=20, ring_scale=1000e6 / f_vc(12, 0.0))
+        if bench.loop is None:
+            await bench.start(**kw)
+        else:
+            await bench.restart(**kw)
+        loop = bench.loop
+        if await wait_level(dut.osc_stby_n, 1, 10_000) is None:
+            fails.append(f"{case}: ring never released")
+            continue
+        for _ in range(edges):
+            await RisingEdge(dut.ref_clk)
+        t_stop = int(round(now_ns() * 1000)) + 5000
+        loop.stop_ref(t_stop, 1)
+        await Timer(t_stop + gap_ns * 1000 - int(round(now_ns() * 1000)), unit="ps")
+        t_back = now_ns()
+        loop.resume_ref(int(round(t_back * 1000)))
+        t = await wait_level(dut.lock, 1, LOCK_LIMIT_US * 1000)
+        await Timer(200, unit="ns")
+        status = await bench.apb.read(STATUS)
+        dut._log.info("%s: %s, band %d, STATUS %#04x", case,
+                      "no LOCK" if t is None else f"LOCK {(t - t_back) / 1000:.2f} us after REF "
+                      "returned", int(dut.band.value), status)
+        if t is None or status & (NO_BAND | LOCK_FAIL) or not status & LOCK_BIT:
+            fails.append(f"{case}: LOCK at {t} ns, STATUS {status:#04x}")
+    bench.stop()
+    assert not fails, "; ".join(fails)
+
+
 # REF stop variants after a rising edge at t_r: (name, stop time in ns, level held)
 STOP_VARIANTS = [
     ("stuck_high", 5.0, 1),
