@@ -275,7 +275,8 @@ set num_threads=1
         sets += [f"di{k} = {di:.6g}" for k, (dv, di) in enumerate(full)]
         body += "\n".join(f"alterparam {s}" for s in sets) + f"""
 reset
-tran {step:.3g} {bounds[len(plateaus)] + last - plateau:.4g} 0 {step:.3g}
+* half a step past the end: a stop on a whole number of steps can fail on a vanishing last step
+tran {step:.3g} {bounds[len(plateaus)] + last - plateau + step / 2:.6g} 0 {step:.3g}
 write ring_b{band}.raw v(ck) i(vrep)
 destroy all
 """

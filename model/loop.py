@@ -229,6 +229,18 @@ def search_band(p, n, max_steps=4):
     raise LoopError(f"N = {n}: no band locks inside VREF +- {p.vc_window} V")
 
 
+def check_lock_points(used, chosen, what):
+    """LoopError unless `used` ({N: band}, where the figures named by `what` were taken) holds
+    exactly the bands that `chosen` gives at the same N."""
+    if not used:
+        raise LoopError(f"{what}: no lock point was used")
+    differ = [f"N = {n}: band {band} against {chosen.get(n)}" for n, band in sorted(used.items())
+              if chosen.get(n) != band]
+    if differ:
+        raise LoopError(f"{what} taken away from the cold start's bands ({'; '.join(differ)}): "
+                        "not reported")
+
+
 def _two_lags(x1, x2, u0, s, tau, dt):
     """Two equal first-order lags driven by u0 + s t: their states after dt, and the integral
     of the second over dt."""

@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import blocks           # noqa: E402
 import deck as dk       # noqa: E402
 import measure as ms    # noqa: E402
 
@@ -138,7 +139,7 @@ def _bits(band):
 
 
 # one transient: the ring alone, then with charge kicks and current steps
-def isf_deck(topo, band, vdd, dv):
+def isf_deck(topo, band, vdd, dv, ck_load):
     nets = _port_nets(topo, "o", **_bits(band))
     half = vdd / 2
     ring = [nets[r] for r in topo["ring"]]
@@ -160,7 +161,7 @@ xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
 xvi VDD 0 VC VREF NBIAS ISUM vi
 evc VC VCO VREF 0 1
 voff VCO 0 {dv:.6g}
-cck CK 0 30f
+{ck_load}
 vstby STBY_N 0 pwl(0 0 1n 0 1.05n {{vdd}})
 .param kq=0 tk0=1 tkp=1n tst=1 tsg=1n
 {chr(10).join(kicks)}
@@ -313,10 +314,10 @@ def _noise_run(ctl, plot, output, raw):
 
 
 # the ring frozen at each bias point, every node held, its stage devices' noise into the nodes
-def ring_deck(topo, band, frozen, hold):
+def ring_deck(topo, band, frozen, hold, ck_load):
     nets = _port_nets(topo, "f", **_bits(band), stby_n="VDD")
     held = ["isum"] + topo["ring"] + hold["analog"]
-    lines = [topo["probe"], "vdd VDD 0 {vdd}", _instance("xosc", topo, nets), "cck CK 0 30f",
+    lines = [topo["probe"], "vdd VDD 0 {vdd}", _instance("xosc", topo, nets), ck_load,
              "vdum NDUM 0 dc 0 ac 1", "rdum NDUM 0 1k"]
     if "nbias" not in held:
         lines.append(f"vf_nbias NBIAS 0 {hold['nbias']:.6g}")
@@ -342,12 +343,12 @@ def ring_deck(topo, band, frozen, hold):
 
 
 # every other device's noise as currents into the held ring bias nodes and VC, ring parked
-def sources_deck(topo, band, hold, sens, dv):
+def sources_deck(topo, band, hold, sens, dv, ck_load):
     nets = _port_nets(topo, "n", **_bits(band), stby_n="0", isum="NISUM")
     analog = hold["analog"]
     norton = ["isum"] + analog
     lines = [topo["probe"], "vdd VDD 0 {vdd}", "vdum NDUM 0 dc 0 ac 1", "rdum NDUM 0 1k",
-             "xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias", _instance("xosc", topo, nets), "cck CK 0 30f",
+             "xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias", _instance("xosc", topo, nets), ck_load,
              "xvi VDD 0 NVC VREF NBIAS NISUM vi",
              "xcpp VDD 0 VDD VDD VDD NCTL NISUM cp_prop",
              "xcpi VDD 0 VDD VDD VDD NCTL NVC cp_int",
@@ -382,7 +383,8 @@ def measure(sim, band, vc=None, pump_on=PUMP_ON):
     cpu0 = _cpu()
     dv = 0.0 if vc is None else float(vc)
     topo = ring_topology(sim.cells(["osc"]))
-    body, nets, steps = isf_deck(topo, band, sim.vdd, dv)
+    ck_load = blocks.input_gates(sim)
+    body, nets, steps = isf_deck(topo, band, sim.vdd, dv, ck_load)
     log = sim.run("noise_isf", ["bias", "vi"], body)
     names = ["isf_period", "isf_tk0", "isf_tkp", "isf_tst", "isf_tsg"]
     fig = dk.figures(log, names + ["isf_done"])
@@ -427,7 +429,7 @@ def measure(sim, band, vc=None, pump_on=PUMP_ON):
         curvature[name] = (up + down - 2 * f0) / (up - down) if up != down else float("inf")
 
     # ring devices through the isf
-    log = sim.run("noise_ring", [], ring_deck(topo, band, frozen, hold))
+    log = sim.run("noise_ring", [], ring_deck(topo, band, frozen, hold, ck_load))
     fig2 = dk.figures(log, ["ring_done"] + [f"cnode_{j}_{k}" for j in range(FROZEN)
                                             for k in range(len(topo["ring"]))])
     stage = topo["stage"]
@@ -453,18 +455,18 @@ def measure(sim, band, vc=None, pump_on=PUMP_ON):
 
     # held-node currents through the ring's sensitivities
     log = sim.run("noise_sources", ["bias", "vi", "cp_int", "cp_prop", "hold"],
-                  sources_deck(topo, band, hold, sens, dv))
+                  sources_deck(topo, band, hold, sens, dv, ck_load))
     fig3 = dk.figures(log, ["vi_gm", "hold_c", "sources_done"])
     duty = pump_on * dk.F_REF
     dens, _ = noise_densities(sim.work / "noise_norton.raw", FREQ.size)
     fets, others = topo["fets"], topo["others"]
 
-    blocks = {"xbias": "bias", "xvi": "vi", "xcpp": "cp_prop"}
+    owners = {"xbias": "bias", "xvi": "vi", "xcpp": "cp_prop"}
     mirror = set(hold["analog"])
 
     def group(inst, dev):
         if inst != "xosc":
-            return blocks.get(inst)
+            return owners.get(inst)
         if dev in stage:
             return None
         if dev in fets:

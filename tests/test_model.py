@@ -166,6 +166,17 @@ def test_search_band_steps_when_the_target_lies_outside_the_window():
     assert band == 7
 
 
+def test_lock_points_refused_away_from_the_cold_start():
+    from model.loop import check_lock_points
+    check_lock_points({12: 1, 16: 3}, {12: 1, 16: 3, 20: 5}, "bandwidth")
+    with pytest.raises(LoopError, match="N = 16: band 2 against 3"):
+        check_lock_points({12: 1, 16: 2}, {12: 1, 16: 3}, "bandwidth")
+    with pytest.raises(LoopError):
+        check_lock_points({18: 4}, {16: 3}, "the noise")
+    with pytest.raises(LoopError):
+        check_lock_points({}, {16: 3}, "the noise")
+
+
 def test_lock_vc_out_of_reach_fails():
     with pytest.raises(LoopError):
         lock_vc(synthetic(), 0, 20)
