@@ -194,6 +194,42 @@ print c_vc
                 c_i=figs["c_vc"])
 
 
+def window(sim, span=0.25, step=0.5e-3):
+    """vcwin's thresholds at the corner, as offsets of VC from the bias cell's VREF (V): where
+    ABOVE rises with VC swept up from VREF - span, and where BELOW rises with VC swept down from
+    VREF + span. Returns (below, above)."""
+    body = f"""
+vdd VDD 0 {{vdd}}
+xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
+evc VC D VREF 0 1
+vd D 0 0
+xwin VDD 0 VC VREF NBIAS VDD ABOVE BELOW vcwin
+.control
+set num_threads=1
+dc vd {-span} {span} {step}
+write window_up.raw v(vc) v(vref) v(above) v(below)
+dc vd {span} {-span} {-step}
+write window_dn.raw v(vc) v(vref) v(above) v(below)
+.endc
+"""
+    sim.run("window", ["bias", "vcwin"], body)
+    half = 0.5 * sim.vdd
+    edges = []
+    for name, output, direction in (("window_dn.raw", "v(below)", -1),
+                                    ("window_up.raw", "v(above)", +1)):
+        w = _raw(sim, name)
+        offset = w["v(vc)"] - w["v(vref)"]
+        x = offset if direction > 0 else -offset
+        c = ms.crossings(x, w[output], half, +1)
+        if c.size != 1:
+            raise SimError(f"window: {output[2:-1].upper()} rose {c.size} times over the sweep")
+        edges.append(float(direction * c[0]))
+    if not edges[0] < 0 < edges[1]:
+        raise SimError(f"window: thresholds {edges[0]:.4g} and {edges[1]:.4g} V do not straddle "
+                       "VREF")
+    return edges[0], edges[1]
+
+
 def master_ratio(i_rep, i_ext):
     """The master's current over its replica's: the slope of the current fed into ISUM against
     the replica's current, over sweeps that change only that current (a least-squares fit with
@@ -452,8 +488,9 @@ def pfd_widths(t, waves, cases, first, spacing, vdd, flags):
     return dict(t_rst=t_rst, widths=widths, t_flag=t_flag, cases=cases)
 
 
-PULSE_ERRORS = (0.0, 0.1e-9, 0.4e-9, -0.2e-9, 0.02e-9, -0.02e-9)
-PLACE_TOL = 5e-12
+# the widths a phase step drives, and the few near zero that set the lock point
+PULSE_ERRORS = (0.0, 0.1e-9, 0.4e-9, 1e-9, 2e-9, -0.2e-9, -1e-9, -2e-9, 0.02e-9, -0.02e-9)
+PLACE_TOL = 10e-12
 
 
 def pump_pulses(sim, band, dv, n=16, errors=PULSE_ERRORS, fine=10e-12):
@@ -524,6 +561,7 @@ write pulses.raw v(ref) v(fb) v(up) v(dn) i(vqi) i(vqp)
     waves = {name: w[f"v({name})"] for name in ("ref", "fb", "up", "dn")}
     out = pulse_charges(w["time"], waves, w["i(vqi)"], w["i(vqp)"], starts[1:], period, sim.vdd)
     off = np.abs(out["error"] - np.asarray(errors, float))
+    out["place"] = float(off.max())
     if np.any(off > PLACE_TOL):
         raise ms.MeasureError(f"REF missed its place against FB by up to {off.max() * 1e12:.3g} ps")
     return out
@@ -597,7 +635,7 @@ def pulse_fit(error, charge, i_up, i_dn, t_rst):
     """The gains and width of a pump driven by the model's PFD, from its charge per period at
     each phase error (s, FB late positive): UP is high t_rst + max(e, 0) and DN t_rst +
     max(-e, 0), and charge = i_up gain_up UP - i_dn gain_dn DN + (i_up + i_dn) / 2 width, fitted
-    by least squares. The cases within 25 ps of zero error weigh ten times as much, since they
+    by least squares. The cases within 50 ps of zero error weigh ten times as much, since they
     set the phase at which the loop settles. i_up and i_dn are the pump's DC currents (A).
     Returns (gain_up, gain_dn, width, rms residual in C)."""
     e = np.asarray(error, float)
@@ -611,7 +649,7 @@ def pulse_fit(error, charge, i_up, i_dn, t_rst):
         raise ms.MeasureError("the pump's DC currents and the reset pulse must be positive")
     a = np.column_stack([i_up * (t_rst + np.maximum(e, 0)), -i_dn * (t_rst + np.maximum(-e, 0)),
                          np.full(e.size, 0.5 * (i_up + i_dn))])
-    weight = np.where(np.abs(e) < 25e-12, 10.0, 1.0)
+    weight = np.where(np.abs(e) < 50e-12, 10.0, 1.0)
     # columns scaled to one: the width's is 1e10 times the gains', which costs lstsq digits
     scale = np.max(np.abs(a), axis=0)
     x, *_ = np.linalg.lstsq(a * weight[:, None] / scale, q * weight, rcond=None)

@@ -151,6 +151,8 @@ def print_params(p, record):
     print(f"c_i_pf = {p.c_i * 1e12:.5g}")
     print(f"t_rst_ps = {p.t_rst * 1e12:.4g}")
     print(f"t_flag_ps = {p.t_flag * 1e12:.4g}")
+    print(f"window_below_mv = {p.vc_below * 1e3:.4g}")
+    print(f"window_above_mv = {p.vc_above * 1e3:.4g}")
     print(f"nctl_corner_mhz = {1e-6 / (2 * math.pi * p.tau_nctl):.4g}")
     print(f"master_units = {cur['master_units']:.4g}")
     print(f"ring_fit_rms_cycles = {record['fit_rms_cycles']:.3g}")
@@ -320,7 +322,7 @@ def run_hold(args):
     print(f"band_n{n} = {band}")
     print(f"vc_n{n}_mv = {(vc - p.vref) * 1e3:.4g}")
     print(f"leak_lock_na = {p.table('leak', band, vc) * 1e9:.4g}")
-    window = p.vref + np.linspace(-p.vc_window, p.vc_window, 31)
+    window = p.vref + np.linspace(p.vc_below, p.vc_above, 31)
     print(f"leak_max_na = {ms.worst([abs(p.table('leak', band, v)) for v in window], 'max') * 1e9:.4g}")
     loss = analysis.reference_loss(p, n)
     f_hold, f_lock = loss["f_hold"], loss["f_lock"]

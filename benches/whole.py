@@ -173,6 +173,7 @@ def print_pulses(p, record):
         print(f"gain_{pump}_dn = {getattr(p, f'gain_{pump}_dn'):.4g}")
         print(f"width_{pump}_ps = {getattr(p, f'width_{pump}') * 1e12:.4g}")
         print(f"pulse_fit_{pump}_rms_fc = {record['pulses'][f'rms_{pump}'] * 1e15:.3g}")
+    print(f"pulse_place_ps = {record['pulses']['place'] * 1e12:.3g}")
 
 
 def run_power(args):

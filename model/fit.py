@@ -75,6 +75,7 @@ def fit(sim, n=16):
 
     timing = blocks.pfd(sim)
     start = blocks.startup(sim)
+    below, above = blocks.window(sim)
     # a band DAC that has not settled by the end of its plateau has no lag to fit: the record says
     # so, and the runs that need it refuse to start (a locked loop never steps its band)
     unmeasured = [] if start["tau_dac"] is not None else ["tau_dac"]
@@ -84,7 +85,7 @@ def fit(sim, n=16):
                t_rst=timing["t_rst"], t_flag=timing["t_flag"], tau_ring=tau,
                tau_nctl=1 / (2 * math.pi * np.mean(cur["nctl_corner_hz"])),
                t_bias=start["t_bias"], tau_preset=start["tau_preset"],
-               tau_dac=start["tau_dac"] or 0.0,
+               tau_dac=start["tau_dac"] or 0.0, vc_below=below, vc_above=above,
                ring_dead=dead, vdd=sim.vdd, corner=sim.corner)
 
     # both pumps on the PFD's pulses at the lock point

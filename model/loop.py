@@ -51,7 +51,8 @@ class Params:
     vdd: float = 1.8
     f_ref: float = 50e6
     t_flag: float = None
-    vc_window: float = 0.15
+    vc_below: float = -0.15
+    vc_above: float = 0.15
     tau_preset: float = 100e-9
     t_bias: float = 0.5e-6
     tau_dac: float = 0.0
@@ -216,7 +217,7 @@ def search_band(p, n, max_steps=4):
         if math.floor(cycles * p.f_vc(band | bit, p.vref) / target + 0.5) <= keep:
             band |= bit
     for _ in range(max_steps + 1):
-        lo, hi = p.vref - p.vc_window, p.vref + p.vc_window
+        lo, hi = p.vref + p.vc_below, p.vref + p.vc_above
         if p.f_vc(band, hi) < target:
             step = +1
         elif p.f_vc(band, lo) > target:
@@ -226,7 +227,7 @@ def search_band(p, n, max_steps=4):
         band += step
         if not 0 <= band <= 15:
             break
-    raise LoopError(f"N = {n}: no band locks inside VREF +- {p.vc_window} V")
+    raise LoopError(f"N = {n}: no band locks inside VREF {p.vc_below:+.3f} to {p.vc_above:+.3f} V")
 
 
 def check_lock_points(used, chosen, what):
@@ -539,7 +540,7 @@ class Loop:
         for when in (ref_at, self.rst_at, self.upl_at, self.dnl_at, self.bias_ok_at):
             dt = min(dt, when - self.t)
         if self.inp["win_en"] and not self.inp["preset"]:
-            for level in (p.vref + p.vc_window, p.vref - p.vc_window):
+            for level in (p.vref + p.vc_above, p.vref + p.vc_below):
                 dt = min(dt, self._vc_crossing(level, rates[0], dt))
         target = min(self.next_fb, self.next_mon, self.park_at)
         dt_theta = self._time_of_theta(target, rates, dt) if target < INF else INF
@@ -655,8 +656,8 @@ class Loop:
         """vcwin's outputs, which follow VC at once."""
         p, changes = self.p, []
         on = self.inp["win_en"]
-        for name, level in (("above", int(on and self.vc > p.vref + p.vc_window - 1e-12)),
-                            ("below", int(on and self.vc < p.vref - p.vc_window + 1e-12))):
+        for name, level in (("above", int(on and self.vc > p.vref + p.vc_above - 1e-12)),
+                            ("below", int(on and self.vc < p.vref + p.vc_below + 1e-12))):
             if self.out[name] != level:
                 self.out[name] = level
                 changes.append((self.t, name, level))

@@ -45,9 +45,9 @@ def window_walk(n, band):
     """The bands that the window check visits from `band` at N = n, one step at a time."""
     target, path = n * PARAMS.f_ref, [band]
     while 0 <= band <= 15:
-        if f_vc(band, PARAMS.vc_window) < target:
+        if f_vc(band, PARAMS.vc_above) < target:
             band += 1
-        elif f_vc(band, -PARAMS.vc_window) > target:
+        elif f_vc(band, PARAMS.vc_below) > target:
             band -= 1
         else:
             return path
@@ -85,7 +85,8 @@ async def _lock_at(dut, n):
     assert int(dut.fail.value) == 0 and int(dut.lor.value) == 0, f"{case}: a flag pin is set"
     assert not gate.violations, f"{case}: gate rose without LOCK at {gate.violations}"
     vc = loop.vc
-    assert abs(vc) <= 0.15, f"{case}: locked VC {vc:+.3f} V from VREF, outside the window"
+    assert PARAMS.vc_below <= vc <= PARAMS.vc_above, (
+        f"{case}: locked VC {vc:+.3f} V from VREF, outside the window")
     status = await bench.apb.read(STATUS)
     assert status == LOCK_BIT, f"{case}: STATUS {status:#04x}, only LOCK expected"
     assert await bench.apb.read(BAND) == int(dut.band.value)
@@ -154,7 +155,8 @@ async def test_search_lands_in_window(dut):
                           int(dut.band.value), starts - 1, vc)
     bench.stop()
     steps = [r[2] for r in results]
-    assert all(abs(r[3]) <= 0.15 for r in results), f"VC outside the window: {results}"
+    assert all(PARAMS.vc_below <= r[3] <= PARAMS.vc_above for r in results), (
+        f"VC outside the window: {results}")
     assert max(steps) <= 1 and sum(steps) <= 2, f"band steps after the search: {steps}"
 
 
@@ -384,14 +386,14 @@ async def _no_band(dut, case, n, scale):
 async def test_no_band_high(dut):
     """No fitting band, ring too slow (N = 20 with band 15 at 70 % of 1000 MHz at the window's top
     edge): NO_BAND and FAIL within 20 us of reset release, not a hang."""
-    await _no_band(dut, "no_band_high", 20, 0.7 * 1000e6 / f_vc(15, PARAMS.vc_window))
+    await _no_band(dut, "no_band_high", 20, 0.7 * 1000e6 / f_vc(15, PARAMS.vc_above))
 
 
 @cocotb.test()
 async def test_no_band_low(dut):
     """No fitting band, ring too fast (N = 12 with band 0 at 130 % of 600 MHz at the window's
     bottom edge)."""
-    await _no_band(dut, "no_band_low", 12, 1.3 * 600e6 / f_vc(0, -PARAMS.vc_window))
+    await _no_band(dut, "no_band_low", 12, 1.3 * 600e6 / f_vc(0, PARAMS.vc_below))
 
 
 @cocotb.test()
@@ -400,7 +402,7 @@ async def test_fast_ring_ends_flagged(dut):
     restart reads as a reference loss, and the second without a lock between ends in LOCK_FAIL
     and FAIL instead of restarting for ever."""
     bench = Bench(dut, make_loop)
-    await bench.start(n=12, ring_scale=2.9 * 600e6 / f_vc(0, -PARAMS.vc_window))
+    await bench.start(n=12, ring_scale=2.9 * 600e6 / f_vc(0, PARAMS.vc_below))
     t = await wait_level(dut.fail, 1, 40_000)
     assert t is not None, "no FAIL within 40 us"
     status = await bench.apb.read(STATUS)

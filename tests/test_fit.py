@@ -59,6 +59,7 @@ def fake_blocks(monkeypatch, dead=(), ring_error=None):
     monkeypatch.setattr(blocks, "pfd", lambda sim: dict(t_rst=0.19e-9, t_flag=0.44e-9))
     monkeypatch.setattr(blocks, "startup", lambda sim: dict(t_bias=0.47e-6, tau_preset=140e-9,
                                                            tau_dac=60e-9, steps=[]))
+    monkeypatch.setattr(blocks, "window", lambda sim: (-0.153, 0.150))
 
 
 SIM = SimpleNamespace(vdd=1.8, corner="tt")
@@ -68,6 +69,7 @@ def test_fit_takes_the_start_up_figures_and_the_ring(monkeypatch):
     fake_blocks(monkeypatch)
     p, record = fit.fit(SIM)
     assert (p.t_bias, p.tau_preset, p.tau_dac) == (0.47e-6, 140e-9, 60e-9)
+    assert (p.vc_below, p.vc_above) == (-0.153, 0.150)
     assert p.f_vc(5, 0.55) == pytest.approx(f_linear(85e-6 + 20.7e-6 * 5 + 50e-6), rel=1e-6)
     assert not any(p.ring_dead) and record["dead_bands"] == []
 

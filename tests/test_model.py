@@ -160,7 +160,7 @@ def test_search_band_drops_a_short_trial_one_edge_fast():
 
 def test_search_band_steps_when_the_target_lies_outside_the_window():
     p = synthetic()
-    p.vc_window = 0.05
+    p.vc_below, p.vc_above = -0.05, 0.05
     band, vc = search_band(p, 16)
     assert abs(vc - p.vref) <= 0.05
     assert band == 7
@@ -241,7 +241,7 @@ def test_event_interface_flags_wide_pulses_and_vc_outside_its_window():
     changes = loop.advance(4e-6)
     below = [c for c in changes if c[1] == "below"]
     assert below and below[0][2] == 1
-    assert loop.vc < p.vref - p.vc_window
+    assert loop.vc < p.vref + p.vc_below
 
 
 def test_parked_ring_stops_fb_and_restarts():
