@@ -488,8 +488,9 @@ def pfd_widths(t, waves, cases, first, spacing, vdd, flags):
     return dict(t_rst=t_rst, widths=widths, t_flag=t_flag, cases=cases)
 
 
-# the widths a phase step drives, and the few near zero that set the lock point
-PULSE_ERRORS = (0.0, 0.1e-9, 0.4e-9, 1e-9, 2e-9, -0.2e-9, -1e-9, -2e-9, 0.02e-9, -0.02e-9)
+# the widths a phase step drives, and closer cases near zero, where the charge is steepest
+PULSE_ERRORS = tuple(x * 1e-12 for x in (-2000, -1000, -400, -150, -60, -20, 0, 20, 60, 150, 400,
+                                         1000, 2000))
 PLACE_TOL = 10e-12
 
 
@@ -631,31 +632,34 @@ def pulse_charges(t, waves, i_int, i_prop, starts, period, vdd):
     return {k: np.array(v) for k, v in out.items()}
 
 
+LONG_PULSE = 0.9e-9
+
+
 def pulse_fit(error, charge, i_up, i_dn, t_rst):
-    """The gains and width of a pump driven by the model's PFD, from its charge per period at
-    each phase error (s, FB late positive): UP is high t_rst + max(e, 0) and DN t_rst +
-    max(-e, 0), and charge = i_up gain_up UP - i_dn gain_dn DN + (i_up + i_dn) / 2 width, fitted
-    by least squares. The cases within 50 ps of zero error weigh ten times as much, since they
-    set the phase at which the loop settles. i_up and i_dn are the pump's DC currents (A).
-    Returns (gain_up, gain_dn, width, rms residual in C)."""
+    """A pump driven by the model's PFD, from its charge per period at each phase error (s, FB
+    late positive): UP is high t_rst + max(e, 0) and DN t_rst + max(-e, 0). Each side's gain is
+    the slope of the charge over the cases at least LONG_PULSE wide on its side, over that
+    side's DC current (i_up, i_dn in A), which is what a long or stuck pulse delivers; the
+    charge that the gains leave at each case is its excess, in seconds of the mean current.
+    Returns (gain_up, gain_dn, errors, excesses), the cases in increasing error."""
     e = np.asarray(error, float)
     q = np.asarray(charge, float)
     if e.size != q.size or not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
         raise ms.MeasureError("each phase error needs one finite charge")
-    if np.sum(e > 0) < 1 or np.sum(e < 0) < 1 or e.size < 4:
-        raise ms.MeasureError("the pulse fit needs cases with FB late and with FB early, four "
-                              "or more in all")
+    late, early = e >= LONG_PULSE, e <= -LONG_PULSE
+    if late.sum() < 2 or early.sum() < 2 or np.unique(e).size != e.size:
+        raise ms.MeasureError(f"the pulse fit needs distinct cases, two or more of each sign at "
+                              f"least {LONG_PULSE * 1e9:g} ns wide")
     if not (i_up > 0 and i_dn > 0 and t_rst > 0):
         raise ms.MeasureError("the pump's DC currents and the reset pulse must be positive")
-    a = np.column_stack([i_up * (t_rst + np.maximum(e, 0)), -i_dn * (t_rst + np.maximum(-e, 0)),
-                         np.full(e.size, 0.5 * (i_up + i_dn))])
-    weight = np.where(np.abs(e) < 50e-12, 10.0, 1.0)
-    # columns scaled to one: the width's is 1e10 times the gains', which costs lstsq digits
-    scale = np.max(np.abs(a), axis=0)
-    x, *_ = np.linalg.lstsq(a * weight[:, None] / scale, q * weight, rcond=None)
-    x = x / scale
-    rms = float(np.sqrt(np.mean((a @ x - q) ** 2)))
-    return float(x[0]), float(x[1]), float(x[2]), rms
+    g_up = np.polyfit(e[late], q[late], 1)[0] / i_up
+    g_dn = np.polyfit(e[early], q[early], 1)[0] / i_dn
+    if not (g_up > 0 and g_dn > 0):
+        raise ms.MeasureError("a long pulse's charge falls as it widens")
+    carried = i_up * g_up * (t_rst + np.maximum(e, 0)) - i_dn * g_dn * (t_rst + np.maximum(-e, 0))
+    order = np.argsort(e)
+    excess = (q - carried) / (0.5 * (i_up + i_dn))
+    return float(g_up), float(g_dn), e[order], excess[order]
 
 
 def phase_errors(ref_rises, fb_rises, period):

@@ -167,12 +167,12 @@ def compare(p, n, band, vc, error, span, t_tr, e_tr):
 
 
 def print_pulses(p, record):
-    """The pumps' pulse gains and widths, and how well the pulse fit holds."""
+    """The pumps' long-pulse gains, their excess at zero error, and REF's placement in the pulse
+    deck."""
     for pump in ("int", "prop"):
         print(f"gain_{pump}_up = {getattr(p, f'gain_{pump}_up'):.4g}")
         print(f"gain_{pump}_dn = {getattr(p, f'gain_{pump}_dn'):.4g}")
-        print(f"width_{pump}_ps = {getattr(p, f'width_{pump}') * 1e12:.4g}")
-        print(f"pulse_fit_{pump}_rms_fc = {record['pulses'][f'rms_{pump}'] * 1e15:.3g}")
+        print(f"excess_{pump}_ps = {p.excess(pump, 0.0) * 1e12:.4g}")
     print(f"pulse_place_ps = {record['pulses']['place'] * 1e12:.3g}")
 
 

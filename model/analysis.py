@@ -2,13 +2,16 @@ import math
 
 import numpy as np
 
-from model.loop import LoopError, locked, search_band
+from model.loop import LoopError, cycle_charge, locked, search_band, static_error
+
+SLOPE_STEP = 5e-12
 
 
 def small_signal(p, n, band=None, vc=None):
     """The loop's gains at its lock point, per reference period T.
 
-    alpha and beta_alpha are the pumps' pulse currents over I_SUM, UP and DN averaged.
+    alpha and beta_alpha are the pumps' charge per second of phase error over I_SUM, at the
+    static phase error the integral pump settles to.
     kappa: FB's advance (s) per second of UP, through the proportional path.
     ki: FB's advance per period (s) per second of UP, through the integral path.
     """
@@ -18,15 +21,17 @@ def small_signal(p, n, band=None, vc=None):
     f0 = n * p.f_ref
     i0 = p.i_sum(band, vc)
     k_ico = p.k_ico(band, i0)
-    alpha = 0.5 * (p.gain_prop_up * p.table("alpha_up", band, vc)
-                   + p.gain_prop_dn * p.table("alpha_dn", band, vc))
-    beta_alpha = 0.5 * (p.gain_int_up * p.table("ba_up", band, vc)
-                        + p.gain_int_dn * p.table("ba_dn", band, vc))
+    e_s = static_error(p, band, vc)
+    alpha, beta_alpha = (
+        (cycle_charge(p, pump, band, vc, e_s + SLOPE_STEP)
+         - cycle_charge(p, pump, band, vc, e_s - SLOPE_STEP)) / (2 * SLOPE_STEP)
+        for pump in ("prop", "int"))
     gm = p.gm(band, vc)
     i_p, i_i = alpha * i0, beta_alpha * i0
     kappa = k_ico * i_p / f0
     ki = k_ico * gm * i_i * t_ref / (p.c_i * f0)
     return dict(band=band, vc=vc, i_sum=i0, k_ico=k_ico, alpha=alpha, beta_alpha=beta_alpha,
+                static_error=e_s,
                 gm=gm, i_p=i_p, i_i=i_i, kappa=kappa, ki=ki, f0=f0,
                 f_c=kappa * p.f_ref / (2 * math.pi), f_z=gm * i_i / (i_p * p.c_i) / (2 * math.pi),
                 zeta=0.5 * kappa / math.sqrt(ki) if ki > 0 else math.inf)

@@ -98,11 +98,11 @@ def fit(sim, n=16):
     gain = {}
     for pump, up, dn, charge in (("int", "ba_up", "ba_dn", "q_int"),
                                  ("prop", "alpha_up", "alpha_dn", "q_prop")):
-        g_up, g_dn, width, rms = blocks.pulse_fit(
+        g_up, g_dn, errors, excess = blocks.pulse_fit(
             pulses["error"], pulses[charge], i0 * p.table(up, band, vc),
             i0 * p.table(dn, band, vc), p.t_rst)
-        gain.update({f"gain_{pump}_up": g_up, f"gain_{pump}_dn": g_dn, f"width_{pump}": width})
-        pulses[f"rms_{pump}"] = rms
+        gain.update({f"gain_{pump}_up": g_up, f"gain_{pump}_dn": g_dn, f"excess_{pump}": excess,
+                     "pulse_error": errors})
     pulses.update(band=band, vc=vc)
     p = dataclasses.replace(p, **gain)
 

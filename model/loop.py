@@ -30,8 +30,9 @@ class Params:
     in amperes, positive into the node named (leak: out of VC).
 
     The pump tables are DC currents. Driven by the PFD's pulses a side delivers `gain_*` of its
-    DC current for each second of pulse, and every PFD reset adds the charge of `width_*`
-    seconds of the mean UP and DN current (positive: UP) to its pump's output.
+    DC current for each second of pulse, and every PFD reset adds the charge of `excess_*`
+    seconds of the mean UP and DN current (positive: UP) to its pump's output, interpolated in
+    the cycle's phase error (FB late positive) between the cases at `pulse_error`.
     """
     vref: float
     vc: np.ndarray
@@ -61,8 +62,9 @@ class Params:
     gain_int_dn: float = 1.0
     gain_prop_up: float = 1.0
     gain_prop_dn: float = 1.0
-    width_int: float = 0.0
-    width_prop: float = 0.0
+    pulse_error: np.ndarray = None
+    excess_int: np.ndarray = None
+    excess_prop: np.ndarray = None
     corner: str = ""
     _curves: list = field(default=None, repr=False, compare=False)
 
@@ -88,11 +90,19 @@ class Params:
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise LoopError(f"parameter {name} must be positive, not {value}")
-        for name in ("width_int", "width_prop"):
-            value = getattr(self, name)
-            if not (np.isfinite(value) and abs(value) < self.t_rst):
-                raise LoopError(f"parameter {name} must be finite and shorter than the reset "
-                                f"pulse, not {value}")
+        for name in ("pulse_error", "excess_int", "excess_prop"):
+            value = np.atleast_1d(np.asarray(0.0 if getattr(self, name) is None
+                                             else getattr(self, name), float))
+            if value.ndim != 1 or not np.all(np.isfinite(value)):
+                raise LoopError(f"parameter {name} must be a finite list")
+            setattr(self, name, value)
+        if not self.pulse_error.size == self.excess_int.size == self.excess_prop.size:
+            raise LoopError("each pulse case needs an excess of both pumps")
+        if np.any(np.diff(self.pulse_error) <= 0):
+            raise LoopError("the pulse cases' errors must increase")
+        for name in ("excess_int", "excess_prop"):
+            if np.any(np.abs(getattr(self, name)) >= self.t_rst):
+                raise LoopError(f"parameter {name} must be shorter than the reset pulse")
         for name in ("t_bias", "tau_preset", "tau_dac"):
             value = getattr(self, name)
             if math.isnan(value) or value < 0 or (name == "tau_preset" and value == 0):
@@ -118,6 +128,8 @@ class Params:
             self._curves.append((curve.x.tolist(), curve.c.T.tolist()))
 
         # the tables as plain lists, read a point at a time
+        self._pulse = (self.pulse_error.tolist(),
+                       {"int": self.excess_int.tolist(), "prop": self.excess_prop.tolist()})
         self._grid = self.vc.tolist()
         self._rows = {name: getattr(self, name).tolist() for name in TABLES}
         self._gm = (np.diff(self.i_int, axis=1) / np.diff(self.vc)).tolist()
@@ -161,6 +173,17 @@ class Params:
             return y[-1]
         k = bisect_right(g, x) - 1
         return y[k] + (y[k + 1] - y[k]) * (x - g[k]) / (g[k + 1] - g[k])
+
+    def excess(self, pump, error):
+        """A pump's charge at a PFD reset beyond its gains, in seconds of its mean current, at the
+        cycle's phase error (s); linear between the cases, held past them."""
+        e, x = self._pulse[0], self._pulse[1][pump]
+        if error <= e[0]:
+            return x[0]
+        if error >= e[-1]:
+            return x[-1]
+        k = bisect_right(e, error) - 1
+        return x[k] + (x[k + 1] - x[k]) * (error - e[k]) / (e[k + 1] - e[k])
 
     def gm(self, band, vc):
         g = self._grid
@@ -230,6 +253,33 @@ def search_band(p, n, max_steps=4):
     raise LoopError(f"N = {n}: no band locks inside VREF {p.vc_below:+.3f} to {p.vc_above:+.3f} V")
 
 
+PUMP_TABLES = {"int": ("ba_up", "ba_dn"), "prop": ("alpha_up", "alpha_dn")}
+
+
+def cycle_charge(p, pump, band, vc, error):
+    """A pump's charge over one PFD cycle at a phase error (s, FB late positive), as a share of
+    the master's current (s): each side's gain over its pulse, and the reset's excess."""
+    up, dn = PUMP_TABLES[pump]
+    a_up, a_dn = p.table(up, band, vc), p.table(dn, band, vc)
+    g_up, g_dn = getattr(p, f"gain_{pump}_up"), getattr(p, f"gain_{pump}_dn")
+    return (a_up * g_up * (p.t_rst + max(error, 0.0)) - a_dn * g_dn * (p.t_rst + max(-error, 0.0))
+            + 0.5 * (a_up + a_dn) * p.excess(pump, error))
+
+
+def static_error(p, band, vc, span=2e-9):
+    """The phase error at which the integral pump's charge a cycle carries the leakage off VC."""
+    i0 = p.i_sum(band, vc)
+    drain = p.table("leak", band, vc) / p.f_ref
+
+    def balance(e):
+        return i0 * cycle_charge(p, "int", band, vc, e) - drain
+
+    if balance(-span) * balance(span) > 0:
+        raise LoopError(f"the integral pump's charge does not balance VC's leakage within "
+                        f"{span * 1e9:g} ns of phase error")
+    return brentq(balance, -span, span, xtol=1e-15)
+
+
 def check_lock_points(used, chosen, what):
     """LoopError unless `used` ({N: band}, where the figures named by `what` were taken) holds
     exactly the bands that `chosen` gives at the same N."""
@@ -295,6 +345,7 @@ class Loop:
         self.ref_stop = INF
         self.ref_stop_level = 0
         self.rst_at = self.upl_at = self.dnl_at = self.bias_ok_at = INF
+        self.up_at = self.dn_at = 0.0
         self.ref_rises, self.fb_rises = [], []
         self.trace = None
         self.ring_scale = 1.0
@@ -603,6 +654,7 @@ class Loop:
                 self.fb_rises.append(t)
                 if not self.out["dn"]:
                     put("dn", 1)
+                    self.dn_at = t
                     self.dnl_at = t + p.t_flag
                     if self.out["up"]:
                         self.rst_at = t + p.t_rst
@@ -628,16 +680,18 @@ class Loop:
         return changes + self._levels()
 
     def _reset_charge(self):
-        """The charge each pump adds at a PFD reset, beyond its pulses' gain times their width:
-        into VC through C_i, and into ISUM as an impulse through the ring's lags and NCTL's."""
+        """The charge each pump adds at a PFD reset, beyond its pulses' gain times their width,
+        at the cycle's phase error: into VC through C_i, and into ISUM as an impulse through the
+        ring's lags and NCTL's."""
         p, b = self.p, self.inp["band"]
-        if self.inp["int_en"] and not self.inp["preset"] and p.width_int:
+        error = self.dn_at - self.up_at
+        if self.inp["int_en"] and not self.inp["preset"]:
             mean = 0.5 * (p.table("ba_up", b, self.vc) + p.table("ba_dn", b, self.vc))
-            charge = self.pump_scale * self.i_nctl * mean * p.width_int
+            charge = self.pump_scale * self.i_nctl * mean * p.excess("int", error)
             self.vc = min(max(self.vc + charge / p.c_i, 0.0), p.vdd)
-        if self.inp["prop_en"] and self.inp["bias_en"] and p.width_prop:
+        if self.inp["prop_en"] and self.inp["bias_en"]:
             mean = 0.5 * (p.table("alpha_up", b, self.vc) + p.table("alpha_dn", b, self.vc))
-            charge = self.pump_scale * self.i_nctl * mean * p.width_prop
+            charge = self.pump_scale * self.i_nctl * mean * p.excess("prop", error)
             self.i_lag += charge / self._tau()
             self.i_nctl += charge / p.tau_nctl
 
@@ -648,6 +702,7 @@ class Loop:
             self.ref_rises.append(self.t)
             if not self.out["up"]:
                 put("up", 1)
+                self.up_at = self.t
                 self.upl_at = self.t + self.p.t_flag
                 if self.out["dn"]:
                     self.rst_at = self.t + self.p.t_rst

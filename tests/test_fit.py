@@ -116,6 +116,7 @@ def test_fit_takes_the_pumps_pulse_gains_and_widths(monkeypatch):
     for pump in ("int", "prop"):
         assert getattr(p, f"gain_{pump}_up") == pytest.approx(0.9, rel=1e-6)
         assert getattr(p, f"gain_{pump}_dn") == pytest.approx(0.8, rel=1e-6)
-        assert getattr(p, f"width_{pump}") == pytest.approx(-20e-12, abs=1e-16)
+        assert getattr(p, f"excess_{pump}") == pytest.approx(-20e-12, abs=1e-16)
+    assert list(p.pulse_error) == sorted(blocks.PULSE_ERRORS)
     band, vc = search_band(p, 16)
     assert (record["pulses"]["band"], record["pulses"]["vc"]) == (band, pytest.approx(vc))

@@ -29,7 +29,7 @@ def settled(p, n=16, t_end=8e-6):
 @pytest.mark.parametrize("width", [+30e-12, -30e-12])
 def test_reset_width_of_the_integral_pump_sets_the_static_phase(width):
     """Each reset's extra UP charge must be cancelled by DN: FB leads by exactly that width."""
-    e, _ = settled(dataclasses.replace(synthetic(), width_int=width))
+    e, _ = settled(dataclasses.replace(synthetic(), excess_int=[width]))
     assert e == pytest.approx(-width, abs=0.5e-12)
 
 
@@ -48,7 +48,7 @@ def test_reset_width_of_the_proportional_pump_moves_vc_not_the_phase(width):
     over gm, and the phase error stays zero."""
     p = synthetic()
     e0, vc0 = settled(p)
-    e, vc = settled(dataclasses.replace(p, width_prop=width))
+    e, vc = settled(dataclasses.replace(p, excess_prop=[width]))
     band, vc_lock = search_band(p, 16)
     mean = 0.19 * p.i_sum(band, vc_lock) * width / T_REF
     assert abs(e) < 0.5e-12
@@ -64,9 +64,23 @@ def test_pulse_gains_scale_the_loop_gains():
     assert s2["ki"] == pytest.approx(0.5 * s["ki"], rel=1e-9)
 
 
+def test_excess_follows_the_cycles_phase_error():
+    """An excess that changes with the phase error moves the lock point to where the integral
+    pump's charge a cycle is zero: 30 ps of excess with FB 40 ps early and 10 ps at no error give
+    FB 20 ps early."""
+    p = dataclasses.replace(synthetic(), pulse_error=[-40e-12, 0.0], excess_int=[30e-12, 10e-12],
+                            excess_prop=[0.0, 0.0])
+    e, _ = settled(p)
+    assert e == pytest.approx(-20e-12, abs=0.5e-12)
+    assert analysis.small_signal(p, 16)["static_error"] == pytest.approx(-20e-12, abs=1e-14)
+
+
 @pytest.mark.parametrize("change", [dict(gain_int_up=0.0), dict(gain_prop_dn=-0.8),
-                                    dict(gain_int_dn=float("nan")), dict(width_int=0.19e-9),
-                                    dict(width_prop=-0.3e-9), dict(width_int=float("inf"))])
+                                    dict(gain_int_dn=float("nan")), dict(excess_int=[0.19e-9]),
+                                    dict(excess_prop=[-0.3e-9]), dict(excess_int=[float("inf")]),
+                                    dict(pulse_error=[0.0, 0.0], excess_int=[0, 0],
+                                         excess_prop=[0, 0]),
+                                    dict(pulse_error=[0.0, 1e-9])])
 def test_params_refuse_garbled_pulse_figures(change):
     with pytest.raises(LoopError):
         dataclasses.replace(synthetic(), **change)
@@ -74,7 +88,7 @@ def test_params_refuse_garbled_pulse_figures(change):
 
 # the pulse fit
 
-ERRORS = np.array([0.0, 0.1e-9, 0.4e-9, -0.2e-9])
+ERRORS = np.array([0.0, 0.1e-9, 0.4e-9, 1e-9, 2e-9, -0.2e-9, -1e-9, -2e-9, 20e-12])
 
 
 def pump_charge(e, g_up=0.9, g_dn=0.8, width=-20e-12, i_up=10e-6, i_dn=9e-6, t_rst=0.18e-9):
@@ -83,10 +97,19 @@ def pump_charge(e, g_up=0.9, g_dn=0.8, width=-20e-12, i_up=10e-6, i_dn=9e-6, t_r
 
 
 def test_pulse_fit_known_pump():
-    g_up, g_dn, width, rms = blocks.pulse_fit(ERRORS, pump_charge(ERRORS), 10e-6, 9e-6, 0.18e-9)
-    assert (g_up, g_dn, width) == (pytest.approx(0.9), pytest.approx(0.8),
-                                   pytest.approx(-20e-12, abs=1e-16))
-    assert rms < 1e-20
+    g_up, g_dn, e, excess = blocks.pulse_fit(ERRORS, pump_charge(ERRORS), 10e-6, 9e-6, 0.18e-9)
+    assert (g_up, g_dn) == (pytest.approx(0.9), pytest.approx(0.8))
+    assert list(e) == sorted(ERRORS)
+    assert excess == pytest.approx(np.full(ERRORS.size, -20e-12), abs=1e-16)
+
+
+def test_pulse_fit_keeps_the_excess_of_short_pulses():
+    """A pump 1.5 times as strong for its first 50 ps: long pulses give the DC gains, and the
+    extra 25 ps of current stands as excess at every case."""
+    q = pump_charge(ERRORS) + 10e-6 * 0.5 * 50e-12 - 9e-6 * 0.5 * 50e-12
+    g_up, g_dn, _, excess = blocks.pulse_fit(ERRORS, q, 10e-6, 9e-6, 0.18e-9)
+    assert (g_up, g_dn) == (pytest.approx(0.9), pytest.approx(0.8))
+    assert excess == pytest.approx(np.full(ERRORS.size, -20e-12 + 0.5 * 50e-12 / 9.5), abs=1e-16)
 
 
 def test_pulse_fit_tells_up_from_dn_in_either_order():
@@ -94,13 +117,13 @@ def test_pulse_fit_tells_up_from_dn_in_either_order():
     order = np.argsort(-ERRORS)
     a = blocks.pulse_fit(ERRORS, swapped, 10e-6, 9e-6, 0.18e-9)
     b = blocks.pulse_fit(ERRORS[order], swapped[order], 10e-6, 9e-6, 0.18e-9)
-    assert a[:3] == pytest.approx(b[:3])
-    assert (a[0], a[1], a[2]) == (pytest.approx(0.8), pytest.approx(0.9),
-                                  pytest.approx(20e-12, abs=1e-16))
+    assert a[:2] == pytest.approx(b[:2])
+    assert a[3] == pytest.approx(b[3])
+    assert (a[0], a[1]) == (pytest.approx(0.8), pytest.approx(0.9))
 
 
 def test_pulse_fit_refuses_one_sided_or_garbled_cases():
-    late = np.array([0.0, 0.1e-9, 0.2e-9, 0.4e-9])
+    late = np.array([0.0, 0.1e-9, 0.2e-9, 1e-9, 2e-9, -1e-9])
     with pytest.raises(ms.MeasureError):
         blocks.pulse_fit(late, pump_charge(late), 10e-6, 9e-6, 0.18e-9)
     with pytest.raises(ms.MeasureError):
@@ -111,6 +134,8 @@ def test_pulse_fit_refuses_one_sided_or_garbled_cases():
         blocks.pulse_fit(ERRORS, bad, 10e-6, 9e-6, 0.18e-9)
     with pytest.raises(ms.MeasureError):
         blocks.pulse_fit(ERRORS, pump_charge(ERRORS), 0.0, 9e-6, 0.18e-9)
+    with pytest.raises(ms.MeasureError):
+        blocks.pulse_fit(ERRORS, -pump_charge(ERRORS), 10e-6, 9e-6, 0.18e-9)
 
 
 # charges and widths from waveforms
