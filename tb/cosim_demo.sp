@@ -1,5 +1,5 @@
 yelring_ctrl through d_cosim: reset, register writes, bias, ring release, band search, lock, a status read
-* Ideal surroundings: REF at 50 MHz and PCLK at 25 MHz with 50 ps edges; BIAS_OK 0.9 us after reset
+* Ideal surroundings: REF at 50 MHz and PCLK at 25 MHz with 50 ps edges through 200 ohm; BIAS_OK 0.9 us after reset
 * release; ABOVE, BELOW, UP, DN, UPL, DNL and MON low; FB from an XSPICE oscillator at f(band)/12 with
 * f(band) = 505 MHz + band * 45 MHz, running while OSC_STBY_N and DIV_RST_N are high. CTRL is written
 * with M = 6 and GATE_EN; STATUS is read at 8.5 us. The search should try 8, 4, 2, 3 and keep band 2.
@@ -7,8 +7,10 @@ yelring_ctrl through d_cosim: reset, register writes, bias, ring release, band s
 .include ../spice/yelring_ctrl.spice
 .param vdd=1.8
 Vdd vdd 0 {vdd}
-Vref ref 0 pulse(0 {vdd} 100n 50p 50p 9.95n 20n)
-Vpclk pclk 0 pulse(0 {vdd} 12.5n 50p 50p 19.95n 40n)
+Vref ref_src 0 pulse(0 {vdd} 100n 50p 50p 9.95n 20n)
+Rref ref_src ref 200
+Vpclk pclk_src 0 pulse(0 {vdd} 12.5n 50p 50p 19.95n 40n)
+Rpclk pclk_src pclk 200
 Vrst rst_n 0 pwl(0 0 100n 0 100.05n {vdd})
 Vbok bias_ok 0 pwl(0 0 1u 0 1.00005u {vdd})
 Vhi hi 0 {vdd}

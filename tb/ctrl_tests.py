@@ -13,8 +13,7 @@ from bench import (BAND, BIAS_FAIL, BOVR, CTRL, DEADREF, DONE, GATE_EN, LOCK_BIT
                    GateRule, Watch, now_ns, plan_figure, record_figure, wait_level)
 import netlist_digest
 from loop_driver import LoopDriver
-from model import analysis
-from model.loop import Params, search_band
+from model.loop import Params, cycle_charge, search_band
 
 # the bench's loop: one parameter set, and each corner's proportional gain for the reference-loss
 # cases (tests/cases/logic_params.json and its generator), refused when fitted on other netlists
@@ -463,9 +462,12 @@ async def test_lock_timeout(dut):
 # phase error held by a current on VC: I_int * error / T_ref = current
 
 def held_error(error_ns, n, sign):
-    """The extra leak (out of VC) that holds FB leading (sign +1) or lagging by error_ns."""
-    i_int = analysis.small_signal(PARAMS, n)["i_i"]
-    return -sign * i_int * error_ns / T_REF_NS
+    """The extra leak (out of VC) that holds FB leading (sign +1) or lagging by error_ns: the
+    integral pump's charge a cycle at that error, less VC's own leakage."""
+    band, vc = search_band(PARAMS, n)
+    error = -sign * error_ns * 1e-9
+    charge = PARAMS.i_sum(band, vc) * cycle_charge(PARAMS, "int", band, vc, error)
+    return charge * PARAMS.f_ref - PARAMS.table("leak", band, vc)
 
 
 async def _phase_no_lock(dut, sign):

@@ -99,6 +99,17 @@ Each failure met while designing, with its cause and its fix, newest last within
   slip the bench now prints failures = 8 (logic bench on a patched copy, and the fault in
   signoff-run).
 
+- **Reference gap in the search read as a fast band.** A fixed count of blank FB intervals
+  outside lock (six, or four) left REF gaps of 4 to 7 reference periods unseen. A gap inside a
+  trial window added up to five FB edges to its count, and a gap just before the first window
+  left the count synchroniser's stale base inside it, so a slow band 8 read as fast and the search
+  ended in NO_BAND at N = 20 with band 12 fitting. A count of four also tripped in the no-band
+  case, where band 8 runs at 4.1 times REF. Fix: with the pumps off, a miss is a run of blank
+  intervals longer than twice the band's own recent runs plus two (at most six), two in a row for
+  a band slower than REF, and the ring's release waits eight reference cycles so that the
+  detector has learned band 8 before the first trial (cocotb cases of a 1 µs gap and of short
+  gaps in the search at N = 20, run logic-refgap).
+
 ## vi, cp_int, cp_prop, hold, vcwin
 
 - **vi: I0 was 37 µA, not 50.** The short pair's drains sat at very different voltages (one at VSS,
@@ -297,6 +308,19 @@ Each failure met while designing, with its cause and its fix, newest last within
   powered up with DN high. Fix: 5 ps steps, and REF and FB rise together once before the cases.
 - **obuf: CLKOUT high phase 47.8 % at ss behind the gate.** Fix: stage 1's PMOS at 0.9 µm.
 
+- **PFD reset delay outside 150 to 250 ps with real edges.** With FB from divm's own output stage
+  (106 ps from 10 to 90 % at tt into the logic's 5 fF) and REF through 200 ohm with 50 ps edges,
+  the FB flip-flop fires 14 to 30 ps after the REF one at equal mid-supply crossings, so the two
+  pulses split: UP 197.0 and DN 176.8 ps at tt, UP 256.4 ps at ss and DN 141.8 ps at ff (run
+  loads-corners). On the ideal edges of before they were 191.3 ps at tt and 151.3 to 247.6 ps over
+  the corners, with 1.3 and 2.4 ps to spare. Not mended: it stands on the pending list. The
+  model's pulse fit takes each case's charge as this PFD gives it, so the loop figures carry the
+  split.
+- **pfd_reset's flag bisect stopped on a vanishing step.** At fs the DNL bisect aborted with
+  "Timestep too small" at 28.297 ns, where REF's edge corner fell on the catch resolving at its
+  threshold; the same REF time 0.4 ps either side passed. Fix: the bisect runs at up to 5 ps
+  steps, as the case runs do.
+
 ## Loop dynamics
 
 - **Power run at N = 20 locked late, two bands off.** In the whole transistor deck with the band
@@ -417,3 +441,39 @@ Each failure met while designing, with its cause and its fix, newest last within
   figure was 20.0, 8.8, 8.1 and 8.7 % (run step-converge). Fix: the step, power and free-run decks
   take a ring cycle over 94. On ci-clone-3's machine a 4 µs step run then takes 16 to 18
   CPU-minutes (run step-corners).
+- **Model started from its own ring read 17.5 % at tt.** With no sample of the transistor run, the
+  model's first FB periods differ from the transistors' by its ring table's error at the preset
+  VC, 0.1 % (594.52 against 595.12 MHz at tt, run step-offset-10), and with VC at its lock point
+  the 1 ns step's tail is set by that offset: 17.5 % on the recorded tt step of step-corners, and
+  6 % once the start was moved by 0.52 mV (its equivalent) in a replay. Fix: the step starts with
+  VC 30 mV below its lock point, so the start is 16 MHz off and set by the ring's slope rather
+  than by its absolute frequency; the model's share of a 0.6 MHz error then falls from 9.9 to
+  3.6 % (replays of the model against itself).
+- **Ring's first plateau read slow.** Its few cycles after the ring's release read 0.17 % below the
+  same VREF plateau held later in the run (618.17 against 619.20 MHz for band 1 at tt, run
+  ring-plateaus), which tilted K_ico from the 3 % step by about 4 %. Fix: the VREF plateau comes
+  again at the end of the run and shares its frequency with the first, and K_ico comes from a
+  current step of each sign.
+- **Ring deck stopped on a whole number of steps.** With six to eight plateaus the fit's ring run
+  failed with "Timestep too small" at its stop time (evc#branch at 73 ns and beyond about 68 ns,
+  at 20 ps steps). Fix: the run stops half a step later.
+- **Pump gains fitted near zero error only.** The pulse cases ran from −0.2 to +0.4 ns, and the 10×
+  weight on the cases within ±20 ps set the gains from the steepest part of the charge curve: at
+  ss the integral pump's gains came out 1.10 (UP) and 1.16 (DN), where pulses of 1 and 2 ns give
+  0.94 and 0.80 of the DC current (run pulse-long). In a phase step the pulses reach 2 ns, so the
+  model's integral path pulled in too hard, and model_agreement read 13.6 % at ss (run
+  step-corners-5). A straight line fitted over all the cases corrected the step (6.7, 6.4 and
+  10.8 % at tt, ss and ff, run step-corners-6) but lowered the small-signal gain, since the charge
+  rises at 1.0 to 1.4 times the DC current within ±20 ps of zero and near 0.9 beyond 0.4 ns
+  (runs pulse-dense and pulse-long), so no line serves both. Fix: each side's gain is taken from
+  the 1 and 2 ns cases, and what the gains leave of each case's charge is a table over the cycle's
+  phase error, with cases at 0, ±20, ±60, ±150 and ±400 ps as well; the model adds it at each
+  reset and takes its small-signal gains from the table's slope at the static phase error. The
+  step then reads 5.1, 4.9 and 6.3 % in replays of step-corners-5's runs (run pulse-long).
+- **Model's band search against the RTL's.** Searching for the fastest band not above the target
+  put the bandwidth and noise at band 2 at tt, N = 16, 5 mV inside the window, where the RTL's
+  count locks band 3. Counting as the sequencer does, at the middle of the count's phase, agreed
+  at N = 12 to 20 at tt until the logic's start changed, and then read band 3 at N = 18 where the
+  RTL kept band 4 (4.1 % fast, 16 or 17 edges by phase, run model-tt-search). Fix: the model
+  bench takes every N's band from the cold start with the RTL and refuses figures taken at any
+  other; the model's own search, which the hold, power and step benches use, is printed beside it.
