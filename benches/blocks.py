@@ -194,10 +194,10 @@ print c_vc
                 c_i=figs["c_vc"])
 
 
-def window(sim, span=0.25, step=0.5e-3):
+def window(sim, inner=0.05, outer=0.25, step=1e-3):
     """vcwin's thresholds at the corner, as offsets of VC from the bias cell's VREF (V): where
-    ABOVE rises with VC swept up from VREF - span, and where BELOW rises with VC swept down from
-    VREF + span. Returns (below, above)."""
+    ABOVE rises with VC swept up from VREF + inner to VREF + outer, and where BELOW rises with VC
+    swept down from VREF - inner to VREF - outer. Returns (below, above)."""
     body = f"""
 vdd VDD 0 {{vdd}}
 xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
@@ -206,9 +206,9 @@ vd D 0 0
 xwin VDD 0 VC VREF NBIAS VDD ABOVE BELOW vcwin
 .control
 set num_threads=1
-dc vd {-span} {span} {step}
+dc vd {inner} {outer} {step}
 write window_up.raw v(vc) v(vref) v(above) v(below)
-dc vd {span} {-span} {-step}
+dc vd {-inner} {-outer} {-step}
 write window_dn.raw v(vc) v(vref) v(above) v(below)
 .endc
 """
@@ -218,15 +218,12 @@ write window_dn.raw v(vc) v(vref) v(above) v(below)
     for name, output, direction in (("window_dn.raw", "v(below)", -1),
                                     ("window_up.raw", "v(above)", +1)):
         w = _raw(sim, name)
-        offset = w["v(vc)"] - w["v(vref)"]
-        x = offset if direction > 0 else -offset
+        x = direction * (w["v(vc)"] - w["v(vref)"])
         c = ms.crossings(x, w[output], half, +1)
-        if c.size != 1:
-            raise SimError(f"window: {output[2:-1].upper()} rose {c.size} times over the sweep")
+        if c.size != 1 or w[output][0] > half:
+            raise SimError(f"window: {output[2:-1].upper()} does not rise once between "
+                           f"{inner * 1e3:g} and {outer * 1e3:g} mV from VREF")
         edges.append(float(direction * c[0]))
-    if not edges[0] < 0 < edges[1]:
-        raise SimError(f"window: thresholds {edges[0]:.4g} and {edges[1]:.4g} V do not straddle "
-                       "VREF")
     return edges[0], edges[1]
 
 
@@ -504,7 +501,8 @@ def pump_pulses(sim, band, dv, n=16, errors=PULSE_ERRORS, fine=10e-12):
     alone (fb_edges) and the reference period: with the first to settle the pumps' internal
     nodes, then with FB late by each of `errors` (negative: early). Each case's error is measured,
     and one more than PLACE_TOL from its place raises MeasureError. Breakpoints every `fine`
-    seconds over each period's pulses hold the step short while the PFD and the pumps switch.
+    seconds from REF's and FB's edges to 0.6 ns after each hold the step short while the PFD
+    and the pumps switch.
     Returns the measured error, UP and DN widths and both charges (C, positive: UP) of each case.
     """
     period = 1 / F_REF
@@ -520,8 +518,10 @@ def pump_pulses(sim, band, dv, n=16, errors=PULSE_ERRORS, fine=10e-12):
         ref_pts.append(f"{a * 1e9:.4f}n 0 {(a + edge) * 1e9:.4f}n {{vdd}} "
                        f"{(a + period / 2) * 1e9:.4f}n {{vdd}} "
                        f"{(a + period / 2 + edge) * 1e9:.4f}n 0")
-        lo, hi = t0 - max(e, 0.0) - 0.1e-9, t0 + max(-e, 0.0) + 0.6e-9
-        for t in np.arange(lo, hi, fine):
+        first, last = sorted((t0 - e, t0))
+        spans = [(first, last)] if last - first < 0.7e-9 else [(first, first), (last, last)]
+        switching = np.concatenate([np.arange(x - 0.1e-9, y + 0.6e-9, fine) for x, y in spans])
+        for t in switching:
             level ^= 1
             fine_pts.append(f"{t * 1e9:.4f}n {level}")
     t_end = starts[-1] + period
