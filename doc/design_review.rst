@@ -4,8 +4,8 @@ Design review
 Every finding of the reviews of yelring has a row below, with the case that fails, its severity,
 the fix or the reason for none, and the test or run that covers it. The findings come from the
 design review of the plan (R1 to R15), a second reading of the plan (C1 to C5), a review of the
-first transistor loop (R16 to R21 and R27 to R29) and two reviews of the revised plan (R22 to R26
-and R30 to R33). Each finding was checked against the plan and, where one had landed, against the
+first transistor loop (R16 to R21 and R27 to R29), two reviews of the revised plan (R22 to R26
+and R30 to R33) and a review of the landed corners (R34 to R44). Each finding was checked against the plan and, where one had landed, against the
 design before the plan was changed. No limit of the specification was eased.
 
 A finding is high when a binding row, the loop's function or the sign-off itself would fail,
@@ -518,6 +518,158 @@ Reviews of the revised plan
        (ci-clone-3, pending). The deck benches print no CPU-minutes, so the total by bench is
        not measured.
 
+Review of the landed corners
+----------------------------
+
+Found on the tree landed after the logic, model and corners were built, by a clean-clone CI run,
+the loop waveform at tt, and three readers on the analog netlists and benches, the logic and
+tests, and the model and its jitter estimate. Each finding was checked by rerunning or
+recomputing it before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R34
+     - The loop bandwidth was 1.387 MHz at tt, N = 16, against the nominal 2 MHz, and 1.151 MHz
+       at ss, N = 20. α of about 0.2 set the crossover near 1.2 MHz and cost about 28 % of the
+       oscillator's jitter.
+     - medium
+     - Both pumps are about 1.45 times stronger: cp_prop mirrors 7 master units and cp_int 3,
+       with their switches and EN passes widened in step, for α of 0.27 to 0.24 and β·α of
+       0.116 to 0.105 over bands 0 to 15.
+     - ``pump_track``; ``model`` at five corners; ``spur``, ``hold`` and ``logic``
+     - Bandwidth 1.768 to 2.844 MHz over the corners and N (limit 1 to 5 MHz), 2.529 MHz at
+       tt, N = 16, peaking at most 1.084 dB, jitter 37.4 to 68.1 ps against 54.4 to 81.6 ps
+       before (ci-clone-6); ref_spur −43.9 dBc at worst, hold step −0.55 to −1.12 % with drift at
+       most 0.076 %, reference_loss 3.398 periods (ci-clone-6). The nominal 2.0 ± 0.2 MHz and the
+       1.6 to 2.5 MHz aimed at are missed once the pump fit covers long pulses (see R42), since
+       the charge near zero error rises at 1.0 to 1.4 times the DC current and the bandwidth
+       follows the static phase error: pending, with three recorded attempts (run pump-scale).
+   * - R35
+     - REF and PCLK reached every whole-loop deck from an ideal 50 ps pulse, and pfd_reset drove
+       REF and FB the same way, while the model's pulse fit used 200 ohm. The reset delay had 1 to
+       2 ps to spare against its target on ideal edges.
+     - medium
+     - Every clock and logic pin of a deck enters through 200 ohm with 50 ps edges, in the fit's
+       decks as in the transistor runs. pfd_reset and the fit's pulse deck take FB from div2 and
+       divm running in the same deck.
+     - ``pfd_reset`` at five corners; ``step`` at tt, ss and ff; ``loop`` at tt
+     - With real edges the PFD's pulses split at zero error, UP 197.0 and DN 176.8 ps at tt,
+       256.4 ps (UP) at ss and 141.8 ps (DN) at ff against 150 to 250 ps, since FB from divm rises
+       in 106 ps against REF's 50 ps (run loads-corners): pending. model_agreement 5.06, 4.93 and
+       6.32 % and the cold start on transistors at 7.125 µs (ci-clone-6).
+   * - R36
+     - CK was loaded by a lumped 30 fF in bands, spur, osc_tune and the fit, and by 20 fF in
+       duty, in place of div2, div16 and cgate.
+     - medium
+     - CK carries div2 (into divm), div16 and cgate (into obuf and 100 fF) in osc_tune and the
+       divider benches, the same with div16 and divm by their input stages in bands, band_step,
+       spur and duty, and the gates it reaches in div2, div16 and cgate in the fit's decks.
+     - ``bands`` and ``duty`` at five corners; ``osc_tune`` and ``model`` at tt
+     - least_bands unchanged at 2 (ci-clone-6), min_phase_pct 43.99 % at worst against 44.28 %
+       before, K_ico at band 8 2.648 against 2.650 MHz/µA, and no band moved by 0.1 % (runs
+       loads-corners and ci-clone-6). The whole chains in the fit's decks cost 2.8 times its CPU,
+       so the fit carries the gates CK reaches.
+   * - R37
+     - Peaking had no known-answer test: halving it in the analysis left every test passing.
+     - low
+     - A second-order transfer with ζ = 0.3 must read 4.85 ± 0.05 dB and the half-power
+       frequency of its closed form.
+     - pytest ``test_bandwidth_and_peaking_of_a_known_second_order_transfer``
+     - Passes: 4.846 dB and the closed form within 0.2 % (ci-clone-5). A halved peaking reads
+       2.42 dB, outside 4.85 ± 0.05, so the test fails on it (worked from the test's figures, not
+       run on a patched copy).
+   * - R38
+     - Each worst was picked by bare min or max in three places, and no test gave those picks
+       unequal inputs in both orders.
+     - low
+     - ``measure.worst`` picks every worst (bandwidth, peaking, lock time, leakage,
+       reference-loss periods, no-band time, cold start, DAC settling, BIAS_OK) and raises on an
+       empty or non-finite set.
+     - pytest ``test_worst_picks_either_side_in_any_order``,
+       ``test_worst_refuses_an_empty_or_non_finite_set``
+     - Pass (ci-clone-5).
+   * - R39
+     - A transistor step run cut at 1.2 µs of its 4 µs gave error_pct 0.0 % and settle_us
+       0.36 µs.
+     - medium
+     - Both runs must cover the span from the second reference edge to 4 µs, and every edge of
+       either run must have a partner within a quarter period.
+     - pytest ``test_error_pct_refuses_a_cut_run_on_either_side``,
+       ``test_error_pct_refuses_an_unpaired_edge_on_either_side``,
+       ``test_settle_us_refuses_truncated_or_unsettled_runs``,
+       ``test_replay_refuses_a_cut_transistor_run``
+     - Pass (ci-clone-5).
+   * - R40
+     - The reference_loss row took each corner's α from a committed fit whose netlist hash was
+       never read and held the clone's absolute path.
+     - medium
+     - The digests are taken without the schematic path lines, by one function for the
+       generator and the bench, and the logic bench refuses to run on a mismatch, naming the
+       cells.
+     - pytest ``tb/test_netlist_digest.py`` (a copy with cp_prop's mirror changed is refused, a
+       copy at another path passes)
+     - Pass (ci-clone-5). The fit was regenerated on the stronger pumps and the new benches.
+   * - R41
+     - A 1 µs gap in REF during the band search at N = 20 ended in NO_BAND, since the detector
+       was armed only with the pumps on.
+     - high
+     - Reference loss is watched whenever the dividers run. With the pumps off a miss is a run
+       of blank FB intervals longer than the band's own runs allow (at most six), and the search
+       restarts from the VC preset through the hold path. The ring's release waits eight
+       reference cycles, so that the detector has learned band 8 before the first trial.
+     - cocotb ``test_ref_gap_in_search``, ``test_short_ref_gaps_in_search``
+     - Both pass: the 1 µs gap locks 8.35 µs after REF returns, in band 12, with LOR set and
+       NO_BAND clear (run logic-refgap), and every other case passes (0 of 45 failed,
+       ci-clone-6). 384 runs with gaps of 20 to 300 ns from 1 to 108 REF edges after the ring's
+       release ended in no NO_BAND (sweeps, not committed). reference_loss is 3.398 periods.
+   * - R42
+     - model_agreement did not see the integral path: the model took its start from the
+       transistor run's first FB periods, and its integral gain could be scaled from 0.36 to 1.66
+       times within 20 %. Started from its own ring it read 17.5 % at tt.
+     - high
+     - The model starts from its own fitted ring at the preset band and VC, the share is taken
+       from the second edge, and the step starts 30 mV below the lock point so that the integral
+       path carries the tail. The pump fit covers the pulses a step drives, up to 2 ns of either
+       sign: each side's gain comes from the 1 and 2 ns cases, and the charge left at each case
+       is a table over the phase error. A planted slip of β·α × 1.6 in the model's code must fail
+       the replay of the recorded tt step.
+     - ``step`` at tt, ss and ff; the replay test at β·α × 0.5 and × 1.6; the planted faults
+       ``model_alpha_doubled`` and ``model_beta_alpha_raised``
+     - model_agreement 5.07, 4.92 and 6.32 % at tt, ss and ff against 20 % (ci-clone-6); 17.5 %
+       at tt on the earlier recorded step with the model's own start, and 13.6 % at ss with the
+       pulse fit of before (runs step-corners and step-corners-5). The replay of step-corners-7's
+       tt step reads 5.06 % clean, 63.1 and 30.5 % at β·α × 0.5 and × 1.6, 35.1 % with α doubled
+       and 30.5 % with the planted β·α slip, and both model faults are caught (ci-clone-6).
+   * - R43
+     - Bandwidth, peaking and jitter were judged at the model's own band choice, band 2 at tt,
+       N = 16, 5 mV inside a window typed in as ±0.15 V, where the RTL locks band 3.
+     - medium
+     - Every N's band comes from the cold start with the RTL, the window from a vcwin run at the
+       corner, and the noise runs at the cold start's band for N = 16. The bench refuses figures
+       taken at any other band.
+     - ``model`` at five corners; pytest ``test_lock_points_refused_away_from_the_cold_start``
+     - The bench reports every figure at the cold start's bands (at tt 1, 2, 3, 4 and 5 for N =
+       12 to 20) and at vcwin's measured window (−152.5 and +150.3 mV at tt); the model's own
+       search, printed beside, differs at tt, N = 18 (band 3) and fs, N = 14 (band 2), where a
+       band 4 % fast counts one edge more or less by phase (ci-clone-6). The refusal is tested in
+       pytest (ci-clone-6).
+   * - R44
+     - Jitter was 54 to 82 ps against 15 ps, set by the master chain's flicker noise.
+     - high
+     - The oscillator's redesign for jitter (master-chain devices ten times the W·L, diodes 1:1
+       with the starving devices, longer starving NMOS, a larger ring) follows the rest of the
+       specification.
+     - ``model`` at five corners
+     - Pending with its three recorded attempts: 37.4 to 68.1 ps after R34 (ci-clone-6).
+
 Runs
 ----
 
@@ -531,6 +683,63 @@ logic alone. Every other figure comes from the schematic, since no block is draw
 
    * - Run
      - Command
+   * - ci-clone-6
+     - ``bash .ci/run`` in a clean clone of commit ea3266c with an empty HOME (make test: pytest
+       beside ``signoff run``), ending in SIGNOFF OPEN with 8 of 8 faults caught
+   * - ci-clone-5
+     - ``bash .ci/run`` in a clean clone of commit 34456dd with an empty HOME, ending in SIGNOFF
+       OPEN with 8 of 8 faults caught; its figures are those of ci-clone-6, and it took 54.8 wall
+       minutes and 241.8 CPU-minutes before the fit's vcwin and pulse runs were cut
+   * - loads-corners
+     - ``signoff sim signoff/yelring.toml BENCH --corner tt,ss,ff,sf,fs -j 3`` for pfd_reset,
+       bands and duty, and at tt for osc_tune, spur, band_step and pump_track and the model bench,
+       on a clean clone of 53cc4f2 (before) and on commits 90e9b43 to 2b81c46 (after the benches'
+       real edges and loads)
+   * - pumps-tt
+     - ``signoff sim signoff/yelring.toml cp_int_iv cp_prop_iv pump_track --corner tt`` at commit
+       34456dd
+   * - logic-refgap
+     - ``signoff sim signoff/yelring.toml logic`` at commit 20eca30, and outside the sign-off 384
+       runs of the cocotb bench with REF gaps of 20 to 300 ns at N = 20 (not committed)
+   * - step-offset-10
+     - outside signoff: ``python3 benches/pll.py step --corner tt`` at commit 088b068, with VC 10
+       mV below the lock point and CK's lumped 30 fF still in the fit's decks
+   * - step-corners-5
+     - ``signoff sim signoff/yelring.toml step --corner tt,ss,ff -j 3`` with VC 30 mV below the
+       lock point and the benches' real edges and loads, the pulse fit's cases from −0.2 to +0.4
+       ns (commits 09f3ec6 and 2ebe4a6)
+   * - step-corners-6
+     - as step-corners-5 with pulse cases up to ±2 ns and one straight line fitted over them
+       (commit af2c26d)
+   * - step-corners-7
+     - as step-corners-5 with the pulse fit of long-pulse gains and a table of the charge left
+       (commit 9089887); its tt run is the replay case
+   * - pulse-long
+     - outside signoff: ``blocks.pump_pulses`` at step-corners-5's lock points at tt, ss and ff,
+       with cases at 0, ±20 ps, 0.1, 0.4, −0.2, ±1 and ±2 ns, and with the cases the fit now
+       takes; the replays refit both pumps from them against step-corners-5's transistor runs
+   * - pulse-dense
+     - outside signoff: ``blocks.pump_pulses`` at the same lock points with cases at ±10, ±30,
+       ±60, ±100 and ±150 ps
+   * - ring-plateaus
+     - outside signoff: ``blocks.ring`` at tt, band 1, with plateaus at VREF, +3.54 µA, the step's
+       start VC, −5.39 µA, VREF again, −32.5 µA and −2.70 µA
+   * - model-tt-search
+     - ``signoff sim signoff/yelring.toml model --corner tt`` at commit 088b068 with the logic of
+       1c3486a: the model's own search refused at N = 18
+   * - model-tt-oldfit
+     - ``signoff sim signoff/yelring.toml model --corner tt`` at commit 210ac53, with the pulse
+       fit of before
+   * - model-corners-table
+     - ``signoff sim signoff/yelring.toml model --corner tt,ss,ff,sf,fs -j 3`` at commit 9089887's
+       fit
+   * - pump-scale
+     - outside signoff: ``model.fit.fit`` at five corners at commit 9089887, with α and β·α scaled
+       in the fitted tables (6/7 and 1, 6/7 and 2/3, 6/7 and 0.85, 0.8 and 0.8) and the bandwidth
+       and peaking at the cold start's bands of model-corners-table
+   * - cold-tt-refgap
+     - ``signoff sim signoff/yelring.toml loop --corner tt`` with the logic of 20eca30 and the
+       stronger pumps and real edges (7.125 µs, as in ci-clone-6)
    * - ci-clone-3
      - ``bash .ci/run`` in a clean clone of commit f0ead57 with an empty HOME, on an 8-core
        machine about 2.5 times as fast per simulated µs as ci-clone-2's

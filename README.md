@@ -36,33 +36,30 @@ and Verilator.
 Figures come from the schematic (kit devices, explicit wire loads on the ring) or from the loop
 model fitted at each corner; no block is drawn yet. The worst figure over the sign-off's corners
 (tt, ss, ff, sf, fs, and −40 and 125 °C where the row asks) is given, from one clean-clone run of
-`bash .ci/run` (ci-clone-3 in the datasheet).
+`bash .ci/run` (ci-clone-6 in the datasheet).
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | band_overlap | ≥ 2 bands | 2 | schematic |
-| lock_time (ss) | ≤ 20 µs | 7.83 µs | model with the logic's RTL |
-| bandwidth | 1 to 5 MHz | 1.151 to 1.579 MHz | model |
-| peaking | ≤ 1.5 dB | 1.232 dB | model |
-| jitter | ≤ 15 ps | **81.6 ps, unmet** | model (estimate) |
-| ref_spur | ≤ −35 dBc | −46.2 dBc | schematic |
-| power (tt, N = 20) | ≤ 10 mW | 2.711 mW | schematic |
-| hold_drift (125 °C) | ≤ 2 % | 0.075 % | model |
-| duty | ≥ 40 % | 44.3 % | schematic, 100 mismatch runs |
-| loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 0.78 µs | schematic, whole deck |
-| loop_lock_typical (cold start, tt) | ≤ 20 µs | 6.73 µs, CLKOUT 600.0 MHz | schematic, whole deck with the logic |
-| model_agreement (4 µs after the step) | ≤ 20 % | 9.64 % | model against schematic |
+| lock_time (ss) | ≤ 20 µs | 8.61 µs | model with the logic's RTL |
+| bandwidth | 1 to 5 MHz | 1.768 to 2.844 MHz | model |
+| peaking | ≤ 1.5 dB | 1.084 dB | model |
+| jitter | ≤ 15 ps | **68.1 ps, unmet** | model (estimate) |
+| ref_spur | ≤ −35 dBc | −43.9 dBc | schematic |
+| power (tt, N = 20) | ≤ 10 mW | 2.759 mW | schematic |
+| hold_drift (125 °C) | ≤ 2 % | 0.076 % | model |
+| duty | ≥ 40 % | 43.99 % | schematic, 100 mismatch runs |
+| loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 2.50 µs | schematic, whole deck |
+| loop_lock_typical (cold start, tt) | ≤ 20 µs | 7.13 µs, CLKOUT 600.0 MHz | schematic, whole deck with the logic |
+| model_agreement (second edge to 4 µs after the step) | ≤ 20 % | 6.32 % | model against schematic |
 | selftest_clean | 0 flags | 0 | model with the logic's RTL |
-| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.403, 6.181 µs | logic alone |
+| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.398, 6.181 µs | logic alone |
 | flow_setup, flow_hold, flow_drc, flow_antenna | | not built | |
 
 The jitter estimate is set by the flicker noise of the ring's master chain, and the row stays
-open with the logic's OpenROAD flow and the drawn oscillator (`signoff/pending`).
-
-The datasheet (`doc/datasheet.md`) has every figure with its corner, source and run, the pins and
-registers, the start-up sequence and the plots. Design failures and their fixes are in
-`doc/failures.md`, and the review findings with the tests that cover them in
-`doc/design_review.rst`.
+open with the logic's OpenROAD flow and the drawn oscillator (`signoff/pending`). The nominal
+bandwidth of 2 MHz at N = 16 reads 2.53 MHz at tt in the model, inside the rows' limits but
+outside the ±0.2 MHz aimed at, and stands on the same list.
 
 ## Set-up and use
 

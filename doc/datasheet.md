@@ -24,38 +24,40 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 
 | Row | Limit | Worst figure | All corners | Source | Run |
 |---|---|---|---|---|---|
-| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (tt, ss, sf and fs at 125 °C; ss and ff at −40 °C; ff at 125 °C) | 3 at tt, sf and fs, −40 °C; band 15 at VREF 1274 MHz at ss, −40 °C, the slowest | schematic | ci-clone-3 (band 15: signoff-run) |
-| lock_time: reset release to LOCK, N = 12, 16 and 20, worst | ≤ 20 µs at ss | 7.83 µs | tt 7.69, ff 6.95, sf 7.07, fs 7.69 µs | model, with the logic's RTL | ci-clone-3 |
-| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.151 MHz (ss) | 1.151 to 1.380 MHz | model | ci-clone-3 |
-| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 1.579 MHz (fs) | 1.478 to 1.579 MHz | model | ci-clone-3 |
-| peaking | ≤ 1.5 dB | 1.232 dB (ff) | 0.873 to 1.232 dB | model | ci-clone-3 |
-| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **81.6 ps (ff), unmet** | 54.4 to 81.6 ps | model (estimate from ISF and .noise) | ci-clone-3 |
-| ref_spur | ≤ −35 dBc | −46.2 dBc (ff) | −58.2 to −46.2 dBc | schematic (PFD, pumps), ring gain measured | ci-clone-3 |
-| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 2.711 mW | CLKOUT 1000 MHz, band 5, phase error within 119 ps over the window of 12 reference cycles | schematic, whole deck | ci-clone-3 |
-| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.075 % (fs) | 0.031 to 0.075 %; the step at the instant of the hold −0.47 to −0.97 % | model, leakage from the schematic | ci-clone-3 |
-| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 44.3 % (sf) | 44.3 to 49.7 % over 100 runs, with a reset while running in each | schematic | ci-clone-3 |
-| loop_lock: 1 ns phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 0.78 µs (tt) | ss 0.34, ff 0.42 µs | schematic, whole deck | ci-clone-3 |
-| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.73 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 187 ps and DN 269 ps | schematic, whole deck with the logic | ci-clone-3 |
-| model_agreement: RMS difference over the 4 µs after the step, against the transistors' own RMS | ≤ 20 % | 9.64 % (ss) | tt 8.88 %, ff 9.59 %; final errors −17.6, +49.9 and −62.5 ps on transistors against −15.8, +60.5 and −47.1 ps in the model | model and schematic | ci-clone-3 |
-| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff | model with the logic's RTL | ci-clone-3 |
-| logic_tests | = 0 failed | 0 of 43 cocotb cases | | logic alone | ci-clone-3 |
-| reference_loss | ≤ 4 periods | 3.403 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-3 |
-| no_band | ≤ 20 µs | 6.181 µs | | logic alone | ci-clone-3 |
+| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (tt, ss, sf and fs at 125 °C; ss and ff at −40 °C; ff at 125 °C) | 3 at tt, sf and fs, −40 °C; band 15 at VREF 1274 MHz at ss, −40 °C, the slowest | schematic | ci-clone-6 (band 15: loads-corners) |
+| lock_time: reset release to LOCK, worst of N = 12 to 20 | ≤ 20 µs at ss | 8.61 µs | tt 9.85, ff 8.75, sf 8.77, fs 7.77 µs; at tt, ss, ff and sf the worst is an N that needs one window step | model, with the logic's RTL | ci-clone-6 |
+| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.768 MHz (sf, N = 20) | 1.768 to 2.353 MHz | model | ci-clone-6 |
+| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 2.844 MHz (tt, N = 12) | 2.026 to 2.844 MHz; 2.529 MHz at tt, N = 16 | model | ci-clone-6 |
+| peaking | ≤ 1.5 dB | 1.084 dB (ff, N = 20) | 0.635 to 1.084 dB | model | ci-clone-6 |
+| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **68.1 ps (ff), unmet** | 37.4 to 68.1 ps | model (estimate from ISF and .noise) | ci-clone-6 |
+| ref_spur | ≤ −35 dBc | −43.9 dBc (sf) | −57.4 to −43.9 dBc | schematic (PFD, pumps), ring gain measured | ci-clone-6 |
+| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 2.759 mW | CLKOUT 999.97 MHz, band 5, phase error within 18 ps over the window of 12 reference cycles | schematic, whole deck | ci-clone-6 |
+| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.076 % (fs) | 0.035 to 0.076 %; the step at the instant of the hold −0.55 to −1.12 %, the hold 2.85 to 2.90 reference periods after the last edge | model, leakage from the schematic | ci-clone-6 |
+| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 43.99 % (sf) | 43.99 to 46.78 % over 100 runs, with a reset while running in each | schematic | ci-clone-6 (by corner: loads-corners) |
+| loop_lock: phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 2.50 µs (ss) | tt 2.00, ff 1.56 µs, from VC 30 mV below the lock point and a 1 ns phase error | schematic, whole deck | ci-clone-6 |
+| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 7.125 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 186 ps and DN 256 ps | schematic, whole deck with the logic | ci-clone-6 |
+| model_agreement: RMS difference from the second reference edge to 4 µs, against the transistors' own RMS | ≤ 20 % | 6.32 % (ff) | tt 5.07 %, ss 4.92 %; final errors +26.3, +114.4 and +1.5 ps on transistors against +11.0, +114.2 and −23.7 ps in the model | model and schematic | ci-clone-6 |
+| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff, count 256 of 256 | model with the logic's RTL | ci-clone-6 |
+| logic_tests | = 0 failed | 0 of 45 cocotb cases | | logic alone | ci-clone-6 |
+| reference_loss | ≤ 4 periods | 3.398 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-6 |
+| no_band | ≤ 20 µs | 6.181 µs | | logic alone | ci-clone-6 |
 | flow_setup, flow_hold, flow_drc, flow_antenna | | not built | | | |
-| band_step_settle (the project's own row) | ≤ 40 ns | 33.1 ns (ss) | tt 28.4, ff 23.9 ns | schematic | ci-clone-3 |
-| jitter_stretch (stretch) | ≤ 12 ps | 81.6 ps (ff), unmet | | model | ci-clone-3 |
+| band_step_settle (the project's own row) | ≤ 40 ns | 35.3 ns (ss) | tt 28.4, ff 23.6 ns | schematic | ci-clone-6 |
+| jitter_stretch (stretch) | ≤ 12 ps | 68.1 ps (ff), unmet | | model | ci-clone-6 |
 | monitor_accuracy (stretch) | ≤ 1 % | not measured: the monitor bench is not built | | | |
-| hold_step (stretch, no limit) | | −0.97 % (ff) | −0.47 to −0.97 % | model | ci-clone-3 |
+| hold_step (stretch, no limit) | | −1.12 % (ff) | −0.55 to −1.12 % | model | ci-clone-6 |
 
 Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
 a dead reference and a wrong band (each must raise a self-test flag, selftest_clean), the hold
-capacitor's multiplier losing a digit (peaking), the integral pump's DN source doubled (ref_spur)
-and the reference-loss detector's one-bit toggle (logic_tests). The seventh, alpha about doubled in
-the model's proportional pump, is caught by replaying the recorded transistor step at tt against
-the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`, written from step-corners'
-run at tt): the clean model stays at 8.88 %, within the 20 % of model_agreement, and the slip
-gives 119.6 % (a patched copy outside signoff). The sign-off's own rerun of model_agreement would
-run the three step corners one after another. All seven were caught in ci-clone-3.
+capacitor's multiplier losing a digit (peaking), the integral pump's DN source doubled (ref_spur),
+the reference-loss detector's one-bit toggle (logic_tests), and two slips in the model's code, α
+about doubled in the proportional pump and β·α 1.6 times its fitted value in the integral pump.
+The model's slips are caught by replaying the recorded transistor step at tt against the model
+(`tests/test_step_case.py` on `tests/cases/step_tt.json`, written from step-corners-7's run at
+tt): the clean model reads 5.06 %, α doubled 35.1 % and β·α × 1.6 30.5 %, against the 20 % of
+model_agreement (patched copies outside the sign-off), and the replay test itself requires the
+integral gain at 0.5 and 1.6 times its fitted value to read over 20 % (63.1 and 30.5 %). All
+eight were caught in ci-clone-6.
 
 ## Pins
 
@@ -104,30 +106,39 @@ review table's runs.
 |---|---|---|
 | reset release: bias EN, FAST (NBIAS filter bypassed) and PRESET (VC to VREF) on | up to 250 cycles for BIAS_OK, else BIAS_FAIL | BIAS_OK 0.46 µs at tt, 0.59 µs at ss |
 | BIAS_OK: hold the VC preset | 41 cycles (0.82 µs) | NBIAS within 0.5 mV 0.41 µs after BIAS_OK at ss, and the preset within 10 mV in 0.50 µs at ss (0.56 µs at ss, −40 °C) |
-| FAST off, ring and dividers released at band 8 | 4 cycles | ring restart and the count's synchroniser |
+| FAST off, ring and dividers released at band 8 | 8 cycles | ring restart, the count's synchroniser, and the reference-loss detector learning band 8's FB |
 | binary band search, MSB first: each trial band settles 4 cycles and is counted over 16 (the last over 64) | 3 × (4 + 16) + (4 + 64) cycles | band-step settling (row band_step_settle) |
 | final band applied with the loop open and VC preset | 8 cycles | the trial wait, twice |
-| PRESET off, both pumps and vcwin on | 90 cycles, or 30 when VC has held past an edge of VREF ± 0.15 V for 16 cycles | three time constants of the loop's 0.6 µs slow pole |
+| PRESET off, both pumps and vcwin on | 90 cycles, or 30 when VC has held past an edge of its window for 16 cycles | three time constants of the loop's 0.6 µs slow pole |
 | VC outside the window: one band step, preset, settle again | at most 4 steps; past band 0 or 15: NO_BAND | |
 | two good 16-cycle windows: LOCK | 16 windows without: LOCK_FAIL | |
 
 A window is good when FB counts 16 ± 1 against REF, no UP or DN pulse outlives its own delayed
 copy (the PFD's reset path plus about 0.25 ns, caught in UPL and DNL and cleared every window),
-and, before the first lock, VC lies inside VREF ± 0.15 V. After the first lock VC outside the
+and, before the first lock, VC lies inside its window (vcwin's thresholds, −152.5 and +150.3 mV
+from VREF at tt, ci-clone-6). After the first lock VC outside the
 window sets WRONG_BAND and leaves LOCK and the gate alone. LOCK drops on a count error, on two
 windows in a row with a wide pulse, or on a reference loss. CLKOUT runs only while GATE_EN and
 LOCK are set.
 
 ## Reference loss, hold and standby
 
-The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge,
-armed while the pumps are on. The first sample with no new REF edge tri-states cp_prop, the second
-tri-states cp_int and raises LOR, at worst 3.403 reference periods after the last edge (limit 4,
-logic alone, ci-clone-3). The output then runs on in hold: VC keeps its charge, and the frequency
-drifts by at most 0.075 % over 20 µs at 125 °C (model, ci-clone-3). After 16 good reference
-cycles with the reference back the gate closes, the search runs again and the gate reopens with
-the new LOCK; LOR stays set until it is cleared. Two holds with no lock between them end in
-LOCK_FAIL.
+The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge
+whenever the dividers run. With the pumps on, the first sample with no new REF edge tri-states
+cp_prop, the second tri-states cp_int and raises LOR, at worst 3.398 reference periods after the
+last edge (limit 4, logic alone, ci-clone-6). The output then runs on in hold: VC keeps its
+charge, and the frequency drifts by at most 0.076 % over 20 µs at 125 °C (model, ci-clone-6).
+After 16 good reference cycles with the reference back the gate closes, the search runs again and
+the gate reopens with the new LOCK; LOR stays set until it is cleared. Two holds with no lock
+between them end in LOCK_FAIL.
+
+During start, the band search and the close, with the pumps off, the trial band's FB may run
+several times faster than REF, so a single FB interval without a REF edge is normal there. A miss
+is then a run of such intervals longer than twice the longest of the band's own recent runs plus
+two (at most six), or two in a row for a band slower than REF. It raises LOR and restarts the
+sequence from the VC preset through the same hold path, so a gap in the reference is never read
+as a fast band. With REF paused for 1 µs in the first search trial at N = 20 the loop locks
+8.35 µs after REF returns, with LOR set and NO_BAND clear (cocotb, run logic-refgap).
 
 STBY_N low or GATE_EN low closes the gate with no REF edge needed, and STBY_N also parks the ring
 with CK low. Standby drops LOCK and tri-states both pumps at once, and the restart runs from the
@@ -135,98 +146,144 @@ VC preset, so the gate reopens only with a new LOCK. A reset drives the gate low
 ring together, and cgate clears its flip-flops once CK has been low longer than any running low
 phase, so no short pulse escapes at the restart.
 
-## Loop at tt (model, ci-clone-3)
+## Loop at tt (model, ci-clone-6)
+
+Each N's band is the one the cold start with the logic's RTL locks, and VC is where that band runs
+at N × 50 MHz. ζ, the zero and K_ico are the linearised loop's at the static phase error the
+integral pump settles to; bandwidth and peaking come from the edge-by-edge model.
 
 | N | band | VC − VREF (mV) | K_ico (MHz/µA) | ζ | zero (MHz) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|
-| 12 | 1 | -34.29 | 4.297 | 1.238 | 0.1965 | 1.513 | 0.9185 |
-| 14 | 2 | -68.76 | 3.927 | 1.205 | 0.1962 | 1.436 | 0.9532 |
-| 16 | 2 | 145.4 | 3.676 | 1.222 | 0.1843 | 1.387 | 0.9458 |
-| 18 | 3 | 144.0 | 3.394 | 1.194 | 0.1845 | 1.334 | 0.977 |
-| 20 | 5 | -72.68 | 3.132 | 1.133 | 0.1962 | 1.290 | 1.04 |
+| 12 | 1 | −35.22 | 4.299 | 1.626 | 0.2127 | 2.844 | 0.611 |
+| 14 | 2 | −70.89 | 3.896 | 1.573 | 0.2116 | 2.648 | 0.641 |
+| 16 | 3 | −89.63 | 3.603 | 1.540 | 0.2113 | 2.529 | 0.662 |
+| 18 | 4 | −90.57 | 3.352 | 1.516 | 0.2117 | 2.434 | 0.681 |
+| 20 | 5 | −74.09 | 3.131 | 1.486 | 0.2129 | 2.353 | 0.699 |
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| f at VREF (MHz) | 490 | 618 | 734 | 839 | 937 | 1028 | 1114 | 1194 | 1269 | 1341 | 1408 | 1471 | 1531 | 1586 | 1639 | 1688 |
-| K_ico (MHz/µA) | 5.4 | 4.25 | 3.84 | 3.52 | 3.29 | 3.03 | 2.84 | 2.71 | 2.55 | 2.4 | 2.25 | 2.14 | 1.98 | 1.84 | 1.77 | 1.66 |
+| f at VREF (MHz) | 491 | 618 | 734 | 839 | 937 | 1028 | 1114 | 1194 | 1270 | 1341 | 1408 | 1471 | 1531 | 1586 | 1639 | 1688 |
+| K_ico (MHz/µA) | 4.41 | 4.17 | 3.75 | 3.45 | 3.21 | 3.02 | 2.84 | 2.66 | 2.48 | 2.36 | 2.23 | 2.09 | 1.97 | 1.85 | 1.71 | 1.61 |
 
-Fitted at tt: C_i 40.36 pF, PFD reset 184.1 ps, NCTL corner 0.351 MHz, cold start (model with the
-RTL, N = 12, 16 and 20, worst) 7.694 µs.
+Fitted at tt: C_i 40.36 pF, PFD reset 183.8 ps, NCTL corner 0.305 MHz, VC window −152.5 to
++150.3 mV from VREF, cold start (model with the RTL, worst of N = 12 to 20) 9.85 µs at N = 14,
+which needs one window step.
 
-## Blocks at tt (schematic, run blocks-tt)
+The pumps are fitted on the PFD's own pulses at errors from −2 to +2 ns. Pulses of 1 and 2 ns
+deliver 0.91 (UP) and 0.70 (DN) of each pump's DC current at tt (0.95 and 0.79 at ss, 0.93 and
+0.67 at ff, step bench at N = 12, ci-clone-6), and each cycle's charge beyond that is kept as a
+table over the phase error. Near zero error the charge rises at 1.0 to 1.4 times the DC current,
+so the small-signal gains depend on where the static phase error settles, and the bandwidth
+spreads from 1.77 MHz (sf, N = 20) to 2.84 MHz (tt, N = 12), wider than the 1.6 to 2.5 MHz aimed
+at (pending list).
 
-| Block | Bench | Figures |
-|---|---|---|
-| bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV |
-| osc | osc_tune | with I_SUM through vi's nominal gm at VREF − 0.25, VREF and VREF + 0.25 V: band 0 424 / 573 / 705 MHz, band 8 1239 / 1320 / 1396 MHz, band 15 1671 / 1723 / 1772 MHz; I_SUM 108 µA (band 0) to 545 µA (band 15); K_ico 2.45 MHz/µA and 1.39 mW at 998 MHz (band 4); NCTL corner 0.52 MHz; parked CK 4 µV, 410 µA parked, shortest phase through a park and restart 46.5 %, restart 586 ps after STBY_N |
-| vi | vi_iv | I0 48.4 µA, gm 126.6 µA/V, 18.3 to 78.1 µA over VREF ± 0.25 V, linearity error 1.3 %, 263 µW |
-| cp_int | cp_int_iv | UP 29.1 µA, DN 28.9 µA at I_SUM = 400 µA, mismatch 0.64 %, within 10 % from VC = 0.2 to 0.9 V, 0.7 pA tri-stated |
-| cp_prop | cp_prop_iv | UP 72.2 µA, DN 74.4 µA at I_SUM = 400 µA, mismatch −2.9 %, on in 195 ps, net charge of a 250 ps UP and DN pulse −2.74 fC |
-| pumps against the ring | pump_track | over bands 0 to 15 (I_SUM 93 to 532 µA) α 0.192 to 0.174 and β·α 0.077 to 0.070 |
-| hold | hold_preset | 39.9 pF, preset from 0 V to within 10 mV of VREF in 0.358 µs with 3.8 mV offset, leakage 0.12 nA |
-| vcwin | vcwin_thr | thresholds +150.5 and −152.8 mV from VREF, 52 µW, 0.5 nA with EN low |
-| pfd | pfd_reset | reset delay 191 ps (UP and DN), UP 1193 ps for a 1 ns REF lead, UPL and DNL threshold 435 ps (244 ps over the reset), UP held high with FB absent |
-| div2, divm, div16 | div2_fmax, divm_fmax, div16_fmax | div2 up to 4.8 GHz, div16 up to 5 GHz (the highest tried), divm ratios 6 to 10 exactly up to 3.2 GHz in, FB duty 57.0 % at M = 7 and 49.9 % at M = 10, no MON edge with EN low |
-| cgate | cgate_glitch | at 1.2 GHz with EN stepped at 16 phases and around CK's rise: shortest GCK phase 48.8 %, no pulse escapes a park, opens after 2 CK falling edges, clears 5.3 ns after a park |
-| obuf | obuf_edges | into 100 fF at 1 GHz: rise 68 ps, fall 60 ps, duty 51.5 %, delay 206 ps, 0.66 mW |
+## Blocks at tt (schematic)
 
-## Jitter by source (model, ci-clone-3)
+| Block | Bench | Figures | Run |
+|---|---|---|---|
+| bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV | blocks-tt |
+| osc | osc_tune | with I_SUM through vi's nominal gm at VREF: band 0 572.7 MHz, band 8 1319.5 MHz, band 15 1723.4 MHz; K_ico 2.46 MHz/µA and 1.34 mW at 998 MHz (band 4); restart 568 ps after STBY_N; CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | loads-corners |
+| vi | vi_iv | I0 48.4 µA, gm 126.6 µA/V, 18.3 to 78.1 µA over VREF ± 0.25 V, linearity error 1.3 %, 263 µW | blocks-tt |
+| cp_int | cp_int_iv | UP 43.7 µA, DN 43.4 µA at I_SUM = 400 µA (3 master units), mismatch 0.65 %, within 10 % from VC = 0.2 to 0.9 V, 0.8 pA tri-stated | pumps-tt |
+| cp_prop | cp_prop_iv | UP 101.0 µA, DN 104.0 µA at I_SUM = 400 µA (7 master units), mismatch −2.9 %, on in 221 ps, net charge of a 250 ps UP and DN pulse −4.41 fC | pumps-tt |
+| pumps against the ring | pump_track | over bands 0 to 15 (I_SUM 93 to 532 µA) α 0.269 to 0.243 and β·α 0.116 to 0.105 | pumps-tt |
+| hold | hold_preset | 39.9 pF, preset from 0 V to within 10 mV of VREF in 0.358 µs with 3.8 mV offset, leakage 0.12 nA | blocks-tt |
+| vcwin | vcwin_thr | thresholds +150.5 and −152.8 mV from VREF, 52 µW, 0.5 nA with EN low | blocks-tt |
+| pfd | pfd_reset | with FB from div2 and divm and REF through 200 ohm: UP 197.0 ps and DN 176.8 ps at zero error, UPL and DNL thresholds 434.2 and 436.5 ps, UP held high with FB absent | loads-corners |
+| div2, divm, div16 | div2_fmax, divm_fmax, div16_fmax | div2 and div16 up to 5.4 GHz (the highest tried), divm ratios 6 to 10 exactly up to 3.2 GHz in, FB duty 57.0 % at M = 7 and 49.9 % at M = 10, no MON edge with EN low | loads-corners, blocks-tt |
+| cgate | cgate_glitch | at 1.2 GHz with EN stepped at 16 phases and around CK's rise: shortest GCK phase 48.8 %, no pulse escapes a park, opens after 2 CK falling edges, clears 5.3 ns after a park | blocks-tt |
+| obuf | obuf_edges | into 100 fF at 1 GHz: rise 68 ps, fall 60 ps, duty 51.5 %, delay 206 ps, 0.66 mW | blocks-tt |
+
+## Stronger pumps, real edges and real loads: what moved
+
+Both pumps now mirror about 1.45 times the current they did (cp_prop 7 master units and cp_int 3,
+against 5 and 2), every clock and logic pin of a bench enters through 200 ohm with 50 ps edges,
+and CK drives its real next stages in place of a lumped 20 or 30 fF. The figures before are those
+of ci-clone-3 or of the same benches on the tree before the change (run loads-corners).
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| α, β·α over bands 0 to 15 (tt) | 0.192 to 0.174, 0.077 to 0.070 | 0.269 to 0.243, 0.116 to 0.105 | pumps-tt |
+| bandwidth at tt, N = 16 (model) | 1.387 MHz | 2.529 MHz; 2.117 MHz with the pulse fit of before on the same pumps | ci-clone-6, model-tt-oldfit |
+| bandwidth over corners and N (model) | 1.151 to 1.579 MHz | 1.768 to 2.844 MHz | ci-clone-6 |
+| peaking, worst (model) | 1.232 dB | 1.084 dB | ci-clone-6 |
+| ref_spur, worst | −46.2 dBc (ff) | −43.9 dBc (sf) | ci-clone-6 |
+| hold step and drift (125 °C) | −0.47 to −0.97 %, at most 0.075 % | −0.55 to −1.12 %, at most 0.076 % | ci-clone-6 |
+| reference_loss, logic's cases with each corner's α | 3.403 periods | 3.398 periods | ci-clone-6 |
+| least_bands | 2 | 2 at every corner and temperature as before | ci-clone-6 |
+| ring at VREF, bands 0 / 8 / 15 (osc_tune, tt) | 572.8 / 1319.7 / 1723.1 MHz | 572.7 / 1319.5 / 1723.4 MHz | loads-corners |
+| K_ico at band 8 (model, tt) | 2.650 MHz/µA | 2.648 MHz/µA | loads-corners |
+| min_phase_pct by corner (tt, ss, ff, sf, fs) | 47.27, 44.46, 44.43, 44.28, 45.18 % | 46.78, 45.61, 44.08, 43.99, 45.95 % | loads-corners, ci-clone-6 |
+| PFD reset delay, UP / DN (tt, ss, ff, sf, fs) | 191.3, 247.5, 151.3, 191.2, 193.8 ps, both alike | 197.0 / 176.8, 256.4 / 226.1, 155.4 / 141.8, 197.8 / 177.5, 199.6 / 178.4 ps | loads-corners |
+| band_step_settle at ss | 33.1 ns | 35.3 ns | ci-clone-6 |
+
+FB from divm's own output stage rises in 106 ps (10 to 90 % at tt) into the logic's 5 fF, where
+REF rises in about 50 ps, so the FB flip-flop of the PFD fires 14 to 30 ps later than the REF one
+at equal mid-supply crossings. The reset delay leaves its 150 to 250 ps window at ss (UP) and ff
+(DN), which stands on the pending list. The lighter real load on CK shortens the ring's restart
+and lowers osc_tune's power, and the ring moves by under 0.1 % in every band.
+
+## Jitter by source (model, ci-clone-6)
 
 | Corner | total (ps) | master | ring | dac | vi | bias | cp_int | cp_prop |
 |---|---|---|---|---|---|---|---|---|
-| tt | 67.4 | 63.9 | 17.6 | 9.8 | 6.9 | 3.02 | 1.66 | 1.19 |
-| ss | 54.4 | 50.4 | 15.8 | 10.9 | 5.77 | 3.40 | 1.27 | 1.04 |
-| ff | 81.6 | 76.9 | 23.3 | 11.5 | 7.09 | 3.18 | 2.21 | 1.37 |
-| sf | 71.7 | 67.8 | 19.0 | 11.8 | 5.73 | 3.21 | 1.70 | 1.17 |
-| fs | 61.3 | 57.9 | 15.8 | 10.1 | 6.90 | 2.99 | 1.67 | 1.20 |
+| tt | 42.8 | 40.1 | 11.4 | 8.56 | 3.96 | 1.67 | 1.03 | 0.91 |
+| ss | 37.4 | 34.4 | 11.1 | 8.04 | 4.28 | 1.94 | 0.87 | 0.86 |
+| ff | 68.1 | 64.0 | 19.6 | 9.92 | 6.09 | 2.41 | 2.04 | 1.36 |
+| sf | 56.2 | 53.0 | 15.0 | 9.66 | 4.70 | 2.22 | 1.43 | 1.09 |
+| fs | 43.0 | 40.4 | 11.3 | 7.52 | 5.16 | 1.74 | 1.18 | 1.01 |
 
-Each source's share is its jitter alone (ps RMS, 10 kHz to 25 MHz at 800 MHz, N = 16); the shares
-add in power.
+Each source's share is its jitter alone (ps RMS, 10 kHz to 25 MHz at 800 MHz, N = 16, at the band
+the cold start locks); the shares add in power.
 
 The estimate combines the ring's impulse sensitivity (charge kicks in one transient) with `.noise`
 of the ISUM sources and ring devices at the cycle's bias points, shaped by the model's closed
 loop. ngspice's devices are silent in transient, so this is an estimate and not a simulated random
-jitter. The master chain (the NB diode and the I_SUM mirrors) dominates through its flicker noise;
-the row stays open with the figures above.
+jitter. The master chain (the NB diode and the I_SUM mirrors) dominates through its flicker noise.
+The wider loop, with the noise now taken at the band the cold start locks, takes 17 to 37 % off
+the figures of ci-clone-3 (54.4 to 81.6 ps), and the row stays open with the figures above.
 
 ## Sign-off time
 
-In the clean-clone CI run ci-clone-3 (`bash .ci/run` with an empty HOME, pytest beside the
-sign-off) the rows took 26.7 minutes and the planted faults 10.4 minutes after them on its own
-8-core machine, 37.8 wall minutes in all, and the whole run took 164.6 CPU-minutes
-(`/usr/bin/time`). The command benches' own `cpu_min`:
+In the clean-clone CI run ci-clone-6 (`bash .ci/run` with an empty HOME, pytest beside the
+sign-off) the rows took 31.2 minutes and the planted faults 16.0 minutes after them on an 8-core
+machine, 47.8 wall minutes in all, and the whole run took 209.8 CPU-minutes (`/usr/bin/time`).
+The command benches' own `cpu_min`:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| step | 3 | 59.7 (19.2 to 21.0 a run; 19.5, 19.8 and 21.2 wall minutes) |
-| loop | 1 | 19.2 (7.19 simulated µs, 19.5 wall minutes) |
-| model | 5 | 10.7 |
-| power | 1 | 6.4 |
-| hold | 5 | 7.1 |
-| selftest | 3 | 4.1 |
+| step | 3 | 65.2 (20.7 to 23.0 wall minutes a run) |
+| loop | 1 | 21.6 (7.59 simulated µs, 21.7 wall minutes) |
+| model | 5 | 16.3 |
+| hold | 5 | 11.6 |
+| selftest | 3 | 7.6 |
+| power | 1 | 7.4 |
+| faults' reruns of model and selftest | 14 | 37.5 |
 
-pytest took 7.9 minutes. The deck benches (duty's 100 runs, bands, spur, band_step) and the
-faults make up the rest. The planted faults rerun their rows: three self-test faults at three
-corners, the hold capacitor slip at five, the pump slip at five, the logic slip once, and the
-model fault's replay test once.
+pytest took 7.3 minutes. The deck benches (duty's 100 runs, bands, spur, band_step), the logic
+bench and the builds make up the rest. The planted faults rerun their rows: three self-test faults
+at three corners, the hold capacitor slip at five, the pump slip at five, the logic slip once, and
+the two model faults' replay test once each.
 
-The figures depend on the machine. The same cold start deck ran at 5.7 minutes a simulated µs in
-the earlier machine's runs (43.9 wall minutes and 257 CPU-minutes for CI in ci-clone-2) and at
-2.7 in ci-clone-3. The step runs now cover the row's 4 µs at a ring cycle over 94, about four
-times the work of the earlier 2 µs at 47, and the ff run took 21.2 wall minutes against the 20
-allowed to a step run, which stands on the pending list. A second clean-clone run, ci-clone-4
-(commit b9c3275, which changes comments and documents only), gave the same figures in 30.6
-wall minutes and 144.9 CPU-minutes, with step runs of 16.1 to 17.3 and a cold start of 16.2
-wall minutes.
+Every model, hold, selftest, power and step run fits the model at its corner, 31 fits in a
+sign-off, and the fit grew with the pulse cases to ±2 ns, the repeated ring plateau and CK's real
+loads. A first run of this code, ci-clone-5, took 54.8 wall minutes and 241.8 CPU-minutes, of
+which vcwin's threshold sweep (about a minute a fit) and the pulse deck's short steps over whole
+long pulses were cut before ci-clone-6. The total stays above the 200 CPU-minutes aimed at and
+each step run above its 20 minutes, which stand on the pending list. The figures depend on the
+machine's load: ci-clone-3 took 164.6 CPU-minutes for the code before this change.
 
 ## Plots
 
+Each plot is written by `doc/plot.py` from a bench's run folder, as `make plots` and `make demo`
+do; the committed ones come from ci-clone-6's run folders.
+
 | Plot | Source, run |
 |---|---|
-| `plots/tuning_corners.png`: the ring per band over the pump's window at every corner and temperature | schematic, `make plots` (bands bench) |
-| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model, doc/plot.py on ci-clone-2's model run at tt (as `make plots` does); ci-clone-3 gives the same figures |
-| `plots/step_tt.png`: phase error after the 1 ns step, transistors and model | schematic and model, doc/plot.py on ci-clone-3's step run at tt (as `make plots` does) |
-| `plots/lock_transient.png`: the whole transistor loop's cold start at tt | schematic, `make demo` (loop bench) |
+| `plots/tuning_corners.png`: the ring per band over the pump's window at every corner and temperature | schematic, bands bench, ci-clone-6 |
+| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model, model bench at tt, ci-clone-6 |
+| `plots/step_tt.png`: phase error after the 1 ns step from VC 30 mV below lock, transistors and model | schematic and model, step bench at tt, ci-clone-6 |
+| `plots/lock_transient.png`: the whole transistor loop's cold start at tt | schematic, loop bench, ci-clone-6 |
 
 ## Runs
 
@@ -235,6 +292,23 @@ PATH.
 
 | Run | Command |
 |---|---|
+| ci-clone-6 | `bash .ci/run` in a clean clone of commit ea3266c with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN with 8 of 8 faults caught |
+| ci-clone-5 | `bash .ci/run` in a clean clone of commit 34456dd with an empty HOME, ending in SIGNOFF OPEN with 8 of 8 faults caught; its figures are those of ci-clone-6, and it took 54.8 wall minutes and 241.8 CPU-minutes before the fit's vcwin and pulse runs were cut |
+| loads-corners | `signoff sim signoff/yelring.toml BENCH --corner tt,ss,ff,sf,fs -j 3` for pfd_reset, bands and duty, and at tt for osc_tune, spur, band_step and pump_track and the model bench, on a clean clone of 53cc4f2 (before) and on commits 90e9b43 to 2b81c46 (after the benches' real edges and loads) |
+| pumps-tt | `signoff sim signoff/yelring.toml cp_int_iv cp_prop_iv pump_track --corner tt` at commit 34456dd |
+| logic-refgap | `signoff sim signoff/yelring.toml logic` at commit 20eca30, and outside the sign-off 384 runs of the cocotb bench with REF gaps of 20 to 300 ns at N = 20 (not committed) |
+| step-offset-10 | outside signoff: `python3 benches/pll.py step --corner tt` at commit 088b068, with VC 10 mV below the lock point and CK's lumped 30 fF still in the fit's decks |
+| step-corners-5 | `signoff sim signoff/yelring.toml step --corner tt,ss,ff -j 3` with VC 30 mV below the lock point and the benches' real edges and loads, the pulse fit's cases from −0.2 to +0.4 ns (commits 09f3ec6 and 2ebe4a6) |
+| step-corners-6 | as step-corners-5 with pulse cases up to ±2 ns and one straight line fitted over them (commit af2c26d) |
+| step-corners-7 | as step-corners-5 with the pulse fit of long-pulse gains and a table of the charge left (commit 9089887); its tt run is the replay case |
+| pulse-long | outside signoff: `blocks.pump_pulses` at step-corners-5's lock points at tt, ss and ff, with cases at 0, ±20 ps, 0.1, 0.4, −0.2, ±1 and ±2 ns, and with the cases the fit now takes; the replays refit both pumps from them against step-corners-5's transistor runs |
+| pulse-dense | outside signoff: `blocks.pump_pulses` at the same lock points with cases at ±10, ±30, ±60, ±100 and ±150 ps |
+| ring-plateaus | outside signoff: `blocks.ring` at tt, band 1, with plateaus at VREF, +3.54 µA, the step's start VC, −5.39 µA, VREF again, −32.5 µA and −2.70 µA |
+| model-tt-search | `signoff sim signoff/yelring.toml model --corner tt` at commit 088b068 with the logic of 1c3486a: the model's own search refused at N = 18 |
+| model-tt-oldfit | `signoff sim signoff/yelring.toml model --corner tt` at commit 210ac53, with the pulse fit of before |
+| model-corners-table | `signoff sim signoff/yelring.toml model --corner tt,ss,ff,sf,fs -j 3` at commit 9089887's fit |
+| pump-scale | outside signoff: `model.fit.fit` at five corners at commit 9089887, with α and β·α scaled in the fitted tables (6/7 and 1, 6/7 and 2/3, 6/7 and 0.85, 0.8 and 0.8) and the bandwidth and peaking at the cold start's bands of model-corners-table |
+| cold-tt-refgap | `signoff sim signoff/yelring.toml loop --corner tt` with the logic of 20eca30 and the stronger pumps and real edges (7.125 µs, as in ci-clone-6) |
 | signoff-run | `signoff run signoff/yelring.toml` at commit 9d5eef0, with the power bench's window fixed after it (report in `build/signoff/yelring/report.json`) |
 | step-tt-4us | `signoff sim signoff/yelring.toml step --corner tt` with the step run over 4 µs, before its span was cut to 2 µs |
 | ci-clone-4 | `bash .ci/run` in a clean clone of commit b9c3275 with an empty HOME, ending in SIGNOFF OPEN with 7 of 7 faults caught |
