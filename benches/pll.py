@@ -327,7 +327,7 @@ def run_hold(args):
     loss = analysis.reference_loss(p, n)
     f_hold, f_lock = loss["f_hold"], loss["f_lock"]
     trace = loss["trace"]
-    drift = np.max(np.abs(trace[:, 1] - f_hold)) / f_hold
+    drift = ms.worst(np.abs(trace[:, 1] - f_hold), 'max') / f_hold
     print(f"hold_after_periods = {(loss['t_hold'] - loss['t_stop']) * p.f_ref:.4g}")
     print(f"step_pct = {100 * (f_hold - f_lock) / f_lock:.4g}")
     print(f"drift_pct = {100 * drift:.4g}")

@@ -4,6 +4,7 @@ import math
 import numpy as np
 
 import blocks
+import measure as ms
 from model.loop import LoopError, Params, search_band
 
 OFFSETS = np.round(np.arange(-0.4, 0.4001, 0.1), 3)
@@ -119,6 +120,7 @@ def fit(sim, n=16):
                   pulses=pulses,
                   unmeasured=unmeasured,
                   dead_bands=[b for b in range(16) if dead[b]],
-                  vc_check_pct=100 * max(checks) if checks else None,
-                  fit_rms_cycles=max(ring[b]["rms_cycles"] for b in live) if live else None)
+                  vc_check_pct=100 * ms.worst(checks, "max") if checks else None,
+                  fit_rms_cycles=(ms.worst([ring[b]["rms_cycles"] for b in live], "max")
+                                  if live else None))
     return p, record

@@ -165,25 +165,12 @@ class Params:
 
     # tables over VC: linear between the grid's points, held past its ends
     def table(self, name, band, vc):
-        g, y = self._grid, self._rows[name][band]
-        x = vc - self.vref
-        if x <= g[0]:
-            return y[0]
-        if x >= g[-1]:
-            return y[-1]
-        k = bisect_right(g, x) - 1
-        return y[k] + (y[k + 1] - y[k]) * (x - g[k]) / (g[k + 1] - g[k])
+        return _held_linear(self._grid, self._rows[name][band], vc - self.vref)
 
     def excess(self, pump, error):
         """A pump's charge at a PFD reset beyond its gains, in seconds of its mean current, at the
         cycle's phase error (s); linear between the cases, held past them."""
-        e, x = self._pulse[0], self._pulse[1][pump]
-        if error <= e[0]:
-            return x[0]
-        if error >= e[-1]:
-            return x[-1]
-        k = bisect_right(e, error) - 1
-        return x[k] + (x[k + 1] - x[k]) * (error - e[k]) / (e[k + 1] - e[k])
+        return _held_linear(self._pulse[0], self._pulse[1][pump], error)
 
     def gm(self, band, vc):
         g = self._grid
@@ -209,6 +196,16 @@ class Params:
         d["ring_i"] = [np.asarray(x, float) for x in d["ring_i"]]
         d["ring_f"] = [np.asarray(x, float) for x in d["ring_f"]]
         return cls(**d)
+
+
+def _held_linear(xs, ys, x):
+    """ys at x, linear between the points of the increasing list xs and held past its ends."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    k = bisect_right(xs, x) - 1
+    return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
 
 
 def lock_vc(p, band, n):

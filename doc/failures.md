@@ -371,6 +371,19 @@ Each failure met while designing, with its cause and its fix, newest last within
   settled only after 2.88 µs to −73.1 ps, with model_agreement at 48 % against 18.2 % without it
   (run step-4us-bypass). Kept: no bypass.
 
+- **Bandwidth spread wider than the window aimed at.** With both pumps about 1.45 times stronger
+  (cp_prop 7 master units, cp_int 3) the model gave 2.12 MHz at tt, N = 16 on the pulse fit of
+  before (run model-tt-oldfit), and 2.53 MHz once the fit covered long pulses and kept the charge
+  near zero error as a table, with 1.77 (sf, N = 20) to 2.84 MHz (tt, N = 12) over the corners
+  and N against the 1.6 to 2.5 MHz aimed at (ci-clone-6). The charge rises at 1.0 to 1.4 times
+  the DC current within ±20 ps of zero error (run pulse-dense), so the small-signal gain follows
+  the static phase error, which differs by corner (+1 ps at tt, −28 ps at ff in the model), and
+  the bandwidth spreads 1.6 times against the window's 1.56. Recorded attempts: the stronger
+  pumps (landed), and in the fitted tables α × 6/7 with β·α × 1 (2.19 MHz at tt, N = 16, 1.56 to
+  2.45 MHz, peaking up to 1.37 dB) and with β·α × 2/3 (2.09 MHz, 1.47 to 2.35 MHz, 1.00 dB) (run
+  pump-scale). Not mended: the rows' limits (1 to 5 MHz, 1.5 dB) hold with margin, and the
+  window needs the pumps' near-zero slope and the PFD's split pulses mended first.
+
 ## Loop model
 
 - **Ring plateaus too short.** The ring follows a step into ISUM through its starving mirrors
