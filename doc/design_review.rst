@@ -590,9 +590,9 @@ recomputing it before the plan was changed.
      - Each worst was picked by bare min or max in three places, and no test gave those picks
        unequal inputs in both orders.
      - low
-     - ``measure.worst`` picks every worst (bandwidth, peaking, lock time, leakage,
-       reference-loss periods, no-band time, cold start, DAC settling, BIAS_OK) and raises on an
-       empty or non-finite set.
+     - ``measure.worst`` picks every worst (bandwidth, peaking, lock time, leakage, hold drift,
+       reference-loss periods, no-band time, cold start, DAC settling, BIAS_OK, the fit's checks)
+       and raises on an empty or non-finite set.
      - pytest ``test_worst_picks_either_side_in_any_order``,
        ``test_worst_refuses_an_empty_or_non_finite_set``
      - Pass (ci-clone-5).
