@@ -323,7 +323,8 @@ def run_hold(args):
     print(f"vc_n{n}_mv = {(vc - p.vref) * 1e3:.4g}")
     print(f"leak_lock_na = {p.table('leak', band, vc) * 1e9:.4g}")
     window = p.vref + np.linspace(p.vc_below, p.vc_above, 31)
-    print(f"leak_max_na = {ms.worst([abs(p.table('leak', band, v)) for v in window], 'max') * 1e9:.4g}")
+    leak = ms.worst([abs(p.table("leak", band, v)) for v in window], "max")
+    print(f"leak_max_na = {leak * 1e9:.4g}")
     loss = analysis.reference_loss(p, n)
     f_hold, f_lock = loss["f_hold"], loss["f_lock"]
     trace = loss["trace"]
