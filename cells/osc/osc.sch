@@ -16,12 +16,12 @@ C {ipin.sym} -600 40 0 0 {name=p9 lab=NBIAS}
 C {opin.sym} -600 70 0 0 {name=p10 lab=NCTL}
 C {opin.sym} -600 100 0 0 {name=p11 lab=CK}
 T {Master and NCTL} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=4 L=0.5 nf=1 mult=25 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=100 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ISUM}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ISUM}
 C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VSS}
-T {master: 25 units W=4 L=0.5} -20 50 0 0 0.2 0.2 {}
+T {master: 4 fingers of 25, L=0.5} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 0 0 0 {name=R1 L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=ISUM}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=NCTL}
@@ -32,39 +32,39 @@ C {lab_pin.sym} 650 -30 0 0 {name=l8 lab=NCTL}
 C {lab_pin.sym} 650 30 0 0 {name=l9 lab=VSS}
 T {0.81 pF: NCTL corner 0.5 MHz} 630 50 0 0 0.2 0.2 {}
 T {Starving bias} 0 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 W=4 L=0.5 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 W=40 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} -20 300 0 0 {name=l11 lab=ISUM}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=VSS}
-T {10 master units: 0.4 I_SUM, stiff PB and NB} -20 350 0 0 0.2 0.2 {}
+T {0.4 I_SUM, stiff PB and NB} -20 350 0 0 0.2 0.2 {}
 T {so the ring cannot pump them} -20 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=M2 W=11 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=M2 W=11 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 280 300 0 0 {name=l15 lab=PB}
 C {lab_pin.sym} 320 300 0 0 {name=l16 lab=VDD}
 C {lab_pin.sym} 320 330 0 0 {name=l17 lab=PB}
-T {4 starving fingers: stages copy x3} 280 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M3 W=11 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {stages copy x3} 280 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M3 W=11 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 580 300 0 0 {name=l19 lab=PB}
 C {lab_pin.sym} 620 300 0 0 {name=l20 lab=VDD}
 C {lab_pin.sym} 620 330 0 0 {name=l21 lab=NB}
 T {as M2, into NB} 580 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M4 W=5.5 L=0.3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M4 W=5.5 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l22 lab=NB}
 C {lab_pin.sym} 880 300 0 0 {name=l23 lab=NB}
 C {lab_pin.sym} 920 300 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 920 330 0 0 {name=l25 lab=VSS}
-T {4 starving fingers} 880 350 0 0 0.2 0.2 {}
+T {NB diode} 880 350 0 0 0.2 0.2 {}
 T {Ring stage 1: X3 -> X1} 0 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 580 0 0 {name=M5 W=33 L=0.3 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 580 0 0 {name=M5 W=33 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} -20 580 0 0 {name=l27 lab=PB}
 C {lab_pin.sym} 20 580 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 20 610 0 0 {name=l29 lab=VP1}
-T {12 fingers of 2.75, L=2x min: 1.2 I_SUM;} -20 630 0 0 0.2 0.2 {}
-T {few drain regions keep VP light} -20 650 0 0 0.2 0.2 {}
+T {L=2x min: 1.2 I_SUM; one drain} -20 630 0 0 0.2 0.2 {}
+T {region keeps VP light} -20 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 580 0 0 {name=M6 W=12.5 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 550 0 0 {name=l30 lab=X1}
 C {lab_pin.sym} 230 580 0 0 {name=l31 lab=X3}
@@ -79,19 +79,14 @@ C {lab_pin.sym} 520 580 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 520 610 0 0 {name=l37 lab=X1}
 T {NMOS switch, middle diffusion on VN;} 480 630 0 0 0.2 0.2 {}
 T {wider switches stall the ring cold} 480 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 580 0 0 {name=M8 W=16.5 L=0.3 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 580 0 0 {name=M8 W=16.5 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 550 0 0 {name=l38 lab=VN1}
 C {lab_pin.sym} 730 580 0 0 {name=l39 lab=NB}
 C {lab_pin.sym} 770 580 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} 770 610 0 0 {name=l41 lab=VSS}
-T {12 fingers of 1.375, equal to the PMOS} 730 630 0 0 0.2 0.2 {}
-T {side: even duty} 730 650 0 0 0.2 0.2 {}
-C {capa.sym} 1000 580 0 0 {name=C2 m=1 value=18.3f}
-C {lab_pin.sym} 1000 550 0 0 {name=l42 lab=X1}
-C {lab_pin.sym} 1000 610 0 0 {name=l43 lab=VSS}
-T {wire load} 980 630 0 0 0.2 0.2 {}
+T {equal to the PMOS side: even duty} 730 630 0 0 0.2 0.2 {}
 T {Ring stage 2: NOR(X1, ENB) -> X2} 0 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M9 W=33 L=0.3 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M9 W=33 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} -20 880 0 0 {name=l45 lab=PB}
 C {lab_pin.sym} 20 880 0 0 {name=l46 lab=VDD}
@@ -123,18 +118,14 @@ C {lab_pin.sym} 1020 880 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 1020 910 0 0 {name=l63 lab=VSS}
 T {holds X2 low while parked; L=1 so it} 980 930 0 0 0.2 0.2 {}
 T {does not hurry X2's last fall} 980 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 880 0 0 {name=M14 W=16.5 L=0.3 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 880 0 0 {name=M14 W=16.5 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 850 0 0 {name=l64 lab=VN2}
 C {lab_pin.sym} 1230 880 0 0 {name=l65 lab=NB}
 C {lab_pin.sym} 1270 880 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 1270 910 0 0 {name=l67 lab=VSS}
 T {as M8} 1230 930 0 0 0.2 0.2 {}
-C {capa.sym} 1500 880 0 0 {name=C3 m=1 value=18.3f}
-C {lab_pin.sym} 1500 850 0 0 {name=l68 lab=X2}
-C {lab_pin.sym} 1500 910 0 0 {name=l69 lab=VSS}
-T {wire load} 1480 930 0 0 0.2 0.2 {}
 T {Ring stage 3: X2 -> X3} 0 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1180 0 0 {name=M15 W=33 L=0.3 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1180 0 0 {name=M15 W=33 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1150 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} -20 1180 0 0 {name=l71 lab=PB}
 C {lab_pin.sym} 20 1180 0 0 {name=l72 lab=VDD}
@@ -152,16 +143,12 @@ C {lab_pin.sym} 480 1180 0 0 {name=l79 lab=X2}
 C {lab_pin.sym} 520 1180 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 520 1210 0 0 {name=l81 lab=X3}
 T {as M7} 480 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1180 0 0 {name=M18 W=16.5 L=0.3 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 1180 0 0 {name=M18 W=16.5 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 1150 0 0 {name=l82 lab=VN3}
 C {lab_pin.sym} 730 1180 0 0 {name=l83 lab=NB}
 C {lab_pin.sym} 770 1180 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 770 1210 0 0 {name=l85 lab=VSS}
 T {as M8} 730 1230 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1180 0 0 {name=C4 m=1 value=18.3f}
-C {lab_pin.sym} 1000 1150 0 0 {name=l86 lab=X3}
-C {lab_pin.sym} 1000 1210 0 0 {name=l87 lab=VSS}
-T {wire load} 980 1230 0 0 0.2 0.2 {}
 T {Park latch: E = run; cleared while STBY_N is low and X1, X2 are both high; set at once by STBY_N high} 0 1360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 0 {name=l88 lab=SB}
@@ -259,26 +246,26 @@ C {lab_pin.sym} 730 2080 0 0 {name=l149 lab=CKB}
 C {lab_pin.sym} 770 2080 0 0 {name=l150 lab=VDD}
 C {lab_pin.sym} 770 2110 0 0 {name=l151 lab=CK}
 T {Band DAC: 1 uA units, I_SUM = I0 (vi) + 40 uA + 30 uA x band; each bit switched in its drain} 0 2260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2380 0 0 {name=M35 W=2 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2380 0 0 {name=M35 W=16 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2350 0 0 {name=l152 lab=PD}
 C {lab_pin.sym} -20 2380 0 0 {name=l153 lab=NBIAS}
 C {lab_pin.sym} 20 2380 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 20 2410 0 0 {name=l155 lab=VSS}
-T {8 bias units, 80 uA} -20 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 2380 0 0 {name=M36 W=2 L=1 nf=1 mult=80 model=pfet_01v8 spiceprefix=X}
+T {8 bias units of W=2 L=2, 80 uA} -20 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 2380 0 0 {name=M36 W=160 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 2350 0 0 {name=l156 lab=VDD}
 C {lab_pin.sym} 230 2380 0 0 {name=l157 lab=PD}
 C {lab_pin.sym} 270 2380 0 0 {name=l158 lab=VDD}
 C {lab_pin.sym} 270 2410 0 0 {name=l159 lab=PD}
-T {80 units W=2 L=1, long for low} 230 2430 0 0 0.2 0.2 {}
+T {80 uA at 1 uA per W=2 L=1, long for low} 230 2430 0 0 0.2 0.2 {}
 T {flicker into ISUM} 230 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2380 0 0 {name=M37 W=2 L=1 nf=1 mult=40 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2380 0 0 {name=M37 W=80 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 2350 0 0 {name=l160 lab=VDD}
 C {lab_pin.sym} 480 2380 0 0 {name=l161 lab=PD}
 C {lab_pin.sym} 520 2380 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 520 2410 0 0 {name=l163 lab=ISUM}
 T {base, 40 uA} 480 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2680 0 0 {name=M38 W=2 L=1 nf=1 mult=30 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2680 0 0 {name=M38 W=60 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2650 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} -20 2680 0 0 {name=l165 lab=PD}
 C {lab_pin.sym} 20 2680 0 0 {name=l166 lab=VDD}
@@ -302,7 +289,7 @@ C {lab_pin.sym} 730 2680 0 0 {name=l177 lab=BN0}
 C {lab_pin.sym} 770 2680 0 0 {name=l178 lab=VDD}
 C {lab_pin.sym} 770 2710 0 0 {name=l179 lab=ISUM}
 T {series switch, 0.5 um per 30 uA} 730 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2980 0 0 {name=M42 W=2 L=1 nf=1 mult=60 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2980 0 0 {name=M42 W=120 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2950 0 0 {name=l180 lab=VDD}
 C {lab_pin.sym} -20 2980 0 0 {name=l181 lab=PD}
 C {lab_pin.sym} 20 2980 0 0 {name=l182 lab=VDD}
@@ -325,7 +312,7 @@ C {lab_pin.sym} 730 2980 0 0 {name=l193 lab=BN1}
 C {lab_pin.sym} 770 2980 0 0 {name=l194 lab=VDD}
 C {lab_pin.sym} 770 3010 0 0 {name=l195 lab=ISUM}
 T {as M41} 730 3030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3280 0 0 {name=M46 W=2 L=1 nf=1 mult=120 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3280 0 0 {name=M46 W=240 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3250 0 0 {name=l196 lab=VDD}
 C {lab_pin.sym} -20 3280 0 0 {name=l197 lab=PD}
 C {lab_pin.sym} 20 3280 0 0 {name=l198 lab=VDD}
@@ -348,7 +335,7 @@ C {lab_pin.sym} 730 3280 0 0 {name=l209 lab=BN2}
 C {lab_pin.sym} 770 3280 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 770 3310 0 0 {name=l211 lab=ISUM}
 T {as M41} 730 3330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3580 0 0 {name=M50 W=2 L=1 nf=1 mult=240 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3580 0 0 {name=M50 W=480 L=1 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3550 0 0 {name=l212 lab=VDD}
 C {lab_pin.sym} -20 3580 0 0 {name=l213 lab=PD}
 C {lab_pin.sym} 20 3580 0 0 {name=l214 lab=VDD}
