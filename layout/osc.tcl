@@ -34,17 +34,17 @@ array set size {
     bufp2   {p 7.5   0.15 1}
 }
 
-# rows from top to bottom: device, size, gate, strips from left to right
-# band DAC: binary common centroid over 15 drain slots in three sub-arrays, B0 in the middle,
-# with tap columns between the sub-arrays for latch-up
+# rows from top to bottom: gate side, then device, size, gate and strips from left to right
+# band DAC: binary common centroid over 15 drain slots in three sub-arrays, B0's slot in the
+# middle, with tap columns between the sub-arrays for latch-up
 set rows {
-    {
+    {up
         {dac_a   dac     PD   {VDD DK3 VDD DK2 VDD DK3 VDD DK1 VDD DK3 VDD}}
         {dac_b   dac     PD   {VDD DK2 VDD DK3 VDD DK0 VDD DK3 VDD DK2 VDD}}
         {dac_c   dac     PD   {VDD DK3 VDD DK1 VDD DK3 VDD DK2 VDD DK3 VDD}}
         {mirror  mirror  PD   {VDD PD VDD ISUM VDD PD VDD}}
     }
-    {
+    {up
         {sw0     switch0 BN0  {DK0 ISUM}}
         {sw1     switch1 BN1  {DK1 ISUM}}
         {sw2     switch2 BN2  {DK2 ISUM}}
@@ -55,6 +55,27 @@ set rows {
         {bp3     bitp    B3   {VDD BN3}}
         {pbd     pbdiode PB   {VDD PB VDD}}
         {nbs     nbsrc   PB   {VDD NB VDD}}
+    }
+    {up
+        {bn0     bitn    B0   {VSS BN0}}
+        {bn1     bitn    B1   {VSS BN1}}
+        {bn2     bitn    B2   {VSS BN2}}
+        {bn3     bitn    B3   {VSS BN3}}
+        {pds     pdsink  NBIAS {VSS PD VSS}}
+        {master  master  ISUM {VSS ISUM VSS ISUM VSS}}
+        {pbs     pbsink  ISUM {VSS PB VSS}}
+        {nbd     nbdiode NB   {VSS NB VSS}}
+    }
+    {up
+        {ps1     starvep PB   {VDD VP1 VDD}}
+        {ps2     starvep PB   {VDD VP2 VDD}}
+        {ps3     starvep PB   {VDD VP3 VDD}}
+    }
+    {down
+        {pi1     invp    X3   {VP1 X1 VP1}}
+        {pi2     invp    X1   {N2 X2 N2}}
+        {pr2     invp    ENB  {VP2 N2 VP2}}
+        {pi3     invp    X2   {VP3 X3 VP3}}
         {m20     lp084   STBY_N {VDD SB}}
         {m25     lp1     SB   {VDD E}}
         {m26     lp042   ENB  {LC E}}
@@ -64,56 +85,55 @@ set rows {
         {m32     bufp1   X2   {VDD CKB}}
         {m34     bufp2   CKB  {VDD CK}}
     }
-    {
-        {bn0     bitn    B0   {VSS BN0}}
-        {bn1     bitn    B1   {VSS BN1}}
-        {bn2     bitn    B2   {VSS BN2}}
-        {bn3     bitn    B3   {VSS BN3}}
+    {up
+        {ni1     invn    X3   {VN1 X1 VN1}}
+        {ni2     invn    X1   {VN2 X2 VN2}}
+        {nh2     hold    ENB  {X2 VSS}}
+        {ni3     invn    X2   {VN3 X3 VN3}}
         {m19     ln042   STBY_N {VSS SB}}
         {m21     ln1     SB   {E LA}}
+        {m24     ln042   ENB  {LA VSS}}
         {m22     ln1     X1   {LA LB}}
         {m23     ln1     X2   {LB VSS}}
-        {m24     ln042   ENB  {VSS LA}}
         {m29     ln1     E    {VSS ENB}}
         {m31     bufn1   X2   {VSS CKB}}
         {m33     bufn2   CKB  {VSS CK}}
-        {pds     pdsink  NBIAS {VSS PD VSS}}
-        {master  master  ISUM {VSS ISUM VSS ISUM VSS}}
-        {pbs     pbsink  ISUM {VSS PB VSS}}
-        {nbd     nbdiode NB   {VSS NB VSS}}
     }
-    {
-        {ps1     starvep PB   {VDD VP1 VDD}}
-        {pi1     invp    X3   {VP1 X1 VP1}}
-        {ps2     starvep PB   {VDD VP2 VDD}}
-        {pr2     invp    ENB  {VP2 N2 VP2}}
-        {pi2     invp    X1   {N2 X2 N2}}
-        {ps3     starvep PB   {VDD VP3 VDD}}
-        {pi3     invp    X2   {VP3 X3 VP3}}
-    }
-    {
-        {ni1     invn    X3   {VN1 X1 VN1}}
+    {down
         {ns1     starven NB   {VSS VN1 VSS}}
-        {ni2     invn    X1   {VN2 X2 VN2}}
         {ns2     starven NB   {VSS VN2 VSS}}
-        {nh2     hold    ENB  {X2 VSS}}
-        {ni3     invn    X2   {VN3 X3 VN3}}
         {ns3     starven NB   {VSS VN3 VSS}}
     }
 }
 
-# ring stages start on an equal pitch, so the three stages and their taps are alike
-set stage_start {ps1 ps2 ps3 ni1 ni2 ni3}
+# the latch's PMOS and NMOS on one column share their gate, since their drops meet in the
+# gate channel
+# the ring in four rows (starving PMOS, inverter PMOS, inverter NMOS, starving NMOS), its
+# inverters facing one gate channel, each stage in a column of its own on an equal pitch; the
+# park latch and CK buffer follow stage 3
+set row_x 36.0
+set stage_pitch 6.0
+set column {ps1 0 ps2 1 ps3 2 pi1 0 pi2 1 pi3 2 ni1 0 ni2 1 ni3 2 ns1 0 ns2 1 ns3 2 m20 3 m19 3}
 
-# track order in every channel; each net crossing channels has an m3 trunk in the left column
-set nets {VDD VSS PD ISUM DK0 DK1 DK2 DK3 BN0 BN1 BN2 BN3 B0 B1 B2 B3 PB NB STBY_N SB E LA LB LC
-          ENB CKB CK NBIAS X1 X2 X3 VP1 VP2 VP3 N2 VN1 VN2 VN3 NCTL}
+# ring node k has its trunk beside stage k, at the same place in every stage, and its gate
+# track spans the whole ring, so the three nodes carry alike wire
+set ring_nodes {X1 X2 X3}
+set ring_trunk 4.6
+set latch_nets {ENB SB E CKB CK STBY_N}
+
+# track order, top down; in the ring's strip channels the shared nets lie between those of the
+# row above and of the row below, so strips from either side never cross
+set nets {VDD VSS PD ISUM DK0 DK1 DK2 DK3 BN0 BN1 BN2 BN3 B0 B1 B2 B3 PB NB NBIAS
+          X1 STBY_N X2 SB X3 E ENB CKB CK LA LB LC VP1 VP2 VP3 N2 VN1 VN2 VN3 NCTL}
+set channel_order {
+    4 {VDD VP1 VP2 VP3 SB E LC ENB CKB CK N2 X1 X2 X3}
+    6 {X1 X2 X3 SB E LA LB ENB CKB CK VN1 VN2 VN3 VSS}
+}
 set ports {VDD VSS ISUM B0 B1 B2 B3 STBY_N NBIAS NCTL CK}
 
 set track_pitch 0.5
 set trunk_pitch 0.8
 set device_gap 1.1
-set row_x 36.0
 
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
 
@@ -124,10 +144,11 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc mcon {x y} { rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
 
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc via1 {x y {x2 {}}} {
+    if {$x2 eq {}} { set x2 $x }
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x2 + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x2 + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
@@ -157,12 +178,15 @@ proc tap {type x1 y1 x2 y2} {
     }
 }
 
-# one transistor: diffusion from (x0, y0), fingers joined by a poly bar on top, a tap ring around;
-# returns the strips' x, the gate bar's y and the bottom tap's y
-proc mos {type x0 y0 w l nf} {
+# one transistor: diffusion from (x0, y0), fingers joined by a poly bar on the gate side (1 top,
+# -1 bottom), a tap ring around, shared with an abutting neighbour; returns the strips' x, the
+# bar's y, the strip-side tap's y, the diffusion's width and the bar's middle
+proc mos {type x0 y0 w l nf side} {
     set pitch [expr {$l + 0.29}]
     set dw [expr {$nf * $pitch + 0.29}]
     set top [expr {$y0 + $w}]
+    set edge [expr {$side > 0 ? $top : $y0}]
+    set far [expr {$side > 0 ? $y0 : $top}]
     rect [expr {$type eq "p" ? "pdiff" : "ndiff"}] $x0 $y0 [expr {$x0 + $dw}] $top
 
     # gates and bar
@@ -170,13 +194,14 @@ proc mos {type x0 y0 w l nf} {
     set g1 [expr {$g0 + ($nf - 1) * $pitch}]
     for {set k 0} {$k < $nf} {incr k} {
         set gx [expr {$x0 + 0.29 + $k * $pitch}]
-        rect poly $gx [expr {$y0 - 0.13}] [expr {$gx + $l}] [expr {$top + 0.2}]
-        rect pc [expr {$g0 + $k * $pitch - 0.085}] [expr {$top + 0.30}] [expr {$g0 + $k * $pitch + 0.085}] [expr {$top + 0.47}]
-        rect viali [expr {$g0 + $k * $pitch - 0.085}] [expr {$top + 0.30}] [expr {$g0 + $k * $pitch + 0.085}] [expr {$top + 0.47}]
+        set gc [expr {$g0 + $k * $pitch}]
+        rect poly $gx [expr {$far - $side * 0.13}] [expr {$gx + $l}] [expr {$edge + $side * 0.2}]
+        rect pc [expr {$gc - 0.085}] [expr {$edge + $side * 0.30}] [expr {$gc + 0.085}] [expr {$edge + $side * 0.47}]
+        rect viali [expr {$gc - 0.085}] [expr {$edge + $side * 0.30}] [expr {$gc + 0.085}] [expr {$edge + $side * 0.47}]
     }
-    rect poly [expr {min($x0 + 0.29, $g0 - 0.135)}] [expr {$top + 0.13}] [expr {max($x0 + $dw - 0.29, $g1 + 0.135)}] [expr {$top + 0.55}]
-    rect li [expr {$g0 - 0.165}] [expr {$top + 0.30}] [expr {$g1 + 0.165}] [expr {$top + 0.47}]
-    rect m1 [expr {$g0 - 0.145}] [expr {$top + 0.24}] [expr {$g1 + 0.145}] [expr {$top + 0.56}]
+    rect poly [expr {min($x0 + 0.29, $g0 - 0.135)}] [expr {$edge + $side * 0.13}] [expr {max($x0 + $dw - 0.29, $g1 + 0.135)}] [expr {$edge + $side * 0.55}]
+    rect li [expr {$g0 - 0.165}] [expr {$edge + $side * 0.30}] [expr {$g1 + 0.165}] [expr {$edge + $side * 0.47}]
+    rect m1 [expr {$g0 - 0.145}] [expr {$edge + $side * 0.24}] [expr {$g1 + 0.145}] [expr {$edge + $side * 0.56}]
 
     # source and drain strips
     set strips {}
@@ -189,12 +214,14 @@ proc mos {type x0 y0 w l nf} {
         lappend strips $sx
     }
 
-    # tap ring, shared with an abutting neighbour
-    tap $type [expr {$x0 - 0.76}] [expr {$y0 - 0.76}] [expr {$x0 + $dw + 0.76}] [expr {$y0 - 0.34}]
-    tap $type [expr {$x0 - 0.76}] [expr {$top + 0.74}] [expr {$x0 + $dw + 0.76}] [expr {$top + 1.16}]
-    tap $type [expr {$x0 - 0.76}] [expr {$y0 - 0.76}] [expr {$x0 - 0.34}] [expr {$top + 1.16}]
-    tap $type [expr {$x0 + $dw + 0.34}] [expr {$y0 - 0.76}] [expr {$x0 + $dw + 0.76}] [expr {$top + 1.16}]
-    return [list $strips [expr {$top + 0.40}] [expr {$y0 - 0.55}] $dw [expr {($g0 + $g1) / 2.0}]]
+    # tap ring
+    set lo [expr {$side > 0 ? $y0 - 0.76 : $y0 - 1.16}]
+    set hi [expr {$side > 0 ? $top + 1.16 : $top + 0.76}]
+    tap $type [expr {$x0 - 0.76}] $lo [expr {$x0 + $dw + 0.76}] [expr {$lo + 0.42}]
+    tap $type [expr {$x0 - 0.76}] [expr {$hi - 0.42}] [expr {$x0 + $dw + 0.76}] $hi
+    tap $type [expr {$x0 - 0.76}] $lo [expr {$x0 - 0.34}] $hi
+    tap $type [expr {$x0 + $dw + 0.34}] $lo [expr {$x0 + $dw + 0.76}] $hi
+    return [list $strips [expr {$edge + $side * 0.40}] [expr {$far - $side * 0.55}] $dw [expr {($g0 + $g1) / 2.0}]]
 }
 
 load osc -silent
@@ -202,100 +229,142 @@ select top cell
 erase
 snap internal
 
-# ---- placement: rows top down, each with its gate channel above and strip channel below ----
-# channel r holds row r's gates and row r-1's strips
-set channel_nets {}
-for {set r 0} {$r <= [llength $rows]} {incr r} { lappend channel_nets {} }
-set r 0
-foreach row $rows {
-    foreach dev $row {
+# ---- nets of each channel: channel r lies above row r ----
+set nrows [llength $rows]
+for {set r 0} {$r <= $nrows} {incr r} { set channel_nets($r) {} }
+for {set r 0} {$r < $nrows} {incr r} {
+    set row [lindex $rows $r]
+    set side [expr {[lindex $row 0] eq "up" ? 1 : -1}]
+    set gate_channel [expr {$side > 0 ? $r : $r + 1}]
+    set strip_channel [expr {$side > 0 ? $r + 1 : $r}]
+    foreach dev [lrange $row 1 end] {
         lassign $dev name kind gate strips
-        set gates [lindex $channel_nets $r]
-        if {$gate ni $gates} { lset channel_nets $r [concat $gates $gate] }
-        set below [lindex $channel_nets [expr {$r + 1}]]
-        foreach net $strips { if {$net ni $below} { lappend below $net } }
-        lset channel_nets [expr {$r + 1}] $below
+        if {$gate ni $channel_nets($gate_channel)} { lappend channel_nets($gate_channel) $gate }
+        foreach net $strips {
+            if {$net ni $channel_nets($strip_channel)} { lappend channel_nets($strip_channel) $net }
+        }
     }
-    incr r
-}
-proc tracks {nets wanted} {
-    set order {}
-    foreach net $nets { if {$net in $wanted} { lappend order $net } }
-    return $order
 }
 
-# channel and row heights
+# ---- channel and row heights ----
 set y 0.0
-for {set r 0} {$r <= [llength $rows]} {incr r} {
+for {set r 0} {$r <= $nrows} {incr r} {
+    set order $nets
+    if {[dict exists $channel_order $r]} { set order [dict get $channel_order $r] }
     set y [expr {$y - 0.6}]
-    foreach net [tracks $nets [lindex $channel_nets $r]] {
+    foreach net $order {
+        if {$net ni $channel_nets($r)} continue
         set track($r,$net) $y
         set y [expr {$y - $track_pitch}]
     }
+    foreach net $channel_nets($r) {
+        if {![info exists track($r,$net)]} { error "channel $r has no track for $net" }
+    }
     set y [expr {$y - 0.4}]
-    if {$r == [llength $rows]} break
+    if {$r == $nrows} break
+    set row [lindex $rows $r]
     set height 0
-    foreach dev [lindex $rows $r] {
+    foreach dev [lrange $row 1 end] {
         set height [expr {max($height, [lindex $size([lindex $dev 1]) 1])}]
     }
-    set row_box($r) [list [expr {$y - 1.16 - $height}] [expr {$y - 1.16}]]
-    set y [expr {$y - 1.16 - $height - 0.76 - 0.4}]
+    set row_top($r) $y
+    set y [expr {$y - 1.92 - $height}]
 }
 
+# ---- placement ----
 set taps {}
-for {set r 0} {$r < [llength $rows]} {incr r} {
-    # row r: bottoms aligned, tallest device sets the row's height
+for {set r 0} {$r < $nrows} {incr r} {
     set row [lindex $rows $r]
-    set y0 [lindex $row_box($r) 0]
+    set side [expr {[lindex $row 0] eq "up" ? 1 : -1}]
+    set gate_channel [expr {$side > 0 ? $r : $r + 1}]
+    set strip_channel [expr {$side > 0 ? $r + 1 : $r}]
+    set height 0
+    foreach dev [lrange $row 1 end] {
+        set height [expr {max($height, [lindex $size([lindex $dev 1]) 1])}]
+    }
     set x $row_x
-    set stage 0
-    set pwell_box {}
-    foreach dev $row {
+    foreach dev [lrange $row 1 end] {
         lassign $dev name kind gate nets_here
         lassign $size($kind) type w l nf
-        if {$name in $stage_start} {
-            set x [expr {$row_x + $stage * 16.0}]
-            incr stage
+        if {[dict exists $column $name]} {
+            set x [expr {$row_x + [dict get $column $name] * $stage_pitch}]
         }
-        lassign [mos $type $x $y0 $w $l $nf] strips bar tapy dw gx
-        set ends($name) [list $x [expr {$x + $dw}] $type [expr {$y0 + $w + 1.16}]]
+        # strip side aligned along the row
+        if {$side > 0} {
+            set y0 [expr {$row_top($r) - 1.16 - $height}]
+        } else {
+            set y0 [expr {$row_top($r) - 0.76 - $w}]
+        }
+        lassign [mos $type $x $y0 $w $l $nf $side] strips bar tapy dw gx
+        set edge [expr {$side > 0 ? $y0 : $y0 + $w}]
         foreach sx $strips net $nets_here {
-            # strip down to its track
-            set ty $track([expr {$r + 1}],$net)
-            rect m1 [expr {$sx - 0.115}] [expr {$ty - 0.16}] [expr {$sx + 0.115}] $y0
-            via1 $sx $ty
-            lappend taps [list [expr {$r + 1}] $net $sx]
+            set ty $track($strip_channel,$net)
+            rect m1 [expr {$sx - 0.115}] [expr {min($edge, $ty - 0.16)}] [expr {$sx + 0.115}] [expr {max($edge, $ty + 0.16)}]
+            lappend strip_vias($strip_channel,$net) $sx
+            lappend taps [list $strip_channel $net $sx]
             if {$net eq ($type eq "p" ? "VDD" : "VSS")} { mcon $sx $tapy }
         }
-        # gate up to its track
-        set ty $track($r,$gate)
+        set ty $track($gate_channel,$gate)
         via1 $gx $bar
         via2 $gx $bar
-        rect m3 [expr {$gx - 0.165}] [expr {min($bar, $ty - 0.75)}] [expr {$gx + 0.165}] $ty
+        if {$side > 0} {
+            rect m3 [expr {$gx - 0.165}] [expr {min($bar, $ty - 0.75)}] [expr {$gx + 0.165}] $ty
+        } else {
+            rect m3 [expr {$gx - 0.165}] $ty [expr {$gx + 0.165}] [expr {max($bar, $ty + 0.75)}]
+        }
         via2 $gx $ty
-        lappend taps [list $r $gate $gx]
+        lappend taps [list $gate_channel $gate $gx]
         set x [expr {$x + $dw + $device_gap}]
-        set row_end($r) $x
+        set row_end($r) [expr {$x - $device_gap}]
+        set row_lo($r,$x) $y0
+        lappend row_span($r) [expr {$y0 - 1.16}] [expr {$y0 + $w + 1.16}]
     }
     set row_type($r) $type
 }
 
-# ---- wells ----
-foreach r [array names row_box] {
-    if {$row_type($r) ne "p"} continue
-    lassign $row_box($r) y0 y1
-    rect nwell [expr {$row_x - 0.94}] [expr {$y0 - 0.94}] [expr {$row_end($r) - $device_gap + 0.94}] [expr {$y1 + 1.34}]
+# strip vias, one cut row where two of a net lie closer than the via spacing allows
+foreach key [array names strip_vias] {
+    lassign [split $key ,] r net
+    set ty $track($r,$net)
+    set group {}
+    foreach sx [lsort -real $strip_vias($key)] {
+        if {[llength $group] && $sx - [lindex $group end] > 0.6} {
+            via1 [lindex $group 0] $ty [lindex $group end]
+            set group {}
+        }
+        lappend group $sx
+    }
+    via1 [lindex $group 0] $ty [lindex $group end]
 }
 
-# ---- trunks: one m3 column a net, left of the rows ----
+# ---- wells ----
+for {set r 0} {$r < $nrows} {incr r} {
+    if {$row_type($r) ne "p"} continue
+    set ys [lsort -real $row_span($r)]
+    rect nwell [expr {$row_x - 0.94}] [expr {[lindex $ys 0] - 0.18}] [expr {$row_end($r) + 0.94}] [expr {[lindex $ys end] + 0.18}]
+}
+
+# ---- trunks: ring nodes beside their stages, latch nets after the latch, the rest left ----
 set used {}
 foreach t $taps {
     lassign $t r net x
     dict lappend used $net $r
     lappend xs($r,$net) $x
 }
+set k 0
+foreach net $ring_nodes {
+    set trunk($net) [expr {$row_x + $k * $stage_pitch + $ring_trunk}]
+    incr k
+}
+set ring_end [expr {$row_x + 3 * $stage_pitch - 0.5}]
+set k 1
+foreach net $latch_nets {
+    set trunk($net) [expr {max($row_end(4), $row_end(5)) + 0.4 + $k * $trunk_pitch}]
+    incr k
+}
 set trunk_x 1.0
 foreach net $nets {
+    if {[info exists trunk($net)]} continue
     if {$net ni $ports} {
         if {![dict exists $used $net]} continue
         if {[llength [lsort -unique -integer [dict get $used $net]]] < 2} continue
@@ -304,18 +373,20 @@ foreach net $nets {
     set trunk_x [expr {$trunk_x + $trunk_pitch}]
 }
 
-# tracks span their taps and trunk
+# tracks span their taps and trunk; the ring nodes' gate tracks span the ring
 foreach key [array names xs] {
     lassign [split $key ,] r net
     set span $xs($key)
     if {[info exists trunk($net)]} { lappend span $trunk($net) }
+    if {$net in $ring_nodes && $r == 5} { lappend span $row_x $ring_end }
     set span [lsort -real $span]
     set ty $track($r,$net)
     rect m2 [expr {[lindex $span 0] - 0.16}] [expr {$ty - 0.16}] [expr {[lindex $span end] + 0.16}] [expr {$ty + 0.16}]
 }
 foreach net [array names trunk] {
     set tx $trunk($net)
-    set ys {-1.0}
+    set ys {}
+    if {$net in $ports && $net ni $latch_nets} { set ys -1.0 }
     if {![dict exists $used $net]} { dict set used $net {} }
     foreach r [lsort -unique -integer [dict get $used $net]] {
         lappend ys $track($r,$net)
@@ -323,9 +394,10 @@ foreach net [array names trunk] {
     }
     set ys [lsort -real $ys]
     set trunk_y($net) $ys
-    rect m3 [expr {$tx - 0.165}] [expr {[lindex $ys 0] - 0.165}] [expr {$tx + 0.165}] [expr {[lindex $ys end] + 0.165}]
+    rect m3 [expr {$tx - 0.165}] [expr {min([lindex $ys 0] - 0.165, [lindex $ys end] - 0.75)}] [expr {$tx + 0.165}] [expr {[lindex $ys end] + 0.165}]
 }
 
+foreach key [lsort [array names track]] { if {[string match {[3-7],*} $key]} { puts "TRACK $key $track($key)" } }
 # ---- NCTL filter: R1 from ISUM to NCTL and C1 from NCTL to VSS, left of the trunks, on their own ----
 # the pads reach the trunks on m4, which nothing else in the cell uses
 box -5.0um -87.645um -5.0um -87.645um
