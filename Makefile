@@ -13,7 +13,7 @@ VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists test pytest signoff demo plots beh bench clean venv
+.PHONY: all netlists layout test pytest signoff signoff-osc demo plots beh bench clean venv
 
 all: netlists rtl
 
@@ -36,33 +36,45 @@ build/netlist/%.spice: cells/%/$$*.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# The drawn oscillator: layout/osc.tcl in Magic writes build/layout/osc.gds.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/osc.gds
+build/layout/osc.gds: layout/osc.tcl
+	@mkdir -p $(@D) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/osc.log 2>&1 </dev/null || { tail -20 build/layout/osc.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS; see build/layout/osc.log"; exit 1; }
+
 # The project's own tests: measurements, the logic's cocotb bench, the behavioural loop.
 pytest: venv netlists rtl
 	$(PYTHON) -m pytest -q tests tb
 
 # The sign-off: only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending.
-signoff: venv netlists rtl
+signoff: venv netlists layout rtl
 	signoff run signoff/yelring.toml
 
+# The drawn oscillator's own sign-off: DRC, LVS and its band row on the extraction.
+signoff-osc: venv netlists layout
+	signoff run signoff/osc.toml
+
 # the project's tests beside the sign-off: both run, and either failing fails
-test: venv netlists rtl
+test: venv netlists layout rtl
 	@echo "==== signoff/pending: what is not met or not built yet ===="
 	@cat signoff/pending
-	$(MAKE) -j2 --output-sync=target pytest signoff
+	$(MAKE) -j3 --output-sync=target pytest signoff-osc signoff
 
 # One bench at one corner while designing: make bench B=osc_tune [CORNER=tt]
-bench: venv netlists rtl
+bench: venv netlists layout rtl
 	signoff sim signoff/yelring.toml $(B) --corner $(CORNER)
 
 # The whole transistor loop locking at tt, and its lock-transient plot in doc/plots/.
-demo: venv netlists rtl
+demo: venv netlists layout rtl
 	signoff sim signoff/yelring.toml loop --corner tt
 	$(PYTHON) doc/plot.py lock build/signoff/yelring.sim.loop/spec/loop/tt/run.raw \
 	  doc/plots/lock_transient.png "Whole transistor loop, N = 12, tt, schematic (make demo)"
 
 # The datasheet's other plots (generated; doc/plot.py is their generator): the ring per band over
 # the pump's window at every corner and temperature, phase noise by source at tt, the phase step.
-plots: venv netlists rtl
+plots: venv netlists layout rtl
 	signoff sim signoff/yelring.toml bands
 	$(PYTHON) doc/plot.py tuning build/signoff/yelring.sim.bands/spec/bands \
 	  doc/plots/tuning_corners.png "Ring per band over the pump's window, schematic (make plots)"

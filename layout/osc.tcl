@@ -135,10 +135,11 @@ set track_pitch 0.5
 set trunk_pitch 0.8
 set device_gap 1.1
 
-proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
+# coordinates in um, painted on the 5 nm grid
+proc g {v} { return [expr {round($v / 0.005)}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [g $x1] [g $y1] [g $x2] [g $y2]
     paint $layer
 }
 
@@ -181,7 +182,7 @@ proc tap {type x1 y1 x2 y2} {
 # one transistor: diffusion from (x0, y0), fingers joined by a poly bar on the gate side (1 top,
 # -1 bottom), a tap ring around, shared with an abutting neighbour; returns the strips' x, the
 # bar's y, the strip-side tap's y, the diffusion's width and the bar's middle
-proc mos {type x0 y0 w l nf side} {
+proc mos {type x0 y0 w l nf side lo hi} {
     set pitch [expr {$l + 0.29}]
     set dw [expr {$nf * $pitch + 0.29}]
     set top [expr {$y0 + $w}]
@@ -214,9 +215,7 @@ proc mos {type x0 y0 w l nf side} {
         lappend strips $sx
     }
 
-    # tap ring
-    set lo [expr {$side > 0 ? $y0 - 0.76 : $y0 - 1.16}]
-    set hi [expr {$side > 0 ? $top + 1.16 : $top + 0.76}]
+    # tap ring, from lo to hi: the row's own height, so that neighbours' rings meet
     tap $type [expr {$x0 - 0.76}] $lo [expr {$x0 + $dw + 0.76}] [expr {$lo + 0.42}]
     tap $type [expr {$x0 - 0.76}] [expr {$hi - 0.42}] [expr {$x0 + $dw + 0.76}] $hi
     tap $type [expr {$x0 - 0.76}] $lo [expr {$x0 - 0.34}] $hi
@@ -295,7 +294,8 @@ for {set r 0} {$r < $nrows} {incr r} {
         } else {
             set y0 [expr {$row_top($r) - 0.76 - $w}]
         }
-        lassign [mos $type $x $y0 $w $l $nf $side] strips bar tapy dw gx
+        set lo [expr {$row_top($r) - 1.92 - $height}]
+        lassign [mos $type $x $y0 $w $l $nf $side $lo $row_top($r)] strips bar tapy dw gx
         set edge [expr {$side > 0 ? $y0 : $y0 + $w}]
         foreach sx $strips net $nets_here {
             set ty $track($strip_channel,$net)
@@ -397,16 +397,38 @@ foreach net [array names trunk] {
     rect m3 [expr {$tx - 0.165}] [expr {min([lindex $ys 0] - 0.165, [lindex $ys end] - 0.75)}] [expr {$tx + 0.165}] [expr {[lindex $ys end] + 0.165}]
 }
 
-foreach key [lsort [array names track]] { if {[string match {[3-7],*} $key]} { puts "TRACK $key $track($key)" } }
+# ---- timing capacitors: one MIM a ring node, in a row of their own under the ring, each
+# beside its node's trunk; bottom plates on a VSS strap to the VSS trunk ----
+set cap_w 2.4
+set cap_y2 [expr {$y - 1.0}]
+set cap_y1 [expr {$cap_y2 - $cap_w - 0.28}]
+set strap_y [expr {$cap_y1 - 0.45}]
+foreach net $ring_nodes {
+    set tx $trunk($net)
+    set x1 [expr {$tx - 1.45 - $cap_w - 0.28}]
+    set yc [expr {$cap_y1 + 0.14 + $cap_w / 2.0}]
+    rect m3 $x1 [expr {$cap_y1 - 0.8}] [expr {$x1 + $cap_w + 0.28}] $cap_y2
+    rect mimcap [expr {$x1 + 0.14}] [expr {$cap_y1 + 0.14}] [expr {$x1 + 0.14 + $cap_w}] [expr {$cap_y1 + 0.14 + $cap_w}]
+    rect mimcapcontact [expr {$x1 + 0.34}] [expr {$cap_y1 + 0.34}] [expr {$x1 + $cap_w - 0.06}] [expr {$cap_y1 + $cap_w - 0.06}]
+    rect m4 [expr {$x1 + 0.3}] [expr {$cap_y1 + 0.3}] [expr {$tx + 0.25}] [expr {$cap_y1 + $cap_w - 0.02}]
+    via3 $tx $yc
+    rect m3 [expr {$tx - 0.165}] [expr {$yc - 0.25}] [expr {$tx + 0.165}] [lindex $trunk_y($net) 0]
+    via2 [expr {$x1 + 0.4}] $strap_y
+    set strap_end [expr {$x1 + 0.6}]
+}
+rect m2 [expr {$trunk(VSS) - 0.185}] [expr {$strap_y - 0.16}] $strap_end [expr {$strap_y + 0.16}]
+via2 $trunk(VSS) $strap_y
+rect m3 [expr {$trunk(VSS) - 0.165}] [expr {$strap_y - 0.165}] [expr {$trunk(VSS) + 0.165}] [lindex $trunk_y(VSS) 0]
+
 # ---- NCTL filter: R1 from ISUM to NCTL and C1 from NCTL to VSS, left of the trunks, on their own ----
 # the pads reach the trunks on m4, which nothing else in the cell uses
-box -5.0um -87.645um -5.0um -87.645um
+box values [g -5.0] [g -87.645] [g -5.0] [g -87.645]
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 r1 w 0.35 l 50 nx 1 guard 1 snake 0
 select cell r1
 lassign [select bbox] x1 y1 x2 y2
 set rx [expr {($x1 + $x2) / 400.0}]
 set ry [expr {($y1 + $y2) / 400.0}]
-box -29.0um [g [expr {$ry - 26.0 - 10.2}]]um -29.0um [g [expr {$ry - 26.0 - 10.2}]]um
+box values [g -29.0] [g [expr {$ry - 26.0 - 10.2}]] [g -29.0] [g [expr {$ry - 26.0 - 10.2}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1 w 20 l 20
 select cell c1
 sideways
@@ -441,7 +463,7 @@ foreach {net ty} [list ISUM [expr {$ry + 26.0}] NCTL [expr {$ry - 26.0}] VSS [ex
 foreach net $ports {
     set tx $trunk($net)
     set ty [lindex $trunk_y($net) end]
-    box [g [expr {$tx - 0.1}]]um [g [expr {$ty - 0.1}]]um [g [expr {$tx + 0.1}]]um [g [expr {$ty + 0.1}]]um
+    box values [g [expr {$tx - 0.1}]] [g [expr {$ty - 0.1}]] [g [expr {$tx + 0.1}]] [g [expr {$ty + 0.1}]]
     label $net c metal3
 }
 
