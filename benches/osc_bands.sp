@@ -1,0 +1,184 @@
+osc_bands: the oscillator's bands over vi's current window, bench bias unit and current source
+Vdd vdd 0 {vdd}
+
+* bias unit at 10 uA
+Ibias vdd nbias 10u
+Xunit nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+
+* band code, set per band
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+
+* STBY_N and div2's reset rise together, as the logic raises them
+Vst sts 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Rst sts stbyn 200
+
+* vi's output current: the window's low end, then its high end, set per band
+Ivi vdd isum pwl(0 0 1n 0)
+Xosc vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
+
+* CK's loads as in lock: div2, div16 off and the output gate open
+Xdiv2 vdd 0 ck stbyn ck2 div2
+Xcg vdd 0 ck vdd gck cgate
+Xob vdd 0 gck clkout obuf
+Cout clkout 0 100f
+* div16's clock input: with EN low it holds the rest of the cell still
+Xd16a enb16 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16b enb16 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd16c nn16 enb16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16d c16 ck nn16 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd16e c16 ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xd16f c16 enb16 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* divm's clock gates on CK2, each channel on its own rail
+Xdmp1 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=7
+Xdmp2 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 m=4
+Xdmn1 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+Xdmn2 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=4
+Xdmn3 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=5
+
+.control
+set num_threads=1
+setplot const
+
+* vi's current into ISUM at the VC window's edges, the span inside every corner's window: at
+* least 20.23 uA at the low edge (ff, 125 C) and at most 63.49 uA at the high edge (ss, -40 C)
+* over bands 0 to 15 in the bands bench, with the transistor bias, vi and cp_int (run osc-window)
+let ivi_lo = 20.3e-6
+let ivi_hi = 63.4e-6
+
+let flo = vector(16)*0
+let fhi = vector(16)*0
+let fest = vector(2)*0 + 0.15e9
+let fseg = vector(2)*0
+let nrise = vector(2)*0
+let tseg = vector(3)*0
+let settle = 2e-9
+let ncyc = 3
+let least = 16
+let ok = 0
+let steady = 1
+let vd = 0
+let th = 0
+op
+let vd = v(vdd)
+let th = vd/2
+destroy all
+
+* per band: the low end then the high end, one transient
+* Segments are sized from the band below, band 0 from 150 MHz, and rerun longer (down to 50 MHz)
+* when they hold fewer than three rising edges. A band whose ring stops before the end of either
+* segment reaches no output, so a ring that loses its swing is never counted.
+let b = 0
+while b lt 16
+  let bit0 = vd*(b - 2*floor(b/2))
+  let bit1 = vd*(floor(b/2) - 2*floor(b/4))
+  let bit2 = vd*(floor(b/4) - 2*floor(b/8))
+  let bit3 = vd*floor(b/8)
+  alter vb0 $&bit0
+  alter vb1 $&bit1
+  alter vb2 $&bit2
+  alter vb3 $&bit3
+  let ok = 0
+  let tries = 0
+  while ok eq 0
+    let tseg[0] = 0.5e-9
+    let tseg[1] = tseg[0] + settle + (ncyc + 1)/fest[0]
+    let tseg[2] = tseg[1] + settle + (ncyc + 1)/fest[1]
+    let ta = tseg[1]
+    let ta1 = ta + 0.1e-9
+    alter @ivi[pwl] = [ 0 $&ivi_lo $&ta $&ivi_lo $&ta1 $&ivi_hi ]
+    let tstep = 1e-12*floor(1e12/(40*fest[1]))
+    if tstep gt 40e-12
+      let tstep = 40e-12
+    end
+    * the run stops on a whole step: a stop time between steps can end it in "timestep too small"
+    let tc = tstep*ceil(tseg[2]/tstep)
+    tran $&tstep $&tc 0 $&tstep
+    let n1 = length(time) - 1
+    let n2 = n1 - 1
+    let up = v(ck) gt th
+    let rise = up[1,$&n1]*(1 - up[0,$&n2])
+    let tr = time[1,$&n1]
+    let ok = 1
+    let steady = 1
+    let k = 0
+    while k lt 2
+      let t0 = tseg[k] + settle
+      let t1 = tseg[k+1]
+      let nrise[k] = mean(rise*(tr gt t0)*(tr lt t1))*length(rise)
+      if nrise[k] lt ncyc
+        let ok = 0
+        let fest[k] = (nrise[k] + 1)/(t1 - t0)/2
+        if fest[k] lt 50e6
+          let fest[k] = 50e6
+        end
+      end
+      let k = k + 1
+    end
+    if ok eq 1
+      let k = 0
+      while k lt 2
+        let t0 = tseg[k] + settle
+        let t1 = tseg[k+1]
+        meas tran tfirst when v(ck)=$&th rise=1 from=$&t0 to=$&t1
+        meas tran tlast when v(ck)=$&th rise=last from=$&t0 to=$&t1
+        let nk = mean(rise*(tr ge tfirst)*(tr lt tlast + tstep))*length(rise)
+        let period = (tlast - tfirst)/(nk - 1)
+        let fseg[k] = 1/period
+        if (t1 - tlast) gt 1.5*period
+          let steady = 0
+        end
+        let k = k + 1
+      end
+      if steady eq 0
+        let fseg = vector(2)*0
+      end
+    end
+    destroy all
+    let tries = tries + 1
+    if (ok eq 0) and (tries gt 3)
+      let fseg = vector(2)*0
+      let ok = 1
+    end
+  end
+  let flo[b] = fseg[0]
+  let fhi[b] = fseg[1]
+  if fseg[0] gt 0
+    let fest[0] = fseg[0]
+    let fest[1] = fseg[1]
+  end
+  let fl = flo[b]/1e6
+  let fh = fhi[b]/1e6
+  set bs = "$&b"
+  echo "f_b{$bs}_lo_mhz = $&fl"
+  echo "f_b{$bs}_hi_mhz = $&fh"
+  let b = b + 1
+end
+
+* least_bands: the longest run of adjacent bands reaching each output, least over the outputs
+foreach fo 600 700 800 900 1000
+  let ft = $fo*1e6
+  let run = 0
+  let best = 0
+  let b = 0
+  while b lt 16
+    if (flo[b] le ft) and (fhi[b] ge ft)
+      let run = run + 1
+    else
+      let run = 0
+    end
+    if run gt best
+      let best = run
+    end
+    let b = b + 1
+  end
+  echo "bands_{$fo}mhz = $&best"
+  if best lt least
+    let least = best
+  end
+end
+echo "least_bands = $&least"
+.endc
+.end
