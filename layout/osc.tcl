@@ -33,6 +33,10 @@ array set size {
     bufn2   {n 3     0.15 1}
     bufp2   {p 7.5   0.15 1}
 }
+# MIM sides in um, NCTL resistor length in um
+set timing_cap 2.0
+set nctl_cap 20
+set nctl_res 50
 
 # rows from top to bottom: gate side, then device, size, gate and strips from left to right
 # band DAC: binary common centroid over 15 drain slots in three sub-arrays, B0's slot in the
@@ -72,10 +76,10 @@ set rows {
         {ps3     starvep PB   {VDD VP3 VDD}}
     }
     {down
-        {pi1     invp    X3   {VP1 X1 VP1}}
-        {pi2     invp    X1   {N2 X2 N2}}
-        {pr2     invp    ENB  {VP2 N2 VP2}}
-        {pi3     invp    X2   {VP3 X3 VP3}}
+        {pi1     invp    X3   {X1 VP1 X1}}
+        {pi2     invp    X1   {X2 N2 X2}}
+        {pr2     invp    ENB  {N2 VP2 N2}}
+        {pi3     invp    X2   {X3 VP3 X3}}
         {m20     lp084   STBY_N {VDD SB}}
         {m25     lp1     SB   {VDD E}}
         {m26     lp042   ENB  {LC E}}
@@ -86,10 +90,10 @@ set rows {
         {m34     bufp2   CKB  {VDD CK}}
     }
     {up
-        {ni1     invn    X3   {VN1 X1 VN1}}
-        {ni2     invn    X1   {VN2 X2 VN2}}
+        {ni1     invn    X3   {X1 VN1 X1}}
+        {ni2     invn    X1   {X2 VN2 X2}}
         {nh2     hold    ENB  {X2 VSS}}
-        {ni3     invn    X2   {VN3 X3 VN3}}
+        {ni3     invn    X2   {X3 VN3 X3}}
         {m19     ln042   STBY_N {VSS SB}}
         {m21     ln1     SB   {E LA}}
         {m24     ln042   ENB  {LA VSS}}
@@ -119,6 +123,11 @@ set column {ps1 0 ps2 1 ps3 2 pi1 0 pi2 1 pi3 2 ni1 0 ni2 1 ni3 2 ns1 0 ns2 1 ns
 # track spans the whole ring, so the three nodes carry alike wire
 set ring_nodes {X1 X2 X3}
 set ring_trunk 4.6
+
+# the starved nodes lie in the middle diffusions and keep little metal: a heavy VP or VN feeds
+# the inverter past its starving device, and at low current the ring then settles at its
+# midpoint
+set light_nets {VP1 VP2 VP3 VN1 VN2 VN3 N2}
 set latch_nets {ENB SB E CKB CK STBY_N}
 
 # track order, top down; in the ring's strip channels the shared nets lie between those of the
@@ -182,7 +191,7 @@ proc tap {type x1 y1 x2 y2} {
 # one transistor: diffusion from (x0, y0), fingers joined by a poly bar on the gate side (1 top,
 # -1 bottom), a tap ring around, shared with an abutting neighbour; returns the strips' x, the
 # bar's y, the strip-side tap's y, the diffusion's width and the bar's middle
-proc mos {type x0 y0 w l nf side lo hi} {
+proc mos {type x0 y0 w l nf side lo hi light} {
     set pitch [expr {$l + 0.29}]
     set dw [expr {$nf * $pitch + 0.29}]
     set top [expr {$y0 + $w}]
@@ -204,14 +213,19 @@ proc mos {type x0 y0 w l nf side lo hi} {
     rect li [expr {$g0 - 0.165}] [expr {$edge + $side * 0.30}] [expr {$g1 + 0.165}] [expr {$edge + $side * 0.47}]
     rect m1 [expr {$g0 - 0.145}] [expr {$edge + $side * 0.24}] [expr {$g1 + 0.145}] [expr {$edge + $side * 0.56}]
 
-    # source and drain strips
+    # source and drain strips; a light strip keeps its metal 1 to a stub at the channel's end
     set strips {}
     for {set j 0} {$j <= $nf} {incr j} {
         set sx [expr {$x0 + 0.145 + $j * $pitch}]
         rect li [expr {$sx - 0.085}] [expr {$y0 - 0.02}] [expr {$sx + 0.085}] [expr {$top + 0.02}]
         rect [expr {$type eq "p" ? "pdc" : "ndc"}] [expr {$sx - 0.085}] [expr {$y0 + 0.06}] [expr {$sx + 0.085}] [expr {$top - 0.06}]
-        rect viali [expr {$sx - 0.085}] [expr {$y0 + 0.06}] [expr {$sx + 0.085}] [expr {$top - 0.06}]
-        rect m1 [expr {$sx - 0.115}] $y0 [expr {$sx + 0.115}] $top
+        set m1lo $y0
+        set m1hi $top
+        if {$j in $light} {
+            if {$side > 0} { set m1hi [expr {$y0 + 0.5}] } else { set m1lo [expr {$top - 0.5}] }
+        }
+        rect viali [expr {$sx - 0.085}] [expr {max($y0 + 0.06, $m1lo + 0.06)}] [expr {$sx + 0.085}] [expr {min($top - 0.06, $m1hi - 0.06)}]
+        rect m1 [expr {$sx - 0.115}] $m1lo [expr {$sx + 0.115}] $m1hi
         lappend strips $sx
     }
 
@@ -295,7 +309,11 @@ for {set r 0} {$r < $nrows} {incr r} {
             set y0 [expr {$row_top($r) - 0.76 - $w}]
         }
         set lo [expr {$row_top($r) - 1.92 - $height}]
-        lassign [mos $type $x $y0 $w $l $nf $side $lo $row_top($r)] strips bar tapy dw gx
+        set light {}
+        foreach net $nets_here j [lsort -integer [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $nf]] {
+            if {$net in $light_nets} { lappend light $j }
+        }
+        lassign [mos $type $x $y0 $w $l $nf $side $lo $row_top($r) $light] strips bar tapy dw gx
         set edge [expr {$side > 0 ? $y0 : $y0 + $w}]
         foreach sx $strips net $nets_here {
             set ty $track($strip_channel,$net)
@@ -399,7 +417,7 @@ foreach net [array names trunk] {
 
 # ---- timing capacitors: one MIM a ring node, in a row of their own under the ring, each
 # beside its node's trunk; bottom plates on a VSS strap to the VSS trunk ----
-set cap_w 2.4
+set cap_w $timing_cap
 set cap_y2 [expr {$y - 1.0}]
 set cap_y1 [expr {$cap_y2 - $cap_w - 0.28}]
 set strap_y [expr {$cap_y1 - 0.45}]
@@ -423,13 +441,15 @@ rect m3 [expr {$trunk(VSS) - 0.165}] [expr {$strap_y - 0.165}] [expr {$trunk(VSS
 # ---- NCTL filter: R1 from ISUM to NCTL and C1 from NCTL to VSS, left of the trunks, on their own ----
 # the pads reach the trunks on m4, which nothing else in the cell uses
 box values [g -5.0] [g -87.645] [g -5.0] [g -87.645]
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 r1 w 0.35 l 50 nx 1 guard 1 snake 0
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 r1 w 0.35 l $nctl_res nx 1 guard 1 snake 0
 select cell r1
 lassign [select bbox] x1 y1 x2 y2
 set rx [expr {($x1 + $x2) / 400.0}]
 set ry [expr {($y1 + $y2) / 400.0}]
-box values [g -29.0] [g [expr {$ry - 26.0 - 10.2}]] [g -29.0] [g [expr {$ry - 26.0 - 10.2}]]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1 w 20 l 20
+set pad [expr {$nctl_res / 2.0 + 1.0}]
+set half [expr {$nctl_cap / 2.0}]
+box values [g -29.0] [g [expr {$ry - $pad - $half - 0.2}]] [g -29.0] [g [expr {$ry - $pad - $half - 0.2}]]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1 w $nctl_cap l $nctl_cap
 select cell c1
 sideways
 lassign [select bbox] x1 y1 x2 y2
@@ -442,19 +462,19 @@ proc stack {x y} {
     via2 $x $y
     via3 $x $y
 }
-stack $rx [expr {$ry + 26.0}]
-stack $rx [expr {$ry - 26.0}]
+stack $rx [expr {$ry + $pad}]
+stack $rx [expr {$ry - $pad}]
 # ISUM pad
-rect m4 [expr {$rx - 0.2}] [expr {$ry + 25.8}] [expr {$trunk(ISUM) + 0.2}] [expr {$ry + 26.2}]
-via3 $trunk(ISUM) [expr {$ry + 26.0}]
+rect m4 [expr {$rx - 0.2}] [expr {$ry + $pad - 0.2}] [expr {$trunk(ISUM) + 0.2}] [expr {$ry + $pad + 0.2}]
+via3 $trunk(ISUM) [expr {$ry + $pad}]
 # NCTL: pad, top plate and trunk
-rect m4 [expr {$cx - 9.0}] [expr {$ry - 26.2}] [expr {$trunk(NCTL) + 0.2}] [expr {$ry - 25.8}]
-via3 $trunk(NCTL) [expr {$ry - 26.0}]
+rect m4 [expr {$cx - $half + 1.0}] [expr {$ry - $pad - 0.2}] [expr {$trunk(NCTL) + 0.2}] [expr {$ry - $pad + 0.2}]
+via3 $trunk(NCTL) [expr {$ry - $pad}]
 # VSS: bottom plate strip, below the plate
-rect m4 [expr {$cx - 10.91}] [expr {$cy - 11.0}] [expr {$trunk(VSS) + 0.2}] [expr {$cy - 10.6}]
-rect m4 [expr {$cx - 10.91}] [expr {$cy - 11.0}] [expr {$cx - 10.43}] [expr {$cy - 9.0}]
-via3 $trunk(VSS) [expr {$cy - 10.8}]
-foreach {net ty} [list ISUM [expr {$ry + 26.0}] NCTL [expr {$ry - 26.0}] VSS [expr {$cy - 10.8}]] {
+rect m4 [expr {$cx - $half - 0.91}] [expr {$cy - $half - 1.0}] [expr {$trunk(VSS) + 0.2}] [expr {$cy - $half - 0.6}]
+rect m4 [expr {$cx - $half - 0.91}] [expr {$cy - $half - 1.0}] [expr {$cx - $half - 0.43}] [expr {$cy - $half + 1.0}]
+via3 $trunk(VSS) [expr {$cy - $half - 0.8}]
+foreach {net ty} [list ISUM [expr {$ry + $pad}] NCTL [expr {$ry - $pad}] VSS [expr {$cy - $half - 0.8}]] {
     set tx $trunk($net)
     rect m3 [expr {$tx - 0.165}] [expr {$ty - 0.2}] [expr {$tx + 0.165}] [lindex $trunk_y($net) end]
 }

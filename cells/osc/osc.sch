@@ -85,10 +85,10 @@ C {lab_pin.sym} 730 580 0 0 {name=l39 lab=NB}
 C {lab_pin.sym} 770 580 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} 770 610 0 0 {name=l41 lab=VSS}
 T {equal to the PMOS side: even duty} 730 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 580 0 0 {name=C2 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 580 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 550 0 0 {name=l900 lab=X1}
 C {lab_pin.sym} 1000 610 0 0 {name=l901 lab=VSS}
-T {timing capacitor, 13 fF} 980 630 0 0 0.2 0.2 {}
+T {timing capacitor, 9.5 fF} 980 630 0 0 0.2 0.2 {}
 T {Ring stage 2: NOR(X1, ENB) -> X2} 0 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M9 W=33 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l44 lab=VDD}
@@ -128,10 +128,10 @@ C {lab_pin.sym} 1230 880 0 0 {name=l65 lab=NB}
 C {lab_pin.sym} 1270 880 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 1270 910 0 0 {name=l67 lab=VSS}
 T {as M8} 1230 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=C3 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 850 0 0 {name=l902 lab=X2}
 C {lab_pin.sym} 1500 910 0 0 {name=l903 lab=VSS}
-T {timing capacitor, 13 fF} 1480 930 0 0 0.2 0.2 {}
+T {timing capacitor, 9.5 fF} 1480 930 0 0 0.2 0.2 {}
 T {Ring stage 3: X2 -> X3} 0 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1180 0 0 {name=M15 W=33 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1150 0 0 {name=l70 lab=VDD}
@@ -157,10 +157,10 @@ C {lab_pin.sym} 730 1180 0 0 {name=l83 lab=NB}
 C {lab_pin.sym} 770 1180 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 770 1210 0 0 {name=l85 lab=VSS}
 T {as M8} 730 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1180 0 0 {name=C4 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1180 0 0 {name=C4 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1150 0 0 {name=l904 lab=X3}
 C {lab_pin.sym} 1000 1210 0 0 {name=l905 lab=VSS}
-T {timing capacitor, 13 fF} 980 1230 0 0 0.2 0.2 {}
+T {timing capacitor, 9.5 fF} 980 1230 0 0 0.2 0.2 {}
 T {Park latch: E = run; cleared while STBY_N is low and X1, X2 are both high; set at once by STBY_N high} 0 1360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 0 {name=l88 lab=SB}
