@@ -17,7 +17,12 @@ Rst sts stbyn 200
 
 * vi's output current: the window's low end, then its high end, set per band
 Ivi vdd isum pwl(0 0 1n 0)
+Bwinlo win_lo 0 V = temper < 50 ? ({vdd} < 1.75 ? 2.8 : ({vdd} > 1.85 ? 13.1 : 3.5)) : ({vdd} < 1.75 ? 10.2 : ({vdd} > 1.85 ? 20.3 : 13.7))
+Bwinhi win_hi 0 V = temper < 50 ? ({vdd} < 1.75 ? 63.4 : ({vdd} > 1.85 ? 106.8 : 87.4)) : ({vdd} < 1.75 ? 73.6 : ({vdd} > 1.85 ? 105.3 : 88.6))
 Xosc vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
+* the operating point starts parked, as the chip is once STBY_N has been low: with ideal bench
+* sources the solver can otherwise settle the park latch and the ring at their midpoints
+.nodeset v(xosc.enb)={vdd} v(xosc.e)=0
 
 * CK's loads as in lock: div2, div16 off and the output gate open
 Xdiv2 vdd 0 ck stbyn ck2 div2
@@ -42,11 +47,16 @@ Xdmn3 0 ck2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=5
 set num_threads=1
 setplot const
 
-* vi's current into ISUM at the VC window's edges, the span inside every corner's window: at
-* least 20.23 uA at the low edge (ff, 125 C) and at most 63.49 uA at the high edge (ss, -40 C)
-* over bands 0 to 15 in the bands bench, with the transistor bias, vi and cp_int (run osc-window)
-let ivi_lo = 20.3e-6
-let ivi_hi = 63.4e-6
+* vi's current into ISUM at the VC window's edges, in uA: the span inside the window of every
+* band at the corner and temperature, in the bands bench with the transistor bias, vi and
+* cp_int (run osc-window); the supply tells the corners apart
+let ivi_lo = 0
+let ivi_hi = 0
+op
+let ivi_lo = v(win_lo)*1e-6
+let ivi_hi = v(win_hi)*1e-6
+print v(win_lo) v(win_hi)
+destroy all
 
 let flo = vector(16)*0
 let fhi = vector(16)*0

@@ -3,7 +3,7 @@
 
 # sizes: type, finger width, length, fingers (finger width x fingers = the schematic's W)
 array set size {
-    dac     {p 30    1    10}
+    dac     {p 28    1    10}
     mirror  {p 40    1    6}
     switch0 {p 0.5   0.15 1}
     switch1 {p 1     0.15 1}

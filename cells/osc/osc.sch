@@ -257,7 +257,7 @@ C {lab_pin.sym} 770 2050 0 0 {name=l148 lab=VDD}
 C {lab_pin.sym} 730 2080 0 0 {name=l149 lab=CKB}
 C {lab_pin.sym} 770 2080 0 0 {name=l150 lab=VDD}
 C {lab_pin.sym} 770 2110 0 0 {name=l151 lab=CK}
-T {Band DAC: 1 uA units, I_SUM = I0 (vi) + 40 uA + 30 uA x band; each bit switched in its drain} 0 2260 0 0 0.3 0.3 {}
+T {Band DAC: 1 uA units, I_SUM = I0 (vi) + 40 uA + 28 uA x band; each bit switched in its drain} 0 2260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2380 0 0 {name=M35 W=16 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2350 0 0 {name=l152 lab=PD}
 C {lab_pin.sym} -20 2380 0 0 {name=l153 lab=NBIAS}
@@ -277,13 +277,13 @@ C {lab_pin.sym} 480 2380 0 0 {name=l161 lab=PD}
 C {lab_pin.sym} 520 2380 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 520 2410 0 0 {name=l163 lab=ISUM}
 T {base, 40 uA} 480 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2680 0 0 {name=M38 W=60 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2680 0 0 {name=M38 W=56 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2650 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} -20 2680 0 0 {name=l165 lab=PD}
 C {lab_pin.sym} 20 2680 0 0 {name=l166 lab=VDD}
 C {lab_pin.sym} 20 2710 0 0 {name=l167 lab=DK0}
-T {B0: 30 uA; the gate stays on PD,} -20 2730 0 0 0.2 0.2 {}
-T {so no mirror gate is recharged} -20 2750 0 0 0.2 0.2 {}
+T {B0: 28 uA, under half of vi's narrowest window;} -20 2730 0 0 0.2 0.2 {}
+T {the gate stays on PD, so no mirror gate is recharged} -20 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 2680 0 0 {name=M39 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 2650 0 0 {name=l168 lab=VDD}
 C {lab_pin.sym} 230 2680 0 0 {name=l169 lab=B0}
@@ -301,12 +301,12 @@ C {lab_pin.sym} 730 2680 0 0 {name=l177 lab=BN0}
 C {lab_pin.sym} 770 2680 0 0 {name=l178 lab=VDD}
 C {lab_pin.sym} 770 2710 0 0 {name=l179 lab=ISUM}
 T {series switch, 0.5 um per 30 uA} 730 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2980 0 0 {name=M42 W=120 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2980 0 0 {name=M42 W=112 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2950 0 0 {name=l180 lab=VDD}
 C {lab_pin.sym} -20 2980 0 0 {name=l181 lab=PD}
 C {lab_pin.sym} 20 2980 0 0 {name=l182 lab=VDD}
 C {lab_pin.sym} 20 3010 0 0 {name=l183 lab=DK1}
-T {B1: 60 uA} -20 3030 0 0 0.2 0.2 {}
+T {B1: 56 uA} -20 3030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 2980 0 0 {name=M43 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 2950 0 0 {name=l184 lab=VDD}
 C {lab_pin.sym} 230 2980 0 0 {name=l185 lab=B1}
@@ -324,12 +324,12 @@ C {lab_pin.sym} 730 2980 0 0 {name=l193 lab=BN1}
 C {lab_pin.sym} 770 2980 0 0 {name=l194 lab=VDD}
 C {lab_pin.sym} 770 3010 0 0 {name=l195 lab=ISUM}
 T {as M41} 730 3030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3280 0 0 {name=M46 W=240 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3280 0 0 {name=M46 W=224 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3250 0 0 {name=l196 lab=VDD}
 C {lab_pin.sym} -20 3280 0 0 {name=l197 lab=PD}
 C {lab_pin.sym} 20 3280 0 0 {name=l198 lab=VDD}
 C {lab_pin.sym} 20 3310 0 0 {name=l199 lab=DK2}
-T {B2: 120 uA} -20 3330 0 0 0.2 0.2 {}
+T {B2: 112 uA} -20 3330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 3280 0 0 {name=M47 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 3250 0 0 {name=l200 lab=VDD}
 C {lab_pin.sym} 230 3280 0 0 {name=l201 lab=B2}
@@ -347,12 +347,12 @@ C {lab_pin.sym} 730 3280 0 0 {name=l209 lab=BN2}
 C {lab_pin.sym} 770 3280 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 770 3310 0 0 {name=l211 lab=ISUM}
 T {as M41} 730 3330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3580 0 0 {name=M50 W=480 L=1 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3580 0 0 {name=M50 W=448 L=1 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3550 0 0 {name=l212 lab=VDD}
 C {lab_pin.sym} -20 3580 0 0 {name=l213 lab=PD}
 C {lab_pin.sym} 20 3580 0 0 {name=l214 lab=VDD}
 C {lab_pin.sym} 20 3610 0 0 {name=l215 lab=DK3}
-T {B3: 240 uA} -20 3630 0 0 0.2 0.2 {}
+T {B3: 224 uA} -20 3630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 3580 0 0 {name=M51 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 3550 0 0 {name=l216 lab=VDD}
 C {lab_pin.sym} 230 3580 0 0 {name=l217 lab=B3}
