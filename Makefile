@@ -13,7 +13,7 @@ VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists layout test pytest signoff signoff-osc demo plots beh bench clean venv
+.PHONY: all netlists layout extracted test pytest signoff signoff-osc demo plots beh bench clean venv
 
 all: netlists rtl
 
@@ -38,14 +38,20 @@ build/netlist/%.spice: cells/%/$$*.sch
 
 # The drawn oscillator: layout/osc.tcl in Magic writes build/layout/osc.gds.
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout: build/layout/osc.gds
 build/layout/osc.gds: layout/osc.tcl
 	@mkdir -p $(@D) && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/osc.log 2>&1 </dev/null || { tail -20 build/layout/osc.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS; see build/layout/osc.log"; exit 1; }
 
+# The drawn oscillator's extraction, for runs outside the sign-off (the sign-off extracts its own).
+extracted: build/extracted/osc.spice
+build/extracted/osc.spice: build/layout/osc.gds build/netlist/osc.spice signoff/osc.toml
+	signoff extract signoff/osc.toml osc
+
 # The project's own tests: measurements, the logic's cocotb bench, the behavioural loop.
-pytest: venv netlists rtl
+pytest: venv netlists extracted rtl
 	$(PYTHON) -m pytest -q tests tb
 
 # The sign-off: only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN lists what is pending.
@@ -81,6 +87,7 @@ plots: venv netlists layout rtl
 	signoff sim signoff/yelring.toml model --corner tt
 	$(PYTHON) doc/plot.py phase_noise build/signoff/yelring.sim.model/spec/model/tt/phase_noise.json \
 	  doc/plots/phase_noise_tt.png
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/osc.gds doc/plots/osc_layout.png
 	signoff sim signoff/yelring.toml step --corner tt
 	$(PYTHON) doc/plot.py step build/signoff/yelring.sim.step/spec/step/tt/step.csv \
 	  doc/plots/step_tt.png "1 ns phase step at tt, N = 12: transistors and model (make plots)"

@@ -175,6 +175,19 @@ def run_ngspice(deck_path, log_path, timeout_s):
     return wall
 
 
+# drawn cells are simulated from their extraction, as the sign-off does (make extracted)
+DRAWN = ("osc",)
+
+
+def netlist_path(block):
+    if block in DRAWN:
+        path = ROOT / "build/extracted" / f"{block}.spice"
+        if not path.exists():
+            raise SimError(f"no extraction of the drawn cell {block}: run make extracted")
+        return path
+    return ROOT / "build/netlist" / f"{block}.spice"
+
+
 class Sim:
     """ngspice runs at one corner, each deck in its own file under `work`.
 
@@ -200,8 +213,7 @@ class Sim:
                        env.get("SIGNOFF_CORNER", "tt"))
         vdd = CORNERS[corner][0] if vdd is None else vdd
         temp = CORNERS[corner][1] if temp is None else temp
-        netlist = "\n".join((ROOT / "build/netlist" / f"{b}.spice").read_text()
-                            for b in BLOCKS if (ROOT / "build/netlist" / f"{b}.spice").exists())
+        netlist = "\n".join(netlist_path(b).read_text() for b in BLOCKS if netlist_path(b).exists())
         work = Path(out)
         work = work if work.is_absolute() else ROOT / work
         return cls(work, kit_header(corner, vdd, temp), netlist, vdd, temp, corner)

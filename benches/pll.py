@@ -35,8 +35,7 @@ def setup(args):
         vdd = args.vdd
         corner = args.corner
         header = dk.kit_header(args.corner, args.vdd, args.temp)
-        netlist = "\n".join((dk.ROOT / "build/netlist" / f"{b}.spice").read_text()
-                            for b in dk.BLOCKS if (dk.ROOT / "build/netlist" / f"{b}.spice").exists())
+        netlist = None
     beh = set(dk.BLOCKS) if args.behavioural == "all" else \
         {b for b in (args.behavioural or "").split(",") if b}
     if args.transistor:
@@ -44,6 +43,9 @@ def setup(args):
     unknown = beh - set(dk.BLOCKS)
     if unknown:
         raise dk.SimError(f"unknown blocks: {sorted(unknown)}")
+    if netlist is None:
+        netlist = "\n".join(dk.netlist_path(b).read_text() for b in dk.BLOCKS
+                             if b not in beh and dk.netlist_path(b).exists())
     return work, header, netlist, vdd, corner, beh
 
 

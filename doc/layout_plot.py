@@ -1,4 +1,4 @@
-"""Renders the drawn oscillator's GDS to a PNG with the kit's layer colours (run with $PYTHON_EXE)."""
+# run with $PYTHON_EXE, whose python has the klayout module
 import os
 import sys
 

@@ -260,6 +260,39 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **Early sizing ran without the kit's compatibility mode.** Without `set ngbehavior=hsa` ring
   frequencies read a few to 20 % off, and a DAC was sized for the wrong range. Fix: every run
   uses signoff's start-up file, and runs outside signoff get the same one.
+- **The drawn ring ran at twice its schematic's speed.** The schematic's 18.3 fF wire-load
+  capacitors had been two thirds of each ring node's capacitance, while the compact drawn ring
+  carries 12 to 20 fF of wire of which only about 5 fF acts as load: band 0 at VREF ran at
+  1035 MHz and band 8 at 1848 MHz at tt (osc_tune, run layout-first), against 573 and 1320 MHz
+  before. A first placement with the latch and CK buffer rows between the ring's rows also ran
+  each node through three long channels, with 20 fF between neighbouring ring nodes and 9 fF
+  from X1 to CK. Fix: the ring in four rows around one gate channel, the latch and buffer after
+  stage 3, and a MIM timing capacitor on each node in its own row.
+- **The drawn ring stopped at low current at ff, 125 °C** (bands: band 0 read 0 MHz over the
+  whole window, and in osc_bands bands 0 and 1). The layout had the ring node in the middle
+  diffusion of each inverter and the starved node VP or VN in the two outer ones, the reverse of
+  the schematic, so VP and VN carried 10.7 and 5.7 fF of diffusion and metal. At I_SUM under
+  about 110 µA the ring's midpoint was then a stable point: started at it, a ring of extracted
+  devices without any wire capacitance stayed there, and from park it decayed into it in 40 ns
+  (netlist variants in run osc-ff125). Fix: the inverters drawn as the schematic has them, with
+  the starved node in the middle; VP, VN and N2 strips keep metal 1 only at their channel end;
+  the timing capacitors went from 2.4 to 2.0 µm to win back the speed. The ring then swings rail
+  to rail at I_SUM = 60 µA at ff, 125 °C.
+- **X1 shorted to ENB in the first drawn latch.** The latch's PMOS and NMOS on one column had
+  different gates, and their gate drops met in the shared gate channel. LVS found it. Fix: the
+  NMOS row's order changed so that each column's two devices share their gate.
+- **"No room for contacts" in the GDS.** Tap rings of devices of different heights overlapped in
+  slivers where Magic could place no cut. Fix: every tap ring spans its row's full height.
+- **osc_bands at least 1 band at every corner with one fixed window.** The span inside every
+  corner's window (20.3 to 63.4 µA) is 43 µA against a DAC step near 29 µA, so most outputs lay
+  in one band. Fix: the bench takes vi's window at its own corner and temperature (the span
+  inside every band's window in the bands bench, run osc-window). At ss, −40 °C 800 MHz still lay
+  in band 6 alone, 7 MHz short: the window of 60.6 µA held barely two steps of 30 µA. Fix: the DAC
+  step went to 28 µA.
+- **osc_bands' operating point left the park latch and the ring at their midpoints.** With ideal
+  bench sources the solver settled E, ENB and the ring nodes near mid-rail with STBY_N low, and
+  the ring then sat there after STBY_N rose. Fix: the bench sets the operating point parked, as
+  the chip is once STBY_N has been low.
 
 ## pfd, cgate, obuf
 
