@@ -133,7 +133,7 @@ while state < 5
     if state < 4
       tran 2p 8n 0 40p
     else
-      tran 2p 8.6n 0 25p
+      tran 2p 10n 0 25p
     end
     let np1 = length(time) - 1
     let np2 = length(time) - 2
