@@ -49,14 +49,19 @@ def setup(args):
     return work, header, netlist, vdd, corner, beh
 
 
-def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_lock=360e-9):
+def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_lock=360e-9,
+              parked=True):
     """The whole deck from reset; stops 'after_lock' past LOCK, or at tstop."""
+    # with the ring unpowered the park latch holds either state, and from the running one
+    # ngspice's first step fails: the operating point starts parked, as STBY_N low leaves it
+    nodeset = f".nodeset v(xcore.xana.xosc.enb)={vdd:.4g} v(xcore.xana.xosc.e)=0" if parked else ""
     return f"""* yelring whole loop, M = {m_div} (N = {2 * m_div})
 {header}
 {cells}
 {dk.ctrl_text()}
 .include {dk.ROOT / 'spice/yelring_core.spice'}
 {dk.stimulus(m_div, T_RESET, band_override)}
+{nodeset}
 * the bridges would cut trtol to 1 for the whole deck: 29 % more cpu
 .options method=trap klu xtrtol=7
 .control
@@ -88,7 +93,7 @@ def run_loop(args):
     inst, mult = dk.mosfet_count(netlist, beh)
     tstop = args.tstop
     deck = work / "loop.sp"
-    deck.write_text(loop_deck(header, cells, args.m, tstop, args.tmax, vdd))
+    deck.write_text(loop_deck(header, cells, args.m, tstop, args.tmax, vdd, parked="osc" not in beh))
     wall = dk.run_ngspice(deck, work / "loop.log", args.timeout)
     if "ngspice_done = 1" not in (work / "loop.log").read_text():
         raise dk.SimError("loop deck did not reach its end")

@@ -28,7 +28,7 @@ array set size {
     lp2     {p 2     0.15 1}
     ln042   {n 0.42  0.15 1}
     ln1     {n 1     0.15 1}
-    bufn1   {n 0.84  0.15 1}
+    bufn1   {n 1.05  0.15 1}
     bufp1   {p 2     0.15 1}
     bufn2   {n 3     0.15 1}
     bufp2   {p 7.5   0.15 1}

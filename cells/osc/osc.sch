@@ -235,7 +235,7 @@ C {lab_pin.sym} 1270 1780 0 0 {name=l134 lab=VDD}
 C {lab_pin.sym} 1270 1810 0 0 {name=l135 lab=ENB}
 T {ENB inverter} 1230 1830 0 0 0.2 0.2 {}
 T {CK buffer: X2 -> CKB -> CK, 30 fF} 0 1960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=M31 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=M31 W=1.05 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 0 {name=l136 lab=CKB}
 C {lab_pin.sym} -20 2080 0 0 {name=l137 lab=X2}
 C {lab_pin.sym} 20 2080 0 0 {name=l138 lab=VSS}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 270 2050 0 0 {name=l140 lab=VDD}
 C {lab_pin.sym} 230 2080 0 0 {name=l141 lab=X2}
 C {lab_pin.sym} 270 2080 0 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 270 2110 0 0 {name=l143 lab=CKB}
-T {threshold near VDD/2} 230 2130 0 0 0.2 0.2 {}
+T {threshold a little under VDD/2: X2 rises slower than it falls} 230 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 2080 0 0 {name=M33 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 2050 0 0 {name=l144 lab=CK}
 C {lab_pin.sym} 480 2080 0 0 {name=l145 lab=CKB}
