@@ -63,29 +63,35 @@ outside the ±0.2 MHz aimed at, and stands on the same list.
 
 ## Set-up and use
 
-A machine with ngspice 45, xschem, Verilator, Icarus, the SKY130 kit in `$PDK_ROOT` and the
-`signoff` command needs two commands, which build the Python environment of `requirements.txt`
+A machine with ngspice 45, xschem, Magic, netgen, Verilator, Icarus, the SKY130 kit in
+`$PDK_ROOT` and the `signoff` command needs two commands, which build the Python environment of `requirements.txt`
 in `.venv` themselves:
 
     make demo    # the whole transistor loop's cold start at tt, and doc/plots/lock_transient.png
     make test    # netlists and logic, the pending list, then the project's tests beside signoff run
 
-`make test` is what CI runs. Other targets are `make netlists`, `make rtl`, `make bench
+`make test` is what CI runs. Other targets are `make netlists`, `make layout` (the drawn
+oscillator's GDS from `layout/osc.tcl`), `make extracted` (its extraction, for runs outside the
+sign-off), `make rtl`, `make bench
 B=osc_tune CORNER=tt` (one bench at one corner), `make plots` (the datasheet's other plots) and
 `make beh` (the behavioural loop at N = 12 and 20, a fast check of logic changes).
 
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`. `signoff run signoff/yelring.toml`
-judges every row of the specification at its corners and prints a verdict as its last line. Only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list,
-`signoff/pending`, which CI prints, and the project stands at `SIGNOFF OPEN` today.
+judges every row of the specification at its corners and prints a verdict as its last line, with
+the oscillator simulated from its extracted layout. `signoff run signoff/osc.toml` judges the
+drawn oscillator alone: DRC in Magic's full rules and the kit's KLayout deck, LVS against its
+schematic, and its band row on the extraction. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means every failure is on the pending list, `signoff/pending`, which CI prints. `make test` runs
+both configurations beside the project's own tests.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/NAME/NAME.sch` | leaf cells, xschem schematics with the reason for each size beside the device |
+| `layout/osc.tcl` | the oscillator's layout, one Magic Tcl script |
 | `spice/` | the hand-written levels `yelring_core` and `yelring_ana`, the logic's wrapper, and `behavioural/` stand-ins |
 | `rtl/` | the logic (SystemVerilog) and its co-simulation build |
 | `benches/` | one deck a block, and `pll.py`, the command bench of the model and the whole loop (`model`, `hold`, `selftest`, `loop`, `step`, `power`) |
