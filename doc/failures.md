@@ -293,6 +293,25 @@ Each failure met while designing, with its cause and its fix, newest last within
   bench sources the solver settled E, ENB and the ring nodes near mid-rail with STBY_N low, and
   the ring then sat there after STBY_N rose. Fix: the bench sets the operating point parked, as
   the chip is once STBY_N has been low.
+- **CLKOUT's shortest phase 36.8 % at ss on the drawn ring** (duty, 8 of 100 runs under 40 %,
+  run signoff-drawn). X2, stage 2's output, rises through two PMOS in series and falls through
+  one NMOS, and with the timing capacitor its rise is the slower edge, so the CK buffer's first
+  inverter, switching near VDD/2, cut CK's high phase to 41 % at ss, 125 °C. Fix: that inverter's
+  NMOS at 1.05 µm (was 0.84), which puts CK at 48.6 % at ss, 125 °C, 50.5 % at tt and 53.2 % at
+  ff, −40 °C (netlist variants in run osc-ff125); the duty bench's worst is then 42.68 %.
+- **duty's map run missed CK's eighth rise.** The drawn ring restarts 0.93 ns after STBY_N (0.57
+  ns for the schematic with wire loads), and 8.6 ns no longer held eight rises at 1 GHz in some
+  mismatch samples. Fix: the map run lasts 10 ns.
+- **The cold start on transistors failed at its first time step** ("timestep too small, initial
+  timepoint"). With the ring unpowered the park latch holds either state, and the operating point
+  of the extracted cell left it running with the ring near 0.26 V. Fix: the loop deck starts its
+  operating point parked, as STBY_N low leaves it.
+- **The noise bench's current steps left four cycles to count.** Each step held nine ring cycles,
+  five of them for settling; at ff and sf the step into a ring node slowed the drawn ring enough
+  that a segment held three edges. Fix: eleven cycles a step.
+- **The self-test's oscillator faults patched only the schematic,** while every row simulates the
+  extraction of the layout, which the patch left whole. Fix: each patch makes the same slip in
+  the schematic and in the layout script, whose LVS then still matches.
 
 ## pfd, cgate, obuf
 
