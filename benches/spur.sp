@@ -178,13 +178,17 @@ alterparam ik = 0
 let kico = (fk - f)/10e-6
 
 * lock: the FB delay for zero net integral-pump charge over the second reference period (23 to
-* 43 ns), by secant from -20 and +20 ps, with the ring parked and VC released; charge to 1e-18 C,
-* since the pulses carry a few fC
+* 43 ns), by false position inside the bracket from -20 to +20 ps, with the ring parked and VC
+* released; charge to 1e-18 C, since the pulses carry a few fC. A plain secant step can leave
+* the bracket where the charge moves by less than its own numerical noise.
 alterparam run = 0
 let k = 0
+let done = 0
 let lo = -20e-12
 let hi = 20e-12
-while k < 5
+let qlo = 0
+let qhi = 0
+while (k < 10) and (done = 0)
   let mid = lo
   if k = 1
     let mid = hi
@@ -205,20 +209,26 @@ while k < 5
   end
   if k > 1
     if abs(qi) < 0.02e-15
-      let k = 9
+      let done = 1
     else
-      let lo = hi
-      let qlo = qhi
-      let hi = mid
-      let qhi = qi
+      if qi*qlo > 0
+        let lo = mid
+        let qlo = qi
+      else
+        let hi = mid
+        let qhi = qi
+      end
     end
   end
-  if k < 9
+  if (k = 1) and (qlo*qhi > 0)
+    let k = 10
+  end
+  if done = 0
     destroy all
   end
   let k = k + 1
 end
-if k < 10
+if done = 0
   echo "error: the integral pump's net charge did not reach zero"
 end
 
@@ -240,14 +250,16 @@ let offset_ps = mid*1e12
 let q_int_fc = qi*1e15
 let q_prop_fc = qp*1e15
 let i1_na = i1*1e9
-echo "band = $&band"
-echo "f_band_mhz = $&f_band_mhz"
-echo "kico_mhz_per_ua = $&kico_mhz_per_ua"
-echo "offset_ps = $&offset_ps"
-echo "q_int_fc = $&q_int_fc"
-echo "q_prop_fc = $&q_prop_fc"
-echo "i1_na = $&i1_na"
-echo "prop_spur_dbc = $&prop_spur_dbc"
-echo "ref_spur_dbc = $&ref_spur_dbc"
+if done = 1
+  echo "band = $&band"
+  echo "f_band_mhz = $&f_band_mhz"
+  echo "kico_mhz_per_ua = $&kico_mhz_per_ua"
+  echo "offset_ps = $&offset_ps"
+  echo "q_int_fc = $&q_int_fc"
+  echo "q_prop_fc = $&q_prop_fc"
+  echo "i1_na = $&i1_na"
+  echo "prop_spur_dbc = $&prop_spur_dbc"
+  echo "ref_spur_dbc = $&ref_spur_dbc"
+end
 .endc
 .end

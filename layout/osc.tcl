@@ -110,11 +110,10 @@ set rows {
     }
 }
 
-# the latch's PMOS and NMOS on one column share their gate, since their drops meet in the
-# gate channel
 # the ring in four rows (starving PMOS, inverter PMOS, inverter NMOS, starving NMOS), its
 # inverters facing one gate channel, each stage in a column of its own on an equal pitch; the
-# park latch and CK buffer follow stage 3
+# park latch and CK buffer follow stage 3, each column's PMOS and NMOS on one gate, since their
+# gate drops meet in the gate channel
 set row_x 36.0
 set stage_pitch 6.0
 set column {ps1 0 ps2 1 ps3 2 pi1 0 pi2 1 pi3 2 ni1 0 ni2 1 ni3 2 ns1 0 ns2 1 ns3 2 m20 3 m19 3}
