@@ -97,6 +97,9 @@ let mid = 0
 let qi = 0
 let qlo = 0
 let qhi = 0
+let side = 0
+let w = 0
+let done = 0
 let qp = 0
 let i1 = 0
 let i1p = 0
@@ -178,23 +181,38 @@ alterparam ik = 0
 let kico = (fk - f)/10e-6
 
 * lock: the FB delay for zero net integral-pump charge over the second reference period (23 to
-* 43 ns), by false position inside the bracket from -20 to +20 ps, with the ring parked and VC
-* released; charge to 1e-18 C, since the pulses carry a few fC. A plain secant step can leave
-* the bracket where the charge moves by less than its own numerical noise.
+* 43 ns), with the ring parked and VC released; charge to 1e-18 C, since the pulses carry a few fC.
+* the bracket starts at -20 and +20 ps and walks out, doubling, towards the root its two ends
+* point at; inside it, false position with the stale end's charge halved (illinois). ends when
+* the charge is within 0.02 fC or the bracket is 0.05 ps wide, 16 runs at most
 alterparam run = 0
 let k = 0
 let done = 0
+let side = 0
 let lo = -20e-12
 let hi = 20e-12
 let qlo = 0
 let qhi = 0
-while (k < 10) and (done = 0)
+let w = 0
+while (k < 16) and (done = 0)
   let mid = lo
   if k = 1
     let mid = hi
   end
   if k > 1
     let mid = lo - qlo*(hi - lo)/(qhi - qlo)
+  end
+  if (k > 1) and (qlo*qhi > 0)
+    let w = hi - lo
+    if mid > hi
+      let lo = hi
+      let qlo = qhi
+      let mid = hi + 2*w
+    else
+      let hi = lo
+      let qhi = qlo
+      let mid = lo - 2*w
+    end
   end
   alterparam fbdel = $&mid
   reset
@@ -208,20 +226,38 @@ while (k < 10) and (done = 0)
     let qhi = qi
   end
   if k > 1
-    if abs(qi) < 0.02e-15
-      let done = 1
-    else
-      if qi*qlo > 0
-        let lo = mid
-        let qlo = qi
+    if (qlo*qhi > 0) and (mid > hi)
+      let hi = mid
+      let qhi = qi
+    end
+    if (qlo*qhi > 0) and (mid < lo)
+      let lo = mid
+      let qlo = qi
+    end
+    if (mid > lo) and (mid < hi)
+      if abs(qi) < 0.02e-15
+        let done = 1
       else
-        let hi = mid
-        let qhi = qi
+        if qi*qlo > 0
+          let lo = mid
+          let qlo = qi
+          if side = -1
+            let qhi = qhi/2
+          end
+          let side = -1
+        else
+          let hi = mid
+          let qhi = qi
+          if side = 1
+            let qlo = qlo/2
+          end
+          let side = 1
+        end
+      end
+      if (done = 0) and (hi - lo < 0.05e-12)
+        let done = 1
       end
     end
-  end
-  if (k = 1) and (qlo*qhi > 0)
-    let k = 10
   end
   if done = 0
     destroy all
