@@ -83,7 +83,7 @@ demo: venv netlists layout rtl
 plots: venv netlists layout rtl
 	signoff sim signoff/yelring.toml bands
 	$(PYTHON) doc/plot.py tuning build/signoff/yelring.sim.bands/spec/bands \
-	  doc/plots/tuning_corners.png "Ring per band over the pump's window, schematic (make plots)"
+	  doc/plots/tuning_corners.png "Ring per band over the pump's window, extracted oscillator (make plots)"
 	signoff sim signoff/yelring.toml model --corner tt
 	$(PYTHON) doc/plot.py phase_noise build/signoff/yelring.sim.model/spec/model/tt/phase_noise.json \
 	  doc/plots/phase_noise_tt.png

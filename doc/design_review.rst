@@ -5,7 +5,8 @@ Every finding of the reviews of yelring has a row below, with the case that fail
 the fix or the reason for none, and the test or run that covers it. The findings come from the
 design review of the plan (R1 to R15), a second reading of the plan (C1 to C5), a review of the
 first transistor loop (R16 to R21 and R27 to R29), two reviews of the revised plan (R22 to R26
-and R30 to R33) and a review of the landed corners (R34 to R44). Each finding was checked against the plan and, where one had landed, against the
+and R30 to R33), a review of the landed corners (R34 to R44) and the faults found in drawing the
+oscillator and putting its extraction back in the loop (D1 to D6). Each finding was checked against the plan and, where one had landed, against the
 design before the plan was changed. No limit of the specification was eased.
 
 A finding is high when a binding row, the loop's function or the sign-off itself would fail,
@@ -670,12 +671,72 @@ recomputing it before the plan was changed.
      - ``model`` at five corners
      - Pending with its three recorded attempts: 37.4 to 68.1 ps after R34 (ci-clone-6).
 
+Drawing the oscillator
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - D1
+     - Without its 18.3 fF wire-load capacitors the ring ran 2.5 times faster, and the compact
+       drawn ring carries only about 5 fF of effective wire a node: band 0 at VREF ran at
+       1035 MHz at tt, so 600 and 700 MHz lay below every band.
+     - high
+     - A 2 µm MIM timing capacitor on each ring node, in its own row; the DAC step at 28 µA.
+     - ``osc_tune`` at tt; ``bands`` at five corners, −40 and 125 °C; ``osc_bands`` at tt, ss
+       and ff, −40 and 125 °C
+     - Met: band 0 at VREF 560.4 MHz at tt (osc-tune); 2 bands for every output at every corner and temperature (ci-clone-9); osc_band_overlap 2 (ci-clone-9).
+   * - D2
+     - The layout had each inverter's ring node in the middle diffusion and VP or VN outside, the
+       reverse of the schematic; at ff, 125 °C below about 110 µA the ring's midpoint became a
+       stable point and band 0 read 0 MHz.
+     - high
+     - The starved node in the middle diffusion, with metal 1 only at its channel end.
+     - ``bands`` and ``osc_bands`` at ff, 125 °C; netlist variants (run osc-ff125)
+     - Met: band 0 runs at ff, 125 °C; osc_band_overlap 3 there (ci-clone-9).
+   * - D3
+     - CK's high phase fell to 41 % at ss, 125 °C, since X2 rises slower than it falls, and
+       CLKOUT's shortest phase to 36.8 % in the duty bench's mismatch runs.
+     - high
+     - The CK buffer's first NMOS at 1.05 µm, which moves its threshold below VDD/2.
+     - ``duty``, 20 mismatch samples at each of five corners
+     - Met: least phase 42.68 % (ss, sample 18) against 40 % (ci-clone-9).
+   * - D4
+     - The self-test faults of the oscillator patched its schematic only, while the rows
+       simulate the extraction of an unchanged layout.
+     - medium
+     - Each patch makes the same slip in the schematic and in the layout script.
+     - ``stuck_oscillator`` and ``wrong_band`` faults (selftest_clean)
+     - Caught: both faults raise a self-test flag (ci-clone-9).
+   * - D5
+     - The drawn block had no slip of its own among the faults.
+     - medium
+     - ``ring_stage_miswired``: the stage-3 NMOS inverter's gate on X1 in the layout script.
+     - LVS in ``signoff run signoff/osc.toml``
+     - Caught by LVS (ci-clone-9).
+   * - D6
+     - The block's own band bench with one fixed vi window, the span inside every corner's,
+       gave 1 band at every corner (43 µA against a step near 29 µA), and its operating point
+       left the park latch and the ring at their midpoints.
+     - medium
+     - vi's window taken at the bench's own corner and temperature; the operating point parked.
+     - ``osc_bands`` at tt, ss and ff, −40 and 125 °C
+     - Met: 2 bands at tt, ss and ff at −40 and 125 °C, 3 at ff, 125 °C (ci-clone-9).
+
 Runs
 ----
 
 Each run is made from the project's root after the netlists and the logic are built. Figures
 marked model come from the loop model fitted in the same run, and the cocotb cases drive the
-logic alone. Every other figure comes from the schematic, since no block is drawn yet.
+logic alone. Every other figure comes from the schematic of the blocks, with the oscillator
+simulated from its extracted layout from ci-clone-9 on.
 
 .. list-table::
    :header-rows: 1
@@ -683,6 +744,16 @@ logic alone. Every other figure comes from the schematic, since no block is draw
 
    * - Run
      - Command
+   * - ci-clone-9
+     - ``bash .ci/run`` in a clean clone of commit 9cab439 with an empty HOME, ending in SIGNOFF
+       PASS for osc with its layout fault caught and SIGNOFF OPEN for yelring with 8 of 8 faults
+       caught
+   * - osc-tune
+     - ``signoff sim signoff/yelring.toml osc_tune --corner tt`` on the extracted oscillator
+   * - osc-ff125
+     - ``signoff sim signoff/yelring.toml osc_tune`` at ff, 125 °C on the extracted oscillator,
+       and ngspice outside signoff on netlist variants of it (no wire capacitance, the ring started
+       at its midpoint, the CK buffer's first NMOS resized) at ff, 125 °C and at ss
    * - ci-clone-6
      - ``bash .ci/run`` in a clean clone of commit ea3266c with an empty HOME (make test: pytest
        beside ``signoff run``), ending in SIGNOFF OPEN with 8 of 8 faults caught

@@ -33,33 +33,36 @@ and Verilator.
 
 ## Results
 
-Figures come from the schematic (kit devices, explicit wire loads on the ring) or from the loop
-model fitted at each corner; no block is drawn yet. The worst figure over the sign-off's corners
-(tt, ss, ff, sf, fs, and −40 and 125 °C where the row asks) is given, from one clean-clone run of
-`bash .ci/run` (ci-clone-6 in the datasheet).
+Figures come from the schematic of every block but the oscillator, which is drawn in Magic and
+simulated from its extraction in every row, or from the loop model fitted at each corner on those
+transistors. The worst figure over the sign-off's corners (tt, ss, ff, sf, fs, and −40 and 125 °C
+where the row asks) is given, from one clean-clone run of `bash .ci/run` (ci-clone-9 in the
+datasheet).
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| band_overlap | ≥ 2 bands | 2 | schematic |
-| lock_time (ss) | ≤ 20 µs | 8.61 µs | model with the logic's RTL |
-| bandwidth | 1 to 5 MHz | 1.768 to 2.844 MHz | model |
-| peaking | ≤ 1.5 dB | 1.084 dB | model |
-| jitter | ≤ 15 ps | **68.1 ps, unmet** | model (estimate) |
-| ref_spur | ≤ −35 dBc | −43.9 dBc | schematic |
-| power (tt, N = 20) | ≤ 10 mW | 2.759 mW | schematic |
-| hold_drift (125 °C) | ≤ 2 % | 0.076 % | model |
-| duty | ≥ 40 % | 43.99 % | schematic, 100 mismatch runs |
-| loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 2.50 µs | schematic, whole deck |
-| loop_lock_typical (cold start, tt) | ≤ 20 µs | 7.13 µs, CLKOUT 600.0 MHz | schematic, whole deck with the logic |
-| model_agreement (second edge to 4 µs after the step) | ≤ 20 % | 6.32 % | model against schematic |
+| band_overlap | ≥ 2 bands | 2 | extracted oscillator |
+| lock_time (ss) | ≤ 20 µs | 10.15 µs | model with the logic's RTL |
+| bandwidth | 1 to 5 MHz | 1.419 to 2.303 MHz | model |
+| peaking | ≤ 1.5 dB | 1.223 dB | model |
+| jitter | ≤ 15 ps | **78.4 ps, unmet** | model (estimate) |
+| ref_spur | ≤ −35 dBc | −46.1 dBc | schematic, ring gain from the extraction |
+| power (tt, N = 20) | ≤ 10 mW | 3.057 mW | whole deck, extracted oscillator |
+| hold_drift (125 °C) | ≤ 2 % | 0.069 % | model |
+| duty | ≥ 40 % | 42.68 % | extracted oscillator, 100 mismatch runs |
+| loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 2.50 µs | whole deck, extracted oscillator |
+| loop_lock_typical (cold start, tt) | ≤ 20 µs | 6.805 µs, CLKOUT 600 MHz | whole deck with the logic |
+| model_agreement (second edge to 4 µs after the step) | ≤ 20 % | 10.63 % | model against the whole deck |
 | selftest_clean | 0 flags | 0 | model with the logic's RTL |
-| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.398, 6.181 µs | logic alone |
+| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.386, 6.221 µs | logic alone |
+| osc_band_overlap (the drawn oscillator alone) | ≥ 2 bands | 2 | extracted oscillator; SIGNOFF PASS |
 | flow_setup, flow_hold, flow_drc, flow_antenna | | not built | |
 
-The jitter estimate is set by the flicker noise of the ring's master chain, and the row stays
-open with the logic's OpenROAD flow and the drawn oscillator (`signoff/pending`). The nominal
-bandwidth of 2 MHz at N = 16 reads 2.53 MHz at tt in the model, inside the rows' limits but
-outside the ±0.2 MHz aimed at, and stands on the same list.
+The drawn oscillator measures 19960 µm² with 1114.9 fF of extracted wiring. The jitter estimate
+is set by the flicker noise of the ring's master chain, and the row stays open with the logic's
+OpenROAD flow (`signoff/pending`). The nominal bandwidth of 2 MHz at N = 16 reads 2.30 MHz at tt
+in the model, inside the rows' limits but outside the ±0.2 MHz aimed at, and stands on the same
+list.
 
 ## Set-up and use
 

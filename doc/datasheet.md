@@ -7,16 +7,17 @@ bands set by a 4-bit current DAC. The proportional pump injects its current stra
 the loop's zero comes from the ring's own current rather than from a resistor, and the integral
 pump charges a 40 pF MIM hold capacitor whose voltage VC reaches ISUM through a degenerated V-to-I
 converter. Both pumps mirror NCTL, the master's filtered gate, so their currents and the ring's
-gain scale together across bands and corners. A self-biased bias cell gives NBIAS and VREF, the
+gain scale together across bands and corners. The oscillator is the one drawn block: its layout,
+a Magic Tcl script, is extracted, and every row simulates the extraction. A self-biased bias cell gives NBIAS and VREF, the
 middle of VC's window. The logic searches the band at start-up, closes the loop, watches lock and
 the reference, gates the output glitch-free, and runs a frequency self-test that counts CK/16 over
 256 reference cycles.
 
 Every figure below names its run (the table of runs is at the end) and its source: the
-**schematic** (xschem netlists of kit devices, each ring node with an explicit wire-load
-capacitor), the **model** (the loop model of `model/`, fitted at each corner from block
-simulations in the same run), or the logic alone. No block is drawn yet, so no figure comes from
-an extracted layout. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+**extracted layout** (the oscillator, drawn in Magic and extracted with its wiring capacitance,
+beside the other blocks' schematics), the **schematic** (xschem netlists of kit devices), the
+**model** (the loop model of `model/`, fitted at each corner from block simulations in the same
+run, on the extracted oscillator), or the logic alone. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
 resistors and capacitors high), ff (1.89 V, −40 °C, low), sf and fs (1.8 V, 27 °C). band_overlap
 runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 
@@ -24,40 +25,44 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 
 | Row | Limit | Worst figure | All corners | Source | Run |
 |---|---|---|---|---|---|
-| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (tt, ss, sf and fs at 125 °C; ss and ff at −40 °C; ff at 125 °C) | 3 at tt, sf and fs, −40 °C; band 15 at VREF 1274 MHz at ss, −40 °C, the slowest | schematic | ci-clone-6 (band 15: loads-corners) |
-| lock_time: reset release to LOCK, worst of N = 12 to 20 | ≤ 20 µs at ss | 8.61 µs | tt 9.85, ff 8.75, sf 8.77, fs 7.77 µs; at tt, ss, ff and sf the worst is an N that needs one window step | model, with the logic's RTL | ci-clone-6 |
-| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.768 MHz (sf, N = 20) | 1.768 to 2.353 MHz | model | ci-clone-6 |
-| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 2.844 MHz (tt, N = 12) | 2.026 to 2.844 MHz; 2.529 MHz at tt, N = 16 | model | ci-clone-6 |
-| peaking | ≤ 1.5 dB | 1.084 dB (ff, N = 20) | 0.635 to 1.084 dB | model | ci-clone-6 |
-| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **68.1 ps (ff), unmet** | 37.4 to 68.1 ps | model (estimate from ISF and .noise) | ci-clone-6 |
-| ref_spur | ≤ −35 dBc | −43.9 dBc (sf) | −57.4 to −43.9 dBc | schematic (PFD, pumps), ring gain measured | ci-clone-6 |
-| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 2.759 mW | CLKOUT 999.97 MHz, band 5, phase error within 18 ps over the window of 12 reference cycles | schematic, whole deck | ci-clone-6 |
-| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.076 % (fs) | 0.035 to 0.076 %; the step at the instant of the hold −0.55 to −1.12 %, the hold 2.85 to 2.90 reference periods after the last edge | model, leakage from the schematic | ci-clone-6 |
-| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 43.99 % (sf) | 43.99 to 46.78 % over 100 runs, with a reset while running in each | schematic | ci-clone-6 (by corner: loads-corners) |
-| loop_lock: phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 2.50 µs (ss) | tt 2.00, ff 1.56 µs, from VC 30 mV below the lock point and a 1 ns phase error | schematic, whole deck | ci-clone-6 |
-| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 7.125 µs | LOCK held for a window after, CLKOUT 600.0 MHz, no CLKOUT edge before LOCK, widest pulses before LOCK UP 186 ps and DN 256 ps | schematic, whole deck with the logic | ci-clone-6 |
-| model_agreement: RMS difference from the second reference edge to 4 µs, against the transistors' own RMS | ≤ 20 % | 6.32 % (ff) | tt 5.07 %, ss 4.92 %; final errors +26.3, +114.4 and +1.5 ps on transistors against +11.0, +114.2 and −23.7 ps in the model | model and schematic | ci-clone-6 |
-| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff, count 256 of 256 | model with the logic's RTL | ci-clone-6 |
-| logic_tests | = 0 failed | 0 of 45 cocotb cases | | logic alone | ci-clone-6 |
-| reference_loss | ≤ 4 periods | 3.398 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-6 |
-| no_band | ≤ 20 µs | 6.181 µs | | logic alone | ci-clone-6 |
+| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (every corner and temperature) | band 15 at VREF 1146.8 MHz at ss, −40 °C, the slowest | extracted layout | ci-clone-9 |
+| lock_time: reset release to LOCK, worst of N = 12 to 20 | ≤ 20 µs at ss | 10.15 µs (N = 18, one window step) | tt 6.81, ff 6.71, sf 7.47, fs 6.81 µs | model, with the logic's RTL | ci-clone-9 |
+| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.419 MHz (ss, N = 20) | 1.419 to 1.818 MHz, the least of each corner | model | ci-clone-9 |
+| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 2.303 MHz (tt, N = 16) | 1.771 to 2.303 MHz, the greatest of each corner; 2.303 MHz at tt, N = 16 | model | ci-clone-9 |
+| peaking | ≤ 1.5 dB | 1.223 dB (ff, N = 18) | 0.789 to 1.223 dB, the worst of each corner | model | ci-clone-9 |
+| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **78.4 ps (ff), unmet** | 32.6 to 78.4 ps | model (estimate from ISF and .noise) | ci-clone-9 |
+| ref_spur | ≤ −35 dBc | −46.1 dBc (sf) | −59.7 to −46.1 dBc; ff −46.3 dBc | schematic (PFD, pumps), ring gain measured on the extracted layout | ci-clone-9 |
+| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 3.057 mW | CLKOUT 999.93 MHz | extracted layout, whole deck | ci-clone-9 |
+| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.069 % (ff) | 0.018 to 0.069 %; the step at the instant of the hold −0.41 to −1.01 % | model, leakage from the schematic | ci-clone-9 |
+| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 42.68 % (ss) | 100 runs, with a reset while running in each | extracted layout | ci-clone-9 |
+| loop_lock: phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 2.50 µs (ss) | tt 2.04, ss 2.50, ff 1.58 µs | extracted layout, whole deck | ci-clone-9 |
+| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.805 µs | band 1, CLKOUT 600 MHz, no CLKOUT edge before LOCK, lock held | extracted layout, whole deck with the logic | ci-clone-9 |
+| model_agreement: RMS difference from the second reference edge to 4 µs, against the transistors' own RMS | ≤ 20 % | 10.63 % (ss) | tt 7.47, ss 10.63, ff 6.03 % | model and extracted layout | ci-clone-9 |
+| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff, count 256 of 256 | model with the logic's RTL | ci-clone-9 |
+| logic_tests | = 0 failed | 0 | | logic alone | ci-clone-9 |
+| reference_loss | ≤ 4 periods | 3.386 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-9 |
+| no_band | ≤ 20 µs | 6.221 µs | | logic alone | ci-clone-9 |
 | flow_setup, flow_hold, flow_drc, flow_antenna | | not built | | | |
-| band_step_settle (the project's own row) | ≤ 40 ns | 35.3 ns (ss) | tt 28.4, ff 23.6 ns | schematic | ci-clone-6 |
-| jitter_stretch (stretch) | ≤ 12 ps | 68.1 ps (ff), unmet | | model | ci-clone-6 |
+| band_step_settle (the project's own row) | ≤ 40 ns | 30.4 ns (ss) | tt 25.9, ff 21.3 ns | extracted layout | ci-clone-9 |
+| osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 2 at tt, ss and ff at −40 and 125 °C, 3 at ff, 125 °C | extracted layout | ci-clone-9 |
+| jitter_stretch (stretch) | ≤ 12 ps | 78.4 ps (ff), unmet | | model | ci-clone-9 |
 | monitor_accuracy (stretch) | ≤ 1 % | not measured: the monitor bench is not built | | | |
-| hold_step (stretch, no limit) | | −1.12 % (ff) | −0.55 to −1.12 % | model | ci-clone-6 |
+| hold_step (stretch, no limit) | | −1.01 % (ff) | −0.41 to −1.01 % | model | ci-clone-9 |
 
 Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
-a dead reference and a wrong band (each must raise a self-test flag, selftest_clean), the hold
-capacitor's multiplier losing a digit (peaking), the integral pump's DN source doubled (ref_spur),
-the reference-loss detector's one-bit toggle (logic_tests), and two slips in the model's code, α
-about doubled in the proportional pump and β·α 1.6 times its fitted value in the integral pump.
-The model's slips are caught by replaying the recorded transistor step at tt against the model
-(`tests/test_step_case.py` on `tests/cases/step_tt.json`, written from step-corners-7's run at
-tt): the clean model reads 5.06 %, α doubled 35.1 % and β·α × 1.6 30.5 %, against the 20 % of
-model_agreement (patched copies outside the sign-off), and the replay test itself requires the
-integral gain at 0.5 and 1.6 times its fitted value to read over 20 % (63.1 and 30.5 %). All
-eight were caught in ci-clone-6.
+a dead reference and a wrong band (each must raise a self-test flag, selftest_clean; the stuck
+oscillator and the wrong band are patched in the oscillator's schematic and in its layout script
+alike, since every row simulates the extraction), the hold capacitor's multiplier losing a digit
+(peaking), the integral pump's DN source doubled (ref_spur: −27.7 dBc at tt and −27.4 dBc at ss
+with the patch, run spur-fault), the reference-loss detector's one-bit toggle (logic_tests), and two
+slips in the model's code, α about doubled in the proportional pump and β·α 1.6 times its fitted
+value in the integral pump. The model's slips are caught by replaying the recorded transistor step
+at tt against the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`, written from
+signoff-drawn's run at tt on the extracted oscillator): the clean model reads 7.49 %, α doubled
+38.0 % and β·α × 1.6 31.2 %, against the 20 % of model_agreement, and the replay test itself
+requires the integral gain at 0.5 and 1.6 times its fitted value to read over 20 %. All eight were
+caught in ci-clone-9. The oscillator's own configuration plants a ninth, a slip in the layout
+script (the stage-3 NMOS inverter's gate drawn on X1), caught by LVS in ci-clone-9.
 
 ## Pins
 
@@ -116,7 +121,7 @@ review table's runs.
 A window is good when FB counts 16 ± 1 against REF, no UP or DN pulse outlives its own delayed
 copy (the PFD's reset path plus about 0.25 ns, caught in UPL and DNL and cleared every window),
 and, before the first lock, VC lies inside its window (vcwin's thresholds, −152.5 and +150.3 mV
-from VREF at tt, ci-clone-6). After the first lock VC outside the
+from VREF at tt, ci-clone-9). After the first lock VC outside the
 window sets WRONG_BAND and leaves LOCK and the gate alone. LOCK drops on a count error, on two
 windows in a row with a wide pulse, or on a reference loss. CLKOUT runs only while GATE_EN and
 LOCK are set.
@@ -125,9 +130,9 @@ LOCK are set.
 
 The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge
 whenever the dividers run. With the pumps on, the first sample with no new REF edge tri-states
-cp_prop, the second tri-states cp_int and raises LOR, at worst 3.398 reference periods after the
-last edge (limit 4, logic alone, ci-clone-6). The output then runs on in hold: VC keeps its
-charge, and the frequency drifts by at most 0.076 % over 20 µs at 125 °C (model, ci-clone-6).
+cp_prop, the second tri-states cp_int and raises LOR, at worst 3.386 reference periods after the
+last edge (limit 4, logic alone, ci-clone-9). The output then runs on in hold: VC keeps its
+charge, and the frequency drifts by at most 0.069 % over 20 µs at 125 °C (model, ci-clone-9).
 After 16 good reference cycles with the reference back the gate closes, the search runs again and
 the gate reopens with the new LOCK; LOR stays set until it is cleared. Two holds with no lock
 between them end in LOCK_FAIL.
@@ -146,53 +151,102 @@ VC preset, so the gate reopens only with a new LOCK. A reset drives the gate low
 ring together, and cgate clears its flip-flops once CK has been low longer than any running low
 phase, so no short pulse escapes at the restart.
 
-## Loop at tt (model, ci-clone-6)
+## Loop at tt (model, extracted oscillator, ci-clone-9)
 
 Each N's band is the one the cold start with the logic's RTL locks, and VC is where that band runs
 at N × 50 MHz. ζ, the zero and K_ico are the linearised loop's at the static phase error the
-integral pump settles to; bandwidth and peaking come from the edge-by-edge model.
+integral pump settles to; bandwidth and peaking come from the edge-by-edge model. The ring is
+fitted on the extracted oscillator.
 
 | N | band | VC − VREF (mV) | K_ico (MHz/µA) | ζ | zero (MHz) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|
-| 12 | 1 | −35.22 | 4.299 | 1.626 | 0.2127 | 2.844 | 0.611 |
-| 14 | 2 | −70.89 | 3.896 | 1.573 | 0.2116 | 2.648 | 0.641 |
-| 16 | 3 | −89.63 | 3.603 | 1.540 | 0.2113 | 2.529 | 0.662 |
-| 18 | 4 | −90.57 | 3.352 | 1.516 | 0.2117 | 2.434 | 0.681 |
-| 20 | 5 | −74.09 | 3.131 | 1.486 | 0.2129 | 2.353 | 0.699 |
+| 12 | 1 | −15.76 | 3.186 | 1.381 | 0.2128 | 2.013 | 0.7867 |
+| 14 | 2 | −22.57 | 2.974 | 1.371 | 0.213 | 1.999 | 0.7958 |
+| 16 | 3 | −3.98 | 2.782 | 1.358 | 0.2141 | 2.303 | 0.7088 |
+| 18 | 4 | +40.97 | 2.613 | 1.35 | 0.214 | 1.952 | 0.8378 |
+| 20 | 5 | +116.40 | 2.361 | 1.348 | 0.2027 | 1.818 | 0.8276 |
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| f at VREF (MHz) | 491 | 618 | 734 | 839 | 937 | 1028 | 1114 | 1194 | 1270 | 1341 | 1408 | 1471 | 1531 | 1586 | 1639 | 1688 |
-| K_ico (MHz/µA) | 4.41 | 4.17 | 3.75 | 3.45 | 3.21 | 3.02 | 2.84 | 2.66 | 2.48 | 2.36 | 2.23 | 2.09 | 1.97 | 1.85 | 1.71 | 1.61 |
+| f at VREF (MHz) | 492 | 606 | 708 | 801 | 887 | 966 | 1039 | 1107 | 1172 | 1232 | 1289 | 1342 | 1392 | 1439 | 1483 | 1524 |
+| K_ico (MHz/µA) | 3.73 | 3.34 | 3.07 | 2.81 | 2.60 | 2.40 | 2.23 | 2.10 | 1.95 | 1.86 | 1.74 | 1.64 | 1.54 | 1.44 | 1.35 | 1.24 |
 
-Fitted at tt: C_i 40.36 pF, PFD reset 183.8 ps, NCTL corner 0.305 MHz, VC window −152.5 to
-+150.3 mV from VREF, cold start (model with the RTL, worst of N = 12 to 20) 9.85 µs at N = 14,
-which needs one window step.
+Fitted at tt: C_i 40.36 pF, PFD reset 183.8 ps, NCTL corner 0.2822 MHz, VC window −152.5 to
++150.3 mV from VREF, cold start (model with the RTL, worst of N = 12 to 20) 6.814 µs with no window
+step at any N; at ss it takes 10.15 µs at N = 18, which needs one window step.
 
 The pumps are fitted on the PFD's own pulses at errors from −2 to +2 ns. Pulses of 1 and 2 ns
-deliver 0.91 (UP) and 0.70 (DN) of each pump's DC current at tt (0.95 and 0.79 at ss, 0.93 and
-0.67 at ff, step bench at N = 12, ci-clone-6), and each cycle's charge beyond that is kept as a
+deliver 0.91 (UP) and 0.71 (DN) of the integral pump's DC current at tt (0.95 and 0.80 at ss, 0.93
+and 0.69 at ff, step bench at N = 12, ci-clone-9), and each cycle's charge beyond that is kept as a
 table over the phase error. Near zero error the charge rises at 1.0 to 1.4 times the DC current,
 so the small-signal gains depend on where the static phase error settles, and the bandwidth
-spreads from 1.77 MHz (sf, N = 20) to 2.84 MHz (tt, N = 12), wider than the 1.6 to 2.5 MHz aimed
+spreads from 1.42 MHz (ss, N = 20) to 2.30 MHz (tt, N = 16), wider than the 1.6 to 2.5 MHz aimed
 at (pending list).
 
-## Blocks at tt (schematic)
+## Blocks at tt
+
+Every block but the oscillator is simulated from its schematic; the oscillator from its extracted
+layout.
 
 | Block | Bench | Figures | Run |
 |---|---|---|---|
 | bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV | blocks-tt |
-| osc | osc_tune | with I_SUM through vi's nominal gm at VREF: band 0 572.7 MHz, band 8 1319.5 MHz, band 15 1723.4 MHz; K_ico 2.46 MHz/µA and 1.34 mW at 998 MHz (band 4); restart 568 ps after STBY_N; CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | loads-corners |
+| osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 560.4 MHz, band 8 1211.3 MHz, band 15 1551.3 MHz; K_ico 1.930 MHz/µA and 1.704 mW at 1011.9 MHz (band 5); restart 901 ps after STBY_N; CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune |
 | vi | vi_iv | I0 48.4 µA, gm 126.6 µA/V, 18.3 to 78.1 µA over VREF ± 0.25 V, linearity error 1.3 %, 263 µW | blocks-tt |
 | cp_int | cp_int_iv | UP 43.7 µA, DN 43.4 µA at I_SUM = 400 µA (3 master units), mismatch 0.65 %, within 10 % from VC = 0.2 to 0.9 V, 0.8 pA tri-stated | pumps-tt |
 | cp_prop | cp_prop_iv | UP 101.0 µA, DN 104.0 µA at I_SUM = 400 µA (7 master units), mismatch −2.9 %, on in 221 ps, net charge of a 250 ps UP and DN pulse −4.41 fC | pumps-tt |
-| pumps against the ring | pump_track | over bands 0 to 15 (I_SUM 93 to 532 µA) α 0.269 to 0.243 and β·α 0.116 to 0.105 | pumps-tt |
+| pumps against the ring | pump_track | over bands 0 to 15 (I_SUM 88 to 514 µA) α 0.270 to 0.244 and β·α 0.116 to 0.105 | pump-track-drawn |
 | hold | hold_preset | 39.9 pF, preset from 0 V to within 10 mV of VREF in 0.358 µs with 3.8 mV offset, leakage 0.12 nA | blocks-tt |
 | vcwin | vcwin_thr | thresholds +150.5 and −152.8 mV from VREF, 52 µW, 0.5 nA with EN low | blocks-tt |
 | pfd | pfd_reset | with FB from div2 and divm and REF through 200 ohm: UP 197.0 ps and DN 176.8 ps at zero error, UPL and DNL thresholds 434.2 and 436.5 ps, UP held high with FB absent | loads-corners |
 | div2, divm, div16 | div2_fmax, divm_fmax, div16_fmax | div2 and div16 up to 5.4 GHz (the highest tried), divm ratios 6 to 10 exactly up to 3.2 GHz in, FB duty 57.0 % at M = 7 and 49.9 % at M = 10, no MON edge with EN low | loads-corners, blocks-tt |
 | cgate | cgate_glitch | at 1.2 GHz with EN stepped at 16 phases and around CK's rise: shortest GCK phase 48.8 %, no pulse escapes a park, opens after 2 CK falling edges, clears 5.3 ns after a park | blocks-tt |
 | obuf | obuf_edges | into 100 fF at 1 GHz: rise 68 ps, fall 60 ps, duty 51.5 %, delay 206 ps, 0.66 mW | blocks-tt |
+
+## The drawn oscillator
+
+The osc cell (ring, starving devices, band DAC, master, NCTL filter, park latch and CK buffer) is
+drawn by one Magic Tcl script, `layout/osc.tcl`, which `make layout` runs into
+`build/layout/osc.gds`. The sizes of every device group stand in a table at the top of the script,
+and the placement is computed from them. Transistors are drawn as rows of fingers with a tap ring
+each, gates joined by a poly bar on one side and the source and drain strips taken to the channel
+on the other. Each channel between two rows holds one metal 2 track a net, and metal 3 trunks join
+a net's tracks across channels.
+
+| Group | Placement |
+|---|---|
+| band DAC | one PMOS row of three ten-finger sub-arrays (W = 28 µm, L = 1 µm a finger), bits in a binary common centroid over 15 drain slots with B0's slot in the middle, tap columns between the sub-arrays |
+| PD diode and base | a six-finger array beside the DAC (PD, base, PD), so the mirror's reference and output share a gradient |
+| ring | four rows (starving PMOS, inverter PMOS, inverter NMOS, starving NMOS) around one gate channel; each stage in its own column on a 6 µm pitch, drawn alike; the starved node VP or VN on the inverters' middle diffusion with metal 1 only at its channel end |
+| ring nodes | each node's trunk at the same place in its stage, its gate track spanning the whole ring, so the three nodes carry alike wire |
+| timing capacitors | a 2 µm MIM (cap_mim_m3_1) on each ring node in a row of its own under the ring, 1.45 µm clear of every other metal 3 |
+| NCTL filter | the 50 µm xhigh-poly resistor and the 20 µm MIM left of the trunks, on their own, joined to the trunks on metal 4 |
+| park latch and CK buffer | after stage 3 in the inverter rows, each column's PMOS and NMOS on one gate |
+
+The cell measures 19960 µm² and its extraction (capacitance only, Magic) holds 1114.9 fF of
+wiring, of which the band DAC's mirror gate PD takes 196 fF and its four drain nets 190 fF; each
+ring node carries 15 to 23 fF beside its timing capacitor. Its own
+configuration, `signoff run signoff/osc.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic's
+full rules and in the kit's KLayout deck, LVS matched against the schematic, and osc_band_overlap
+met with 2 bands at tt, ss and ff at −40 and 125 °C (3 at ff, 125 °C), with NBIAS from a 10 µA
+bench unit and vi's current from a bench source over its window at each corner and temperature
+(ci-clone-9). Its planted slip, the stage-3 NMOS inverter's gate drawn on X1, is caught by LVS
+(ci-clone-9).
+
+![osc layout](plots/osc_layout.png)
+
+The figures below set the extracted oscillator against its schematic at tt, both with the same
+timing capacitors, NBIAS from a 10 µA unit and vi's 68 µA into ISUM (osc_tune). The schematic
+alone has none of the wire, so it runs at 1.5 to 1.7 times the drawn cell's speed.
+
+| Figure | Schematic | Extracted layout | Run |
+|---|---|---|---|
+| band 0 at VREF | 929.7 MHz | 560.4 MHz | osc-tune |
+| band 8 at VREF | 1824.3 MHz | 1211.3 MHz | osc-tune |
+| band 15 at VREF | 2274.0 MHz | 1551.3 MHz | osc-tune |
+| K_ico at band 8 | 2.623 MHz/µA | 1.930 MHz/µA | osc-tune |
+| power near 1000 MHz | 0.850 mW at 929.7 MHz (band 0, the nearest) | 1.704 mW at 1011.9 MHz (band 5) | osc-tune |
+| jitter, 10 kHz to 25 MHz at 800 MHz (model) | not given: band 0 runs at 929.7 MHz, so the loop locks no band at N = 12 and 14 and the model bench refuses | 43.92 ps at tt | model-schematic, ci-clone-9 |
 
 ## Stronger pumps, real edges and real loads: what moved
 
@@ -223,15 +277,15 @@ at equal mid-supply crossings. The reset delay leaves its 150 to 250 ps window a
 (DN), which stands on the pending list. The lighter real load on CK shortens the ring's restart
 and lowers osc_tune's power, and the ring moves by under 0.1 % in every band.
 
-## Jitter by source (model, ci-clone-6)
+## Jitter by source (model, extracted oscillator, ci-clone-9)
 
 | Corner | total (ps) | master | ring | dac | vi | bias | cp_int | cp_prop |
 |---|---|---|---|---|---|---|---|---|
-| tt | 42.8 | 40.1 | 11.4 | 8.56 | 3.96 | 1.67 | 1.03 | 0.91 |
-| ss | 37.4 | 34.4 | 11.1 | 8.04 | 4.28 | 1.94 | 0.87 | 0.86 |
-| ff | 68.1 | 64.0 | 19.6 | 9.92 | 6.09 | 2.41 | 2.04 | 1.36 |
-| sf | 56.2 | 53.0 | 15.0 | 9.66 | 4.70 | 2.22 | 1.43 | 1.09 |
-| fs | 43.0 | 40.4 | 11.3 | 7.52 | 5.16 | 1.74 | 1.18 | 1.01 |
+| tt | 43.9 | 41.1 | 12.5 | 8.06 | 3.85 | 1.78 | 1.06 | 0.853 |
+| ss | 32.5 | 29.7 | 8.97 | 9.11 | 2.86 | 2.26 | 0.844 | 0.76 |
+| ff | 78.4 | 74.2 | 22 | 10.3 | 5.98 | 2.71 | 2.08 | 1.3 |
+| sf | 56.3 | 52.9 | 16.1 | 8.78 | 4.45 | 2.24 | 1.38 | 1.01 |
+| fs | 45.8 | 42.6 | 12.7 | 9.43 | 4.38 | 2.16 | 1.25 | 0.978 |
 
 Each source's share is its jitter alone (ps RMS, 10 kHz to 25 MHz at 800 MHz, N = 16, at the band
 the cold start locks); the shares add in power.
@@ -240,50 +294,47 @@ The estimate combines the ring's impulse sensitivity (charge kicks in one transi
 of the ISUM sources and ring devices at the cycle's bias points, shaped by the model's closed
 loop. ngspice's devices are silent in transient, so this is an estimate and not a simulated random
 jitter. The master chain (the NB diode and the I_SUM mirrors) dominates through its flicker noise.
-The wider loop, with the noise now taken at the band the cold start locks, takes 17 to 37 % off
-the figures of ci-clone-3 (54.4 to 81.6 ps), and the row stays open with the figures above.
+On the schematic ring the figures were 37.4 to 68.1 ps (ci-clone-6); the drawn ring's wire slows
+it, so each band sits lower and the cold start locks a band whose master chain carries more of the
+flicker noise at ff and less at ss. The row stays open with the figures above.
 
 ## Sign-off time
 
-In the clean-clone CI run ci-clone-6 (`bash .ci/run` with an empty HOME, pytest beside the
-sign-off) the rows took 31.2 minutes and the planted faults 16.0 minutes after them on an 8-core
-machine, 47.8 wall minutes in all, and the whole run took 209.8 CPU-minutes (`/usr/bin/time`).
-The command benches' own `cpu_min`:
+In the clean-clone CI run ci-clone-9 (`bash .ci/run` with an empty HOME: pytest, the oscillator's
+own configuration and the whole sign-off) the whole run took 39.1 wall minutes and 171.9
+CPU-minutes on an 8-core machine (`/usr/bin/time`, nothing else running). The rows took 23.9
+minutes and the planted faults 14.8 minutes after them; pytest took 3.6 minutes beside them. The
+command benches' own `cpu_min`:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| step | 3 | 65.2 (20.7 to 23.0 wall minutes a run) |
-| loop | 1 | 21.6 (7.59 simulated µs, 21.7 wall minutes) |
-| model | 5 | 16.3 |
-| hold | 5 | 11.6 |
-| selftest | 3 | 7.6 |
-| power | 1 | 7.4 |
-| faults' reruns of model and selftest | 14 | 37.5 |
+| step | 3 | 47.5 (15.7, 15.3 and 16.6 wall minutes at tt, ss and ff) |
+| loop | 1 | 14.0 (7.27 simulated µs, 14.0 wall minutes) |
+| model | 5 | 14.5 |
+| hold | 5 | 10.7 |
+| selftest | 3 | 7.0 |
+| power | 1 | 5.8 |
 
-pytest took 7.3 minutes. The deck benches (duty's 100 runs, bands, spur, band_step), the logic
-bench and the builds make up the rest. The planted faults rerun their rows: three self-test faults
-at three corners, the hold capacitor slip at five, the pump slip at five, the logic slip once, and
-the two model faults' replay test once each.
-
-Every model, hold, selftest, power and step run fits the model at its corner, 31 fits in a
-sign-off, and the fit grew with the pulse cases to ±2 ns, the repeated ring plateau and CK's real
-loads. A first run of this code, ci-clone-5, took 54.8 wall minutes and 241.8 CPU-minutes, of
-which vcwin's threshold sweep (about a minute a fit) and the pulse deck's short steps over whole
-long pulses were cut before ci-clone-6. The total stays above the 200 CPU-minutes aimed at and
-each step run above its 20 minutes, which stand on the pending list. The figures depend on the
-machine's load: ci-clone-3 took 164.6 CPU-minutes for the code before this change.
+The deck benches (duty's 100 runs, bands, spur, band_step), the logic bench and the builds make up
+the rest. The planted faults rerun their rows: three self-test faults at three corners, the hold
+capacitor slip at five, the pump slip at five, the logic slip once, and the two model faults'
+replay test once each. Each step run stays within its 20 minutes and the cold start within its 35.
+A run of the same code with other simulations on the machine beside it, ci-clone-8, took 58.8 wall
+minutes and 269.8 CPU-minutes: the figures depend on the machine's load.
 
 ## Plots
 
 Each plot is written by `doc/plot.py` from a bench's run folder, as `make plots` and `make demo`
-do; the committed ones come from ci-clone-6's run folders.
+do; the committed ones come from ci-clone-9's run folders, and the layout's from `doc/layout_plot.py`
+on `build/layout/osc.gds`.
 
 | Plot | Source, run |
 |---|---|
-| `plots/tuning_corners.png`: the ring per band over the pump's window at every corner and temperature | schematic, bands bench, ci-clone-6 |
-| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model, model bench at tt, ci-clone-6 |
-| `plots/step_tt.png`: phase error after the 1 ns step from VC 30 mV below lock, transistors and model | schematic and model, step bench at tt, ci-clone-6 |
-| `plots/lock_transient.png`: the whole transistor loop's cold start at tt | schematic, loop bench, ci-clone-6 |
+| `plots/tuning_corners.png`: the ring per band over the pump's window at every corner and temperature | extracted layout, bands bench, ci-clone-9 |
+| `plots/phase_noise_tt.png`: phase noise by source at tt, open and closed loop | model on the extracted oscillator, model bench at tt, ci-clone-9 |
+| `plots/step_tt.png`: phase error after the 1 ns step from VC 30 mV below lock, transistors and model | extracted oscillator in the whole deck, and model, step bench at tt, ci-clone-9 |
+| `plots/lock_transient.png`: the whole transistor loop's cold start at tt | extracted oscillator in the whole deck, loop bench, ci-clone-9 |
+| `plots/osc_layout.png`: the drawn oscillator | extracted layout, `make layout` at ci-clone-9's commit |
 
 ## Runs
 
@@ -292,6 +343,14 @@ PATH.
 
 | Run | Command |
 |---|---|
+| ci-clone-9 | `bash .ci/run` in a clean clone of commit 9cab439 with an empty HOME and the locked limits beside it (make test: pytest, `signoff run signoff/osc.toml` and `signoff run signoff/yelring.toml`), ending in SIGNOFF PASS for osc with its fault caught and SIGNOFF OPEN for yelring with 8 of 8 faults caught; nothing else ran on the machine |
+| ci-clone-8 | as ci-clone-9 on commit 2477492, with other runs on the machine beside it; its figures are those of ci-clone-9 but for ref_spur, whose lock search stopped at ff (mended in spur-fix) |
+| spur-fix | `signoff sim signoff/yelring.toml spur --corner tt,ss,ff,sf,fs -j 5` with the lock search that walks its bracket out (commit 9cab439) |
+| spur-fault | `signoff sim signoff/yelring.toml spur --corner tt,ss -j 2` in a copy of the project with the integral pump's DN doubled (tests/faults/cp_int_dn_doubled.patch) |
+| signoff-drawn | `signoff run signoff/yelring.toml` on the first tree with the extracted oscillator in every row; its tt step run is the replay case |
+| osc-tune | `signoff sim signoff/yelring.toml osc_tune --corner tt` on the extracted oscillator, and the same with the osc cell's layout key removed for the schematic |
+| pump-track-drawn | `signoff sim signoff/yelring.toml pump_track --corner tt` on the extracted oscillator |
+| model-schematic | `signoff sim signoff/yelring.toml model --corner tt` with the osc cell's layout key removed |
 | ci-clone-6 | `bash .ci/run` in a clean clone of commit ea3266c with an empty HOME (make test: pytest beside `signoff run`), ending in SIGNOFF OPEN with 8 of 8 faults caught |
 | ci-clone-5 | `bash .ci/run` in a clean clone of commit 34456dd with an empty HOME, ending in SIGNOFF OPEN with 8 of 8 faults caught; its figures are those of ci-clone-6, and it took 54.8 wall minutes and 241.8 CPU-minutes before the fit's vcwin and pulse runs were cut |
 | loads-corners | `signoff sim signoff/yelring.toml BENCH --corner tt,ss,ff,sf,fs -j 3` for pfd_reset, bands and duty, and at tt for osc_tune, spur, band_step and pump_track and the model bench, on a clean clone of 53cc4f2 (before) and on commits 90e9b43 to 2b81c46 (after the benches' real edges and loads) |
