@@ -373,6 +373,16 @@ Each failure met while designing, with its cause and its fix, newest last within
   threshold; the same REF time 0.4 ps either side passed. Fix: the bisect runs at up to 5 ps
   steps, as the case runs do.
 
+- **spur's lock search on the extracted oscillator.** The secant search for the FB delay with zero
+  net integral-pump charge ran away at ff to 617 ps, where the pulses' charge barely moves with the
+  delay, and the bench printed a spur of −∞ (ci-clone-8). A false-position search inside a fixed
+  bracket of ±20 ps then found no sign change at ss and fs, whose lock points lie at 54 and 50 ps
+  (run spur-fix2). Fix: the bracket starts at ±20 ps and walks out, doubling, towards the root
+  its ends point at; inside it, false position with the stale end's charge halved, until the charge
+  is within 0.02 fC or the bracket 0.05 ps wide, 16 runs at most, and no figure is printed
+  otherwise. All five corners converge (run spur-fix), and with the DN source doubled the search
+  walks out to 346 ps at tt (run spur-fault).
+
 ## Loop dynamics
 
 - **Power run at N = 20 locked late, two bands off.** In the whole transistor deck with the band
