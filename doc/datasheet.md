@@ -346,6 +346,7 @@ PATH.
 | ci-clone-9 | `bash .ci/run` in a clean clone of commit 9cab439 with an empty HOME and the locked limits beside it (make test: pytest, `signoff run signoff/osc.toml` and `signoff run signoff/yelring.toml`), ending in SIGNOFF PASS for osc with its fault caught and SIGNOFF OPEN for yelring with 8 of 8 faults caught; nothing else ran on the machine |
 | ci-clone-8 | as ci-clone-9 on commit 2477492, with other runs on the machine beside it; its figures are those of ci-clone-9 but for ref_spur, whose lock search stopped at ff (mended in spur-fix) |
 | spur-fix | `signoff sim signoff/yelring.toml spur --corner tt,ss,ff,sf,fs -j 5` with the lock search that walks its bracket out (commit 9cab439) |
+| spur-fix2 | `signoff sim signoff/yelring.toml spur --corner ss,sf,fs -j 3` with the false-position search in a fixed ±20 ps bracket (commit 8f54d19) |
 | spur-fault | `signoff sim signoff/yelring.toml spur --corner tt,ss -j 2` in a copy of the project with the integral pump's DN doubled (tests/faults/cp_int_dn_doubled.patch) |
 | signoff-drawn | `signoff run signoff/yelring.toml` on the first tree with the extracted oscillator in every row; its tt step run is the replay case |
 | osc-tune | `signoff sim signoff/yelring.toml osc_tune --corner tt` on the extracted oscillator, and the same with the osc cell's layout key removed for the schematic |
