@@ -374,8 +374,8 @@ Each failure met while designing, with its cause and its fix, newest last within
   steps, as the case runs do.
 
 - **spur's lock search on the extracted oscillator.** The secant search for the FB delay with zero
-  net integral-pump charge ran away at ff to 617 ps, where the pulses' charge barely moves with the
-  delay, and the bench printed a spur of −∞ (ci-clone-8). A false-position search inside a fixed
+  net integral-pump charge ran away at ff to 617 ps with 14 fC still left, and the bench printed a
+  spur of −∞ beside its error (ci-clone-8). A false-position search inside a fixed
   bracket of ±20 ps then found no sign change at ss and fs, whose lock points lie at 54 and 50 ps
   (run spur-fix2). Fix: the bracket starts at ±20 ps and walks out, doubling, towards the root
   its ends point at; inside it, false position with the stale end's charge halved, until the charge
