@@ -18,8 +18,31 @@ STEP_VC_OFFSET = -30e-3
 STEPS_PER_CYCLE = 94
 
 
-def static_deck(sim, band, m_div, vc, tstop, ref_delay=None, pumps=True, gate=False):
-    """yelring_ana with its control pins held, ring and dividers released together at T_GO."""
+def split_supplies(core_text):
+    """The top level with each block of yelring_ana fed through its own ammeter from VDD, and
+    the ammeters' names by block."""
+    lines, meters, inside = [], {}, False
+    for line in core_text.splitlines():
+        word = line.split()[:2]
+        if line.startswith(".subckt yelring_ana"):
+            inside = True
+        elif line.startswith(".ends yelring_ana"):
+            inside = False
+        elif inside and word and word[0].startswith("x") and word[1] == "VDD":
+            name = word[0][1:]
+            meters[line.split()[-1]] = f"vam{name}"
+            lines.append(f"vam{name} VDD VDD_{name} 0")
+            line = line.replace(" VDD ", f" VDD_{name} ", 1)
+        lines.append(line)
+    if inside or sorted(meters) != sorted(dk.BLOCKS):
+        raise dk.SimError(f"yelring_ana: blocks {sorted(meters)} found, {sorted(dk.BLOCKS)} expected")
+    return "\n".join(lines) + "\n", meters
+
+
+def static_deck(sim, band, m_div, vc, tstop, ref_delay=None, pumps=True, gate=False,
+                by_block=False):
+    """yelring_ana with its control pins held, ring and dividers released together at T_GO; with
+    by_block, each block's supply current is saved too."""
     vdd = sim.vdd
     tmax = 1.0 / (2 * m_div * F_REF) / STEPS_PER_CYCLE
     hi, lo = "{vdd}", "0"
@@ -43,18 +66,25 @@ def static_deck(sim, band, m_div, vc, tstop, ref_delay=None, pumps=True, gate=Fa
     else:
         lines.append(f"vref REF_SRC 0 pulse(0 {{vdd}} {ref_delay * 1e9:.4f}n 50p 50p 9.95n 20n)")
     lines.append(f"rref REF_SRC REF {dk.SOURCE_OHM}")
+    core = dk.ROOT / "spice/yelring_core.spice"
+    saves = "v(ref) v(fb) v(up) v(dn) v(clkout) v(xana.vc) i(vdd)"
+    if by_block:
+        text, meters = split_supplies(core.read_text())
+        core = sim.work / "yelring_core_by_block.spice"
+        core.write_text(text)
+        saves += "".join(f" i(v.xana.{m})" for m in meters.values())
     lines += [
         "xana VDD 0 REF BIAS_EN FAST PRESET OSC_STBY_N DIV_RST_N B0 B1 B2 B3 MD0 MD1 MD2 MD3",
         "+ PROP_EN INT_EN WIN_EN GATE MON_EN BIAS_OK ABOVE BELOW UP DN UPL DNL FB MON CLKOUT",
         "+ yelring_ana",
         "cload CLKOUT 0 100f",
-        f".include {dk.ROOT / 'spice/yelring_core.spice'}",
+        f".include {core}",
         f".ic v(xana.vc)={vc:.6g} v(up)=0 v(dn)=0",
         ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "save v(ref) v(fb) v(up) v(dn) v(clkout) v(xana.vc) i(vdd)",
+        f"save {saves}",
         f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
         "write run.raw",
         'echo "ngspice_done = 1"',
@@ -188,7 +218,8 @@ def run_power(args):
     print(f"start_mhz = {n / np.mean(periods) / 1e6:.5g}")
     t_ref0 = t_fb
     tstop = t_ref0 + 0.5e-6
-    w = run_static(sim, "power", band, n // 2, vc, tstop, ref_delay=t_ref0, gate=True)
+    w = run_static(sim, "power", band, n // 2, vc, tstop, ref_delay=t_ref0, gate=True,
+                   by_block=True)
     t = w["time"]
     t_tr, e_tr, fb_periods = blocks.run_phase_errors(t, w["v(ref)"], w["v(fb)"], sim.vdd / 2,
                                                      1 / F_REF)
@@ -203,5 +234,9 @@ def run_power(args):
     print(f"phase_error_max_ps = {np.max(np.abs(e_tr[late])) * 1e12:.4g}")
     idd = -ms.average(t, w["i(vdd)"], t0, t1)
     print(f"power_mw = {idd * sim.vdd * 1e3:.4g}")
+    _, meters = split_supplies((dk.ROOT / "spice/yelring_core.spice").read_text())
+    for cell, meter in meters.items():
+        i_block = ms.average(t, w[f"i(v.xana.{meter})"], t0, t1)
+        print(f"power_{cell}_uw = {i_block * sim.vdd * 1e6:.4g}")
     print(f"cpu_min = {(cpu_s() - cpu0) / 60:.4g}")
     return 0
