@@ -13,56 +13,22 @@ middle of VC's window. The logic searches the band at start-up, closes the loop,
 the reference, gates the output glitch-free, and runs a frequency self-test that counts CK/16 over
 256 reference cycles.
 
-Every figure below names its run (the table of runs is at the end) and its source: the
-**extracted layout** (the oscillator, drawn in Magic and extracted with its wiring capacitance,
-beside the other blocks' schematics), the **schematic** (xschem netlists of kit devices), the
-**model** (the loop model of `model/`, fitted at each corner from block simulations in the same
-run, on the extracted oscillator), or the logic alone. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
-resistors and capacitors high), ff (1.89 V, −40 °C, low), sf and fs (1.8 V, 27 °C). band_overlap
-runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
-
-## Results against the specification
-
-| Row | Limit | Worst figure | All corners | Source | Run |
-|---|---|---|---|---|---|
-| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (every corner and temperature) | band 15 at VREF 1146.8 MHz at ss, −40 °C, the slowest | extracted layout | ci-clone-9 |
-| lock_time: reset release to LOCK, worst of N = 12 to 20 | ≤ 20 µs at ss | 10.15 µs (N = 18, one window step) | tt 6.81, ff 6.71, sf 7.47, fs 6.81 µs | model, with the logic's RTL | ci-clone-9 |
-| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.419 MHz (ss, N = 20) | 1.419 to 1.818 MHz, the least of each corner | model | ci-clone-9 |
-| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 2.303 MHz (tt, N = 16) | 1.771 to 2.303 MHz, the greatest of each corner; 2.303 MHz at tt, N = 16 | model | ci-clone-9 |
-| peaking | ≤ 1.5 dB | 1.223 dB (ff, N = 18) | 0.789 to 1.223 dB, the worst of each corner | model | ci-clone-9 |
-| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **78.4 ps (ff), unmet** | 32.6 to 78.4 ps | model (estimate from ISF and .noise) | ci-clone-9 |
-| ref_spur | ≤ −35 dBc | −46.1 dBc (sf) | −59.7 to −46.1 dBc; ff −46.3 dBc | schematic (PFD, pumps), ring gain measured on the extracted layout | ci-clone-9 |
-| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 3.057 mW | CLKOUT 999.93 MHz | extracted layout, whole deck | ci-clone-9 |
-| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.069 % (ff) | 0.018 to 0.069 %; the step at the instant of the hold −0.41 to −1.01 % | model, leakage from the schematic | ci-clone-9 |
-| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 42.68 % (ss) | 100 runs, with a reset while running in each | extracted layout | ci-clone-9 |
-| loop_lock: phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 2.50 µs (ss) | tt 2.04, ss 2.50, ff 1.58 µs | extracted layout, whole deck | ci-clone-9 |
-| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.805 µs | band 1, CLKOUT 600 MHz, no CLKOUT edge before LOCK, lock held | extracted layout, whole deck with the logic | ci-clone-9 |
-| model_agreement: RMS difference from the second reference edge to 4 µs, against the transistors' own RMS | ≤ 20 % | 10.63 % (ss) | tt 7.47, ss 10.63, ff 6.03 % | model and extracted layout | ci-clone-9 |
-| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 at tt, ss and ff, count 256 of 256 | model with the logic's RTL | ci-clone-9 |
-| logic_tests | = 0 failed | 0 | | logic alone | ci-clone-9 |
-| reference_loss | ≤ 4 periods | 3.386 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-9 |
-| no_band | ≤ 20 µs | 6.221 µs | | logic alone | ci-clone-9 |
-| flow_setup, flow_hold, flow_drc, flow_antenna | | not built | | | |
-| band_step_settle (the project's own row) | ≤ 40 ns | 30.4 ns (ss) | tt 25.9, ff 21.3 ns | extracted layout | ci-clone-9 |
-| osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 2 at tt, ss and ff at −40 and 125 °C, 3 at ff, 125 °C | extracted layout | ci-clone-9 |
-| jitter_stretch (stretch) | ≤ 12 ps | 78.4 ps (ff), unmet | | model | ci-clone-9 |
-| monitor_accuracy (stretch) | ≤ 1 % | not measured: the monitor bench is not built | | | |
-| hold_step (stretch, no limit) | | −1.01 % (ff) | −0.41 to −1.01 % | model | ci-clone-9 |
-
-Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
-a dead reference and a wrong band (each must raise a self-test flag, selftest_clean; the stuck
-oscillator and the wrong band are patched in the oscillator's schematic and in its layout script
-alike, since every row simulates the extraction), the hold capacitor's multiplier losing a digit
-(peaking), the integral pump's DN source doubled (ref_spur: −27.7 dBc at tt and −27.4 dBc at ss
-with the patch, run spur-fault), the reference-loss detector's one-bit toggle (logic_tests), and two
-slips in the model's code, α about doubled in the proportional pump and β·α 1.6 times its fitted
-value in the integral pump. The model's slips are caught by replaying the recorded transistor step
-at tt against the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`, written from
-signoff-drawn's run at tt on the extracted oscillator): the clean model reads 7.49 %, α doubled
-38.0 % and β·α × 1.6 31.2 %, against the 20 % of model_agreement, and the replay test itself
-requires the integral gain at 0.5 and 1.6 times its fitted value to read over 20 %. All eight were
-caught in ci-clone-9. The oscillator's own configuration plants a ninth, a slip in the layout
-script (the stage-3 NMOS inverter's gate drawn on X1), caught by LVS in ci-clone-9.
+```
+ RST_N, STBY_N ---->+-------------------- yelring_ctrl (SystemVerilog, rtl/) -------------------+
+ REF -------------->| sequencer, lock (REF) | reference loss (FB) | registers (PCLK) | monitor  |
+ PCLK, APB -------->+--^bias_ok-^above/below-^fb-^up/dn/upl/dnl-^mon--v bias_en,fast v stby v band
+                                                          v m v prop_en v int_en v gate v preset
+ REF --> [pfd] --UP,DN--+--> [cp_int] --VC--+--> [hold: 40 pF MIM, preset buffer to VREF]
+                        |                   +--> [vcwin: VC vs VREF +- 0.15 V] --ABOVE, BELOW
+                        |                   +--> [vi: PMOS pair, degenerated] --I_int--\
+                        +--> [cp_prop] -------------------------------------I_prop------+--> ISUM
+ [bias: PTAT + CTAT, start-up, filtered] --NBIAS, VREF--> vi, osc band DAC, vcwin         |
+                               [osc: master at ISUM, 3-stage ring, band DAC]--NCTL--> both pumps
+                                                                              |--CK
+        FB <-- [divm: /6../10] <-- [div2: TSPC] <-----------------------------+
+        MON <-- [div16] <-----------------------------------------------------+
+        CLKOUT (100 fF) <-- [obuf] <-- [cgate: glitch-free] <-----------------+
+```
 
 ## Pins
 
@@ -150,6 +116,82 @@ with CK low. Standby drops LOCK and tri-states both pumps at once, and the resta
 VC preset, so the gate reopens only with a new LOCK. A reset drives the gate low and parks the
 ring together, and cgate clears its flip-flops once CK has been low longer than any running low
 phase, so no short pulse escapes at the restart.
+
+## Results against the specification
+
+Every figure below names its run (the table of runs is at the end) and its source: the
+**extracted layout** (the oscillator, drawn in Magic and extracted with its wiring capacitance,
+beside the other blocks' schematics), the **schematic** (xschem netlists of kit devices), the
+**model** (the loop model of `model/`, fitted at each corner from block simulations in the same
+run, on the extracted oscillator), or the logic alone. The corners are the sign-off's: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+resistors and capacitors high), ff (1.89 V, −40 °C, low), sf and fs (1.8 V, 27 °C). band_overlap
+runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
+
+| Row | Limit | Worst figure | Margin | All corners | Source | Run |
+|---|---|---|---|---|---|---|
+| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (every corner and temperature) | 0 bands | band 15 at VREF 1146.8 MHz at ss, −40 °C, the slowest | extracted layout | ci-clone-9 |
+| lock_time: reset release to LOCK, worst of N = 12 to 20 | ≤ 20 µs at ss | 10.15 µs (N = 18, one window step) | 9.85 µs | tt 6.81, ff 6.71, sf 7.47, fs 6.81 µs | model, with the logic's RTL | ci-clone-9 |
+| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.419 MHz (ss, N = 20) | 0.419 MHz | 1.419 to 1.818 MHz, the least of each corner | model | ci-clone-9 |
+| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 2.303 MHz (tt, N = 16) | 2.697 MHz | 1.771 to 2.303 MHz, the greatest of each corner; 2.303 MHz at tt, N = 16 | model | ci-clone-9 |
+| peaking | ≤ 1.5 dB | 1.223 dB (ff, N = 18) | 0.277 dB | 0.789 to 1.223 dB, the worst of each corner | model | ci-clone-9 |
+| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **78.4 ps (ff), unmet** | −63.4 ps | 32.6 to 78.4 ps | model (estimate from ISF and .noise) | ci-clone-9 |
+| ref_spur | ≤ −35 dBc | −46.1 dBc (sf) | 11.1 dB | −59.7 to −46.1 dBc; ff −46.3 dBc | schematic (PFD, pumps), ring gain measured on the extracted layout | ci-clone-9 |
+| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 3.057 mW | 6.943 mW | CLKOUT 999.93 MHz | extracted layout, whole deck | ci-clone-9 |
+| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.069 % (ff) | 1.931 % | 0.018 to 0.069 %; the step at the instant of the hold −0.41 to −1.01 % | model, leakage from the schematic | ci-clone-9 |
+| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 42.68 % (ss) | 2.68 % | 100 runs, with a reset while running in each | extracted layout | ci-clone-9 |
+| loop_lock: phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 2.50 µs (ss) | 17.50 µs | tt 2.04, ss 2.50, ff 1.58 µs | extracted layout, whole deck | ci-clone-9 |
+| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.805 µs | 13.195 µs | band 1, CLKOUT 600 MHz, no CLKOUT edge before LOCK, lock held | extracted layout, whole deck with the logic | ci-clone-9 |
+| model_agreement: RMS difference from the second reference edge to 4 µs, against the transistors' own RMS | ≤ 20 % | 10.63 % (ss) | 9.37 % | tt 7.47, ss 10.63, ff 6.03 % | model and extracted layout | ci-clone-9 |
+| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 | 0 at tt, ss and ff, count 256 of 256 | model with the logic's RTL | ci-clone-9 |
+| logic_tests | = 0 failed | 0 | 0 | | logic alone | ci-clone-9 |
+| reference_loss | ≤ 4 periods | 3.386 periods | 0.614 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-9 |
+| no_band | ≤ 20 µs | 6.221 µs | 13.779 µs | | logic alone | ci-clone-9 |
+| flow_setup, flow_hold, flow_drc, flow_antenna | | not built | | |  | |
+| band_step_settle (the project's own row) | ≤ 40 ns | 30.4 ns (ss) | 9.6 ns | tt 25.9, ff 21.3 ns | extracted layout | ci-clone-9 |
+| osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 0 bands | 2 at tt, ss and ff at −40 and 125 °C, 3 at ff, 125 °C | extracted layout | ci-clone-9 |
+| jitter_stretch (stretch) | ≤ 12 ps | 78.4 ps (ff), unmet | −66.4 ps | | model | ci-clone-9 |
+| monitor_accuracy (stretch) | ≤ 1 % | 0.391 % (ss, N = 16) | 0.609 % | 0 at tt, ff, sf and fs; every N from 12 to 20 | schematic (div16 and its loads), the monitor's RTL | monitor-corners |
+| hold_step (stretch, no limit) | | −1.01 % (ff) | | −0.41 to −1.01 % | model | ci-clone-9 |
+
+Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
+a dead reference and a wrong band (each must raise a self-test flag, selftest_clean; the stuck
+oscillator and the wrong band are patched in the oscillator's schematic and in its layout script
+alike, since every row simulates the extraction), the hold capacitor's multiplier losing a digit
+(peaking), the integral pump's DN source doubled (ref_spur: −27.7 dBc at tt and −27.4 dBc at ss
+with the patch, run spur-fault), the reference-loss detector's one-bit toggle (logic_tests), and two
+slips in the model's code, α about doubled in the proportional pump and β·α 1.6 times its fitted
+value in the integral pump. The model's slips are caught by replaying the recorded transistor step
+at tt against the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`, written from
+signoff-drawn's run at tt on the extracted oscillator): the clean model reads 7.49 %, α doubled
+38.0 % and β·α × 1.6 31.2 %, against the 20 % of model_agreement, and the replay test itself
+requires the integral gain at 0.5 and 1.6 times its fitted value to read over 20 %. All eight were
+caught in ci-clone-9. The oscillator's own configuration plants a ninth, a slip in the layout
+script (the stage-3 NMOS inverter's gate drawn on X1), caught by LVS in ci-clone-9.
+
+## Power by block
+
+The power bench runs the whole deck locked at N = 20 (CLKOUT 999.93 MHz into 100 fF, output gate
+open, monitor off) and reads each block's supply current through its own ammeter over the last
+twelve reference cycles. The figures are at tt, with the oscillator from its extracted layout and
+every other block from its schematic (run power-blocks).
+
+| Block | Power (µW) | Share |
+|---|---|---|
+| osc (master, ring, band DAC, CK buffer) | 1688 | 55.2 % |
+| obuf (CLKOUT into 100 fF) | 657.5 | 21.5 % |
+| vi | 262.7 | 8.6 % |
+| cp_prop | 122.2 | 4.0 % |
+| bias | 89.85 | 2.9 % |
+| div2 | 60.2 | 2.0 % |
+| cp_int | 52.49 | 1.7 % |
+| cgate | 51.83 | 1.7 % |
+| divm | 38.19 | 1.2 % |
+| pfd | 34.61 | 1.1 % |
+| hold, vcwin, div16 (off while locked) | under 0.01 | |
+| total | 3057 | 3.057 mW against the 10 mW of the power row |
+
+The logic is not in this deck. Its power follows from the OpenROAD flow's netlist (see the logic's
+implementation below).
 
 ## Loop at tt (model, extracted oscillator, ci-clone-9)
 
@@ -248,34 +290,35 @@ alone has none of the wire, so it runs at 1.5 to 1.7 times the drawn cell's spee
 | power near 1000 MHz | 0.850 mW at 929.7 MHz (band 0, the nearest) | 1.704 mW at 1011.9 MHz (band 5) | osc-tune |
 | jitter, 10 kHz to 25 MHz at 800 MHz (model) | not given: band 0 runs at 929.7 MHz, so the loop locks no band at N = 12 and 14 and the model bench refuses | 43.92 ps at tt | model-schematic, ci-clone-9 |
 
-## Stronger pumps, real edges and real loads: what moved
+## The logic's implementation
 
-Both pumps now mirror about 1.45 times the current they did (cp_prop 7 master units and cp_int 3,
-against 5 and 2), every clock and logic pin of a bench enters through 200 ohm with 50 ps edges,
-and CK drives its real next stages in place of a lumped 20 or 30 fF. The figures before are those
-of ci-clone-3 or of the same benches on the tree before the change (run loads-corners).
+PLACEHOLDER
 
-| Figure | Before | After | Run |
+## Self-test monitor accuracy
+
+In lock CK runs at exactly N × 50 MHz, so a 256-cycle window of REF holds exactly 16·N periods of
+MON, and the monitor's count can differ from 16·N only by the one edge that falls on the window's
+boundary. The reading is therefore within 1/(16·N) of the true frequency, 0.52 % at N = 12 and
+0.31 % at N = 20, if div16 divides exactly by 16.
+
+The monitor bench checks both parts. Its deck drives CK at N × 50 MHz for N = 12 to 20 through a
+200 ohm source with 50 ps edges and the osc's CK buffer, with CK's real loads, and measures the
+transistor div16's MON period and ratio, with no runt edge at 20, 50 or 80 % of the supply. The
+monitor's RTL then counts MON at that period under Icarus over its window, started at 16 phases of
+MON against REF at each N. The reading is the count × F_REF / 16.
+
+| Corner | Counts at N = 12, 14, 16, 18, 20 (least / greatest of 16 phases) | error_pct | Run |
 |---|---|---|---|
-| α, β·α over bands 0 to 15 (tt) | 0.192 to 0.174, 0.077 to 0.070 | 0.269 to 0.243, 0.116 to 0.105 | pumps-tt |
-| bandwidth at tt, N = 16 (model) | 1.387 MHz | 2.529 MHz; 2.117 MHz with the pulse fit of before on the same pumps | ci-clone-6, model-tt-oldfit |
-| bandwidth over corners and N (model) | 1.151 to 1.579 MHz | 1.768 to 2.844 MHz | ci-clone-6 |
-| peaking, worst (model) | 1.232 dB | 1.084 dB | ci-clone-6 |
-| ref_spur, worst | −46.2 dBc (ff) | −43.9 dBc (sf) | ci-clone-6 |
-| hold step and drift (125 °C) | −0.47 to −0.97 %, at most 0.075 % | −0.55 to −1.12 %, at most 0.076 % | ci-clone-6 |
-| reference_loss, logic's cases with each corner's α | 3.403 periods | 3.398 periods | ci-clone-6 |
-| least_bands | 2 | 2 at every corner and temperature as before | ci-clone-6 |
-| ring at VREF, bands 0 / 8 / 15 (osc_tune, tt) | 572.8 / 1319.7 / 1723.1 MHz | 572.7 / 1319.5 / 1723.4 MHz | loads-corners |
-| K_ico at band 8 (model, tt) | 2.650 MHz/µA | 2.648 MHz/µA | loads-corners |
-| min_phase_pct by corner (tt, ss, ff, sf, fs) | 47.27, 44.46, 44.43, 44.28, 45.18 % | 46.78, 45.61, 44.08, 43.99, 45.95 % | loads-corners, ci-clone-6 |
-| PFD reset delay, UP / DN (tt, ss, ff, sf, fs) | 191.3, 247.5, 151.3, 191.2, 193.8 ps, both alike | 197.0 / 176.8, 256.4 / 226.1, 155.4 / 141.8, 197.8 / 177.5, 199.6 / 178.4 ps | loads-corners |
-| band_step_settle at ss | 33.1 ns | 35.3 ns | ci-clone-6 |
+| tt | 192/192, 224/224, 256/256, 288/288, 320/320 | 0 | monitor-corners |
+| ss | 192/192, 224/224, 256/257, 288/288, 320/320 | 0.391 | monitor-corners |
+| ff | 192/192, 224/224, 256/256, 288/288, 320/320 | 0 | monitor-corners |
+| sf | 192/192, 224/224, 256/256, 288/288, 320/320 | 0 | monitor-corners |
+| fs | 192/192, 224/224, 256/256, 288/288, 320/320 | 0 | monitor-corners |
 
-FB from divm's own output stage rises in 106 ps (10 to 90 % at tt) into the logic's 5 fF, where
-REF rises in about 50 ps, so the FB flip-flop of the PFD fires 14 to 30 ps later than the REF one
-at equal mid-supply crossings. The reset delay leaves its 150 to 250 ps window at ss (UP) and ff
-(DN), which stands on the pending list. The lighter real load on CK shortens the ring's restart
-and lowers osc_tune's power, and the ring moves by under 0.1 % in every band.
+The stretch row monitor_accuracy (at most 1 %) is met at every corner and N, and neither WRONG nor
+STUCK rose in any of the 80 windows a corner. The one count of 257 at ss, N = 16 comes from the
+deck's period measure, which resolves about 5 ps over two MON periods at its relaxed tolerance, so
+the measured 19.9949 ns lets one phase see an extra edge. The figures are from the schematic.
 
 ## Jitter by source (model, extracted oscillator, ci-clone-9)
 
@@ -297,6 +340,10 @@ jitter. The master chain (the NB diode and the I_SUM mirrors) dominates through 
 On the schematic ring the figures were 37.4 to 68.1 ps (ci-clone-6); the drawn ring's wire slows
 it, so each band sits lower and the cold start locks a band whose master chain carries more of the
 flicker noise at ff and less at ss. The row stays open with the figures above.
+
+## Corner crossings
+
+PLACEHOLDER
 
 ## Sign-off time
 
@@ -343,6 +390,8 @@ PATH.
 
 | Run | Command |
 |---|---|
+| monitor-corners | `signoff sim signoff/yelring.toml monitor --corner C` at tt, ss and ff one at a time, and at sf and fs with `-j 2` (commit 496734b) |
+| power-blocks | `signoff sim signoff/yelring.toml power --corner tt` with each block's supply through its own ammeter (commit 496734b) |
 | ci-clone-9 | `bash .ci/run` in a clean clone of commit 9cab439 with an empty HOME and the locked limits beside it (make test: pytest, `signoff run signoff/osc.toml` and `signoff run signoff/yelring.toml`), ending in SIGNOFF PASS for osc with its fault caught and SIGNOFF OPEN for yelring with 8 of 8 faults caught; nothing else ran on the machine |
 | ci-clone-8 | as ci-clone-9 on commit 2477492, with other runs on the machine beside it; its figures are those of ci-clone-9 but for ref_spur, whose lock search stopped at ff (mended in spur-fix) |
 | spur-fix | `signoff sim signoff/yelring.toml spur --corner tt,ss,ff,sf,fs -j 5` with the lock search that walks its bracket out (commit 9cab439) |

@@ -446,6 +446,36 @@ Each failure met while designing, with its cause and its fix, newest last within
   pump-scale). Not mended: the rows' limits (1 to 5 MHz, 1.5 dB) hold with margin, and the
   window needs the pumps' near-zero slope and the PFD's split pulses mended first.
 
+- **Benches with ideal edges and lumped loads, and pumps too weak for the bandwidth.** The first
+  benches drove clocks with ideal edges and loaded CK with a lumped 20 or 30 fF, and the
+  bandwidth at tt, N = 16 read 1.387 MHz against the 2 MHz aimed at. Fix: every clock and logic pin
+  of a bench enters through 200 ohm with 50 ps edges, CK drives its real next stages, and both
+  pumps mirror about 1.45 times the current they did. What moved is below, the figures before
+  being those of ci-clone-3 or of the same benches on the tree before the change (run
+  loads-corners, runs in the datasheet's table of runs).
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| α, β·α over bands 0 to 15 (tt) | 0.192 to 0.174, 0.077 to 0.070 | 0.269 to 0.243, 0.116 to 0.105 | pumps-tt |
+| bandwidth at tt, N = 16 (model) | 1.387 MHz | 2.529 MHz; 2.117 MHz with the pulse fit of before on the same pumps | ci-clone-6, model-tt-oldfit |
+| bandwidth over corners and N (model) | 1.151 to 1.579 MHz | 1.768 to 2.844 MHz | ci-clone-6 |
+| peaking, worst (model) | 1.232 dB | 1.084 dB | ci-clone-6 |
+| ref_spur, worst | −46.2 dBc (ff) | −43.9 dBc (sf) | ci-clone-6 |
+| hold step and drift (125 °C) | −0.47 to −0.97 %, at most 0.075 % | −0.55 to −1.12 %, at most 0.076 % | ci-clone-6 |
+| reference_loss, logic's cases with each corner's α | 3.403 periods | 3.398 periods | ci-clone-6 |
+| least_bands | 2 | 2 at every corner and temperature as before | ci-clone-6 |
+| ring at VREF, bands 0 / 8 / 15 (osc_tune, tt) | 572.8 / 1319.7 / 1723.1 MHz | 572.7 / 1319.5 / 1723.4 MHz | loads-corners |
+| K_ico at band 8 (model, tt) | 2.650 MHz/µA | 2.648 MHz/µA | loads-corners |
+| min_phase_pct by corner (tt, ss, ff, sf, fs) | 47.27, 44.46, 44.43, 44.28, 45.18 % | 46.78, 45.61, 44.08, 43.99, 45.95 % | loads-corners, ci-clone-6 |
+| PFD reset delay, UP / DN (tt, ss, ff, sf, fs) | 191.3, 247.5, 151.3, 191.2, 193.8 ps, both alike | 197.0 / 176.8, 256.4 / 226.1, 155.4 / 141.8, 197.8 / 177.5, 199.6 / 178.4 ps | loads-corners |
+| band_step_settle at ss | 33.1 ns | 35.3 ns | ci-clone-6 |
+
+FB from divm's own output stage rises in 106 ps (10 to 90 % at tt) into the logic's 5 fF, where
+REF rises in about 50 ps, so the FB flip-flop of the PFD fires 14 to 30 ps later than the REF one
+at equal mid-supply crossings. The reset delay leaves its 150 to 250 ps window at ss (UP) and ff
+(DN), which stands on the pending list. The lighter real load on CK shortens the ring's restart
+and lowers osc_tune's power, and the ring moves by under 0.1 % in every band.
+
 ## Loop model
 
 - **Ring plateaus too short.** The ring follows a step into ISUM through its starving mirrors
