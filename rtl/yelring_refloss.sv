@@ -77,22 +77,24 @@ module yelring_refloss #(
     assign limit   = (longest >= 4'((SEARCH_MISSES - 1) / 2)) ? 4'(SEARCH_MISSES) :
                      {longest[2:0], 1'b0} + 4'd2;
 
-    assign search_miss = blank & ~armed & (blanks >= limit - 1'b1);
-
-    // the run under way when the dividers start is not learned: its start is unseen
-    always_ff @(posedge fb_clk or negedge run_clr_n) begin
+    // learned on the falling edge, from the interval captured one edge before, so
+    // that the comparison has a whole FB period to settle. the run under way when
+    // the dividers start is not learned: its start is unseen
+    always_ff @(negedge fb_clk or negedge run_clr_n) begin
         if (!run_clr_n) begin
-            started   <= 1'b0;
-            blanks    <= '0;
-            block     <= '0;
-            run_max   <= '0;
-            any_blank <= 1'b0;
-            any_end   <= 1'b0;
-            run_last  <= 4'(SEARCH_MISSES);
+            started     <= 1'b0;
+            blanks      <= '0;
+            block       <= '0;
+            run_max     <= '0;
+            any_blank   <= 1'b0;
+            any_end     <= 1'b0;
+            run_last    <= 4'(SEARCH_MISSES);
+            search_miss <= 1'b0;
         end else if (run_armed) begin
-            if (!blank)                started <= 1'b1;
-            if (!blank)                blanks  <= '0;
-            else if (blanks != 4'd15)  blanks  <= blanks + 1'b1;
+            if (!blank)               started <= 1'b1;
+            if (!blank)               blanks  <= '0;
+            else if (blanks != 4'd15) blanks  <= blanks + 1'b1;
+            search_miss <= blank & ~armed & (blanks >= limit - 1'b1);
 
             if (block == 4'(RUN_BLOCK - 1)) begin
                 block     <= '0;
@@ -109,6 +111,8 @@ module yelring_refloss #(
                 any_end   <= any_end | ended;
                 if (ended && blanks > run_max) run_max <= blanks;
             end
+        end else begin
+            search_miss <= 1'b0;
         end
     end
 
