@@ -13,7 +13,7 @@ VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists layout extracted test pytest signoff signoff-osc demo plots beh bench clean venv
+.PHONY: all netlists layout extracted test pytest signoff signoff-osc demo plots beh bench flow crossings clean venv
 
 all: netlists rtl
 
@@ -96,6 +96,18 @@ plots: venv netlists layout rtl
 beh: venv rtl
 	$(PYTHON) benches/pll.py loop --behavioural all --m 6 --out build/beh/n12
 	$(PYTHON) benches/pll.py loop --behavioural all --m 10 --out build/beh/n20
+
+# The logic through the kit's OpenROAD flow (sky130hd, slow and fast libraries), into build/flow/.
+flow:
+	flow/run.sh build/flow
+
+# Every block's shortest bench at the crossings of supply, temperature and passives, and at tt,
+# ss and ff beside them: run once outside CI (about 3.8 CPU-hours).
+CROSS_BENCHES := bias_start osc_tune vi_iv cp_int_iv cp_prop_iv hold_preset vcwin_thr pfd_reset \
+  div2_fmax divm_fmax div16_fmax cgate_glitch obuf_edges
+crossings: venv netlists layout
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) \
+	  --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,tt,ss,ff -j 3 --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -343,7 +343,36 @@ flicker noise at ff and less at ss. The row stays open with the figures above.
 
 ## Corner crossings
 
-PLACEHOLDER
+Each block's shortest bench was run once outside CI at four crossings of the specification's
+ranges, beside tt, ss and ff (`make crossings`, run crossings). Every block but the oscillator is
+its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_thr take NBIAS from a
+10 µA bench unit, so they do not carry the bias cell's own spread.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | −40 °C | high |
+| ff_hot_low | ff | 1.71 V | 125 °C | low |
+| ss_rc_low | ss | 1.71 V | 125 °C | low |
+| ff_rc_high | ff | 1.89 V | −40 °C | high |
+
+| Bench | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | Verdict |
+|---|---|---|---|---|---|
+| bias_start (BIAS_OK, unit current) | 0.587 µs, 9.08 µA | 0.417 µs, 11.19 µA | 0.499 µs, 11.97 µA | 0.425 µs, 8.48 µA | starts everywhere; the unit current leaves ±15 % of tt's 9.99 µA at both passive crossings |
+| osc_tune (band 0 and 15 at VREF) | 419, 1213 MHz | 581, 1693 MHz | 580, 1381 MHz | 520, 1693 MHz | every output from 600 to 1000 MHz in two adjacent bands |
+| vi_iv (linearity error) | 9.43 % | 1.93 % | 1.46 % | 1.06 % | compresses at ss_cold above VREF + 0.15 V |
+| cp_int_iv (UP/DN mismatch) | −3.4 % | 2.0 % | 1.1 % | 1.1 % | works; window top 0.835 V at ss_cold |
+| cp_prop_iv (UP/DN, mismatch) | 95.8/102.8 µA, −7.0 % | 102.4/104.2 µA, −1.7 % | 100.9/103.2 µA, −2.2 % | 102.5/105.7 µA, −3.0 % | UP loses headroom above ISUM 0.83 V at ss_cold |
+| hold_preset (settling) | 0.564 µs | 0.305 µs | 0.324 µs | 0.386 µs | works, inside the sequencer's 0.82 µs |
+| vcwin_thr (thresholds from VREF) | +133.6/−170.7 mV | +127.4/−135.0 mV, 107 µW | +125.3/−128.1 mV | +178.2/−180.9 mV | senses everywhere; lopsided at ss_cold, crowbar current at ff_hot_low |
+| pfd_reset (UP/DN reset pulse) | 260.9/229.2 ps | 192.3/172.8 ps | 256.4/226.1 ps | 155.4/141.8 ps | works; outside 150 to 250 ps as at ss and ff |
+| div2_fmax, divm_fmax, div16_fmax (fmax) | 3.8, 2.2, 3.6 GHz | 6.0, 3.6, 6.0 GHz | 4.2, 2.4, 4.4 GHz | 6.0, 4.0, 5.6 GHz | exact ratios everywhere, above band 15 × 1.3 |
+| cgate_glitch (shortest GCK phase) | 47.8 % | 48.6 % | 20.9 % | 48.2 % | a pulse cut short when EN's rise is bisected onto the synchroniser's critical instant at ss (34.4 %) and ss_rc_low |
+| obuf_edges (rise/fall) | 81.6/64.0 ps | 70.4/68.7 ps | 82.5/78.4 ps | 56.6/44.3 ps | works |
+
+Every block keeps working at every crossing. The misses (the bias current's spread, vi, cp_prop
+and vcwin at the cold, low-supply crossing, vcwin's crowbar current hot at low supply, and cgate's
+metastable first pulse at ss) are not yet mended and stand on the pending list, with their causes
+in the design failures.
 
 ## Sign-off time
 
@@ -390,6 +419,7 @@ PATH.
 
 | Run | Command |
 |---|---|
+| crossings | `make crossings`: `signoff sim benches/crossings.toml` on the thirteen block benches at ss_cold, ff_hot_low, ss_rc_low, ff_rc_high, tt, ss and ff with `-j 3` (commit 496734b's cells, 82 wall minutes, 3.8 CPU-hours) |
 | monitor-corners | `signoff sim signoff/yelring.toml monitor --corner C` at tt, ss and ff one at a time, and at sf and fs with `-j 2` (commit 496734b) |
 | power-blocks | `signoff sim signoff/yelring.toml power --corner tt` with each block's supply through its own ammeter (commit 496734b) |
 | ci-clone-9 | `bash .ci/run` in a clean clone of commit 9cab439 with an empty HOME and the locked limits beside it (make test: pytest, `signoff run signoff/osc.toml` and `signoff run signoff/yelring.toml`), ending in SIGNOFF PASS for osc with its fault caught and SIGNOFF OPEN for yelring with 8 of 8 faults caught; nothing else ran on the machine |

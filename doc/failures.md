@@ -582,3 +582,26 @@ and lowers osc_tune's power, and the ring moves by under 0.1 % in every band.
   RTL kept band 4 (4.1 % fast, 16 or 17 edges by phase, run model-tt-search). Fix: the model
   bench takes every N's band from the cold start with the RTL and refuses figures taken at any
   other; the model's own search, which the hold, power and step benches use, is printed beside it.
+
+## Corner crossings
+
+Found by the crossings run (datasheet, Runs), none mended yet.
+
+- **Bias current follows the resistor corner.** The core's current goes as 1/R, and the sign-off
+  corners pair slow transistors with high resistors, so they hide it. Crossed, the unit current
+  reads −15.2 % (ff, resistors high) and +19.8 % (ss, resistors low) against ±15 %. Mend proposed:
+  a resistor with a smaller corner spread, or a band map with more overlap.
+- **vi and vcwin short of headroom at ss, 1.71 V, −40 °C.** The PMOS input pairs' gate-source drop
+  leaves the VC-side tail 0.1 V or less at the top of the window, so vi's linearity error reaches
+  9.4 % and vcwin's upper threshold falls to +133.6 mV. Mend proposed: lower-threshold or wider
+  input pairs.
+- **cp_prop's UP mirror short of headroom at ss, 1.71 V, −40 °C.** UP reads 7 % below DN and falls
+  away above ISUM 0.83 V, about 20 mV above the ring's own ISUM there. Mend proposed: a wider UP
+  mirror output and switch.
+- **vcwin's output inverters draw crowbar current at ff, 1.71 V, 125 °C.** The comparator nodes
+  rise no higher than VC plus a PMOS gate-source drop, so the inverters' PMOS stays half on (107
+  against 52 µW) and ABOVE and BELOW rest at 82 mV. Mend proposed: a current-limited second stage.
+- **cgate's synchroniser cuts the first pulse short at ss.** With EN's rise bisected onto the
+  critical instant, the two-stage synchroniser has not resolved when CK rises, and GCK's first
+  pulse is 34.4 % of the period at ss and 20.9 % at ss with resistors and capacitors low. Mend
+  proposed: a third stage or faster masters.
