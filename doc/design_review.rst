@@ -131,7 +131,9 @@ Review of the plan
      - The bias unit gives 8.93 µA (ss, 125 °C) to 11.33 µA (ff, −40 °C), −10.6 % to +13.4 % of
        its 9.99 µA at tt (signoff-run bands, blocks-tt). The corners at 27 °C are not run.
        band_overlap is met, with at least two bands for every output at every corner and
-       temperature (signoff-run).
+       temperature (signoff-run). Crossed with the passives' corner it reads 8.48 µA (ff,
+       resistors high, −40 °C) and 11.97 µA (ss, resistors low, 125 °C), −15.2 % and +19.8 %,
+       outside the budget and on the pending list (crossings).
    * - R10
      - Pump currents taken from NBIAS track neither K_ico nor N. K_ico·I_p spreads by about ×2 at
        ss and 125 °C, which takes the bandwidth to 5 MHz.

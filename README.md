@@ -56,6 +56,7 @@ datasheet).
 | selftest_clean | 0 flags | 0 | model with the logic's RTL |
 | logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.386, 6.221 µs | logic alone |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 bands | 2 | extracted oscillator; SIGNOFF PASS |
+| monitor_accuracy (stretch) | ≤ 1 % | 0.391 % | transistor div16, the monitor's RTL |
 | flow_setup, flow_hold, flow_drc, flow_antenna | | not built | |
 
 The drawn oscillator measures 19960 µm² with 1114.9 fF of extracted wiring. The jitter estimate
