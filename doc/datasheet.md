@@ -369,7 +369,10 @@ its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_th
 | cgate_glitch (shortest GCK phase) | 47.8 % | 48.6 % | 20.9 % | 48.2 % | a pulse cut short when EN's rise is bisected onto the synchroniser's critical instant at ss (34.4 %) and ss_rc_low |
 | obuf_edges (rise/fall) | 81.6/64.0 ps | 70.4/68.7 ps | 82.5/78.4 ps | 56.6/44.3 ps | works |
 
-Every block keeps working at every crossing. The misses (the bias current's spread, vi, cp_prop
+The bands bench, with the real bias cell, holds band_overlap at the three crossings that the
+sign-off's corners do not already reach with their −40 and 125 °C runs: 2 bands at ff_hot_low,
+ss_rc_low and ff_rc_high at both temperatures, 3 at ff_hot_low's −40 °C, with the unit current at
+8.36 to 12.12 µA (run crossings-bands). Every block keeps working at every crossing. The misses (the bias current's spread, vi, cp_prop
 and vcwin at the cold, low-supply crossing, vcwin's crowbar current hot at low supply, and cgate's
 metastable first pulse at ss) are not yet mended and stand on the pending list, with their causes
 in the design failures.
@@ -419,6 +422,7 @@ PATH.
 
 | Run | Command |
 |---|---|
+| crossings-bands | `signoff sim benches/crossings.toml bands --corner ff_hot_low,ss_rc_low,ff_rc_high -j 3` (commit 4dd9ce2) |
 | crossings | `make crossings`: `signoff sim benches/crossings.toml` on the thirteen block benches at ss_cold, ff_hot_low, ss_rc_low, ff_rc_high, tt, ss and ff with `-j 3` (commit 496734b's cells, 82 wall minutes, 3.8 CPU-hours) |
 | monitor-corners | `signoff sim signoff/yelring.toml monitor --corner C` at tt, ss and ff one at a time, and at sf and fs with `-j 2` (commit 496734b) |
 | power-blocks | `signoff sim signoff/yelring.toml power --corner tt` with each block's supply through its own ammeter (commit 496734b) |
