@@ -16,7 +16,7 @@ module yelring_refloss #(
     logic [2:0] ref_binary, ref_binary_next, ref_gray;
     logic [2:0] capture, previous;
     logic       arm_clr_n, armed, missed, first_miss;
-    logic       run_clr_n, run_armed, blank, started, ended, search_miss, hold_set;
+    logic       run_clr_n, run_armed, run_learn, blank, blank_learn, started, ended, search_miss, hold_set;
     logic       any_blank, any_end;
     logic [3:0] blanks, run_max, run_last, longest, limit;
     logic [3:0] block;
@@ -67,12 +67,20 @@ module yelring_refloss #(
     assign blank  = run_armed & (capture == previous);
     assign missed = armed & blank;
 
+    // a falling-edge copy of run_armed, so the learning below sees no half-period path
+    always_ff @(negedge fb_clk or negedge run_clr_n) begin
+        if (!run_clr_n) run_learn <= 1'b0;
+        else            run_learn <= run_armed;
+    end
+
+    assign blank_learn = run_learn & (capture == previous);
+
     // with the pumps off the trial band's FB can run several times faster than
     // REF, so a miss is a run of blank intervals longer than the band's own runs
     // allow: twice the longest of the last two blocks plus two, at most
     // SEARCH_MISSES, which also holds until a block has shown a run. a block with
     // no blank interval is a band slower than REF, where two in a row are a miss
-    assign ended   = started & ~blank & (blanks != '0);
+    assign ended   = started & ~blank_learn & (blanks != '0);
     assign longest = (run_max > run_last) ? run_max : run_last;
     assign limit   = (longest >= 4'((SEARCH_MISSES - 1) / 2)) ? 4'(SEARCH_MISSES) :
                      {longest[2:0], 1'b0} + 4'd2;
@@ -90,11 +98,11 @@ module yelring_refloss #(
             any_end     <= 1'b0;
             run_last    <= 4'(SEARCH_MISSES);
             search_miss <= 1'b0;
-        end else if (run_armed) begin
-            if (!blank)               started <= 1'b1;
-            if (!blank)               blanks  <= '0;
-            else if (blanks != 4'd15) blanks  <= blanks + 1'b1;
-            search_miss <= blank & ~armed & (blanks >= limit - 1'b1);
+        end else if (run_learn) begin
+            if (!blank_learn)          started <= 1'b1;
+            if (!blank_learn)          blanks  <= '0;
+            else if (blanks != 4'd15)  blanks  <= blanks + 1'b1;
+            search_miss <= blank_learn & ~armed & (blanks >= limit - 1'b1);
 
             if (block == 4'(RUN_BLOCK - 1)) begin
                 block     <= '0;
@@ -103,11 +111,11 @@ module yelring_refloss #(
                 any_end   <= 1'b0;
                 if (any_end || ended)
                     run_last <= (ended && blanks > run_max) ? blanks : run_max;
-                else if (!any_blank && !blank)
+                else if (!any_blank && !blank_learn)
                     run_last <= '0;
             end else begin
                 block     <= block + 1'b1;
-                any_blank <= any_blank | blank;
+                any_blank <= any_blank | blank_learn;
                 any_end   <= any_end | ended;
                 if (ended && blanks > run_max) run_max <= blanks;
             end

@@ -67,8 +67,8 @@ list.
 
 ## Set-up and use
 
-A machine with ngspice 45, xschem, Magic, netgen, Verilator, Icarus, the SKY130 kit in
-`$PDK_ROOT` and the `signoff` command needs two commands, which build the Python environment of `requirements.txt`
+A machine with ngspice 45, xschem, Magic, netgen, Verilator, Icarus, OpenROAD and Yosys with
+the OpenROAD flow scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT` and the `signoff` command needs two commands, which build the Python environment of `requirements.txt`
 in `.venv` themselves:
 
     make demo    # the whole transistor loop's cold start at tt, and doc/plots/lock_transient.png
@@ -77,8 +77,11 @@ in `.venv` themselves:
 `make test` is what CI runs. Other targets are `make netlists`, `make layout` (the drawn
 oscillator's GDS from `layout/osc.tcl`), `make extracted` (its extraction, for runs outside the
 sign-off), `make rtl`, `make bench
-B=osc_tune CORNER=tt` (one bench at one corner), `make plots` (the datasheet's other plots) and
-`make beh` (the behavioural loop at N = 12 and 20, a fast check of logic changes).
+B=osc_tune CORNER=tt` (one bench at one corner), `make plots` (the datasheet's other plots),
+`make beh` (the behavioural loop at N = 12 and 20, a fast check of logic changes), `make flow`
+(the logic through the kit's OpenROAD flow into `build/flow/`) and `make crossings` (every block's
+shortest bench at the crossings of supply, temperature and passives, about 3.8 CPU-hours, outside
+CI).
 
 ## Sign-off
 
@@ -102,5 +105,6 @@ both configurations beside the project's own tests.
 | `model/` | the loop model, its fit, small-signal analysis and jitter estimate |
 | `tb/` | the logic's cocotb bench under Icarus, closed around the model |
 | `tests/` | pytest: measurements against known signals, the model, planted faults |
+| `flow/` | the logic's OpenROAD flow: its configuration, SDC, hooks and the `flow` bench |
 | `signoff/` | the sign-off configuration, the specification's locked limits, the pending list |
 | `doc/` | datasheet, interfaces, design failures, review table, plots and their generator |
