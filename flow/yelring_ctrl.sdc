@@ -28,7 +28,7 @@ set_timing_derate -late  1.05
 set register_inputs [get_ports {psel penable pwrite paddr* pwdata*}]
 set analog_inputs   [get_ports {rst_n stby_n bias_ok above below up dn}]
 set ref_outputs     [get_ports {bias_en fast preset osc_stby_n div_rst_n band* m_div* win_en gate}]
-set fb_outputs      [get_ports {int_en lock lor}]
+set fb_outputs      [get_ports {prop_en int_en lock lor}]
 set pclk_outputs    [get_ports {prdata* fail mon_en}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
@@ -44,20 +44,21 @@ set_input_delay  {*}$ref_outside  -max 2.0  $analog_inputs
 set_input_delay  {*}$ref_outside  -min 0.5  $analog_inputs
 
 # The pump enables and the status pins mix REF, PCLK and FB terms, and no clock takes them
-# in, so they are timed against FB, the fastest clock that launches them. prop_en follows each
-# capture on FB's falling edge, and must reach the pump within one FB period of it.
+# in, so they are timed against FB, the fastest clock that launches them.
 set_output_delay {*}$ref_outside  -max 4.0  $ref_outputs
 set_output_delay {*}$ref_outside  -min 0.0  $ref_outputs
 set_output_delay {*}$fb_outside   -max 1.0  $fb_outputs
 set_output_delay {*}$fb_outside   -min 0.0  $fb_outputs
-set_output_delay {*}$fb_outside   -clock_fall -max 1.0 [get_ports prop_en]
-set_output_delay {*}$fb_outside   -clock_fall -min 0.0 [get_ports prop_en]
-
-# standby and reset tri-state both pumps through gates alone, with no clock edge, so those paths
-# are bounded as plain delays and not against FB
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n stby_n}] -to [get_ports {prop_en int_en}]
 set_output_delay {*}$pclk_outside -max 10.0 $pclk_outputs
 set_output_delay {*}$pclk_outside -min 0.0  $pclk_outputs
+
+# In lock the PFD acts on REF's next rise, half a reference period (10 ns) after FB's falling
+# edge. prop_en follows the capture on that falling edge, so it gets until the second rising edge
+# of the fastest FB (7.5 ns), and the sequencer, standby and reset, which change it on REF's
+# edges or with no clock at all, get the half reference period.
+set_multicycle_path 2 -setup -fall_from [get_clocks fb_clk] -to [get_ports prop_en]
+set_multicycle_path 1 -hold  -fall_from [get_clocks fb_clk] -to [get_ports prop_en]
+set_max_delay 10.0 -from [get_clocks ref_clk] -to [get_ports prop_en]
 
 # crossings
 # Every clock is asynchronous to the others. Paths from the other clocks into the first stage

@@ -109,6 +109,14 @@ Each failure met while designing, with its cause and its fix, newest last within
   a band slower than REF, and the ring's release waits eight reference cycles so that the
   detector has learned band 8 before the first trial (cocotb cases of a 1 µs gap and of short
   gaps in the search at N = 20, run logic-refgap).
+- **Reference-loss detector missed setup by 0.94 ns in the OpenROAD flow.** It captures the REF
+  Gray count on FB's falling edge and learned the search's run lengths on the rising edge, so the
+  compare, the run-length limit and the learning shared half an FB period (2.5 ns at the fastest
+  FB, slow library corner, 5 % derate). Fix: the learning and the search miss are registered on
+  the falling edge from the interval captured one edge before, with a falling-edge copy of
+  run_armed, and only the pumps-on miss stays on the rising edge, so reference_loss is unchanged
+  at 3.386 periods (logic bench, run logic-refloss2). The enables' SDC was then set out by
+  launch edge (runs flow-helper to flow-sdc5).
 
 ## vi, cp_int, cp_prop, hold, vcwin
 
