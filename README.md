@@ -57,13 +57,16 @@ datasheet).
 | logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.386, 6.221 µs | logic alone |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 bands | 2 | extracted oscillator; SIGNOFF PASS |
 | monitor_accuracy (stretch) | ≤ 1 % | 0.391 % | transistor div16, the monitor's RTL |
-| flow_setup, flow_hold, flow_drc, flow_antenna | | not built | |
+| flow_setup (slow library corner, 5 % derate) | ≥ 0 ns | **−0.555 ns, unmet** | the logic's OpenROAD flow |
+| flow_hold, flow_drc, flow_antenna | ≥ 0 ns, 0, 0 | +0.109 ns, 0, 0 | the logic's OpenROAD flow |
 
-The drawn oscillator measures 19960 µm² with 1114.9 fF of extracted wiring. The jitter estimate
-is set by the flicker noise of the ring's master chain, and the row stays open with the logic's
-OpenROAD flow (`signoff/pending`). The nominal bandwidth of 2 MHz at N = 16 reads 2.30 MHz at tt
-in the model, inside the rows' limits but outside the ±0.2 MHz aimed at, and stands on the same
-list.
+The drawn oscillator measures 19960 µm² with 1114.9 fF of extracted wiring, and the logic is
+2033 sky130hd cells in 55416 µm² of core. The jitter estimate is set by the flicker noise of the
+ring's master chain, and the logic misses setup at the slow library corner on one half-period
+path of the reference-loss detector. Both rows stay open on the pending list (`signoff/pending`),
+with the nominal bandwidth, the tuning slope at ss, the PFD's reset window, the cold start's
+7 µs aim and the misses found at the corner crossings. The datasheet gives
+every figure with its margin, source and run.
 
 ## Set-up and use
 

@@ -146,7 +146,10 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 | logic_tests | = 0 failed | 0 | 0 | | logic alone | ci-clone-9 |
 | reference_loss | ≤ 4 periods | 3.386 periods | 0.614 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-9 |
 | no_band | ≤ 20 µs | 6.221 µs | 13.779 µs | | logic alone | ci-clone-9 |
-| flow_setup, flow_hold, flow_drc, flow_antenna | | not built | | |  | |
+| flow_setup: worst setup slack, slow library corner, 5 % derate | ≥ 0 ns | **−0.555 ns, unmet** | −0.555 ns | fast +0.966 ns | the logic's OpenROAD flow | flow-sdc5 |
+| flow_hold: worst hold slack, fast library corner | ≥ 0 ns | +0.109 ns | 0.109 ns | slow +0.192 ns | the logic's OpenROAD flow | flow-sdc5 |
+| flow_drc: the routed logic's violations | = 0 | 0 | 0 | | the logic's OpenROAD flow | flow-sdc5 |
+| flow_antenna: antenna violations | = 0 | 0 | 0 | | the logic's OpenROAD flow | flow-sdc5 |
 | band_step_settle (the project's own row) | ≤ 40 ns | 30.4 ns (ss) | 9.6 ns | tt 25.9, ff 21.3 ns | extracted layout | ci-clone-9 |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 0 bands | 2 at tt, ss and ff at −40 and 125 °C, 3 at ff, 125 °C | extracted layout | ci-clone-9 |
 | jitter_stretch (stretch) | ≤ 12 ps | 78.4 ps (ff), unmet | −66.4 ps | | model | ci-clone-9 |
@@ -292,7 +295,38 @@ alone has none of the wire, so it runs at 1.5 to 1.7 times the drawn cell's spee
 
 ## The logic's implementation
 
-PLACEHOLDER
+The logic, `yelring_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd by one script,
+`flow/run.sh` (`make flow`, and the sign-off's `flow` bench), synthesised from the SystemVerilog
+through `read_slang`. Its SDC, `flow/yelring_ctrl.sdc`, sets REF at 50 MHz, PCLK at 25 MHz, and FB
+and MON at 1.3 times the ring's fastest top band (band 15 at 1813.3 MHz at ff, −40 °C on the
+extracted oscillator) divided by 12 and 16, 5.0 and 6.79 ns. Every clock is asynchronous to the
+others, and each crossing is declared only at the first stage of its named synchroniser or Gray
+count. The flow repairs and times the design at the slow (ss, 1.60 V, 100 °C) and fast (ff,
+1.95 V, −40 °C) libraries with a 5 % derate on every cell and wire delay. The pump enables and
+status pins, which no clock takes in, are timed against FB. prop_en gets until FB's second rising
+edge after the falling edge that captures a miss, and the half reference period from REF's edges,
+before the PFD acts on REF's next rise.
+
+| Figure | Value | Row |
+|---|---|---|
+| cells (logic, no tap or fill) | 2033 | |
+| core area | 55416 µm² at 35 % utilisation | |
+| worst setup slack, slow / fast | −0.555 / +0.966 ns | flow_setup ≥ 0: **unmet** |
+| worst hold slack, slow / fast | +0.192 / +0.109 ns | flow_hold ≥ 0: met |
+| detailed router's violations | 0 | flow_drc = 0: met |
+| antenna violations (nets and pins) | 0 | flow_antenna = 0: met |
+| power, OpenROAD's report_power with its default switching activity at the SDC's clock rates | 2.73 mW slow, 3.87 mW fast, an estimate above the locked loop's | |
+
+The figures are the flow's own, on its routed design with the derate (run flow-sdc5). The worst
+setup path runs from the reference-loss detector's REF count, captured on FB's falling edge, to
+hold_toggle on the next rising edge: half of the 5.0 ns FB period, which it misses by 0.555 ns
+at the slow corner. That path acts only with the pumps on, when FB runs near REF's 20 ns, but the
+flow times one FB clock for the search and the closed loop alike, so the row stays open. A faster
+capture-to-hold encoding or a closed-loop FB clock apart from the search's would close it. The
+next worst setup paths are the search's run-length learning (+0.54 ns) and MON's count
+(+2.27 ns), and the tightest hold paths are the synchronisers' second stages (+0.11 ns at the fast
+corner). The flow's own `make lvs` fails as installed, so no LVS of the logic is given and no row
+depends on one.
 
 ## Self-test monitor accuracy
 
@@ -422,6 +456,9 @@ PATH.
 
 | Run | Command |
 |---|---|
+| flow-sdc5 | `signoff sim signoff/yelring.toml flow` at commit 2c16b9e (8.2 wall minutes, 12.6 CPU-minutes) |
+| flow-helper, flow-retimed, flow-sdc2 to flow-sdc4 | `signoff sim signoff/yelring.toml flow` on the first flow, then with the search's learning on FB's falling edge and the pump enables' SDC in turn |
+| logic-refloss2 | `signoff sim signoff/yelring.toml logic` with the search's learning on FB's falling edge (commit 13dfb1f) |
 | crossings-bands | `signoff sim benches/crossings.toml bands --corner ff_hot_low,ss_rc_low,ff_rc_high -j 3` (commit 4dd9ce2) |
 | crossings | `make crossings`: `signoff sim benches/crossings.toml` on the thirteen block benches at ss_cold, ff_hot_low, ss_rc_low, ff_rc_high, tt, ss and ff with `-j 3` (commit 496734b's cells, 82 wall minutes, 3.8 CPU-hours) |
 | monitor-corners | `signoff sim signoff/yelring.toml monitor --corner C` at tt, ss and ff one at a time, and at sf and fs with `-j 2` (commit 496734b) |
