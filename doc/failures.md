@@ -117,6 +117,10 @@ Each failure met while designing, with its cause and its fix, newest last within
   run_armed, and only the pumps-on miss stays on the rising edge, so reference_loss is unchanged
   at 3.386 periods (logic bench, run logic-refloss2). The enables' SDC was then set out by
   launch edge (runs flow-helper to flow-sdc5).
+- **The flow stopped at once under `make test`.** CI's make runs its targets with -j3, and the
+  stock flow's make took over its jobserver and flags and found no rule for its own floorplan
+  SDC (run ci-clone-11). Fix: `flow/run.sh` clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES
+  before it calls the flow (run flow-undermake).
 
 ## vi, cp_int, cp_prop, hold, vcwin
 
