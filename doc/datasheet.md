@@ -435,6 +435,22 @@ replay test once each. Each step run stays within its 20 minutes and the cold st
 A run of the same code with other simulations on the machine beside it, ci-clone-8, took 58.8 wall
 minutes and 269.8 CPU-minutes: the figures depend on the machine's load.
 
+The monitor bench adds about 5 CPU-minutes over its five corners (46 to 93 CPU-seconds a corner,
+run monitor-corners) and the flow bench 12.6 to 14.1 CPU-minutes (8 to 9 wall minutes on two
+cores, runs flow-sdc5 and flow-undermake). On the machine of ci-clone-11, whose cores ran the same
+decks 2.4 times slower than ci-clone-9's, each step run took 36.9 to 39.8 minutes and the cold
+start 36.0 minutes, with figures equal to ci-clone-9's (lock_time 6.805 µs, settle 2.04, 2.50 and
+1.58 µs, model_agreement 7.468, 10.63 and 6.026 %). Those runs exceed the 20 and 35 minutes aimed
+at on such a machine, and the whole CI then nears its 120 minutes.
+
+## Release
+
+`signoff run signoff/osc.toml --release` ends in `SIGNOFF PASS osc: 6 passed; not applicable:
+lef, rebuilt, goals` (run osc-release), so the drawn oscillator is released. No release of the
+whole IP is cut: besides the jitter row, whose three recorded attempts stand, flow_setup and the
+pending list's requirements (nominal bandwidth, tuning slope at ss, the PFD's reset window, the
+cold start's 7 µs aim and the crossings' misses) are open without three recorded attempts each.
+
 ## Plots
 
 Each plot is written by `doc/plot.py` from a bench's run folder, as `make plots` and `make demo`
@@ -456,6 +472,9 @@ PATH.
 
 | Run | Command |
 |---|---|
+| ci-clone-11 | `bash .ci/run` in a clean clone of commit 2c16b9e with an empty HOME and the locked limits beside it; SIGNOFF PASS for osc, pytest 259 passed; the flow bench stopped at once under make's -j3 (mended in 6b83ca5), so the sign-off of yelring failed on the four flow rows; every other figure equals ci-clone-9's |
+| flow-undermake | `signoff sim signoff/yelring.toml flow` run from a make with -j3 at commit 6b83ca5 (9.1 wall minutes, 14.1 CPU-minutes) |
+| osc-release | `signoff run signoff/osc.toml --release` at commit 6b83ca5 |
 | flow-sdc5 | `signoff sim signoff/yelring.toml flow` at commit 2c16b9e (8.2 wall minutes, 12.6 CPU-minutes) |
 | flow-helper, flow-retimed, flow-sdc2 to flow-sdc4 | `signoff sim signoff/yelring.toml flow` on the first flow, then with the search's learning on FB's falling edge and the pump enables' SDC in turn |
 | logic-refloss2 | `signoff sim signoff/yelring.toml logic` with the search's learning on FB's falling edge (commit 13dfb1f) |
