@@ -441,7 +441,9 @@ cores, runs flow-sdc5 and flow-undermake). On the machine of ci-clone-11, whose 
 decks 2.4 times slower than ci-clone-9's, each step run took 36.9 to 39.8 minutes and the cold
 start 36.0 minutes, with figures equal to ci-clone-9's (lock_time 6.805 µs, settle 2.04, 2.50 and
 1.58 µs, model_agreement 7.468, 10.63 and 6.026 %). Those runs exceed the 20 and 35 minutes aimed
-at on such a machine, and the whole CI then nears its 120 minutes.
+at on such a machine. ci-clone-11 took 91.1 wall minutes and 422.2 CPU-minutes in all, the
+planted faults 32.0 minutes of it, against the 200 CPU-minutes aimed at, so on this machine the
+whole CI nears its 120 minutes and the sign-off time misses its aim.
 
 ## Release
 
@@ -472,7 +474,7 @@ PATH.
 
 | Run | Command |
 |---|---|
-| ci-clone-11 | `bash .ci/run` in a clean clone of commit 2c16b9e with an empty HOME and the locked limits beside it; SIGNOFF PASS for osc, pytest 259 passed; the flow bench stopped at once under make's -j3 (mended in 6b83ca5), so the sign-off of yelring failed on the four flow rows; every other figure equals ci-clone-9's |
+| ci-clone-11 | `bash .ci/run` in a clean clone of commit 2c16b9e with an empty HOME and the locked limits beside it; SIGNOFF PASS for osc, pytest 259 passed; the flow bench stopped at once under make's -j3 (mended in 6b83ca5), so the sign-off of yelring failed on the four flow rows; every other figure equals ci-clone-9's, and 8 of 8 faults were caught; 91.1 wall minutes and 422.2 CPU-minutes |
 | flow-undermake | `signoff sim signoff/yelring.toml flow` run from a make with -j3 at commit 6b83ca5 (9.1 wall minutes, 14.1 CPU-minutes) |
 | osc-release | `signoff run signoff/osc.toml --release` at commit 6b83ca5 |
 | flow-sdc5 | `signoff sim signoff/yelring.toml flow` at commit 2c16b9e (8.2 wall minutes, 12.6 CPU-minutes) |
