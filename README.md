@@ -37,7 +37,8 @@ Figures come from the schematic of every block but the oscillator, which is draw
 simulated from its extraction in every row, or from the loop model fitted at each corner on those
 transistors. The worst figure over the sign-off's corners (tt, ss, ff, sf, fs, and −40 and 125 °C
 where the row asks) is given, from one clean-clone run of `bash .ci/run` (ci-clone-9 in the
-datasheet).
+datasheet), but for monitor_accuracy (run monitor-corners, schematic) and the four flow rows
+(run flow-sdc5, the logic's OpenROAD flow).
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
