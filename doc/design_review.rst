@@ -5,8 +5,9 @@ Every finding of the reviews of yelring has a row below, with the case that fail
 the fix or the reason for none, and the test or run that covers it. The findings come from the
 design review of the plan (R1 to R15), a second reading of the plan (C1 to C5), a review of the
 first transistor loop (R16 to R21 and R27 to R29), two reviews of the revised plan (R22 to R26
-and R30 to R33), a review of the landed corners (R34 to R44) and the faults found in drawing the
-oscillator and putting its extraction back in the loop (D1 to D6). Each finding was checked against the plan and, where one had landed, against the
+and R30 to R33), a review of the landed corners (R34 to R44), the faults found in drawing the
+oscillator and putting its extraction back in the loop (D1 to D6), and a review of the drawn
+oscillator, the flow and the crossings (R45 to R63). Each finding was checked against the plan and, where one had landed, against the
 design before the plan was changed. No limit of the specification was eased.
 
 A finding is high when a binding row, the loop's function or the sign-off itself would fail,
@@ -673,6 +674,165 @@ recomputing it before the plan was changed.
      - ``model`` at five corners
      - Pending with its three recorded attempts: 37.4 to 68.1 ps after R34 (ci-clone-6).
 
+Review of the drawn oscillator, the flow and the crossings
+----------------------------------------------------------
+
+Found on the tree landed after the drawn oscillator and the logic's flow, by a clean-clone CI run,
+cold starts on transistors at three corners outside CI, and three readers who had no part in the
+design (the analog cells at the corner crossings, the jitter budget, and the logic with its flow).
+R60 to R63 came from a further reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R45
+     - Both pumps passed their output current through an NMOS gated by EN whose source was the
+       output. At ss, 1.71 V, −40 °C cp_prop's UP fell away 20 mV above the ring's own ISUM, and
+       the reference diode's drain at 0.39 V against the copies' 0.83 V gave −7 % UP/DN mismatch.
+     - high
+     - EN acts in the switch drivers, with no device in the output's path; cp_prop's reference
+       branch is held at ISUM's own voltage by a replica.
+     - ``cp_prop_iv`` and ``cp_int_iv`` at five corners and ss_cold
+     - @R45@
+   * - R46
+     - cgate's synchroniser regenerates for about 1.5 CK periods; an EN rise bisected onto the
+       first latch's critical instant gave a first GCK phase of 34.4 % (ss) and 20.9 % (ss,
+       passives low).
+     - high
+     - lvt PMOS in the latch pairs and one more stage; the bisected case in the duty row's bench.
+     - ``duty`` with the bisected EN rise; ``cgate_glitch`` at the crossings
+     - Pending (the repairs at the crossings).
+   * - R47
+     - The ring moves about 225 MHz/V with its supply; a 1.80 to 1.71 V step while locked gave a
+       3.5 ns phase excursion.
+     - medium
+     - Longer starving and master devices, and the project's own row of at most 100 MHz/V.
+     - ``supply`` at tt
+     - Pending (the bench is part of the repairs at the crossings).
+   * - R48
+     - vi's and vcwin's input pairs (pfet at L = 0.15) leave their tails no headroom at ss,
+       1.71 V, −40 °C: vi's linearity error 9.43 %, vcwin's thresholds +133.6 and −170.7 mV;
+       vcwin's output inverters sit near mid-rail at ff, 1.71 V, 125 °C.
+     - high
+     - lvt input pairs at L = 0.35 in vi and vcwin; vcwin's output through an NMOS stage with a
+       current-source load.
+     - ``vi_iv`` and ``vcwin_thr`` at five corners and the crossings
+     - vi met: linearity error 1.05 to 2.24 % at the five corners and 1.18 % at ss_cold
+       (vi-lvt). vcwin pending (the repairs at the crossings).
+   * - R49
+     - The PFD's reset pulse reads 256.4 ps (UP, ss) and 141.8 ps (DN, ff): FB from divm rises
+       in 106 ps against REF's 50 ps, and two PMOS-driven edges in the reset path spread the delay.
+     - medium
+     - Identical input buffers for REF and FB inside the cell; the delay on NMOS-driven edges.
+     - ``pfd_reset`` at five corners and the crossings
+     - Pending (the repairs at the crossings).
+   * - R50
+     - The bias unit current leaves ±15 % with the passives crossed; the kit's resistor corner
+       alone moves it by ±15.2 %. BIAS_OK stays high for about 14 µs after a core collapse.
+     - medium
+     - The ±15 % budget is withdrawn; band overlap and bandwidth are checked with the real bias
+       cell at the crossings; BIAS_OK follows the unfiltered core.
+     - ``bands`` at the crossings; ``bias_start`` with the core pulled down
+     - Pending (the repairs at the crossings). Band overlap holds 2 bands at every crossing
+       (crossings-bands).
+   * - R51
+     - The bias cell's and the pumps' random mismatch were never simulated.
+     - medium
+     - Short fixed-seed mismatch runs of ``bias_start`` and ``spur`` at tt.
+     - ``bias_start`` and ``spur`` with mismatch samples
+     - Pending (the repairs at the crossings).
+   * - R52
+     - With the diodes 1:1 and I_SUM unchanged the master chain still gives 13 to 15 ps at ff,
+       since the NB diode's noise is common to the three stages.
+     - high
+     - The I_SUM side doubled, the NB diode and master long, the NBIAS sinks at L = 8.
+     - ``model`` at five corners on the new extraction; the PB and NB steps at ff
+     - Pending. The landed ring measured device by device (noise-landed); a fourth resize
+       attempt held the jitter near 12 ps but not the range (osc-resize-probe).
+   * - R53
+     - flow_setup −0.555 ns: the reference-loss detector's capture on FB's falling edge feeds
+       decisions on the next rising edge, half an FB period.
+     - high
+     - Every decision registered a whole FB period after the capture; prop_en from a register.
+     - ``flow`` at both library corners; cocotb reference-loss cases
+     - Pending (the logic's timing and mode changes).
+   * - R54
+     - A self-test start while busy, or a retry after DEADREF, reads an earlier run's DONE.
+     - high
+     - The request and its completion as a 2-bit Gray count.
+     - cocotb cases
+     - Pending (the logic's timing and mode changes).
+   * - R55
+     - Windows alternating good and bad let the lock count wrap, with no LOCK_FAIL.
+     - high
+     - The timeout tests the count at or past its limit.
+     - cocotb case
+     - Pending (the logic's timing and mode changes).
+   * - R56
+     - The band override's enable is read in two states, BOVR is not read twice, and M's
+       synchroniser resets to 0.
+     - medium
+     - The override decided once per start, BOVR read twice, M's synchroniser reset to 6.
+     - cocotb cases
+     - Pending (the logic's timing and mode changes).
+   * - R57
+     - A trial band slower than REF needs two blank FB intervals to flag a reference loss (5.6
+       periods at 0.74 × REF).
+     - medium
+     - The miss counted against the trial band's own expected FB interval.
+     - cocotb case
+     - Pending (the logic's timing and mode changes).
+   * - R58
+     - CI took 91 minutes and 422 CPU-minutes on a machine with cores 2.4 times slower.
+     - medium
+     - The whole CI within 200 CPU-minutes, each bench's CPU-minutes printed, the deck under 500
+       MOSFETs.
+     - ``/usr/bin/time`` on a clean-clone CI run
+     - @R58@
+   * - R59
+     - A 1.80 to 1.71 V supply step while locked drops LOCK through two wide windows, and the
+       output gate closes.
+     - high
+     - In lock a phase loss needs wide pulses in about eight windows in a row; the gate closes
+       only on a count failure or a reference loss.
+     - cocotb case with the model through the step
+     - Pending (the logic's timing and mode changes).
+   * - R60
+     - Stage starving NMOS at L = 2 either loads VN with more than the ring node's capacitance
+       (mid-rail stall at ff, 125 °C) or leaves band 15 under 1.1 GHz at ss, −40 °C.
+     - high
+     - Stage starving devices at L = 0.5 to 1 with VP and VN at most a quarter of the ring
+       node's capacitance; the flicker taken out of the NB diode and the master.
+     - ``bands`` and ``osc_bands`` on the new extraction
+     - Pending: in the fourth attempt starving devices at L = 0.5 either stalled the ring at
+       ff, 125 °C or left band 15 under 1.1 GHz at ss, −40 °C (osc-resize-probe).
+   * - R61
+     - bands and osc_bands count CK 2 ns after each step; with a 4 to 10 ns lag the spans read
+       49 to 77 % of their true value.
+     - high
+     - Each point from its own operating point, or six fitted lags before counting.
+     - ``bands`` and ``osc_bands`` at every corner and temperature
+     - @R61@
+   * - R62
+     - 50 ns plateaus in the fit's ring run would add about 138 CPU-minutes to CI.
+     - medium
+     - Plateaus from their own operating points; the lag fitted once per corner at band 8.
+     - CPU-minutes of ``model`` and of CI
+     - @R62@
+   * - R63
+     - With ISUM lagging 7 to 10 ns a 15 to 0 band step settles in 51 to 71 ns against 40 ns.
+     - high
+     - ISUM's lag at band 0, ss held within 3 ns by the master's gate area and length.
+     - ``band_step`` at tt, ss and ff on the new extraction
+     - Pending with the oscillator's resize.
+
 Drawing the oscillator
 ----------------------
 
@@ -750,6 +910,19 @@ simulated from its extracted layout from ci-clone-9 on.
      - ``bash .ci/run`` in a clean clone of commit 9cab439 with an empty HOME, ending in SIGNOFF
        PASS for osc with its layout fault caught and SIGNOFF OPEN for yelring with 8 of 8 faults
        caught
+   * - noise-landed
+     - ``python3 -m model.noise --by-device`` on the landed extraction at ff (band 2, VC − VREF
+       −43.56 mV, loop 1.574 MHz) and tt (band 3, −3.977 mV, 2.303 MHz), the lock points and
+       bandwidths of the model bench at those corners, with signoff's corner headers
+   * - osc-resize-probe
+     - size tables of the oscillator drawn with ``make layout`` and extracted, each checked with
+       ``signoff run signoff/osc.toml --only drc,lvs`` or extracted unchecked; ``python3 -m
+       model.noise`` with a 2 MHz stand-in loop; ngspice transients of the cell with the bias cell
+       and vi at VREF; ISUM's AC pole at ss, 125 °C, band 0
+   * - vi-lvt
+     - ``signoff sim signoff/yelring.toml vi_iv --corner tt,ss,ff,sf,fs`` and ``signoff sim
+       benches/crossings.toml vi_iv --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high`` with the
+       lvt input pair
    * - osc-tune
      - ``signoff sim signoff/yelring.toml osc_tune --corner tt`` on the extracted oscillator
    * - osc-ff125

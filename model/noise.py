@@ -475,11 +475,14 @@ def measure(sim, band, vc=None, pump_on=PUMP_ON):
         return "master" if set(others.get(dev, ())) & (mirror | {"isum"}) else "dac"
 
     s_f = {name: np.zeros(FREQ.size) for name in SOURCES}
+    by_device = {}
     stray = np.zeros(FREQ.size)
     for (inst, dev), (tot, _) in dens.items():
         g = group(inst, dev)
         if g:
-            s_f[g] += tot * (duty if g == "cp_prop" else 1.0)
+            share = tot * (duty if g == "cp_prop" else 1.0)
+            s_f[g] += share
+            by_device[(g, inst, dev)] = fm_phase_noise(FREQ, share)
         elif not (inst == "xosc" and dev in stage):
             stray += tot
     if np.any(stray > 0.01 * sum(s_f.values())):
@@ -506,6 +509,7 @@ def measure(sim, band, vc=None, pump_on=PUMP_ON):
             gamma_dc=gamma_dc, isf_dc_hz_per_a=float(np.mean(gamma[0]) / (2 * np.pi)),
             ring_thermal=ring_white, ring_flicker=ring_flicker, hold=hold, frozen=frozen,
             ring_nodes=topo["ring"], bias_nodes=hold["analog"], vi_gm=gm, hold_c=c_hold,
+            by_device=by_device, fets=fets,
             pump_duty=duty, cpu_s=_cpu() - cpu0, wall_s=sim.wall))
 
 
@@ -565,6 +569,45 @@ def _db(x):
     return 10 * np.log10(x)
 
 
+def print_by_device(noise, h, f_out, n):
+    """Each held-node device's jitter alone, largest first within its source.
+
+    The extraction splits a device into fingers: fingers with the same gate and channel nodes are
+    also given together (jitter_par, named by the first finger). cp_int is left out, since its
+    noise reaches the ring through VC and not through a held node.
+    """
+    devices = noise["values"]["by_device"]
+    fets = noise["values"]["fets"]
+    jit = jitter(dict(freq=noise["freq"], sources=devices), h, f_out, n)
+    share = {k: jit["sources"][k] ** 2 for k in devices}
+
+    def terminals(inst, dev):
+        if inst != "xosc" or dev not in fets:
+            return (inst, dev)
+        _, kind, d, g, s = fets[dev]
+        return (inst, kind, g) + tuple(sorted((d, s)))
+
+    for name in SOURCES:
+        sets = {}
+        for k in devices:
+            if k[0] == name:
+                sets.setdefault(terminals(k[1], k[2]), []).append(k)
+        if not sets:
+            continue
+        print(f"# {name}")
+        for term, keys in sorted(sets.items(), key=lambda x: -sum(share[k] for k in x[1])):
+            keys.sort(key=lambda k: int(re.sub(r"\D", "", k[2]) or 0))
+            inst, first = keys[0][1], keys[0][2]
+            if len(term) == 5:
+                print(f"# {inst}: {' '.join(k[2] for k in keys)}, {term[1]}fet g={term[2]} "
+                      f"channel {term[3]} {term[4]}")
+            for k in keys:
+                print(f"jitter_dev_{inst}_{k[2]}_ps = {np.sqrt(share[k]) * 1e12:.4g}")
+            if len(keys) > 1:
+                total = np.sqrt(sum(share[k] for k in keys))
+                print(f"jitter_par_{inst}_{first}_ps = {total * 1e12:.4g}")
+
+
 def main():
     ap = argparse.ArgumentParser(prog="python3 -m model.noise")
     ap.add_argument("--corner", default="tt")
@@ -578,6 +621,8 @@ def main():
     ap.add_argument("--out", default=None)
     ap.add_argument("--header", default=None,
                     help="a corner's model header in place of the kit's library section for the process")
+    ap.add_argument("--by-device", action="store_true",
+                    help="each held-node device's jitter share, by source")
     args = ap.parse_args()
     corners = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40), "sf": (1.8, 27), "fs": (1.8, 27)}
     vdd, temp = corners.get(args.corner, (1.8, 27))
@@ -611,6 +656,8 @@ def main():
     print(f"jitter_ps = {jit['jitter'] * 1e12:.4g}")
     for name in SOURCES:
         print(f"jitter_{name}_ps = {jit['sources'][name] * 1e12:.4g}")
+    if args.by_device:
+        print_by_device(noise, second_order(args.bandwidth), args.f_out, args.n)
     print(f"cpu_s = {v['cpu_s']:.4g}")
     record = dict(corner=noise["corner"], band=noise["band"], vc=noise["vc"], f0=noise["f0"],
                   kico=noise["kico"], freq=noise["freq"].tolist(),

@@ -241,3 +241,20 @@ def test_noise_densities_refuse_a_short_or_missing_spectrum(tmp_path):
         nz.noise_densities(tmp_path / "n.raw", 3)
     with pytest.raises(FileNotFoundError):
         nz.noise_densities(tmp_path / "missing.raw", 3)
+
+
+def test_by_device_groups_fingers_and_adds_to_the_source(capsys):
+    """Fingers of one device print alone and together; together they give their source's share."""
+    a = 1e-4 * nz.FREQ ** -2.0
+    devices = {("master", "xosc", "x1"): a, ("master", "xosc", "x2"): 3 * a,
+               ("dac", "xosc", "x3"): a}
+    fets = {"x1": ("x1", "n", "isum", "isum", "vss"), "x2": ("x2", "n", "vss", "isum", "isum"),
+            "x3": ("x3", "p", "pd", "pd", "vdd")}
+    noise = dict(freq=nz.FREQ, values=dict(by_device=devices, fets=fets))
+    nz.print_by_device(noise, nz.second_order(2e6), F_OUT, N)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+               if not line.startswith("#"))
+    whole = nz.jitter(dict(freq=nz.FREQ, sources={"master": 4 * a}), nz.second_order(2e6), F_OUT, N)
+    assert float(out["jitter_par_xosc_x1_ps"]) == pytest.approx(whole["jitter"] * 1e12, rel=1e-3)
+    assert float(out["jitter_dev_xosc_x2_ps"]) == pytest.approx(np.sqrt(3) * float(out["jitter_dev_xosc_x1_ps"]), rel=1e-3)
+    assert "jitter_dev_xosc_x3_ps" in out and "jitter_par_xosc_x3_ps" not in out

@@ -37,29 +37,29 @@ C {lab_pin.sym} 20 200 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 230 0 0 {name=l16 lab=VSS}
 T {5 bias units: I0 = 50 uA} -20 250 0 0 0.2 0.2 {}
 T {Degenerated pair} 400 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M5 W=10 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M5 W=10 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l17 lab=s1}
 C {lab_pin.sym} 380 300 0 0 {name=l18 lab=VC}
-C {lab_pin.sym} 420 300 0 0 {name=l19 lab=s1}
+C {lab_pin.sym} 420 300 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 420 330 0 0 {name=l20 lab=dmp}
-T {W=40 L=0.15, body to source: lowest VSG,} 380 350 0 0 0.2 0.2 {}
-T {so s1 stays under VDD at the window's top} 380 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M6 W=10 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {lvt, L=0.35: VSG 0.57 V at ss, -40 C, so the tail} 380 350 0 0 0.2 0.2 {}
+T {keeps 0.3 V at the window's top; body on VDD lifts VSG hot} 380 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=M6 W=10 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 780 300 0 0 {name=l22 lab=VREF}
-C {lab_pin.sym} 820 300 0 0 {name=l23 lab=s2}
+C {lab_pin.sym} 820 300 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 820 330 0 0 {name=l24 lab=ISUM}
-T {output into ISUM} 780 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 180 0 0 {name=R1 L=7.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {as M5, output into ISUM} 780 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 180 0 0 {name=R1 L=6.67 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 150 0 0 {name=l25 lab=s2}
 C {lab_pin.sym} 600 210 0 0 {name=l26 lab=s1}
 C {lab_pin.sym} 580 180 0 0 {name=l27 lab=VSS}
-T {4.2 kOhm: with 2/gm5 (3.8 kOhm) gm is} 580 230 0 0 0.2 0.2 {}
-T {125 uA/V and set mostly by the resistor} 580 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M7 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+T {3.7 kOhm: with the pair's 1/gm and body effect} 580 230 0 0 0.2 0.2 {}
+T {gm is 126.6 uA/V at tt} 580 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=M7 W=4 L=0.5 nf=1 mult=12 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l28 lab=dmp}
 C {lab_pin.sym} 380 500 0 0 {name=l29 lab=dmp}
 C {lab_pin.sym} 420 500 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 420 530 0 0 {name=l31 lab=VSS}
-T {3 master units: M5's drain sits near} 380 550 0 0 0.2 0.2 {}
-T {ISUM's voltage (short pair, DIBL)} 380 570 0 0 0.2 0.2 {}
+T {12 lvt units: dmp low enough that M5 stays} 380 550 0 0 0.2 0.2 {}
+T {saturated at the window's bottom (fs, hot)} 380 570 0 0 0.2 0.2 {}

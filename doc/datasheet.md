@@ -237,7 +237,7 @@ layout.
 |---|---|---|---|
 | bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV | blocks-tt |
 | osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 560.4 MHz, band 8 1211.3 MHz, band 15 1551.3 MHz; K_ico 1.930 MHz/µA and 1.704 mW at 1011.9 MHz (band 5); restart 901 ps after STBY_N; CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune |
-| vi | vi_iv | I0 48.4 µA, gm 126.6 µA/V, 18.3 to 78.1 µA over VREF ± 0.25 V, linearity error 1.3 %, 263 µW | blocks-tt |
+| vi | vi_iv | I0 46.3 µA, gm 126.1 µA/V, 16.6 to 76.6 µA over VREF ± 0.25 V, linearity error 1.44 %, 264 µW; lvt input pair at L = 0.35 | vi-lvt |
 | cp_int | cp_int_iv | UP 43.7 µA, DN 43.4 µA at I_SUM = 400 µA (3 master units), mismatch 0.65 %, within 10 % from VC = 0.2 to 0.9 V, 0.8 pA tri-stated | pumps-tt |
 | cp_prop | cp_prop_iv | UP 101.0 µA, DN 104.0 µA at I_SUM = 400 µA (7 master units), mismatch −2.9 %, on in 221 ps, net charge of a 250 ps UP and DN pulse −4.41 fC | pumps-tt |
 | pumps against the ring | pump_track | over bands 0 to 15 (I_SUM 88 to 514 µA) α 0.270 to 0.244 and β·α 0.116 to 0.105 | pump-track-drawn |
@@ -393,7 +393,7 @@ its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_th
 |---|---|---|---|---|---|
 | bias_start (BIAS_OK, unit current) | 0.587 µs, 9.08 µA | 0.417 µs, 11.19 µA | 0.499 µs, 11.97 µA | 0.425 µs, 8.48 µA | starts everywhere; the unit current leaves ±15 % of tt's 9.99 µA at both passive crossings |
 | osc_tune (band 0 and 15 at VREF) | 419, 1213 MHz | 581, 1693 MHz | 580, 1381 MHz | 520, 1693 MHz | every output from 600 to 1000 MHz in two adjacent bands |
-| vi_iv (linearity error) | 9.43 % | 1.93 % | 1.46 % | 1.06 % | compresses at ss_cold above VREF + 0.15 V |
+| vi_iv (linearity error) | 1.18 % | 2.45 % | 1.62 % | 1.30 % | linear everywhere with the lvt input pair (run vi-lvt); 9.43 % at ss_cold before it |
 | cp_int_iv (UP/DN mismatch) | −3.4 % | 2.0 % | 1.1 % | 1.1 % | works; window top 0.835 V at ss_cold |
 | cp_prop_iv (UP/DN, mismatch) | 95.8/102.8 µA, −7.0 % | 102.4/104.2 µA, −1.7 % | 100.9/103.2 µA, −2.2 % | 102.5/105.7 µA, −3.0 % | UP loses headroom above ISUM 0.83 V at ss_cold |
 | hold_preset (settling) | 0.564 µs | 0.305 µs | 0.324 µs | 0.386 µs | works, inside the sequencer's 0.82 µs |
@@ -474,6 +474,7 @@ PATH.
 
 | Run | Command |
 |---|---|
+| vi-lvt | `signoff sim signoff/yelring.toml vi_iv --corner tt,ss,ff,sf,fs -j 2` and `signoff sim benches/crossings.toml vi_iv --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 3` with vi's lvt input pair |
 | ci-clone-11 | `bash .ci/run` in a clean clone of commit 2c16b9e with an empty HOME and the locked limits beside it; SIGNOFF PASS for osc, pytest 259 passed; the flow bench stopped at once under make's -j3 (mended in 6b83ca5), so the sign-off of yelring failed on the four flow rows; every other figure equals ci-clone-9's, and 8 of 8 faults were caught; 91.1 wall minutes and 422.2 CPU-minutes |
 | flow-undermake | `signoff sim signoff/yelring.toml flow` run from a make with -j3 at commit 6b83ca5 (9.1 wall minutes, 14.1 CPU-minutes) |
 | osc-release | `signoff run signoff/osc.toml --release` at commit 6b83ca5 |

@@ -269,6 +269,40 @@ Each failure met while designing, with its cause and its fix, newest last within
   MHz. The thin margin at ff (1.4 ps) also asks for the I_SUM side (vi, band DAC, pumps) at about
   twice its current, since its mirror (XM0), the DAC's reference mirror and vi are the largest
   terms left.
+- **The master chain measured device by device on the drawn ring** (run noise-landed). At ff,
+  band 2, near 800 MHz, 1 µA into NB moves the ring by 9.63 MHz and 1 µA into PB by −8.94 MHz,
+  against a K_ico of 3.50 MHz/µA, so NB weighs 1.08 times PB, not the 1.6 of the hand estimate
+  (0.89 at tt, band 3). With a stand-in loop at the model bench's 1.574 MHz the master chain gives
+  67.0 ps at ff: the NB diode 56.2 ps, the I_SUM mirror XM1 29.1, the ISUM diode XM0 18.1, the
+  NB source XM3 9.2 and the PB diode XM2 8.7 ps. Under the bench's own fitted loop the same
+  sources give 61.6, 31.9, 19.8, 10.0 and 9.6 ps. The I_SUM mirrors thus carry about 1.35 times
+  their estimate, so the 7 ps budget asks as much of XM0 and XM1 as of the NB diode.
+- **Fourth attempt, not landed: the ring and its mirrors resized from the layout's size table**
+  (run osc-resize-probe: size tables drawn by `make layout` and extracted, every one clean in DRC
+  and LVS, with the DAC at twice its current; jitter from `python3 -m model.noise` with a 2 MHz
+  stand-in loop; frequency from a transient of the cell with the bias cell and vi at VREF; ISUM's
+  lag from its AC pole at band 0, ss, 125 °C). None holds the range and the jitter together:
+
+  | Variant | band 15, ss, −40 °C | band 0, ff, 125 °C, 1.71 V | jitter near 800 MHz, ff and tt | ISUM lag |
+  |---|---|---|---|---|
+  | landed ring | 1149 MHz | runs (ci-clone-9) | 57.3 ps (ff, band 2) | 0.34 ns |
+  | ring doubled, starving devices at L = 0.5, master and I_SUM mirror 240/2 and 300/2 | 883 MHz | stalls at mid-rail | 14.7 ps (ff, band 4), 11.9 ps (tt) | |
+  | as above with stage NMOS 30/0.5 and stage PMOS 70/0.35 | 893 MHz | 524 MHz | | |
+  | as above with stage NMOS 40/0.5 | 1086 MHz | stalls | | |
+  | ring doubled, starving devices at L = 0.3, 36 and 66 µm | 1126 MHz | 518 MHz | 18.0 ps (ff, band 3) | 2.95 ns |
+  | as above, master 200/2, NB diode 180/3, vi doubled | 1112 MHz | 616 MHz | 19.6 ps (ff), 16.1 ps (tt) | 2.14 ns |
+  | ring doubled, lvt starving devices and diodes at L = 0.5, vi doubled | 952 MHz | 772 MHz | 12.9 ps (ff, band 3), 11.1 ps (tt) | 2.43 ns |
+
+  Starving devices at L = 0.3 keep the range, but the ring then needs less current a MHz (K_ico
+  2.37 MHz/µA at ff against 1.69 at L = 0.5), so the master chain reads 12.8 ps. At L = 0.5 the
+  stage PMOS needs about 100 µm for the top band at ss, −40 °C, and VP then carries about 40 % of
+  the ring node, which stalls the ring at ff, 125 °C (D2). lvt starving devices cut the ring's own
+  term from about 10 to 5.3 ps and hold the jitter near 12 ps, but compress the tuning range
+  across corners (952 MHz at the top at ss, −40 °C, 772 MHz at the bottom at ff, 125 °C), which
+  the DAC's fixed step, bound by vi's window, cannot widen. At ff the master chain's largest terms
+  are then XM0 and XM1 (5.6 and 5.1 ps at L = 2, whose area the 3 ns lag bounds) and the DAC's
+  NBIAS sink (4.6 ps at L = 2). Next to try: lvt on the NMOS side only, the DAC's base current
+  moved into its steps, and the NBIAS sink at L = 8.
 - **Early sizing ran without the kit's compatibility mode.** Without `set ngbehavior=hsa` ring
   frequencies read a few to 20 % off, and a DAC was sized for the wrong range. Fix: every run
   uses signoff's start-up file, and runs outside signoff get the same one.
