@@ -700,7 +700,7 @@ R60 to R63 came from a further reading of the revised plan.
      - EN acts in the switch drivers, with no device in the output's path; cp_prop's reference
        branch is held at ISUM's own voltage by a replica.
      - ``cp_prop_iv`` and ``cp_int_iv`` at five corners and ss_cold
-     - @R45@
+     - Pending.
    * - R46
      - cgate's synchroniser regenerates for about 1.5 CK periods; an EN rise bisected onto the
        first latch's critical instant gave a first GCK phase of 34.4 % (ss) and 20.9 % (ss,
@@ -795,7 +795,7 @@ R60 to R63 came from a further reading of the revised plan.
      - The whole CI within 200 CPU-minutes, each bench's CPU-minutes printed, the deck under 500
        MOSFETs.
      - ``/usr/bin/time`` on a clean-clone CI run
-     - @R58@
+     - Pending.
    * - R59
      - A 1.80 to 1.71 V supply step while locked drops LOCK through two wide windows, and the
        output gate closes.
@@ -819,13 +819,13 @@ R60 to R63 came from a further reading of the revised plan.
      - high
      - Each point from its own operating point, or six fitted lags before counting.
      - ``bands`` and ``osc_bands`` at every corner and temperature
-     - @R61@
+     - Pending.
    * - R62
      - 50 ns plateaus in the fit's ring run would add about 138 CPU-minutes to CI.
      - medium
      - Plateaus from their own operating points; the lag fitted once per corner at band 8.
      - CPU-minutes of ``model`` and of CI
-     - @R62@
+     - Pending.
    * - R63
      - With ISUM lagging 7 to 10 ns a 15 to 0 band step settles in 51 to 71 ns against 40 ns.
      - high
