@@ -73,7 +73,6 @@ let wlo = 0
 let whi = 10
 let dvs = vector(3)*0
 let fest = vector(3)*0 + 1e9
-let tseg = vector(4)*0
 let fseg = vector(3)*0
 let iseg = vector(3)*0
 let nrise = vector(3)*0
@@ -133,10 +132,12 @@ echo "bias_ua = $&bias_ua"
 let dvs[0] = wlo - vr
 let dvs[2] = whi - vr
 
-* per band: VC at the window's low edge, VREF and the high edge, one transient
-* I_SUM at the low edge is read at the operating point (ring parked, NCTL = ISUM) and moved by
-* vi's measured current at the other points. Segments are sized from the band below, band 0 from
-* 2.5 MHz/uA, and rerun longer when they hold fewer than three rising edges.
+* per band: VC at the window's low edge, VREF and the high edge
+* Each point is a transient of its own, started from its operating point with the ring parked, so
+* the count never waits on the ring's lag behind a step of VC. I_SUM at the low edge is read at
+* the operating point (ring parked, NCTL = ISUM) and moved by vi's measured current at the other
+* points. Counts are sized from the band below, band 0 from 2.5 MHz/uA, and rerun longer when
+* they hold fewer than three rising edges.
 * last run: the band nearest 1000 MHz at VREF, VC 30 mV either side of its 1000 MHz point
 let b = 0
 while b lt 17
@@ -161,80 +162,71 @@ while b lt 17
     let fest[0] = 0.9e9
     let fest[1] = 0.9e9
     let fest[2] = 0.9e9
+    * the slope is a difference of about 2 %, so these counts start later and run longer
+    let settle = 10e-9
+    let ncyc = 12
     alter @vband[pwl] = [ 0 $&bsel 1n $&bsel ]
   end
-  let ok = 0
-  let tries = 0
-  while ok eq 0
-    let tseg[0] = 0.5e-9
-    let tseg[1] = tseg[0] + settle + (ncyc + 1)/fest[0]
-    let tseg[2] = tseg[1] + settle + (ncyc + 1)/fest[1]
-    let tseg[3] = tseg[2] + settle + (ncyc + 1)/fest[2]
-    let ta = tseg[1]
-    let ta1 = ta + 0.1e-9
-    let tb = tseg[2]
-    let tb1 = tb + 0.1e-9
-    let tc = tseg[3]
-    let da = dvs[0]
-    let db = dvs[2]
-    alter @vdv[pwl] = [ 0 $&da $&ta $&da $&ta1 0 $&tb 0 $&tb1 $&db ]
-    if b eq 0
-      let tstep = 40e-12
-    else
-      let tstep = 1/(40*fest[2])
-    end
-    if tstep gt 40e-12
-      let tstep = 40e-12
-    end
-    if (b eq 0) and (tries eq 0)
-      op
-      let isum0 = 25e6*i(vrep)
-      let fest[0] = 2.5e6*isum0
-      let fest[1] = fest[0]
-      let fest[2] = fest[0]
-      destroy all
-      let tries = 1
-    else
-      tran $&tstep $&tc 0 $&tstep
-      let isum0 = 25e6*i(vrep)[0]
-      let n1 = length(time) - 1
-      let n2 = n1 - 1
-      let up = v(ck) gt th
-      let rise = up[1,$&n1]*(1 - up[0,$&n2])
-      let tr = time[1,$&n1]
-      let ok = 1
-      let k = 0
-      while k lt 3
-        let t0 = tseg[k] + settle
-        let t1 = tseg[k+1]
+  let stopped = 0
+  let k = 0
+  while k lt 3
+    let dk = dvs[k]
+    alter @vdv[pwl] = [ 0 $&dk 1n $&dk ]
+    let ok = 0
+    let tries = 0
+    while ok eq 0
+      let t0 = 0.5e-9 + settle
+      let t1 = t0 + (ncyc + 1)/fest[k]
+      if b eq 0
+        let tstep = 40e-12
+      else
+        let tstep = 1/(40*fest[2])
+      end
+      if tstep gt 40e-12
+        let tstep = 40e-12
+      end
+      if (b eq 0) and (k eq 0) and (tries eq 0)
+        op
+        let isum0 = 25e6*i(vrep)
+        let fest[0] = 2.5e6*isum0
+        let fest[1] = fest[0]
+        let fest[2] = fest[0]
+        destroy all
+        let tries = 1
+      else
+        tran $&tstep $&t1 0 $&tstep
+        if k eq 0
+          let isum0 = 25e6*i(vrep)[0]
+        end
+        let n1 = length(time) - 1
+        let n2 = n1 - 1
+        let up = v(ck) gt th
+        let rise = up[1,$&n1]*(1 - up[0,$&n2])
+        let tr = time[1,$&n1]
         let nrise[k] = mean(rise*(tr gt t0)*(tr lt t1))*length(rise)
         if nrise[k] lt ncyc
-          let ok = 0
           let fest[k] = (nrise[k] + 1)/(t1 - t0)/2
-        end
-        let k = k + 1
-      end
-      if ok eq 1
-        let k = 0
-        while k lt 3
-          let t0 = tseg[k] + settle
-          let t1 = tseg[k+1]
+        else
+          let ok = 1
           meas tran tfirst when v(ck)=$&th rise=1 from=$&t0 to=$&t1
           meas tran tlast when v(ck)=$&th rise=last from=$&t0 to=$&t1
           let nk = mean(rise*(tr ge tfirst)*(tr lt tlast + tstep))*length(rise)
           let fseg[k] = (nk - 1)/(tlast - tfirst)
           meas tran ivk avg i(vvi) from=$&tfirst to=$&tlast
           let iseg[k] = ivk*1e6
-          let k = k + 1
+        end
+        destroy all
+        let tries = tries + 1
+        if (ok eq 0) and (tries gt 3)
+          let stopped = 1
+          let ok = 1
         end
       end
-      destroy all
-      let tries = tries + 1
-      if (ok eq 0) and (tries gt 3)
-        let fseg = vector(3)*0
-        let ok = 1
-      end
     end
+    let k = k + 1
+  end
+  if stopped eq 1
+    let fseg = vector(3)*0
   end
   if b lt 16
     let flo[b] = fseg[0]
@@ -243,9 +235,11 @@ while b lt 17
     let ilo[b] = isum0
     let iref[b] = isum0 + iseg[1] - iseg[0]
     let ihi[b] = isum0 + iseg[2] - iseg[0]
-    let fest[0] = fseg[0]
-    let fest[1] = fseg[1]
-    let fest[2] = fseg[2]
+    if fseg[0] gt 0
+      let fest[0] = fseg[0]
+      let fest[1] = fseg[1]
+      let fest[2] = fseg[2]
+    end
     let fl = flo[b]/1e6
     let fm = fref[b]/1e6
     let fh = fhi[b]/1e6

@@ -16,6 +16,7 @@ SOURCE_OHMS = 200
 # divm, obuf and 100 fF behind them cost about 2.8 times the fit's CPU and moved the ring by
 # under 0.1 % in every band at tt
 CK_LOADS = ("div2", "div16", "cgate")
+RING_EDGES = 6
 
 
 class StepError(ms.MeasureError):
@@ -257,31 +258,20 @@ def _figures(log):
     return out
 
 
-def ring(sim, plan, plateau=8e-9, last=16e-9, step=20e-12):
-    """The ring's frequency on plateaus of VC - VREF and of a current stepped into ISUM.
-
-    plan maps each band to its plateaus [(dv, di), ...], each held `plateau` (the first also
-    through the ring's release from park at 1 ns, the last `last`). A replica master unit reads
-    I_SUM at the start. Returns {band: dict(f, tau_i, tau_v, rms_cycles, i_rep, dead)}: the
-    settled frequency of each plateau and the lags of the ring behind a current and a VC step,
-    fitted to the ring's edges (ring_fit), and the replica's current. A band whose ring does not
-    oscillate is returned dead, with no frequency or lag.
-    """
-    count = max(len(p) for p in plan.values())
-    start = 1e-9 + plateau
-    bounds = [0.0] + [start + plateau * k for k in range(count)]
-    edge = EDGE
+def _ring_deck(sim, count, bounds):
+    """The ring's deck up to its control block: VC - VREF and the current into ISUM from the
+    parameters dv0.. and di0.., stepped at bounds[1:count], and the ring released at 1 ns."""
 
     def pwl(name):
         pts = [f"0 {{{name}0}}"]
         for k in range(1, count):
             pts.append(f"{bounds[k] * 1e9:.4f}n {{{name}{k - 1}}}")
-            pts.append(f"{(bounds[k] + edge) * 1e9:.4f}n {{{name}{k}}}")
+            pts.append(f"{(bounds[k] + EDGE) * 1e9:.4f}n {{{name}{k}}}")
         return "pwl(" + " ".join(pts) + ")"
 
     params = " ".join([f"bb{k}=0" for k in range(4)] + [f"dv{k}=0" for k in range(count)]
                       + [f"di{k}=0" for k in range(count)])
-    body = f"""
+    return f"""
 .param {params}
 vdd VDD 0 {{vdd}}
 xbias VDD 0 VDD 0 NBIAS VREF BIAS_OK bias
@@ -301,37 +291,130 @@ xrep RD NCTL 0 0 {master_unit(sim)}
 .control
 set num_threads=1
 """
-    for band, plateaus in plan.items():
-        full = list(plateaus) + [plateaus[-1]] * (count - len(plateaus))
-        sets = [f"bb{k} = {b}" for k, b in enumerate(bits(band))]
-        sets += [f"dv{k} = {dv:.6g}" for k, (dv, di) in enumerate(full)]
-        sets += [f"di{k} = {di:.6g}" for k, (dv, di) in enumerate(full)]
-        body += "\n".join(f"alterparam {s}" for s in sets) + f"""
+
+
+def _ring_run(band, plateaus, stop, step, name):
+    sets = [f"bb{k} = {b}" for k, b in enumerate(bits(band))]
+    sets += [f"dv{k} = {dv:.6g}" for k, (dv, di) in enumerate(plateaus)]
+    sets += [f"di{k} = {di:.6g}" for k, (dv, di) in enumerate(plateaus)]
+    return "\n".join(f"alterparam {s}" for s in sets) + f"""
 reset
 * half a step past the end: a stop on a whole number of steps can fail on a vanishing last step
-tran {step:.3g} {bounds[len(plateaus)] + last - plateau + step / 2:.6g} 0 {step:.3g}
-write ring_b{band}.raw v(ck) i(vrep)
+tran {step:.3g} {stop + step / 2:.6g} 0 {step:.3g}
+write {name}.raw v(ck) i(vrep)
 destroy all
 """
-    body += ".endc\n"
-    sim.run("ring", ["bias", "osc", "vi"], body)
-    out = {}
-    for band, plateaus in plan.items():
-        w = _raw(sim, f"ring_b{band}.raw")
+
+
+def ring_lags(sim, band, di, dv, plateau=16e-9, step=20e-12, tries=3):
+    """The ring's lags behind a step of current and a step of VC, at one band: VREF, then di
+    into ISUM, then dv on VC as well, each held `plateau` after the release from park at 1 ns.
+    A plateau shorter than six of the fitted lags is run again at that length. Returns the fit
+    (ring_fit) with the plateau used, or None when the band's ring does not oscillate."""
+    plan = [(0.0, 0.0), (0.0, di), (dv, di)]
+    for _ in range(tries):
+        bounds = [0.0] + [1e-9 + plateau * (k + 1) for k in range(len(plan))]
+        body = _ring_deck(sim, len(plan), bounds)
+        body += _ring_run(band, plan, bounds[-1], step, "ring_lags") + ".endc\n"
+        sim.run("ring_lags", ["bias", "osc", "vi"], body)
+        w = _raw(sim, "ring_lags.raw")
         rise = ms.crossings(w["time"], w["v(ck)"], 0.5 * sim.vdd, +1)
         if not oscillates(rise):
-            out[band] = dict(f=np.zeros(len(plateaus)), tau_i=None, tau_v=None, rms_cycles=None,
-                             i_rep=float(w["i(vrep)"][0]), dead=True)
+            return None
+        steps = [b + EDGE / 2 for b in bounds[1:-1]]
+        fit = ring_fit(rise, steps, ["i", "v"], t_fit=2.5e-9, t_end=bounds[-1])
+        wait = 6 * max(fit["tau_i"], fit["tau_v"])
+        if wait <= plateau:
+            fit["plateau"] = plateau
+            return fit
+        plateau = 1e-9 * math.ceil(wait / 1e-9)
+    raise ms.MeasureError(f"ring: lags of {wait / 6 * 1e9:.3g} ns outrun plateaus of "
+                          f"{plateau * 1e9:.3g} ns")
+
+
+def ring(sim, plan, hold=10e-9, step=20e-12, lag_band=8):
+    """The ring's settled frequency on plateaus of VC - VREF and of a current stepped into ISUM,
+    and its lags behind a step of each.
+
+    plan maps each band to its plateaus [(dv, di), ...]. Every plateau is a run of its own, its
+    input held from the operating point and the ring released from park at 1 ns, so no plateau
+    waits on the lags. Its frequency is fitted to the edges from the end of the first period
+    after the release to the end of the run, with the ring's start as a lag of half a period: a
+    longer lag, such as I_SUM's, reads the start's short transient as a slow one. VREF runs
+    `hold`, the other plateaus RING_EDGES + 2 of VREF's periods, and a run with fewer edges runs
+    again. The lags are fitted once (ring_lags) at lag_band, or the nearest band that runs, to the first
+    current step and the first VC step of that band's plan. A replica master unit reads I_SUM
+    at each band's first plateau. Returns {band: dict(f, tau_i, tau_v, rms_cycles, i_rep,
+    dead)}, tau_i and tau_v the corner's own at every band. A band whose ring does not oscillate
+    at its first plateau is returned dead, with no frequency or lag.
+    """
+    own = {band: list(dict.fromkeys(plateaus)) for band, plateaus in plan.items()}
+    stops, rises, i_rep = {}, {}, {}
+
+    def stop(rise):
+        if rise.size < 2:
+            return 1e-9 + 4 * hold
+        period = (rise[-1] - rise[0]) / (rise.size - 1)
+        return 1e-9 + 1e-9 * math.ceil((RING_EDGES + 2) * period / 1e-9)
+
+    # VREF of every band first, then the other plateaus sized from its period; a plateau that
+    # still holds fewer than RING_EDGES edges runs again from its own period
+    runs = [(band, 0) for band in own]
+    stops.update(dict.fromkeys(runs, 1e-9 + hold))
+    for attempt in range(3):
+        body = _ring_deck(sim, 1, [0.0])
+        for band, k in runs:
+            body += _ring_run(band, [own[band][k]], stops[band, k], step, f"ring_b{band}_p{k}")
+        sim.run(f"ring{attempt or ''}", ["bias", "osc", "vi"], body + ".endc\n")
+        for band, k in runs:
+            w = _raw(sim, f"ring_b{band}_p{k}.raw")
+            rise = ms.crossings(w["time"], w["v(ck)"], 0.5 * sim.vdd, +1)
+            rises[band, k] = rise[rise > 1e-9]
+            if k == 0:
+                i_rep[band] = float(w["i(vrep)"][0])
+        short = [r for r in runs if rises[r].size < RING_EDGES]
+        stops.update({r: stop(rises[r]) for r in short})
+        if attempt == 0:
+            rest = [(band, k) for band in own for k in range(1, len(own[band]))]
+            stops.update({(band, k): stop(rises[band, 0]) for band, k in rest})
+            short += rest
+        runs = short
+        if not runs:
+            break
+    live = [b for b in own if oscillates(rises[b, 0])]
+
+    lags = None
+    for band in sorted(live, key=lambda b: abs(b - lag_band)):
+        di = next((di for dv, di in plan[band] if dv == 0.0 and di != 0.0), None)
+        dv = next((dv for dv, di in plan[band] if dv != 0.0), None)
+        if di is None or dv is None:
             continue
-        steps = [b + edge / 2 for b in bounds[1:len(plateaus)]]
-        kinds = ["v" if plateaus[k][0] != plateaus[k - 1][0] else "i"
-                 for k in range(1, len(plateaus))]
-        same = [list(plateaus).index(x) for x in plateaus]
-        t_end = bounds[len(plateaus)] + last - plateau
-        fit = ring_fit(rise, steps, kinds, t_fit=2.5e-9, t_end=t_end, same=same)
-        fit["i_rep"] = float(w["i(vrep)"][0])
-        fit["dead"] = False
-        out[band] = fit
+        lags = ring_lags(sim, band, di, dv, step=step)
+        if lags is not None:
+            break
+    if live and lags is None:
+        raise ms.MeasureError("ring: no running band has a current and a VC step to fit lags to")
+
+    out = {}
+    for band, plateaus in plan.items():
+        points = own[band]
+        if band not in live:
+            out[band] = dict(f=np.zeros(len(plateaus)), tau_i=None, tau_v=None, rms_cycles=None,
+                             i_rep=i_rep[band], dead=True)
+            continue
+        f, rms = {}, []
+        for k, point in enumerate(points):
+            rise = rises[band, k]
+            if not oscillates(rise):
+                raise ms.MeasureError(f"ring: band {band} stopped at plateau {point}")
+            half = 0.5 * (rise[-1] - rise[1]) / (rise.size - 2)
+            fit = ring_fit(rise, [], [], t_fit=rise[1] - 1e-12, t_end=stops[band, k],
+                           lags=(half, half))
+            f[point] = fit["f"][0]
+            rms.append(fit["rms_cycles"])
+        out[band] = dict(f=np.array([f[p] for p in plateaus]), tau_i=lags["tau_i"],
+                         tau_v=lags["tau_v"], rms_cycles=max(rms + [lags["rms_cycles"]]),
+                         i_rep=i_rep[band], dead=False)
     return out
 
 
@@ -341,14 +424,15 @@ def oscillates(rise):
     return np.asarray(rise).size >= 3
 
 
-def ring_fit(rise, steps, kinds, t_fit, t_end, same=None):
+def ring_fit(rise, steps, kinds, t_fit, t_end, same=None, lags=None):
     """Settled frequencies and lags from a ring's rising edges across steps of its input.
 
     Between steps the frequency follows that plateau's own value through two equal first-order
     lags (the ring's current mirrors), tau_i after a step of current and tau_v after a step of
     VC; the phase is its integral. The edges after t_fit are fitted by least squares, the first
     plateau starting from a free frequency and slope. same[k] names the plateau whose input
-    plateau k repeats, so that both share one frequency.
+    plateau k repeats, so that both share one frequency. lags = (tau_i, tau_v) holds the lags
+    at those values instead of fitting them.
     """
     t = np.asarray(rise, float)
     t = t[(t > t_fit) & (t <= t_end)]
@@ -362,8 +446,9 @@ def ring_fit(rise, steps, kinds, t_fit, t_end, same=None):
     free = sorted(set(same))
 
     def phase(x):
-        x1, x2, theta0, tau_i, tau_v = x[:5]
-        own = dict(zip(free, x[5:]))
+        x1, x2, theta0 = x[:3]
+        tau_i, tau_v = lags if lags is not None else x[3:5]
+        own = dict(zip(free, x[len(x) - len(free):]))
         f_set = [own[same[k]] for k in range(count)]
         theta = np.empty_like(t)
         th = theta0
@@ -386,18 +471,19 @@ def ring_fit(rise, steps, kinds, t_fit, t_end, same=None):
     for k in range(count):
         sel = t[(t > bounds[k]) & (t <= bounds[k + 1])]
         f_guess.append((sel.size - 1) / (sel[-1] - sel[0]) if sel.size > 1 else 1e9)
-    x0 = np.array([f_guess[0], f_guess[0], -t[0] * f_guess[0], 0.7e-9, 0.7e-9]
-                  + [f_guess[k] for k in free])
-    scale = np.array([1e9, 1e9, 1.0, 1e-9, 1e-9] + [1e9] * len(free))
-    lower = [0, 0, -np.inf, 0.01, 0.01] + [0] * len(free)
+    head = [f_guess[0], f_guess[0], -t[0] * f_guess[0]]
+    x0 = np.array(head + ([0.7e-9, 0.7e-9] if lags is None else []) + [f_guess[k] for k in free])
+    scale = np.array([1e9, 1e9, 1.0] + ([1e-9, 1e-9] if lags is None else []) + [1e9] * len(free))
+    lower = [0, 0, -np.inf] + ([0.01, 0.01] if lags is None else []) + [0] * len(free)
     r = least_squares(lambda x: phase(x * scale) - index, x0 / scale,
-                      bounds=(lower, [np.inf] * (5 + len(free))), x_scale="jac")
+                      bounds=(lower, [np.inf] * len(x0)), x_scale="jac")
     if not r.success:
         raise ms.MeasureError(f"ring: fit did not converge ({r.message})")
     x = r.x * scale
-    own = dict(zip(free, x[5:]))
+    own = dict(zip(free, x[len(x) - len(free):]))
+    tau_i, tau_v = lags if lags is not None else x[3:5]
     rms = float(np.sqrt(np.mean(r.fun ** 2)))
-    return dict(f=np.array([own[same[k]] for k in range(count)]), tau_i=x[3], tau_v=x[4],
+    return dict(f=np.array([own[same[k]] for k in range(count)]), tau_i=tau_i, tau_v=tau_v,
                 rms_cycles=rms)
 
 

@@ -63,7 +63,6 @@ let fhi = vector(16)*0
 let fest = vector(2)*0 + 0.15e9
 let fseg = vector(2)*0
 let nrise = vector(2)*0
-let tseg = vector(3)*0
 let settle = 2e-9
 let ncyc = 3
 let least = 16
@@ -76,10 +75,12 @@ let vd = v(vdd)
 let th = vd/2
 destroy all
 
-* per band: the low end then the high end, one transient
-* Segments are sized from the band below, band 0 from 150 MHz, and rerun longer (down to 50 MHz)
-* when they hold fewer than three rising edges. A band whose ring stops before the end of either
-* segment reaches no output, so a ring that loses its swing is never counted.
+* per band: the low end then the high end
+* Each end is a transient of its own, started from its operating point with the ring parked, so
+* the count never waits on the ring's lag behind a step of current. Counts are sized from the
+* band below, band 0 from 150 MHz, and rerun longer (down to 50 MHz) when they hold fewer than
+* three rising edges. A band whose ring stops before the end of either count reaches no output,
+* so a ring that loses its swing is never counted.
 let b = 0
 while b lt 16
   let bit0 = vd*(b - 2*floor(b/2))
@@ -90,48 +91,40 @@ while b lt 16
   alter vb1 $&bit1
   alter vb2 $&bit2
   alter vb3 $&bit3
-  let ok = 0
-  let tries = 0
-  while ok eq 0
-    let tseg[0] = 0.5e-9
-    let tseg[1] = tseg[0] + settle + (ncyc + 1)/fest[0]
-    let tseg[2] = tseg[1] + settle + (ncyc + 1)/fest[1]
-    let ta = tseg[1]
-    let ta1 = ta + 0.1e-9
-    alter @ivi[pwl] = [ 0 $&ivi_lo $&ta $&ivi_lo $&ta1 $&ivi_hi ]
-    let tstep = 1e-12*floor(1e12/(40*fest[1]))
-    if tstep gt 40e-12
-      let tstep = 40e-12
+  let steady = 1
+  let k = 0
+  while k lt 2
+    if k eq 0
+      let ivk = ivi_lo
+    else
+      let ivk = ivi_hi
     end
-    * the run stops on a whole step: a stop time between steps can end it in "timestep too small"
-    let tc = tstep*ceil(tseg[2]/tstep)
-    tran $&tstep $&tc 0 $&tstep
-    let n1 = length(time) - 1
-    let n2 = n1 - 1
-    let up = v(ck) gt th
-    let rise = up[1,$&n1]*(1 - up[0,$&n2])
-    let tr = time[1,$&n1]
-    let ok = 1
-    let steady = 1
-    let k = 0
-    while k lt 2
-      let t0 = tseg[k] + settle
-      let t1 = tseg[k+1]
+    alter @ivi[pwl] = [ 0 $&ivk 1n $&ivk ]
+    let ok = 0
+    let tries = 0
+    while ok eq 0
+      let t0 = 0.5e-9 + settle
+      let t1 = t0 + (ncyc + 1)/fest[k]
+      let tstep = 1e-12*floor(1e12/(40*fest[1]))
+      if tstep gt 40e-12
+        let tstep = 40e-12
+      end
+      * the run stops on a whole step: a stop time between steps can end it in "timestep too small"
+      let tc = tstep*ceil(t1/tstep)
+      tran $&tstep $&tc 0 $&tstep
+      let n1 = length(time) - 1
+      let n2 = n1 - 1
+      let up = v(ck) gt th
+      let rise = up[1,$&n1]*(1 - up[0,$&n2])
+      let tr = time[1,$&n1]
       let nrise[k] = mean(rise*(tr gt t0)*(tr lt t1))*length(rise)
       if nrise[k] lt ncyc
-        let ok = 0
         let fest[k] = (nrise[k] + 1)/(t1 - t0)/2
         if fest[k] lt 50e6
           let fest[k] = 50e6
         end
-      end
-      let k = k + 1
-    end
-    if ok eq 1
-      let k = 0
-      while k lt 2
-        let t0 = tseg[k] + settle
-        let t1 = tseg[k+1]
+      else
+        let ok = 1
         meas tran tfirst when v(ck)=$&th rise=1 from=$&t0 to=$&t1
         meas tran tlast when v(ck)=$&th rise=last from=$&t0 to=$&t1
         let nk = mean(rise*(tr ge tfirst)*(tr lt tlast + tstep))*length(rise)
@@ -140,18 +133,18 @@ while b lt 16
         if (t1 - tlast) gt 1.5*period
           let steady = 0
         end
-        let k = k + 1
       end
-      if steady eq 0
-        let fseg = vector(2)*0
+      destroy all
+      let tries = tries + 1
+      if (ok eq 0) and (tries gt 3)
+        let steady = 0
+        let ok = 1
       end
     end
-    destroy all
-    let tries = tries + 1
-    if (ok eq 0) and (tries gt 3)
-      let fseg = vector(2)*0
-      let ok = 1
-    end
+    let k = k + 1
+  end
+  if steady eq 0
+    let fseg = vector(2)*0
   end
   let flo[b] = fseg[0]
   let fhi[b] = fseg[1]

@@ -171,6 +171,9 @@ def print_params(p, record):
         print(f"kico_b{b}_mhz_per_ua = {record['k_ico'][b] / 1e12:.4g}")
     for b in range(16):
         print(f"tau_ring_b{b}_ps = {p.tau_ring[b] * 1e12:.4g}")
+    live = [r for r in record["ring"].values() if not r["dead"]]
+    if live:
+        print(f"tau_ring_vc_ps = {live[0]['tau_v'] * 1e12:.4g}")
     for b in fit.SWEEP_BANDS:
         print(f"isum_b{b}_ua = {p.i_sum(b, p.vref) * 1e6:.4g}")
         print(f"alpha_up_b{b} = {p.alpha_up[b, mid]:.4g}")

@@ -700,7 +700,11 @@ R60 to R63 came from a further reading of the revised plan.
      - EN acts in the switch drivers, with no device in the output's path; cp_prop's reference
        branch is held at ISUM's own voltage by a replica.
      - ``cp_prop_iv`` and ``cp_int_iv`` at five corners and ss_cold
-     - Pending.
+     - Met for the mismatch: UP and DN within 0.05 % at the five corners and three crossings,
+       −0.04 % (cp_prop) and −0.19 % (cp_int) at ss_cold; cp_prop's UP 104.5 µA at ISUM = 0.9 V
+       at ss_cold (33.7 before). UP stays within 1.7 to 2.5 % up to ISUM + 0.2 V against the
+       2 % aimed at, set by the mirror unit's output conductance (pumps-regate). ref_spur
+       −43.1 dBc at ff, the worst corner (pumps-regate).
    * - R46
      - cgate's synchroniser regenerates for about 1.5 CK periods; an EN rise bisected onto the
        first latch's critical instant gave a first GCK phase of 34.4 % (ss) and 20.9 % (ss,
@@ -819,13 +823,19 @@ R60 to R63 came from a further reading of the revised plan.
      - high
      - Each point from its own operating point, or six fitted lags before counting.
      - ``bands`` and ``osc_bands`` at every corner and temperature
-     - Pending.
+     - bands and osc_bands run each point as a transient of its own from its operating point.
+       On the landed extraction least_bands holds at 2 at tt, ss and ff, and with 20 pF added on
+       ISUM (a 3.2 ns lag at band 0) the new benches read within 0.01 % of the unloaded ring
+       while the old ones read up to 9.5 % low (ring-lag).
    * - R62
      - 50 ns plateaus in the fit's ring run would add about 138 CPU-minutes to CI.
      - medium
      - Plateaus from their own operating points; the lag fitted once per corner at band 8.
      - CPU-minutes of ``model`` and of CI
-     - Pending.
+     - The fit's ring runs start each plateau from its own operating point and fit the lag
+       once per corner at band 8: 915 simulated ns at tt against 960, the model bench 8.4
+       against 7.2 CPU-minutes at tt on a loaded machine; the bands bench costs 13 to 41 % more
+       (ring-lag).
    * - R63
      - With ISUM lagging 7 to 10 ns a 15 to 0 band step settles in 51 to 71 ns against 40 ns.
      - high
@@ -923,6 +933,16 @@ simulated from its extracted layout from ci-clone-9 on.
      - ``signoff sim signoff/yelring.toml vi_iv --corner tt,ss,ff,sf,fs`` and ``signoff sim
        benches/crossings.toml vi_iv --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high`` with the
        lvt input pair
+   * - ring-lag
+     - ``signoff sim signoff/yelring.toml bands --corner tt,ss,ff``, the same for ``model`` and
+       ``signoff sim signoff/osc.toml osc_bands``, before and after the benches that start each
+       point from its own operating point, and the same on copies of the extracted ring with 5
+       and 20 pF added on ISUM
+   * - pumps-regate
+     - ``signoff sim signoff/yelring.toml cp_prop_iv cp_int_iv --corner tt,ss,ff,sf,fs`` and
+       ``signoff sim benches/crossings.toml cp_prop_iv cp_int_iv --corner
+       ss_cold,ff_hot_low,ss_rc_low,ff_rc_high`` with EN in the switch drivers and the servoed
+       reference branch; ``pump_track`` at tt and ``spur`` at the five corners
    * - osc-tune
      - ``signoff sim signoff/yelring.toml osc_tune --corner tt`` on the extracted oscillator
    * - osc-ff125

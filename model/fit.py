@@ -40,14 +40,12 @@ def fit(sim, n=16):
 
     # ring per band: VREF, a small current step of each sign, the proportional pump's current of
     # each sign. The sweep bands also take two VC points, which check the ring through vi's table.
-    # VREF comes again last and shares its frequency with the first plateau, whose few cycles
-    # after the ring's release read about 0.2 % slow on their own.
     i_guess = np.interp(np.arange(16), SWEEP_BANDS, i_sum_sweep[:, mid])
     plan = {}
     for b in range(16):
         i_p = 0.5 * (ratio["i_prop_up"][b, mid] + ratio["i_prop_dn"][b, mid]) * i_guess[b]
         step = K_ICO_STEP * i_guess[b]
-        plan[b] = [(0.0, 0.0), (0.0, step), (0.0, -step), (0.0, i_p), (0.0, -i_p), (0.0, 0.0)]
+        plan[b] = [(0.0, 0.0), (0.0, step), (0.0, -step), (0.0, i_p), (0.0, -i_p)]
         if b in SWEEP_BANDS:
             plan[b][3:3] = [(dv, 0.0) for dv in VC_CHECKS]
     ring = blocks.ring(sim, plan)

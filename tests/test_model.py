@@ -421,6 +421,14 @@ def test_ring_fit_recovers_plateaus_and_lag():
     assert fit["tau_i"] == pytest.approx(1e-9, rel=0.05)
 
 
+def test_ring_fit_with_given_lags_reads_a_plateau_from_its_release():
+    edges = two_lag_edges([950e6], [], 1e-9, 13e-9, 1100e6)
+    edges = edges[edges > 1e-9]
+    fit = blocks.ring_fit(edges, [], [], edges[1] - 1e-12, 13e-9, lags=(1e-9, 2e-9))
+    assert fit["f"][0] == pytest.approx(950e6, rel=2e-4)
+    assert (fit["tau_i"], fit["tau_v"]) == (1e-9, 2e-9)
+
+
 def test_ring_fit_refuses_too_few_edges():
     with pytest.raises(ms.MeasureError):
         blocks.ring_fit(np.array([3e-9, 4e-9, 5e-9]), [9e-9], ["i"], 2.5e-9, 17e-9)

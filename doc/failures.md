@@ -278,8 +278,8 @@ Each failure met while designing, with its cause and its fix, newest last within
   sources give 61.6, 31.9, 19.8, 10.0 and 9.6 ps. The I_SUM mirrors thus carry about 1.35 times
   their estimate, so the 7 ps budget asks as much of XM0 and XM1 as of the NB diode.
 - **Fourth attempt, not landed: the ring and its mirrors resized from the layout's size table**
-  (run osc-resize-probe: size tables drawn by `make layout` and extracted, every one clean in DRC
-  and LVS, with the DAC at twice its current; jitter from `python3 -m model.noise` with a 2 MHz
+  (run osc-resize-probe: size tables drawn by `make layout` and extracted, with the DAC at twice
+  its current; jitter from `python3 -m model.noise` with a 2 MHz
   stand-in loop; frequency from a transient of the cell with the bias cell and vi at VREF; ISUM's
   lag from its AC pole at band 0, ss, 125 °C). None holds the range and the jitter together:
 
@@ -292,6 +292,7 @@ Each failure met while designing, with its cause and its fix, newest last within
   | ring doubled, starving devices at L = 0.3, 36 and 66 µm | 1126 MHz | 518 MHz | 18.0 ps (ff, band 3) | 2.95 ns |
   | as above, master 200/2, NB diode 180/3, vi doubled | 1112 MHz | 616 MHz | 19.6 ps (ff), 16.1 ps (tt) | 2.14 ns |
   | ring doubled, lvt starving devices and diodes at L = 0.5, vi doubled | 952 MHz | 772 MHz | 12.9 ps (ff, band 3), 11.1 ps (tt) | 2.43 ns |
+  | lvt starving devices and diodes at L = 0.5 at half that width (stage 33/0.5 and 20/0.5, NB diode 80/2, NB branch 1:1), lvt inverter NMOS, inverters 20/0.15 and 8/0.15, 1.5 µm timing capacitors, master 104/3, I_SUM mirror 130/3, DAC base 40/1 with its diode and sink doubled, vi doubled | 1149 MHz | 523 MHz, 600 MHz in bands 0 and 1 | 14.6 ps (ff, band 2), 12.4 ps (tt, band 3) | 2.96 ns |
 
   Starving devices at L = 0.3 keep the range, but the ring then needs less current a MHz (K_ico
   2.37 MHz/µA at ff against 1.69 at L = 0.5), so the master chain reads 12.8 ps. At L = 0.5 the
@@ -301,8 +302,16 @@ Each failure met while designing, with its cause and its fix, newest last within
   across corners (952 MHz at the top at ss, −40 °C, 772 MHz at the bottom at ff, 125 °C), which
   the DAC's fixed step, bound by vi's window, cannot widen. At ff the master chain's largest terms
   are then XM0 and XM1 (5.6 and 5.1 ps at L = 2, whose area the 3 ns lag bounds) and the DAC's
-  NBIAS sink (4.6 ps at L = 2). Next to try: lvt on the NMOS side only, the DAC's base current
-  moved into its steps, and the NBIAS sink at L = 8.
+  NBIAS sink (4.6 ps at L = 2). Narrower lvt starving devices, lvt inverter NMOS and a smaller
+  DAC base widen the range again (the last row, the best of 25 variants, clean in DRC and LVS,
+  2.66 mA for the cell with bias and vi at 1068 MHz, tt). Its jitter is still over the 12 ps aimed
+  at: at ff the master chain gives 10.4 to 11.1 ps (XM0 6.2, XM1 5.8, NB diode 4.3, NB source 4.1,
+  PB diode 3.8 ps), the pumps, still sized for the landed master, 6.2, and vi 4.8 ps, since these
+  rings reach 800 MHz at ff with about 250 µA of I_SUM. The NB branch at two stage units gives
+  0.6 ps less for 0.5 mA more. Lighter starving devices raise the top band only until VP sits about
+  60 mV under VDD at ss, −40 °C; from there wider ones stall the ring. Next to try: the master at
+  L = 3.5 up to the 3 ns lag, the NB diode at L = 4, a smaller DAC base with more timing
+  capacitance, the NBIAS sinks at L = 8, and the pumps' mirror units moved onto the new master.
 - **Early sizing ran without the kit's compatibility mode.** Without `set ngbehavior=hsa` ring
   frequencies read a few to 20 % off, and a DAC was sized for the wrong range. Fix: every run
   uses signoff's start-up file, and runs outside signoff get the same one.
@@ -639,11 +648,24 @@ Found by the crossings run (datasheet, Runs), none mended yet.
   a resistor with a smaller corner spread, or a band map with more overlap.
 - **vi and vcwin short of headroom at ss, 1.71 V, −40 °C.** The PMOS input pairs' gate-source drop
   leaves the VC-side tail 0.1 V or less at the top of the window, so vi's linearity error reaches
-  9.4 % and vcwin's upper threshold falls to +133.6 mV. Mend proposed: lower-threshold or wider
-  input pairs.
+  9.4 % and vcwin's upper threshold falls to +133.6 mV. Fix in vi: a pfet_01v8_lvt pair at
+  L = 0.35 with its body on VDD, the degeneration trimmed to 6.67 µm, and the dumped side's diode
+  as twelve lvt units so the pair stays saturated at the window's bottom at fs and hot corners.
+  The tail keeps 0.30 V at the top of the window at ss_cold and the linearity error reads 1.18 %
+  there, 1.05 to 2.24 % at the five corners and 1.30 to 2.45 % at the other crossings (run
+  vi-lvt). vcwin is not yet mended.
 - **cp_prop's UP mirror short of headroom at ss, 1.71 V, −40 °C.** UP reads 7 % below DN and falls
-  away above ISUM 0.83 V, about 20 mV above the ring's own ISUM there. Mend proposed: a wider UP
-  mirror output and switch.
+  away above ISUM 0.83 V, about 20 mV above the ring's own ISUM there. Both pumps passed their
+  output through an NMOS gated by EN whose source was the output, and the reference diode's drain
+  sat at 0.39 V while the copies sat near 0.83 V. Fix in both pumps: EN acts in the switch drivers
+  (a NAND with UP and with DN), no device is left in the output's path, and a small servo amplifier
+  holds the reference branch's drain at the output's own voltage, with the mirror gate's MIM as
+  its dominant pole. UP and DN now match within 0.05 % at the five corners and the crossings, and
+  cp_prop's UP gives 104.5 µA at ISUM = 0.9 V at ss_cold, where it gave 33.7 (run pumps-regate).
+  UP still follows the mirror unit's own output conductance, 2.0 to 2.5 % from ISUM 0.75 to
+  0.95 V against the 2 % aimed at; a cascode would put a device back in the output's path. The
+  servo makes every point of cp_int_iv's DC sweep need gmin stepping (4 minutes at 1 mV steps),
+  so the sweep steps by 5 mV.
 - **vcwin's output inverters draw crowbar current at ff, 1.71 V, 125 °C.** The comparator nodes
   rise no higher than VC plus a PMOS gate-source drop, so the inverters' PMOS stays half on (107
   against 52 µW) and ABOVE and BELOW rest at 82 mV. Mend proposed: a current-limited second stage.
