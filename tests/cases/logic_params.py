@@ -4,6 +4,7 @@ tt, and the proportional pump's gain fitted at every corner, all from fresh bloc
 import argparse
 import json
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,20 +16,28 @@ from model import fit          # noqa: E402
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
+def fit_corner(job):
+    out, corner = job
+    sim = dk.Sim.from_env(Path(out) / corner, corner)
+    p, _ = fit.fit(sim)
+    return dict(alpha=dict(alpha_up=p.alpha_up.tolist(), alpha_dn=p.alpha_dn.tolist(),
+                           run=f"model.fit.fit at {corner} ({sim.vdd} V, {sim.temp:g} C), the "
+                               "model bench's block runs, made outside signoff by this generator"),
+                params=json.loads(p.to_json()))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=str(ROOT / "build/logic_params"), help="run folder")
+    ap.add_argument("--jobs", type=int, default=1, help="corners fitted at once")
     args = ap.parse_args()
     netlists = netlist_digest.digests()
-    alpha, params = {}, None
-    for corner in CORNERS:
-        sim = dk.Sim.from_env(Path(args.out) / corner, corner)
-        p, _ = fit.fit(sim)
-        alpha[corner] = dict(alpha_up=p.alpha_up.tolist(), alpha_dn=p.alpha_dn.tolist(),
-                             run=f"model.fit.fit at {corner} ({sim.vdd} V, {sim.temp:g} C), the "
-                                 "model bench's block runs, made outside signoff by this generator")
-        if corner == "tt":
-            params = json.loads(p.to_json())
+
+    # one process a corner, each running its own ngspice
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        fits = dict(zip(CORNERS, pool.map(fit_corner, [(args.out, c) for c in CORNERS])))
+    alpha = {corner: f["alpha"] for corner, f in fits.items()}
+    params = fits["tt"]["params"]
     if netlist_digest.digests() != netlists:
         sys.exit("logic_params: build/netlist changed during the fits; nothing written")
     out = dict(generated_by="python3 tests/cases/logic_params.py (do not edit): the loop fitted at "
