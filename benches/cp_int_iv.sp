@@ -20,7 +20,7 @@ Xz10 vdd 0 vdd 0 0 nctl vz10 cp_int
 Xz01 vdd 0 0 vdd 0 nctl vz01 cp_int
 Xz11 vdd 0 vdd vdd 0 nctl vz11 cp_int
 .control
-dc vc 0.2 0.9 0.005
+dc vc 0.2 0.9 0.001
 * current out of a pump flows into its V source's plus node
 let iu = i(vup)
 let idn = -i(vdn)
@@ -35,16 +35,13 @@ let below = vcv lt 0.55
 let above = vcv gt 0.55
 let lo_bad = vecmax(bad*below*vcv)
 let hi_bad = vecmin(bad*above*vcv + (1 - bad*above)*10)
-* worst UP and DN mismatch across VREF +- 0.25 V
-let inside = (vcv gt 0.2999) * (vcv lt 0.8001)
-let mism = vecmax(inside*abs(iu - idn)/((iu + idn)/2))
 let window_lo_v = 0.2
 if lo_bad > 0
-  let window_lo_v = lo_bad + 0.005
+  let window_lo_v = lo_bad + 0.001
 end
 let window_hi_v = 0.9
 if hi_bad < 10
-  let window_hi_v = hi_bad - 0.005
+  let window_hi_v = hi_bad - 0.001
 end
 * tri-state leakage
 let lka = (abs(i(vz00)) + abs(i(vz10)) + abs(abs(i(vz00)) - abs(i(vz10))))/2
@@ -55,7 +52,6 @@ let i_up_ua = 1e6*iu0
 let i_dn_ua = 1e6*id0
 let mismatch_pct = 100*(iu0 - id0)/((iu0 + id0)/2)
 let leak_na = 1e9*leak
-let mismatch_max_pct = 100*mism
-print i_up_ua i_dn_ua mismatch_pct window_lo_v window_hi_v leak_na mismatch_max_pct
+print i_up_ua i_dn_ua mismatch_pct window_lo_v window_hi_v leak_na
 .endc
 .end

@@ -36,7 +36,7 @@ Rpbd pbs pbd 200
 Vtb itb ist 0
 Xtb vdd 0 pbu pbd vdd nctl itb cp_prop
 .control
-dc vs 0.6 1.05 0.005
+dc vs 0.6 0.9 0.005
 * current out of a pump flows into its V source's plus node
 let iu = i(vup)
 let idn = -i(vdn)
@@ -44,12 +44,6 @@ meas dc iu0 find iu at=0.75
 meas dc id0 find idn at=0.75
 meas dc iu9 find iu at=0.9
 meas dc id6 find idn at=0.6
-* UP's largest step from its 0.75 V value up to 0.95 V, and the worst mismatch over the ring's ISUM
-let vis = v(isum)
-let upper = (vis gt 0.7499) * (vis lt 0.9501)
-let ring = (vis gt 0.7499) * (vis lt 0.8501)
-let flat = vecmax(upper*abs(iu/iu0 - 1))
-let mism = vecmax(ring*abs(iu - idn)/((iu + idn)/2))
 * tri-state leakage
 let lka = (abs(i(vz00)) + abs(i(vz10)) + abs(abs(i(vz00)) - abs(i(vz10))))/2
 let lkb = (abs(i(vz01)) + abs(i(vz11)) + abs(abs(i(vz01)) - abs(i(vz11))))/2
@@ -61,9 +55,7 @@ let mismatch_pct = 100*(iu0 - id0)/((iu0 + id0)/2)
 let leak_na = 1e9*leak
 let i_up_0p9_ua = 1e6*iu9
 let i_dn_0p6_ua = 1e6*id6
-let up_flat_pct = 100*flat
-let mismatch_max_pct = 100*mism
-print i_up_ua i_dn_ua mismatch_pct leak_na i_up_0p9_ua i_dn_0p6_ua up_flat_pct mismatch_max_pct
+print i_up_ua i_dn_ua mismatch_pct leak_na i_up_0p9_ua i_dn_0p6_ua
 * turn-on and charge per pulse
 tran 1p 41n
 let itu = i(vtu)

@@ -72,10 +72,6 @@ Bic pc 0 v = (i(vsp) + i(vsv))*cos(2*pi*50e6*time)
 Bis ps 0 v = (i(vsp) + i(vsv))*sin(2*pi*50e6*time)
 Bpc qc 0 v = i(vsp)*cos(2*pi*50e6*time)
 Bps qs 0 v = i(vsp)*sin(2*pi*50e6*time)
-
-* 1 Tohm from every node: without it the first time step of some ring runs finds a singular
-* matrix with the pumps' servo loops on
-.options rshunt=1e12
 .control
 * kept across runs in the constant plot
 setplot const

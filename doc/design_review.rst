@@ -700,11 +700,9 @@ R60 to R63 came from a further reading of the revised plan.
      - EN acts in the switch drivers, with no device in the output's path; cp_prop's reference
        branch is held at ISUM's own voltage by a replica.
      - ``cp_prop_iv`` and ``cp_int_iv`` at five corners and ss_cold
-     - Met for the mismatch: UP and DN within 0.05 % at the five corners and three crossings,
-       −0.04 % (cp_prop) and −0.19 % (cp_int) at ss_cold; cp_prop's UP 104.5 µA at ISUM = 0.9 V
-       at ss_cold (33.7 before). UP stays within 1.7 to 2.5 % up to ISUM + 0.2 V against the
-       2 % aimed at, set by the mirror unit's output conductance (pumps-regate). ref_spur
-       −43.1 dBc at ff, the worst corner (pumps-regate).
+     - Pending. A re-gating with a servoed reference matched UP and DN within 0.05 % at the five
+       corners and the crossings, but left the bands bench's window sweep unreadable at −40 °C
+       and doubled the whole deck's run time, so it was not landed (pumps-regate, ci-clone-12).
    * - R46
      - cgate's synchroniser regenerates for about 1.5 CK periods; an EN rise bisected onto the
        first latch's critical instant gave a first GCK phase of 34.4 % (ss) and 20.9 % (ss,
@@ -933,6 +931,10 @@ simulated from its extracted layout from ci-clone-9 on.
      - ``signoff sim signoff/yelring.toml vi_iv --corner tt,ss,ff,sf,fs`` and ``signoff sim
        benches/crossings.toml vi_iv --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high`` with the
        lvt input pair
+   * - ci-clone-12
+     - ``bash .ci/run`` in a clean clone of commit 14195e2 (the re-gated pumps) with an empty
+       HOME: pytest 261 passed and SIGNOFF PASS for osc; stopped during the sign-off of yelring
+       once its bands bench had read least_bands 0 at −40 °C at tt, ss, sf and fs
    * - ring-lag
      - ``signoff sim signoff/yelring.toml bands --corner tt,ss,ff``, the same for ``model`` and
        ``signoff sim signoff/osc.toml osc_bands``, before and after the benches that start each

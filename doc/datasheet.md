@@ -237,11 +237,10 @@ layout.
 |---|---|---|---|
 | bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV | blocks-tt |
 | osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 560.4 MHz, band 8 1211.3 MHz, band 15 1551.3 MHz; K_ico 1.930 MHz/µA and 1.704 mW at 1011.9 MHz (band 5); restart 901 ps after STBY_N; CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune |
-| vi | vi_iv | I0 46.3 µA, gm 126.1 µA/V, 16.6 to 76.6 µA over VREF ± 0.25 V, linearity error 1.44 %, 264 µW; lvt input pair at L = 0.35 | pumps-regate | `signoff sim signoff/yelring.toml cp_prop_iv cp_int_iv --corner tt,ss,ff,sf,fs -j 3`, `signoff sim benches/crossings.toml cp_prop_iv cp_int_iv --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 3`, `pump_track` at tt and `spur` at the five corners, with EN in the pumps' switch drivers and their reference branches servoed |
-| vi-lvt |
-| cp_int | cp_int_iv | UP 43.40 µA, DN 43.41 µA at I_SUM = 400 µA (3 master units), mismatch −0.03 % (at most 0.05 % over VREF ± 0.25 V), within 10 % from VC = 0.2 to 0.9 V, 2.5 pA tri-stated; EN in the switch drivers, the reference branch servoed to VC | pumps-regate |
-| cp_prop | cp_prop_iv | UP 104.04 µA, DN 104.08 µA at I_SUM = 400 µA (7 master units), mismatch −0.03 %, UP within 2.03 % from ISUM 0.75 to 0.95 V, on in 184 ps, net charge of a 250 ps UP and DN pulse −2.75 fC; EN in the switch drivers, the reference branch servoed to ISUM | pumps-regate |
-| pumps against the ring | pump_track | over bands 0 to 15 (I_SUM 86 to 514 µA) α 0.263 to 0.253 and β·α 0.111 to 0.105 | pumps-regate |
+| vi | vi_iv | I0 46.3 µA, gm 126.1 µA/V, 16.6 to 76.6 µA over VREF ± 0.25 V, linearity error 1.44 %, 264 µW; lvt input pair at L = 0.35 | vi-lvt |
+| cp_int | cp_int_iv | UP 43.7 µA, DN 43.4 µA at I_SUM = 400 µA (3 master units), mismatch 0.65 %, within 10 % from VC = 0.2 to 0.9 V, 0.8 pA tri-stated | pumps-tt |
+| cp_prop | cp_prop_iv | UP 101.0 µA, DN 104.0 µA at I_SUM = 400 µA (7 master units), mismatch −2.9 %, on in 221 ps, net charge of a 250 ps UP and DN pulse −4.41 fC | pumps-tt |
+| pumps against the ring | pump_track | over bands 0 to 15 (I_SUM 88 to 514 µA) α 0.270 to 0.244 and β·α 0.116 to 0.105 | pump-track-drawn |
 | hold | hold_preset | 39.9 pF, preset from 0 V to within 10 mV of VREF in 0.358 µs with 3.8 mV offset, leakage 0.12 nA | blocks-tt |
 | vcwin | vcwin_thr | thresholds +150.5 and −152.8 mV from VREF, 52 µW, 0.5 nA with EN low | blocks-tt |
 | pfd | pfd_reset | with FB from div2 and divm and REF through 200 ohm: UP 197.0 ps and DN 176.8 ps at zero error, UPL and DNL thresholds 434.2 and 436.5 ps, UP held high with FB absent | loads-corners |
@@ -395,8 +394,8 @@ its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_th
 | bias_start (BIAS_OK, unit current) | 0.587 µs, 9.08 µA | 0.417 µs, 11.19 µA | 0.499 µs, 11.97 µA | 0.425 µs, 8.48 µA | starts everywhere; the unit current leaves ±15 % of tt's 9.99 µA at both passive crossings |
 | osc_tune (band 0 and 15 at VREF) | 419, 1213 MHz | 581, 1693 MHz | 580, 1381 MHz | 520, 1693 MHz | every output from 600 to 1000 MHz in two adjacent bands |
 | vi_iv (linearity error) | 1.18 % | 2.45 % | 1.62 % | 1.30 % | linear everywhere with the lvt input pair (run vi-lvt); 9.43 % at ss_cold before it |
-| cp_int_iv (UP/DN mismatch) | −0.19 % | 0.10 % | 0.01 % | −0.05 % | window 0.2 to 0.9 V everywhere (run pumps-regate); −3.4 % and a window top of 0.835 V at ss_cold before the re-gating |
-| cp_prop_iv (UP/DN, mismatch) | 102.9/102.9 µA, −0.04 % | 104.2/104.3 µA, −0.04 % | 103.2/103.3 µA, −0.04 % | 105.7/105.7 µA, −0.03 % | UP within 1.7 to 2.5 % up to ISUM 0.95 V (run pumps-regate); −7.0 % and UP falling above ISUM 0.83 V at ss_cold before the re-gating |
+| cp_int_iv (UP/DN mismatch) | −3.4 % | 2.0 % | 1.1 % | 1.1 % | works; window top 0.835 V at ss_cold |
+| cp_prop_iv (UP/DN, mismatch) | 95.8/102.8 µA, −7.0 % | 102.4/104.2 µA, −1.7 % | 100.9/103.2 µA, −2.2 % | 102.5/105.7 µA, −3.0 % | UP loses headroom above ISUM 0.83 V at ss_cold |
 | hold_preset (settling) | 0.564 µs | 0.305 µs | 0.324 µs | 0.386 µs | works, inside the sequencer's 0.82 µs |
 | vcwin_thr (thresholds from VREF) | +133.6/−170.7 mV | +127.4/−135.0 mV, 107 µW | +125.3/−128.1 mV | +178.2/−180.9 mV | senses everywhere; lopsided at ss_cold, crowbar current at ff_hot_low |
 | pfd_reset (UP/DN reset pulse) | 260.9/229.2 ps | 192.3/172.8 ps | 256.4/226.1 ps | 155.4/141.8 ps | works; outside 150 to 250 ps as at ss and ff |
@@ -407,8 +406,8 @@ its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_th
 The bands bench, with the real bias cell, holds band_overlap at the three crossings that the
 sign-off's corners do not already reach with their −40 and 125 °C runs: 2 bands at ff_hot_low,
 ss_rc_low and ff_rc_high at both temperatures, 3 at ff_hot_low's −40 °C, with the unit current at
-8.36 to 12.12 µA (run crossings-bands). Every block keeps working at every crossing. The misses (the bias current's spread, vcwin
-at the cold, low-supply crossing, vcwin's crowbar current hot at low supply, and cgate's
+8.36 to 12.12 µA (run crossings-bands). Every block keeps working at every crossing. The misses (the bias current's spread, cp_prop
+and vcwin at the cold, low-supply crossing, vcwin's crowbar current hot at low supply, and cgate's
 metastable first pulse at ss) are not yet mended and stand on the pending list, with their causes
 in the design failures.
 

@@ -655,17 +655,20 @@ Found by the crossings run (datasheet, Runs), none mended yet.
   there, 1.05 to 2.24 % at the five corners and 1.30 to 2.45 % at the other crossings (run
   vi-lvt). vcwin is not yet mended.
 - **cp_prop's UP mirror short of headroom at ss, 1.71 V, −40 °C.** UP reads 7 % below DN and falls
-  away above ISUM 0.83 V, about 20 mV above the ring's own ISUM there. Both pumps passed their
-  output through an NMOS gated by EN whose source was the output, and the reference diode's drain
-  sat at 0.39 V while the copies sat near 0.83 V. Fix in both pumps: EN acts in the switch drivers
-  (a NAND with UP and with DN), no device is left in the output's path, and a small servo amplifier
-  holds the reference branch's drain at the output's own voltage, with the mirror gate's MIM as
-  its dominant pole. UP and DN now match within 0.05 % at the five corners and the crossings, and
-  cp_prop's UP gives 104.5 µA at ISUM = 0.9 V at ss_cold, where it gave 33.7 (run pumps-regate).
-  UP still follows the mirror unit's own output conductance, 2.0 to 2.5 % from ISUM 0.75 to
-  0.95 V against the 2 % aimed at; a cascode would put a device back in the output's path. The
-  servo makes every point of cp_int_iv's DC sweep need gmin stepping (4 minutes at 1 mV steps),
-  so the sweep steps by 5 mV.
+  away above ISUM 0.83 V, about 20 mV above the ring's own ISUM there. Both pumps pass their output
+  through an NMOS gated by EN whose source is the output, and the reference diode's drain sits at
+  0.39 V while the copies sit near 0.83 V. A re-gating was built and measured but not landed (run
+  pumps-regate): EN in the switch drivers (a NAND with UP and with DN), no device in the output's
+  path, and a small servo amplifier holding the reference branch's drain at the output's voltage,
+  with the mirror gate's MIM as its dominant pole. UP and DN then matched within 0.05 % at the five
+  corners and the crossings (−0.04 % for cp_prop and −0.19 % for cp_int at ss_cold), cp_prop's UP
+  gave 104.5 µA at ISUM = 0.9 V at ss_cold (33.7 before), and ref_spur read −43.1 dBc at worst
+  (ff). In a clean-clone CI run on it (ci-clone-12, stopped) two things failed. The bands bench
+  reads the integral pump's compliance window from a sweep of VC that the servo's slow pole cannot
+  follow, so at −40 °C the window read 0.51 to 0.56 V and least_bands fell to 0 at tt, ss, sf and
+  fs. The whole transistor deck also ran about twice as long (the step run at tt 42 minutes
+  against about 20). Mend proposed: the same re-gating with a servo fast enough for the window
+  sweep, or the window read at DC points, and the whole deck's time measured before it lands.
 - **vcwin's output inverters draw crowbar current at ff, 1.71 V, 125 °C.** The comparator nodes
   rise no higher than VC plus a PMOS gate-source drop, so the inverters' PMOS stays half on (107
   against 52 µW) and ABOVE and BELOW rest at 82 mV. Mend proposed: a current-limited second stage.
