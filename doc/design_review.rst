@@ -931,6 +931,10 @@ simulated from its extracted layout from ci-clone-9 on.
      - ``signoff sim signoff/yelring.toml vi_iv --corner tt,ss,ff,sf,fs`` and ``signoff sim
        benches/crossings.toml vi_iv --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high`` with the
        lvt input pair
+   * - ci-clone-13
+     - ``bash .ci/run`` in a clean clone of commit 7b85e55 with an empty HOME (vi's lvt pair, the
+       ring benches from their own operating points, the landed pumps): pytest 261 passed and
+       SIGNOFF PASS for osc; the figures quoted from it are those of its model and bands benches
    * - ci-clone-12
      - ``bash .ci/run`` in a clean clone of commit 14195e2 (the re-gated pumps) with an empty
        HOME: pytest 261 passed and SIGNOFF PASS for osc; stopped during the sign-off of yelring

@@ -474,6 +474,7 @@ PATH.
 
 | Run | Command |
 |---|---|
+| ci-clone-13 | `bash .ci/run` in a clean clone of commit 7b85e55 with an empty HOME: pytest 261 passed and SIGNOFF PASS for osc; its model bench gives jitter 31.8 (ss) to 76.4 ps (ff), bandwidth 1.407 to 2.391 MHz, peaking at most 1.266 dB (ff) and lock_time at most 10.17 µs (ss), and its bands bench least_bands 2 at every corner and temperature |
 | vi-lvt | `signoff sim signoff/yelring.toml vi_iv --corner tt,ss,ff,sf,fs -j 2` and `signoff sim benches/crossings.toml vi_iv --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 3` with vi's lvt input pair |
 | ci-clone-11 | `bash .ci/run` in a clean clone of commit 2c16b9e with an empty HOME and the locked limits beside it; SIGNOFF PASS for osc, pytest 259 passed; the flow bench stopped at once under make's -j3 (mended in 6b83ca5), so the sign-off of yelring failed on the four flow rows; every other figure equals ci-clone-9's, and 8 of 8 faults were caught; 91.1 wall minutes and 422.2 CPU-minutes |
 | flow-undermake | `signoff sim signoff/yelring.toml flow` run from a make with -j3 at commit 6b83ca5 (9.1 wall minutes, 14.1 CPU-minutes) |
