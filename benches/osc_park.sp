@@ -1,22 +1,10 @@
 osc_park: a running ring parked by STBY_N and restarted, at bands 0 and 15 and the band nearest 1000 MHz
-* The analog top level as the logic leaves it in the band search and in standby: bias on with
-* FAST low, VC held at VREF by the hold's preset, both pumps and the window tri-stated, REF
-* running into the PFD, the dividers at M = 10 reset with STBY_N, div16 off and the output gate
-* closed. The logic's STBY_N and DIV_RST_N come through 200 ohm with 50 ps edges.
-* The oscillator has a supply of its own, so that its current is measured alone.
-* f_bK_mhz: CK at band K from 4 periods after the 2nd rise, each band a run of its own.
-* Park runs: the ring released at 0.5 ns, STBY_N falls 8 running periods later plus a tenth of a
-* period times the phase, stays low for 6 periods and rises; 8 phases at the band nearest
-* 1000 MHz (band_1ghz), phases 0, 3 and 7 at bands 0 and 15.
-* park_ck_pct: the highest CK from 2 periods after STBY_N fell to its rise, over VDD, highest run.
-* park_idd_ratio: the cell's mean supply current over that span over its current before the
-*   release (parked from the operating point), highest run; park_idd_ua at band_1ghz.
-* park_min_phase_pct: the shortest of the last low and high phase before the park and the first
-*   high, low and high phase after the restart, over the running period, lowest run.
-* restart_delay_ps: from the start of STBY_N's rise to CK's first rise through VDD/2, longest.
+* the analog top level in the band search, then in standby
 .param bb0=0 bb1=0 bb2=0 bb3=0 tsd=100n tpw=5n
+* operating point parked, as STBY_N low leaves it
 .nodeset v(xosc.e)=0
 Vdd vdd 0 {vdd}
+* the oscillator on its own supply
 Vddo vddo 0 {vdd}
 
 Xbias vdd 0 vdd 0 nbias vref bok bias
@@ -28,16 +16,18 @@ Xwin vdd 0 vc vref nbias 0 above below vcwin
 Cab above 0 5f
 Cbe below 0 5f
 
+* band code
 Vb0 b0 0 {vdd*bb0}
 Vb1 b1 0 {vdd*bb1}
 Vb2 b2 0 {vdd*bb2}
 Vb3 b3 0 {vdd*bb3}
-* STBY_N and DIV_RST_N: high at 0.5 ns, low for tpw from tsd
+* STBY_N and DIV_RST_N from the logic's bridge: released at 0.5 ns, low for tpw from tsd
 Vs1 s1 0 pwl(0 0 0.475n 0 0.525n {vdd})
 Vs2 stbys s1 pulse(0 {-vdd} {tsd} 50p 50p {tpw} 1)
 Rs stbys stbyn 200
 Xosc vddo 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
 
+* REF, the PFD and CK's loads, the gate closed and div16 off
 Vref refs 0 pulse(0 {vdd} 3n 50p 50p 9.95n 20n)
 Rref refs ref 200
 Xpfd vdd 0 ref fb up dn upl dnl pfd
@@ -71,7 +61,8 @@ let th = vd/2
 destroy all
 setplot const
 
-* the band table: a short run a band, its length from the band below (band 0 from 300 MHz)
+* band table, each run sized from the band below
+* max step 15.7 ps: whole steps on REF's 20 ns grid stall the solver
 let fest = 300e6
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bv = $b
@@ -85,7 +76,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bb3 = $&x3
   let tlast = 0.5e-9 + 7.5/fest
   reset
-  tran 16p $&tlast 0 16p
+  tran 15.7p $&tlast 0 15.7p
   meas tran ta when v(ck)=th rise=2
   meas tran tb when v(ck)=th rise=6
   let fband[bv] = 4/(tb-ta)
@@ -108,7 +99,7 @@ let fsel = fband[bsel]/1e6
 echo band_1ghz = $&bsel
 echo f_band_1ghz_mhz = $&fsel
 
-* park and restart
+* park runs: 8 phases at band_1ghz, 3 at bands 0 and 15
 let runs = vector(14)*0
 let runb = vector(14)*0
 let k = 0
@@ -145,7 +136,7 @@ while r < 14
   alterparam tpw = $&tpk
   alterparam tsd = $&ts
   reset
-  tran 16p $&tend 0 16p
+  tran 15.7p $&tend 0 15.7p
   meas tran ta when v(ck)=th rise=2
   meas tran tb when v(ck)=th rise=6
   let trun = (tb-ta)/4
@@ -156,6 +147,7 @@ while r < 14
   meas tran tfr when v(ck)=th fall=1 from=trr
   meas tran trr2 when v(ck)=th rise=1 from=tfr
   meas tran tfr2 when v(ck)=th fall=1 from=trr2
+* CK and current from two periods after the fall to the rise
   let tq = ts + 2*trun
   meas tran ckmax max v(ck) from=$&tq to=$&tr
   meas tran iddp avg i(vddo) from=$&tq to=$&tr

@@ -28,6 +28,11 @@ array set size {
     lp2     {p 2     0.15 1}
     ln042   {n 0.42  0.15 1}
     ln1     {n 1     0.15 1}
+    ln2     {n 2     0.15 1}
+    ln4     {n 2     0.15 2}
+    lp4     {p 4     0.15 1}
+    lp4f    {p 2     0.15 2}
+    lp8     {p 4     0.15 2}
     bufn1   {n 1.05  0.15 1}
     bufp1   {p 2     0.15 1}
     bufn2   {n 3     0.15 1}
@@ -80,12 +85,12 @@ set rows {
         {pi2     invp    X1   {X2 N2 X2}}
         {pr2     invp    ENB  {N2 VP2 N2}}
         {pi3     invp    X2   {X3 VP3 X3}}
-        {m20     lp084   STBY_N {VDD SB}}
-        {m25     lp1     SB   {VDD E}}
-        {m26     lp042   ENB  {LC E}}
-        {m27     lp042   X1   {VDD LC}}
-        {m28     lp042   X2   {LC VDD}}
-        {m30     lp2     E    {VDD ENB}}
+        {m20     lp4     STBY_N {VDD SB}}
+        {m25     lp4     SB   {VDD E}}
+        {m26     lp4f    ENB  {LC E LC}}
+        {m27     lp4     X1   {VDD LC}}
+        {m28     lp4     CK   {LC VDD}}
+        {m30     lp8     E    {VDD ENB VDD}}
         {m32     bufp1   X2   {VDD CKB}}
         {m34     bufp2   CKB  {VDD CK}}
     }
@@ -94,12 +99,12 @@ set rows {
         {ni2     invn    X1   {X2 VN2 X2}}
         {nh2     hold    ENB  {X2 VSS}}
         {ni3     invn    X2   {X3 VN3 X3}}
-        {m19     ln042   STBY_N {VSS SB}}
-        {m21     ln1     SB   {E LA}}
-        {m24     ln042   ENB  {LA VSS}}
-        {m22     ln1     X1   {LA LB}}
-        {m23     ln1     X2   {LB VSS}}
-        {m29     ln1     E    {VSS ENB}}
+        {m19     ln2     STBY_N {VSS SB}}
+        {m21     ln2     SB   {E LA}}
+        {m24     ln4     ENB  {VSS LA VSS}}
+        {m22     ln2     X1   {LA LB}}
+        {m23     ln2     CK   {LB VSS}}
+        {m29     ln4     E    {VSS ENB VSS}}
         {m31     bufn1   X2   {VSS CKB}}
         {m33     bufn2   CKB  {VSS CK}}
     }

@@ -161,74 +161,77 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1180 0 0 {name=C4 model=cap_mim_m3_1 W=2 
 C {lab_pin.sym} 1000 1150 0 0 {name=l904 lab=X3}
 C {lab_pin.sym} 1000 1210 0 0 {name=l905 lab=VSS}
 T {timing capacitor, 9.5 fF} 980 1230 0 0 0.2 0.2 {}
-T {Park latch: E = run; cleared while STBY_N is low and X1, X2 are both high; set at once by STBY_N high} 0 1360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Park latch: E = run; cleared while STBY_N is low and X1, CK are both high; set at once by STBY_N high} 0 1360 0 0 0.3 0.3 {}
+T {keepers and ENB inverter strong, so a half-cleared E settles within a stage delay} 0 1395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 0 {name=l88 lab=SB}
 C {lab_pin.sym} -20 1480 0 0 {name=l89 lab=STBY_N}
 C {lab_pin.sym} 20 1480 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 20 1510 0 0 {name=l91 lab=VSS}
 T {SB = not STBY_N} -20 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 1480 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 1480 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 1450 0 0 {name=l92 lab=E}
 C {lab_pin.sym} 230 1480 0 0 {name=l93 lab=SB}
 C {lab_pin.sym} 270 1480 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 270 1510 0 0 {name=l95 lab=LA}
-T {clear path, three in series} 230 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1480 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {clear path, three in series;} 230 1530 0 0 0.2 0.2 {}
+T {W=2 clears E within one window} 230 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1480 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1450 0 0 {name=l96 lab=LA}
 C {lab_pin.sym} 480 1480 0 0 {name=l97 lab=X1}
 C {lab_pin.sym} 520 1480 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 520 1510 0 0 {name=l99 lab=LB}
 T {X1 high ...} 480 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1480 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 1480 0 0 {name=M23 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 1450 0 0 {name=l100 lab=LB}
-C {lab_pin.sym} 730 1480 0 0 {name=l101 lab=X2}
+C {lab_pin.sym} 730 1480 0 0 {name=l101 lab=CK}
 C {lab_pin.sym} 770 1480 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 770 1510 0 0 {name=l103 lab=VSS}
-T {... and X2 high} 730 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1480 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {... and CK high} 730 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1480 0 0 {name=M24 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1450 0 0 {name=l104 lab=LA}
 C {lab_pin.sym} 980 1480 0 0 {name=l105 lab=ENB}
 C {lab_pin.sym} 1020 1480 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1020 1510 0 0 {name=l107 lab=VSS}
 T {keeps E low while parked} 980 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 1480 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 1480 0 0 {name=M29 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 1450 0 0 {name=l108 lab=ENB}
 C {lab_pin.sym} 1230 1480 0 0 {name=l109 lab=E}
 C {lab_pin.sym} 1270 1480 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 1270 1510 0 0 {name=l111 lab=VSS}
 T {ENB = not E} 1230 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1780 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1780 0 0 {name=M20 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1750 0 0 {name=l112 lab=VDD}
 C {lab_pin.sym} -20 1780 0 0 {name=l113 lab=STBY_N}
 C {lab_pin.sym} 20 1780 0 0 {name=l114 lab=VDD}
 C {lab_pin.sym} 20 1810 0 0 {name=l115 lab=SB}
-T {SB inverter} -20 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 1780 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {SB inverter, strong: SB sharp} -20 1830 0 0 0.2 0.2 {}
+T {against the clear window} -20 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 1780 0 0 {name=M25 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 1750 0 0 {name=l116 lab=VDD}
 C {lab_pin.sym} 230 1780 0 0 {name=l117 lab=SB}
 C {lab_pin.sym} 270 1780 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 270 1810 0 0 {name=l119 lab=E}
 T {asynchronous set} 230 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1780 0 0 {name=M26 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1780 0 0 {name=M26 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1750 0 0 {name=l120 lab=LC}
 C {lab_pin.sym} 480 1780 0 0 {name=l121 lab=ENB}
 C {lab_pin.sym} 520 1780 0 0 {name=l122 lab=VDD}
 C {lab_pin.sym} 520 1810 0 0 {name=l123 lab=E}
 T {keeps E high outside the window} 480 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 1780 0 0 {name=M27 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 1780 0 0 {name=M27 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 1750 0 0 {name=l124 lab=VDD}
 C {lab_pin.sym} 730 1780 0 0 {name=l125 lab=X1}
 C {lab_pin.sym} 770 1780 0 0 {name=l126 lab=VDD}
 C {lab_pin.sym} 770 1810 0 0 {name=l127 lab=LC}
 T {X1 low ...} 730 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1780 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1780 0 0 {name=M28 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1750 0 0 {name=l128 lab=VDD}
-C {lab_pin.sym} 980 1780 0 0 {name=l129 lab=X2}
+C {lab_pin.sym} 980 1780 0 0 {name=l129 lab=CK}
 C {lab_pin.sym} 1020 1780 0 0 {name=l130 lab=VDD}
 C {lab_pin.sym} 1020 1810 0 0 {name=l131 lab=LC}
-T {... or X2 low} 980 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 1780 0 0 {name=M30 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {... or CK low} 980 1830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 1780 0 0 {name=M30 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 1750 0 0 {name=l132 lab=VDD}
 C {lab_pin.sym} 1230 1780 0 0 {name=l133 lab=E}
 C {lab_pin.sym} 1270 1780 0 0 {name=l134 lab=VDD}

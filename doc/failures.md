@@ -367,6 +367,27 @@ Each failure met while designing, with its cause and its fix, newest last within
 - **The self-test's oscillator faults patched only the schematic,** while every row simulates the
   extraction of the layout, which the patch left whole. Fix: each patch makes the same slip in
   the schematic and in the layout script, whose LVS then still matches.
+- **A running ring did not park in standby** (osc_park, run park-before). With STBY_N
+  low CK ran on at every band, corner and temperature but band 0 at ff, 125 °C, reaching 102 to
+  105 % of VDD, and the cell drew 1.72 to 2.36 times its parked current. Cause: the clear path,
+  three W = 1 NMOS gated by SB, X1 and X2, conducts only while X1 and X2 are both high, about one
+  stage delay of slow ramps, and pulled E to about 1.0 V, above ENB's threshold; the keeper
+  restored it each cycle. Attempts, as edits of the extracted netlist (run park-probe): the stack
+  at W = 2 still ran on; at W = 4 it parked, but its gates on X1 and X2 slowed the ring by 4 %;
+  the third device gated by CK in place of X2 (a sharp gate, and a window longer by the CK
+  buffer's delay) parked at W = 1 with under twice E's capacitance in hand, and at W = 2 with
+  20 fF more on E. Drawn at W = 2 with CK also gating the high keeper, it parked at the six
+  conditions, but the phase row read 23.3 % at ff, 125 °C and 27.5 % at tt, 125 °C (run
+  park-ck2): at band 15 a STBY_N fall three tenths of a period into the cycle met the window
+  while SB, from a 0.84 / 0.42 µm inverter, was still rising, E stopped near 0.5 V, and the weak
+  keepers left ENB half up while X2 rose, so CK's last high phase was cut short. Fix: the SB
+  inverter at 4 / 2 µm, the set PMOS, both keepers and the high keeper's X1 and CK devices at
+  4 µm, the ENB inverter at 8 / 4 µm (run park-after). With STBY_N's fall swept over one period
+  in 40 steps at ff, 125 °C, band 15, no phase fell under 45 %; swept over the critical fortieth
+  in 100 steps, phases under 40 % (down to 13 %) remain over 0.26 to 0.51 ps of STBY_N timing
+  (run park-aperture), against 2.2 ps before the keepers were widened; a second latch stage would
+  close it (pending list). Over the sixteen bands at the six conditions the ring runs 0.9 % slower
+  (band 0, tt, −40 °C) to 0.1 % faster than before (park-before against park-after).
 
 ## pfd, cgate, obuf
 
