@@ -112,10 +112,18 @@ as a fast band. With REF paused for 1 µs in the first search trial at N = 20 th
 8.35 µs after REF returns, with LOR set and NO_BAND clear (cocotb, run logic-refgap).
 
 STBY_N low or GATE_EN low closes the gate with no REF edge needed, and STBY_N also parks the ring
-with CK low. Standby drops LOCK and tri-states both pumps at once, and the restart runs from the
-VC preset, so the gate reopens only with a new LOCK. A reset drives the gate low and parks the
-ring together, and cgate clears its flip-flops once CK has been low longer than any running low
-phase, so no short pulse escapes at the restart.
+with CK low. The oscillator takes STBY_N in the last part of CK's high phase, just before CK
+falls, so the ring stops after that high phase and CK stays below 0.03 % of VDD from two periods
+after STBY_N falls. Parked, the oscillator draws only its master, DAC and starving-mirror current,
+420 to 743 µA at the band nearest 1000 MHz and at most 1.004 times its current before the ring
+was released. STBY_N's rise restarts the ring with a full first phase, CK's first rise 0.93 to
+1.43 ns after it. No CK phase around a park or restart is shorter than 44.7 % of the running
+period (osc_park at tt, ss and ff, −40 and 125 °C, extracted layout, run park-after), except
+when STBY_N falls within about 0.5 ps of the park latch's critical instant, which cuts the last
+phase before the park short (pending list, run park-aperture). Standby drops LOCK and tri-states both pumps
+at once, and the restart runs from the VC preset, so the gate reopens only with a new LOCK. A
+reset drives the gate low and parks the ring together, and cgate clears its flip-flops once CK
+has been low longer than any running low phase, so no short pulse escapes at the restart.
 
 ## Results against the specification
 
@@ -150,6 +158,9 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 | flow_hold: worst hold slack, fast library corner | ≥ 0 ns | +0.109 ns | 0.109 ns | slow +0.192 ns | the logic's OpenROAD flow | flow-sdc5 |
 | flow_drc: the routed logic's violations | = 0 | 0 | 0 | | the logic's OpenROAD flow | flow-sdc5 |
 | flow_antenna: antenna violations | = 0 | 0 | 0 | | the logic's OpenROAD flow | flow-sdc5 |
+| osc_park_ck: highest CK from two periods after STBY_N falls until it rises (the project's own row) | ≤ 10 % of VDD | 0.024 % (ff, 125 °C) | 9.976 % | tt, ss and ff at −40 and 125 °C; bands 0 and 15 and the band nearest 1000 MHz | extracted layout | park-after |
+| osc_park_idd: the oscillator's current in standby over its parked current (the project's own row) | ≤ 1.05 | 1.004 (ff, 125 °C) | 0.046 | 420 to 743 µA parked at the band nearest 1000 MHz | extracted layout | park-after |
+| osc_park_phase: shortest CK phase around a park and restart (the project's own row) | ≥ 40 % | 44.75 % (ff, 125 °C) | 4.75 % | 44.75 to 46.77 %; with STBY_N bisected onto the park latch's critical instant, **unmet** (pending list) | extracted layout | park-after, park-aperture |
 | band_step_settle (the project's own row) | ≤ 40 ns | 30.4 ns (ss) | 9.6 ns | tt 25.9, ff 21.3 ns | extracted layout | ci-clone-9 |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 0 bands | 2 at tt, ss and ff at −40 and 125 °C, 3 at ff, 125 °C | extracted layout | ci-clone-9 |
 | jitter_stretch (stretch) | ≤ 12 ps | 78.4 ps (ff), unmet | −66.4 ps | | model | ci-clone-9 |
@@ -236,7 +247,7 @@ layout.
 | Block | Bench | Figures | Run |
 |---|---|---|---|
 | bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV | blocks-tt |
-| osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 560.4 MHz, band 8 1211.3 MHz, band 15 1551.3 MHz; K_ico 1.930 MHz/µA and 1.704 mW at 1011.9 MHz (band 5); restart 901 ps after STBY_N; CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune |
+| osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 556.5 MHz, band 8 1206.3 MHz, band 15 1546.3 MHz; K_ico 1.925 MHz/µA and 1.741 mW at 1007.3 MHz (band 5); parked CK 6 µV and 502 µA, restart 702 ps after STBY_N; CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune-park |
 | vi | vi_iv | I0 46.3 µA, gm 126.1 µA/V, 16.6 to 76.6 µA over VREF ± 0.25 V, linearity error 1.44 %, 264 µW; lvt input pair at L = 0.35 | vi-lvt |
 | cp_int | cp_int_iv | UP 43.7 µA, DN 43.4 µA at I_SUM = 400 µA (3 master units), mismatch 0.65 %, within 10 % from VC = 0.2 to 0.9 V, 0.8 pA tri-stated | pumps-tt |
 | cp_prop | cp_prop_iv | UP 101.0 µA, DN 104.0 µA at I_SUM = 400 µA (7 master units), mismatch −2.9 %, on in 221 ps, net charge of a 250 ps UP and DN pulse −4.41 fC | pumps-tt |
@@ -268,9 +279,9 @@ a net's tracks across channels.
 | NCTL filter | the 50 µm xhigh-poly resistor and the 20 µm MIM left of the trunks, on their own, joined to the trunks on metal 4 |
 | park latch and CK buffer | after stage 3 in the inverter rows, each column's PMOS and NMOS on one gate |
 
-The cell measures 19960 µm² and its extraction (capacitance only, Magic) holds 1114.9 fF of
+The cell measures 20019 µm² and its extraction (capacitance only, Magic) holds 1127.8 fF of
 wiring, of which the band DAC's mirror gate PD takes 196 fF and its four drain nets 190 fF; each
-ring node carries 15 to 23 fF beside its timing capacitor. Its own
+ring node carries 15 to 21 fF beside its timing capacitor. Its own
 configuration, `signoff run signoff/osc.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic's
 full rules and in the kit's KLayout deck, LVS matched against the schematic, and osc_band_overlap
 met with 2 bands at tt, ss and ff at −40 and 125 °C (3 at ff, 125 °C), with NBIAS from a 10 µA
@@ -282,16 +293,16 @@ bench unit and vi's current from a bench source over its window at each corner a
 
 The figures below set the extracted oscillator against its schematic at tt, both with the same
 timing capacitors, NBIAS from a 10 µA unit and vi's 68 µA into ISUM (osc_tune). The schematic
-alone has none of the wire, so it runs at 1.5 to 1.7 times the drawn cell's speed.
+alone has none of the wire, so it runs at 1.4 to 1.6 times the drawn cell's speed.
 
 | Figure | Schematic | Extracted layout | Run |
 |---|---|---|---|
-| band 0 at VREF | 929.7 MHz | 560.4 MHz | osc-tune |
-| band 8 at VREF | 1824.3 MHz | 1211.3 MHz | osc-tune |
-| band 15 at VREF | 2274.0 MHz | 1551.3 MHz | osc-tune |
-| K_ico at band 8 | 2.623 MHz/µA | 1.930 MHz/µA | osc-tune |
-| power near 1000 MHz | 0.850 mW at 929.7 MHz (band 0, the nearest) | 1.704 mW at 1011.9 MHz (band 5) | osc-tune |
-| jitter, 10 kHz to 25 MHz at 800 MHz (model) | not given: band 0 runs at 929.7 MHz, so the loop locks no band at N = 12 and 14 and the model bench refuses | 43.92 ps at tt | model-schematic, ci-clone-9 |
+| band 0 at VREF | 890.6 MHz | 556.5 MHz | osc-tune-park |
+| band 8 at VREF | 1764.5 MHz | 1206.3 MHz | osc-tune-park |
+| band 15 at VREF | 2208.0 MHz | 1546.3 MHz | osc-tune-park |
+| K_ico at band 8 | 2.574 MHz/µA | 1.925 MHz/µA | osc-tune-park |
+| power near 1000 MHz | 1.041 mW at 1033.7 MHz (band 1) | 1.741 mW at 1007.3 MHz (band 5) | osc-tune-park |
+| jitter, 10 kHz to 25 MHz at 800 MHz (model) | not given: band 0 runs at 890.6 MHz, so the loop locks no band at N = 12 and 14, and the model bench refused on the schematic of before the park latch's mend | 43.92 ps at tt | model-schematic, ci-clone-9 |
 
 ## The logic's implementation
 
@@ -392,7 +403,8 @@ its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_th
 | Bench | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | Verdict |
 |---|---|---|---|---|---|
 | bias_start (BIAS_OK, unit current) | 0.587 µs, 9.08 µA | 0.417 µs, 11.19 µA | 0.499 µs, 11.97 µA | 0.425 µs, 8.48 µA | starts everywhere; the unit current leaves ±15 % of tt's 9.99 µA at both passive crossings |
-| osc_tune (band 0 and 15 at VREF) | 419, 1213 MHz | 581, 1693 MHz | 580, 1381 MHz | 520, 1693 MHz | every output from 600 to 1000 MHz in two adjacent bands |
+| osc_tune (band 0 and 15 at VREF, run crossings-park) | 417, 1215 MHz | 579, 1683 MHz | 576, 1377 MHz | 516, 1686 MHz | every output from 600 to 1000 MHz in two adjacent bands |
+| osc_park at −40 and 125 °C (CK parked, shortest phase; runs crossings-park and crossings-park2) | 0.002 %, 45.1 % | 0.028 %, 44.95 % | 0.034 %, 45.6 % at 125 °C; no figure at −40 °C | 0.019 %, 43.2 % | parks and restarts wherever it ran; at ss_rc_low, −40 °C 18 of its 30 runs stop before 0.1 ns at vcwin's tri-stated input stage (timestep too small), so the deck gives no figure there |
 | vi_iv (linearity error) | 1.18 % | 2.45 % | 1.62 % | 1.30 % | linear everywhere with the lvt input pair (run vi-lvt); 9.43 % at ss_cold before it |
 | cp_int_iv (UP/DN mismatch) | −3.4 % | 2.0 % | 1.1 % | 1.1 % | works; window top 0.835 V at ss_cold |
 | cp_prop_iv (UP/DN, mismatch) | 95.8/102.8 µA, −7.0 % | 102.4/104.2 µA, −1.7 % | 100.9/103.2 µA, −2.2 % | 102.5/105.7 µA, −3.0 % | UP loses headroom above ISUM 0.83 V at ss_cold |
@@ -474,6 +486,13 @@ PATH.
 
 | Run | Command |
 |---|---|
+| park-before | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` at commit ab12ed4, the park latch of before |
+| park-probe | outside signoff: the extracted oscillator of before with osc_tune's bench sources and CK's loads, STBY_N falling at two phases, at tt (bands 5 and 15), ss and ff at −40 °C (band 15) and ss and ff at 125 °C (bands 0 and 15), on edits of its netlist (the clear path at W = 2 and 4, its third device on CK at W = 1 and 2, and 20 fF more on E) |
+| park-ck2 | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` with the clear path's third device and the high keeper on CK at W = 2 and the latch's other devices as before, drawn and extracted (not committed) |
+| park-after | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` at commit f26ed6d |
+| park-aperture | outside signoff: osc_park's deck at ff, 125 °C, band 15 on the extraction of f26ed6d's latch (16 ps steps), STBY_N's fall at 40 phases of one period, then at 100 phases of 0.13 ps over the fortieth where the park moves to the next cycle |
+| osc-tune-park | `signoff sim signoff/yelring.toml osc_tune --corner tt` and the same with `--schematic`, at commit f26ed6d |
+| crossings-park, crossings-park2 | `signoff sim benches/crossings.toml osc_tune osc_park --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 7` at f26ed6d's cells with osc_park's 16 ps steps, and osc_park again at ss_rc_low and ff_rc_high, −40 °C, with its 15.7 ps steps (commit f26ed6d) |
 | ci-clone-13 | `bash .ci/run` in a clean clone of commit 7b85e55 with an empty HOME: pytest 261 passed and SIGNOFF PASS for osc; its model bench gives jitter 31.8 (ss) to 76.4 ps (ff), bandwidth 1.407 to 2.391 MHz, peaking at most 1.266 dB (ff) and lock_time at most 10.17 µs (ss), and its bands bench least_bands 2 at every corner and temperature |
 | vi-lvt | `signoff sim signoff/yelring.toml vi_iv --corner tt,ss,ff,sf,fs -j 2` and `signoff sim benches/crossings.toml vi_iv --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 3` with vi's lvt input pair |
 | ci-clone-11 | `bash .ci/run` in a clean clone of commit 2c16b9e with an empty HOME and the locked limits beside it; SIGNOFF PASS for osc, pytest 259 passed; the flow bench stopped at once under make's -j3 (mended in 6b83ca5), so the sign-off of yelring failed on the four flow rows; every other figure equals ci-clone-9's, and 8 of 8 faults were caught; 91.1 wall minutes and 422.2 CPU-minutes |

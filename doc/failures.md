@@ -388,6 +388,12 @@ Each failure met while designing, with its cause and its fix, newest last within
   (run park-aperture), against 2.2 ps before the keepers were widened; a second latch stage would
   close it (pending list). Over the sixteen bands at the six conditions the ring runs 0.9 % slower
   (band 0, tt, −40 °C) to 0.1 % faster than before (park-before against park-after).
+- **osc_park stopped at REF's edges at a crossing** (ff, 1.89 V, −40 °C, passives high, run
+  crossings-park): with a largest step of 16 ps, 1250 steps make REF's 20 ns period, a step landed
+  on an edge's breakpoint and ngspice's step collapsed. Fix: steps of at most 15.7 ps (run
+  crossings-park2). At ss, 1.71 V, −40 °C with passives low the deck still stops in its first
+  0.1 ns in 18 of its 30 runs, at vcwin's input stage with EN low, so that crossing gives no park
+  figure; the sign-off's corners run clean.
 
 ## pfd, cgate, obuf
 
