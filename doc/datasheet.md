@@ -44,7 +44,7 @@ the reference, gates the output glitch-free, and runs a frequency self-test that
 | CLKOUT | out | gated clock, N × 50 MHz into 100 fF |
 | LOCK | out | high while the loop is locked |
 | LOR | out | loss of reference, sticky |
-| FAIL | out | sticky on BIAS_FAIL, NO_BAND or LOCK_FAIL |
+| FAIL | out | sticky on REF_DEAD, NO_BAND, LOCK_FAIL or BIAS_FAIL |
 
 ## Registers
 

@@ -20,7 +20,7 @@ from VSS to VDD.
 | CLKOUT | out | gated clock, N × 50 MHz into 100 fF |
 | LOCK | out | asserted while the loop is locked |
 | LOR | out | loss of reference, sticky |
-| FAIL | out | sticky on BIAS_FAIL, NO_BAND or LOCK_FAIL |
+| FAIL | out | sticky on REF_DEAD, NO_BAND, LOCK_FAIL or BIAS_FAIL |
 
 The register port is an APB3 subset with no PREADY and no PSLVERR, so every transfer completes
 with zero wait states. A refused write is reported in STATUS (M_ERR), not on the bus.
