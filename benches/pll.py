@@ -53,8 +53,11 @@ def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_
               parked=True):
     """The whole deck from reset; stops 'after_lock' past LOCK, or at tstop."""
     # with the ring unpowered the park latch holds either state, and from the running one
-    # ngspice's first step fails: the operating point starts parked, as STBY_N low leaves it
-    nodeset = f".nodeset v(xcore.xana.xosc.enb)={vdd:.4g} v(xcore.xana.xosc.e)=0" if parked else ""
+    # ngspice's first step fails: the operating point starts parked, as STBY_N low leaves it;
+    # vcwin's tail source floats while EN is low, and the first step can fail unless it starts
+    # at VSS
+    nodeset = (f".nodeset v(xcore.xana.xosc.enb)={vdd:.4g} v(xcore.xana.xosc.e)=0 "
+               "v(xcore.xana.xwin.nsrc)=0") if parked else ""
     return f"""* yelring whole loop, M = {m_div} (N = {2 * m_div})
 {header}
 {cells}

@@ -394,6 +394,12 @@ Each failure met while designing, with its cause and its fix, newest last within
   crossings-park2). At ss, 1.71 V, −40 °C with passives low the deck still stops in its first
   0.1 ns in 18 of its 30 runs, at vcwin's input stage with EN low, so that crossing gives no park
   figure; the sign-off's corners run clean.
+- **The cold start failed at its first time step again** on the mended park latch ("timestep too
+  small, initial timepoint", loop at tt, run ci-clone-14). The operating point was parked and
+  sound; the step failed at vcwin's input stage, whose tail source floats while EN is low, and the
+  same deck passed without KLU, without the park latch's nodeset or with another largest step.
+  Fix: the loop deck's operating point also starts vcwin's tail source at VSS (run loop-nodeset:
+  lock at 7.125 µs at tt, power 3.158 mW).
 
 ## pfd, cgate, obuf
 
