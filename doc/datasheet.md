@@ -486,6 +486,8 @@ PATH.
 
 | Run | Command |
 |---|---|
+| ci-clone-14 | `bash .ci/run` in a clean clone of commit b1ed1af with an empty HOME: pytest 261 passed, SIGNOFF PASS for osc, and SIGNOFF FAIL for yelring since the cold start stopped at its first time step (mended in 5b965a7); every other row as before, osc_park's three rows met, 8 of 8 faults caught; 58.5 wall minutes and 251 CPU-minutes on 8 cores |
+| loop-nodeset | `signoff sim signoff/yelring.toml loop --corner tt` and `power --corner tt` at commit 5b965a7 (19.4 and 8.7 minutes) |
 | park-before | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` at commit ab12ed4, the park latch of before |
 | park-probe | outside signoff: the extracted oscillator of before with osc_tune's bench sources and CK's loads, STBY_N falling at two phases, at tt (bands 5 and 15), ss and ff at −40 °C (band 15) and ss and ff at 125 °C (bands 0 and 15), on edits of its netlist (the clear path at W = 2 and 4, its third device on CK at W = 1 and 2, and 20 fF more on E) |
 | park-ck2 | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` with the clear path's third device and the high keeper on CK at W = 2 and the latch's other devices as before, drawn and extracted (not committed) |
