@@ -103,7 +103,7 @@ flow:
 
 # Every block's shortest bench at the crossings of supply, temperature and passives, and at tt,
 # ss and ff beside them: run once outside CI (about 3.8 CPU-hours).
-CROSS_BENCHES := bias_start osc_tune vi_iv cp_int_iv cp_prop_iv hold_preset vcwin_thr pfd_reset \
+CROSS_BENCHES := bias_start osc_tune osc_park vi_iv cp_int_iv cp_prop_iv hold_preset vcwin_thr pfd_reset \
   div2_fmax divm_fmax div16_fmax cgate_glitch obuf_edges
 crossings: venv netlists layout
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) \

@@ -1,4 +1,4 @@
-* osc_tune: tuning curve per band, I_SUM, K_ico, power and the park/restart test of the cell osc
+* osc_tune: tuning curve per band, I_SUM, K_ico and power of the cell osc
 *
 * Stand-ins: NBIAS from an ideal 10 uA into one diode-connected bias unit; an ideal 68 uA into
 * ISUM for vi at VC = VREF, plus an offset of -32, 0 or +32 uA for VREF -+0.25 V (gm 130 uA/V).
@@ -13,8 +13,7 @@
 * idd_ma, power_mw: the cell's mean supply current and power over the same 10 cycles, at the band
 *   whose f_bK_mhz is nearest 1000 MHz (band_1ghz, f_band_1ghz_mhz).
 * nctl_corner_mhz: -3 dB point of V(NCTL)/V(ISUM) (AC, ring parked).
-* park_ck_v, park_min_phase_pct, park_idd_ua, restart_delay_ps: see the park test below.
-.param bb0=0 bb1=0 bb2=0 bb3=0 ioff=0 tsd=1 tpw=5n
+.param bb0=0 bb1=0 bb2=0 bb3=0 ioff=0
 Vdd vdd 0 {vdd}
 Vaux vaux 0 {vdd}
 Inb vaux nbias 10u
@@ -25,9 +24,8 @@ Vb0 b0 0 {vdd*bb0}
 Vb1 b1 0 {vdd*bb1}
 Vb2 b2 0 {vdd*bb2}
 Vb3 b3 0 {vdd*bb3}
-* STBY_N: low (parked) until 1 ns, then high; the second source takes it low for tpw from tsd
-Vs1 s1 0 pwl(0 0 1n 0 1.05n {vdd})
-Vs2 stbys s1 pulse(0 {-vdd} {tsd} 50p 50p {tpw} 1)
+* STBY_N: low (parked) until 1 ns, then high
+Vs1 stbys 0 pwl(0 0 1n 0 1.05n {vdd})
 Rs stbys stbyn 200
 Xdut vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
 
@@ -62,11 +60,6 @@ let iddb = vector(16)*0
 let tlast = 100e-9
 let kico_mhz_per_ua = 0
 let bsel = 0
-let tper = 0
-let phmin = 1
-let ckpark = 0
-let iddpark = 0
-let trest = 0
 op
 let vd = v(vdd)
 let th = vd/2
@@ -89,7 +82,6 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bb1 = $&x1
   alterparam bb2 = $&x2
   alterparam bb3 = $&x3
-  alterparam tsd = 1
   foreach io -32u 0 32u
     alterparam ioff = $io
     reset
@@ -161,73 +153,5 @@ let fsel = fmid[bsel]
 echo band_1ghz = $&bsel
 echo f_band_1ghz_mhz = $&fsel
 print idd_ma power_mw
-
-* Park and restart at the band nearest 1000 MHz: STBY_N falls at 10 phases spread over one
-* CK period, stays low for 5 periods, then rises (50 ps edges).
-* park_min_phase_pct: the shortest of five CK phases (the last low and last high phase before the
-* park, the first high, low and high after the restart) over the running period (mean of 5 periods
-* before the park), lowest of the 10 runs. park_ck_v: the highest CK from 2 periods after STBY_N
-* fell to its rise, highest of the runs. park_idd_ua: the cell's mean supply current over that span
-* (DAC, master and bias branches stay on; nothing switches), highest of the runs.
-* restart_delay_ps: from the start of STBY_N's rise to CK's first rise through VDD/2, longest.
-let bv = bsel
-let x0 = bv - 2*floor(bv/2)
-let x1 = floor(bv/2) - 2*floor(bv/4)
-let x2 = floor(bv/4) - 2*floor(bv/8)
-let x3 = floor(bv/8)
-alterparam bb0 = $&x0
-alterparam bb1 = $&x1
-alterparam bb2 = $&x2
-alterparam bb3 = $&x3
-alterparam ioff = 0
-let tper = 1e-6/fmid[bsel]
-let tpk = 5*tper
-alterparam tpw = $&tpk
-foreach ph 0 1 2 3 4 5 6 7 8 9
-  let ts = 1e-9 + 12*tper + $ph*tper/10
-  let tr = ts + tpk + 50e-12
-  let tend = tr + 5*tper
-  alterparam tsd = $&ts
-  reset
-  tran 16p $&tend 0 16p
-  meas tran ta when v(ck)=th rise=3
-  meas tran tb when v(ck)=th rise=8
-  let trun = (tb-ta)/5
-  meas tran tf1 when v(ck)=th fall=last from=tb to=$&tr
-  meas tran tr0 when v(ck)=th rise=last from=tb to=tf1
-  meas tran tf0 when v(ck)=th fall=last from=tb to=tr0
-  meas tran trr when v(ck)=th rise=1 from=$&tr
-  meas tran tfr when v(ck)=th fall=1 from=trr
-  meas tran trr2 when v(ck)=th rise=1 from=tfr
-  meas tran tfr2 when v(ck)=th fall=1 from=trr2
-  let tq = ts + 2*trun
-  meas tran ckmax max v(ck) from=$&tq to=$&tr
-  meas tran iddp avg i(vdd) from=$&tq to=$&tr
-  let p = vector(5)*0
-  let p[0] = tr0 - tf0
-  let p[1] = tf1 - tr0
-  let p[2] = tfr - trr
-  let p[3] = trr2 - tfr
-  let p[4] = tfr2 - trr2
-  let pm = vecmin(p)/trun
-  if pm < phmin
-    let phmin = pm
-  end
-  if ckmax > ckpark
-    let ckpark = ckmax
-  end
-  if -iddp > iddpark
-    let iddpark = -iddp
-  end
-  if trr - tr > trest
-    let trest = trr - tr
-  end
-  destroy all
-end
-let park_ck_v = ckpark
-let park_min_phase_pct = 100*phmin
-let park_idd_ua = iddpark*1e6
-let restart_delay_ps = trest*1e12
-print park_ck_v park_min_phase_pct park_idd_ua restart_delay_ps
 .endc
 .end

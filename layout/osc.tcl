@@ -22,17 +22,11 @@ array set size {
     invn    {n 2.5   0.15 2}
     starven {n 8.25  0.3  2}
     hold    {n 0.42  1    1}
-    lp042   {p 0.42  0.15 1}
-    lp084   {p 0.84  0.15 1}
-    lp1     {p 1     0.15 1}
-    lp2     {p 2     0.15 1}
-    ln042   {n 0.42  0.15 1}
-    ln1     {n 1     0.15 1}
     ln2     {n 2     0.15 1}
-    ln4     {n 2     0.15 2}
+    ln2x2   {n 2     0.15 2}
     lp4     {p 4     0.15 1}
-    lp4f    {p 2     0.15 2}
-    lp8     {p 4     0.15 2}
+    lp2x2   {p 2     0.15 2}
+    lp4x2   {p 4     0.15 2}
     bufn1   {n 1.05  0.15 1}
     bufp1   {p 2     0.15 1}
     bufn2   {n 3     0.15 1}
@@ -87,10 +81,10 @@ set rows {
         {pi3     invp    X2   {X3 VP3 X3}}
         {m20     lp4     STBY_N {VDD SB}}
         {m25     lp4     SB   {VDD E}}
-        {m26     lp4f    ENB  {LC E LC}}
+        {m26     lp2x2   ENB  {LC E LC}}
         {m27     lp4     X1   {VDD LC}}
         {m28     lp4     CK   {LC VDD}}
-        {m30     lp8     E    {VDD ENB VDD}}
+        {m30     lp4x2   E    {VDD ENB VDD}}
         {m32     bufp1   X2   {VDD CKB}}
         {m34     bufp2   CKB  {VDD CK}}
     }
@@ -101,10 +95,10 @@ set rows {
         {ni3     invn    X2   {X3 VN3 X3}}
         {m19     ln2     STBY_N {VSS SB}}
         {m21     ln2     SB   {E LA}}
-        {m24     ln4     ENB  {VSS LA VSS}}
+        {m24     ln2x2   ENB  {VSS LA VSS}}
         {m22     ln2     X1   {LA LB}}
         {m23     ln2     CK   {LB VSS}}
-        {m29     ln4     E    {VSS ENB VSS}}
+        {m29     ln2x2   E    {VSS ENB VSS}}
         {m31     bufn1   X2   {VSS CKB}}
         {m33     bufn2   CKB  {VSS CK}}
     }

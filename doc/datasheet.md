@@ -247,7 +247,8 @@ layout.
 | Block | Bench | Figures | Run |
 |---|---|---|---|
 | bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV | blocks-tt |
-| osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 556.5 MHz, band 8 1206.3 MHz, band 15 1546.3 MHz; K_ico 1.925 MHz/µA and 1.741 mW at 1007.3 MHz (band 5); parked CK 6 µV and 502 µA, restart 702 ps after STBY_N; CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune-park |
+| osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 556.5 MHz, band 8 1206.3 MHz, band 15 1546.3 MHz; K_ico 1.925 MHz/µA and 1.741 mW at 1007.3 MHz (band 5); CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune-park |
+| osc in standby | osc_park | extracted layout in the analog top level at tt, 27 °C: parked CK 0.0014 % of VDD, 540 µA at band 6 (1032.7 MHz), 1.002 times the current before the release, shortest phase around a park 45.9 %, first CK rise at most 1.13 ns after STBY_N | osc-park-tt |
 | vi | vi_iv | I0 46.3 µA, gm 126.1 µA/V, 16.6 to 76.6 µA over VREF ± 0.25 V, linearity error 1.44 %, 264 µW; lvt input pair at L = 0.35 | vi-lvt |
 | cp_int | cp_int_iv | UP 43.7 µA, DN 43.4 µA at I_SUM = 400 µA (3 master units), mismatch 0.65 %, within 10 % from VC = 0.2 to 0.9 V, 0.8 pA tri-stated | pumps-tt |
 | cp_prop | cp_prop_iv | UP 101.0 µA, DN 104.0 µA at I_SUM = 400 µA (7 master units), mismatch −2.9 %, on in 221 ps, net charge of a 250 ps UP and DN pulse −4.41 fC | pumps-tt |
@@ -496,6 +497,7 @@ PATH.
 | park-ck2 | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` with the clear path's third device and the high keeper on CK at W = 2 and the latch's other devices as before, drawn and extracted (not committed) |
 | park-after | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` at commit f26ed6d |
 | park-aperture | outside signoff: osc_park's deck at ff, 125 °C, band 15 on the extraction of f26ed6d's latch (16 ps steps), STBY_N's fall at 40 phases of one period, then at 100 phases of 0.13 ps over the fortieth where the park moves to the next cycle |
+| osc-park-tt | `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=27` at commit 2a58bf6 |
 | osc-tune-park | `signoff sim signoff/yelring.toml osc_tune --corner tt` and the same with `--schematic`, at commit f26ed6d |
 | crossings-park, crossings-park2 | `signoff sim benches/crossings.toml osc_tune osc_park --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 7` at f26ed6d's cells with osc_park's 16 ps steps, and osc_park again at ss_rc_low and ff_rc_high, −40 °C, with its 15.7 ps steps (commit f26ed6d) |
 | ci-clone-13 | `bash .ci/run` in a clean clone of commit 7b85e55 with an empty HOME: pytest 261 passed and SIGNOFF PASS for osc; its model bench gives jitter 31.8 (ss) to 76.4 ps (ff), bandwidth 1.407 to 2.391 MHz, peaking at most 1.266 dB (ff) and lock_time at most 10.17 µs (ss), and its bands bench least_bands 2 at every corner and temperature |

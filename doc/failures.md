@@ -387,7 +387,8 @@ Each failure met while designing, with its cause and its fix, newest last within
   in 100 steps, phases under 40 % (down to 13 %) remain over 0.26 to 0.51 ps of STBY_N timing
   (run park-aperture), against 2.2 ps before the keepers were widened; a second latch stage would
   close it (pending list). Over the sixteen bands at the six conditions the ring runs 0.9 % slower
-  (band 0, tt, −40 °C) to 0.1 % faster than before (park-before against park-after).
+  (band 0, tt, −40 °C) to 0.1 % faster than before (extracted layout, park-before against
+  park-after).
 - **osc_park stopped at REF's edges at a crossing** (ff, 1.89 V, −40 °C, passives high, run
   crossings-park): with a largest step of 16 ps, 1250 steps make REF's 20 ns period, a step landed
   on an edge's breakpoint and ngspice's step collapsed. Fix: steps of at most 15.7 ps (run
@@ -398,8 +399,8 @@ Each failure met while designing, with its cause and its fix, newest last within
   small, initial timepoint", loop at tt, run ci-clone-14). The operating point was parked and
   sound; the step failed at vcwin's input stage, whose tail source floats while EN is low, and the
   same deck passed without KLU, without the park latch's nodeset or with another largest step.
-  Fix: the loop deck's operating point also starts vcwin's tail source at VSS (run loop-nodeset:
-  lock at 7.125 µs at tt, power 3.158 mW).
+  Fix: the loop deck's operating point also starts vcwin's tail source at VSS (run loop-nodeset,
+  whole deck with the extracted oscillator: lock at 7.125 µs at tt, power 3.158 mW).
 
 ## pfd, cgate, obuf
 
