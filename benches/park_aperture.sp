@@ -1,0 +1,218 @@
+park_aperture: STBY_N and GATE falling together at the park's critical instant, at the bands nearest 600 and 1000 MHz
+* the analog top level with the gate open, then standby and the gate's close as the logic's bridge
+* drives them at once; the fall stepped over one CK period, then bisected onto the instant at
+* which the park moves to the next CK cycle, until the bracket is under 5 fs
+.param bb0=0 bb1=0 bb2=0 bb3=0 tsd=100n tgo=100n
+* operating point parked, as STBY_N low leaves it
+.ic v(xosc.e)=0
+Vdd vdd 0 {vdd}
+Vddo vddo 0 {vdd}
+
+Xbias vdd 0 vdd 0 nbias vref bok bias
+Xhold vdd 0 vc vdd vref hold
+Xvi vdd 0 vc vref nbias isum vi
+Xcpi vdd 0 up dn 0 nctl vc cp_int
+Xcpp vdd 0 up dn 0 nctl isum cp_prop
+Xwin vdd 0 vc vref nbias 0 above below vcwin
+Cab above 0 5f
+Cbe below 0 5f
+
+* band code
+Vb0 b0 0 {vdd*bb0}
+Vb1 b1 0 {vdd*bb1}
+Vb2 b2 0 {vdd*bb2}
+Vb3 b3 0 {vdd*bb3}
+* STBY_N and DIV_RST_N released at 0.5 ns, GATE raised at tgo; both fall at tsd
+Vs1 s1 0 pwl(0 0 0.475n 0 0.525n {vdd})
+Vs2 stbys s1 pwl(0 0 {tsd-25p} 0 {tsd+25p} {-vdd})
+Rs stbys stbyn 200
+Vg1 g1 0 pwl(0 0 {tgo-25p} 0 {tgo+25p} {vdd})
+Vg2 gates g1 pwl(0 0 {tsd-25p} 0 {tsd+25p} {-vdd})
+Rg gates gate 200
+Xosc vddo 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
+
+* REF, the PFD and CK's loads, div16 off
+Vref refs 0 pulse(0 {vdd} 3n 50p 50p 9.95n 20n)
+Rref refs ref 200
+Xpfd vdd 0 ref fb up dn upl dnl pfd
+Cupl upl 0 5f
+Cdnl dnl 0 5f
+Xdiv2 vdd 0 ck stbyn ck2 div2
+Xdivm vdd 0 ck2 stbyn 0 vdd 0 vdd fb divm
+Xdiv16 vdd 0 ck 0 mon div16
+Xcg vdd 0 ck gate gck cgate
+Xob vdd 0 gck clkout obuf
+Cout clkout 0 100f
+Cfb fb 0 5f
+Cmon mon 0 5f
+
+.control
+setplot const
+let vd = 0
+let th = 0
+let fband = vector(16)*0
+let phmin = 1
+let nsel = vector(2)*0
+let nsel[0] = 12
+let nsel[1] = 20
+let bsel = vector(2)*0
+let brk = vector(2)*0
+let nrun = 0
+* largest step in the park runs
+let tmx = 15.7e-12
+op
+let vd = v(vdd)
+let th = vd/2
+destroy all
+setplot const
+
+* band table, each run sized from the band below
+* max step 15.7 ps: whole steps on REF's 20 ns grid stall the solver
+let fest = 300e6
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bv = $b
+  let x0 = bv - 2*floor(bv/2)
+  let x1 = floor(bv/2) - 2*floor(bv/4)
+  let x2 = floor(bv/4) - 2*floor(bv/8)
+  let x3 = floor(bv/8)
+  alterparam bb0 = $&x0
+  alterparam bb1 = $&x1
+  alterparam bb2 = $&x2
+  alterparam bb3 = $&x3
+  let tlast = 0.5e-9 + 7.5/fest
+  reset
+  tran 15.7p $&tlast 0 15.7p
+  meas tran ta when v(ck)=th rise=2
+  meas tran tb when v(ck)=th rise=6
+  let fband[bv] = 4/(tb-ta)
+  let fest = fband[bv]
+  destroy all
+end
+
+let n = 0
+while n < 2
+  let ftgt = nsel[n]*50e6
+  let dbest = 1e12
+  let k = 0
+  while k < 16
+    if abs(fband[k]-ftgt) < dbest
+      let dbest = abs(fband[k]-ftgt)
+      let bsel[n] = k
+    end
+    let k = k + 1
+  end
+  let bv = bsel[n]
+  let x0 = bv - 2*floor(bv/2)
+  let x1 = floor(bv/2) - 2*floor(bv/4)
+  let x2 = floor(bv/4) - 2*floor(bv/8)
+  let x3 = floor(bv/8)
+  alterparam bb0 = $&x0
+  alterparam bb1 = $&x1
+  alterparam bb2 = $&x2
+  alterparam bb3 = $&x3
+  let tper = 1/fband[bv]
+  let tg = 0.5e-9 + 4*tper
+  alterparam tgo = $&tg
+* runs 0 to 8 step the fall over one period; then bisection between the two steps the park moved
+* across, lo parking a cycle earlier than hi
+  let tpc = vector(9)*0
+  let lo = 0
+  let hi = 0
+  let plo = 0
+  let i = 0
+  let done = 0
+  while done < 1
+    if i < 9
+      let dl = i*tper/8
+    else
+      let dl = (lo + hi)/2
+    end
+    let ts = 0.5e-9 + 10*tper + dl
+    let tend = ts + 5*tper
+    alterparam tsd = $&ts
+    reset
+    tran $&tmx $&tend 0 $&tmx
+* a solver stall at a source's corner is run again at another step
+    let tl = time[length(time)-1]
+    if tl < tend - 1e-12
+      echo solver stall at $&tl in run $&i so run again at 0.97 times the step
+      destroy all
+      let tmx2 = 0.97*tmx
+      reset
+      tran $&tmx2 $&tend 0 $&tmx2
+    end
+    let nrun = nrun + 1
+    meas tran ta when v(ck)=th rise=2
+    meas tran tb when v(ck)=th rise=6
+    let trun = (tb-ta)/4
+    meas tran tpk when v(ck)=th fall=last
+    let tq = tend - 1.5*tper
+    meas tran ckend max v(ck) from=$&tq to=$&tend
+* CLKOUT's last three high and low phases before it stops
+    let tw = ts - 3*tper
+    meas tran of3 when v(clkout)=th fall=last from=$&tw
+    meas tran or3 when v(clkout)=th rise=last from=$&tw to=of3
+    meas tran of2 when v(clkout)=th fall=last from=$&tw to=or3
+    meas tran or2 when v(clkout)=th rise=last from=$&tw to=of2
+    meas tran of1 when v(clkout)=th fall=last from=$&tw to=or2
+    meas tran or1 when v(clkout)=th rise=last from=$&tw to=of1
+    meas tran omax max v(clkout) from=of3 to=$&tend
+    let p = vector(5)*0
+    let p[0] = of1 - or1
+    let p[1] = or2 - of1
+    let p[2] = of2 - or2
+    let p[3] = or3 - of2
+    let p[4] = of3 - or3
+    let pm = vecmin(p)/trun
+* a ring still running, or a runt on CLKOUT after its last fall, is no park
+    if ckend > th
+      let pm = 0
+    end
+    if omax > th
+      let pm = 0
+    end
+    if pm < phmin
+      let phmin = pm
+    end
+    if i < 9
+      let tpc[i] = tpk
+      if i > 0
+        if hi eq 0
+          if tpk - tpc[i-1] > tper/2
+            let lo = dl - tper/8
+            let hi = dl
+            let plo = tpc[i-1]
+          end
+        end
+      end
+    else
+      if tpk - plo > tper/2
+        let hi = dl
+      else
+        let lo = dl
+      end
+    end
+    echo run $&i band $&bv fall $&ts park $&tpk phase $&pm
+    let i = i + 1
+    if i > 8
+      if hi eq 0
+        echo no park step found over one period at band $&bv
+        let phmin = -1
+        let done = 1
+      end
+      if hi - lo < 5e-15
+        let done = 1
+      end
+    end
+    destroy all
+  end
+  let brk[n] = (hi - lo)*1e15
+  let n = n + 1
+end
+let clkout_min_phase_pct = 100*phmin
+let band_n12 = bsel[0]
+let band_n20 = bsel[1]
+let bracket_fs = vecmax(brk)
+print clkout_min_phase_pct band_n12 band_n20 bracket_fs nrun
+.endc
+.end
