@@ -22,7 +22,8 @@ Bwinhi win_hi 0 V = temper < 50 ? ({vdd} < 1.75 ? 63.4 : ({vdd} > 1.85 ? 106.8 :
 Xosc vdd 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
 * the operating point starts parked, as the chip is once STBY_N has been low: with ideal bench
 * sources the solver can otherwise settle the park latch and the ring at their midpoints
-.nodeset v(xosc.enb)={vdd} v(xosc.e)=0
+.ic v(xosc.e)=0 v(xosc.pr)={vdd} v(xosc.x2)=0
+.nodeset v(xosc.enb)={vdd}
 
 * CK's loads as in lock: div2, div16 off and the output gate open
 Xdiv2 vdd 0 ck stbyn ck2 div2

@@ -2,7 +2,7 @@ osc_park: a running ring parked by STBY_N and restarted, at bands 0 and 15 and t
 * the analog top level in the band search, then in standby
 .param bb0=0 bb1=0 bb2=0 bb3=0 tsd=100n tpw=5n
 * operating point parked, as STBY_N low leaves it
-.nodeset v(xosc.e)=0
+.ic v(xosc.e)=0 v(xosc.pr)={vdd} v(xosc.x2)=0
 Vdd vdd 0 {vdd}
 * the oscillator on its own supply
 Vddo vddo 0 {vdd}
@@ -129,8 +129,9 @@ while r < 14
   alterparam bb2 = $&x2
   alterparam bb3 = $&x3
   let tper = 1/fband[bv]
-  let tpk = 6*tper
-  let ts = 0.5e-9 + 8*tper + runs[r]*tper/10
+* STBY_N's corners on a 0.1 ps grid: a corner within a few ulp of a time step stalls the solver
+  let tpk = 1e-13*floor(6*tper/1e-13)
+  let ts = 1e-13*floor((0.5e-9 + 8*tper + runs[r]*tper/10)/1e-13)
   let tr = ts + tpk + 50e-12
   let tend = tr + 4*tper
   alterparam tpw = $&tpk

@@ -4,7 +4,7 @@ park_aperture: STBY_N and GATE falling together at the park's critical instant, 
 * which the park moves to the next CK cycle, until the bracket is under 5 fs
 .param bb0=0 bb1=0 bb2=0 bb3=0 tsd=100n tgo=100n
 * operating point parked, as STBY_N low leaves it
-.ic v(xosc.e)=0
+.ic v(xosc.e)=0 v(xosc.pr)={vdd} v(xosc.x2)=0
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
 
@@ -132,15 +132,6 @@ while n < 2
     alterparam tsd = $&ts
     reset
     tran $&tmx $&tend 0 $&tmx
-* a solver stall at a source's corner is run again at another step
-    let tl = time[length(time)-1]
-    if tl < tend - 1e-12
-      echo solver stall at $&tl in run $&i so run again at 0.97 times the step
-      destroy all
-      let tmx2 = 0.97*tmx
-      reset
-      tran $&tmx2 $&tend 0 $&tmx2
-    end
     let nrun = nrun + 1
     meas tran ta when v(ck)=th rise=2
     meas tran tb when v(ck)=th rise=6

@@ -56,8 +56,8 @@ def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_
     # ngspice's first step fails: the operating point starts parked, as STBY_N low leaves it;
     # vcwin's tail source floats while EN is low, and the first step can fail unless it starts
     # at VSS
-    nodeset = (f".nodeset v(xcore.xana.xosc.enb)={vdd:.4g} v(xcore.xana.xosc.e)=0 "
-               "v(xcore.xana.xwin.nsrc)=0") if parked else ""
+    nodeset = (f".ic v(xcore.xana.xosc.e)=0 v(xcore.xana.xosc.pr)={vdd:.4g} v(xcore.xana.xosc.x2)=0\n"
+               f".nodeset v(xcore.xana.xosc.enb)={vdd:.4g} v(xcore.xana.xwin.nsrc)=0") if parked else ""
     return f"""* yelring whole loop, M = {m_div} (N = {2 * m_div})
 {header}
 {cells}

@@ -22,8 +22,10 @@ array set size {
     invn    {n 2.5   0.15 2}
     starven {n 8.25  0.3  2}
     hold    {n 0.42  1    1}
+    ln1     {n 1     0.15 1}
     ln2     {n 2     0.15 1}
     ln2x2   {n 2     0.15 2}
+    lp2     {p 2     0.15 1}
     lp4     {p 4     0.15 1}
     lp2x2   {p 2     0.15 2}
     lp4x2   {p 4     0.15 2}
@@ -79,8 +81,11 @@ set rows {
         {pi2     invp    X1   {X2 N2 X2}}
         {pr2     invp    ENB  {N2 VP2 N2}}
         {pi3     invp    X2   {X3 VP3 X3}}
-        {m20     lp4     STBY_N {VDD SB}}
-        {m25     lp4     SB   {VDD E}}
+        {m55     lp4     STBY_N {PR LD}}
+        {m54     lp4     CK   {LD VDD}}
+        {m57     lp2     PRB  {VDD LD}}
+        {m60     lp2     PR   {VDD PRB}}
+        {m25     lp4     PR   {VDD E}}
         {m26     lp2x2   ENB  {LC E LC}}
         {m27     lp4     X1   {VDD LC}}
         {m28     lp4     CK   {LC VDD}}
@@ -93,8 +98,11 @@ set rows {
         {ni2     invn    X1   {X2 VN2 X2}}
         {nh2     hold    ENB  {X2 VSS}}
         {ni3     invn    X2   {X3 VN3 X3}}
-        {m19     ln2     STBY_N {VSS SB}}
-        {m21     ln2     SB   {E LA}}
+        {m56     ln2     STBY_N {VSS PR}}
+        {m59     ln2     CK   {VSS LE}}
+        {m58     ln2     PRB  {LE PR}}
+        {m61     ln1     PR   {VSS PRB}}
+        {m21     ln2     PR   {E LA}}
         {m24     ln2x2   ENB  {VSS LA VSS}}
         {m22     ln2     X1   {LA LB}}
         {m23     ln2     CK   {LB VSS}}
@@ -115,7 +123,7 @@ set rows {
 # gate drops meet in the gate channel
 set row_x 36.0
 set stage_pitch 6.0
-set column {ps1 0 ps2 1 ps3 2 pi1 0 pi2 1 pi3 2 ni1 0 ni2 1 ni3 2 ns1 0 ns2 1 ns3 2 m20 3 m19 3}
+set column {ps1 0 ps2 1 ps3 2 pi1 0 pi2 1 pi3 2 ni1 0 ni2 1 ni3 2 ns1 0 ns2 1 ns3 2 m55 3 m56 3}
 
 # ring node k has its trunk beside stage k, at the same place in every stage, and its gate
 # track spans the whole ring, so the three nodes carry alike wire
@@ -126,15 +134,15 @@ set ring_trunk 4.6
 # the inverter past its starving device, and at low current the ring then settles at its
 # midpoint
 set light_nets {VP1 VP2 VP3 VN1 VN2 VN3 N2}
-set latch_nets {ENB SB E CKB CK STBY_N}
+set latch_nets {ENB PR E CKB CK STBY_N PRB}
 
 # track order, top down; in the ring's strip channels the shared nets lie between those of the
 # row above and of the row below, so strips from either side never cross
 set nets {VDD VSS PD ISUM DK0 DK1 DK2 DK3 BN0 BN1 BN2 BN3 B0 B1 B2 B3 PB NB NBIAS
-          X1 STBY_N X2 SB X3 E ENB CKB CK LA LB LC VP1 VP2 VP3 N2 VN1 VN2 VN3 NCTL}
+          X1 STBY_N X2 PR X3 E ENB CKB CK PRB LA LB LC LD LE VP1 VP2 VP3 N2 VN1 VN2 VN3 NCTL}
 set channel_order {
-    4 {VDD VP1 VP2 VP3 SB E LC ENB CKB CK N2 X1 X2 X3}
-    6 {X1 X2 X3 SB E LA LB ENB CKB CK VN1 VN2 VN3 VSS}
+    4 {VDD VP1 VP2 VP3 PR E LC ENB CKB CK PRB LD N2 X1 X2 X3}
+    6 {X1 X2 X3 PR E LA LB ENB CKB CK PRB LE VN1 VN2 VN3 VSS}
 }
 set ports {VDD VSS ISUM B0 B1 B2 B3 STBY_N NBIAS NCTL CK}
 

@@ -161,17 +161,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1180 0 0 {name=C4 model=cap_mim_m3_1 W=2 
 C {lab_pin.sym} 1000 1150 0 0 {name=l904 lab=X3}
 C {lab_pin.sym} 1000 1210 0 0 {name=l905 lab=VSS}
 T {timing capacitor, 9.5 fF} 980 1230 0 0 0.2 0.2 {}
-T {Park latch: E = run; cleared while STBY_N is low and X1, CK are both high; set at once by STBY_N high} 0 1360 0 0 0.3 0.3 {}
+T {Park latch: E = run; cleared while PR is high and X1, CK are both high; set at once by PR low} 0 1360 0 0 0.3 0.3 {}
 T {keepers and ENB inverter strong, so a half-cleared E settles within a stage delay} 0 1395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1450 0 0 {name=l88 lab=SB}
-C {lab_pin.sym} -20 1480 0 0 {name=l89 lab=STBY_N}
-C {lab_pin.sym} 20 1480 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 20 1510 0 0 {name=l91 lab=VSS}
-T {SB = not STBY_N} -20 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 1480 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 1450 0 0 {name=l92 lab=E}
-C {lab_pin.sym} 230 1480 0 0 {name=l93 lab=SB}
+C {lab_pin.sym} 230 1480 0 0 {name=l93 lab=PR}
 C {lab_pin.sym} 270 1480 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 270 1510 0 0 {name=l95 lab=LA}
 T {clear path, three in series;} 230 1530 0 0 0.2 0.2 {}
@@ -200,16 +194,9 @@ C {lab_pin.sym} 1230 1480 0 0 {name=l109 lab=E}
 C {lab_pin.sym} 1270 1480 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 1270 1510 0 0 {name=l111 lab=VSS}
 T {ENB = not E} 1230 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1780 0 0 {name=M20 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1750 0 0 {name=l112 lab=VDD}
-C {lab_pin.sym} -20 1780 0 0 {name=l113 lab=STBY_N}
-C {lab_pin.sym} 20 1780 0 0 {name=l114 lab=VDD}
-C {lab_pin.sym} 20 1810 0 0 {name=l115 lab=SB}
-T {SB inverter, strong: SB sharp} -20 1830 0 0 0.2 0.2 {}
-T {against the clear window} -20 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1780 0 0 {name=M25 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 1750 0 0 {name=l116 lab=VDD}
-C {lab_pin.sym} 230 1780 0 0 {name=l117 lab=SB}
+C {lab_pin.sym} 230 1780 0 0 {name=l117 lab=PR}
 C {lab_pin.sym} 270 1780 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 270 1810 0 0 {name=l119 lab=E}
 T {asynchronous set} 230 1830 0 0 0.2 0.2 {}
@@ -373,3 +360,53 @@ C {lab_pin.sym} 730 3580 0 0 {name=l225 lab=BN3}
 C {lab_pin.sym} 770 3580 0 0 {name=l226 lab=VDD}
 C {lab_pin.sym} 770 3610 0 0 {name=l227 lab=ISUM}
 T {as M41} 730 3630 0 0 0.2 0.2 {}
+T {Park request: PR set while STBY_N and CK are both low; cleared at once by STBY_N high} 0 3860 0 0 0.3 0.3 {}
+T {the window closes as CK rises, half a period before the park latch's: PR settles in between} 0 3895 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3980 0 0 {name=M56 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3950 0 0 {name=l951 lab=PR}
+C {lab_pin.sym} -20 3980 0 0 {name=l952 lab=STBY_N}
+C {lab_pin.sym} 20 3980 0 0 {name=l953 lab=VSS}
+C {lab_pin.sym} 20 4010 0 0 {name=l954 lab=VSS}
+T {asynchronous clear} -20 4030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 3980 0 0 {name=M58 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 3950 0 0 {name=l955 lab=PR}
+C {lab_pin.sym} 230 3980 0 0 {name=l956 lab=PRB}
+C {lab_pin.sym} 270 3980 0 0 {name=l957 lab=VSS}
+C {lab_pin.sym} 270 4010 0 0 {name=l958 lab=LE}
+T {keeps PR low ...} 230 4030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3980 0 0 {name=M59 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 3950 0 0 {name=l959 lab=LE}
+C {lab_pin.sym} 480 3980 0 0 {name=l960 lab=CK}
+C {lab_pin.sym} 520 3980 0 0 {name=l961 lab=VSS}
+C {lab_pin.sym} 520 4010 0 0 {name=l962 lab=VSS}
+T {... while CK is high} 480 4030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 3980 0 0 {name=M61 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 3950 0 0 {name=l963 lab=PRB}
+C {lab_pin.sym} 730 3980 0 0 {name=l964 lab=PR}
+C {lab_pin.sym} 770 3980 0 0 {name=l965 lab=VSS}
+C {lab_pin.sym} 770 4010 0 0 {name=l966 lab=VSS}
+T {PRB = not PR} 730 4030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4280 0 0 {name=M54 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4250 0 0 {name=l967 lab=VDD}
+C {lab_pin.sym} -20 4280 0 0 {name=l968 lab=CK}
+C {lab_pin.sym} 20 4280 0 0 {name=l969 lab=VDD}
+C {lab_pin.sym} 20 4310 0 0 {name=l970 lab=LD}
+T {CK low ...} -20 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 4280 0 0 {name=M55 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 4250 0 0 {name=l971 lab=LD}
+C {lab_pin.sym} 230 4280 0 0 {name=l972 lab=STBY_N}
+C {lab_pin.sym} 270 4280 0 0 {name=l973 lab=VDD}
+C {lab_pin.sym} 270 4310 0 0 {name=l974 lab=PR}
+T {... and STBY_N low} 230 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4280 0 0 {name=M57 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 4250 0 0 {name=l975 lab=VDD}
+C {lab_pin.sym} 480 4280 0 0 {name=l976 lab=PRB}
+C {lab_pin.sym} 520 4280 0 0 {name=l977 lab=VDD}
+C {lab_pin.sym} 520 4310 0 0 {name=l978 lab=LD}
+T {keeps PR high while parked} 480 4330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 4280 0 0 {name=M60 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 4250 0 0 {name=l979 lab=VDD}
+C {lab_pin.sym} 730 4280 0 0 {name=l980 lab=PR}
+C {lab_pin.sym} 770 4280 0 0 {name=l981 lab=VDD}
+C {lab_pin.sym} 770 4310 0 0 {name=l982 lab=PRB}
+T {light: PR drives the park latch} 730 4330 0 0 0.2 0.2 {}
