@@ -7,7 +7,7 @@ design review of the plan (R1 to R15), a second reading of the plan (C1 to C5), 
 first transistor loop (R16 to R21 and R27 to R29), two reviews of the revised plan (R22 to R26
 and R30 to R33), a review of the landed corners (R34 to R44), the faults found in drawing the
 oscillator and putting its extraction back in the loop (D1 to D6), and a review of the drawn
-oscillator, the flow and the crossings (R45 to R64). Each finding was checked against the plan and, where one had landed, against the
+oscillator, the flow and the crossings (R45 to R65). Each finding was checked against the plan and, where one had landed, against the
 design before the plan was changed. No limit of the specification was eased.
 
 A finding is high when a binding row, the loop's function or the sign-off itself would fail,
@@ -846,6 +846,12 @@ R60 to R63 came from a further reading of the revised plan.
      - Clear gated by X1 and CK, stronger SB inverter, keepers and ENB inverter.
      - ``osc_park``, tt, ss, ff, −40 and 125 °C
      - Met (park-after).
+   * - R65
+     - Standby at the park latch's critical instant could cut a CLKOUT phase (reported 27 %, ss).
+     - high
+     - Park request latch takes STBY_N while CK is low, half a period ahead.
+     - ``park_aperture``, tt, ss, ff, −40 and 125 °C
+     - Met (park-aperture-after).
 
 Drawing the oscillator
 ----------------------
@@ -920,6 +926,9 @@ simulated from its extracted layout from ci-clone-9 on.
 
    * - Run
      - Command
+   * - park-aperture-after
+     - ``signoff sim signoff/yelring.toml park_aperture --corner tt,ss,ff --at temp=-40,125 -j 6``
+       at commit 10ac95f
    * - park-before, park-after
      - ``signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6`` at
        commits ab12ed4 and f26ed6d

@@ -112,18 +112,22 @@ as a fast band. With REF paused for 1 µs in the first search trial at N = 20 th
 8.35 µs after REF returns, with LOR set and NO_BAND clear (cocotb, run logic-refgap).
 
 STBY_N low or GATE_EN low closes the gate with no REF edge needed, and STBY_N also parks the ring
-with CK low. The oscillator takes STBY_N in the last part of CK's high phase, just before CK
-falls, so the ring stops after that high phase and CK stays below 0.03 % of VDD from two periods
-after STBY_N falls. Parked, the oscillator draws only its master, DAC and starving-mirror current,
-420 to 743 µA at the band nearest 1000 MHz and at most 1.004 times its current before the ring
-was released. STBY_N's rise restarts the ring with a full first phase, CK's first rise 0.93 to
-1.43 ns after it. No CK phase around a park or restart is shorter than 44.7 % of the running
-period (osc_park at tt, ss and ff, −40 and 125 °C, extracted layout, run park-after), except
-when STBY_N falls within about 0.5 ps of the park latch's critical instant, which cuts the last
-phase before the park short (pending list, run park-aperture). Standby drops LOCK and tri-states both pumps
-at once, and the restart runs from the VC preset, so the gate reopens only with a new LOCK. A
-reset drives the gate low and parks the ring together, and cgate clears its flip-flops once CK
-has been low longer than any running low phase, so no short pulse escapes at the restart.
+with CK low. The oscillator's park request latch takes STBY_N while CK is low, and the park latch
+then stops the ring at the end of the next CK high phase, half a period after the request's
+window has closed, so a request taken as CK rises has that half period to settle. CK stays below
+0.42 % of VDD from two periods after STBY_N falls. Parked, the oscillator draws only its master,
+DAC and starving-mirror current, 476 to 743 µA at the band nearest 1000 MHz and at most 1.008
+times its current before the ring was released. STBY_N's rise clears the request at once and
+restarts the ring with a full first phase, CK's first rise 0.96 to 1.48 ns after it. No CK phase
+around a park or restart is shorter than 44.59 % of the running period (osc_park at tt, ss and
+ff, −40 and 125 °C, extracted layout, run park-request). With STBY_N and GATE falling together
+and the fall bisected to under 5 fs onto the instant at which the park moves a cycle, no CLKOUT
+phase is shorter than 43.74 % of the running period at the bands nearest 600 and 1000 MHz
+(park_aperture at the same six conditions, extracted layout, run park-aperture-after). Standby
+drops LOCK and tri-states both pumps at once, and the restart runs from the VC preset, so the gate
+reopens only with a new LOCK. A reset drives the gate low and parks the ring together, and cgate
+clears its flip-flops once CK has been low longer than any running low phase, so no short pulse
+escapes at the restart.
 
 ## Results against the specification
 
@@ -158,9 +162,10 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 | flow_hold: worst hold slack, fast library corner | ≥ 0 ns | +0.109 ns | 0.109 ns | slow +0.192 ns | the logic's OpenROAD flow | flow-sdc5 |
 | flow_drc: the routed logic's violations | = 0 | 0 | 0 | | the logic's OpenROAD flow | flow-sdc5 |
 | flow_antenna: antenna violations | = 0 | 0 | 0 | | the logic's OpenROAD flow | flow-sdc5 |
-| osc_park_ck: highest CK from two periods after STBY_N falls until it rises (the project's own row) | ≤ 10 % of VDD | 0.024 % (ff, 125 °C) | 9.976 % | tt, ss and ff at −40 and 125 °C; bands 0 and 15 and the band nearest 1000 MHz | extracted layout | ci-clone-15 |
-| osc_park_idd: the oscillator's current in standby over its parked current (the project's own row) | ≤ 1.05 | 1.004 (ff, 125 °C) | 0.046 | 420 to 743 µA parked at the band nearest 1000 MHz | extracted layout | ci-clone-15 |
-| osc_park_phase: shortest CK phase around a park and restart (the project's own row) | ≥ 40 % | 44.75 % (ff, 125 °C) | 4.75 % | 44.75 to 46.77 %; with STBY_N bisected onto the park latch's critical instant, **unmet** (pending list) | extracted layout | ci-clone-15, park-aperture |
+| osc_park_ck: highest CK from two periods after STBY_N falls until it rises (the project's own row) | ≤ 10 % of VDD | 0.415 % (ff, 125 °C) | 9.585 % | tt, ss and ff at −40 and 125 °C; bands 0 and 15 and the band nearest 1000 MHz | extracted layout | park-request |
+| osc_park_idd: the oscillator's current in standby over its parked current (the project's own row) | ≤ 1.05 | 1.008 (ff, 125 °C) | 0.042 | 476 to 743 µA parked at the band nearest 1000 MHz | extracted layout | park-request |
+| osc_park_phase: shortest CK phase around a park and restart (the project's own row) | ≥ 40 % | 44.59 % (ff, 125 °C) | 4.59 % | 44.59 to 46.64 % | extracted layout | park-request |
+| park_aperture: CLKOUT's shortest phase with STBY_N and GATE falling together, bisected to under 5 fs onto the instant at which the park moves a cycle (the project's own row) | ≥ 40 % | 43.74 % (ff, −40 °C) | 3.74 % | 43.74 to 48.23 % at the bands nearest 600 and 1000 MHz, tt, ss and ff at −40 and 125 °C; 45.11 % on the park latch of before at ss, 125 °C, N = 20 (run park-aperture-before) | extracted layout | park-aperture-after |
 | band_step_settle (the project's own row) | ≤ 40 ns | 32.8 ns (ss) | 7.2 ns | tt 26.0, ff 22.5 ns | extracted layout | ci-clone-15 |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 0 bands | 2 at tt, ss and ff at −40 and 125 °C, 3 at ff, 125 °C | extracted layout | ci-clone-15 |
 | jitter_stretch (stretch) | ≤ 12 ps | 75.7 ps (ff), unmet | −63.7 ps | | model | ci-clone-15 |
@@ -247,8 +252,8 @@ layout.
 | Block | Bench | Figures | Run |
 |---|---|---|---|
 | bias | bias_start | unit current 9.99 µA, VREF 0.549 V, BIAS_OK 0.456 µs after EN (trips at 81.8 % of the settled current), 49.9 µA from the supply, NBIAS filter corner 11.0 kHz, unit noise at 1 MHz 2.53 pA/√Hz filtered and 6.11 pA/√Hz with FAST high, NBIAS step when FAST falls −0.32 mV | blocks-tt |
-| osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 556.5 MHz, band 8 1206.3 MHz, band 15 1546.3 MHz; K_ico 1.925 MHz/µA and 1.741 mW at 1007.3 MHz (band 5); CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune-park |
-| osc in standby | osc_park | extracted layout in the analog top level at tt, 27 °C: parked CK 0.0014 % of VDD, 540 µA at band 6 (1032.7 MHz), 1.002 times the current before the release, shortest phase around a park 45.9 %, first CK rise at most 1.13 ns after STBY_N | osc-park-tt |
+| osc | osc_tune | extracted layout, with I_SUM through vi's nominal gm at VREF: band 0 547.5 MHz, band 8 1187.4 MHz, band 15 1522.3 MHz; K_ico 1.894 MHz/µA and 1.782 mW at 991.7 MHz (band 5); CK loaded by div2 into divm, div16 and cgate into obuf and 100 fF | osc-tune-request |
+| osc in standby | osc_park | extracted layout in the analog top level at tt, 27 °C: parked CK 0.047 % of VDD, 541 µA at band 6 (1016.5 MHz), 1.002 times the current before the release, shortest phase around a park 45.7 %, first CK rise at most 1.18 ns after STBY_N | osc-park-request-tt |
 | vi | vi_iv | I0 46.3 µA, gm 126.1 µA/V, 16.6 to 76.6 µA over VREF ± 0.25 V, linearity error 1.44 %, 264 µW; lvt input pair at L = 0.35 | vi-lvt |
 | cp_int | cp_int_iv | UP 43.7 µA, DN 43.4 µA at I_SUM = 400 µA (3 master units), mismatch 0.65 %, within 10 % from VC = 0.2 to 0.9 V, 0.8 pA tri-stated | pumps-tt |
 | cp_prop | cp_prop_iv | UP 101.0 µA, DN 104.0 µA at I_SUM = 400 µA (7 master units), mismatch −2.9 %, on in 221 ps, net charge of a 250 ps UP and DN pulse −4.41 fC | pumps-tt |
@@ -262,10 +267,10 @@ layout.
 
 ## The drawn oscillator
 
-The osc cell (ring, starving devices, band DAC, master, NCTL filter, park latch and CK buffer) is
-drawn by one Magic Tcl script, `layout/osc.tcl`, which `make layout` runs into
-`build/layout/osc.gds`. The sizes of every device group stand in a table at the top of the script,
-and the placement is computed from them. Transistors are drawn as rows of fingers with a tap ring
+The osc cell (ring, starving devices, band DAC, master, NCTL filter, park request latch, park
+latch and CK buffer) is drawn by one Magic Tcl script, `layout/osc.tcl`, which `make layout` runs
+into `build/layout/osc.gds`. The sizes of every device group stand in a table at the top of the
+script, and the placement is computed from them. Transistors are drawn as rows of fingers with a tap ring
 each, gates joined by a poly bar on one side and the source and drain strips taken to the channel
 on the other. Each channel between two rows holds one metal 2 track a net, and metal 3 trunks join
 a net's tracks across channels.
@@ -278,11 +283,11 @@ a net's tracks across channels.
 | ring nodes | each node's trunk at the same place in its stage, its gate track spanning the whole ring, so the three nodes carry alike wire |
 | timing capacitors | a 2 µm MIM (cap_mim_m3_1) on each ring node in a row of its own under the ring, 1.45 µm clear of every other metal 3 |
 | NCTL filter | the 50 µm xhigh-poly resistor and the 20 µm MIM left of the trunks, on their own, joined to the trunks on metal 4 |
-| park latch and CK buffer | after stage 3 in the inverter rows, each column's PMOS and NMOS on one gate |
+| park request latch, park latch and CK buffer | after stage 3 in the inverter rows, each column's PMOS and NMOS on one gate |
 
-The cell measures 20019 µm² and its extraction (capacitance only, Magic) holds 1127.8 fF of
-wiring, of which the band DAC's mirror gate PD takes 196 fF and its four drain nets 190 fF; each
-ring node carries 15 to 21 fF beside its timing capacitor. Its own
+The cell measures 20311 µm² and its extraction (capacitance only, Magic) holds 1166.2 fF of
+wiring (ci-clone-16), of which the band DAC's mirror gate PD takes 196 fF and its four drain nets
+190 fF; each ring node carries 16 to 23 fF beside its timing capacitor. Its own
 configuration, `signoff run signoff/osc.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic's
 full rules and in the kit's KLayout deck, LVS matched against the schematic, and osc_band_overlap
 met with 2 bands at tt, ss and ff at −40 and 125 °C (3 at ff, 125 °C), with NBIAS from a 10 µA
@@ -294,15 +299,15 @@ bench unit and vi's current from a bench source over its window at each corner a
 
 The figures below set the extracted oscillator against its schematic at tt, both with the same
 timing capacitors, NBIAS from a 10 µA unit and vi's 68 µA into ISUM (osc_tune). The schematic
-alone has none of the wire, so it runs at 1.4 to 1.6 times the drawn cell's speed.
+alone has none of the wire, so it runs at 1.45 to 1.63 times the drawn cell's speed.
 
 | Figure | Schematic | Extracted layout | Run |
 |---|---|---|---|
-| band 0 at VREF | 890.6 MHz | 556.5 MHz | osc-tune-park |
-| band 8 at VREF | 1764.5 MHz | 1206.3 MHz | osc-tune-park |
-| band 15 at VREF | 2208.0 MHz | 1546.3 MHz | osc-tune-park |
-| K_ico at band 8 | 2.574 MHz/µA | 1.925 MHz/µA | osc-tune-park |
-| power near 1000 MHz | 1.041 mW at 1033.7 MHz (band 1) | 1.741 mW at 1007.3 MHz (band 5) | osc-tune-park |
+| band 0 at VREF | 890.6 MHz | 547.5 MHz | osc-tune-request |
+| band 8 at VREF | 1763.9 MHz | 1187.4 MHz | osc-tune-request |
+| band 15 at VREF | 2207.6 MHz | 1522.3 MHz | osc-tune-request |
+| K_ico at band 8 | 2.573 MHz/µA | 1.894 MHz/µA | osc-tune-request |
+| power near 1000 MHz | 1.065 mW at 1033.5 MHz (band 1) | 1.782 mW at 991.7 MHz (band 5) | osc-tune-request |
 | jitter, 10 kHz to 25 MHz at 800 MHz (model) | not given: band 0 runs at 890.6 MHz, so the loop locks no band at N = 12 and 14, and the model bench refused on the schematic of before the park latch's mend | 43.92 ps at tt | model-schematic, ci-clone-9 |
 
 ## The logic's implementation
@@ -498,6 +503,10 @@ PATH.
 | park-after | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` at commit f26ed6d |
 | park-aperture | outside signoff: osc_park's deck at ff, 125 °C, band 15 on the extraction of f26ed6d's latch (16 ps steps), STBY_N's fall at 40 phases of one period, then at 100 phases of 0.13 ps over the fortieth where the park moves to the next cycle |
 | osc-park-tt | `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=27` at commit 2a58bf6 |
+| park-request | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125` at commit 10ac95f, the park request latch |
+| park-aperture-before | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` on the cells of c6c72c1 (the park latch of before); then, outside signoff, the same deck at N = 20 only, bisected to 0.01 fs, with largest steps of 15.7, 10, 5 and 2 ps (the 2 ps run stopped after 24 runs), with reltol 1e-4 and 1e-5, with trtol 1, with gear integration, with VC held where band 8 runs at 1000 MHz, and with STBY_N and GATE without their 200 ohm |
+| park-aperture-after | `signoff sim signoff/yelring.toml park_aperture --corner tt,ss,ff --at temp=-40,125 -j 6` at commit 10ac95f |
+| osc-tune-request, osc-park-request-tt | `signoff sim signoff/yelring.toml osc_tune --corner tt`, the same with `--schematic`, and `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=27`, at commit 10ac95f |
 | osc-tune-park | `signoff sim signoff/yelring.toml osc_tune --corner tt` and the same with `--schematic`, at commit f26ed6d |
 | crossings-park, crossings-park2 | `signoff sim benches/crossings.toml osc_tune osc_park --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 7` at f26ed6d's cells with osc_park's 16 ps steps, and osc_park again at ss_rc_low and ff_rc_high, −40 °C, with its 15.7 ps steps (commit f26ed6d) |
 | ci-clone-13 | `bash .ci/run` in a clean clone of commit 7b85e55 with an empty HOME: pytest 261 passed and SIGNOFF PASS for osc; its model bench gives jitter 31.8 (ss) to 76.4 ps (ff), bandwidth 1.407 to 2.391 MHz, peaking at most 1.266 dB (ff) and lock_time at most 10.17 µs (ss), and its bands bench least_bands 2 at every corner and temperature |

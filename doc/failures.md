@@ -401,6 +401,37 @@ Each failure met while designing, with its cause and its fix, newest last within
   same deck passed without KLU, without the park latch's nodeset or with another largest step.
   Fix: the loop deck's operating point also starts vcwin's tail source at VSS (run loop-nodeset,
   whole deck with the extracted oscillator: lock at 7.125 µs at tt, power 3.158 mW).
+- **A standby at the park latch's critical instant could cut a CK phase on CLKOUT** (reported at
+  ss, 125 °C, N = 20: CLKOUT's last high phase 27 % with 10 ps steps, 21 % with 2 ps steps, over
+  about 5 fs of STBY_N timing). The park latch cleared E straight from STBY_N's complement inside
+  its clear window (X1 and CK high), so a fall at the window's end left E part-cleared; a late
+  park then stretched one CK low phase and cut the next high one, with the output gate still open
+  (it closes at its second CK fall). The bench built for it (park_aperture: STBY_N and GATE
+  together, bisected to under 5 fs onto the instant at which the park moves a cycle) read
+  45.11 % on that latch at ss, 125 °C, N = 20 (run park-aperture-before): in these runs the
+  latch resolves high at the bisected instant, stretching CK's next low phase by about 0.2 ns,
+  and the hang stops growing below a few fs; 10 and 5 ps steps, tighter tolerances, gear
+  integration, VC held for 1000 MHz and STBY_N without its 200 Ω gave 45.6 to 47.1 %, and 2 ps
+  steps 45.97 % over the 24 runs made before that run was stopped, so the reported miss is not
+  reproduced by the project's bench. Fix: a park request latch, PR, takes
+  STBY_N only while CK is low and drives the park latch in STBY_N's place; its window closes as
+  CK rises, half a period before the park latch's, and STBY_N's rise still clears PR and sets E
+  at once. Attempts on the way (extracted layout, osc_park at the six conditions): PR through two
+  inverters put the park latch's input inside its window at band 15 (tt, −40 °C), which half
+  cleared E and cut a phase; a request window of X1 high and CK low vanished at 1.5 GHz, where CK
+  runs in phase with X1; a window gated by CKB loaded CKB, which then swung only 0.05 to 1.3 V at
+  1.9 GHz (ff, −40 °C), so parks came 2.2 periods after STBY_N (CK 82 % of VDD two periods on).
+  With PR's PMOS stack on CK: CK parked at most 0.415 % of VDD, shortest phase around a park
+  44.59 %, restart 0.96 to 1.48 ns (run park-request), and park_aperture 43.74 to 48.23 % at tt,
+  ss and ff, −40 and 125 °C (run park-aperture-after).
+- **The parked operating point failed with the park request latch.** With nodesets on E alone the
+  solver settled E high with the ring at its midpoint (tt, −40 °C, band 13), or gmin and source
+  stepping failed and the run started from a wrong bias (band 1). Fix: the decks that start
+  parked hold E, PR and X2 at their parked levels for the operating point (.ic).
+- **osc_park stalled at the end of STBY_N's rise** at ss, −40 °C, band 10 (timestep 2e-23 s, run
+  park-request): the corner fell a few ulp from a time step; the same run with a pwl source
+  stalled alike. Fix: STBY_N's corners on a 0.1 ps grid; a rerun at another step inside the deck
+  was dropped, since the sign-off rightly fails a run whose log holds the stall.
 
 ## pfd, cgate, obuf
 
