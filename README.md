@@ -36,26 +36,26 @@ and Verilator.
 Figures come from the schematic of every block but the oscillator, which is drawn in Magic and
 simulated from its extraction in every row, or from the loop model fitted at each corner on those
 transistors. The worst figure over the sign-off's corners (tt, ss, ff, sf, fs, and −40 and 125 °C
-where the row asks) is given, from one clean-clone run of `bash .ci/run` (ci-clone-15 in the
+where the row asks) is given, from one clean-clone run of `bash .ci/run` (ci-clone-16 in the
 datasheet), but for monitor_accuracy (run monitor-corners, schematic) and the four flow rows
 (run flow-sdc5, the logic's OpenROAD flow).
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | band_overlap | ≥ 2 bands | 2 | extracted oscillator |
-| lock_time (ss) | ≤ 20 µs | 7.914 µs | model with the logic's RTL |
-| bandwidth | 1 to 5 MHz | 1.470 to 2.469 MHz | model |
-| peaking | ≤ 1.5 dB | 1.270 dB | model |
-| jitter | ≤ 15 ps | **75.7 ps, unmet** | model (estimate) |
-| ref_spur | ≤ −35 dBc | −45.7 dBc | schematic, ring gain from the extraction |
-| power (tt, N = 20) | ≤ 10 mW | 3.158 mW | whole deck, extracted oscillator |
-| hold_drift (125 °C) | ≤ 2 % | 0.069 % | model |
-| duty | ≥ 40 % | 43.83 % | extracted oscillator, 100 mismatch runs |
-| loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 2.44 µs | whole deck, extracted oscillator |
-| loop_lock_typical (cold start, tt) | ≤ 20 µs | 7.125 µs, CLKOUT 600 MHz | whole deck with the logic |
-| model_agreement (second edge to 4 µs after the step) | ≤ 20 % | 6.443 % | model against the whole deck |
+| lock_time (ss) | ≤ 20 µs | 8.674 µs | model with the logic's RTL |
+| bandwidth | 1 to 5 MHz | 1.412 to 2.572 MHz | model |
+| peaking | ≤ 1.5 dB | 1.282 dB | model |
+| jitter | ≤ 15 ps | **70.39 ps, unmet** | model (estimate) |
+| ref_spur | ≤ −35 dBc | −46.1 dBc | schematic, ring gain from the extraction |
+| power (tt, N = 20) | ≤ 10 mW | 3.225 mW | whole deck, extracted oscillator |
+| hold_drift (125 °C) | ≤ 2 % | 0.077 % | model |
+| duty | ≥ 40 % | 43.39 % | extracted oscillator, 100 mismatch runs |
+| loop_lock (phase step, tt, ss, ff) | ≤ 20 µs | 2.38 µs | whole deck, extracted oscillator |
+| loop_lock_typical (cold start, tt) | ≤ 20 µs | 6.805 µs, CLKOUT 600 MHz | whole deck with the logic |
+| model_agreement (second edge to 4 µs after the step) | ≤ 20 % | 7.894 % | model against the whole deck |
 | selftest_clean | 0 flags | 0 | model with the logic's RTL |
-| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.389, 6.241 µs | logic alone |
+| logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.389, 6.261 µs | logic alone |
 | osc_park_ck, osc_park_idd, osc_park_phase (standby, tt, ss, ff, −40 and 125 °C) | ≤ 10 % of VDD, ≤ 1.05, ≥ 40 % | 0.415 %, 1.008, 44.59 % | extracted oscillator in the analog top level |
 | park_aperture (STBY_N and GATE at the park's critical instant, tt, ss, ff, −40 and 125 °C) | ≥ 40 % | 43.74 % | extracted oscillator in the analog top level |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 bands | 2 | extracted oscillator; SIGNOFF PASS |

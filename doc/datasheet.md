@@ -97,8 +97,8 @@ LOCK are set.
 The reference-loss detector samples a three-bit Gray count of REF edges on FB's falling edge
 whenever the dividers run. With the pumps on, the first sample with no new REF edge tri-states
 cp_prop, the second tri-states cp_int and raises LOR, at worst 3.389 reference periods after the
-last edge (limit 4, logic alone, ci-clone-15). The output then runs on in hold: VC keeps its
-charge, and the frequency drifts by at most 0.069 % over 20 µs at 125 °C (model, ci-clone-15).
+last edge (limit 4, logic alone, ci-clone-16). The output then runs on in hold: VC keeps its
+charge, and the frequency drifts by at most 0.077 % over 20 µs at 125 °C (model, ci-clone-16).
 After 16 good reference cycles with the reference back the gate closes, the search runs again and
 the gate reopens with the new LOCK; LOR stays set until it is cleared. Two holds with no lock
 between them end in LOCK_FAIL.
@@ -141,36 +141,36 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 
 | Row | Limit | Worst figure | Margin | All corners | Source | Run |
 |---|---|---|---|---|---|---|
-| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (every corner and temperature) | 0 bands | band 15 at VREF 1148.8 MHz at ss, −40 °C, the slowest | extracted layout | ci-clone-15 |
-| lock_time: reset release to LOCK, worst of N = 12 to 20 | ≤ 20 µs at ss | 7.914 µs (N = 18) | 12.086 µs | tt 7.134, ff 8.494, sf 7.474, fs 7.134 µs | model, with the logic's RTL | ci-clone-15 |
-| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.470 MHz (ss, N = 20) | 0.470 MHz | 1.470 to 1.870 MHz, the least of each corner | model | ci-clone-15 |
-| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 2.469 MHz (tt, N = 12) | 2.531 MHz | 1.727 to 2.469 MHz, the greatest of each corner; 2.348 MHz at tt, N = 16 | model | ci-clone-15 |
-| peaking | ≤ 1.5 dB | 1.270 dB (ff, N = 20) | 0.230 dB | 0.737 to 1.270 dB, the worst of each corner | model | ci-clone-15 |
-| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **75.7 ps (ff), unmet** | −60.7 ps | 31.55 to 75.7 ps | model (estimate from ISF and .noise) | ci-clone-15 |
-| ref_spur | ≤ −35 dBc | −45.7 dBc (ff) | 10.7 dB | −59.6 to −45.7 dBc; sf −46.2 dBc | schematic (PFD, pumps), ring gain measured on the extracted layout | ci-clone-15 |
-| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 3.158 mW | 6.842 mW | CLKOUT 999.95 MHz | extracted layout, whole deck | ci-clone-15 |
-| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.069 % (ff) | 1.931 % | 0.018 to 0.069 %; the step at the instant of the hold −0.44 to −1.16 % | model, leakage from the schematic | ci-clone-15 |
-| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 43.83 % (sf) | 3.83 % | 100 runs, with a reset while running in each | extracted layout | ci-clone-15 |
-| loop_lock: phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 2.44 µs (ss) | 17.56 µs | tt 2.02, ss 2.44, ff 1.54 µs | extracted layout, whole deck | ci-clone-15 |
-| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 7.125 µs | 12.875 µs | band 1, CLKOUT 600 MHz, no CLKOUT edge before LOCK, lock held | extracted layout, whole deck with the logic | ci-clone-15 |
-| model_agreement: RMS difference from the second reference edge to 4 µs, against the transistors' own RMS | ≤ 20 % | 6.443 % (ff) | 13.557 % | tt 6.238, ss 4.005, ff 6.443 % | model and extracted layout | ci-clone-15 |
-| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 | 0 at tt, ss and ff, count 256 of 256 | model with the logic's RTL | ci-clone-15 |
-| logic_tests | = 0 failed | 0 | 0 | | logic alone | ci-clone-15 |
-| reference_loss | ≤ 4 periods | 3.389 periods | 0.611 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-15 |
-| no_band | ≤ 20 µs | 6.241 µs | 13.759 µs | | logic alone | ci-clone-15 |
+| band_overlap: bands holding each output over the pump's window | ≥ 2 | 2 (every corner and temperature) | 0 bands | 3 at tt and sf; band 15 at VREF 1131.5 MHz at ss, −40 °C, the slowest | extracted layout | ci-clone-16 |
+| lock_time: reset release to LOCK, worst of N = 12 to 20 | ≤ 20 µs at ss | 8.674 µs (N = 20) | 11.326 µs | tt 7.134, ff 6.714, sf 7.154, fs 9.194 µs | model, with the logic's RTL | ci-clone-16 |
+| bandwidth_low: least bandwidth over N = 12 to 20 | ≥ 1 MHz | 1.412 MHz (ss, N = 20) | 0.412 MHz | 1.412 to 1.915 MHz, the least of each corner | model | ci-clone-16 |
+| bandwidth_high: greatest bandwidth over N = 12 to 20 | ≤ 5 MHz | 2.572 MHz (tt, N = 12) | 2.428 MHz | 1.732 to 2.572 MHz, the greatest of each corner; 2.001 MHz at tt, N = 16 | model | ci-clone-16 |
+| peaking | ≤ 1.5 dB | 1.282 dB (ff, N = 20) | 0.218 dB | 0.794 to 1.282 dB, the worst of each corner | model | ci-clone-16 |
+| jitter: 10 kHz to 25 MHz at 800 MHz | ≤ 15 ps | **70.39 ps (ff), unmet** | −55.39 ps | 31.65 to 70.39 ps | model (estimate from ISF and .noise) | ci-clone-16 |
+| ref_spur | ≤ −35 dBc | −46.1 dBc (sf) | 11.1 dB | −60.6 to −46.1 dBc; ff −46.2 dBc | schematic (PFD, pumps), ring gain measured on the extracted layout | ci-clone-16 |
+| power: whole deck at N = 20, locked, CLKOUT into 100 fF | ≤ 10 mW at tt | 3.225 mW | 6.775 mW | CLKOUT 999.95 MHz | extracted layout, whole deck | ci-clone-16 |
+| hold_drift: over 20 µs after both pumps are tri-stated, 125 °C | ≤ 2 % | 0.077 % (ff) | 1.923 % | 0.019 to 0.077 %; the step at the instant of the hold −0.43 to −1.17 % | model, leakage from the schematic | ci-clone-16 |
+| duty: least phase against the nominal period, 20 mismatch samples a corner | ≥ 40 % | 43.39 % (ff) | 3.39 % | 100 runs, with a reset while running in each | extracted layout | ci-clone-16 |
+| loop_lock: phase step settled within 0.1 ns of its final error (step bench, 4 µs) | ≤ 20 µs | 2.38 µs (ss) | 17.62 µs | tt 2.02, ss 2.38, ff 1.50 µs | extracted layout, whole deck | ci-clone-16 |
+| loop_lock_typical: cold start, N = 12 | ≤ 20 µs at tt | 6.805 µs | 13.195 µs | band 1, CLKOUT 600 MHz, no CLKOUT edge before LOCK, lock held | extracted layout, whole deck with the logic | ci-clone-16 |
+| model_agreement: RMS difference from the second reference edge to 4 µs, against the transistors' own RMS | ≤ 20 % | 7.894 % (ff) | 12.106 % | tt 6.501, ss 3.680, ff 7.894 % | model and extracted layout | ci-clone-16 |
+| selftest_clean: self-test flags at N = 16 | = 0 | 0 | 0 | 0 at tt, ss and ff, count 256 of 256 | model with the logic's RTL | ci-clone-16 |
+| logic_tests | = 0 failed | 0 | 0 | | logic alone | ci-clone-16 |
+| reference_loss | ≤ 4 periods | 3.389 periods | 0.611 periods | 150 stop cases over N = 12 to 20 and five corners' α | logic alone | ci-clone-16 |
+| no_band | ≤ 20 µs | 6.261 µs | 13.739 µs | | logic alone | ci-clone-16 |
 | flow_setup: worst setup slack, slow library corner, 5 % derate | ≥ 0 ns | **−0.555 ns, unmet** | −0.555 ns | fast +0.966 ns | the logic's OpenROAD flow | flow-sdc5 |
 | flow_hold: worst hold slack, fast library corner | ≥ 0 ns | +0.109 ns | 0.109 ns | slow +0.192 ns | the logic's OpenROAD flow | flow-sdc5 |
 | flow_drc: the routed logic's violations | = 0 | 0 | 0 | | the logic's OpenROAD flow | flow-sdc5 |
 | flow_antenna: antenna violations | = 0 | 0 | 0 | | the logic's OpenROAD flow | flow-sdc5 |
-| osc_park_ck: highest CK from two periods after STBY_N falls until it rises (the project's own row) | ≤ 10 % of VDD | 0.415 % (ff, 125 °C) | 9.585 % | tt, ss and ff at −40 and 125 °C; bands 0 and 15 and the band nearest 1000 MHz | extracted layout | park-request |
-| osc_park_idd: the oscillator's current in standby over its parked current (the project's own row) | ≤ 1.05 | 1.008 (ff, 125 °C) | 0.042 | 476 to 743 µA parked at the band nearest 1000 MHz | extracted layout | park-request |
-| osc_park_phase: shortest CK phase around a park and restart (the project's own row) | ≥ 40 % | 44.59 % (ff, 125 °C) | 4.59 % | 44.59 to 46.64 % | extracted layout | park-request |
-| park_aperture: CLKOUT's shortest phase with STBY_N and GATE falling together, bisected to under 5 fs onto the instant at which the park moves a cycle (the project's own row) | ≥ 40 % | 43.74 % (ff, −40 °C) | 3.74 % | 43.74 to 48.23 % at the bands nearest 600 and 1000 MHz, tt, ss and ff at −40 and 125 °C; 45.11 % on the park latch of before at ss, 125 °C, N = 20 (run park-aperture-before) | extracted layout | park-aperture-after |
-| band_step_settle (the project's own row) | ≤ 40 ns | 32.8 ns (ss) | 7.2 ns | tt 26.0, ff 22.5 ns | extracted layout | ci-clone-15 |
-| osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 0 bands | 2 at tt, ss and ff at −40 and 125 °C, 3 at ff, 125 °C | extracted layout | ci-clone-15 |
-| jitter_stretch (stretch) | ≤ 12 ps | 75.7 ps (ff), unmet | −63.7 ps | | model | ci-clone-15 |
+| osc_park_ck: highest CK from two periods after STBY_N falls until it rises (the project's own row) | ≤ 10 % of VDD | 0.415 % (ff, 125 °C) | 9.585 % | tt, ss and ff at −40 and 125 °C; bands 0 and 15 and the band nearest 1000 MHz | extracted layout | park-request, ci-clone-16 |
+| osc_park_idd: the oscillator's current in standby over its parked current (the project's own row) | ≤ 1.05 | 1.008 (ff, 125 °C) | 0.042 | 476 to 743 µA parked at the band nearest 1000 MHz | extracted layout | park-request, ci-clone-16 |
+| osc_park_phase: shortest CK phase around a park and restart (the project's own row) | ≥ 40 % | 44.59 % (ff, 125 °C) | 4.59 % | 44.59 to 46.64 % | extracted layout | park-request, ci-clone-16 |
+| park_aperture: CLKOUT's shortest phase with STBY_N and GATE falling together, bisected to under 5 fs onto the instant at which the park moves a cycle (the project's own row) | ≥ 40 % | 43.74 % (ff, −40 °C) | 3.74 % | 43.74 to 48.23 % at the bands nearest 600 and 1000 MHz, tt, ss and ff at −40 and 125 °C; 45.11 % on the park latch of before at ss, 125 °C, N = 20 (run park-aperture-before) | extracted layout | park-aperture-after, ci-clone-16 |
+| band_step_settle (the project's own row) | ≤ 40 ns | 29.3 ns (ss) | 10.7 ns | tt 25.3, ff 20.4 ns | extracted layout | ci-clone-16 |
+| osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 0 bands | 2 at tt and ss at −40 and 125 °C and at ff, 125 °C; 3 at ff, −40 °C | extracted layout | ci-clone-16 |
+| jitter_stretch (stretch) | ≤ 12 ps | 70.39 ps (ff), unmet | −58.39 ps | | model | ci-clone-16 |
 | monitor_accuracy (stretch) | ≤ 1 % | 0.391 % (ss, N = 16) | 0.609 % | 0 at tt, ff, sf and fs; every N from 12 to 20 | schematic (div16 and its loads), the monitor's RTL | monitor-corners |
-| hold_step (stretch, no limit) | | −1.16 % (ff) | | −0.44 to −1.16 % | model | ci-clone-15 |
+| hold_step (stretch, no limit) | | −1.17 % (ff) | | −0.43 to −1.17 % | model | ci-clone-16 |
 
 Planted faults, each a patch applied to a copy of the project by the sign-off: a stuck oscillator,
 a dead reference and a wrong band (each must raise a self-test flag, selftest_clean; the stuck
@@ -184,8 +184,8 @@ at tt against the model (`tests/test_step_case.py` on `tests/cases/step_tt.json`
 signoff-drawn's run at tt on the extracted oscillator): the clean model reads 7.49 %, α doubled
 38.0 % and β·α × 1.6 31.2 %, against the 20 % of model_agreement, and the replay test itself
 requires the integral gain at 0.5 and 1.6 times its fitted value to read over 20 %. All eight were
-caught in ci-clone-15. The oscillator's own configuration plants a ninth, a slip in the layout
-script (the stage-3 NMOS inverter's gate drawn on X1), caught by LVS in ci-clone-15.
+caught in ci-clone-16. The oscillator's own configuration plants a ninth, a slip in the layout
+script (the stage-3 NMOS inverter's gate drawn on X1), caught by LVS in ci-clone-16.
 
 ## Power by block
 
@@ -290,10 +290,10 @@ wiring (ci-clone-16), of which the band DAC's mirror gate PD takes 196 fF and it
 190 fF; each ring node carries 16 to 23 fF beside its timing capacitor. Its own
 configuration, `signoff run signoff/osc.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic's
 full rules and in the kit's KLayout deck, LVS matched against the schematic, and osc_band_overlap
-met with 2 bands at tt, ss and ff at −40 and 125 °C (3 at ff, 125 °C), with NBIAS from a 10 µA
+met with 2 bands at tt and ss at −40 and 125 °C and at ff, 125 °C (3 at ff, −40 °C), with NBIAS from a 10 µA
 bench unit and vi's current from a bench source over its window at each corner and temperature
-(ci-clone-15). Its planted slip, the stage-3 NMOS inverter's gate drawn on X1, is caught by LVS
-(ci-clone-15).
+(ci-clone-16). Its planted slip, the stage-3 NMOS inverter's gate drawn on X1, is caught by LVS
+(ci-clone-16).
 
 ![osc layout](plots/osc_layout.png)
 
@@ -454,6 +454,9 @@ step runs exceed their 20 minutes by up to 1.7 minutes, the cold start stays wit
 the whole run misses the 200 CPU-minutes aimed at. On ci-clone-9's code the same run took 39.1
 wall minutes and 171.9 CPU-minutes, and with other simulations on the machine beside it
 (ci-clone-8) 58.8 wall minutes and 269.8 CPU-minutes: the figures depend on the machine's load.
+park_aperture adds 49 ngspice runs a corner at six corners, 6.6 CPU-minutes at ss, 125 °C (run
+park-aperture-before); with it, and with other simulations on the machine beside it, ci-clone-16
+took 75.1 wall minutes and 370.0 CPU-minutes.
 
 The monitor bench adds about 5 CPU-minutes over its five corners (46 to 93 CPU-seconds a corner,
 run monitor-corners) and the flow bench 12.6 to 14.1 CPU-minutes (8 to 9 wall minutes on two
@@ -495,6 +498,7 @@ PATH.
 | Run | Command |
 |---|---|
 | ci-clone-15 | `bash .ci/run` in a clean clone of commit 8c6a284 with an empty HOME and the locked limits beside it: pytest 261 passed, SIGNOFF PASS for osc with its layout fault caught, SIGNOFF OPEN for yelring (jitter and flow_setup pending) with 8 of 8 faults caught; 63.2 wall minutes and 287.9 CPU-minutes on 8 cores |
+| ci-clone-16 | `bash .ci/run` in a clean clone of commit 10ac95f with an empty HOME (no locked limits beside it, so the lock check was not applicable): pytest 261 passed, SIGNOFF PASS for osc with its layout fault caught, SIGNOFF OPEN for yelring (jitter and flow_setup pending) with 8 of 8 faults caught; 75.1 wall minutes and 370.0 CPU-minutes on 8 cores with other simulations beside it |
 | ci-clone-14 | `bash .ci/run` in a clean clone of commit b1ed1af with an empty HOME: pytest 261 passed, SIGNOFF PASS for osc, and SIGNOFF FAIL for yelring since the cold start stopped at its first time step (mended in 5b965a7); every other row as before, osc_park's three rows met, 8 of 8 faults caught; 58.5 wall minutes and 251 CPU-minutes on 8 cores |
 | loop-nodeset | `signoff sim signoff/yelring.toml loop --corner tt` and `power --corner tt` at commit 5b965a7 (19.4 and 8.7 minutes) |
 | park-before | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` at commit ab12ed4, the park latch of before |
