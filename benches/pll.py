@@ -56,15 +56,17 @@ def loop_deck(header, cells, m_div, tstop, tmax, vdd, band_override=None, after_
     # ngspice's first step fails: the operating point starts parked, as STBY_N low leaves it;
     # vcwin's tail source floats while EN is low, and the first step can fail unless it starts
     # at VSS
-    nodeset = (f".ic v(xcore.xana.xosc.e)=0 v(xcore.xana.xosc.pr)={vdd:.4g} v(xcore.xana.xosc.x2)=0\n"
-               f".nodeset v(xcore.xana.xosc.enb)={vdd:.4g} v(xcore.xana.xwin.nsrc)=0") if parked else ""
+    parked_op = (f".ic v(xcore.xana.xosc.e)=0 v(xcore.xana.xosc.pr)={vdd:.4g} "
+                 "v(xcore.xana.xosc.x2)=0\n"
+                 f".nodeset v(xcore.xana.xosc.enb)={vdd:.4g} v(xcore.xana.xwin.nsrc)=0"
+                 ) if parked else ""
     return f"""* yelring whole loop, M = {m_div} (N = {2 * m_div})
 {header}
 {cells}
 {dk.ctrl_text()}
 .include {dk.ROOT / 'spice/yelring_core.spice'}
 {dk.stimulus(m_div, T_RESET, band_override)}
-{nodeset}
+{parked_op}
 * the bridges would cut trtol to 1 for the whole deck: 29 % more cpu
 .options method=trap klu xtrtol=7
 .control
