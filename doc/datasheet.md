@@ -411,6 +411,7 @@ its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_th
 | bias_start (BIAS_OK, unit current) | 0.587 µs, 9.08 µA | 0.417 µs, 11.19 µA | 0.499 µs, 11.97 µA | 0.425 µs, 8.48 µA | starts everywhere; the unit current leaves ±15 % of tt's 9.99 µA at both passive crossings |
 | osc_tune (band 0 and 15 at VREF, run crossings-park) | 417, 1215 MHz | 579, 1683 MHz | 576, 1377 MHz | 516, 1686 MHz | every output from 600 to 1000 MHz in two adjacent bands |
 | osc_park at −40 and 125 °C (CK parked, shortest phase; runs crossings-park and crossings-park2) | 0.002 %, 45.1 % | 0.028 %, 44.95 % | 0.034 %, 45.6 % at 125 °C; no figure at −40 °C | 0.019 %, 43.2 % | parks and restarts wherever it ran; at ss_rc_low, −40 °C 18 of its 30 runs stop before 0.1 ns at vcwin's tri-stated input stage (timestep too small), so the deck gives no figure there |
+| park request latch: osc_tune (band 0 and 15 at VREF), osc_park at −40 and 125 °C (CK parked, shortest phase) and park_aperture at −40 and 125 °C (CLKOUT's shortest phase), run crossings-request | 411, 1197 MHz; 0.041 and 0.278 %, 46.64 and 44.90 %; 48.23 and 46.99 % | 568, 1657 MHz; 0.082 and 0.427 %, 45.03 and 46.05 %; 44.26 and 45.97 % | not run | not run | parks, restarts and keeps CLKOUT's phases at both crossings run; extracted layout |
 | vi_iv (linearity error) | 1.18 % | 2.45 % | 1.62 % | 1.30 % | linear everywhere with the lvt input pair (run vi-lvt); 9.43 % at ss_cold before it |
 | cp_int_iv (UP/DN mismatch) | −3.4 % | 2.0 % | 1.1 % | 1.1 % | works; window top 0.835 V at ss_cold |
 | cp_prop_iv (UP/DN, mismatch) | 95.8/102.8 µA, −7.0 % | 102.4/104.2 µA, −1.7 % | 100.9/103.2 µA, −2.2 % | 102.5/105.7 µA, −3.0 % | UP loses headroom above ISUM 0.83 V at ss_cold |
@@ -510,6 +511,7 @@ PATH.
 | park-request | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125` at commit 10ac95f, the park request latch |
 | park-aperture-before | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` on the cells of c6c72c1 (the park latch of before); then, outside signoff, the same deck at N = 20 only, bisected to 0.01 fs, with largest steps of 15.7, 10, 5 and 2 ps (the 2 ps run stopped after 24 runs), with reltol 1e-4 and 1e-5, with trtol 1, with gear integration, with VC held where band 8 runs at 1000 MHz, and with STBY_N and GATE without their 200 ohm |
 | park-aperture-after | `signoff sim signoff/yelring.toml park_aperture --corner tt,ss,ff --at temp=-40,125 -j 6` at commit 10ac95f |
+| crossings-request | `signoff sim benches/crossings.toml osc_park osc_tune --corner ss_cold,ff_hot_low -j 4` and the same for park_aperture, at commit 3bbde39 |
 | osc-tune-request, osc-park-request-tt | `signoff sim signoff/yelring.toml osc_tune --corner tt`, the same with `--schematic`, and `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=27`, at commit 10ac95f |
 | osc-tune-park | `signoff sim signoff/yelring.toml osc_tune --corner tt` and the same with `--schematic`, at commit f26ed6d |
 | crossings-park, crossings-park2 | `signoff sim benches/crossings.toml osc_tune osc_park --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 7` at f26ed6d's cells with osc_park's 16 ps steps, and osc_park again at ss_rc_low and ff_rc_high, −40 °C, with its 15.7 ps steps (commit f26ed6d) |
