@@ -1,8 +1,8 @@
 park_aperture: STBY_N and GATE falling together at the park's critical instant, at the bands nearest 600 and 1000 MHz
 * the analog top level with the gate open, then standby and the gate's close as the logic's bridge
-* drives them at once; the fall stepped over one CK period, then bisected onto the instant at
-* which the park moves to the next CK cycle, until the bracket is under 5 fs
-.param bb0=0 bb1=0 bb2=0 bb3=0 tsd=100n tgo=100n
+* drives them at once; the fall stepped over one CK period, bisected onto the instant at which the
+* park moves to the next CK cycle until the bracket is under 0.01 fs, stepped at 0.02 to 5 fs on
+* both sides of that instant, then refined around the shortest CLKOUT phase
 * operating point parked, as STBY_N low leaves it
 .ic v(xosc.e)=0 v(xosc.pr)={vdd} v(xosc.x2)=0
 Vdd vdd 0 {vdd}
@@ -18,16 +18,22 @@ Cab above 0 5f
 Cbe below 0 5f
 
 * band code
-Vb0 b0 0 {vdd*bb0}
-Vb1 b1 0 {vdd*bb1}
-Vb2 b2 0 {vdd*bb2}
-Vb3 b3 0 {vdd*bb3}
-* STBY_N and DIV_RST_N released at 0.5 ns, GATE raised at tgo; both fall at tsd
-Vs1 s1 0 pwl(0 0 0.475n 0 0.525n {vdd})
-Vs2 stbys s1 pwl(0 0 {tsd-25p} 0 {tsd+25p} {-vdd})
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+* edge times held as voltages, so a run alters them in double precision: GATE's rise in ns,
+* the fall's base in ns and its offset in fs
+Vtg tg 0 100
+Vtf0 tf0 0 100
+Vtf1 tf1 0 0
+* STBY_N and DIV_RST_N released at 0.5 ns, GATE raised at tg, both falling at tf0 + tf1,
+* 50 ps edges through 200 ohm as the logic's bridge drives them
+Bs stbys 0 V = {vdd}*min(max((time-0.5n)/50p+0.5, 0), 1)
++ *(1-min(max((time-v(tf0)*1e-9-v(tf1)*1e-15)/50p+0.5, 0), 1))
 Rs stbys stbyn 200
-Vg1 g1 0 pwl(0 0 {tgo-25p} 0 {tgo+25p} {vdd})
-Vg2 gates g1 pwl(0 0 {tsd-25p} 0 {tsd+25p} {-vdd})
+Bg gates 0 V = {vdd}*min(max((time-v(tg)*1e-9)/50p+0.5, 0), 1)
++ *(1-min(max((time-v(tf0)*1e-9-v(tf1)*1e-15)/50p+0.5, 0), 1))
 Rg gates gate 200
 Xosc vddo 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
 
@@ -60,6 +66,10 @@ let brk = vector(2)*0
 let nrun = 0
 * largest step in the park runs
 let tmx = 15.7e-12
+* offsets about the instant, and refinement passes about the shortest phase
+compose offa values 0.02e-15 0.05e-15 0.1e-15 0.2e-15 0.3e-15 0.5e-15 0.7e-15 1e-15 2e-15 5e-15
+let noff = length(offa)
+let nref = 4
 op
 let vd = v(vdd)
 let th = vd/2
@@ -75,12 +85,15 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let x1 = floor(bv/2) - 2*floor(bv/4)
   let x2 = floor(bv/4) - 2*floor(bv/8)
   let x3 = floor(bv/8)
-  alterparam bb0 = $&x0
-  alterparam bb1 = $&x1
-  alterparam bb2 = $&x2
-  alterparam bb3 = $&x3
+  let vb = vd*x0
+  alter vb0 dc = vb
+  let vb = vd*x1
+  alter vb1 dc = vb
+  let vb = vd*x2
+  alter vb2 dc = vb
+  let vb = vd*x3
+  alter vb3 dc = vb
   let tlast = 0.5e-9 + 7.5/fest
-  reset
   tran 15.7p $&tlast 0 15.7p
   meas tran ta when v(ck)=th rise=2
   meas tran tb when v(ck)=th rise=6
@@ -106,31 +119,62 @@ while n < 2
   let x1 = floor(bv/2) - 2*floor(bv/4)
   let x2 = floor(bv/4) - 2*floor(bv/8)
   let x3 = floor(bv/8)
-  alterparam bb0 = $&x0
-  alterparam bb1 = $&x1
-  alterparam bb2 = $&x2
-  alterparam bb3 = $&x3
+  let vb = vd*x0
+  alter vb0 dc = vb
+  let vb = vd*x1
+  alter vb1 dc = vb
+  let vb = vd*x2
+  alter vb2 dc = vb
+  let vb = vd*x3
+  alter vb3 dc = vb
   let tper = 1/fband[bv]
-  let tg = 0.5e-9 + 4*tper
-  alterparam tgo = $&tg
-* runs 0 to 8 step the fall over one period; then bisection between the two steps the park moved
-* across, lo parking a cycle earlier than hi
+  let tg = (0.5e-9 + 4*tper)*1e9
+  alter vtg dc = tg
+  let ts0 = 0.5e-9 + 10*tper
+  let tf = ts0*1e9
+  alter vtf0 dc = tf
+* stage 0: runs 0 to 8 step the fall over one period; stage 1: bisection between the two steps
+* the park moved across, lo parking a cycle earlier than hi; stage 2: offsets on both sides of
+* the instant; stage 3: steps either side of the shortest phase so far, at ob
   let tpc = vector(9)*0
   let lo = 0
   let hi = 0
   let plo = 0
   let i = 0
+  let j = 0
+  let stage = 0
+  let tc = 0
+  let ob = 0
+  let pb = 2
+  let hs = 0
+  let pa = 2
+  let da = 0
   let done = 0
   while done < 1
-    if i < 9
+    if stage eq 0
       let dl = i*tper/8
-    else
+    end
+    if stage eq 1
       let dl = (lo + hi)/2
     end
-    let ts = 0.5e-9 + 10*tper + dl
+    if stage eq 2
+      let jj = floor(j/2)
+      let dl = tc + offa[jj]
+      if j - 2*jj > 0
+        let dl = tc - offa[jj]
+      end
+    end
+    if stage eq 3
+      let dl = ob + hs
+      if j - 2*floor(j/2) eq 0
+        let dl = ob - hs
+      end
+    end
+    let ts = ts0 + dl
     let tend = ts + 5*tper
-    alterparam tsd = $&ts
-    reset
+    let df = dl*1e15
+    alter vtf1 dc = df
+    let drel = (dl - tc)*1e15
     tran $&tmx $&tend 0 $&tmx
     let nrun = nrun + 1
     meas tran ta when v(ck)=th rise=2
@@ -165,7 +209,59 @@ while n < 2
     if pm < phmin
       let phmin = pm
     end
-    if i < 9
+    echo run $&i stage $&stage band $&bv from the instant $&drel fs park $&tpk phase $&pm
+* each pass tries ob - hs and ob + hs, keeps the shortest of the three and halves hs
+    if stage eq 3
+      if j - 2*floor(j/2) eq 0
+        let pa = pm
+        let da = dl
+      else
+        let dnew = ob
+        let pnew = pb
+        if pa < pnew
+          let dnew = da
+          let pnew = pa
+        end
+        if pm < pnew
+          let dnew = dl
+          let pnew = pm
+        end
+        let ob = dnew
+        let pb = pnew
+        let hs = hs/2
+      end
+      let j = j + 1
+      if j >= 2*nref
+        let done = 1
+      end
+    end
+* the sample with the shortest phase so far
+    if stage eq 2
+      if pm < pb
+        let pb = pm
+        let ob = dl
+      end
+      let j = j + 1
+      if j >= 2*noff
+* the first step a quarter of the shortest phase's offset from the instant
+        let hs = abs(ob - tc)/4
+        let stage = 3
+        let j = 0
+      end
+    end
+    if stage eq 1
+      if tpk - plo > tper/2
+        let hi = dl
+      else
+        let lo = dl
+      end
+      if hi - lo < 1e-17
+        let brk[n] = (hi - lo)*1e15
+        let tc = (lo + hi)/2
+        let stage = 2
+      end
+    end
+    if stage eq 0
       let tpc[i] = tpk
       if i > 0
         if hi eq 0
@@ -176,28 +272,18 @@ while n < 2
           end
         end
       end
-    else
-      if tpk - plo > tper/2
-        let hi = dl
-      else
-        let lo = dl
+      if i eq 8
+        let stage = 1
+        if hi eq 0
+          echo no park step found over one period at band $&bv
+          let phmin = -1
+          let done = 1
+        end
       end
     end
-    echo run $&i band $&bv fall $&ts park $&tpk phase $&pm
     let i = i + 1
-    if i > 8
-      if hi eq 0
-        echo no park step found over one period at band $&bv
-        let phmin = -1
-        let done = 1
-      end
-      if hi - lo < 5e-15
-        let done = 1
-      end
-    end
     destroy all
   end
-  let brk[n] = (hi - lo)*1e15
   let n = n + 1
 end
 let clkout_min_phase_pct = 100*phmin

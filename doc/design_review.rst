@@ -849,9 +849,10 @@ R60 to R63 came from a further reading of the revised plan.
    * - R65
      - Standby at the park latch's critical instant could cut a CLKOUT phase (reported 27 %, ss).
      - high
-     - Park request latch takes STBY_N while CK is low, half a period ahead.
-     - ``park_aperture``, tt, ss, ff, −40 and 125 °C
-     - Met (park-aperture-after).
+     - Park request latch takes STBY_N while CK is low; it narrowed the aperture, not closed it.
+     - ``park_aperture``, tt, ss, ff, −40 and 125 °C, stepped past the instant
+     - Unmet: a standby 0.453 fs past the instant cuts a CLKOUT phase to 11.71 % at ss, N = 20
+       (park-aperture-fine).
 
 Drawing the oscillator
 ----------------------
@@ -926,9 +927,9 @@ simulated from its extracted layout from ci-clone-9 on.
 
    * - Run
      - Command
-   * - park-aperture-after
-     - ``signoff sim signoff/yelring.toml park_aperture --corner tt,ss,ff --at temp=-40,125 -j 6``
-       at commit 10ac95f
+   * - park-aperture-fine
+     - ``signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125`` on the cells
+       and layout of commit 9804e84 with the bench of the commit after it
    * - park-before, park-after
      - ``signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6`` at
        commits ab12ed4 and f26ed6d

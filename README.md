@@ -57,7 +57,7 @@ datasheet), but for monitor_accuracy (run monitor-corners, schematic) and the fo
 | selftest_clean | 0 flags | 0 | model with the logic's RTL |
 | logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.389, 6.261 µs | logic alone |
 | osc_park_ck, osc_park_idd, osc_park_phase (standby, tt, ss, ff, −40 and 125 °C) | ≤ 10 % of VDD, ≤ 1.05, ≥ 40 % | 0.415 %, 1.008, 44.59 % | extracted oscillator in the analog top level |
-| park_aperture (STBY_N and GATE at the park's critical instant, tt, ss, ff, −40 and 125 °C) | ≥ 40 % | 43.74 % | extracted oscillator in the analog top level |
+| park_aperture (STBY_N and GATE at and just past the park's critical instant, tt, ss, ff, −40 and 125 °C) | ≥ 40 % | unmet: a standby 0.453 fs past the instant cuts a CLKOUT phase to 11.71 % at ss, 125 °C, N = 20 | extracted oscillator in the analog top level |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 bands | 2 | extracted oscillator; SIGNOFF PASS |
 | monitor_accuracy (stretch) | ≤ 1 % | 0.391 % | transistor div16, the monitor's RTL |
 | flow_setup (slow library corner, 5 % derate) | ≥ 0 ns | **−0.555 ns, unmet** | the logic's OpenROAD flow |

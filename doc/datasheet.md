@@ -112,18 +112,20 @@ as a fast band. With REF paused for 1 µs in the first search trial at N = 20 th
 8.35 µs after REF returns, with LOR set and NO_BAND clear (cocotb, run logic-refgap).
 
 STBY_N low or GATE_EN low closes the gate with no REF edge needed, and STBY_N also parks the ring
-with CK low. The oscillator's park request latch takes STBY_N while CK is low, and the park latch
-then stops the ring at the end of the next CK high phase, half a period after the request's
-window has closed, so a request taken as CK rises has that half period to settle. CK stays below
-0.42 % of VDD from two periods after STBY_N falls. Parked, the oscillator draws only its master,
-DAC and starving-mirror current, 476 to 743 µA at the band nearest 1000 MHz and at most 1.008
-times its current before the ring was released. STBY_N's rise clears the request at once and
-restarts the ring with a full first phase, CK's first rise 0.96 to 1.48 ns after it. No CK phase
-around a park or restart is shorter than 44.59 % of the running period (osc_park at tt, ss and
-ff, −40 and 125 °C, extracted layout, run park-request). With STBY_N and GATE falling together
-and the fall bisected to under 5 fs onto the instant at which the park moves a cycle, no CLKOUT
-phase is shorter than 43.74 % of the running period at the bands nearest 600 and 1000 MHz
-(park_aperture at the same six conditions, extracted layout, run park-aperture-after). Standby
+with CK low. The oscillator's park request latch takes STBY_N while CK is low and closes as CK
+rises; the park latch then clears the run latch while X1 and CK are both high, a window that opens
+as X1 rises, within about a tenth of a period of CK's rise, so a request taken as CK rises may
+still be settling when it opens. CK stays below 0.42 % of VDD from two periods after STBY_N
+falls. Parked, the oscillator draws only its master, DAC and starving-mirror current, 476 to
+743 µA at the band nearest 1000 MHz and at most 1.008 times its current before the ring was
+released. STBY_N's rise clears the request at once and restarts the ring with a full first phase,
+CK's first rise 0.96 to 1.48 ns after it. No CK phase around a park or restart is shorter than
+44.59 % of the running period (osc_park at tt, ss and ff, −40 and 125 °C, extracted layout, run
+park-request). A standby at the park's critical instant is not yet safe: with STBY_N and GATE
+falling together just past the instant at which the park moves a cycle, the request is still
+moving when the park latch's window opens, CK's next low phase stretches and the high phase after
+it reaches CLKOUT cut to 11.71 % of the running period at ss, 125 °C, N = 20 (park_aperture, the
+fall 0.453 fs past the instant, extracted layout, run park-aperture-fine); this miss is open. Standby
 drops LOCK and tri-states both pumps at once, and the restart runs from the VC preset, so the gate
 reopens only with a new LOCK. A reset drives the gate low and parks the ring together, and cgate
 clears its flip-flops once CK has been low longer than any running low phase, so no short pulse
@@ -165,7 +167,7 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 | osc_park_ck: highest CK from two periods after STBY_N falls until it rises (the project's own row) | ≤ 10 % of VDD | 0.415 % (ff, 125 °C) | 9.585 % | tt, ss and ff at −40 and 125 °C; bands 0 and 15 and the band nearest 1000 MHz | extracted layout | park-request, ci-clone-16 |
 | osc_park_idd: the oscillator's current in standby over its parked current (the project's own row) | ≤ 1.05 | 1.008 (ff, 125 °C) | 0.042 | 476 to 743 µA parked at the band nearest 1000 MHz | extracted layout | park-request, ci-clone-16 |
 | osc_park_phase: shortest CK phase around a park and restart (the project's own row) | ≥ 40 % | 44.59 % (ff, 125 °C) | 4.59 % | 44.59 to 46.64 % | extracted layout | park-request, ci-clone-16 |
-| park_aperture: CLKOUT's shortest phase with STBY_N and GATE falling together, bisected to under 5 fs onto the instant at which the park moves a cycle (the project's own row) | ≥ 40 % | 43.74 % (ff, −40 °C) | 3.74 % | 43.74 to 48.23 % at the bands nearest 600 and 1000 MHz, tt, ss and ff at −40 and 125 °C; 45.11 % on the park latch of before at ss, 125 °C, N = 20 (run park-aperture-before) | extracted layout | park-aperture-after, ci-clone-16 |
+| park_aperture: CLKOUT's shortest phase with STBY_N and GATE falling together, bisected to under 0.01 fs onto the instant at which the park moves a cycle, then stepped at 0.02 to 5 fs on both sides of it and refined around the shortest phase (the project's own row) | ≥ 40 % | unmet: a standby 0.453 fs past the instant cuts a CLKOUT phase to 11.71 % (ss, 125 °C, N = 20) | −28.29 % | at the band nearest 600 MHz 47.00 % at ss, 125 °C; tt, ff and ss at −40 °C not run with this bench | extracted layout | park-aperture-fine |
 | band_step_settle (the project's own row) | ≤ 40 ns | 29.3 ns (ss) | 10.7 ns | tt 25.3, ff 20.4 ns | extracted layout | ci-clone-16 |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 0 bands | 2 at tt and ss at −40 and 125 °C and at ff, 125 °C; 3 at ff, −40 °C | extracted layout | ci-clone-16 |
 | jitter_stretch (stretch) | ≤ 12 ps | 70.39 ps (ff), unmet | −58.39 ps | | model | ci-clone-16 |
@@ -411,7 +413,7 @@ its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_th
 | bias_start (BIAS_OK, unit current) | 0.587 µs, 9.08 µA | 0.417 µs, 11.19 µA | 0.499 µs, 11.97 µA | 0.425 µs, 8.48 µA | starts everywhere; the unit current leaves ±15 % of tt's 9.99 µA at both passive crossings |
 | osc_tune (band 0 and 15 at VREF, run crossings-park) | 417, 1215 MHz | 579, 1683 MHz | 576, 1377 MHz | 516, 1686 MHz | every output from 600 to 1000 MHz in two adjacent bands |
 | osc_park at −40 and 125 °C (CK parked, shortest phase; runs crossings-park and crossings-park2) | 0.002 %, 45.1 % | 0.028 %, 44.95 % | 0.034 %, 45.6 % at 125 °C; no figure at −40 °C | 0.019 %, 43.2 % | parks and restarts wherever it ran; at ss_rc_low, −40 °C 18 of its 30 runs stop before 0.1 ns at vcwin's tri-stated input stage (timestep too small), so the deck gives no figure there |
-| park request latch: osc_tune (band 0 and 15 at VREF), osc_park at −40 and 125 °C (CK parked, shortest phase) and park_aperture at −40 and 125 °C (CLKOUT's shortest phase), run crossings-request | 411, 1197 MHz; 0.041 and 0.278 %, 46.64 and 44.90 %; 48.23 and 46.99 % | 568, 1657 MHz; 0.082 and 0.427 %, 45.03 and 46.05 %; 44.26 and 45.97 % | not run | not run | parks, restarts and keeps CLKOUT's phases at both crossings run; extracted layout |
+| park request latch: osc_tune (band 0 and 15 at VREF), osc_park at −40 and 125 °C (CK parked, shortest phase) and park_aperture at −40 and 125 °C (CLKOUT's shortest phase, the bench of before, read only at the instant), run crossings-request | 411, 1197 MHz; 0.041 and 0.278 %, 46.64 and 44.90 %; 48.23 and 46.99 % | 568, 1657 MHz; 0.082 and 0.427 %, 45.03 and 46.05 %; 44.26 and 45.97 % | not run | not run | parks, restarts and keeps CLKOUT's phases at both crossings run; extracted layout |
 | vi_iv (linearity error) | 1.18 % | 2.45 % | 1.62 % | 1.30 % | linear everywhere with the lvt input pair (run vi-lvt); 9.43 % at ss_cold before it |
 | cp_int_iv (UP/DN mismatch) | −3.4 % | 2.0 % | 1.1 % | 1.1 % | works; window top 0.835 V at ss_cold |
 | cp_prop_iv (UP/DN, mismatch) | 95.8/102.8 µA, −7.0 % | 102.4/104.2 µA, −1.7 % | 100.9/103.2 µA, −2.2 % | 102.5/105.7 µA, −3.0 % | UP loses headroom above ISUM 0.83 V at ss_cold |
@@ -455,9 +457,9 @@ step runs exceed their 20 minutes by up to 1.7 minutes, the cold start stays wit
 the whole run misses the 200 CPU-minutes aimed at. On ci-clone-9's code the same run took 39.1
 wall minutes and 171.9 CPU-minutes, and with other simulations on the machine beside it
 (ci-clone-8) 58.8 wall minutes and 269.8 CPU-minutes: the figures depend on the machine's load.
-park_aperture adds 49 ngspice runs a corner at six corners, 6.6 CPU-minutes at ss, 125 °C (run
-park-aperture-before); with it, and with other simulations on the machine beside it, ci-clone-16
-took 75.1 wall minutes and 370.0 CPU-minutes.
+park_aperture adds 123 ngspice runs a corner at six corners, 17.2 CPU-minutes at ss, 125 °C (run
+park-aperture-draft, the same count of runs); with its earlier bench of 49 runs a corner, and with
+other simulations beside it, ci-clone-16 took 75.1 wall minutes and 370.0 CPU-minutes.
 
 The monitor bench adds about 5 CPU-minutes over its five corners (46 to 93 CPU-seconds a corner,
 run monitor-corners) and the flow bench 12.6 to 14.1 CPU-minutes (8 to 9 wall minutes on two
@@ -509,8 +511,13 @@ PATH.
 | park-aperture | outside signoff: osc_park's deck at ff, 125 °C, band 15 on the extraction of f26ed6d's latch (16 ps steps), STBY_N's fall at 40 phases of one period, then at 100 phases of 0.13 ps over the fortieth where the park moves to the next cycle |
 | osc-park-tt | `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=27` at commit 2a58bf6 |
 | park-request | `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125` at commit 10ac95f, the park request latch |
-| park-aperture-before | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` on the cells of c6c72c1 (the park latch of before); then, outside signoff, the same deck at N = 20 only, bisected to 0.01 fs, with largest steps of 15.7, 10, 5 and 2 ps (the 2 ps run stopped after 24 runs), with reltol 1e-4 and 1e-5, with trtol 1, with gear integration, with VC held where band 8 runs at 1000 MHz, and with STBY_N and GATE without their 200 ohm |
+| park-aperture-before | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` on the cells of c6c72c1 (the park latch of before); then, outside signoff, the same deck at N = 20 only, bisected to 0.01 fs in the control loop while the fall was written through alterparam at six significant digits (0.1 ps), with largest steps of 15.7, 10, 5 and 2 ps (the 2 ps run stopped after 24 runs), with reltol 1e-4 and 1e-5, with trtol 1, with gear integration, with VC held where band 8 runs at 1000 MHz, and with STBY_N and GATE without their 200 ohm |
 | park-aperture-after | `signoff sim signoff/yelring.toml park_aperture --corner tt,ss,ff --at temp=-40,125 -j 6` at commit 10ac95f |
+| park-aperture-fine | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` on the cells and layout of commit 9804e84 with the bench of the commit after it (edge times altered in double precision, bisection to under 0.01 fs, steps at 0.02 to 5 fs on both sides of the instant, refinement) |
+| park-aperture-draft | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` under `time` on the cells and layout of commit 9804e84, with a draft of the bench of the commit after it (the same 123 runs, a refinement that kept its first centre): 17.7 wall and 17.2 CPU-minutes |
+| park-aperture-wave | outside signoff: park_aperture's deck on the cells and layout of commit 9804e84, at N = 20 only, with the fall 0.47 and 0.3 fs past the instant and the park latches' nodes written out |
+| park-sizing | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` with a draft of this bench, `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` and `signoff run signoff/osc.toml`, with M60, M61 and M57 doubled and E's tracks moved off PR's, drawn and extracted (not committed) |
+| park-master, park-cke | `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=-40,125 --schematic` with a master latch on CK's fall ahead of the request latch, and `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` with `signoff run signoff/osc.toml` with the request latch also closed by CKE, drawn and extracted; neither committed |
 | crossings-request | `signoff sim benches/crossings.toml osc_park osc_tune --corner ss_cold,ff_hot_low -j 4` and the same for park_aperture, at commit 3bbde39 |
 | osc-tune-request, osc-park-request-tt | `signoff sim signoff/yelring.toml osc_tune --corner tt`, the same with `--schematic`, and `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=27`, at commit 10ac95f |
 | osc-tune-park | `signoff sim signoff/yelring.toml osc_tune --corner tt` and the same with `--schematic`, at commit f26ed6d |

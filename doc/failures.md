@@ -432,6 +432,39 @@ Each failure met while designing, with its cause and its fix, newest last within
   park-request): the corner fell a few ulp from a time step; the same run with a pwl source
   stalled alike. Fix: STBY_N's corners on a 0.1 ps grid; a rerun at another step inside the deck
   was dropped, since the sign-off rightly fails a run whose log holds the stall.
+- **A standby just past the park's critical instant still cuts a CLKOUT phase** (reported at ss,
+  1.71 V, 125 °C, N = 20, band 9: 6.3 % at 0.321 fs past the instant, 5.9 % with 2 ps steps, under
+  40 % over about 0.28 fs of STBY_N timing). PR's set path, two PMOS in series, has PR at only
+  1.37 V when CK rises and closes it; PRB's light inverter leaves the high keeper nearly off, the
+  low keeper pulls PR down and E's fall couples into PR through about 6 fF of wiring, so PR hangs
+  between 1.17 and 1.4 V for about 0.65 ns. The park latch's clear window opens as X1 rises,
+  within about 0.1 period of CK's rise, so it acts on a request still moving: E hangs part-cleared,
+  CK's next low phase stretches and the high phase after it, which ends at cgate's second CK fall,
+  is cut. park_aperture missed it twice over: it read phases only at the bisected instant, and it
+  wrote the fall's time through alterparam, which prints six significant digits, 0.1 ps at 10 ns,
+  so its bracket under 5 fs was computed in the control loop and never simulated (ngspice's meas
+  results carry seven digits as well, 10 fs at 10 ns). Bench fix: the edge times are DC source
+  voltages altered in double precision and shaped by B-sources, so a run needs no reset; the fall
+  is bisected to under 0.01 fs, stepped at 0.02 to 5 fs on both sides of the instant, then
+  refined around the shortest phase: CLKOUT's shortest phase reads 11.71 % at ss, 125 °C, N = 20,
+  band 9, 0.453 fs past the instant (run park-aperture-fine, extracted layout). Attempts at the
+  circuit, none landed: (1) a master latch on CK's fall ahead of PR, so PR moves only while CK is
+  low: it adds a CK cycle of latency, CK is still high two periods after STBY_N (osc_park_ck
+  102.4 to 104.2 % of VDD against 10 %, current ratio 1.84 to 1.88, tt at −40 and 125 °C,
+  schematic, run park-master); (2) PR's window also closed by CKE, CKB inverted on a light load,
+  with a third PMOS in the set path and a second low keeper: CKE's 14 fF of wiring made it lag CK,
+  the three-PMOS path set PR 0.4 ns late, and in some runs the ring ran on through standby
+  (osc_park_ck 101.6 to 104.1 %, current ratio 1.80 to 2.11 at the six conditions, extracted
+  layout, run park-cke), and
+  the longer gate channel took band 4 at ss, −40 °C below 700 MHz (698.4 MHz), so osc_band_overlap
+  read 1; (3) PR's inverter and high keeper doubled (M60 W = 4, M61 W = 2, M57 W = 4) and E's
+  track moved off PR's (6.2 to 3.0 fF between them): 18.57 % at 0.375 fs past the instant (ss,
+  125 °C, N = 20, run park-sizing), with osc_park and the band overlap held. The waveform of the
+  latch of before (run park-aperture-wave) shows why sizing is not enough: PR, set through two
+  PMOS in series, reaches only 1.35 V as CK rises; the window opens 0.1 ns later with PR between
+  1.18 and 1.5 V, E falls only to 0.66 V before the window closes, and E and ENB then hang near
+  0.8 V for about 0.45 ns while X2 starts to rise, so the run latch's hang follows the request's.
+  Open: the miss stands in the pending list with its figure.
 
 ## pfd, cgate, obuf
 

@@ -121,9 +121,10 @@ cells with 50 ps edges.
 
 - bias: EN low draws no current and pulls NBIAS to VSS. BIAS_OK rises once the current is within
   ± 30 %, within 1 µs of EN with FAST high.
-- osc: STBY_N is taken while CK is low and acted on at the end of the next CK high phase, so the
+- osc: STBY_N is taken while CK is low and acted on in the CK high phase that follows, so the
   ring parks with CK low and draws no switching current. STBY_N rising restarts it at once with a
-  full first phase. Band 15 at VREF reaches at least 1.1 GHz at the slowest corner.
+  full first phase. A STBY_N fall just past the park's critical instant can still cut one CK
+  phase that reaches CLKOUT (an open miss, park_aperture). Band 15 at VREF reaches at least 1.1 GHz at the slowest corner.
 - hold: PRESET high drives VC to VREF through a buffer inside the cell, within 10 mV in less than
   the sequencer's preset wait at every corner. PRESET low leaves VC on the capacitor alone.
 - vcwin: EN low draws no current and holds ABOVE and BELOW low.
