@@ -847,12 +847,11 @@ R60 to R63 came from a further reading of the revised plan.
      - ``osc_park``, tt, ss, ff, −40 and 125 °C
      - Met (park-after).
    * - R65
-     - Standby at the park latch's critical instant could cut a CLKOUT phase (reported 27 %, ss).
+     - Standby at the park's critical instant cuts a CLKOUT phase.
      - high
-     - Park request latch takes STBY_N while CK is low; it narrowed the aperture, not closed it.
-     - ``park_aperture``, tt, ss, ff, −40 and 125 °C, stepped past the instant
-     - Unmet: a standby 0.453 fs past the instant cuts a CLKOUT phase to 11.71 % at ss, N = 20
-       (park-aperture-fine).
+     - Park request latch; narrowed the aperture, not closed.
+     - ``park_aperture``, six conditions, stepped past the instant
+     - Unmet: 11.71 % at ss, N = 20, 0.453 fs past the instant (park-aperture-fine).
 
 Drawing the oscillator
 ----------------------

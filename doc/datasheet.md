@@ -517,6 +517,7 @@ PATH.
 | park-aperture-draft | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` under `time` on the cells and layout of commit 9804e84, with a draft of the bench of the commit after it (the same 123 runs, a refinement that kept its first centre): 17.7 wall and 17.2 CPU-minutes |
 | park-aperture-wave | outside signoff: park_aperture's deck on the cells and layout of commit 9804e84, at N = 20 only, with the fall 0.47 and 0.3 fs past the instant and the park latches' nodes written out |
 | park-sizing | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` with a draft of this bench, `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` and `signoff run signoff/osc.toml`, with M60, M61 and M57 doubled and E's tracks moved off PR's, drawn and extracted (not committed) |
+| park-prd | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125`, `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` and `signoff run signoff/osc.toml`, with park-sizing's sizes and the park latch driven from PRD, drawn mid-row and extracted; `signoff run signoff/osc.toml` again with PRD's inverter at the row's end and the timing MIMs at 1.97 µm (not committed) |
 | park-master, park-cke | `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=-40,125 --schematic` with a master latch on CK's fall ahead of the request latch, and `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` with `signoff run signoff/osc.toml` with the request latch also closed by CKE, drawn and extracted; neither committed |
 | crossings-request | `signoff sim benches/crossings.toml osc_park osc_tune --corner ss_cold,ff_hot_low -j 4` and the same for park_aperture, at commit 3bbde39 |
 | osc-tune-request, osc-park-request-tt | `signoff sim signoff/yelring.toml osc_tune --corner tt`, the same with `--schematic`, and `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=27`, at commit 10ac95f |
