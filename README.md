@@ -57,7 +57,7 @@ datasheet), but for monitor_accuracy (run monitor-corners, schematic) and the fo
 | selftest_clean | 0 flags | 0 | model with the logic's RTL |
 | logic_tests, reference_loss, no_band | 0, ≤ 4 periods, ≤ 20 µs | 0, 3.389, 6.261 µs | logic alone |
 | osc_park_ck, osc_park_idd, osc_park_phase (standby, tt, ss, ff, −40 and 125 °C) | ≤ 10 % of VDD, ≤ 1.05, ≥ 40 % | 0.415 %, 1.008, 44.59 % | extracted oscillator in the analog top level |
-| park_aperture (STBY_N and GATE at and just past the park's critical instant, tt, ss, ff, −40 and 125 °C) | ≥ 40 % | unmet: a standby 0.453 fs past the instant cuts a CLKOUT phase to 11.71 % at ss, 125 °C, N = 20 | extracted oscillator in the analog top level |
+| park_aperture (STBY_N and GATE at and just past the park's critical instant, tt, ss, ff, −40 and 125 °C) | ≥ 40 % | unmet: a standby just past the instant cuts a CLKOUT phase to 9.86 % (tt, 125 °C), 11.71 % (ss, 125 °C) and 37.69 % (ff, 125 °C), and at ss, −40 °C the ring parks about four periods late (0 %) | extracted oscillator in the analog top level |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 bands | 2 | extracted oscillator; SIGNOFF PASS |
 | monitor_accuracy (stretch) | ≤ 1 % | 0.391 % | transistor div16, the monitor's RTL |
 | flow_setup (slow library corner, 5 % derate) | ≥ 0 ns | **−0.555 ns, unmet** | the logic's OpenROAD flow |
@@ -65,8 +65,9 @@ datasheet), but for monitor_accuracy (run monitor-corners, schematic) and the fo
 
 The drawn oscillator measures 20311 µm² with 1166.2 fF of extracted wiring, and the logic is
 2033 sky130hd cells in 55416 µm² of core. The jitter estimate is set by the flicker noise of the
-ring's master chain, and the logic misses setup at the slow library corner on one half-period
-path of the reference-loss detector. Both rows stay open on the pending list (`signoff/pending`),
+ring's master chain, the logic misses setup at the slow library corner on one half-period
+path of the reference-loss detector, and a standby just past the park's critical instant still
+cuts a CLKOUT phase. The three rows stay open on the pending list (`signoff/pending`),
 with the nominal bandwidth, the tuning slope at ss, the PFD's reset window, the cold start's
 7 µs aim and the misses found at the corner crossings. The datasheet gives
 every figure with its margin, source and run.

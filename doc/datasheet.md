@@ -124,8 +124,11 @@ CK's first rise 0.96 to 1.48 ns after it. No CK phase around a park or restart i
 park-request). A standby at the park's critical instant is not yet safe: with STBY_N and GATE
 falling together just past the instant at which the park moves a cycle, the request is still
 moving when the park latch's window opens, CK's next low phase stretches and the high phase after
-it reaches CLKOUT cut to 11.71 % of the running period at ss, 125 °C, N = 20 (park_aperture, the
-fall 0.453 fs past the instant, extracted layout, run park-aperture-fine); this miss is open. Standby
+it reaches CLKOUT cut, at the band nearest 1000 MHz, to 9.86 % of the running period at tt,
+125 °C, 11.71 % at ss, 125 °C and 37.69 % at ff, 125 °C, and at ss, −40 °C the ring parks only
+about four periods after STBY_N (park_aperture, extracted layout, runs ci-clone-17 and
+park-aperture-fine); tt and ff at −40 °C read 46.57 and 43.75 %, and the bands nearest 600 MHz
+45.58 % or more. This miss is open. Standby
 drops LOCK and tri-states both pumps at once, and the restart runs from the VC preset, so the gate
 reopens only with a new LOCK. A reset drives the gate low and parks the ring together, and cgate
 clears its flip-flops once CK has been low longer than any running low phase, so no short pulse
@@ -167,7 +170,7 @@ runs each corner at −40 and 125 °C, and hold_drift at 125 °C.
 | osc_park_ck: highest CK from two periods after STBY_N falls until it rises (the project's own row) | ≤ 10 % of VDD | 0.415 % (ff, 125 °C) | 9.585 % | tt, ss and ff at −40 and 125 °C; bands 0 and 15 and the band nearest 1000 MHz | extracted layout | park-request, ci-clone-16 |
 | osc_park_idd: the oscillator's current in standby over its parked current (the project's own row) | ≤ 1.05 | 1.008 (ff, 125 °C) | 0.042 | 476 to 743 µA parked at the band nearest 1000 MHz | extracted layout | park-request, ci-clone-16 |
 | osc_park_phase: shortest CK phase around a park and restart (the project's own row) | ≥ 40 % | 44.59 % (ff, 125 °C) | 4.59 % | 44.59 to 46.64 % | extracted layout | park-request, ci-clone-16 |
-| park_aperture: CLKOUT's shortest phase with STBY_N and GATE falling together, bisected to under 0.01 fs onto the instant at which the park moves a cycle, then stepped at 0.02 to 5 fs on both sides of it and refined around the shortest phase (the project's own row) | ≥ 40 % | unmet: a standby 0.453 fs past the instant cuts a CLKOUT phase to 11.71 % (ss, 125 °C, N = 20) | −28.29 % | at the band nearest 600 MHz 47.00 % at ss, 125 °C; tt, ff and ss at −40 °C not run with this bench | extracted layout | park-aperture-fine |
+| park_aperture: CLKOUT's shortest phase with STBY_N and GATE falling together, bisected to under 0.01 fs onto the instant at which the park moves a cycle, then stepped at 0.02 to 5 fs on both sides of it and refined around the shortest phase (the project's own row) | ≥ 40 % | unmet: 0 % (ss, −40 °C: the ring still running 3.5 periods after STBY_N, 0.02 fs past the instant) | −40 % | at the band nearest 1000 MHz 9.86 % (tt, 125 °C, 0.019 fs past the instant), 11.71 % (ss, 125 °C, 0.453 fs past it), 37.69 % (ff, 125 °C), 46.57 % (tt, −40 °C), 43.75 % (ff, −40 °C); at the band nearest 600 MHz 45.58 to 48.62 % | extracted layout | ci-clone-17, park-aperture-fine |
 | band_step_settle (the project's own row) | ≤ 40 ns | 29.3 ns (ss) | 10.7 ns | tt 25.3, ff 20.4 ns | extracted layout | ci-clone-16 |
 | osc_band_overlap (the drawn oscillator alone) | ≥ 2 | 2 | 0 bands | 2 at tt and ss at −40 and 125 °C and at ff, 125 °C; 3 at ff, −40 °C | extracted layout | ci-clone-16 |
 | jitter_stretch (stretch) | ≤ 12 ps | 70.39 ps (ff), unmet | −58.39 ps | | model | ci-clone-16 |
@@ -459,7 +462,9 @@ wall minutes and 171.9 CPU-minutes, and with other simulations on the machine be
 (ci-clone-8) 58.8 wall minutes and 269.8 CPU-minutes: the figures depend on the machine's load.
 park_aperture adds 123 ngspice runs a corner at six corners, 17.2 CPU-minutes at ss, 125 °C (run
 park-aperture-draft, the same count of runs); with its earlier bench of 49 runs a corner, and with
-other simulations beside it, ci-clone-16 took 75.1 wall minutes and 370.0 CPU-minutes.
+other simulations beside it, ci-clone-16 took 75.1 wall minutes and 370.0 CPU-minutes; with 123
+runs a corner ci-clone-17 took 87.4 wall minutes and 425.8 CPU-minutes, more than twice the 200
+aimed at.
 
 The monitor bench adds about 5 CPU-minutes over its five corners (46 to 93 CPU-seconds a corner,
 run monitor-corners) and the flow bench 12.6 to 14.1 CPU-minutes (8 to 9 wall minutes on two
@@ -501,6 +506,7 @@ PATH.
 | Run | Command |
 |---|---|
 | ci-clone-15 | `bash .ci/run` in a clean clone of commit 8c6a284 with an empty HOME and the locked limits beside it: pytest 261 passed, SIGNOFF PASS for osc with its layout fault caught, SIGNOFF OPEN for yelring (jitter and flow_setup pending) with 8 of 8 faults caught; 63.2 wall minutes and 287.9 CPU-minutes on 8 cores |
+| ci-clone-17 | `bash .ci/run` in a clean clone of commit c0eaf82 with an empty HOME and the locked limits beside it: pytest 261 passed, SIGNOFF PASS for osc with its layout fault caught, SIGNOFF OPEN for yelring (jitter, flow_setup and park_aperture pending) with 8 of 8 faults caught; 87.4 wall minutes and 425.8 CPU-minutes on 8 cores, nothing else simulating beside it |
 | ci-clone-16 | `bash .ci/run` in a clean clone of commit 10ac95f with an empty HOME (no locked limits beside it, so the lock check was not applicable): pytest 261 passed, SIGNOFF PASS for osc with its layout fault caught, SIGNOFF OPEN for yelring (jitter and flow_setup pending) with 8 of 8 faults caught; 75.1 wall minutes and 370.0 CPU-minutes on 8 cores with other simulations beside it |
 | ci-clone-14 | `bash .ci/run` in a clean clone of commit b1ed1af with an empty HOME: pytest 261 passed, SIGNOFF PASS for osc, and SIGNOFF FAIL for yelring since the cold start stopped at its first time step (mended in 5b965a7); every other row as before, osc_park's three rows met, 8 of 8 faults caught; 58.5 wall minutes and 251 CPU-minutes on 8 cores |
 | loop-nodeset | `signoff sim signoff/yelring.toml loop --corner tt` and `power --corner tt` at commit 5b965a7 (19.4 and 8.7 minutes) |

@@ -447,7 +447,9 @@ Each failure met while designing, with its cause and its fix, newest last within
   voltages altered in double precision and shaped by B-sources, so a run needs no reset; the fall
   is bisected to under 0.01 fs, stepped at 0.02 to 5 fs on both sides of the instant, then
   refined around the shortest phase: CLKOUT's shortest phase reads 11.71 % at ss, 125 °C, N = 20,
-  band 9, 0.453 fs past the instant (run park-aperture-fine, extracted layout). Attempts at the
+  band 9, 0.453 fs past the instant (run park-aperture-fine, extracted layout); the clean-clone
+  run gives 9.86 % at tt, 125 °C and 37.69 % at ff, 125 °C, and at ss, −40 °C a park about four
+  periods after STBY_N (ci-clone-17). Attempts at the
   circuit, none landed: (1) a master latch on CK's fall ahead of PR, so PR moves only while CK is
   low: it adds a CK cycle of latency, CK is still high two periods after STBY_N (osc_park_ck
   102.4 to 104.2 % of VDD against 10 %, current ratio 1.84 to 1.88, tt at −40 and 125 °C,
