@@ -29,10 +29,11 @@ Vtf0 tf0 0 100
 Vtf1 tf1 0 0
 * STBY_N and DIV_RST_N released at 0.5 ns, GATE raised at tg, both falling at tf0 + tf1,
 * 50 ps edges through 200 ohm as the logic's bridge drives them
-.func ramp(t) {min(max(t/50p+0.5, 0), 1)}
-Bs stbys 0 V = {vdd}*ramp(time-0.5n)*(1-ramp(time-v(tf0)*1e-9-v(tf1)*1e-15))
+Bs stbys 0 V = {vdd}*min(max((time-0.5n)/50p+0.5, 0), 1)
++ *(1-min(max((time-v(tf0)*1e-9-v(tf1)*1e-15)/50p+0.5, 0), 1))
 Rs stbys stbyn 200
-Bg gates 0 V = {vdd}*ramp(time-v(tg)*1e-9)*(1-ramp(time-v(tf0)*1e-9-v(tf1)*1e-15))
+Bg gates 0 V = {vdd}*min(max((time-v(tg)*1e-9)/50p+0.5, 0), 1)
++ *(1-min(max((time-v(tf0)*1e-9-v(tf1)*1e-15)/50p+0.5, 0), 1))
 Rg gates gate 200
 Xosc vddo 0 isum b0 b1 b2 b3 stbyn nbias nctl ck osc
 
@@ -80,10 +81,18 @@ setplot const
 let fest = 300e6
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bv = $b
-  foreach k 0 1 2 3
-    let vb = vd*(floor(bv/2^$k) - 2*floor(bv/2^($k+1)))
-    alter vb$k dc = vb
-  end
+  let x0 = bv - 2*floor(bv/2)
+  let x1 = floor(bv/2) - 2*floor(bv/4)
+  let x2 = floor(bv/4) - 2*floor(bv/8)
+  let x3 = floor(bv/8)
+  let vb = vd*x0
+  alter vb0 dc = vb
+  let vb = vd*x1
+  alter vb1 dc = vb
+  let vb = vd*x2
+  alter vb2 dc = vb
+  let vb = vd*x3
+  alter vb3 dc = vb
   let tlast = 0.5e-9 + 7.5/fest
   tran 15.7p $&tlast 0 15.7p
   meas tran ta when v(ck)=th rise=2
@@ -106,10 +115,18 @@ while n < 2
     let k = k + 1
   end
   let bv = bsel[n]
-  foreach k 0 1 2 3
-    let vb = vd*(floor(bv/2^$k) - 2*floor(bv/2^($k+1)))
-    alter vb$k dc = vb
-  end
+  let x0 = bv - 2*floor(bv/2)
+  let x1 = floor(bv/2) - 2*floor(bv/4)
+  let x2 = floor(bv/4) - 2*floor(bv/8)
+  let x3 = floor(bv/8)
+  let vb = vd*x0
+  alter vb0 dc = vb
+  let vb = vd*x1
+  alter vb1 dc = vb
+  let vb = vd*x2
+  alter vb2 dc = vb
+  let vb = vd*x3
+  alter vb3 dc = vb
   let tper = 1/fband[bv]
   let tg = (0.5e-9 + 4*tper)*1e9
   alter vtg dc = tg
