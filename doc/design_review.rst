@@ -851,7 +851,7 @@ R60 to R63 came from a further reading of the revised plan.
      - high
      - Park request latch; narrowed the aperture, not closed.
      - ``park_aperture``, six conditions, stepped past the instant
-     - Unmet: at N = 20, 9.86 % (tt), 11.71 % (ss), 37.69 % (ff, 125 °C), a late park at ss, −40 °C (ci-clone-17).
+     - Unmet: at N = 20, 9.86 % (tt), 11.71 % (ss), 37.69 % (ff, 125 °C), a late park at ss, −40 °C (extracted, ci-clone-17).
 
 Drawing the oscillator
 ----------------------

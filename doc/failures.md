@@ -461,15 +461,16 @@ Each failure met while designing, with its cause and its fix, newest last within
   the longer gate channel took band 4 at ss, −40 °C below 700 MHz (698.4 MHz), so osc_band_overlap
   read 1; (3) PR's inverter and high keeper doubled (M60 W = 4, M61 W = 2, M57 W = 4) and E's
   track moved off PR's (6.2 to 3.0 fF between them): 18.57 % at 0.375 fs past the instant (ss,
-  125 °C, N = 20, run park-sizing), with osc_park and the band overlap held. The waveform of the
+  125 °C, N = 20, extracted layout, run park-sizing), with osc_park and the band overlap held. The waveform of the
   latch of before (run park-aperture-wave) shows why sizing is not enough: PR, set through two
   PMOS in series, reaches only 1.35 V as CK rises; the window opens 0.1 ns later with PR between
   1.18 and 1.5 V, E falls only to 0.66 V before the window closes, and E and ENB then hang near
   0.8 V for about 0.45 ns while X2 starts to rise, so the run latch's hang follows the request's;
   (4) with (3)'s sizes, the park latch driven from PRD, a second inverter on PRB, so E's swing
-  stays off PR: osc_park held (CK 0.27 % of VDD, current ratio 1.011, phase 44.50 %), but E's
+  stays off PR: osc_park held on the extracted layout (CK 0.27 % of VDD, current ratio 1.011,
+  phase 44.50 %), but E's
   partial clear then spans a wider range of request times, 2.38 % at 1.81 fs past the instant
-  (ss, 125 °C, N = 20, run park-prd); drawn mid-row it lengthened X1's and X2's tracks and band 4
+  (ss, 125 °C, N = 20, extracted layout, run park-prd); drawn mid-row it lengthened X1's and X2's tracks and band 4
   at ss, −40 °C topped out at 695.7 MHz (overlap 1), and at the row's end with the timing MIMs at
   1.97 µm the overlap held (702.8 MHz), not run further. Open: the run latch decides as its
   window closes, about 0.2 period before X2's rise, so its own hang reaches CLKOUT; a window that
