@@ -124,7 +124,8 @@ cells with 50 ps edges.
 - osc: STBY_N is taken while CK is low and acted on in the CK high phase that follows, so the
   ring parks with CK low and draws no switching current. STBY_N rising restarts it at once with a
   full first phase. A STBY_N fall just past the park's critical instant can still cut one CK
-  phase that reaches CLKOUT (an open miss, park_aperture). Band 15 at VREF reaches at least 1.1 GHz at the slowest corner.
+  phase that reaches CLKOUT (an open miss, park_aperture). Band 15 at VREF reaches at least
+  1.1 GHz at the slowest corner.
 - hold: PRESET high drives VC to VREF through a buffer inside the cell, within 10 mV in less than
   the sequencer's preset wait at every corner. PRESET low leaves VC on the capacitor alone.
 - vcwin: EN low draws no current and holds ABOVE and BELOW low.
