@@ -417,6 +417,7 @@ its schematic, and the oscillator is its extracted layout. osc_tune and vcwin_th
 | osc_tune (band 0 and 15 at VREF, run crossings-park) | 417, 1215 MHz | 579, 1683 MHz | 576, 1377 MHz | 516, 1686 MHz | every output from 600 to 1000 MHz in two adjacent bands |
 | osc_park at −40 and 125 °C (CK parked, shortest phase; runs crossings-park and crossings-park2) | 0.002 %, 45.1 % | 0.028 %, 44.95 % | 0.034 %, 45.6 % at 125 °C; no figure at −40 °C | 0.019 %, 43.2 % | parks and restarts wherever it ran; at ss_rc_low, −40 °C 18 of its 30 runs stop before 0.1 ns at vcwin's tri-stated input stage (timestep too small), so the deck gives no figure there |
 | park request latch: osc_tune (band 0 and 15 at VREF), osc_park at −40 and 125 °C (CK parked, shortest phase) and park_aperture at −40 and 125 °C (CLKOUT's shortest phase, the bench of before, read only at the instant), run crossings-request | 411, 1197 MHz; 0.041 and 0.278 %, 46.64 and 44.90 %; 48.23 and 46.99 % | 568, 1657 MHz; 0.082 and 0.427 %, 45.03 and 46.05 %; 44.26 and 45.97 % | not run | not run | parks, restarts and keeps CLKOUT's phases at both crossings run; extracted layout |
+| park_aperture stepped past the instant (CLKOUT's shortest phase at the bands nearest 600 and 1000 MHz), run crossings-aperture | 48.24 %; 0 % at N = 20, the ring still running 3.5 periods after STBY_N | 48.04 %; 4.30 % at N = 20, 0.011 fs past the instant | not run | not run | unmet at both crossings run, as at the sign-off corners; extracted layout |
 | vi_iv (linearity error) | 1.18 % | 2.45 % | 1.62 % | 1.30 % | linear everywhere with the lvt input pair (run vi-lvt); 9.43 % at ss_cold before it |
 | cp_int_iv (UP/DN mismatch) | −3.4 % | 2.0 % | 1.1 % | 1.1 % | works; window top 0.835 V at ss_cold |
 | cp_prop_iv (UP/DN, mismatch) | 95.8/102.8 µA, −7.0 % | 102.4/104.2 µA, −1.7 % | 100.9/103.2 µA, −2.2 % | 102.5/105.7 µA, −3.0 % | UP loses headroom above ISUM 0.83 V at ss_cold |
@@ -525,6 +526,7 @@ PATH.
 | park-sizing | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125` with a draft of this bench, `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` and `signoff run signoff/osc.toml`, with M60, M61 and M57 doubled and E's tracks moved off PR's, drawn and extracted (not committed) |
 | park-prd | `signoff sim signoff/yelring.toml park_aperture --corner ss --at temp=125`, `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` and `signoff run signoff/osc.toml`, with park-sizing's sizes and the park latch driven from PRD, drawn mid-row and extracted; `signoff run signoff/osc.toml` again with PRD's inverter at the row's end and the timing MIMs at 1.97 µm (not committed) |
 | park-master, park-cke | `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=-40,125 --schematic` with a master latch on CK's fall ahead of the request latch, and `signoff sim signoff/yelring.toml osc_park --corner tt,ss,ff --at temp=-40,125 -j 6` with `signoff run signoff/osc.toml` with the request latch also closed by CKE, drawn and extracted; neither committed |
+| crossings-aperture | `signoff sim benches/crossings.toml park_aperture --corner ss_cold --at temp=-40` and `--corner ff_hot_low --at temp=125`, on the cells and layout of commit e752da4 |
 | crossings-request | `signoff sim benches/crossings.toml osc_park osc_tune --corner ss_cold,ff_hot_low -j 4` and the same for park_aperture, at commit 3bbde39 |
 | osc-tune-request, osc-park-request-tt | `signoff sim signoff/yelring.toml osc_tune --corner tt`, the same with `--schematic`, and `signoff sim signoff/yelring.toml osc_park --corner tt --at temp=27`, at commit 10ac95f |
 | osc-tune-park | `signoff sim signoff/yelring.toml osc_tune --corner tt` and the same with `--schematic`, at commit f26ed6d |
